@@ -1,0 +1,57 @@
+import os
+import tomllib
+from pathlib import Path
+
+from .spice import ROOT
+
+LEAVES = ["tx_mux4", "tx_pod", "dcdl", "rx_preamp", "rx_gain", "rx_slicer",
+          "rx_div", "cal_comp", "cal_dac", "vref_dac"]
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class Corner:
+    """The corner of a run: signoff's own header and netlist when it runs the
+    bench, else the same lines made from the locked corner table."""
+
+    def __init__(self, name=None, wires=None, folder=None):
+        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.process = os.environ["SIGNOFF_PROCESS"]
+            self.params = {key: os.environ["SIGNOFF_" + key.upper()]
+                           for key in ("rscale", "cscale", "cwire", "wires")}
+            self.seed = os.environ.get("SIGNOFF_SEED") or None
+            return
+        self.name = name or "tt"
+        table = tomllib.loads((ROOT / "signoff" / "dunstrobe.limits.toml").read_text())
+        entry = next((c for c in table["corner"] if c["name"] == self.name), None)
+        if entry is None:
+            raise ValueError(f"unknown corner {self.name}")
+        self.vdd = float(entry["vdd"])
+        self.temp = float(entry["temp"])
+        self.process = entry["process"]
+        self.params = {key: str(value) for key, value in entry["params"].items()}
+        if wires is not None:
+            self.params["wires"] = str(wires)
+        self.seed = None
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        lines = [f"* {self.name}",
+                 f".include {pdk}/asap7/models/ngspice/{MODEL_FILES[self.process]}",
+                 f".temp {self.temp:g}", f".param vdd={self.vdd:g}"]
+        lines += [f".param {key}={value}" for key, value in self.params.items()]
+        self.header = "\n".join(lines) + "\n"
+        self.netlist = "".join((ROOT / "analog" / f"{leaf}.sp").read_text() + "\n"
+                               for leaf in LEAVES if (ROOT / "analog" / f"{leaf}.sp").exists())
+
+    @property
+    def wires(self):
+        return float(self.params["wires"])
+
+    def preamble(self):
+        """Header and leaf cells, as the first lines of a deck after its title."""
+        return self.header + "\n" + self.netlist + "\n"

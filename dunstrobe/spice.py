@@ -1,0 +1,76 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+END_MARK = "dunstrobe_run_complete"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = OSDI.replace("/opt/pdk", pdk)
+    Path(folder, ".spiceinit").write_text(
+        "set num_threads=1\nset ngbehavior=hsa\nosdi " + osdi + "\n")
+
+
+def run(deck, folder, name="run"):
+    """Run one ngspice deck in batch mode and return its log text.
+
+    The deck's .control block must end with `echo dunstrobe_run_complete`;
+    ngspice can abort a transient and still exit 0, so the mark is the proof
+    that the run reached its end."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    path = folder / (name + ".sp")
+    path.write_text(deck)
+    log = folder / (name + ".log")
+    with open(log, "w") as out:
+        code = subprocess.call(["ngspice", "-b", path.name], cwd=folder,
+                               stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    check_log(text, code, log)
+    return text
+
+
+def check_log(text, code=0, where="ngspice log"):
+    if code != 0:
+        raise SimulationError(f"{where}: ngspice exit code {code}")
+    for pattern in (r"^\s*Error", r"doAnalyses:", r"Timestep too small",
+                    r"simulation\(s\) aborted", r"run simulation\(s\) aborted",
+                    r"no such vector", r"measure .* failed"):
+        hit = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+        if hit:
+            line = text[text.rfind("\n", 0, hit.start()) + 1:text.find("\n", hit.end())]
+            raise SimulationError(f"{where}: {line.strip()}")
+    if END_MARK not in text:
+        raise SimulationError(f"{where}: run did not reach its end mark")
+
+
+def measures(text, names):
+    """Return the named `name = value` lines of a log; a missing or failed one raises."""
+    found = {}
+    for name in names:
+        hits = re.findall(r"^\s*" + re.escape(name) + r"\s*=\s*(" + NUMBER + r")(?![\w.])",
+                          text, re.MULTILINE | re.IGNORECASE)
+        if not hits:
+            raise SimulationError(f"measure {name} missing or failed")
+        found[name] = float(hits[-1])
+    return found
+
+
+def read_wrdata(path, columns):
+    """Read a wrdata file of `columns` vectors that share one time axis."""
+    import numpy as np
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns or data.shape[0] < 2:
+        raise SimulationError(f"{path}: expected {2 * columns} columns of data")
+    time = data[:, 0]
+    return time, [data[:, 2 * i + 1] for i in range(columns)]
