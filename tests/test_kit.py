@@ -35,3 +35,30 @@ def test_unknown_cell_raises(tmp_path):
     path.write_text(LIBRARY)
     with pytest.raises(KeyError):
         kit.cells(["nokit_INV"], path)
+
+
+def test_floor_raises_only_tiny_resistors(tmp_path):
+    path = tmp_path / "lib.sp"
+    path.write_text(LIBRARY.replace("r2 1 3 10.3", "r2 1 3 1e-05"))
+    text = kit.cells(["INVx1_ASAP7_75t_R"], path, floor=1e-3)
+    assert "r2 1 3 0.001" in text
+    assert "r1 1 2 10.3" in text
+    assert "r2 1 3 1e-05" in kit.cells(["INVx1_ASAP7_75t_R"], path)
+
+
+@pytest.mark.spice
+def test_flop_reaches_operating_point(tmp_path):
+    from dunstrobe import spice
+    from dunstrobe.corner import Corner
+    corner = Corner("tt", folder=tmp_path)
+    deck = "\n".join([
+        "flop start", corner.header, kit.bench_cells(["DFFHQNx1_ASAP7_75t_R"]),
+        f"Vsupply vdd 0 {corner.vdd}",
+        f"Vclock clock 0 pulse(0 {corner.vdd} 100p 20p 20p 230p 500p)",
+        f"Vdata data_source 0 pulse(0 {corner.vdd} 300p 20p 20p 480p 1000p)",
+        "Rdata data_source data 100",
+        "Xflop 0 vdd clock data qn DFFHQNx1_ASAP7_75t_R",
+        ".control", "tran 1p 1.2n", "meas tran late find v(qn) at=1.15n",
+        "echo dunstrobe_run_complete", ".endc", ".end"]) + "\n"
+    log = spice.run(deck, tmp_path, "flop")
+    assert spice.measures(log, ["late"])["late"] < 0.1 * corner.vdd

@@ -1,0 +1,25 @@
+.subckt rx_preamp VDD VSS inp inn ibias outp outn
+.param fin_area=1.08e-15 fin_perimeter=8e-8
+
+* bias mirror
+Nmn_bias ibias ibias VSS VSS nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 8 fins: 20 uA reference diode at low density for the bleed sinks
+Nmn_mirror reference ibias VSS VSS nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 8 fins: 1:1 copy into the PMOS diode
+Nmp_reference reference reference VDD VDD pmos_slvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} $ 32 fins: near weak inversion so the tail keeps its current with 50 mV across it
+Nmp_tail tail reference VDD VDD pmos_slvt l=20n nfin=160 asej={160*fin_area} adej={160*fin_area} psej={160*fin_perimeter} pdej={160*fin_perimeter} $ 160 fins: 100 uA tail, 5x the diode
+
+* input pair
+Nmp_left outn inp tail VDD pmos_slvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter} $ 64 fins: Vsg near 0.2 V so the tail has headroom at 0.45 V input common mode
+Nmp_right outp inn tail VDD pmos_slvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter} $ 64 fins: matches the left side
+
+* load
+* Each side sinks 20 uA of its 50 uA in an NMOS bleed, so the resistor can be larger for the same low output common mode and the gain rises.
+Nmn_bleed_left outn ibias VSS VSS nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 8 fins: 20 uA, 1:1 with the reference diode
+Nmn_bleed_right outp ibias VSS VSS nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 8 fins: matches the left side
+Rload_left outn VSS {3.3k*rscale}
+Rload_right outp VSS {3.3k*rscale}
+
+Cw_reference reference VSS {cwire*wires}
+Cw_tail tail VSS {cwire*wires}
+Cw_outp outp VSS {cwire*wires}
+Cw_outn outn VSS {cwire*wires}
+.ends rx_preamp

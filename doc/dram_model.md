@@ -1,0 +1,94 @@
+# DRAM bench model
+
+The DRAM end of every lane bench is a bench model, not part of the IP. It is the subcircuit `dram` in bench/dram.sp, driven by control sources that dunstrobe/dram.py writes for each run, and a write sampler in dunstrobe/dram.py that decides bits from the simulated pad waveforms. Because it is bench-side, it is built from behavioural sources. Its edges are real ramps and its terminations and driver have real impedances, so the channel sees the loads it would see from a DRAM.
+
+## Subcircuit
+
+The three pad ports come first. The other five are control nets, driven only by the sources that the generator writes.
+
+| port | direction | function |
+|---|---|---|
+| dq | inout | DQ pad |
+| dqs_t | inout | true strobe pad |
+| dqs_c | inout | complement strobe pad |
+| term | input | termination control, 0 V off and 1 V on |
+| drive | input | read driver control, 0 V high impedance and 1 V driving |
+| dq_level | input | DQ level, 0 V or the corner's vdd |
+| dqs_t_level | input | true strobe level |
+| dqs_c_level | input | complement strobe level |
+
+| parameter | default | meaning |
+|---|---|---|
+| rterm | 60 | ground termination of each pad, ohm |
+| rdrive | 40 | read driver impedance, pull-up and pull-down, ohm |
+| cpad | 200f | pad and ESD capacitance of each pad, F |
+
+Each termination is a conductance of v(term)/rterm from the pad to ground, so a ramp on term from 0 to 1 V is the switching time of the bench switch. The read driver is pseudo-open-drain with VDDQ equal to the corner's vdd. A high bit pulls up through rdrive and a low bit pulls down through rdrive, which is exactly a source at the level behind rdrive. It is drawn that way, with its conductance scaled by v(drive). The channel models carry no end capacitance, so the DRAM end's pad capacitance is in this model. The lane bench places the controller end's own 200 fF.
+
+## Generator
+
+`dram.netlist(vdd, dq, dqs_t, dqs_c, reads=(), termination=(), name="dram", ui=125e-12, edge=30e-12, switching=250e-12)` returns the five PWL control sources and the instance line `Xdram`, whose control nets are prefixed by `name`. The deck must include `dram.SUBCIRCUIT`.
+
+| argument | meaning |
+|---|---|
+| vdd | corner supply, the high level of every driven pad |
+| dq, dqs_t, dqs_c | deck nets at the DRAM pads |
+| reads | list of `dram.Read(start, bits)`, where start is the time of the first data edge and bits is an even count |
+| termination | list of `(on, off)` times, off may be None. Switching starts at each time |
+| edge | driver ramp, 0 to 100 % |
+| switching | termination ramp, 0 to 100 % |
+
+Termination is on for long-profile writes and off for short-profile writes. It must be off while the DRAM drives, and a read whose driven interval overlaps a termination window raises ValueError.
+
+## Read timing
+
+A read burst of N bits starting at S is driven as below. Strobe and data edges are centred on the times given, so the strobe is edge-aligned with DQ at the DRAM pad.
+
+| interval or edge | dq | dqs_t | dqs_c |
+|---|---|---|---|
+| before S - 6 UI - edge | high impedance | high impedance | high impedance |
+| S - 6 UI to S - 2 UI, static preamble | low | low | high |
+| S - 2 UI, preamble toggle | low | rises | falls |
+| S - 1 UI | low | falls | rises |
+| S + k UI, bit k | bit k | rises for even k, falls for odd k | complement |
+| S + N UI to S + (N + 3) UI, postamble | low | low | high |
+| after S + (N + 3) UI + edge | high impedance | high impedance | high impedance |
+
+The static preamble is two strobe periods and the postamble one and a half. The single toggle before the first data edge is needed because the receive path's insertion delay is longer than half a UI, so a strobe whose first edge marks bit 0 would leave bit 0 of every burst unsampled. A receiver that gates the strobe opens its gate in the static preamble, and the toggle's two crossings come before the first data crossing.
+
+## Write sampler
+
+`dram.sample(time, dq, dqs_t, dqs_c, vref=None, start=None, stop=None, count=None, hysteresis=0.02)` returns `Samples(times, values, bits, vref)`. It finds every crossing of dqs_t - dqs_c in both directions, samples DQ there by linear interpolation and decides each bit against vref. A crossing counts only once the difference has passed from beyond one hysteresis level to beyond the other, so an idle strobe near 0 V differential gives none. With count given, exactly the first count crossings at or after start are taken, and fewer raise `SamplerError`.
+
+vref is the mode-register value in volts. When it is None the sampler takes the midpoint of the inner eye at the crossings (`dram.midpoint_vref`), found by splitting the samples into two levels. A burst of one level has no midpoint and raises. `dram.strobe_crossings(time, dqs_t, dqs_c, hysteresis)` gives the crossings alone.
+
+The architecture's write-training FIFO is not in this model. A bench that needs it reads back the bits that `sample` decided.
+
+## Behavioural lane
+
+bench/lane_behavioural.py is the stepping-stone lane. It runs the long channel (bench/channel_long.sp with both aggressors, bench/channel_strobe.sp for each strobe line) between behavioural controller drivers and this model, before any transistor exists. The controller's DQ and strobe are PWL levels behind 60 ohm with 20 ps edges and 200 fF at the pad, and a level of 0 V is the controller's 60 ohm read termination. The aggressors carry PRBS7 of seeds 0x21 and 0x5A through 60 ohm at both ends, driven from the controller end during the write and from the DRAM end during the read.
+
+The run writes 128 bits of PRBS7 (seed 0x7F) with the strobe half a UI after DQ and the DRAM terminated. The write sampler decides the bits at the DRAM pad with its midpoint vref, and the write eye is measured there on the strobe crossings. The termination then switches off and the DRAM drives the same 128 bits back with its preamble. At the controller pad an ideal sampler takes each received strobe crossing after the two preamble crossings, moves it to the centre of the read eye and decides against the read eye's midpoint. Both bursts are compared with the PRBS at the alignment expected from the known first bit, so a lost or extra bit counts as errors. The shift that the best alignment finds is printed alongside.
+
+The figures below were printed by `python3 bench/lane_behavioural.py --corner tt` and by the same command at ss and ff, with a 0.5 ps step. The plots were drawn from the waveforms of the tt run, and `--plots FOLDER` writes them.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| errors, write and read | 0 | 0 | 0 |
+| bits compared | 256 | 256 | 256 |
+| alignment shift, write and read | 0, 0 | 0, 0 | 0, 0 |
+| write eye height at the DRAM pad, mV | 108.8 | 103.4 | 114.3 |
+| write eye width at the DRAM pad, UI | 0.727 | 0.727 | 0.727 |
+| write eye centre from the strobe crossing, UI | 0.023 | 0.023 | 0.023 |
+| write vref, mV | 168.1 | 159.7 | 176.5 |
+| read eye height at the controller pad, mV | 137.5 | 130.7 | 144.4 |
+| read eye width at the controller pad, UI | 0.753 | 0.753 | 0.753 |
+| read vref, mV | 194.9 | 185.1 | 204.6 |
+
+Every element of this bench is linear and none depends on temperature, so the corners differ only in vdd. Heights scale with it and widths do not move. One run takes 5 to 6 CPU minutes.
+
+![Write eye at the DRAM pad, typical corner](plots/lane_behavioural_write_eye.png)
+
+![Read eye at the controller pad, typical corner](plots/lane_behavioural_read_eye.png)
+
+These figures come from behavioural drivers and carry no transistor. They check the bench, the channel, the DRAM model, the bit comparison and the eye measurement, and they set no limit. The short channel was not run in this bench.
