@@ -1,0 +1,97 @@
+import numpy as np
+import pytest
+
+from dunstrobe import lane
+from dunstrobe.lane import UI, NIBBLE
+
+
+def test_code_bits_little_endian():
+    assert lane.code_bits(6, 6) == [0, 1, 1, 0, 0, 0]
+    assert lane.delay_code(16 * 3 + 5) == ([1, 1, 0, 0, 0], [1, 0, 1, 0])
+    with pytest.raises(ValueError):
+        lane.code_bits(64, 6)
+
+
+def test_crossings_direction_and_time():
+    time = np.linspace(0.1e-9, 4e-9, 3901)
+    signal = np.sin(2 * np.pi * 1e9 * time)
+    rising = lane.crossings(time, signal, 0.0, +1)
+    falling = lane.crossings(time, signal, 0.0, -1)
+    assert rising[:2] == pytest.approx([1e-9, 2e-9], abs=1e-13)
+    assert falling[:2] == pytest.approx([0.5e-9, 1.5e-9], abs=1e-13)
+    assert lane.crossings(time, signal, 0.5, +1)[0] == pytest.approx(1e-9 + 1e-9 / 12, abs=1e-13)
+
+
+def test_crossings_garbled_input_raises():
+    with pytest.raises(ValueError):
+        lane.crossings([0.0, 1.0], [0.0])
+
+
+def test_serialiser_waves_follow_the_launch_edges():
+    bits = [0] * 4 + [1, 0, 1, 1] + [0] * 4
+    waves = lane.serialiser_waves(bits, 0.7)
+    # d0 of nibble 1 is taken on ph0's falling edge at 250 ps, so it moves at 50 ps
+    assert waves[0].at(40e-12) == 0.0 and waves[0].at(100e-12) == 0.7
+    assert waves[1].at(100e-12) == 0.0
+    # d2 and d3 of nibble 1 are taken on ph0's rising edge at 500 ps
+    assert waves[2].at(290e-12) == 0.0 and waves[2].at(340e-12) == 0.7
+    assert waves[3].at(340e-12) == 0.7
+    assert waves[2].at(NIBBLE + 340e-12) == 0.0
+
+
+def square(time, edges, vdd):
+    wave = np.zeros_like(time)
+    for k, edge in enumerate(edges):
+        wave[time >= edge] = vdd if k % 2 == 0 else 0.0
+    return wave
+
+
+def test_read_decisions_and_assignment():
+    vdd = 0.7
+    time = np.arange(0, 6e-9, 1e-12)
+    sent = [1, 0, 0, 1, 1, 1, 0, 1]
+    first = 1e-9
+    phases, outputs = [], []
+    for i in range(4):
+        rises = [first + (i + 4 * n) * UI for n in range(2)]
+        edges = sorted(rises + [r + 2 * UI for r in rises])
+        phases.append(square(time, edges, vdd))
+        q = np.zeros_like(time)
+        for n, rise in enumerate(rises):
+            q[time >= rise + 30e-12] = vdd * sent[i + 4 * n]
+        outputs.append(q)
+    samples = lane.read_decisions(time, phases, outputs, vdd, 0.5e-9, 3e-9)
+    assert [b for _, b in samples] == sent
+    received = lane.assign_bits(samples, first, len(sent))
+    assert received == sent
+    assert lane.errors(received, sent) == 0
+    shifted = lane.assign_bits(samples, first + UI, len(sent))
+    assert shifted[-1] is None and lane.errors(shifted, sent) > 0
+
+
+def test_assign_bits_double_sample_counts_as_error():
+    samples = [(1e-9, 1), (1e-9 + 10e-12, 1), (1e-9 + UI, 0)]
+    assert lane.assign_bits(samples, 1e-9, 2) == [None, 0]
+
+
+def test_errors_counts_flips_and_missing():
+    assert lane.errors([1, 0, None, 1], [1, 1, 0, 1]) == 2
+    with pytest.raises(ValueError):
+        lane.errors([1, 0], [1, 0, 1])
+
+
+def test_sampling_margin_picks_the_nearer_edge_either_side():
+    time = np.arange(0, 2e-9, 0.1e-12)
+    signal = np.where((time > 0.5e-9) & (time < 0.9e-9), 1.0, -1.0)
+    left = [(0.5e-9 + 30e-12, 1)]
+    right = [(0.9e-9 - 20e-12, 1)]
+    assert lane.sampling_margin(left, time, signal) == pytest.approx(30e-12, abs=0.2e-12)
+    assert lane.sampling_margin(right, time, signal) == pytest.approx(20e-12, abs=0.2e-12)
+    assert lane.sampling_margin(left + right, time, signal) == pytest.approx(20e-12, abs=0.2e-12)
+    assert lane.sampling_margin(right + left, time, signal) == pytest.approx(20e-12, abs=0.2e-12)
+
+
+def test_sampling_margin_without_crossing_raises():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        lane.sampling_margin([(0.5e-9, 1)], time, np.ones_like(time))
