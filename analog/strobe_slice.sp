@@ -1,11 +1,6 @@
-.subckt strobe_slice VDDTX VDDRX VSS s0 s1 s2 s3 ph0 ph1 ph2 ph3
-+ tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 tf3 en odt
-+ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqs_t dqs_c
-+ ibias_pre ibias_gain gate loop rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 rf3
-+ rstb rph0 rph1 rph2 rph3
+.subckt strobe_write VDDTX VSS s0 s1 s2 s3 ph0 ph1 ph2 ph3
++ tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 tf3 serial strobe_t strobe_c
 .param fin_area=1.08e-15 fin_perimeter=8e-8
-
-* write strobe
 xmux VDDTX VSS s0 s1 s2 s3 ph0 ph1 ph2 ph3 serial tx_mux4
 xtxdl VDDTX VSS serial VSS VSS tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 tf3 delayed dcdl
 
@@ -22,11 +17,17 @@ Cw_split_a split_a VSS {cwire*wires}
 Cw_split_b split_b VSS {cwire*wires}
 Cw_strobe_t strobe_t VSS {cwire*wires}
 Cw_strobe_c strobe_c VSS {cwire*wires}
+.ends strobe_write
 
+.subckt strobe_drive VDDTX VSS strobe_t strobe_c en odt
++ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqs_t dqs_c
 xpodt VDDTX VSS strobe_t en odt pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqs_t tx_pod
 xpodc VDDTX VSS strobe_c en odt pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqs_c tx_pod
+.ends strobe_drive
 
-* receive strobe
+.subckt strobe_read VDDRX VSS dqs_t dqs_c ibias_pre ibias_gain gate loop alt
++ rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 rf3 rstb rph0 rph1 rph2 rph3
+.param fin_area=1.08e-15 fin_perimeter=8e-8
 xpre VDDRX VSS dqs_t dqs_c ibias_pre prep pren rx_preamp
 xgain VDDRX VSS prep pren ibias_gain gainp gainn rx_gain
 xsquare VDDRX VSS gainp gainn squared rx_squarer
@@ -36,8 +37,19 @@ Ngate_n1 gated squared gate_mid VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej
 Ngate_n2 gate_mid gate VSS VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: stacked enable, as the input device
 Ngate_p1 gated squared VDDRX VDDRX pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: equal pull-up for the 2-fin stack
 Ngate_p2 gated gate VDDRX VDDRX pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: holds the output high while the gate is closed
-xrxdl VDDRX VSS gated serial loop rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 rf3 rxclk dcdl
-xdiv VDDRX VSS rxclk rstb rph0 rph1 rph2 rph3 rx_div
 Cw_gated gated VSS {cwire*wires}
 Cw_gate_mid gate_mid VSS {cwire*wires}
+xrxdl VDDRX VSS gated alt loop rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 rf3 rxclk dcdl
+xdiv VDDRX VSS rxclk rstb rph0 rph1 rph2 rph3 rx_div
+.ends strobe_read
+
+.subckt strobe_slice VDDTX VDDRX VSS s0 s1 s2 s3 ph0 ph1 ph2 ph3
++ tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 tf3 en odt
++ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqs_t dqs_c
++ ibias_pre ibias_gain gate loop rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 rf3
++ rstb rph0 rph1 rph2 rph3
+xwrite VDDTX VSS s0 s1 s2 s3 ph0 ph1 ph2 ph3 tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 tf3 serial strobe_t strobe_c strobe_write
+xdrive VDDTX VSS strobe_t strobe_c en odt pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqs_t dqs_c strobe_drive
+xread VDDRX VSS dqs_t dqs_c ibias_pre ibias_gain gate loop serial rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 rf3
++ rstb rph0 rph1 rph2 rph3 strobe_read
 .ends strobe_slice

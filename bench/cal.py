@@ -45,7 +45,7 @@ def loop_deck(corner, engine, max_step=MAX_STEP):
     vdd = corner.vdd
     half = vdd / 2
     lines = ["calibration closed on transistors", corner.preamble(),
-             (ROOT / "analog" / "cal_slice.sp").read_text(), kit.bench_cells(CELLS),
+             (ROOT / "analog" / "cal_slice.sp").read_text(), kit.cells(CELLS, floor=kit.SHORT_FLOOR),
              f"Vsupply VDD 0 {vdd:g}"]
 
     lines.append("* clock, reset and start")
@@ -117,7 +117,7 @@ def residual_deck(corner, null_code, pu_code, max_step=RESIDUAL_STEP):
     end = begin + RAMP_CYCLES * PERIOD
     top = half + RAMP_SPAN / 2
     lines = ["comparator residual at the found codes", corner.preamble(),
-             (ROOT / "analog" / "cal_slice.sp").read_text(), kit.bench_cells(CELLS),
+             (ROOT / "analog" / "cal_slice.sp").read_text(), kit.cells(CELLS, floor=kit.SHORT_FLOOR),
              f"Vsupply VDD 0 {vdd:g}", "Vnull null 0 0", f"Vup up 0 {vdd:g}", "Vdown down 0 0",
              *code_sources("k", null_code, vdd), *code_sources("trial", pu_code, vdd),
              *code_sources("pu", pu_code, vdd),

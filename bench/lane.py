@@ -20,15 +20,20 @@ READ_BURSTS = (64, 64)
 LEAD_UI = 16
 AGGRESSOR_SEEDS = (0x35, 0x4B)
 SLICER_TRIM_MID = 16
-SAVED = ["v(dram_dq)", "v(dram_dqs_t)", "v(dram_dqs_c)", "i(vsupply_dq)", "i(vsupply_dqs)",
-         "v(xdq.gainp)", "v(xdq.gainn)", "v(rph0)", "v(rph1)", "v(rph2)", "v(rph3)",
-         "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(dq_pad)", "v(dqs_t_pad)", "v(dqs_c_pad)", "v(xdq.vref)"]
+SAVED = {"write": ["v(dram_dq)", "v(dram_dqs_t)", "v(dram_dqs_c)", "i(vsupply_dq)", "i(vsupply_dqs)"],
+         "read": ["v(xdq_read.gainp)", "v(xdq_read.gainn)", "v(rph0)", "v(rph1)", "v(rph2)", "v(rph3)",
+                  "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(dq_pad)", "v(dqs_t_pad)", "v(dqs_c_pad)",
+                  "v(xdq_read.vref)"]}
 PHASES = ["v(rph0)", "v(rph1)", "v(rph2)", "v(rph3)"]
 DECISIONS = ["v(q0)", "v(q1)", "v(q2)", "v(q3)"]
 PILOT_CODES = {"tx_delay": 0, "rx_delay": 0, "vref_read": 20}
 GATE_LEAD = 4 * UI
 RESET_LEAD = 250e-12
 RESET_TAIL = 1e-9
+POWER_UP = 200e-12
+VREF_FLOOR = 0.10
+VREF_STEP = 0.01
+MAX_STEP = 5e-12
 
 
 @dataclass
@@ -44,6 +49,7 @@ class Plan:
     reads: list = field(default_factory=list)
     termination: list = field(default_factory=list)
     pull_down: str = "pd_code"
+    direction: str = "write"
 
 
 def load_calibration():
@@ -54,55 +60,76 @@ def load_calibration():
     return module
 
 
-def deck(corner, codes, plan, title):
-    vdd = corner.vdd
-    pu = lane.code_bits(codes["pu_code"], 6)
-    pd = lane.code_bits(codes[plan.pull_down], 6)
-    tx_coarse, tx_fine = lane.delay_code(codes["tx_delay"])
-    rx_coarse, rx_fine = lane.delay_code(codes["rx_delay"])
-    vref = lane.code_bits(codes["vref_read"], 6)
-    trim = lane.code_bits(SLICER_TRIM_MID, 5)
-    ui_count = int(plan.stop / UI) + 8
+def deck(corner, codes, plan, name):
+    """The lane deck of one run, write or read.
 
-    lines = [title, corner.preamble(), lane.library(),
-             f"Vsupply_dq vdd_dq 0 {vdd}", f"Vsupply_dqs vdd_dqs 0 {vdd}",
-             f"Vsupply_rx vdd_rx 0 {vdd}", f"Vsupply_clock vdd_clk 0 {vdd}",
-             f"Vtie tie_high 0 {vdd}",
-             "Ibias_dq_pre vdd_rx ibias_dq_pre 20u", "Ibias_dq_gain vdd_rx ibias_dq_gain 20u",
-             "Ibias_dqs_pre vdd_rx ibias_dqs_pre 20u", "Ibias_dqs_gain vdd_rx ibias_dqs_gain 20u",
+    A write run holds the transmit halves of both slices and a read run the
+    receive halves with the drivers as termination. The half that a run does not
+    use is left out to save time. The transmit strobe path ahead of the strobe
+    drivers is static during a read, so a read run ties the drivers' data inputs
+    low, the level that path holds then."""
+    vdd = corner.vdd
+    pu = lane.ties(lane.code_bits(codes["pu_code"], 6))
+    pd = lane.ties(lane.code_bits(codes[plan.pull_down], 6))
+    ui_count = int(plan.stop / UI) + 8
+    lines = [f"dunstrobe lane {name} {corner.name}", corner.preamble(), lane.library(),
+             f"Vsupply_dq vdd_dq 0 {ramp(vdd)}", f"Vsupply_dqs vdd_dqs 0 {ramp(vdd)}",
+             f"Vsupply_rx vdd_rx 0 {ramp(vdd)}", f"Vsupply_clock vdd_clk 0 {ramp(vdd)}",
+             f"Vtie tie_high 0 {ramp(vdd)}",
              lane.clocks(vdd),
              lane.launch_flops("data", "vdd_dq", lane.serialiser_waves(plan.write_bits, vdd), ["d0", "d1", "d2", "d3"]),
-             lane.launch_flops("strobe", "vdd_dqs", lane.serialiser_waves(plan.strobe_bits, vdd), ["s0", "s1", "s2", "s3"]),
              lane.control("en", lane.level_wave(plan.enable, vdd)),
              lane.control("odt", lane.level_wave(plan.odt, vdd)),
-             lane.control("gate", lane.level_wave(plan.gate, vdd)),
-             lane.control("rstb", lane.level_wave(plan.reset, vdd)),
-             "Vloop loop 0 0", "Vshort short 0 0",
-             f"Xdq vdd_dq vdd_rx 0 d0 d1 d2 d3 ph0 ph1 ph2 ph3 en odt {lane.ties(pu)} {lane.ties(pd)} dq_pad "
-             f"{lane.ties(vref)} ibias_dq_pre ibias_dq_gain rph0 rph1 rph2 rph3 short "
-             f"{' '.join([lane.ties(trim)] * 4)} q0 q1 q2 q3 qb0 qb1 qb2 qb3 dq_slice",
-             f"Xdqs vdd_dqs vdd_rx 0 s0 s1 s2 s3 ph0 ph1 ph2 ph3 {lane.ties(tx_coarse)} {lane.ties(tx_fine)} en odt "
-             f"{lane.ties(pu)} {lane.ties(pd)} dqs_t_pad dqs_c_pad ibias_dqs_pre ibias_dqs_gain gate loop "
-             f"{lane.ties(rx_coarse)} {lane.ties(rx_fine)} rstb rph0 rph1 rph2 rph3 strobe_slice",
-             f"Cpad_dq dq_pad 0 {lane.PAD_CAPACITANCE}", f"Cpad_dqs_t dqs_t_pad 0 {lane.PAD_CAPACITANCE}",
-             f"Cpad_dqs_c dqs_c_pad 0 {lane.PAD_CAPACITANCE}",
-             lane.aggressors(vdd, AGGRESSOR_SEEDS, ui_count),
-             "Xchannel aggressor_a_near dq_pad aggressor_b_near aggressor_a_far dram_dq aggressor_b_far channel_long",
-             "Xchannel_t dqs_t_pad dram_dqs_t channel_strobe", "Xchannel_c dqs_c_pad dram_dqs_c channel_strobe",
-             dram.netlist(vdd, "dram_dq", "dram_dqs_t", "dram_dqs_c", reads=plan.reads, termination=plan.termination),
-             ".options reltol=1e-3 klu",
-             f".tran 1p {plan.stop * 1e12:.0f}p uic",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             "wrdata lane.txt " + " ".join(SAVED), "echo dunstrobe_run_complete", ".endc", ".end"]
+             f"Xdq_write vdd_dq 0 d0 d1 d2 d3 ph0 ph1 ph2 ph3 en odt {pu} {pd} dq_pad dq_write",
+             f"Xdqs_drive vdd_dqs 0 strobe_t strobe_c en odt {pu} {pd} dqs_t_pad dqs_c_pad strobe_drive"]
+    if plan.direction == "write":
+        tx_coarse, tx_fine = lane.delay_code(codes["tx_delay"])
+        lines += [lane.launch_flops("strobe", "vdd_dqs", lane.serialiser_waves(plan.strobe_bits, vdd),
+                                    ["s0", "s1", "s2", "s3"]),
+                  f"Xdqs_write vdd_dqs 0 s0 s1 s2 s3 ph0 ph1 ph2 ph3 {lane.ties(tx_coarse)} {lane.ties(tx_fine)} "
+                  "strobe_serial strobe_t strobe_c strobe_write"]
+    else:
+        rx_coarse, rx_fine = lane.delay_code(codes["rx_delay"])
+        vref = lane.ties(lane.code_bits(codes["vref_read"], 6))
+        trim = lane.ties(lane.code_bits(SLICER_TRIM_MID, 5))
+        bias = [f"Ibias_{net} vdd_rx {net} {ramp(20e-6)}" for net in
+                ("ibias_dq_pre", "ibias_dq_gain", "ibias_dqs_pre", "ibias_dqs_gain")]
+        lines += bias + [lane.wire("ibias_dq_pre", "ibias_dq_gain", "ibias_dqs_pre", "ibias_dqs_gain"),
+                         "Vstrobe_t strobe_t 0 0", "Vstrobe_c strobe_c 0 0",
+                         lane.control("gate", lane.level_wave(plan.gate, vdd)),
+                         lane.control("rstb", lane.level_wave(plan.reset, vdd)),
+                         "Vloop loop 0 0", "Vshort short 0 0", "Valt strobe_serial 0 0",
+                         f".ic v(xdq_read.vref)={(VREF_FLOOR + VREF_STEP * codes['vref_read']) * vdd:.4f}",
+                         f"Xdq_read vdd_rx 0 dq_pad {vref} ibias_dq_pre ibias_dq_gain rph0 rph1 rph2 rph3 short "
+                         f"{' '.join([trim] * 4)} q0 q1 q2 q3 qb0 qb1 qb2 qb3 dq_read",
+                         f"Xdqs_read vdd_rx 0 dqs_t_pad dqs_c_pad ibias_dqs_pre ibias_dqs_gain gate loop strobe_serial "
+                         f"{lane.ties(rx_coarse)} {lane.ties(rx_fine)} rstb rph0 rph1 rph2 rph3 strobe_read"]
+    saved = SAVED[plan.direction]
+    lines += [f"Cpad_dq dq_pad 0 {lane.PAD_CAPACITANCE}", f"Cpad_dqs_t dqs_t_pad 0 {lane.PAD_CAPACITANCE}",
+              f"Cpad_dqs_c dqs_c_pad 0 {lane.PAD_CAPACITANCE}",
+              lane.aggressors(vdd, AGGRESSOR_SEEDS, ui_count),
+              "Xchannel aggressor_a_near dq_pad aggressor_b_near aggressor_a_far dram_dq aggressor_b_far channel_long",
+              "Xchannel_t dqs_t_pad dram_dqs_t channel_strobe", "Xchannel_c dqs_c_pad dram_dqs_c channel_strobe",
+              dram.netlist(vdd, "dram_dq", "dram_dqs_t", "dram_dqs_c", reads=plan.reads, termination=plan.termination),
+              ".options reltol=1e-3 klu",
+              f".tran 1p {plan.stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:.0f}p uic",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {name}.txt " + " ".join(saved), "echo dunstrobe_run_complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def ramp(value):
+    """Supplies and bias currents rise from zero, so the run starts from the all-zero state it assumes."""
+    return f"pwl(0 0 {POWER_UP * 1e12:.0f}p {value:g})"
+
+
 def simulate(corner, codes, plan, folder, name):
-    spice.run(deck(corner, codes, plan, f"dunstrobe lane {name} {corner.name}"), folder, name)
-    data = np.loadtxt(Path(folder) / "lane.txt", skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(SAVED) + 1:
-        raise spice.SimulationError(f"{name}: lane.txt has {data.shape} values, {len(SAVED) + 1} columns expected")
-    return {"time": data[:, 0], **{key: data[:, i + 1] for i, key in enumerate(SAVED)}}
+    spice.run(deck(corner, codes, plan, name), folder, name)
+    saved = SAVED[plan.direction]
+    data = np.loadtxt(Path(folder) / f"{name}.txt", skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(saved) + 1:
+        raise spice.SimulationError(f"{name}.txt has {data.shape} values, {len(saved) + 1} columns expected")
+    return {"time": data[:, 0], **{key: data[:, i + 1] for i, key in enumerate(saved)}}
 
 
 def read_window(read, channel_delay):
@@ -118,19 +145,20 @@ def read_window(read, channel_delay):
     return (gate_open, gate_close), (gate_open - RESET_LEAD, gate_close + RESET_TAIL)
 
 
-def pilot_plan(vdd, channel_delay):
-    """One short run that gives the block delays the codes are computed from.
+def pilot_plans(channel_delay):
+    """Two short runs that give the block delays the codes are computed from.
 
     A single rising edge on DQ and on the strobe at UI 8 gives the write
-    strobe's lag at code 0, and a read of 1100 pairs gives the data path delay
-    to the slicers and the strobe path's phase at code 0."""
+    strobe's lag at code 0. A read of 1100 pairs gives the channel delay, the
+    data path delay to the slicers and the strobe path's phase at code 0."""
     steps = [0] * 8 + [1] * 12 + [0] * 4
-    read = dram.Read(4.2e-9, [1, 1, 0, 0] * 2)
+    write = Plan(stop=20 * UI + 0.6e-9, write_bits=steps, strobe_bits=steps,
+                 enable=[(2 * UI, 1)], termination=[(0.0, None)])
+    read = dram.Read(1.6e-9, [1, 1, 0, 0] * 2)
     gate, reset = read_window(read, channel_delay)
-    return Plan(stop=read.start + 15 * UI + 0.5e-9, write_bits=steps, strobe_bits=steps,
-                enable=[(2 * UI, 1), (24 * UI, 0)], odt=[(3.1e-9, 1)],
-                gate=[(gate[0], 1), (gate[1], 0)], reset=[(reset[0], 1), (reset[1], 0)],
-                reads=[read], termination=[(0.0, 2.9e-9)])
+    return write, Plan(stop=read.start + 15 * UI + 0.5e-9, odt=[(0.3e-9, 1)],
+                       gate=[(gate[0], 1), (gate[1], 0)], reset=[(reset[0], 1), (reset[1], 0)],
+                       reads=[read], direction="read")
 
 
 def first_after(times, start):
@@ -141,22 +169,24 @@ def first_after(times, start):
     return float(later[0])
 
 
-def pilot_figures(wave, plan, vdd):
-    """Delays at code 0 and the read levels, from the pilot run."""
-    time = wave["time"]
-    read = plan.reads[0]
-    high = float(np.max(wave["v(dram_dq)"][time < 3e-9]))
-    dq_edge = first_after(lane.crossings(time, wave["v(dram_dq)"], high / 2, +1), 8 * UI)
-    strobe = wave["v(dram_dqs_t)"] - wave["v(dram_dqs_c)"]
+def pilot_figures(write, read_wave, read_plan, vdd):
+    """Delays at code 0 and the read levels, from the two pilot runs."""
+    time = write["time"]
+    high = float(np.max(write["v(dram_dq)"]))
+    dq_edge = first_after(lane.crossings(time, write["v(dram_dq)"], high / 2, +1), 8 * UI)
+    strobe = write["v(dram_dqs_t)"] - write["v(dram_dqs_c)"]
     strobe_edge = first_after(lane.crossings(time, strobe, 0.0, +1), 8 * UI)
-    pad = wave["v(dqs_t_pad)"] - wave["v(dqs_c_pad)"]
+
+    time = read_wave["time"]
+    read = read_plan.reads[0]
+    pad = read_wave["v(dqs_t_pad)"] - read_wave["v(dqs_c_pad)"]
     toggle = read.start - 2 * UI
     channel = first_after(lane.crossings(time, pad, 0.0, +1), toggle) - toggle
-    slicer = wave["v(xdq.gainp)"] - wave["v(xdq.gainn)"]
+    slicer = read_wave["v(xdq_read.gainp)"] - read_wave["v(xdq_read.gainn)"]
     data_edge = first_after(lane.crossings(time, slicer, 0.0, +1), read.start)
     inside = (time > read.start) & (time < read.start + len(read.bits) * UI)
-    levels = wave["v(dq_pad)"][inside]
-    phase_edges = np.concatenate([lane.crossings(time, wave[name], vdd / 2, +1) for name in PHASES])
+    levels = read_wave["v(dq_pad)"][inside]
+    phase_edges = np.concatenate([lane.crossings(time, read_wave[name], vdd / 2, +1) for name in PHASES])
     phase_edges = phase_edges[(phase_edges > read.start) & (phase_edges < read.start + len(read.bits) * UI)]
     if phase_edges.size < 4:
         raise spice.SimulationError(f"pilot read gave {phase_edges.size} divider edges, 4 or more expected")
@@ -164,24 +194,31 @@ def pilot_figures(wave, plan, vdd):
     return {"write_lag": strobe_edge - dq_edge, "channel_delay": channel,
             "data_delay": data_edge - read.start, "strobe_phase": (angle / (2 * np.pi) * UI) % UI,
             "read_high": float(levels.max()), "read_low": float(levels.min()),
-            "vref_measured": float(np.median(wave["v(xdq.vref)"][inside]))}
+            "vref_measured": float(np.median(read_wave["v(xdq_read.vref)"][inside]))}
 
 
 def dcdl_steps(corner, folder):
-    """Coarse and fine steps of the delay line at this corner, from three instances."""
+    """Coarse and fine steps of the delay line at this corner, from three instances.
+
+    Each instance passes one rising edge, so a delay longer than a clock period
+    can't be taken for a shorter one."""
     from dunstrobe import kit
     codes = {"base": (0, 0), "coarse": (8, 0), "fine": (0, 15)}
-    lines = [f"dunstrobe delay steps {corner.name}", corner.preamble(), kit.schematic_cells(["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]),
-             f"Vsupply vdd 0 {corner.vdd}", f"Vtie tie_high 0 {corner.vdd}",
-             f"Vclock clock_source 0 pulse(0 {corner.vdd} 50p 20p 20p 105p 250p)",
-             "Xclock 0 vdd clock_source clock INVx4_ASAP7_75t_R"]
+    edge = 600e-12
+    lines = [f"dunstrobe delay steps {corner.name}", corner.preamble(),
+             kit.bench_cells(["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]),
+             f"Vsupply vdd 0 {ramp(corner.vdd)}", f"Vtie tie_high 0 {ramp(corner.vdd)}",
+             f"Vedge edge_source 0 pwl(0 {corner.vdd} {edge * 1e12:.0f}p {corner.vdd} "
+             f"{(edge + EDGE) * 1e12:.0f}p 0)",
+             "Xedge 0 vdd edge_source edge INVx4_ASAP7_75t_R", lane.wire("edge").strip()]
     for name, (coarse, fine) in codes.items():
-        lines.append(f"X{name} vdd 0 clock 0 0 {lane.ties(lane.code_bits(coarse, 5))} "
+        lines.append(f"X{name} vdd 0 edge 0 0 {lane.ties(lane.code_bits(coarse, 5))} "
                      f"{lane.ties(lane.code_bits(fine, 4))} out_{name} dcdl")
         lines.append(f"X{name}_load 0 vdd out_{name} load_{name} INVx2_ASAP7_75t_R")
-        lines.append(f".meas tran delay_{name} trig v(clock) val={corner.vdd / 2} rise=4 "
-                     f"targ v(out_{name}) val={corner.vdd / 2} rise=4")
-    lines += [".tran 0.5p 1.6n", ".control", "run", "echo dunstrobe_run_complete", ".endc", ".end"]
+        lines.append(f".meas tran delay_{name} trig v(edge) val={corner.vdd / 2} rise=1 "
+                     f"targ v(out_{name}) val={corner.vdd / 2} rise=1 td={edge * 1e12:.0f}p")
+    lines += [f".tran 1p {(edge + 1.2e-9) * 1e12:.0f}p 0 {MAX_STEP * 1e12:.0f}p uic",
+              ".control", "run", "echo dunstrobe_run_complete", ".endc", ".end"]
     text = spice.run("\n".join(lines) + "\n", folder, "dcdl_steps")
     found = spice.measures(text, [f"delay_{name}" for name in codes])
     coarse = (found["delay_coarse"] - found["delay_base"]) / 8
@@ -225,15 +262,15 @@ def write_plan(bits, offset, channel_delay):
 
 
 def read_plan(bits, channel_delay):
-    first = dram.Read(2e-9, bits[:READ_BURSTS[0]])
+    first = dram.Read(1.6e-9, bits[:READ_BURSTS[0]])
     second = dram.Read(first.start + (READ_BURSTS[0] + 18) * UI, bits[READ_BURSTS[0]:READ_BURSTS[0] + READ_BURSTS[1]])
     gate, reset = [], []
     for read in (first, second):
         (g0, g1), (r0, r1) = read_window(read, channel_delay)
         gate += [(g0, 1), (g1, 0)]
         reset += [(r0, 1), (r1, 0)]
-    return Plan(stop=gate[-1][0] + 0.5e-9, odt=[(0.5e-9, 1)], gate=gate, reset=reset,
-                reads=[first, second])
+    return Plan(stop=gate[-1][0] + 0.5e-9, odt=[(0.3e-9, 1)], gate=gate, reset=reset,
+                reads=[first, second], direction="read")
 
 
 def main():
@@ -254,9 +291,11 @@ def main():
 
     # block delays and read levels
     nominal_channel = 0.27e-9
-    pilot = pilot_plan(corner.vdd, nominal_channel)
-    pilot_wave = simulate(corner, dict(codes, **PILOT_CODES), pilot, folder, "pilot")
-    figures = pilot_figures(pilot_wave, pilot, corner.vdd)
+    write_pilot, read_pilot = pilot_plans(nominal_channel)
+    pilot_codes = dict(codes, **PILOT_CODES)
+    figures = pilot_figures(simulate(corner, pilot_codes, write_pilot, folder, "pilot_write"),
+                            simulate(corner, pilot_codes, read_pilot, folder, "pilot_read"),
+                            read_pilot, corner.vdd)
     steps = dcdl_steps(corner, folder)
     codes = computed_codes(codes, figures, steps, corner.vdd)
 
@@ -279,7 +318,7 @@ def main():
     wave = simulate(corner, codes, plan, folder, "read")
     time = wave["time"]
     read_errors, margins, read_bits = 0, [], 0
-    slicer = wave["v(xdq.gainp)"] - wave["v(xdq.gainn)"]
+    slicer = wave["v(xdq_read.gainp)"] - wave["v(xdq_read.gainn)"]
     for read in plan.reads:
         gate_open, gate_close = read_window(read, figures["channel_delay"])[0]
         samples_read = lane.read_decisions(time, [wave[p] for p in PHASES], [wave[q] for q in DECISIONS],

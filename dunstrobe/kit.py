@@ -4,6 +4,7 @@ from pathlib import Path
 
 LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.sp"
 SHORT_FLOOR = 1e-3
+SHUNT_OHMS = 1e9
 RESISTOR = re.compile(r"^(r\S+\s+\S+\s+\S+\s+)(\S+)(.*)$", re.IGNORECASE)
 
 
@@ -58,10 +59,14 @@ def raise_resistor(line, floor):
 
 
 def bench_cells(names, library=None):
-    """Kit cells for benches that must reach a DC operating point.
+    """Kit cells for benches that must reach a DC operating point, with the
+    option line that lets them reach it.
 
     The extraction joins some nets with 10 micro-ohm resistors (three in
-    DFFHQNx1). Against the picosiemens of gmin they leave the Sparse 1.3
-    matrix so badly scaled that the operating point turns to NaN, so gmin and
-    source stepping fail. Raised to 1 milliohm they still act as shorts."""
-    return cells(names, library, floor=SHORT_FLOOR)
+    DFFHQNx1), and at 0 C the only path from some flop nodes to a rail is the
+    leakage of off FinFETs. Between the two the Sparse 1.3 matrix spans more
+    than double precision and the operating point turns to NaN. The shorts are
+    raised to 1 milliohm and every node gets 1 gigaohm to ground (rshunt),
+    which draws under a nanoampere a node."""
+    return f".options rshunt={SHUNT_OHMS:g}\n" + cells(names, library, floor=SHORT_FLOOR)
+

@@ -52,7 +52,12 @@ def serialiser_waves(bits, vdd):
 def control(name, wave):
     """A bench control through a kit inverter, so its edge is real; the source carries the inverse."""
     return (wave.source(f"V{name}_source", f"{name}_source") + "\n"
-            f"X{name}_driver 0 vdd_clk {name}_source {name} INVx2_ASAP7_75t_R\n")
+            f"X{name}_driver 0 vdd_clk {name}_source {name} INVx2_ASAP7_75t_R\n" + wire(name))
+
+
+def wire(*nets):
+    """The estimated wire load of each bench net that a kit cell drives."""
+    return "".join(f"Cwire_{net} {net} 0 {{cwire*wires}}\n" for net in nets)
 
 
 def level_wave(times_levels, vdd, invert=True):
@@ -74,8 +79,10 @@ def clocks(vdd):
                      f"{EDGE * 1e12:.0f}p {(NIBBLE / 2 - EDGE) * 1e12:.1f}p {NIBBLE * 1e12:.0f}p)")
         lines.append(f"Xphase{i}_a 0 vdd_clk phase{i}_source phase{i}_b INVx2_ASAP7_75t_R")
         lines.append(f"Xphase{i}_c 0 vdd_clk phase{i}_b ph{i} INVx4_ASAP7_75t_R")
+        lines.append(wire(f"phase{i}_b", f"ph{i}"))
     for i in (0, 2):
         lines.append(f"Xlaunch{i}_c 0 vdd_clk phase{i}_b launch{i} INVx4_ASAP7_75t_R")
+        lines.append(wire(f"launch{i}"))
     return "\n".join(lines) + "\n"
 
 
@@ -87,6 +94,7 @@ def launch_flops(prefix, supply, waves, outputs):
         lines.append(wave.source(f"V{prefix}{i}_source", f"{prefix}{i}_source"))
         lines.append(f"X{prefix}{i}_in 0 {supply} {prefix}{i}_source {prefix}{i}_d INVx2_ASAP7_75t_R")
         lines.append(f"X{prefix}{i}_flop 0 {supply} {clock} {prefix}{i}_d {out} DFFHQNx1_ASAP7_75t_R")
+        lines.append(wire(f"{prefix}{i}_d", out))
     return "\n".join(lines) + "\n"
 
 
@@ -106,7 +114,7 @@ def library():
     parts = [ROOT / "analog" / "dq_slice.sp", ROOT / "analog" / "strobe_slice.sp",
              ROOT / "bench" / "channel_long.sp", ROOT / "bench" / "channel_strobe.sp",
              ROOT / "bench" / "dram.sp"]
-    return "\n".join(path.read_text() for path in parts) + "\n" + kit.schematic_cells(KIT_CELLS)
+    return "\n".join(path.read_text() for path in parts) + "\n" + kit.bench_cells(KIT_CELLS)
 
 
 def crossings(time, signal, level=0.0, direction=0):

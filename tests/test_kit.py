@@ -46,11 +46,19 @@ def test_floor_raises_only_tiny_resistors(tmp_path):
     assert "r2 1 3 1e-05" in kit.cells(["INVx1_ASAP7_75t_R"], path)
 
 
+def test_bench_cells_carry_the_shunt(tmp_path):
+    path = tmp_path / "lib.sp"
+    path.write_text(LIBRARY.replace("r2 1 3 10.3", "r2 1 3 1e-05"))
+    text = kit.bench_cells(["INVx1_ASAP7_75t_R"], path)
+    assert text.startswith(".options rshunt=1e+09\n")
+    assert "r2 1 3 0.001" in text
+
+
 @pytest.mark.spice
 def test_flop_reaches_operating_point(tmp_path):
     from dunstrobe import spice
     from dunstrobe.corner import Corner
-    corner = Corner("tt", folder=tmp_path)
+    corner = Corner("ff", folder=tmp_path)
     deck = "\n".join([
         "flop start", corner.header, kit.bench_cells(["DFFHQNx1_ASAP7_75t_R"]),
         f"Vsupply vdd 0 {corner.vdd}",
@@ -58,7 +66,9 @@ def test_flop_reaches_operating_point(tmp_path):
         f"Vdata data_source 0 pulse(0 {corner.vdd} 300p 20p 20p 480p 1000p)",
         "Rdata data_source data 100",
         "Xflop 0 vdd clock data qn DFFHQNx1_ASAP7_75t_R",
-        ".control", "tran 1p 1.2n", "meas tran late find v(qn) at=1.15n",
+        ".control", "tran 1p 1.05n", "meas tran early find v(qn) at=0.5n", "meas tran late find v(qn) at=1.0n",
         "echo dunstrobe_run_complete", ".endc", ".end"]) + "\n"
     log = spice.run(deck, tmp_path, "flop")
-    assert spice.measures(log, ["late"])["late"] < 0.1 * corner.vdd
+    levels = spice.measures(log, ["early", "late"])
+    assert levels["early"] > 0.9 * corner.vdd
+    assert levels["late"] < 0.1 * corner.vdd

@@ -1,0 +1,106 @@
+# Write driver
+
+Each DQ and the strobe are written by a 4:1 multiplexer, tx_mux4, that drives a pseudo-open-drain driver, tx_pod. Both are schematics of regular-threshold FinFETs at 20 nm length with junction areas from their fin counts and a wire load on every local net. The strobe uses the same tx_mux4 with its inputs held at 1010 (d0 and d2 high), so its edges leave the multiplexer with the same timing as the data edges.
+
+## tx_mux4
+
+Input d_i passes to out while ph_i and ph_(i+3) are both high. That is the 125 ps window from the rising edge of ph_i to the rising edge of ph_(i+1), so the bits leave in the order d0, d1, d2, d3. Each window is a NAND3 of d_i, ph_i and ph_(i+3), and a NAND4 merges the four windows before two inverters drive out. The output is not inverted.
+
+The NAND4 pull-down is built as four stacks in parallel, each with the inputs in a rotated order, so every window sees the same stack position and the same delay. In each NAND3 the window-opening phase sits next to the output and the data input at the rail, because the data settle at least 125 ps before their window opens. A rising data edge is timed by a NAND3 stack at the rising edge of ph_(i+1), and a falling data edge by a NAND3 pull-up at the falling edge of ph_(i+3). The ratio of 7 stack fins to 3 pull-up fins sets the duty error to zero with the phases of the bench, which reach the mux through kit inverters. A phase distribution with other edge rates needs this ratio checked.
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 0.7 V and ground |
+| d0, d1, d2, d3 | input | full-swing CMOS data, with d3 and d2 changing after the rising edge of ph0 and d1 and d0 after its falling edge |
+| ph0, ph1, ph2, ph3 | input | 2 GHz phases with 50 % duty, ph_i rising at i times 125 ps |
+| out | output | serial data at 8 Gb/s into the tx_pod input (10 fins) |
+
+| group | devices | fins each | reason |
+|---|---|---|---|
+| window select, per window | 3 series NMOS, 3 parallel PMOS | 7 N, 3 P | zero duty error |
+| merge | 4 PMOS, 16 NMOS in four rotated stacks | 3 P, 2 N | equal delay for every window |
+| output buffer | two inverters | 2 N 3 P, then 4 N 6 P | drives the tx_pod input well inside 25 ps |
+
+## tx_pod
+
+The driver has two binary-weighted banks of six bits. A pull-up bit b holds 2^b unit legs, each a PMOS of 16 fins from VDD in series with 1330 ohm (times rscale) to the pad. A pull-down bit b holds 2^b unit legs, each an NMOS of 12 fins to ground in series with 1360 ohm. A bit's legs are drawn as one device of 2^b times the unit fins and one resistor of the unit value over 2^b, with the resistor at the pad. A code bit at 1 turns its legs on, so the impedance falls as the code rises and is close to the unit leg's impedance divided by the code.
+
+The series resistor carries about 70 % of a unit leg's impedance at tt. It spreads only by rscale (1.15 at ss, 0.85 at ff), so the leg's spread from tt to ss falls from 1.5 for a bare PMOS to 1.28. That places 60 ohm at code 32 at tt while code 63 stays under 40 ohm at ss. The leg conductance ratio from ss to ff, from the code 1 sweep, is 1.59 for the pull-up and 1.51 for the pull-down, so 60 ohm falls at code 25 or 26 at ff with a step under 4 %.
+
+The pre-driver buffers din by two inverters into one request gate for each bank. The pull-up request is a NAND2 of data and en, followed by an inverter that drives six NAND2 gates, one per bit, whose second input is the code bit. The pull-down request is an AOI22 that asks for the pull-down bank when en is high and din is low, or when en is low and odt is high, followed by an inverter that drives six NOR2 gates with the inverted code bit. The per-bit gates are scaled with the bit weight (4 N and 3 P fins a unit leg for the pull-up, 4 P and 3 N for the pull-down). Both paths have the same number of stages, and the AOI22's data PMOS (20 fins against 24) balances the pad duty at the 60 ohm code.
+
+| en | odt | din | pull-up bank | pull-down bank | use |
+|---|---|---|---|---|---|
+| 1 | any | 1 | on, code pu | off | drive high |
+| 1 | any | 0 | off | on, code pd | drive low |
+| 0 | 1 | any | off | on, code pd | termination to ground |
+| 0 | 0 | any | off | off | high impedance |
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | VDDQ, which is VDD, and ground |
+| din | input | serial data from tx_mux4, full-swing CMOS, 10 fins of gate |
+| en | input | static, high while the driver drives |
+| odt | input | static, high for termination while en is low |
+| pu0 to pu5 | input | static pull-up code, pu0 the least significant bit, 1 turns a bit on |
+| pd0 to pd5 | input | static pull-down code, pd0 the least significant bit, 1 turns a bit on |
+| pad | inout | to the pad capacitance and the channel |
+
+## Schematic
+
+```
+tx_mux4
+  d0 ph0 ph3 -> NAND3 -> select0 --+
+  d1 ph1 ph0 -> NAND3 -> select1 --+--> NAND4 (four rotated stacks) -> merged -> INV -> INV -> out
+  d2 ph2 ph1 -> NAND3 -> select2 --+
+  d3 ph3 ph2 -> NAND3 -> select3 --+
+
+tx_pod
+  din -> INV -> INV -> data
+  data, en           -> NAND2 -> up_b -> INV -> up     -> NAND2 (up, pu_b)          -> PMOS 16 x 2^b fins -> 1330/2^b ohm -> pad
+  data, en, en_b, odt_b -> AOI22 -> down -> INV -> down_b -> NOR2 (down_b, not pd_b) -> NMOS 12 x 2^b fins -> 1360/2^b ohm -> pad
+```
+
+## Measured figures
+
+The figures come from `python3 bench/driver.py --corner NAME` on the schematics with wires at 1, run once at each corner with ngspice-45. The bench is a testbench of both blocks together. Four kit DFFHQNx1 flops launch a PRBS7 into the data tx_mux4 as ser8to4 does, with d3 and d2 clocked on the rising edge and d1 and d0 on the falling edge of a ph0 copy. The phases come from pulse sources with 15 ps edges through 100 ohm and a kit INVx2 and INVx4 each. A second tx_mux4 at 1010 makes the strobe, whose complement driver takes its input through a kit INVx1.
+
+The impedance is the large-signal ratio (rail - VDDQ/2) / I with the pad held at VDDQ/2 by a source, for every code from 1 to 63. The transients use the codes nearest 60 ohm on the long profile and nearest 120 ohm on the short profile. On the long profile each pad drives 200 fF, channel_strobe, 200 fF and 60 ohm to ground at the far end. On the short profile the data pad drives 200 fF, channel_short and an open 200 fF, and the strobe pads drive 200 fF in parallel with 50 ohm, the incident load of a 50 ohm line. Edges are 20 to 80 %. The mux edges span 0 V to VDD, the settling edge spans 0 V to VDD, and the pad and launch edges span 0 V to the launched level VDD x 50 / (50 + R), with R the pull-up impedance at the code used. Duty error is the mean width of one-UI high pulses less that of one-UI low pulses, at VDD/2 for the mux and at half the launched level for the pad, which is twice the deviation of either pulse from one UI. Energy is taken from the supplies of the blocks over 68 UI of PRBS7 and includes the termination current. It does not include the bench's flops and phase inverters, nor the delay line on the strobe.
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| pull-up, code 63 (ohm) | 30.0 | 38.6 | 24.2 | 40 or less at ss |
+| pull-down, code 63 (ohm) | 30.2 | 37.4 | 24.9 | 40 or less at ss |
+| pull-up, code 32 (ohm) | 59.1 | 75.9 | 47.7 | about 60 at tt |
+| pull-down, code 32 (ohm) | 59.4 | 73.6 | 48.9 | about 60 at tt |
+| pull-up, code 1 (ohm) | 1892 | 2426 | 1527 | 240 reachable at ff |
+| pull-down, code 1 (ohm) | 1902 | 2360 | 1566 | 240 reachable at ff |
+| pull-up code nearest 60 ohm | 32 | 41 | 25 |  |
+| pull-down code nearest 60 ohm | 32 | 39 | 26 |  |
+| pull-up code nearest 120 ohm | 16 | 20 | 13 |  |
+| pull-down code nearest 120 ohm | 16 | 20 | 13 |  |
+| pull-up code nearest 240 ohm | 8 | 10 | 6 |  |
+| pull-down code nearest 240 ohm | 8 | 10 | 7 |  |
+| pull-up step at the 60 ohm code (%) | 3.03 | 2.38 | 3.85 |  |
+| pull-down step at the 60 ohm code (%) | 3.03 | 2.50 | 3.70 |  |
+| codes whose impedance does not fall, both banks | 0 | 0 | 0 | 0 |
+| termination, en low, odt high, code 63 (ohm) | 30.2 | 37.4 | 24.9 |  |
+| pad leakage at high impedance (uA) | 0.0054 | 0.24 | 5.1e-05 |  |
+| mux edge, 20 to 80 % (ps) | 6.5 | 9.2 | 5.1 | 25 or less |
+| mux duty error, strobe (ps) | 0.77 | 1.48 | 0.22 | 3 or less |
+| mux duty error, data (ps) | 0.63 | 1.41 | 0.09 | 3 or less |
+| pad edge, long profile (ps) | 16.9 | 18.5 | 16.8 |  |
+| launch edge, short profile (ps) | 17.0 | 19.7 | 15.8 | 20 or less at ss |
+| settling edge, short profile (ps) | 168 | 171 | 170 |  |
+| pad duty error, short profile (ps) | 3.59 | 6.01 | 2.19 |  |
+| energy, data path (pJ/bit) | 0.259 | 0.233 | 0.283 |  |
+| energy, strobe mux and both drivers (pJ/UI) | 0.631 | 0.566 | 0.690 |  |
+| write energy, data plus one eighth of strobe (pJ/bit) | 0.338 | 0.304 | 0.370 | 0.39 at tt, limit 1.2 |
+
+## Limits and runs not made
+
+The short-profile launch edge is 19.7 ps at ss, inside the budget of 20 ps by less than half a picosecond, and about 10 ps of it is the pad's 200 fF behind the driver in parallel with the 50 ohm line. The settling edge of the short profile into channel_short is near 170 ps at every corner, because the driver at 120 ohm charges about 0.8 pF of pads and line. No driver can meet 20 ps on that measure, so the budget is read here as the launched edge.
+
+At the 120 ohm code the pad duty error grows to 6.01 ps at ss, with the high pulse the shorter. With fewer legs on, the pull-up PMOS works at a larger drain voltage than at its calibration point while the pull-down NMOS works near zero, so the rising pad edge is the slower. The pre-driver is balanced at the 60 ohm code, where the long profile's binding write eye is measured.
+
+The bench was not run with wires at 2, under the mismatch run, on channel_long with its aggressors or in the lane. The strobe share of the energy leaves out the delay line.
