@@ -353,24 +353,28 @@ Xback31 VDD VSS VDD bend31 back31 delay_nand
 * Each unit is a gate input sized so that its wire share matches a coarse node's, and the keeper
 * resistor holds a disconnected unit at the level of the fine node so that a code change does not
 * disturb a held input.
-Xbuffer VDD VSS back0 VDD fine buffer_nand fins_n=35 fins_p=25
+Xbuffer VDD VSS back0 VDD fine buffer_nand fins_n=32 fins_p=23
 Xf0_bar VDD VSS f0 f0_bar inverter fins_n=1 fins_p=1
-Nmn_switch0 fine f0 load0 VSS nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ one unit, small beside the load
+Xf0_true VDD VSS f0_bar f0_true inverter fins_n=1 fins_p=1
+Nmn_switch0 fine f0_true load0 VSS nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ one unit, small beside the load
 Nmp_switch0 fine f0_bar load0 VDD pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ one unit, as the n device
 Rkeep0 fine load0 {2e6/1*rscale}
 Xload0 VDD VSS load0 dummy0 delay_inverter fins_n=8 fins_p=9
-Xf1_bar VDD VSS f1 f1_bar inverter fins_n=1 fins_p=1
-Nmn_switch1 fine f1 load1 VSS nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 2 units, small beside the load
+Xf1_bar VDD VSS f1 f1_bar inverter fins_n=2 fins_p=2
+Xf1_true VDD VSS f1_bar f1_true inverter fins_n=2 fins_p=2
+Nmn_switch1 fine f1_true load1 VSS nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 2 units, small beside the load
 Nmp_switch1 fine f1_bar load1 VDD pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 2 units, as the n device
 Rkeep1 fine load1 {2e6/2*rscale}
 Xload1 VDD VSS load1 dummy1 delay_inverter fins_n=16 fins_p=18
-Xf2_bar VDD VSS f2 f2_bar inverter fins_n=1 fins_p=1
-Nmn_switch2 fine f2 load2 VSS nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 4 units, small beside the load
+Xf2_bar VDD VSS f2 f2_bar inverter fins_n=4 fins_p=4
+Xf2_true VDD VSS f2_bar f2_true inverter fins_n=4 fins_p=4
+Nmn_switch2 fine f2_true load2 VSS nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 4 units, small beside the load
 Nmp_switch2 fine f2_bar load2 VDD pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 4 units, as the n device
 Rkeep2 fine load2 {2e6/4*rscale}
 Xload2 VDD VSS load2 dummy2 delay_inverter fins_n=32 fins_p=36
-Xf3_bar VDD VSS f3 f3_bar inverter fins_n=1 fins_p=1
-Nmn_switch3 fine f3 load3 VSS nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ 8 units, small beside the load
+Xf3_bar VDD VSS f3 f3_bar inverter fins_n=8 fins_p=8
+Xf3_true VDD VSS f3_bar f3_true inverter fins_n=8 fins_p=8
+Nmn_switch3 fine f3_true load3 VSS nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ 8 units, small beside the load
 Nmp_switch3 fine f3_bar load3 VDD pmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ 8 units, as the n device
 Rkeep3 fine load3 {2e6/8*rscale}
 Xload3 VDD VSS load3 dummy3 delay_inverter fins_n=64 fins_p=72
@@ -570,15 +574,19 @@ Cw_back31 back31 VSS {cwire*wires}
 Cw_forward32 forward32 VSS {cwire*wires}
 Cw_fine fine VSS {cwire*wires}
 Cw_f0_bar f0_bar VSS {cwire*wires}
+Cw_f0_true f0_true VSS {cwire*wires}
 Cw_load0 load0 VSS {cwire*wires}
 Cw_dummy0 dummy0 VSS {cwire*wires}
 Cw_f1_bar f1_bar VSS {cwire*wires}
+Cw_f1_true f1_true VSS {cwire*wires}
 Cw_load1 load1 VSS {2*cwire*wires}
 Cw_dummy1 dummy1 VSS {cwire*wires}
 Cw_f2_bar f2_bar VSS {cwire*wires}
+Cw_f2_true f2_true VSS {cwire*wires}
 Cw_load2 load2 VSS {4*cwire*wires}
 Cw_dummy2 dummy2 VSS {cwire*wires}
 Cw_f3_bar f3_bar VSS {cwire*wires}
+Cw_f3_true f3_true VSS {cwire*wires}
 Cw_load3 load3 VSS {8*cwire*wires}
 Cw_dummy3 dummy3 VSS {cwire*wires}
 Cw_out out VSS {cwire*wires}

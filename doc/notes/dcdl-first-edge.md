@@ -1,3 +1,3 @@
-# dcdl first edge after idle
+# dcdl fine switches driven too slowly
 
-The first bench dcdl run at tt reported 16.2 to 18.2 fine steps a coarse step and boundary steps of 2.4 ps, against 16.2 and 1.1 ps from the fine sweep. The first edge after an idle input came out about 1.2 ps later than the edges after it. The cause was the keeper resistors of the fine units, 200 kohm a unit, which held each disconnected unit at the idle level of the fine node and so fought the first transition of the fine node through 13 kohm in all at fine code 0. The keepers were raised to 2 Mohm a unit, which keeps the held-input protection (a unit settles to the idle level within about 10 ns of the last edge) and cuts the pull on the first edge tenfold. The run that showed it is bench dcdl at tt with single wires, before and after the change.
+Bench dcdl changes the fine code between clock edges, and its first full runs at tt reported 16.2 to 19.0 fine steps a coarse step and a largest step of 3.1 ps, against about 16.2 and 1.1 ps from static codes. The fine step into code 8 was 0.57 ps and the next one 1.5 ps, so a load switched in shortly before an edge was not yet fully on. One 1-fin inverter drove the p gates of up to 16 switch fins, and the n gates hung on the code pins, so the switches of the upper bits turned on over tens of picoseconds. Each fine bit now has an inverter pair of 2^k fins inside the block, which drives both gates of its switches, and the bench applies each fine code 85 ps ahead of the edge it is for. Raising the unit keepers from 200 kohm to 2 Mohm had been tried first and did not help. The runs that showed it are bench dcdl at tt with single wires before and after the change, in the dcdl run folder.

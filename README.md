@@ -1,0 +1,50 @@
+# dunstrobe
+
+dunstrobe is the DQ data slice of an LPDDR-class DRAM interface for an edge-inference SoC. It carries one DQ bit at 8 Gb/s with the byte's differential strobe, on ASAP7 FinFETs at 0.7 V, and serves a package-on-package route and a board trace to a discrete DRAM, chosen by register profile. The design is pre-layout: circuits are hand-written ngspice subcircuits on the kit's predictive models, and figures come from schematic simulations unless stated otherwise. Its driver impedance is calibrated against an off-chip 60 ohm resistor by a comparator whose offset is cancelled first.
+
+## Block diagram
+
+```
+ write  word (logic) -> kit flops as ser8to4 -> tx_mux4 -> tx_pod ----------------------> DQ pad -> long channel -> DRAM
+        framed 1010  -> kit flops as ser8to4 -> tx_mux4 -> dcdl -> split -> tx_pod x2 ---> DQS_t/DQS_c pads -> strobe channels -> DRAM
+ read   DQ pad (tx_pod pull-down as termination) -> rx_preamp (vs vref_dac) -> rx_gain -> rx_slicer x4 -> q0..q3
+        DQS pads -> rx_preamp -> rx_gain -> rx_squarer -> read gate -> dcdl -> rx_div -> rph0..rph3 (slicer clocks)
+ cal    cal_dac (centred on VDDQ/2) and cal_comp, tx_pod replicas, ZQ 60 ohm off chip; cal_engine (SystemVerilog) closes the loop
+```
+
+The levels dq_slice, strobe_slice and cal_slice (analog/) instantiate the leaf blocks. Each leaf is one subcircuit file under analog/ with the reason for each device size beside it.
+
+## Results
+
+Every figure below comes from a schematic simulation in ngspice at the typical corner unless the row says otherwise. "Run" names the command that made it. The limits are the specification's, and signoff/pending lists every figure not yet met or not yet built.
+
+RESULTS_TABLE
+
+## Getting started
+
+Two commands do all the set-up on a fresh machine. The first runs the whole lane at the typical corner (calibration on transistors, PRBS7 written and read back through pads and the long channel) and prints its figures. The second installs the Python packages and passes the tests.
+
+```
+make lane
+make test
+```
+
+`make signoff` runs the project's sign-off, `signoff run signoff/dunstrobe.toml`, which CI runs whole on every landing. signoff is a tool that the project needs, installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending. `make cal`, `make dcdl` and `make divider` run one bench at one corner (CORNER=ss or ff selects another).
+
+The project needs ngspice 45 with OSDI and XSPICE d_cosim, Icarus Verilog, the ASAP7 kit under $PDK_ROOT, GNU make and Python 3.11 with the packages in requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest).
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| analog/ | leaf blocks and the three slice levels, ngspice subcircuits |
+| rtl/ | cal_engine, synthesisable SystemVerilog |
+| bench/ | benches (lane, cal, dcdl, divider, driver, receiver, slicer), the DRAM model and the generated channel ladders |
+| budget/ | link budget and channel generator (numpy, scikit-rf) |
+| dunstrobe/ | Python measurement code used by the benches, with its tests under tests/ |
+| doc/ | datasheet sections of each block, design review, design-failure notes and plots |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+
+## Datasheet
+
+The block sections are doc/driver.md, doc/dcdl.md, doc/receiver.md, doc/slicer.md, doc/divider.md, doc/calibration.md, doc/channels.md and doc/dram_model.md. doc/lane.md describes the lane bench. doc/design_review.rst keeps the review findings and the tests that cover them, and doc/notes/ holds one note for each design failure met, with its cause and fix.

@@ -1,0 +1,59 @@
+# Delay line (dcdl)
+
+dcdl delays a 4 GHz strobe by a 9-bit code. One instance delays the transmit strobe after its tx_mux4, and another delays the received strobe ahead of rx_div. A loopback select at the input picks the strobe, 32 NAND2 elements set the coarse delay, and a buffer with a 4-bit binary switched load sets the fine delay. The line is non-inverting and every code is static during a burst.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| VDD, VSS | supply | 0.7 V core supply and ground |
+| in | in | received strobe (or transmit strobe in the transmit instance) |
+| alt | in | transmit strobe for loopback |
+| sel | in | loopback select, high passes alt, low passes in |
+| c0 to c4 | in | coarse code, c4 the most significant bit |
+| f0 to f3 | in | fine code, f3 the most significant bit |
+| out | out | delayed strobe, same polarity as the selected input |
+
+## Structure
+
+The select is three NAND2 gates, and the last of them drives the first element as every element drives the next. Each coarse element holds three NAND2 gates: a forward gate that passes the edge on to the next element, a turn gate that sends it back, and a return gate on the path back to the output. Coarse code c passes the edge through the forward gates of elements 0 to c-1, turns it in element c and returns it through the return gates of elements c to 0. Each code step therefore adds one forward and one return gate, and the two gates switch in the same direction, so steps alternate between two falling and two rising gate transitions. The NAND2 gates are lvt with 4 n fins in the stack and 5 p fins, which makes the two kinds of step equal within about 1.5 %.
+
+Each element has two controls, pass (forward gate enabled) and turn (turn gate enabled). A decoder inside the block forms them from c0 to c4 with a two-level predecode, and element 31 is tied to turn. Every control gate has a footer resistor (60 kohm) and a 0.5 fF capacitor, so its output rises fast and falls slowly. An element therefore passes through the state with both controls high whenever it changes, and never through the state with both low. With both high, an element whose forward input sits high holds its return output high whatever the rest of the line does, so a code change cannot disturb a held input at either level, including a change between any two codes and through the intermediate codes of skewed code bits.
+
+The return output drives a buffer, a stacked rvt NAND2 of 35 n fins and 25 p fins with its second input tied high, whose output is the fine node. Fine bit k connects 2^k units to the fine node through a transmission gate of two fins a unit, whose two gates an inverter pair of 2^k fins drives. A unit is the gate input of an lvt inverter of 8 n and 9 p fins and one wire load, which gives it the same share of wire as a coarse node, so the ratio of coarse to fine step holds when the wire load doubles. The rvt buffer slows at the slow corner slightly more than the lvt elements do, which cancels the drift that the switches bring. A 2 Mohm resistor for each unit keeps a disconnected unit at the fine node's level, so that switching a unit in while the input is held does not disturb the fine node. A unit reaches that level within about 10 ns of the last edge, so a fine code should change no sooner after a burst. An lvt inverter of 4 n and 4 p fins drives the output.
+
+```
+        sel                        c4..c0 -> predecode -> pass0..30, turn0..30 (slow fall)
+         |
+ in  --[NAND]--+
+ alt --[NAND]--+--[NAND]-- forward0 --[F0]-- forward1 --[F1]-- ... --[F30]-- forward31 --[F31]-- (tied off)
+                              |                 |                               |
+                            [T0]              [T1]                           [T31]
+                              |                 |                               |
+ out --<INV]--fine--<NAND]-- back0 ---[R0]--- back1 ---[R1]--- ... ---[R30]--- back31 ---[R31]--- VDD
+               |
+               +--TG(f0)--1 unit   +--TG(f1)--2 units   +--TG(f2)--4 units   +--TG(f3)--8 units
+```
+
+## Codes
+
+| code | path |
+|---|---|
+| coarse c | forward gates of elements 0 to c-1, turn gate of element c, return gates of elements c to 0 |
+| element i < c | pass high, turn low |
+| element i >= c | pass low, turn high (element 31 always) |
+| fine f | f units switched onto the fine node, binary weighted by f3 to f0 |
+
+The delay rises with the code word 16 c + f, which the registers hold as tx_delay and rx_delay.
+
+## Results
+
+Bench dcdl measures every coarse code at fine codes 0 and 15 and every fine code at coarse codes 0 and 31, on the schematic, with a 4 GHz clock driven through a kit INVx2_ASAP7_75t_R into each instance and each output loaded with 1 fF and a kit INVx2_ASAP7_75t_R. The delay is taken between the rising edges of the line input and output at VDD/2.
+
+RESULTS_TABLE
+
+## Integration
+
+Decks that hold dcdl must start with uic and ramp the supply from zero, because the operating point of the block does not converge in ngspice. The power-up state of the line then reaches the output about one line delay after the supply, so the first clock edge must follow at least that long after the ramp, or the edges must be taken near their expected arrival as bench dcdl does. The select and the line add their delay only for the selected input, and an unselected input may toggle.
+
+NOTES_LIST
