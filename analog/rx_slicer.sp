@@ -2,8 +2,8 @@
 .param fin_area=1.08e-15 fin_perimeter=8e-8
 
 * input short switch
-Nshort_n inp short inn VSS nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: shorts the inputs across the whole common mode range
-Nshort_p inp short_bar inn VDD pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: helps Nshort_n at 0.5 V common mode
+Nshort_n inp short inn VSS nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: 1.8 kohm with Nshort_p at 0.5 V, a quarter of that with a lane's four slicers
+Nshort_p inp short_bar inn VDD pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: carries the switch at the top of the common-mode range
 Nshort_invert_n short_bar short VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: static control
 Nshort_invert_p short_bar short VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: static control
 

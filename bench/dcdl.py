@@ -28,8 +28,9 @@ def rising_edges(count):
 
 
 def switch_times(estimate, count):
-    """Instants at which the fine code for each rising edge is applied, midway
-    between the output's previous falling edge and the rising edge it is for."""
+    """Instants at which the fine code for each rising edge is applied, after the
+    output's previous falling edge and LEAD ahead of the rising edge it is for,
+    so that the switches of the fine stage are fully on when the edge arrives."""
     return [t + estimate - LEAD for t in rising_edges(count)]
 
 

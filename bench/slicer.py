@@ -17,6 +17,7 @@ SOURCE_OHMS = {"rx_slicer": 1500, "cal_comp": 5000}
 PERIOD = {"rx_slicer": 500e-12, "cal_comp": 1000e-12}
 CLOCK_EDGE = 15e-12
 FIRST_RISE = 200e-12
+SUPPLY_RAMP = 50e-12
 MID_CODE = 16
 CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 
@@ -25,9 +26,10 @@ def deck(corner, block, common_mode, levels, code=MID_CODE, short=False, save=""
     """One transient with the input differential stepped once an evaluation.
 
     The differential changes 100 ps after each clock fall, so every level has
-    settled through the source resistance before the next rise. The shunt of
-    1e15 ohm on every node is needed at ff, where the operating point of the
-    trim varactors (drain tied to source) is otherwise lost for some input levels."""
+    settled through the source resistance before the next rise. The run starts
+    from zero with the supply and trim levels ramped in the first 50 ps, because at
+    ff ngspice can fail to find the operating point of the trim varactors, whose
+    drain is tied to their source."""
     period = PERIOD[block]
     vdd = corner.vdd
     stop = FIRST_RISE + len(levels) * period + 50e-12
@@ -38,7 +40,7 @@ def deck(corner, block, common_mode, levels, code=MID_CODE, short=False, save=""
         positive.ramp(change, 10e-12, common_mode + level / 2)
         negative.ramp(change, 10e-12, common_mode - level / 2)
     lines = [corner.preamble(), kit.cells(CELLS),
-             "Vsupply VDD 0 {vdd}",
+             f"Vsupply VDD 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd:g})",
              f"Vclock clock_source 0 pulse(0 {vdd:g} {FIRST_RISE - 30e-12:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g}"
              f" {period / 2 - CLOCK_EDGE:.6g} {period:.6g})",
              "Xclock_first 0 VDD clock_source clock_middle INVx2_ASAP7_75t_R",
@@ -50,8 +52,8 @@ def deck(corner, block, common_mode, levels, code=MID_CODE, short=False, save=""
              f"Rsource_n source_n inn {SOURCE_OHMS[block]}"]
     if block == "rx_slicer":
         bits = [(code >> k) & 1 for k in range(5)]
-        lines.append(f"Vshort short 0 {vdd if short else 0:g}")
-        lines += [f"Vtrim{k} trim{k} 0 {vdd * bit:g}" for k, bit in enumerate(bits)]
+        lines.append(f"Vshort short 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd if short else 0:g})")
+        lines += [f"Vtrim{k} trim{k} 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd * bit:g})" for k, bit in enumerate(bits)]
         lines += ["Xdut VDD 0 inp inn clk short trim0 trim1 trim2 trim3 trim4 q qb rx_slicer",
                   "Xload_q 0 VDD q q_load INVx1_ASAP7_75t_R",
                   "Xload_qb 0 VDD qb qb_load INVx1_ASAP7_75t_R"]
@@ -60,7 +62,7 @@ def deck(corner, block, common_mode, levels, code=MID_CODE, short=False, save=""
         lines += ["Xdut VDD 0 inp inn clk q cal_comp",
                   "Xload_q 0 VDD q q_load INVx1_ASAP7_75t_R"]
         probes = "v(clk) v(q) v(xdut.qb) i(Vclock_sense)"
-    lines += [".option rshunt=1e15", f".tran 1p {stop:.6g}", ".control", "run", "set wr_singlescale",
+    lines += [f".tran 1p {stop:.6g} uic", ".control", "run", "set wr_singlescale",
               f"wrdata {save} {probes}", "echo dunstrobe_run_complete", ".endc", ".end"]
     return f"{block} ramp\n" + "\n".join(lines) + "\n"
 

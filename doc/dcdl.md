@@ -50,10 +50,21 @@ The delay rises with the code word 16 c + f, which the registers hold as tx_dela
 
 Bench dcdl measures every coarse code at fine codes 0 and 15 and every fine code at coarse codes 0 and 31, on the schematic, with a 4 GHz clock driven through a kit INVx2_ASAP7_75t_R into each instance and each output loaded with 1 fF and a kit INVx2_ASAP7_75t_R. The delay is taken between the rising edges of the line input and output at VDD/2.
 
-RESULTS_TABLE
+RESULTS_MARK
+| corner | wires | range (ps) | largest fine step (ps) | largest step (ps) | reversals | coarse step (ps) | fine steps a coarse step | delay at code 0 (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 466.2 | 0.99 | 1.22 | 0 | 14.47 to 14.74 | 15.83 to 16.35 | 52.1 | 1694 |
+| tt | 2 | not run | | | | | | | |
+| ss | 1 | not run | | | | | | | |
+| ss | 2 | not run | | | | | | | |
+| ff | 1 | not run | | | | | | | |
+| ff | 2 | not run | | | | | | | |
+RESULTS_END
 
 ## Integration
 
-Decks that hold dcdl must start with uic and ramp the supply from zero, because the operating point of the block does not converge in ngspice. The power-up state of the line then reaches the output about one line delay after the supply, so the first clock edge must follow at least that long after the ramp, or the edges must be taken near their expected arrival as bench dcdl does. The select and the line add their delay only for the selected input, and an unselected input may toggle.
+Decks that hold dcdl must start with uic and ramp the supply from zero, because the operating point of the block does not converge in ngspice. The power-up state of the line can then reach the output as a pulse up to one line delay after the ramp, so a bench must ignore output edges until then or look for each edge near its expected arrival, as bench dcdl does. The select and the line add their delay only for the selected input, and an unselected input may toggle.
 
-NOTES_LIST
+The delay at code 0 is the insertion delay of the select, the turn of element 0 and the fine stage with no unit switched in. The output driver is an lvt inverter of 4 n and 4 p fins, sized for 1 fF of wire and one kit inverter. With the swapped fine-weight fault applied, bench dcdl at tt with single wires reports 4 reversals, the fine steps from code 3 to 4 (-2.6 ps) and from 11 to 12 (-2.8 ps) at coarse codes 0 and 31.
+
+One bench dcdl run costs about 28 CPU minutes at tt (15 minutes on two processes), because each instance holds 804 BSIM-CMG devices and every code needs its own transient of one line delay. The glitch check of bench dcdl_glitch (code changes through intermediate codes with the input held low and high) has not been run.
