@@ -18,7 +18,25 @@ The levels dq_slice, strobe_slice and cal_slice (analog/) instantiate the leaf b
 
 Every figure below comes from a schematic simulation in ngspice at the typical corner unless the row says otherwise. "Run" names the command that made it. The limits are the specification's, and signoff/pending lists every figure not yet met or not yet built.
 
-RESULTS_TABLE
+| figure | limit | result | source | run |
+|---|---|---|---|---|
+| PRBS7 bit errors, write and read, long profile | 0 | write 0 of 128 at tt and at ss; read 4 of 128 wrong at tt and 14 of 128 at ss | schematic | bench lane, tt and ss (sign-off run of .ci/run) |
+| bits compared, write plus read | 254 or more | 256 at tt | schematic | bench lane, tt |
+| write eye height at the DRAM pad, long channel | 60 mV or more | 109.0 mV at tt, 91.1 mV at ss | schematic | bench lane, tt and ss |
+| write eye width at the DRAM pad, long channel | 0.45 UI or more | 0.720 UI at tt, 0.599 UI at ss | schematic | bench lane, tt and ss |
+| write energy, DQ path plus one eighth of the strobe | 1.2 pJ/bit or less | 0.368 pJ/bit at tt | schematic | bench lane, tt |
+| read sampling margin (reported) | none | 2.96 ps at tt | schematic | bench lane, tt |
+| lane CPU time per simulated bit | none | 9.6 s at tt, calibration included, on a loaded machine | schematic | bench lane, tt |
+| pull-up impedance after calibration | 54 to 66 ohm | 61.03 ohm at tt | schematic | bench cal, tt |
+| pull-down impedance after calibration | 54 to 66 ohm | 61.34 ohm at tt | schematic | bench cal, tt |
+| read termination, both profiles | 54 to 66 ohm | 61.34 ohm at tt | schematic | bench cal, tt |
+| short-profile driver (reported against 108 to 132 ohm) | none | 118.24 ohm at tt | schematic | bench cal, tt |
+| comparator residual after the null, at the ZQ pin | none | -1.38 mV at tt | schematic | bench cal, tt |
+| receive phase error, wires 1 and 2 (reported) | none | 0.39 and 0.33 ps at tt, 0.50 and 0.73 ps at ss, 0.70 and 0.71 ps at ff | schematic | bench divider |
+| delay line range, fine step, reversals | 187.5 ps, 3 ps, 0 | 466 ps, 0.99 ps, 0 at tt, wires 1 | schematic | python3 bench/dcdl.py --corner tt |
+| driver code 63 at ss, pull-up and pull-down | 40 ohm or less | 38.6 and 37.4 ohm | schematic | python3 bench/driver.py --corner ss |
+
+Corner results not in the table are in signoff/pending with their reason. The read errors come from the computed receive delay code, which samples about 21 ps late (doc/notes/lane-read-sampling-point.md). The calibration loop does not reach an operating point at ff, so bench cal and bench lane give no figure there yet. The real-number model, the mismatch run, the logic and its flow are not built. The lane proves no error rate: it compares 256 bits, and ngspice's devices are noiseless in a transient.
 
 ## Getting started
 
