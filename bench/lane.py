@@ -125,7 +125,11 @@ def ramp(value):
 
 def simulate(corner, codes, plan, folder, name):
     spice.run(deck(corner, codes, plan, name), folder, name)
-    saved = SAVED[plan.direction]
+    return load(folder, name, plan.direction)
+
+
+def load(folder, name, direction):
+    saved = SAVED[direction]
     data = np.loadtxt(Path(folder) / f"{name}.txt", skiprows=1)
     if data.ndim != 2 or data.shape[1] != len(saved) + 1:
         raise spice.SimulationError(f"{name}.txt has {data.shape} values, {len(saved) + 1} columns expected")
@@ -183,7 +187,6 @@ def pilot_figures(write, read_wave, read_plan, vdd):
     toggle = read.start - 2 * UI
     channel = first_after(lane.crossings(time, pad, 0.0, +1), toggle) - toggle
     slicer = read_wave["v(xdq_read.gainp)"] - read_wave["v(xdq_read.gainn)"]
-    data_edge = first_after(lane.crossings(time, slicer, 0.0, +1), read.start)
     inside = (time > read.start) & (time < read.start + len(read.bits) * UI)
     levels = read_wave["v(dq_pad)"][inside]
     phase_edges = np.concatenate([lane.crossings(time, read_wave[name], vdd / 2, +1) for name in PHASES])
@@ -192,7 +195,7 @@ def pilot_figures(write, read_wave, read_plan, vdd):
         raise spice.SimulationError(f"pilot read gave {phase_edges.size} divider edges, 4 or more expected")
     angle = np.angle(np.mean(np.exp(2j * np.pi * (phase_edges - read.start) / UI)))
     return {"write_lag": strobe_edge - dq_edge, "channel_delay": channel,
-            "data_delay": data_edge - read.start, "strobe_phase": (angle / (2 * np.pi) * UI) % UI,
+            "data_delay": lane.data_delay(time, slicer, read.start, 2), "strobe_phase": (angle / (2 * np.pi) * UI) % UI,
             "read_high": float(levels.max()), "read_low": float(levels.min()),
             "vref_measured": float(np.median(read_wave["v(xdq_read.vref)"][inside]))}
 
@@ -273,14 +276,41 @@ def read_plan(bits, channel_delay):
                 reads=[first, second], direction="read")
 
 
+def write_eye_of(wave, sent):
+    """Bits stored by the DRAM sampler and the write eye at the DRAM pad."""
+    samples = dram.sample(wave["time"], wave["v(dram_dq)"], wave["v(dram_dqs_t)"], wave["v(dram_dqs_c)"],
+                          start=(LEAD_UI - 2) * UI, count=WRITE_BITS)
+    stored = [int(b) for b in samples.bits]
+    return stored, eye.measure(wave["time"], wave["v(dram_dq)"], samples.vref, samples.times, bits=np.asarray(sent))
+
+
+def draw_write_eye(write_eye, corner, folder):
+    from dunstrobe import plots
+    plots.eye_png(write_eye, Path(folder) / f"lane_write_eye_{corner.name}.png",
+                  f"write eye at the DRAM pad, transistors, {corner.name}, "
+                  f"{write_eye.height_mv:.0f} mV, {write_eye.width_ui:.2f} UI")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--wires", type=float)
     parser.add_argument("--folder")
+    parser.add_argument("--plots", help="draw the write eye into this folder")
+    parser.add_argument("--redraw", action="store_true",
+                        help="only draw the write eye from the write waveforms already in --folder")
     args = parser.parse_args()
     corner = Corner(args.corner, wires=args.wires, folder=args.folder)
     folder = corner.folder
+    if args.redraw:
+        if not args.plots:
+            parser.error("--redraw needs --plots")
+        sent = prbs.prbs7(WRITE_BITS)
+        stored, write_eye = write_eye_of(load(folder, "write", "write"), sent)
+        draw_write_eye(write_eye, corner, args.plots)
+        print(f"write_errors = {lane.errors(stored, sent)}")
+        print(f"write_eye_mv = {write_eye.height_mv:.2f}")
+        return
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     # calibration on transistors
@@ -304,11 +334,10 @@ def main():
     plan = write_plan(sent, codes["write_offset"], figures["channel_delay"])
     wave = simulate(corner, codes, plan, folder, "write")
     time = wave["time"]
-    samples = dram.sample(time, wave["v(dram_dq)"], wave["v(dram_dqs_t)"], wave["v(dram_dqs_c)"],
-                          start=(LEAD_UI - 2) * UI, count=WRITE_BITS)
-    stored = [int(b) for b in samples.bits]
+    stored, write_eye = write_eye_of(wave, sent)
     write_errors = lane.errors(stored, sent)
-    write_eye = eye.measure(time, wave["v(dram_dq)"], samples.vref, samples.times, bits=np.asarray(sent))
+    if args.plots:
+        draw_write_eye(write_eye, corner, args.plots)
     window = (LEAD_UI * UI + 100e-12, (LEAD_UI + 127) * UI + 100e-12)
     dq_energy = energy.per_bit(time, -wave["i(vsupply_dq)"], corner.vdd, *window, 127)
     strobe_energy = energy.per_bit(time, -wave["i(vsupply_dqs)"], corner.vdd, *window, 127)
@@ -328,7 +357,7 @@ def main():
         read_errors += lane.errors(received, read.bits)
         read_bits += len(read.bits)
         inside = [s for s in samples_read if first_centre - UI / 2 <= s[0] < first_centre + (len(read.bits) - 0.5) * UI]
-        margins.append(lane.sampling_margin(inside, time, slicer))
+        margins.append(lane.sampling_margin(inside, first_centre, read.bits, time, slicer))
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     bits = WRITE_BITS + read_bits

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation. Findings R1 to R9 came
-from the first review and C1 to C4 from a second one. Each row gives the failing case, its
+from the first review and C1 to C4 from a second one. L9 comes from the review of the first
+landing, whose other findings are listed in signoff/pending until they are repaired. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it. A run named here is a bench of
 signoff/dunstrobe.toml or a pytest test under tests/. "Not built" means that the part that the
 test needs does not exist yet, and the case stands in signoff/pending.
@@ -104,3 +105,10 @@ test needs does not exist yet, and the case stands in signoff/pending.
      - rx_div has phase buffers sized for eight slicer clocks and the deserialiser's clock pins.
      - Bench divider loads each phase with eight slicers and sixteen flop clock pins. The lane
        carries one DQ and does not yet add the other seven DQs' load.
+   * - L9
+     - The read margin was the distance to the nearest crossing of the slicer input, so a sample
+       past its crossing counted as margin and 2.96 ps was printed with 4 bits wrong.
+     - Serious
+     - The margin is signed inside the bit's own eye, negative where the slicer input has the
+       wrong sign for the bit sent.
+     - tests/test_lane.py (a sample past its edge, on either side, and a flipped bit).

@@ -167,17 +167,52 @@ def errors(received, sent):
     return sum(1 for r, s in zip(received, sent) if r is None or r != int(s))
 
 
-def sampling_margin(samples, time, signal, count_window=UI):
-    """Smallest distance from a sampling instant to a zero crossing of the slicer input."""
+def data_delay(time, signal, start, high_bits):
+    """Delay of a burst that starts with high_bits ones and then zeros, from start to its data edges.
+
+    A threshold away from the middle of the levels makes rising edges cross late
+    and falling edges early by the same time, so the delay is the mean of the
+    first rising edge and the falling edge that follows it."""
+    rising = crossings(time, signal, 0.0, +1)
+    rising = rising[rising > start]
+    if rising.size == 0:
+        raise ValueError(f"no rising data edge after {start:.4g} s")
+    falling = crossings(time, signal, 0.0, -1)
+    falling = falling[falling > rising[0]]
+    if falling.size == 0:
+        raise ValueError(f"no falling data edge after {rising[0]:.4g} s")
+    width = falling[0] - rising[0]
+    if abs(width - high_bits * UI) > UI / 2:
+        raise ValueError(f"first high run lasts {width * 1e12:.1f} ps, {high_bits} UI expected")
+    return 0.5 * ((rising[0] - start) + (falling[0] - start - high_bits * UI))
+
+
+def sampling_margin(samples, first_centre, sent, time, signal):
+    """Smallest signed distance from a sampling instant to a zero crossing of the slicer input.
+
+    A sample taken where the slicer input has the sign of the bit sent counts
+    the distance to the nearest crossing as margin; one taken past its crossing
+    counts it as negative. Samples are mapped to bits by the eye centres, bit k
+    at first_centre + k * UI."""
     edges = crossings(time, signal, 0.0)
     if edges.size == 0:
         raise ValueError("slicer input never crosses zero")
-    worst = np.inf
+    worst, judged = np.inf, 0
     for instant, _ in samples:
+        k = int(np.floor((instant - first_centre) / UI + 0.5))
+        if not 0 <= k < len(sent):
+            continue
+        judged += 1
+        right_sign = (np.interp(instant, time, signal) > 0) == bool(sent[k])
         near = np.abs(edges - instant)
-        near = near[near <= count_window]
-        if near.size:
-            worst = min(worst, float(near.min()))
+        near = near[near <= UI]
+        if right_sign:
+            if near.size:
+                worst = min(worst, float(near.min()))
+        else:
+            worst = min(worst, -float(near.min()) if near.size else -UI)
+    if judged == 0:
+        raise ValueError("no sample falls on a bit of the burst")
     if not np.isfinite(worst):
         raise ValueError("no slicer input crossing within a UI of any sample")
     return worst

@@ -82,16 +82,74 @@ def test_errors_counts_flips_and_missing():
 
 def test_sampling_margin_picks_the_nearer_edge_either_side():
     time = np.arange(0, 2e-9, 0.1e-12)
-    signal = np.where((time > 0.5e-9) & (time < 0.9e-9), 1.0, -1.0)
+    signal = np.where((time > 0.5e-9) & (time < 0.875e-9), 1.0, -1.0)
+    first_centre = 0.5e-9 + UI / 2
+    sent = [1, 1, 1, 0]
     left = [(0.5e-9 + 30e-12, 1)]
-    right = [(0.9e-9 - 20e-12, 1)]
-    assert lane.sampling_margin(left, time, signal) == pytest.approx(30e-12, abs=0.2e-12)
-    assert lane.sampling_margin(right, time, signal) == pytest.approx(20e-12, abs=0.2e-12)
-    assert lane.sampling_margin(left + right, time, signal) == pytest.approx(20e-12, abs=0.2e-12)
-    assert lane.sampling_margin(right + left, time, signal) == pytest.approx(20e-12, abs=0.2e-12)
+    right = [(0.875e-9 - 20e-12, 1)]
+    assert lane.sampling_margin(left, first_centre, sent, time, signal) == pytest.approx(30e-12, abs=0.2e-12)
+    assert lane.sampling_margin(right, first_centre, sent, time, signal) == pytest.approx(20e-12, abs=0.2e-12)
+    assert lane.sampling_margin(left + right, first_centre, sent, time, signal) == pytest.approx(20e-12, abs=0.2e-12)
+    assert lane.sampling_margin(right + left, first_centre, sent, time, signal) == pytest.approx(20e-12, abs=0.2e-12)
+
+
+def test_sampling_margin_is_negative_past_the_edge():
+    time = np.arange(0, 2e-9, 0.1e-12)
+    signal = np.where((time > 0.5e-9) & (time < 0.75e-9), 1.0, -1.0)
+    sent = [1, 1, 0, 0]
+    # centres computed 20 ps late
+    first_centre = 0.5e-9 + UI / 2 + 20e-12
+    late = [(0.75e-9 + 11e-12, 1)]
+    assert lane.sampling_margin(late, first_centre, sent, time, signal) == pytest.approx(-11e-12, abs=0.2e-12)
+    # centres computed 20 ps early
+    early = [(0.5e-9 - 7e-12, 0)]
+    assert lane.sampling_margin(early, first_centre - 40e-12, sent, time, signal) == pytest.approx(-7e-12, abs=0.2e-12)
+    good = [(0.5e-9 + 60e-12, 1)]
+    assert lane.sampling_margin(good + late, first_centre, sent, time, signal) < 0
+    assert lane.sampling_margin(late + good, first_centre, sent, time, signal) < 0
+    flipped = [1 - b for b in sent]
+    assert lane.sampling_margin(good, first_centre, flipped, time, signal) == pytest.approx(-60e-12, abs=0.2e-12)
 
 
 def test_sampling_margin_without_crossing_raises():
     time = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(ValueError):
-        lane.sampling_margin([(0.5e-9, 1)], time, np.ones_like(time))
+        lane.sampling_margin([(0.5e-9, 1)], 0.5e-9, [1], time, np.ones_like(time))
+
+
+def test_sampling_margin_with_no_sample_on_the_burst_raises():
+    time = np.arange(0, 2e-9, 0.1e-12)
+    signal = np.where(time > 0.5e-9, 1.0, -1.0)
+    with pytest.raises(ValueError):
+        lane.sampling_margin([(1.9e-9, 1)], 0.5e-9, [1, 1], time, signal)
+
+
+def burst(time, start, delay, edge, bits):
+    """Slicer input of a burst with linear edges of 20 to 80 % time edge, levels -1 and +1."""
+    level = np.full_like(time, -1.0)
+    for k, bit in enumerate(bits):
+        level[time >= start + delay + k * UI] = 1.0 if bit else -1.0
+    ramp = int(round(edge / 0.6 / (time[1] - time[0])))
+    kernel = np.ones(ramp) / ramp
+    padded = np.concatenate([np.full(ramp, level[0]), level])
+    return np.convolve(padded, kernel)[ramp + ramp // 2:ramp + ramp // 2 + time.size]
+
+
+def test_data_delay_cancels_the_threshold_offset():
+    time = np.arange(0, 3e-9, 0.1e-12)
+    start, delay = 0.4e-9, 287e-12
+    signal = burst(time, start, delay, 30e-12, [1, 1, 0, 0] * 2)
+    assert lane.data_delay(time, signal, start, 2) == pytest.approx(delay, abs=0.3e-12)
+    offset = signal - 0.4
+    assert lane.data_delay(time, offset, start, 2) == pytest.approx(delay, abs=0.3e-12)
+    first_rise = lane.crossings(time, offset, 0.0, +1)[0] - start
+    assert first_rise - delay > 5e-12
+
+
+def test_data_delay_rejects_a_wrong_pattern():
+    time = np.arange(0, 3e-9, 0.1e-12)
+    signal = burst(time, 0.4e-9, 200e-12, 30e-12, [1, 0, 1, 0, 1, 0])
+    with pytest.raises(ValueError):
+        lane.data_delay(time, signal, 0.4e-9, 2)
+    with pytest.raises(ValueError):
+        lane.data_delay(time, np.full_like(time, -1.0), 0.4e-9, 2)

@@ -20,13 +20,13 @@ Every figure below comes from a schematic simulation in ngspice at the typical c
 
 | figure | limit | result | source | run |
 |---|---|---|---|---|
-| PRBS7 bit errors, write and read, long profile | 0 | write 0 of 128 at tt and at ss; read 4 of 128 wrong at tt and 14 of 128 at ss | schematic | bench lane, tt and ss (sign-off run of .ci/run) |
+| PRBS7 bit errors, write and read, long profile | 0 | 0 of 256 at tt; at ss write 0 of 128 and read 1 of 128 wrong | schematic | bench lane, tt and ss (`signoff sim signoff/dunstrobe.toml lane --corner X`) |
 | bits compared, write plus read | 254 or more | 256 at tt | schematic | bench lane, tt |
-| write eye height at the DRAM pad, long channel | 60 mV or more | 109.0 mV at tt, 91.1 mV at ss | schematic | bench lane, tt and ss |
+| write eye height at the DRAM pad, long channel | 60 mV or more | 109.0 mV at tt, 91.1 mV at ss | schematic | bench lane, tt and ss (plot doc/plots/lane_write_eye_tt.png) |
 | write eye width at the DRAM pad, long channel | 0.45 UI or more | 0.720 UI at tt, 0.599 UI at ss | schematic | bench lane, tt and ss |
 | write energy, DQ path plus one eighth of the strobe | 1.2 pJ/bit or less | 0.368 pJ/bit at tt | schematic | bench lane, tt |
-| read sampling margin (reported) | none | 2.96 ps at tt | schematic | bench lane, tt |
-| lane CPU time per simulated bit | none | 9.6 s at tt, calibration included, on a loaded machine | schematic | bench lane, tt |
+| read sampling margin, signed (reported) | none | 19.9 ps at tt, 13.2 ps at ss | schematic | bench lane, tt and ss |
+| lane CPU time per compared bit | none | 2.7 s at tt, calibration and pilots included, on an otherwise idle machine | schematic | bench lane, tt |
 | pull-up impedance after calibration | 54 to 66 ohm | 61.03 ohm at tt | schematic | bench cal, tt |
 | pull-down impedance after calibration | 54 to 66 ohm | 61.34 ohm at tt | schematic | bench cal, tt |
 | read termination, both profiles | 54 to 66 ohm | 61.34 ohm at tt | schematic | bench cal, tt |
@@ -36,7 +36,7 @@ Every figure below comes from a schematic simulation in ngspice at the typical c
 | delay line range, fine step, reversals | 187.5 ps, 3 ps, 0 | 466 ps, 0.99 ps, 0 at tt, wires 1 | schematic | python3 bench/dcdl.py --corner tt |
 | driver code 63 at ss, pull-up and pull-down | 40 ohm or less | 38.6 and 37.4 ohm | schematic | python3 bench/driver.py --corner ss |
 
-Corner results not in the table are in signoff/pending with their reason. The read errors come from the computed receive delay code, which samples about 21 ps late (doc/notes/lane-read-sampling-point.md). The calibration loop does not reach an operating point at ff, so bench cal and bench lane give no figure there yet. The real-number model, the mismatch run, the logic and its flow are not built. The lane proves no error rate: it compares 256 bits, and ngspice's devices are noiseless in a transient.
+Corner results not in the table are in signoff/pending with their reason. At ss the read misses one isolated 0, whose eye at the slicer inputs closes about 12 ps after the computed sampling edge, while the receive phases are unevenly spaced. The calibration loop does not reach an operating point at ff, so bench cal and bench lane give no figure there yet. The real-number model, the mismatch run, the logic and its flow are not built. The lane proves no error rate: it compares 256 bits, and ngspice's devices are noiseless in a transient.
 
 ## Getting started
 
