@@ -356,8 +356,7 @@ def main():
         received = lane.assign_bits(samples_read, first_centre, len(read.bits))
         read_errors += lane.errors(received, read.bits)
         read_bits += len(read.bits)
-        inside = [s for s in samples_read if first_centre - UI / 2 <= s[0] < first_centre + (len(read.bits) - 0.5) * UI]
-        margins.append(lane.sampling_margin(inside, first_centre, read.bits, time, slicer))
+        margins.append(lane.sampling_margin(samples_read, first_centre, read.bits, time, slicer))
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     bits = WRITE_BITS + read_bits

@@ -147,6 +147,11 @@ def read_decisions(time, phases, outputs, vdd, start, stop):
     return samples
 
 
+def bit_index(instant, first_centre):
+    """The bit whose eye centre, bit k at first_centre + k * UI, lies within half a UI of instant."""
+    return int(np.floor((instant - first_centre) / UI + 0.5))
+
+
 def assign_bits(samples, first_centre, count):
     """Map sampling times to bit indices by the computed eye centres.
 
@@ -155,7 +160,7 @@ def assign_bits(samples, first_centre, count):
     is returned as None, which counts as an error."""
     found = [[] for _ in range(count)]
     for time, bit in samples:
-        k = int(np.floor((time - first_centre) / UI + 0.5))
+        k = bit_index(time, first_centre)
         if 0 <= k < count:
             found[k].append(bit)
     return [values[0] if len(values) == 1 else None for values in found]
@@ -199,7 +204,7 @@ def sampling_margin(samples, first_centre, sent, time, signal):
         raise ValueError("slicer input never crosses zero")
     worst, judged = np.inf, 0
     for instant, _ in samples:
-        k = int(np.floor((instant - first_centre) / UI + 0.5))
+        k = bit_index(instant, first_centre)
         if not 0 <= k < len(sent):
             continue
         judged += 1
