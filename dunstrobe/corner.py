@@ -8,6 +8,12 @@ LEAVES = ["tx_mux4", "tx_pod", "dcdl", "rx_preamp", "rx_gain", "rx_squarer", "rx
           "rx_div", "cal_comp", "cal_dac", "vref_dac"]
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
+# crossings of the specification's ranges, run outside sign-off
+CROSSED = {"ss_cold": ("ss", {"temp": 0}),
+           "ff_hot_low": ("ff", {"temp": 100, "vdd": 0.665}),
+           "ss_passives_low": ("ss", {"rscale": 0.85, "cscale": 0.85}),
+           "ff_passives_high": ("ff", {"rscale": 1.15, "cscale": 1.15})}
+
 
 class Corner:
     """The corner of a run: signoff's own header and netlist when it runs the
@@ -29,9 +35,16 @@ class Corner:
             return
         self.name = name or "tt"
         table = tomllib.loads((ROOT / "signoff" / "dunstrobe.limits.toml").read_text())
-        entry = next((c for c in table["corner"] if c["name"] == self.name), None)
+        base, moved = CROSSED.get(self.name, (self.name, {}))
+        entry = next((c for c in table["corner"] if c["name"] == base), None)
         if entry is None:
             raise ValueError(f"unknown corner {self.name}")
+        entry = dict(entry, params=dict(entry["params"]))
+        for key, value in moved.items():
+            if key in entry["params"]:
+                entry["params"][key] = value
+            else:
+                entry[key] = value
         self.vdd = float(entry["vdd"])
         self.temp = float(entry["temp"])
         self.process = entry["process"]
