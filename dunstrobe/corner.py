@@ -2,7 +2,7 @@ import os
 import tomllib
 from pathlib import Path
 
-from .spice import ROOT
+from .spice import ROOT, pdk_root
 
 LEAVES = ["tx_mux4", "tx_pod", "dcdl", "rx_preamp", "rx_gain", "rx_squarer", "rx_slicer",
           "rx_div", "cal_comp", "cal_dac", "vref_dac"]
@@ -52,7 +52,7 @@ class Corner:
         if wires is not None:
             self.params["wires"] = str(wires)
         self.seed = None
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        pdk = pdk_root()
         lines = [f"* {self.name}",
                  f".include {pdk}/asap7/models/ngspice/{MODEL_FILES[self.process]}",
                  f".temp {self.temp:g}", f".param vdd={self.vdd:g}"]

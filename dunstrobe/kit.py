@@ -1,6 +1,7 @@
-import os
 import re
 from pathlib import Path
+
+from .spice import pdk_root
 
 LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.sp"
 SHORT_FLOOR = 1e-3
@@ -16,7 +17,7 @@ def cells(names, library=None, floor=None):
     its width from nfin, so W is dropped. The extraction's $ annotations are
     dropped and its % separators become underscores, which ngspice reads safely.
     With floor given, every resistor below floor ohms is raised to it."""
-    path = Path(library or Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBRARY)
+    path = Path(library or pdk_root() / LIBRARY)
     text = path.read_text()
     blocks = {}
     for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):

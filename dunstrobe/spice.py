@@ -4,7 +4,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+OSDI = "asap7/models/osdi/bsimcmg.osdi"
 END_MARK = "dunstrobe_run_complete"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -13,11 +13,21 @@ class SimulationError(RuntimeError):
     pass
 
 
+def pdk_root():
+    """The kit folder named by PDK_ROOT; a run without it fails rather than guess a path."""
+    value = os.environ.get("PDK_ROOT")
+    if not value:
+        raise SimulationError("PDK_ROOT is not set")
+    path = Path(value)
+    if not path.is_dir():
+        raise SimulationError(f"PDK_ROOT {value} is not a folder")
+    return path
+
+
 def spiceinit(folder):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    osdi = OSDI.replace("/opt/pdk", pdk)
+    osdi = pdk_root() / OSDI
     Path(folder, ".spiceinit").write_text(
-        "set num_threads=1\nset ngbehavior=hsa\nosdi " + osdi + "\n")
+        "set num_threads=1\nset ngbehavior=hsa\nosdi " + str(osdi) + "\n")
 
 
 def run(deck, folder, name="run"):

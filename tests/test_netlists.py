@@ -88,3 +88,36 @@ def test_on_die_r_and_c_scale_with_the_corner(path):
                 assert "rscale" in line, f"{path.stem}/{name}: {parts[0]} does not scale with rscale"
             elif kind == "c" and "cwire" not in line:
                 assert "cscale" in line, f"{path.stem}/{name}: {parts[0]} does not scale with cscale"
+
+
+@pytest.mark.parametrize("path", all_files(), ids=lambda p: p.stem)
+def test_no_element_outside_a_subcircuit(path):
+    depth = 0
+    for line in path.read_text().replace("\n+", " ").splitlines():
+        line = line.split("$")[0].strip()
+        word = line.split()[0].lower() if line else ""
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif depth == 0 and line and not line.startswith("*") and word not in (".param", ".include", ".lib"):
+            pytest.fail(f"{path.stem}: {line.split()[0]} stands outside every subcircuit")
+
+
+OUTPUTS = {"tx_mux4": ["out"], "tx_pod": ["pad"], "dcdl": ["out"], "rx_preamp": ["outp", "outn"],
+           "rx_gain": ["outp", "outn"], "rx_squarer": ["out"], "rx_slicer": ["q", "qb"],
+           "rx_div": ["rph0", "rph1", "rph2", "rph3"], "cal_comp": ["q"], "cal_dac": ["out", "ref"],
+           "vref_dac": ["vref"]}
+
+
+@pytest.mark.parametrize("name", LEAVES)
+def test_output_ports_carry_wire_load(name):
+    path = ANALOG / f"{name}.sp"
+    found = {subckt: (ports, elements) for subckt, ports, elements in subcircuits(path)}
+    assert name in found, f"{name}.sp does not define {name}"
+    ports, elements = found[name]
+    loaded = {line.split()[1].lower() for line in elements
+              if line[0].lower() == "c" and "cwire*wires" in line.replace(" ", "")}
+    for port in OUTPUTS[name]:
+        assert port in [p.lower() for p in ports], f"{name}: output {port} is not a port"
+        assert port in loaded, f"{name}: no wire load on output {port}"

@@ -83,3 +83,14 @@ def test_deck_without_mark_fails(tmp_path):
     deck = "no mark\nr1 a 0 1k\nv1 a 0 1\n.op\n.control\nrun\n.endc\n.end\n"
     with pytest.raises(SimulationError):
         spice.run(deck, tmp_path)
+
+
+def test_kit_root_must_be_named(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.pdk_root()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SimulationError):
+        spice.pdk_root()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert spice.pdk_root() == tmp_path
