@@ -1,5 +1,8 @@
 import numpy as np
 
+# a tanh edge of time constant tau rises from 20 to 80 % in 2 atanh(0.6) tau
+TANH_20_80 = 2 * np.arctanh(0.6)
+
 
 class Waveform:
     """Piecewise-linear levels built from ramps, for ngspice PWL sources."""
@@ -44,4 +47,37 @@ class Waveform:
         for i in range(0, len(pairs), 6):
             lines.append("+ " + " ".join(pairs[i:i + 6]))
         lines.append("+ )")
+        return "\n".join(lines)
+
+    def edges(self):
+        """(centre, 20 to 80 % time, step) of every ramp, a linear ramp of duration d rising 20 to 80 % in 0.6 d."""
+        found = []
+        for k in range(1, len(self.times)):
+            step = self.values[k] - self.values[k - 1]
+            if step:
+                duration = self.times[k] - self.times[k - 1]
+                found.append((0.5 * (self.times[k] + self.times[k - 1]), 0.6 * duration, step))
+        return found
+
+    def smooth_at(self, time):
+        time = np.asarray(time, dtype=float)
+        value = np.full(time.shape, self.values[0])
+        for centre, rise, step in self.edges():
+            value = value + 0.5 * step * (1 + np.tanh((time - centre) * TANH_20_80 / rise))
+        return value
+
+    def smooth_source(self, name, plus, minus="0"):
+        """The same levels as a B source of tanh edges with the ramps' 20 to 80 % times.
+
+        A PWL corner is a breakpoint that cuts ngspice's step, a tanh edge is not.
+        Each ramp must start at least one ramp duration after time 0, or the source
+        starts part way up its first edge."""
+        terms = [f"{self.values[0]:.6g}"]
+        for centre, rise, step in self.edges():
+            if centre < 1.5 * rise / 0.6:
+                raise ValueError(f"edge at {centre:.4g} s is too close to time 0 for a smooth source")
+            terms.append(f"{0.5 * step:.6g}*(1+tanh((time-{centre:.6g})*{TANH_20_80 / rise:.6g}))")
+        lines = [f"B{name[1:] if name[0] in 'vVbB' else name} {plus} {minus} v="]
+        for i in range(0, len(terms), 4):
+            lines.append("+ " + ("" if i == 0 else "+") + "+".join(terms[i:i + 4]))
         return "\n".join(lines)
