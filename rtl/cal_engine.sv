@@ -1,7 +1,10 @@
-`timescale 1ps / 1ps
+`timescale 1ps / 1fs
 
 module cal_engine #(
-  parameter int SETTLE = 3
+  parameter int SETTLE = 3,
+  parameter int DQS = 8,
+  parameter int WORD_SETTLE = 8,
+  parameter int WORD_TIMEOUT = 64
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -18,10 +21,18 @@ module cal_engine #(
   output logic [5:0] pd_code,
   output logic       busy,
   output logic       done,
-  output logic [2:0] fail
+  output logic [3:0] fail,
+
+  input  logic                     null_slicers,
+  output logic                     select_slicers,
+  input  logic                     word_valid,
+  input  logic [DQS-1:0][7:0]      words,
+  output logic [DQS-1:0][3:0][4:0] trim_trial,
+  output logic [DQS-1:0][3:0][4:0] trim_result,
+  output logic                     trim_load
 );
 
-  typedef enum logic [1:0] {IDLE, NULLING, PULLUP, PULLDOWN} phase_t;
+  typedef enum logic [2:0] {IDLE, NULLING, PULLUP, PULLDOWN, SLICERS} phase_t;
   typedef enum logic [1:0] {SEARCH, ROUND_LOW, ROUND_HIGH} stage_t;
 
   localparam logic [5:0] NULL_RESET = 6'd31;
@@ -43,6 +54,7 @@ module cal_engine #(
 
   phase_t phase;
   stage_t stage;
+  logic slicers_wanted, slicers_start, slicers_end, slicers_failed;
   logic [2:0] bit_index;
   logic [5:0] code;
   logic [5:0] found;
@@ -69,6 +81,7 @@ module cal_engine #(
   assign select_null = (phase == NULLING);
   assign select_up = (phase == PULLUP);
   assign select_down = (phase == PULLDOWN);
+  assign select_slicers = (phase == SLICERS);
   assign busy = (phase != IDLE);
 
   // phase order
@@ -80,12 +93,12 @@ module cal_engine #(
     endcase
   endfunction
 
-  // a failed phase flags itself and every later phase, which is not run
-  function automatic logic [2:0] flags_from(phase_t current);
+  // a failed impedance phase flags itself and every later impedance phase, which is not run
+  function automatic logic [3:0] flags_from(phase_t current);
     case (current)
-      NULLING: return 3'b111;
-      PULLUP: return 3'b110;
-      default: return 3'b100;
+      NULLING: return 4'b0111;
+      PULLUP: return 4'b0110;
+      default: return 4'b0100;
     endcase
   endfunction
 
@@ -108,11 +121,20 @@ module cal_engine #(
     ones <= 5'd0;
   endtask
 
+  task automatic conclude();
+    if (slicers_wanted) begin
+      phase <= SLICERS;
+      slicers_start <= 1'b1;
+    end else begin
+      phase <= IDLE;
+      done <= 1'b1;
+    end
+  endtask
+
   task automatic abandon();
     fail <= fail | flags_from(phase);
-    phase <= IDLE;
     apply(null_code, 6'd0);
-    done <= 1'b1;
+    conclude();
   endtask
 
   task automatic finish_phase(input logic [5:0] result);
@@ -125,9 +147,8 @@ module cal_engine #(
         default: pd_code <= result;
       endcase
       if (after(phase) == IDLE) begin
-        phase <= IDLE;
         apply((phase == NULLING) ? result : null_code, 6'd0);
-        done <= 1'b1;
+        conclude();
       end else begin
         phase <= after(phase);
         stage <= SEARCH;
@@ -160,11 +181,15 @@ module cal_engine #(
       pu_code <= DRIVE_RESET;
       pd_code <= DRIVE_RESET;
       done <= 1'b0;
-      fail <= 3'b000;
+      fail <= 4'b0000;
+      slicers_wanted <= 1'b0;
+      slicers_start <= 1'b0;
     end else if (phase == IDLE) begin
+      slicers_start <= 1'b0;
       if (start) begin
-        fail <= 3'b000;
+        fail <= 4'b0000;
         done <= 1'b0;
+        slicers_wanted <= null_slicers;
         phase <= NULLING;
         stage <= SEARCH;
         bit_index <= 3'd5;
@@ -172,6 +197,13 @@ module cal_engine #(
         seen_keep <= 1'b0;
         seen_clear <= 1'b0;
         apply(6'b100000, 6'd0);
+      end
+    end else if (phase == SLICERS) begin
+      slicers_start <= 1'b0;
+      if (slicers_end) begin
+        fail[3] <= slicers_failed;
+        phase <= IDLE;
+        done <= 1'b1;
       end
     end else if (settle_count != 4'd0) begin
       settle_count <= settle_count - 4'd1;
@@ -245,6 +277,163 @@ module cal_engine #(
 
         default: abandon();
       endcase
+    end
+  end
+
+  // slicer nulls
+  // Each slicer's trim runs its own search in step with the others. Word bit j is the decision
+  // of slicer j mod 4, so a word gives two decisions a slicer and a step takes votes words after
+  // WORD_SETTLE words that may still carry the previous trim.
+  localparam int SLICERS_TOTAL = DQS * 4;
+
+  stage_t slicer_stage;
+  logic [2:0] slicer_bit;
+  logic [4:0] slicer_code [SLICERS_TOTAL];
+  logic [4:0] slicer_trial [SLICERS_TOTAL];
+  logic [4:0] slicer_ones [SLICERS_TOTAL];
+  logic [4:0] slicer_ones_low [SLICERS_TOTAL];
+  logic [SLICERS_TOTAL-1:0] slicer_seen_keep, slicer_seen_clear;
+  logic [3:0] word_settle, word_count;
+  logic [6:0] word_wait;
+  logic slicer_running;
+
+  logic [4:0] slicer_ones_next [SLICERS_TOTAL];
+  logic [SLICERS_TOTAL-1:0] slicer_high;
+  logic slicer_last_word;
+
+  for (genvar k = 0; k < SLICERS_TOTAL; k++) begin : slicer_votes
+    assign slicer_ones_next[k] = slicer_ones[k] + 5'(words[k / 4][k % 4]) + 5'(words[k / 4][k % 4 + 4]);
+    assign slicer_high[k] = (slicer_ones_next[k] > {1'b0, vote_total});
+    assign trim_trial[k / 4][k % 4] = slicer_trial[k];
+    assign trim_result[k / 4][k % 4] = slicer_code[k];
+  end
+
+  assign slicer_last_word = word_valid && word_settle == 4'd0 && word_count + 4'd1 >= vote_total;
+
+  function automatic logic [5:0] split(logic [4:0] count, logic [3:0] total);
+    return ({count, 1'b0} >= {1'b0, total, 1'b0}) ? {count, 1'b0} - {1'b0, total, 1'b0}
+                                                  : {1'b0, total, 1'b0} - {count, 1'b0};
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      slicer_running <= 1'b0;
+      slicer_stage <= SEARCH;
+      slicer_bit <= 3'd4;
+      slicer_seen_keep <= '0;
+      slicer_seen_clear <= '0;
+      word_settle <= 4'd0;
+      word_count <= 4'd0;
+      word_wait <= 7'd0;
+      slicers_end <= 1'b0;
+      slicers_failed <= 1'b0;
+      trim_load <= 1'b0;
+      for (int k = 0; k < SLICERS_TOTAL; k++) begin
+        slicer_code[k] <= 5'd16;
+        slicer_trial[k] <= 5'd16;
+        slicer_ones[k] <= 5'd0;
+        slicer_ones_low[k] <= 5'd0;
+      end
+    end else begin
+      slicers_end <= 1'b0;
+      trim_load <= 1'b0;
+
+      if (slicers_start) begin
+        slicer_running <= 1'b1;
+        slicer_stage <= SEARCH;
+        slicer_bit <= 3'd4;
+        slicer_seen_keep <= '0;
+        slicer_seen_clear <= '0;
+        word_settle <= 4'(WORD_SETTLE);
+        word_count <= 4'd0;
+        word_wait <= 7'd0;
+        for (int k = 0; k < SLICERS_TOTAL; k++) begin
+          slicer_code[k] <= 5'd0;
+          slicer_trial[k] <= 5'd16;
+          slicer_ones[k] <= 5'd0;
+        end
+
+      // no words within the time-out
+      end else if (slicer_running && !word_valid && word_wait == 7'(WORD_TIMEOUT)) begin
+        slicer_running <= 1'b0;
+        slicers_end <= 1'b1;
+        slicers_failed <= 1'b1;
+
+      end else if (slicer_running && !word_valid) begin
+        word_wait <= word_wait + 7'd1;
+
+      end else if (slicer_running && word_settle != 4'd0) begin
+        word_wait <= 7'd0;
+        word_settle <= word_settle - 4'd1;
+
+      end else if (slicer_running && !slicer_last_word) begin
+        word_wait <= 7'd0;
+        word_count <= word_count + 4'd1;
+        for (int k = 0; k < SLICERS_TOTAL; k++)
+          slicer_ones[k] <= slicer_ones_next[k];
+
+      end else if (slicer_running) begin
+        word_wait <= 7'd0;
+        word_settle <= 4'(WORD_SETTLE);
+        word_count <= 4'd0;
+        for (int k = 0; k < SLICERS_TOTAL; k++)
+          slicer_ones[k] <= 5'd0;
+        case (slicer_stage)
+
+          // a high decision means the threshold is still below the input, so the bit stays
+          SEARCH: begin
+            logic failed;
+            failed = 1'b0;
+            for (int k = 0; k < SLICERS_TOTAL; k++) begin
+              logic [4:0] kept;
+              kept = slicer_high[k] ? slicer_trial[k] : slicer_code[k];
+              slicer_code[k] <= kept;
+              slicer_seen_keep[k] <= slicer_seen_keep[k] | slicer_high[k];
+              slicer_seen_clear[k] <= slicer_seen_clear[k] | !slicer_high[k];
+              if (slicer_bit != 3'd0)
+                slicer_trial[k] <= kept | (5'd1 << (slicer_bit - 3'd1));
+              else
+                slicer_trial[k] <= kept;
+              if (slicer_bit == 3'd0 && (kept == 5'd0 || kept == 5'd31
+                  || !((slicer_seen_keep[k] | slicer_high[k]) && (slicer_seen_clear[k] | !slicer_high[k]))))
+                failed = 1'b1;
+            end
+            if (slicer_bit != 3'd0) begin
+              slicer_bit <= slicer_bit - 3'd1;
+            end else if (failed) begin
+              slicer_running <= 1'b0;
+              slicers_end <= 1'b1;
+              slicers_failed <= 1'b1;
+            end else begin
+              slicer_stage <= ROUND_LOW;
+            end
+          end
+
+          // code k against k + 1 by the nearer even split
+          ROUND_LOW: begin
+            for (int k = 0; k < SLICERS_TOTAL; k++) begin
+              slicer_ones_low[k] <= slicer_ones_next[k];
+              slicer_trial[k] <= slicer_code[k] + 5'd1;
+            end
+            slicer_stage <= ROUND_HIGH;
+          end
+
+          default: begin
+            for (int k = 0; k < SLICERS_TOTAL; k++) begin
+              if (split(slicer_ones_next[k], vote_total) < split(slicer_ones_low[k], vote_total)) begin
+                slicer_code[k] <= slicer_code[k] + 5'd1;
+                slicer_trial[k] <= slicer_code[k] + 5'd1;
+              end else begin
+                slicer_trial[k] <= slicer_code[k];
+              end
+            end
+            slicer_running <= 1'b0;
+            slicers_end <= 1'b1;
+            slicers_failed <= 1'b0;
+            trim_load <= 1'b1;
+          end
+        endcase
+      end
     end
   end
 

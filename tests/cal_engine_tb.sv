@@ -1,4 +1,4 @@
-`timescale 1ps / 1ps
+`timescale 1ps / 1fs
 
 module cal_engine_tb;
 
@@ -13,7 +13,9 @@ module cal_engine_tb;
   logic comparator = 1'b0;
   logic [5:0] dac_code, trial_code, null_code, pu_code, pd_code;
   logic select_null, select_up, select_down, busy, done;
-  logic [2:0] fail;
+  logic [3:0] fail;
+  logic select_slicers, trim_load;
+  logic [7:0][3:0][4:0] trim_trial, trim_result;
 
   real offset, zq_ohm, up_unit, down_unit;
   real offset_mv, up_crossing, down_crossing, case_zq_ohm;
@@ -27,7 +29,9 @@ module cal_engine_tb;
   cal_engine dut (
     .clk, .rst_n, .start, .votes, .comparator,
     .dac_code, .trial_code, .select_null, .select_up, .select_down,
-    .null_code, .pu_code, .pd_code, .busy, .done, .fail
+    .null_code, .pu_code, .pd_code, .busy, .done, .fail,
+    .null_slicers(1'b0), .select_slicers, .word_valid(1'b0), .words('0),
+    .trim_trial, .trim_result, .trim_load
   );
 
   always #500 clk = ~clk;
