@@ -1,4 +1,4 @@
-.subckt rx_div VDD VSS clk rstb rph0 rph1 rph2 rph3
+.subckt rx_div VDD VSS clk rstb rph0 rph1 rph2 rph3 rclk
 .param fin_area=1.08e-15 fin_perimeter=8e-8
 
 * reset
@@ -58,7 +58,7 @@ Nphase0_first_n phase0_first slave_comp VSS VSS nmos_rvt l=20n nfin=2 asej={2*fi
 Nphase0_first_p phase0_first slave_comp VDD VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: as the n device
 Nphase0_second_n phase0_second phase0_first VSS VSS nmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: fan-out of about 3 into the output stage
 Nphase0_second_p phase0_second phase0_first VDD VDD pmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: as the n device
-Nphase0_out_n rph0 phase0_second VSS VSS nmos_rvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 20 fins: 15 ps edge into 16 fF of clock pins and routes at tt
+Nphase0_out_n rph0 phase0_second VSS VSS nmos_rvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 20 fins: 9 ps edge into eight slicer clocks and their routes at tt
 Nphase0_out_p rph0 phase0_second VDD VDD pmos_rvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 20 fins: as the n device
 
 * phase 1 buffer
@@ -66,7 +66,7 @@ Nphase1_first_n phase1_first master_true VSS VSS nmos_rvt l=20n nfin=2 asej={2*f
 Nphase1_first_p phase1_first master_true VDD VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: as the n device
 Nphase1_second_n phase1_second phase1_first VSS VSS nmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: fan-out of about 3 into the output stage
 Nphase1_second_p phase1_second phase1_first VDD VDD pmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: as the n device
-Nphase1_out_n rph1 phase1_second VSS VSS nmos_rvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 20 fins: 15 ps edge into 16 fF of clock pins and routes at tt
+Nphase1_out_n rph1 phase1_second VSS VSS nmos_rvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 20 fins: 9 ps edge into eight slicer clocks and their routes at tt
 Nphase1_out_p rph1 phase1_second VDD VDD pmos_rvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 20 fins: as the n device
 
 * phase 2 buffer
@@ -74,7 +74,7 @@ Nphase2_first_n phase2_first slave_true VSS VSS nmos_rvt l=20n nfin=2 asej={2*fi
 Nphase2_first_p phase2_first slave_true VDD VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: as the n device
 Nphase2_second_n phase2_second phase2_first VSS VSS nmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: fan-out of about 3 into the output stage
 Nphase2_second_p phase2_second phase2_first VDD VDD pmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: as the n device
-Nphase2_out_n rph2 phase2_second VSS VSS nmos_rvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 20 fins: 15 ps edge into 16 fF of clock pins and routes at tt
+Nphase2_out_n rph2 phase2_second VSS VSS nmos_rvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 20 fins: 9 ps edge into eight slicer clocks and their routes at tt
 Nphase2_out_p rph2 phase2_second VDD VDD pmos_rvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 20 fins: as the n device
 
 * phase 3 buffer
@@ -82,17 +82,31 @@ Nphase3_first_n phase3_first master_comp VSS VSS nmos_rvt l=20n nfin=2 asej={2*f
 Nphase3_first_p phase3_first master_comp VDD VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: as the n device
 Nphase3_second_n phase3_second phase3_first VSS VSS nmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: fan-out of about 3 into the output stage
 Nphase3_second_p phase3_second phase3_first VDD VDD pmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: as the n device
-Nphase3_out_n rph3 phase3_second VSS VSS nmos_rvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 20 fins: 15 ps edge into 16 fF of clock pins and routes at tt
+Nphase3_out_n rph3 phase3_second VSS VSS nmos_rvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 20 fins: 9 ps edge into eight slicer clocks and their routes at tt
 Nphase3_out_p rph3 phase3_second VDD VDD pmos_rvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 20 fins: as the n device
 
-* capture-flop balance
-* rph1 and rph3 also clock the byte's sixteen des4to8 flops, so rph0 and rph2 carry the same gate load and routes to keep the four phase delays equal.
-Nbalance0_n VSS rph0 VSS VSS nmos_rvt l=20n nfin=62 asej={62*fin_area} adej={62*fin_area} psej={62*fin_perimeter} pdej={62*fin_perimeter} $ 62 fins: same 50 % delay as sixteen DFFHQNx1 clock pins at every corner
-Nbalance0_p VDD rph0 VDD VDD pmos_rvt l=20n nfin=62 asej={62*fin_area} adej={62*fin_area} psej={62*fin_perimeter} pdej={62*fin_perimeter} $ 62 fins: as the n device
-Cbalance_rph0 rph0 VSS {8*cwire*wires}
-Nbalance2_n VSS rph2 VSS VSS nmos_rvt l=20n nfin=62 asej={62*fin_area} adej={62*fin_area} psej={62*fin_perimeter} pdej={62*fin_perimeter} $ 62 fins: same 50 % delay as sixteen DFFHQNx1 clock pins at every corner
-Nbalance2_p VDD rph2 VDD VDD pmos_rvt l=20n nfin=62 asej={62*fin_area} adej={62*fin_area} psej={62*fin_perimeter} pdej={62*fin_perimeter} $ 62 fins: as the n device
-Cbalance_rph2 rph2 VSS {8*cwire*wires}
+* latch taps
+* Each latch node carries one tap of two inverters, so the rclk buffer on master_true loads it exactly as the other three are loaded.
+Ntap0_first_n tap0_first slave_comp VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: same load as the rclk tap on master_true
+Ntap0_first_p tap0_first slave_comp VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: as the n device
+Ntap0_second_n tap0_second tap0_first VSS VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: as the rclk tap's second stage
+Ntap0_second_p tap0_second tap0_first VDD VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: as the n device
+Ntap1_first_n tap1_first master_true VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: rclk's own tap, the smallest load on the latch
+Ntap1_first_p tap1_first master_true VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: as the n device
+Ntap1_second_n tap1_second tap1_first VSS VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: fan-out of 2 into the rclk output stage
+Ntap1_second_p tap1_second tap1_first VDD VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: as the n device
+Ntap2_first_n tap2_first slave_true VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: same load as the rclk tap on master_true
+Ntap2_first_p tap2_first slave_true VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: as the n device
+Ntap2_second_n tap2_second tap2_first VSS VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: as the rclk tap's second stage
+Ntap2_second_p tap2_second tap2_first VDD VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: as the n device
+Ntap3_first_n tap3_first master_comp VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: same load as the rclk tap on master_true
+Ntap3_first_p tap3_first master_comp VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: as the n device
+Ntap3_second_n tap3_second tap3_first VSS VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: as the rclk tap's second stage
+Ntap3_second_p tap3_second tap3_first VDD VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: as the n device
+
+* rclk buffer
+Nrclk_out_n rclk tap1_second VSS VSS nmos_rvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ 5 fins: 2 fF of des4to8 clock input and route
+Nrclk_out_p rclk tap1_second VDD VDD pmos_rvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ 5 fins: as the n device
 
 Cw_reset reset VSS {cwire*wires}
 Cw_clock_low clock_low VSS {cwire*wires}
@@ -123,4 +137,13 @@ Cw_rph2 rph2 VSS {cwire*wires}
 Cw_phase3_first phase3_first VSS {cwire*wires}
 Cw_phase3_second phase3_second VSS {cwire*wires}
 Cw_rph3 rph3 VSS {cwire*wires}
+Cw_tap0_first tap0_first VSS {cwire*wires}
+Cw_tap0_second tap0_second VSS {cwire*wires}
+Cw_tap1_first tap1_first VSS {cwire*wires}
+Cw_tap1_second tap1_second VSS {cwire*wires}
+Cw_tap2_first tap2_first VSS {cwire*wires}
+Cw_tap2_second tap2_second VSS {cwire*wires}
+Cw_tap3_first tap3_first VSS {cwire*wires}
+Cw_tap3_second tap3_second VSS {cwire*wires}
+Cw_rclk rclk VSS {cwire*wires}
 .ends rx_div

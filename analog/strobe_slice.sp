@@ -26,7 +26,7 @@ xpodc VDDTX VSS strobe_c en odt pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 
 .ends strobe_drive
 
 .subckt strobe_read VDDRX VSS dqs_t dqs_c ibias_pre ibias_gain gate loop alt
-+ rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 rf3 rstb rph0 rph1 rph2 rph3
++ rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 rf3 rstb rph0 rph1 rph2 rph3 rclk
 .param fin_area=1.08e-15 fin_perimeter=8e-8
 xpre VDDRX VSS dqs_t dqs_c ibias_pre prep pren rx_preamp
 xgain VDDRX VSS prep pren ibias_gain gainp gainn rx_gain
@@ -40,7 +40,7 @@ Ngate_p2 gated gate VDDRX VDDRX pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*
 Cw_gated gated VSS {cwire*wires}
 Cw_gate_mid gate_mid VSS {cwire*wires}
 xrxdl VDDRX VSS gated alt loop rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 rf3 rxclk dcdl
-xdiv VDDRX VSS rxclk rstb rph0 rph1 rph2 rph3 rx_div
+xdiv VDDRX VSS rxclk rstb rph0 rph1 rph2 rph3 rclk rx_div
 .ends strobe_read
 
 .subckt strobe_slice VDDTX VDDRX VSS s0 s1 s2 s3 ph0 ph1 ph2 ph3

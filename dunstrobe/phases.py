@@ -27,11 +27,7 @@ def crossings(time, signal, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def spacings(edges, start=0.0, stop=np.inf):
-    """Successive spacings of the rising edges of N phases between start and stop.
-
-    edges[k] holds the rising crossings of phase k. The merged sequence must
-    run 0, 1, .., N-1, 0, ..; a phase out of turn raises PhaseOrderError."""
+def _in_turn(edges, start, stop):
     count = len(edges)
     if count < 2:
         raise ValueError("need two phases or more")
@@ -42,8 +38,53 @@ def spacings(edges, start=0.0, stop=np.inf):
     for position, (t, k) in enumerate(merged):
         if k != (first + position) % count:
             raise PhaseOrderError(f"phase {k} at {t:.4g} s out of turn")
-    times = np.array([t for t, _ in merged])
-    return np.diff(times)
+    return merged
+
+
+def spacings(edges, start=0.0, stop=np.inf):
+    """Successive spacings of the rising edges of N phases between start and stop.
+
+    edges[k] holds the rising crossings of phase k. The merged sequence must
+    run 0, 1, .., N-1, 0, ..; a phase out of turn raises PhaseOrderError."""
+    merged = _in_turn(edges, start, stop)
+    return np.diff([t for t, _ in merged])
+
+
+def pair_spacings(time, phases, threshold, start=0.0, stop=np.inf):
+    """Mean spacing from the rising edge of each phase to that of the next, over the edges between start and stop.
+
+    Element k runs from phase k to phase k + 1, and the last from phase N - 1
+    to the following phase 0. A phase out of turn raises PhaseOrderError."""
+    if len(phases) < 2:
+        raise ValueError("need two phases or more")
+    edges = [crossings(time, wave, threshold) for wave in phases]
+    merged = _in_turn(edges, start, stop)
+    totals = np.zeros(len(phases))
+    counts = np.zeros(len(phases))
+    for (t, k), (later, _) in zip(merged, merged[1:]):
+        totals[k] += later - t
+        counts[k] += 1
+    if np.any(counts == 0):
+        raise ValueError("a pair of phases has no spacing inside the window")
+    return totals / counts
+
+
+def edge_delay(reference, edges, limit):
+    """Mean signed delay from each reference edge to the nearest of edges.
+
+    An edge later than its reference counts positive. A reference edge with
+    no edge within limit raises ValueError."""
+    reference = np.asarray(reference, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if reference.size == 0 or edges.size == 0:
+        raise ValueError("no edges to compare")
+    delays = []
+    for t in reference:
+        nearest = edges[np.argmin(np.abs(edges - t))]
+        if abs(nearest - t) >= limit:
+            raise ValueError(f"no edge within {limit:g} s of {t:.4g} s")
+        delays.append(nearest - t)
+    return float(np.mean(delays))
 
 
 def worst_error(values, nominal):

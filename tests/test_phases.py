@@ -151,10 +151,55 @@ def test_garbled_and_truncated_waveform_files_raise():
         spice.read_wrdata(CASES / "divider_truncated.data", 6)
 
 
+def test_pair_spacings_of_known_phases():
+    time, waves = four_phases([0.0, 128e-12, 251e-12, 376e-12])
+    pairs = phases.pair_spacings(time, waves, VDD / 2)
+    assert pairs == pytest.approx([128e-12, 123e-12, 125e-12, 124e-12], abs=0.01e-12)
+
+
+def test_pair_spacings_keep_each_pair_in_place_whatever_the_first_edge():
+    time, waves = four_phases([0.0, 121e-12, 250e-12, 379e-12])
+    late = phases.pair_spacings(time, waves, VDD / 2, start=300e-12)
+    assert late == pytest.approx([121e-12, 129e-12, 129e-12, 121e-12], abs=0.01e-12)
+    time, waves = four_phases([0.0, 129e-12, 250e-12, 371e-12])
+    assert phases.pair_spacings(time, waves, VDD / 2) == pytest.approx([129e-12, 121e-12, 121e-12, 129e-12], abs=0.01e-12)
+
+
+def test_pair_spacings_catch_a_swapped_phase_and_broken_input():
+    time, waves = four_phases([0.0, 125e-12, 250e-12, 375e-12])
+    with pytest.raises(PhaseOrderError):
+        phases.pair_spacings(time, [waves[0], waves[3], waves[2], waves[1]], VDD / 2)
+    with pytest.raises(ValueError):
+        phases.pair_spacings(time, [waves[0]], VDD / 2)
+    with pytest.raises(ValueError):
+        phases.pair_spacings(time, waves, VDD / 2, start=100e-12, stop=400e-12)
+    with pytest.raises(ValueError):
+        phases.pair_spacings(time, [waves[0], waves[1], np.zeros_like(time), waves[3]], VDD / 2)
+    with pytest.raises(ValueError):
+        phases.pair_spacings(time[:-1], waves, VDD / 2)
+
+
+def test_edge_delay_keeps_its_sign():
+    reference = np.array([100e-12, 600e-12, 1100e-12])
+    assert phases.edge_delay(reference, reference + 3e-12, 125e-12) == pytest.approx(3e-12)
+    assert phases.edge_delay(reference, reference - 2e-12, 125e-12) == pytest.approx(-2e-12)
+    mixed = np.array([101e-12, 597e-12, 1104e-12])
+    assert phases.edge_delay(reference, mixed, 125e-12) == pytest.approx(2e-12 / 3)
+
+
+def test_edge_delay_without_a_near_edge_raises():
+    reference = np.array([100e-12, 600e-12])
+    with pytest.raises(ValueError):
+        phases.edge_delay(reference, np.array([100e-12]), 125e-12)
+    with pytest.raises(ValueError):
+        phases.edge_delay(reference, np.array([]), 125e-12)
+    with pytest.raises(ValueError):
+        phases.edge_delay(np.array([]), reference, 125e-12)
+
+
 @pytest.mark.spice
 @pytest.mark.parametrize("release", [787.5e-12, 662.5e-12], ids=["clk_low", "clk_high"])
 def test_rx_div_holds_reset_and_rph0_rises_on_the_first_edge(tmp_path, release):
-    # rph1 and rph3 take 7 fF more, in place of the capture flops that rx_div balances on rph0 and rph2.
     corner = Corner("tt", wires=1, folder=tmp_path)
     deck = "\n".join([
         "rx_div reset", corner.preamble(), kit.bench_cells(["INVx2_ASAP7_75t_R"]),
@@ -162,18 +207,21 @@ def test_rx_div_holds_reset_and_rph0_rises_on_the_first_edge(tmp_path, release):
         "Vclock clock_source 0 pulse(0.7 0 92.5p 15p 15p 110p 250p)",
         "Xclock 0 VDD clock_source clk INVx2_ASAP7_75t_R",
         f"Vreset rstb 0 pwl(0 0 {release - 7.5e-12:.6g} 0 {release + 7.5e-12:.6g} 0.7)",
-        "Xdivider VDD 0 clk rstb rph0 rph1 rph2 rph3 rx_div",
-        *[f"Cload{k} rph{k} 0 {15 if k % 2 else 8}f" for k in range(4)],
+        "Xdivider VDD 0 clk rstb rph0 rph1 rph2 rph3 rclk rx_div",
+        *[f"Cload{k} rph{k} 0 10f" for k in range(4)],
+        "Crclk rclk 0 1f",
         ".control", "tran 1p 2n 0 1p uic",
-        "wrdata phases.data v(clk) v(rstb) v(rph0) v(rph1) v(rph2) v(rph3)",
+        "wrdata phases.data v(clk) v(rstb) v(rph0) v(rph1) v(rph2) v(rph3) v(rclk)",
         "echo dunstrobe_run_complete", ".endc", ".end"]) + "\n"
     spice.run(deck, tmp_path, "reset")
-    time, (clk, rstb, *waves) = spice.read_wrdata(tmp_path / "phases.data", 6)
+    time, (clk, rstb, *waves, rclk) = spice.read_wrdata(tmp_path / "phases.data", 7)
     held = (time > 300e-12) & (time < release)
-    for wave, level in zip(waves, (0.0, 0.0, VDD, VDD)):
+    for wave, level in zip(waves + [rclk], (0.0, 0.0, VDD, VDD, 0.0)):
         assert np.all(np.abs(wave[held] - level) < 0.05 * VDD)
     delay, edge = phases.first_edge(time, clk, rstb, waves, VDD / 2)
     assert edge == pytest.approx(855e-12, abs=10e-12)
     assert 40e-12 < delay < 100e-12
     spacing = phases.spacings([phases.crossings(time, wave, VDD / 2) for wave in waves], edge)
     assert phases.worst_error(spacing, 125e-12) == pytest.approx(0.0, abs=3e-12)
+    rph1 = phases.crossings(time, waves[1], VDD / 2)
+    assert abs(phases.edge_delay(rph1[rph1 > edge], phases.crossings(time, rclk, VDD / 2), 125e-12)) < 10e-12
