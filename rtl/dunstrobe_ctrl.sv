@@ -1,6 +1,8 @@
 `timescale 1ps / 1fs
 
-module dunstrobe_ctrl #(
+module dunstrobe_ctrl
+  import dunstrobe_map::*;
+#(
   parameter int DQS = 8
 ) (
   input  logic                       clk_word,
@@ -48,5 +50,355 @@ module dunstrobe_ctrl #(
   output logic                       dram_vref_write,
   output logic [5:0]                 dram_vref
 );
+
+  localparam int GATE_WORDS = 4;
+
+  logic [DQS-1:0][7:0] pattern;
+  logic [DQS-1:0][15:0] lane_errors;
+  logic [15:0] errors;
+  logic fifo_overflow;
+
+  // registers
+  logic profile, errors_clear, host_command_valid, host_vref_load, trained;
+  logic [3:0] votes, read_latency, write_latency, gate_delay_reg;
+  logic [6:0] seed;
+  logic [1:0] host_command;
+  logic [DQS-1:0][3:0][4:0] trim_reg;
+  logic [5:0] pd_code, odt_code;
+  logic odt_read, odt_write;
+  logic [8:0] tx_delay_reg, rx_delay_reg;
+  logic [DQS-1:0][5:0] vref_reg;
+  logic [DQS-1:0][2:0] bit_slip_reg;
+  logic [31:0] register_data;
+
+  logic train_write;
+  logic [7:0] train_address;
+  logic [31:0] train_data;
+  logic mark_trained;
+  logic [7:0] fail;
+
+  logic [5:0] null_code, cal_pu, cal_pd;
+  logic [3:0] cal_fail;
+  logic cal_start, cal_done, select_slicers, trim_load;
+  logic [DQS-1:0][3:0][4:0] trim_trial, trim_result;
+
+  regs #(.DQS(DQS)) registers (
+    .clk(clk_word),
+    .rst_n,
+    .address(train_write ? train_address : reg_addr),
+    .write(train_write || (reg_write && !busy)),
+    .write_data(train_write ? train_data : reg_wdata),
+    .read_data(register_data),
+    .busy,
+    .done,
+    .overflow(fifo_overflow),
+    .fail,
+    .null_code,
+    .errors,
+    .mark_trained,
+    .trim_load,
+    .trim_value(trim_result),
+    .profile,
+    .votes,
+    .read_latency,
+    .write_latency,
+    .seed,
+    .errors_clear,
+    .command_valid(host_command_valid),
+    .command(host_command),
+    .dram_vref_load(host_vref_load),
+    .trim(trim_reg),
+    .pu_code,
+    .pd_code,
+    .odt_code,
+    .odt_read,
+    .odt_write,
+    .trained,
+    .tx_delay(tx_delay_reg),
+    .rx_delay(rx_delay_reg),
+    .gate_delay(gate_delay_reg),
+    .dram_vref,
+    .vref_read(vref_reg),
+    .bit_slip(bit_slip_reg)
+  );
+
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n)
+      reg_rdata <= 32'd0;
+    else
+      reg_rdata <= register_data;
+  end
+
+  // calibration and training
+  logic train_command_valid, train_vref_write, pattern_load, pattern_advance, train_word_valid;
+  logic [1:0] train_command;
+  logic [8:0] train_tx_delay, train_rx_delay;
+  logic [3:0] train_gate_delay;
+  logic [DQS-1:0][5:0] train_vref;
+
+  cal_engine #(.DQS(DQS)) engine (
+    .clk(clk_word),
+    .rst_n,
+    .start(cal_start),
+    .votes,
+    .comparator(cal_q),
+    .dac_code(cal_dac_code),
+    .trial_code(cal_trial),
+    .select_null(cal_null),
+    .select_up(cal_up),
+    .select_down(cal_down),
+    .null_code,
+    .pu_code(cal_pu),
+    .pd_code(cal_pd),
+    .busy(),
+    .done(cal_done),
+    .fail(cal_fail),
+    .null_slicers(1'b1),
+    .select_slicers,
+    .word_valid(read_valid),
+    .words(read_word),
+    .trim_trial,
+    .trim_result,
+    .trim_load
+  );
+
+  train_seq #(.DQS(DQS)) sequencer (
+    .clk(clk_word),
+    .rst_n,
+    .start(train),
+    .profile,
+    .seed,
+    .read_latency,
+    .write_latency,
+    .tx_now(tx_delay_reg),
+    .rx_now(rx_delay_reg),
+    .gate_now(gate_delay_reg),
+    .vref_now(vref_reg),
+    .busy,
+    .done,
+    .fail,
+    .mark_trained,
+    .cal_start,
+    .cal_done,
+    .cal_fail,
+    .cal_pu,
+    .cal_pd,
+    .reg_write(train_write),
+    .reg_address(train_address),
+    .reg_data(train_data),
+    .tx_delay(train_tx_delay),
+    .rx_delay(train_rx_delay),
+    .gate_delay(train_gate_delay),
+    .vref(train_vref),
+    .command_valid(train_command_valid),
+    .command(train_command),
+    .dram_vref_write(train_vref_write),
+    .pattern_load,
+    .pattern_advance,
+    .write_valid(train_word_valid),
+    .read_valid,
+    .read_word
+  );
+
+  // codes to the slice
+  logic [3:0] gate_delay_now;
+
+  assign tx_delay = busy ? train_tx_delay : tx_delay_reg;
+  assign rx_delay = busy ? train_rx_delay : rx_delay_reg;
+  assign vref_read = busy ? train_vref : vref_reg;
+  assign gate_delay_now = busy ? train_gate_delay : gate_delay_reg;
+  assign slicer_trim = select_slicers ? trim_trial : trim_reg;
+  assign rx_short = select_slicers;
+  assign loopback = select_slicers;
+  assign pd_active = odt_on ? odt_code : pd_code;
+
+  // DRAM commands
+  logic command_valid;
+  logic [1:0] command;
+
+  assign command_valid = busy ? train_command_valid : host_command_valid;
+  assign command = busy ? train_command : host_command;
+  assign dram_command = command_valid ? command : 2'd0;
+  assign dram_vref_write = train_vref_write || host_vref_load;
+
+  // transmit words
+  logic transmit, transmit_previous;
+  logic [DQS-1:0][7:0] transmit_word;
+
+  assign transmit = busy ? train_word_valid : write_valid;
+
+  for (genvar d = 0; d < DQS; d++) begin : transmit_lanes
+    assign transmit_word[d] = !transmit ? 8'd0 : busy ? pattern[d] : write_word[d];
+
+    ser8to4 serialiser (
+      .clk_word,
+      .clk_q,
+      .rst_n,
+      .word(transmit_word[d]),
+      .nibble(dq_nibble[d])
+    );
+  end
+
+  ser8to4 strobe_serialiser (
+    .clk_word,
+    .clk_q,
+    .rst_n,
+    .word((transmit || select_slicers) ? 8'b1010_1010 : 8'd0),
+    .nibble(dqs_nibble)
+  );
+
+  // driver and termination
+  logic [5:0] read_window;
+
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      transmit_previous <= 1'b0;
+      drive_en <= 1'b0;
+      read_window <= 6'd0;
+      odt_on <= 1'b0;
+    end else begin
+      transmit_previous <= transmit;
+      drive_en <= transmit || transmit_previous;
+      if (command_valid && command[1])
+        read_window <= {2'd0, read_latency} + 6'(GATE_WORDS + 4);
+      else if (read_window != 6'd0)
+        read_window <= read_window - 6'd1;
+      odt_on <= odt_read && !transmit && !transmit_previous
+                && (read_window != 6'd0 || (command_valid && command[1]));
+    end
+  end
+
+  // read gate
+  // The opening is placed to a quarter word (2 UI) by the clk_q edge that launches it: the
+  // gate serialiser's bits 0, 2, 4 and 6 leave on the edges 250, 500, 750 and 1000 ps after
+  // the word, and the gate is the OR of its two outputs that carry them.
+  logic [6:0] gate_position;
+  logic [4:0] gate_wait;
+  logic [2:0] gate_left;
+  logic [1:0] gate_quarter;
+  logic gate_pending, gate_open;
+  logic [3:0] gate_edges;
+  logic [3:0] gate_nibble;
+
+  assign gate_position = {read_latency, 3'd0} + {3'd0, gate_delay_now};
+
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      gate_wait <= 5'd0;
+      gate_left <= 3'd0;
+      gate_quarter <= 2'd0;
+      gate_pending <= 1'b0;
+      gate_open <= 1'b0;
+    end else if (!gate_pending && !gate_open) begin
+      if (command_valid && command[1]) begin
+        gate_pending <= 1'b1;
+        gate_wait <= gate_position[6:3];
+        gate_quarter <= gate_position[2:1];
+      end
+    end else if (gate_pending) begin
+      if (gate_wait == 5'd0) begin
+        gate_pending <= 1'b0;
+        gate_open <= 1'b1;
+        gate_left <= 3'(GATE_WORDS);
+      end else begin
+        gate_wait <= gate_wait - 5'd1;
+      end
+    end else begin
+      gate_left <= gate_left - 3'd1;
+      if (gate_left == 3'd0)
+        gate_open <= 1'b0;
+    end
+  end
+
+  always_comb begin
+    gate_edges = 4'b0000;
+    for (int k = 0; k < 4; k++) begin
+      if (select_slicers)
+        gate_edges[k] = 1'b1;
+      else if (gate_pending && gate_wait == 5'd0)
+        gate_edges[k] = (k >= int'(gate_quarter));
+      else if (gate_open && gate_left == 3'd0)
+        gate_edges[k] = (k < int'(gate_quarter));
+      else if (gate_open)
+        gate_edges[k] = 1'b1;
+    end
+  end
+
+  ser8to4 gate_serialiser (
+    .clk_word,
+    .clk_q,
+    .rst_n,
+    .word({1'b0, gate_edges[3], 1'b0, gate_edges[2], 1'b0, gate_edges[1], 1'b0, gate_edges[0]}),
+    .nibble(gate_nibble)
+  );
+
+  assign gate = gate_nibble[0] | gate_nibble[2];
+  assign div_rstb = gate;
+
+  // receive words
+  logic [DQS-1:0][7:0] received;
+  logic [DQS-1:0] received_valid;
+  logic [DQS*8-1:0] fifo_data;
+  logic fifo_empty;
+
+  for (genvar d = 0; d < DQS; d++) begin : receive_lanes
+    des4to8 deserialiser (
+      .rclk,
+      .enable_n(div_rstb),
+      .q(slicer_q[d]),
+      .bit_slip(busy ? 3'd0 : bit_slip_reg[d]),
+      .word(received[d]),
+      .word_valid(received_valid[d])
+    );
+  end
+
+  rx_fifo #(.WIDTH(DQS * 8)) fifo (
+    .write_clk(rclk),
+    .read_clk(clk_word),
+    .rst_n,
+    .write(received_valid[0]),
+    .write_data(received),
+    .read(1'b1),
+    .read_data(fifo_data),
+    .empty(fifo_empty),
+    .overflow(fifo_overflow)
+  );
+
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      read_valid <= 1'b0;
+      read_word <= '0;
+    end else begin
+      read_valid <= !fifo_empty;
+      if (!fifo_empty)
+        read_word <= fifo_data;
+    end
+  end
+
+  // pattern generators and checkers
+  logic [19:0] error_sum;
+
+  for (genvar d = 0; d < DQS; d++) begin : pattern_lanes
+    prbs7 pattern_lane (
+      .clk(clk_word),
+      .rst_n,
+      .load(pattern_load),
+      .seed,
+      .advance(pattern_advance),
+      .word(pattern[d]),
+      .check_clear(errors_clear),
+      .check_valid(read_valid && !busy),
+      .check_word(read_word[d]),
+      .errors(lane_errors[d])
+    );
+  end
+
+  always_comb begin
+    error_sum = '0;
+    for (int d = 0; d < DQS; d++)
+      error_sum = error_sum + 20'(lane_errors[d]);
+    errors = (error_sum > 20'hffff) ? 16'hffff : error_sum[15:0];
+  end
+
 
 endmodule

@@ -23,6 +23,7 @@ package dunstrobe_map;
   localparam logic [7:0] LANE = 8'h20;
   localparam logic [7:0] DELAY_EDGES = 8'h30;
   localparam logic [7:0] VREF_EDGES = 8'h40;
+  localparam logic [7:0] WRITE_EDGES = 8'h50;
   localparam logic [7:0] SHORT = 8'h80;
 
   // fail flags

@@ -19,6 +19,8 @@ module regs
   input  logic [5:0]               null_code,
   input  logic [15:0]              errors,
   input  logic                     mark_trained,
+  input  logic                     trim_load,
+  input  logic [DQS-1:0][3:0][4:0] trim_value,
 
   output logic                     profile,
   output logic [3:0]               votes,
@@ -59,6 +61,8 @@ module regs
   logic [8:0] right_store [2][DQS];
   logic [5:0] low_store [2][DQS];
   logic [5:0] high_store [2][DQS];
+  logic [8:0] write_left_store [2][DQS];
+  logic [8:0] write_right_store [2][DQS];
   logic [19:0] trim_store [DQS];
 
   logic side;
@@ -118,6 +122,8 @@ module regs
           right_store[p][d] <= 9'd0;
           low_store[p][d] <= 6'd0;
           high_store[p][d] <= 6'd0;
+          write_left_store[p][d] <= 9'd0;
+          write_right_store[p][d] <= 9'd0;
         end
       end
       odt_read_store <= 2'b11;
@@ -129,6 +135,9 @@ module regs
       dram_vref_load <= 1'b0;
       if (mark_trained)
         trained_store[profile] <= 1'b1;
+      if (trim_load)
+        for (int d = 0; d < DQS; d++)
+          trim_store[d] <= trim_value[d];
       if (write) begin
         case (address)
           CONTROL: begin
@@ -180,6 +189,10 @@ module regs
               low_store[side][lane] <= write_data[5:0];
               high_store[side][lane] <= write_data[13:8];
             end
+            WRITE_EDGES: begin
+              write_left_store[side][lane] <= write_data[8:0];
+              write_right_store[side][lane] <= write_data[24:16];
+            end
             default: ;
           endcase
       end
@@ -215,6 +228,7 @@ module regs
         LANE: read_data = {21'd0, slip_store[side][lane], 2'd0, vref_store[side][lane]};
         DELAY_EDGES: read_data = {7'd0, right_store[side][lane], 7'd0, left_store[side][lane]};
         VREF_EDGES: read_data = {18'd0, high_store[side][lane], 2'd0, low_store[side][lane]};
+        WRITE_EDGES: read_data = {7'd0, write_right_store[side][lane], 7'd0, write_left_store[side][lane]};
         default: ;
       endcase
   end

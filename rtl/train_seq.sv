@@ -1,0 +1,654 @@
+`timescale 1ps / 1fs
+
+module train_seq
+  import dunstrobe_map::*;
+#(
+  parameter int DQS = 8,
+  parameter int DELAY_STEP = 4,
+  parameter int WINDOW = 24,
+  parameter int WRITE_GAP = 8,
+  parameter int CAL_TIMEOUT = 16384
+) (
+  input  logic                 clk,
+  input  logic                 rst_n,
+  input  logic                 start,
+  input  logic                 profile,
+  input  logic [6:0]           seed,
+  input  logic [3:0]           read_latency,
+  input  logic [3:0]           write_latency,
+  input  logic [8:0]           tx_now,
+  input  logic [8:0]           rx_now,
+  input  logic [3:0]           gate_now,
+  input  logic [DQS-1:0][5:0]  vref_now,
+  output logic                 busy,
+  output logic                 done,
+  output logic [7:0]           fail,
+  output logic                 mark_trained,
+
+  output logic                 cal_start,
+  input  logic                 cal_done,
+  input  logic [3:0]           cal_fail,
+  input  logic [5:0]           cal_pu,
+  input  logic [5:0]           cal_pd,
+
+  output logic                 reg_write,
+  output logic [7:0]           reg_address,
+  output logic [31:0]          reg_data,
+
+  output logic [8:0]           tx_delay,
+  output logic [8:0]           rx_delay,
+  output logic [3:0]           gate_delay,
+  output logic [DQS-1:0][5:0]  vref,
+
+  output logic                 command_valid,
+  output logic [1:0]           command,
+  output logic                 dram_vref_write,
+  output logic                 pattern_load,
+  output logic                 pattern_advance,
+  output logic                 write_valid,
+  input  logic                 read_valid,
+  input  logic [DQS-1:0][7:0]  read_word
+);
+
+  typedef enum logic [4:0] {
+    IDLE, CAL_START, CAL_WAIT, CAL_STORE,
+    GATE_SWEEP, GATE_STORE,
+    READ_SWEEP, READ_LEFT, READ_RIGHT, VREF_UP, VREF_DOWN, READ_STORE,
+    WRITE_SWEEP, WRITE_LEFT, WRITE_RIGHT, WRITE_STORE,
+    FINISH
+  } state_t;
+
+  typedef enum logic [2:0] {X_IDLE, X_WRITE, X_GAP, X_READ, X_COLLECT, X_DONE} transfer_t;
+
+  localparam int LAST_CODE = 512 - DELAY_STEP;
+  localparam int TRANSFER_CYCLES = 2 * 16 + 2 + WRITE_GAP + WINDOW + 4;
+  localparam int SWEEP_LIMIT = (512 / DELAY_STEP + 2) * TRANSFER_CYCLES;
+  localparam int WALK_LIMIT = (512 / DELAY_STEP + 2) * TRANSFER_CYCLES;
+  localparam int VREF_LIMIT = 66 * TRANSFER_CYCLES;
+  localparam int GATE_LIMIT = 10 * TRANSFER_CYCLES;
+  localparam int STORE_LIMIT = 4 * DQS + 8;
+
+  state_t state;
+  transfer_t transfer;
+
+  // step timer
+  logic [19:0] step_cycles;
+  logic [19:0] step_limit;
+
+  always_comb begin
+    case (state)
+      CAL_START, CAL_WAIT: step_limit = 20'(CAL_TIMEOUT);
+      GATE_SWEEP: step_limit = 20'(GATE_LIMIT);
+      READ_SWEEP, WRITE_SWEEP: step_limit = 20'(SWEEP_LIMIT);
+      READ_LEFT, READ_RIGHT, WRITE_LEFT, WRITE_RIGHT: step_limit = 20'(WALK_LIMIT);
+      VREF_UP, VREF_DOWN: step_limit = 20'(VREF_LIMIT);
+      default: step_limit = 20'(STORE_LIMIT);
+    endcase
+  end
+
+  // burst transfers
+  logic launch, launch_write;
+  logic [5:0] transfer_count;
+  logic [1:0] words_seen;
+  logic [7:0] first_word [DQS];
+  logic [7:0] second_word [DQS];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      transfer <= X_IDLE;
+      transfer_count <= 6'd0;
+      words_seen <= 2'd0;
+      command_valid <= 1'b0;
+      command <= 2'd0;
+      pattern_load <= 1'b0;
+      pattern_advance <= 1'b0;
+      write_valid <= 1'b0;
+      for (int d = 0; d < DQS; d++) begin
+        first_word[d] <= 8'd0;
+        second_word[d] <= 8'd0;
+      end
+    end else begin
+      command_valid <= 1'b0;
+      command <= 2'd0;
+      pattern_load <= 1'b0;
+      pattern_advance <= 1'b0;
+      write_valid <= 1'b0;
+      case (transfer)
+        X_IDLE: begin
+          if (launch) begin
+            transfer_count <= 6'd0;
+            words_seen <= 2'd0;
+            command_valid <= 1'b1;
+            if (launch_write) begin
+              command <= 2'd1;
+              pattern_load <= 1'b1;
+              transfer <= X_WRITE;
+            end else begin
+              command <= 2'd3;
+              transfer <= X_COLLECT;
+            end
+          end
+        end
+
+        X_WRITE: begin
+          transfer_count <= transfer_count + 6'd1;
+          if (transfer_count == {2'b0, write_latency} || transfer_count == {2'b0, write_latency} + 6'd1) begin
+            write_valid <= 1'b1;
+            pattern_advance <= 1'b1;
+          end
+          if (transfer_count == {2'b0, write_latency} + 6'd1) begin
+            transfer_count <= 6'd0;
+            transfer <= X_GAP;
+          end
+        end
+
+        X_GAP: begin
+          transfer_count <= transfer_count + 6'd1;
+          if (transfer_count == 6'(WRITE_GAP))
+            transfer <= X_READ;
+        end
+
+        X_READ: begin
+          transfer_count <= 6'd0;
+          command_valid <= 1'b1;
+          command <= 2'd2;
+          transfer <= X_COLLECT;
+        end
+
+        X_COLLECT: begin
+          transfer_count <= transfer_count + 6'd1;
+          if (read_valid) begin
+            if (words_seen != 2'd3)
+              words_seen <= words_seen + 2'd1;
+            for (int d = 0; d < DQS; d++) begin
+              if (words_seen == 2'd0)
+                first_word[d] <= read_word[d];
+              if (words_seen == 2'd1)
+                second_word[d] <= read_word[d];
+            end
+          end
+          if (transfer_count == 6'(WINDOW) + {2'b0, read_latency})
+            transfer <= X_DONE;
+        end
+
+        default: transfer <= X_IDLE;
+      endcase
+    end
+  end
+
+  // pattern match with a bit-slip of 0 to 7 bits
+  logic [15:0] expected;
+  logic [DQS-1:0] matched;
+  logic [2:0] slip [DQS];
+
+  assign expected = prbs_burst(seed);
+
+  always_comb begin
+    for (int d = 0; d < DQS; d++) begin
+      logic [15:0] received;
+      received = {second_word[d], first_word[d]};
+      matched[d] = 1'b0;
+      slip[d] = 3'd0;
+      for (int s = 7; s >= 0; s--)
+        if (words_seen >= 2'd2 && (((received >> s) ^ expected) & (16'hffff >> s)) == 16'd0) begin
+          matched[d] = 1'b1;
+          slip[d] = 3'(s);
+        end
+    end
+  end
+
+  // sweep results
+  logic [8:0] code;
+  logic [DQS-1:0] alive;
+  logic run_open, run_found;
+  logic [8:0] run_start, run_end, best_start, best_end, center;
+  logic [2:0] run_slip [DQS];
+  logic [2:0] best_slip [DQS];
+  logic [2:0] read_slip [DQS];
+  logic [8:0] left_edge [DQS];
+  logic [8:0] right_edge [DQS];
+  logic [5:0] vref_low [DQS];
+  logic [5:0] vref_high [DQS];
+  logic [5:0] vref_start [DQS];
+  logic [3:0] gate_last;
+  logic gate_found;
+  logic [5:0] store_index;
+  logic in_flight;
+
+  logic [8:0] midpoint;
+  logic [DQS-1:0] same_slip, lane_pass, sweep_pass;
+
+  assign midpoint = 9'(({1'b0, best_start} + {1'b0, best_end}) >> 1);
+  logic all_pass;
+
+  // the write sweep holds every DQ to the slip found by the read sweep
+  always_comb begin
+    for (int d = 0; d < DQS; d++) begin
+      same_slip[d] = (slip[d] == run_slip[d]);
+      lane_pass[d] = matched[d] && (slip[d] == best_slip[d]);
+      sweep_pass[d] = matched[d] && (state != WRITE_SWEEP || slip[d] == read_slip[d]);
+    end
+    all_pass = &sweep_pass;
+  end
+
+  task automatic stop(input int flag);
+    fail[flag] <= 1'b1;
+    state <= FINISH;
+    in_flight <= 1'b0;
+  endtask
+
+  task automatic enter(input state_t next);
+    state <= next;
+    step_cycles <= 20'd0;
+    in_flight <= 1'b0;
+  endtask
+
+  // sweep of a delay code, keeping the widest run over which every DQ passes at one slip
+  task automatic sweep_step(input int flag, input state_t next);
+    logic open_next;
+    logic [8:0] start_next;
+    open_next = all_pass;
+    start_next = (run_open && (&same_slip)) ? run_start : code;
+    run_open <= open_next;
+    if (open_next) begin
+      run_start <= start_next;
+      run_end <= code;
+      if (!(run_open && (&same_slip)))
+        for (int d = 0; d < DQS; d++)
+          run_slip[d] <= slip[d];
+      if (!run_found || code - start_next > best_end - best_start) begin
+        run_found <= 1'b1;
+        best_start <= start_next;
+        best_end <= code;
+        for (int d = 0; d < DQS; d++)
+          best_slip[d] <= (run_open && (&same_slip)) ? run_slip[d] : slip[d];
+      end
+    end
+    if (code == 9'(LAST_CODE)) begin
+      if (!run_found && !open_next) begin
+        stop(flag);
+      end else begin
+        enter(next);
+      end
+    end else begin
+      code <= code + 9'(DELAY_STEP);
+    end
+  endtask
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= IDLE;
+      step_cycles <= 20'd0;
+      busy <= 1'b0;
+      done <= 1'b0;
+      fail <= 8'd0;
+      mark_trained <= 1'b0;
+      cal_start <= 1'b0;
+      reg_write <= 1'b0;
+      reg_address <= 8'd0;
+      reg_data <= 32'd0;
+      dram_vref_write <= 1'b0;
+      launch <= 1'b0;
+      launch_write <= 1'b0;
+      in_flight <= 1'b0;
+      code <= 9'd0;
+      alive <= '0;
+      run_open <= 1'b0;
+      run_found <= 1'b0;
+      run_start <= 9'd0;
+      run_end <= 9'd0;
+      best_start <= 9'd0;
+      best_end <= 9'd0;
+      center <= 9'd0;
+      gate_last <= 4'd0;
+      gate_found <= 1'b0;
+      store_index <= 6'd0;
+      tx_delay <= 9'd0;
+      rx_delay <= 9'd0;
+      gate_delay <= 4'd0;
+      for (int d = 0; d < DQS; d++) begin
+        vref[d] <= 6'd0;
+        run_slip[d] <= 3'd0;
+        best_slip[d] <= 3'd0;
+        read_slip[d] <= 3'd0;
+        left_edge[d] <= 9'd0;
+        right_edge[d] <= 9'd0;
+        vref_low[d] <= 6'd0;
+        vref_high[d] <= 6'd0;
+        vref_start[d] <= 6'd0;
+      end
+    end else begin
+      cal_start <= 1'b0;
+      reg_write <= 1'b0;
+      dram_vref_write <= 1'b0;
+      mark_trained <= 1'b0;
+      launch <= 1'b0;
+      step_cycles <= step_cycles + 20'd1;
+
+      if (state != IDLE && state != FINISH && step_cycles >= step_limit) begin
+        fail[FAIL_TIMEOUT] <= 1'b1;
+        case (state)
+          CAL_START, CAL_WAIT: fail[FAIL_NULL] <= 1'b1;
+          GATE_SWEEP: fail[FAIL_GATE] <= 1'b1;
+          READ_SWEEP, READ_LEFT, READ_RIGHT, VREF_UP, VREF_DOWN, READ_STORE: fail[FAIL_READ] <= 1'b1;
+          default: fail[FAIL_WRITE] <= 1'b1;
+        endcase
+        state <= FINISH;
+      end else begin
+        case (state)
+          IDLE: begin
+            if (start) begin
+              busy <= 1'b1;
+              done <= 1'b0;
+              fail <= 8'd0;
+              tx_delay <= tx_now;
+              rx_delay <= rx_now;
+              gate_delay <= gate_now;
+              for (int d = 0; d < DQS; d++) begin
+                vref[d] <= vref_now[d];
+                vref_start[d] <= vref_now[d];
+              end
+              dram_vref_write <= 1'b1;
+              enter(CAL_START);
+            end
+          end
+
+          // impedance calibration and slicer nulls
+          CAL_START: begin
+            cal_start <= 1'b1;
+            if (step_cycles == 20'd2)
+              state <= CAL_WAIT;
+          end
+
+          CAL_WAIT: begin
+            if (cal_done) begin
+              fail[3:0] <= cal_fail;
+              if (cal_fail != 4'd0) begin
+                state <= FINISH;
+              end else begin
+                store_index <= 6'd0;
+                enter(CAL_STORE);
+              end
+            end
+          end
+
+          // long codes as calibrated, short codes halved with halves rounded up, odt_code from the long pull-down
+          CAL_STORE: begin
+            reg_write <= 1'b1;
+            store_index <= store_index + 6'd1;
+            if (store_index == 6'd0) begin
+              reg_address <= CODES;
+              reg_data <= {10'd0, cal_pd, 2'd0, cal_pd, 2'd0, cal_pu};
+            end else begin
+              reg_address <= CODES | SHORT;
+              reg_data <= {10'd0, cal_pd, 2'd0, 6'((cal_pd + 6'd1) >> 1), 2'd0, 6'((cal_pu + 6'd1) >> 1)};
+              gate_found <= 1'b0;
+              gate_delay <= 4'd0;
+              enter(GATE_SWEEP);
+            end
+          end
+
+          // read gate: the last opening that still sees the whole burst, less one clk_q edge
+          GATE_SWEEP: begin
+            if (!in_flight) begin
+              launch <= 1'b1;
+              launch_write <= 1'b0;
+              in_flight <= 1'b1;
+            end else if (transfer == X_DONE) begin
+              in_flight <= 1'b0;
+              if (words_seen >= 2'd2) begin
+                gate_found <= 1'b1;
+                gate_last <= gate_delay;
+              end
+              if (gate_delay == 4'd14) begin
+                if (words_seen >= 2'd2 || !gate_found || gate_last == 4'd0) begin
+                  stop(FAIL_GATE);
+                end else begin
+                  gate_delay <= gate_last - 4'd2;
+                  enter(GATE_STORE);
+                end
+              end else begin
+                gate_delay <= gate_delay + 4'd2;
+              end
+            end
+          end
+
+          GATE_STORE: begin
+            reg_write <= 1'b1;
+            reg_address <= GATE_DELAY | (profile ? SHORT : 8'd0);
+            reg_data <= {28'd0, gate_delay};
+            code <= 9'd0;
+            rx_delay <= 9'd0;
+            run_open <= 1'b0;
+            run_found <= 1'b0;
+            enter(READ_SWEEP);
+          end
+
+          // read eye over the receive delay
+          READ_SWEEP: begin
+            if (!in_flight) begin
+              rx_delay <= code;
+              launch <= 1'b1;
+              launch_write <= 1'b0;
+              in_flight <= 1'b1;
+            end else if (transfer == X_DONE) begin
+              in_flight <= 1'b0;
+              sweep_step(FAIL_READ, READ_LEFT);
+              if (code == 9'(LAST_CODE))
+                alive <= '1;
+            end
+          end
+
+          READ_LEFT, WRITE_LEFT: begin
+            if (!in_flight) begin
+              if (state == READ_LEFT && step_cycles == 20'd0) begin
+                center <= midpoint;
+                code <= midpoint;
+                for (int d = 0; d < DQS; d++) begin
+                  left_edge[d] <= midpoint;
+                  right_edge[d] <= midpoint;
+                end
+                if (best_start == 9'd0 || best_end == 9'(LAST_CODE))
+                  stop(FAIL_READ);
+              end else if (state == WRITE_LEFT && step_cycles == 20'd0) begin
+                center <= midpoint;
+                code <= midpoint;
+                for (int d = 0; d < DQS; d++) begin
+                  left_edge[d] <= midpoint;
+                  right_edge[d] <= midpoint;
+                end
+                if (best_start == 9'd0 || best_end == 9'(LAST_CODE))
+                  stop(FAIL_WRITE);
+              end else if (!(|alive)) begin
+                code <= center;
+                alive <= '1;
+                if (state == READ_LEFT)
+                  enter(READ_RIGHT);
+                else
+                  enter(WRITE_RIGHT);
+              end else if (code < 9'(DELAY_STEP)) begin
+                stop(state == READ_LEFT ? FAIL_READ : FAIL_WRITE);
+              end else begin
+                if (state == READ_LEFT)
+                  rx_delay <= code - 9'(DELAY_STEP);
+                else
+                  tx_delay <= code - 9'(DELAY_STEP);
+                code <= code - 9'(DELAY_STEP);
+                launch <= 1'b1;
+                launch_write <= (state == WRITE_LEFT);
+                in_flight <= 1'b1;
+              end
+            end else if (transfer == X_DONE) begin
+              in_flight <= 1'b0;
+              for (int d = 0; d < DQS; d++)
+                if (alive[d]) begin
+                  if (lane_pass[d])
+                    left_edge[d] <= code;
+                  else
+                    alive[d] <= 1'b0;
+                end
+            end
+          end
+
+          READ_RIGHT, WRITE_RIGHT: begin
+            if (!in_flight) begin
+              if (!(|alive)) begin
+                alive <= '1;
+                if (state == READ_RIGHT) begin
+                  rx_delay <= center;
+                  for (int d = 0; d < DQS; d++)
+                    read_slip[d] <= best_slip[d];
+                  enter(VREF_UP);
+                end else begin
+                  tx_delay <= center;
+                  store_index <= 6'd0;
+                  enter(WRITE_STORE);
+                end
+              end else if (code > 9'(LAST_CODE - DELAY_STEP)) begin
+                stop(state == READ_RIGHT ? FAIL_READ : FAIL_WRITE);
+              end else begin
+                if (state == READ_RIGHT)
+                  rx_delay <= code + 9'(DELAY_STEP);
+                else
+                  tx_delay <= code + 9'(DELAY_STEP);
+                code <= code + 9'(DELAY_STEP);
+                launch <= 1'b1;
+                launch_write <= (state == WRITE_RIGHT);
+                in_flight <= 1'b1;
+              end
+            end else if (transfer == X_DONE) begin
+              in_flight <= 1'b0;
+              for (int d = 0; d < DQS; d++)
+                if (alive[d]) begin
+                  if (lane_pass[d])
+                    right_edge[d] <= code;
+                  else
+                    alive[d] <= 1'b0;
+                end
+            end
+          end
+
+          // each DQ's VREF edges at the read centre, stepping every live DQ together
+          VREF_UP, VREF_DOWN: begin
+            if (!in_flight) begin
+              if (step_cycles == 20'd0) begin
+                for (int d = 0; d < DQS; d++) begin
+                  vref[d] <= vref_start[d];
+                  if (state == VREF_UP)
+                    vref_high[d] <= vref_start[d];
+                  else
+                    vref_low[d] <= vref_start[d];
+                end
+              end else if (!(|alive)) begin
+                alive <= '1;
+                if (state == VREF_UP) begin
+                  enter(VREF_DOWN);
+                end else begin
+                  for (int d = 0; d < DQS; d++)
+                    vref[d] <= 6'(({1'b0, vref_low[d]} + {1'b0, vref_high[d]}) >> 1);
+                  store_index <= 6'd0;
+                  enter(READ_STORE);
+                end
+              end else begin
+                logic clipped;
+                clipped = 1'b0;
+                for (int d = 0; d < DQS; d++)
+                  if (alive[d] && vref[d] == ((state == VREF_UP) ? 6'd63 : 6'd0))
+                    clipped = 1'b1;
+                if (clipped) begin
+                  stop(FAIL_READ);
+                end else begin
+                  for (int d = 0; d < DQS; d++)
+                    if (alive[d])
+                      vref[d] <= (state == VREF_UP) ? vref[d] + 6'd1 : vref[d] - 6'd1;
+                  launch <= 1'b1;
+                  launch_write <= 1'b0;
+                  in_flight <= 1'b1;
+                end
+              end
+            end else if (transfer == X_DONE) begin
+              in_flight <= 1'b0;
+              for (int d = 0; d < DQS; d++)
+                if (alive[d]) begin
+                  if (lane_pass[d]) begin
+                    if (state == VREF_UP)
+                      vref_high[d] <= vref[d];
+                    else
+                      vref_low[d] <= vref[d];
+                  end else begin
+                    alive[d] <= 1'b0;
+                  end
+                end
+            end
+          end
+
+          READ_STORE: begin
+            reg_write <= 1'b1;
+            store_index <= store_index + 6'd1;
+            if (store_index == 6'd0) begin
+              reg_address <= RX_DELAY | (profile ? SHORT : 8'd0);
+              reg_data <= {23'd0, center};
+            end else if (int'(store_index) <= DQS) begin
+              reg_address <= (LANE + 8'(store_index - 6'd1)) | (profile ? SHORT : 8'd0);
+              reg_data <= {21'd0, 3'(4'd8 - {1'b0, read_slip[store_index - 6'd1]}), 2'd0, vref[store_index - 6'd1]};
+            end else if (int'(store_index) <= 2 * DQS) begin
+              reg_address <= (DELAY_EDGES + 8'(store_index - 6'(DQS + 1))) | (profile ? SHORT : 8'd0);
+              reg_data <= {7'd0, right_edge[store_index - 6'(DQS + 1)], 7'd0, left_edge[store_index - 6'(DQS + 1)]};
+            end else begin
+              reg_address <= (VREF_EDGES + 8'(store_index - 6'(2 * DQS + 1))) | (profile ? SHORT : 8'd0);
+              reg_data <= {18'd0, vref_high[store_index - 6'(2 * DQS + 1)], 2'd0, vref_low[store_index - 6'(2 * DQS + 1)]};
+              if (int'(store_index) == 3 * DQS) begin
+                code <= 9'd0;
+                run_open <= 1'b0;
+                run_found <= 1'b0;
+                for (int d = 0; d < DQS; d++)
+                  run_slip[d] <= read_slip[d];
+                enter(WRITE_SWEEP);
+              end
+            end
+          end
+
+          // write eye over the transmit delay, read back from the DRAM's FIFO
+          WRITE_SWEEP: begin
+            if (!in_flight) begin
+              tx_delay <= code;
+              launch <= 1'b1;
+              launch_write <= 1'b1;
+              in_flight <= 1'b1;
+            end else if (transfer == X_DONE) begin
+              in_flight <= 1'b0;
+              sweep_step(FAIL_WRITE, WRITE_LEFT);
+              if (code == 9'(LAST_CODE))
+                alive <= '1;
+            end
+          end
+
+          WRITE_STORE: begin
+            reg_write <= 1'b1;
+            store_index <= store_index + 6'd1;
+            if (store_index == 6'd0) begin
+              reg_address <= TX_DELAY | (profile ? SHORT : 8'd0);
+              reg_data <= {23'd0, center};
+            end else begin
+              reg_address <= (WRITE_EDGES + 8'(store_index - 6'd1)) | (profile ? SHORT : 8'd0);
+              reg_data <= {7'd0, right_edge[store_index - 6'd1], 7'd0, left_edge[store_index - 6'd1]};
+              if (int'(store_index) == DQS) begin
+                mark_trained <= 1'b1;
+                state <= FINISH;
+              end
+            end
+          end
+
+          FINISH: begin
+            busy <= 1'b0;
+            done <= 1'b1;
+            state <= IDLE;
+          end
+
+          default: state <= FINISH;
+        endcase
+      end
+    end
+  end
+
+endmodule
