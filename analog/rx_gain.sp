@@ -2,9 +2,9 @@
 .param fin_area=1.08e-15 fin_perimeter=8e-8
 
 * bias mirror
-Nmn_bias ibias ibias VSS VSS nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: 20 uA reference diode
-Nmn_tail tail ibias VSS VSS nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: 60 uA tail, 3x the diode
-Nmn_mirror reference ibias VSS VSS nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: 1:1 copy into the PMOS diode
+Nmn_bias ibias ibias VSS VSS nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 8 fins: 20 uA reference diode at the same density as rx_preamp's, so both load rx_bias alike
+Nmn_tail tail ibias VSS VSS nmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ 24 fins: 60 uA tail, 3x the diode
+Nmn_mirror reference ibias VSS VSS nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 8 fins: 1:1 copy into the PMOS diode
 Nmp_reference reference reference VDD VDD pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: PMOS diode for the follower sources
 Nmp_source_left shiftp reference VDD VDD pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins: 30 uA follower current
 Nmp_source_right shiftn reference VDD VDD pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins: 30 uA follower current

@@ -1,11 +1,19 @@
-.subckt rx_preamp VDD VSS inp inn ibias outp outn
+.subckt rx_preamp VDD VSS inp inn ibias short outp outn
 .param fin_area=1.08e-15 fin_perimeter=8e-8
 
 * bias mirror
 Nmn_bias ibias ibias VSS VSS nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 8 fins: 20 uA reference diode at low density for the bleed sinks
-Nmn_mirror reference ibias VSS VSS nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 8 fins: 1:1 copy into the PMOS diode
+Nmn_mirror mirror ibias VSS VSS nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 8 fins: 1:1 copy into the PMOS diode
+Nmn_enable reference short_bar mirror VSS nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 8 fins: a few mV in series with the mirror while short is low
 Nmp_reference reference reference VDD VDD pmos_slvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} $ 32 fins: near weak inversion so the tail keeps its current with 50 mV across it
 Nmp_tail tail reference VDD VDD pmos_slvt l=20n nfin=160 asej={160*fin_area} adej={160*fin_area} psej={160*fin_perimeter} pdej={160*fin_perimeter} $ 160 fins: 100 uA tail, 5x the diode
+
+* tail off while short is high
+* The tail is pulled to VSS as well as switched off, so the pair's sources have a defined level whatever the pad does.
+Nshort_invert_n short_bar short VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: static control
+Nshort_invert_p short_bar short VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: static control
+Nmp_park reference short_bar VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: holds the tail's gate at VDD against nothing but leakage
+Nmn_drain tail short VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: carries only the off tail's leakage
 
 * input pair
 Nmp_left outn inp tail VDD pmos_slvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter} $ 64 fins: Vsg near 0.2 V so the tail has headroom at 0.45 V input common mode
@@ -19,6 +27,8 @@ Rload_left outn VSS {3.3k*rscale}
 Rload_right outp VSS {3.3k*rscale}
 
 Cw_reference reference VSS {cwire*wires}
+Cw_mirror mirror VSS {cwire*wires}
+Cw_short_bar short_bar VSS {cwire*wires}
 Cw_tail tail VSS {cwire*wires}
 Cw_outp outp VSS {cwire*wires}
 Cw_outn outn VSS {cwire*wires}

@@ -28,7 +28,7 @@ xpodc VDDTX VSS strobe_c en odt pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 
 .subckt strobe_read VDDRX VSS dqs_t dqs_c ibias_pre ibias_gain gate loop alt
 + rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 rf3 rstb rph0 rph1 rph2 rph3 rclk
 .param fin_area=1.08e-15 fin_perimeter=8e-8
-xpre VDDRX VSS dqs_t dqs_c ibias_pre prep pren rx_preamp
+xpre VDDRX VSS dqs_t dqs_c ibias_pre VSS prep pren rx_preamp
 xgain VDDRX VSS prep pren ibias_gain gainp gainn rx_gain
 xsquare VDDRX VSS gainp gainn squared rx_squarer
 

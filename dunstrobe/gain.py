@@ -45,3 +45,43 @@ def bandwidth(frequency, real, imaginary):
     x = np.log([frequency[k - 1], frequency[k]])
     y = [magnitude[k - 1], magnitude[k]]
     return float(np.exp(x[0] + (target - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
+
+
+def tone(time, values, frequency, start, stop, points_per_period=64):
+    """Complex amplitude of one tone in a transient, over a whole number of its periods.
+
+    The waveform is resampled on an even grid from start, so an uneven simulator step
+    does not weight the projection. The window must lie inside the waveform and hold at
+    least two whole periods."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.size < 2 or values.shape != time.shape:
+        raise GainError("tone needs matching time and value arrays")
+    if not np.all(np.isfinite(values)) or np.any(np.diff(time) <= 0):
+        raise GainError("tone waveform has a non-finite value or a time axis that does not rise")
+    periods = int(np.floor((stop - start) * frequency + 1e-6))
+    if periods < 2 or start < time[0] or start + periods / frequency > time[-1] + 1e-15:
+        raise GainError("tone window holds fewer than two whole periods of the waveform")
+    grid = start + np.arange(periods * points_per_period) / (points_per_period * frequency)
+    sampled = np.interp(grid, time, values)
+    return complex(2 * np.mean(sampled * np.exp(-2j * np.pi * frequency * (grid - start))))
+
+
+def tone_gain(time, source, output, frequency, start, stop):
+    """Magnitude of output over source at one tone frequency."""
+    into = tone(time, source, frequency, start, stop)
+    if abs(into) == 0:
+        raise GainError("no tone at the source")
+    return abs(tone(time, output, frequency, start, stop)) / abs(into)
+
+
+def window_mean(time, values, start, stop):
+    """Mean of a waveform over a window, weighted by time."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.shape != time.shape or not np.all(np.isfinite(values)):
+        raise GainError("window needs matching finite time and value arrays")
+    inside = (time >= start) & (time <= stop)
+    if stop <= start or time[0] > start or time[-1] < stop or np.count_nonzero(inside) < 2:
+        raise GainError("window lies outside the waveform")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
