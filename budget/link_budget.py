@@ -513,12 +513,161 @@ def plot(folder, output=ROOT / "doc" / "plots" / "channel_loss.png"):
     figure.savefig(output)
 
 
+READ_DRIVER = 40.0
+READ_EDGE = 30e-12
+AGGRESSOR = 60.0
+STEP_POINTS = 4096
+BAND_EDGE = 200e9
+STEP_COLUMNS = {"long": ("write", "aggressor", "strobe", "read", "read_aggressor"),
+                "short": ("write", "strobe", "read", "line_current", "line_far")}
+
+
+def coupled_admittance(line, frequency, count):
+    """Nodal admittance of `count` coupled copies of the line, near ports first.
+
+    Neighbours couple by COUPLING of self in both L and C, as the ladder builds
+    them, so the neighbour matrix's eigenvectors diagonalise both and each mode
+    is a plain line."""
+    frequency = np.asarray(frequency, dtype=float)
+    omega = 2 * np.pi * frequency
+    neighbours = np.eye(count, k=1) + np.eye(count, k=-1)
+    eigenvalues, vectors = np.linalg.eigh(neighbours)
+    admittance = np.zeros((frequency.size, 2 * count, 2 * count), dtype=complex)
+    for k, value in enumerate(eigenvalues):
+        z = line.series_impedance(frequency) + 1j * omega * COUPLING * value * line.inductance
+        y = line.shunt_admittance(frequency) * (1 - COUPLING * value)
+        gamma = np.sqrt(z * y) * line.length
+        chain = np.sqrt(z / y) * np.sinh(gamma)
+        blocks = {(0, 0): np.cosh(gamma) / chain, (0, 1): -1 / chain,
+                  (1, 0): -1 / chain, (1, 1): np.cosh(gamma) / chain}
+        outer = np.outer(vectors[:, k], vectors[:, k])
+        for (row, column), value_ in blocks.items():
+            admittance[:, row * count:(row + 1) * count, column * count:(column + 1) * count] += (
+                value_[:, None, None] * outer[None])
+    return admittance
+
+
+def shunt(capacitance=0.0, resistance=None):
+    def admittance(frequency):
+        y = 2j * np.pi * np.asarray(frequency, dtype=float) * capacitance
+        return y if resistance is None else y + 1 / resistance
+    return admittance
+
+
+def port_voltages(line, frequency, count, shunts, sources):
+    """Port voltages, one column a source, for unit sources behind resistances.
+
+    shunts holds each port's admittance to ground; sources maps a port to its
+    source resistance, which is added to that port's shunt."""
+    admittance = coupled_admittance(line, frequency, count)
+    drive = np.zeros((np.size(frequency), 2 * count, len(sources)), dtype=complex)
+    for port, load in enumerate(shunts):
+        admittance[:, port, port] += load(frequency)
+    for column, (port, resistance) in enumerate(sources.items()):
+        admittance[:, port, port] += 1 / resistance
+        drive[:, port, column] = 1 / resistance
+    return np.linalg.solve(admittance, drive)
+
+
+def step_response(transfer, edge, step=TIME_STEP, points=STEP_POINTS):
+    """Response of `transfer` to a unit step with a linear edge of `edge` (0 to 100 %).
+
+    The edge starts at time 0. The band limit is a causal double pole, because
+    a zero-phase window would fold part of the input capacitance's current
+    spike to the window's end and offset the whole table. The FFT window is
+    four times the kept span, so the step's wrap-around stays outside it."""
+    total = 4 * points
+    frequency = np.fft.rfftfreq(total, step)
+    frequency[0] = frequency[1] * 1e-3
+    shaping = (np.sinc(frequency * edge) * np.exp(-1j * np.pi * frequency * edge)
+               / (1 + 1j * frequency / BAND_EDGE) ** 2)
+    impulse = np.fft.irfft(transfer(frequency) * shaping, total)
+    return np.cumsum(impulse)[:points]
+
+
+def long_steps(driver_ohm, edge, odt_ohm=TERMINATION):
+    """Long profile: victim and aggressor a at the DRAM pad on a write, the
+    strobe line at its DRAM pad, and the read at the controller pad with ODT on,
+    with aggressor a's near-end coupling there."""
+    line = long_channel()
+    quiet = shunt(0.0, AGGRESSOR)
+    write = [quiet, shunt(PAD), quiet, quiet, shunt(PAD, TERMINATION), quiet]
+    read = [quiet, shunt(PAD, odt_ohm), quiet, quiet, shunt(PAD), quiet]
+    cache = {}
+
+    def solved(kind, frequency):
+        if kind not in cache:
+            if kind == "write":
+                cache[kind] = port_voltages(line, frequency, 3, write, {1: driver_ohm, 0: AGGRESSOR})
+            elif kind == "read":
+                cache[kind] = port_voltages(line, frequency, 3, read, {4: READ_DRIVER, 0: AGGRESSOR})
+            else:
+                cache[kind] = port_voltages(line, frequency, 1, [shunt(PAD), shunt(PAD, TERMINATION)],
+                                            {0: driver_ohm})
+        return cache[kind]
+
+    return {"write": step_response(lambda f: solved("write", f)[:, 4, 0], edge),
+            "aggressor": step_response(lambda f: solved("write", f)[:, 4, 1], EDGE),
+            "strobe": step_response(lambda f: solved("strobe", f)[:, 1, 0], edge),
+            "read": step_response(lambda f: solved("read", f)[:, 1, 0], READ_EDGE),
+            "read_aggressor": step_response(lambda f: solved("read", f)[:, 1, 1], EDGE)}
+
+
+def short_steps(driver_ohm, edge, odt_ohm=TERMINATION):
+    """Short profile with no write termination, plus the line's input current
+    and far pad voltage for a unit step of the near pad (1 ps edge), which the
+    model's pad integration convolves."""
+    line = short_channel()
+
+    def line_terms(frequency):
+        y = coupled_admittance(line, frequency, 1)
+        far = y[:, 1, 1] + shunt(PAD)(frequency)
+        return y[:, 0, 0] - y[:, 0, 1] * y[:, 1, 0] / far, -y[:, 1, 0] / far
+
+    return {"write": step_response(lambda f: port_voltages(line, f, 1, [shunt(PAD), shunt(PAD)],
+                                                           {0: driver_ohm})[:, 1, 0], edge),
+            "strobe": step_response(lambda f: port_voltages(line, f, 1, [shunt(PAD), shunt(PAD)],
+                                                            {0: driver_ohm})[:, 1, 0], edge),
+            "read": step_response(lambda f: port_voltages(line, f, 1, [shunt(PAD, odt_ohm), shunt(PAD)],
+                                                          {1: READ_DRIVER})[:, 0, 0], READ_EDGE),
+            "line_current": step_response(lambda f: line_terms(f)[0], TIME_STEP),
+            "line_far": step_response(lambda f: line_terms(f)[1], TIME_STEP)}
+
+
+def write_step_table(path, profile, tables, driver_ohm, edge, odt_ohm):
+    columns = STEP_COLUMNS[profile]
+    data = np.column_stack([np.arange(STEP_POINTS) * TIME_STEP * 1e12] + [tables[c] for c in columns])
+    heading = (f"# generated by budget/link_budget.py --steps, {profile} profile, driver "
+               f"{driver_ohm:.2f} ohm, edge {edge * 1e12:.2f} ps, odt {odt_ohm:.2f} ohm\n"
+               f"# time_ps {' '.join(columns)}\n")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(heading + "\n".join(" ".join(f"{v:.6g}" for v in row) for row in data) + "\n")
+
+
+def write_steps(folder, long_ohm, short_ohm, edge, odt_ohm=TERMINATION):
+    """Step tables of both profiles for the corner's driver impedances and edge."""
+    folder = Path(folder)
+    write_step_table(folder / "steps_long.txt", "long", long_steps(long_ohm, edge, odt_ohm),
+                     long_ohm, edge, odt_ohm)
+    write_step_table(folder / "steps_short.txt", "short", short_steps(short_ohm, edge, odt_ohm),
+                     short_ohm, edge, odt_ohm)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ladders", action="store_true", help="rewrite the bench ladders")
     parser.add_argument("--plot", action="store_true", help="draw doc/plots/channel_loss.png")
     parser.add_argument("--folder", default=str(ROOT / "build" / "channel"))
+    parser.add_argument("--steps", metavar="FOLDER", help="write the model's step tables into FOLDER")
+    parser.add_argument("--long-ohm", type=float, default=DRIVER)
+    parser.add_argument("--short-ohm", type=float, default=2 * DRIVER)
+    parser.add_argument("--odt-ohm", type=float, default=TERMINATION)
+    parser.add_argument("--edge-ps", type=float, default=EDGE * 1e12)
     options = parser.parse_args()
+    if options.steps:
+        write_steps(options.steps, options.long_ohm, options.short_ohm, options.edge_ps * 1e-12,
+                    options.odt_ohm)
+        return
     if options.ladders:
         write_ladders()
     if options.plot:
