@@ -65,15 +65,19 @@ module regs
   logic [8:0] write_right_store [2][DQS];
   logic [19:0] trim_store [DQS];
 
-  logic side;
-  logic [7:0] offset;
+  logic side, trim_address;
+  logic [7:0] offset, group;
   logic [3:0] lane;
+  logic [2:0] trim_lane;
   logic lane_valid;
 
   assign side = address[7];
   assign offset = {1'b0, address[6:0]};
+  assign group = {1'b0, address[6:4], 4'd0};
   assign lane = address[3:0];
   assign lane_valid = (int'(lane) < DQS);
+  assign trim_lane = address[2:0];
+  assign trim_address = (address[7:3] == TRIM[7:3]) && (int'(trim_lane) < DQS);
 
   // selected profile
   assign pu_code = pu_store[profile];
@@ -157,9 +161,9 @@ module regs
           ERRORS: errors_clear <= 1'b1;
           default: ;
         endcase
-        if (address[7:3] == 5'b00001 && int'(address[2:0]) < DQS)
-          trim_store[address[2:0]] <= write_data[19:0];
-        case ({1'b0, offset[6:0]})
+        if (trim_address)
+          trim_store[trim_lane] <= write_data[19:0];
+        case (offset)
           CODES: begin
             pu_store[side] <= write_data[5:0];
             pd_store[side] <= write_data[13:8];
@@ -176,7 +180,7 @@ module regs
           default: ;
         endcase
         if (lane_valid)
-          case ({1'b0, offset[6:4], 4'd0})
+          case (group)
             LANE: begin
               vref_store[side][lane] <= write_data[5:0];
               slip_store[side][lane] <= write_data[10:8];
@@ -212,9 +216,9 @@ module regs
       ERRORS: read_data = {16'd0, errors};
       default: ;
     endcase
-    if (address[7:3] == 5'b00001 && int'(address[2:0]) < DQS)
-      read_data = {12'd0, trim_store[address[2:0]]};
-    case ({1'b0, offset[6:0]})
+    if (trim_address)
+      read_data = {12'd0, trim_store[trim_lane]};
+    case (offset)
       CODES: read_data = {10'd0, odt_store[side], 2'd0, pd_store[side], 2'd0, pu_store[side]};
       TX_DELAY: read_data = {23'd0, tx_store[side]};
       RX_DELAY: read_data = {23'd0, rx_store[side]};
@@ -224,7 +228,7 @@ module regs
       default: ;
     endcase
     if (lane_valid)
-      case ({1'b0, offset[6:4], 4'd0})
+      case (group)
         LANE: read_data = {21'd0, slip_store[side][lane], 2'd0, vref_store[side][lane]};
         DELAY_EDGES: read_data = {7'd0, right_store[side][lane], 7'd0, left_store[side][lane]};
         VREF_EDGES: read_data = {18'd0, high_store[side][lane], 2'd0, low_store[side][lane]};
