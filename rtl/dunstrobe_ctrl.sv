@@ -378,6 +378,8 @@ module dunstrobe_ctrl
   // pattern generators and checkers
   logic [19:0] error_sum;
 
+  assign errors = (error_sum[19:16] != 4'd0) ? 16'hffff : error_sum[15:0];
+
   for (genvar d = 0; d < DQS; d++) begin : pattern_lanes
     prbs7 pattern_lane (
       .clk(clk_word),
@@ -397,8 +399,6 @@ module dunstrobe_ctrl
     error_sum = '0;
     for (int d = 0; d < DQS; d++)
       error_sum = error_sum + 20'(lane_errors[d]);
-    errors = (error_sum > 20'hffff) ? 16'hffff : error_sum[15:0];
   end
-
 
 endmodule
