@@ -155,11 +155,10 @@ def data_figures(runner, figures):
     offsets = []
     for k in range(4):
         rises, high = slicer.decisions(time, phases[k], q[k], qb[k], vdd)
-        index = np.floor((rises - delay) / UNIT).astype(int)
-        inside = (index >= 0) & (index < kept.size - 1)
-        compared += int(np.count_nonzero(inside))
-        wrong += int(np.count_nonzero(high[inside] != kept[index[inside]].astype(bool)))
-        offsets += list(rises[inside] - (delay + (index[inside] + 0.5) * UNIT))
+        count, errors, distances = slicer.compare_bits(rises, high, kept[:-1], delay, UNIT)
+        compared += count
+        wrong += errors
+        offsets += list(distances)
     if compared < 4 * 25:
         raise slicer.MeasurementError(f"only {compared} slicer decisions fell inside the compared bits")
     figures["slicer_bits_compared"] = compared

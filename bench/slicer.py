@@ -1,7 +1,8 @@
 import argparse
-import os
+import functools
+import resource
+import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,90 +11,76 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dunstrobe import kit, spice
 from dunstrobe.corner import Corner
-from dunstrobe.pwl import Waveform
+from dunstrobe.spice import ROOT
 from dunstrobe import slicer
 
-SOURCE_OHMS = {"rx_slicer": 1500, "cal_comp": 5000}
+BENCH = ROOT / "bench"
+DECKS = {"rx_slicer": "slicer.sp", "cal_comp": "comparator.sp"}
 PERIOD = {"rx_slicer": 500e-12, "cal_comp": 1000e-12}
-CLOCK_EDGE = 15e-12
 FIRST_RISE = 200e-12
 SUPPLY_RAMP = 50e-12
+INPUT_EDGE_TAU = 3e-12
 MID_CODE = 16
 CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 
 
-def deck(corner, block, common_mode, levels, code=MID_CODE, short=False, save=""):
-    """One transient with the input differential stepped once an evaluation.
+def steps(name, node, common_mode, levels, sign, period):
+    """A B-source that holds common_mode + sign*level/2 for each evaluation, with tanh steps.
 
-    The differential changes 100 ps after each clock fall, so every level has
-    settled through the source resistance before the next rise. The run starts
-    from zero with the supply and trim levels ramped in the first 50 ps, because at
-    ff ngspice can fail to find the operating point of the trim varactors, whose
-    drain is tied to their source."""
+    Each level changes 100 ps after the clock falls, so it has settled through the source
+    resistance before the next rise."""
+    terms = [f"{common_mode + sign * levels[0] / 2:.6g}"]
+    for k in range(1, len(levels)):
+        change = sign * (levels[k] - levels[k - 1]) / 2
+        if change:
+            at = FIRST_RISE + (k - 1) * period + period / 2 + 100e-12
+            terms.append(f"{change / 2:+.6g}*(1+tanh((time-{at:.6g})/{INPUT_EDGE_TAU:g}))")
+    lines = [f"{name} {node} 0 V = {terms[0]}"]
+    for k in range(1, len(terms), 4):
+        lines.append("+ " + " ".join(terms[k:k + 4]))
+    return "\n".join(lines) + "\n"
+
+
+def settle(name, node, level):
+    """A static level that rises from zero with the supply."""
+    return f"{name} {node} 0 V = {level:g}*0.5*(1+tanh((time-{SUPPLY_RAMP / 2:g})/{SUPPLY_RAMP / 6:g}))\n"
+
+
+def stimulus(corner, block, common_mode, levels, code=MID_CODE, short=False):
     period = PERIOD[block]
     vdd = corner.vdd
     stop = FIRST_RISE + len(levels) * period + 50e-12
-    positive = Waveform(common_mode + levels[0] / 2)
-    negative = Waveform(common_mode - levels[0] / 2)
-    for k, level in enumerate(levels[1:]):
-        change = FIRST_RISE + k * period + period / 2 + 100e-12
-        positive.ramp(change, 10e-12, common_mode + level / 2)
-        negative.ramp(change, 10e-12, common_mode - level / 2)
-    lines = [corner.preamble(), kit.cells(CELLS),
-             f"Vsupply VDD 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd:g})",
-             f"Vclock clock_source 0 pulse(0 {vdd:g} {FIRST_RISE - 30e-12:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g}"
-             f" {period / 2 - CLOCK_EDGE:.6g} {period:.6g})",
-             "Xclock_first 0 VDD clock_source clock_middle INVx2_ASAP7_75t_R",
-             "Xclock_second 0 VDD clock_middle clock_drive INVx4_ASAP7_75t_R",
-             "Vclock_sense clock_drive clk 0",
-             positive.source("Vinput_p", "source_p"),
-             negative.source("Vinput_n", "source_n"),
-             f"Rsource_p source_p inp {SOURCE_OHMS[block]}",
-             f"Rsource_n source_n inn {SOURCE_OHMS[block]}"]
+    text = f".param first_rise={FIRST_RISE:g} period={period:g}\n"
+    text += steps("Binput_p", "source_p", common_mode, levels, 1, period)
+    text += steps("Binput_n", "source_n", common_mode, levels, -1, period)
     if block == "rx_slicer":
-        bits = [(code >> k) & 1 for k in range(5)]
-        lines.append(f"Vshort short 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd if short else 0:g})")
-        lines += [f"Vtrim{k} trim{k} 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd * bit:g})" for k, bit in enumerate(bits)]
-        lines += ["Xdut VDD 0 inp inn clk short trim0 trim1 trim2 trim3 trim4 q qb rx_slicer",
-                  "Xload_q 0 VDD q q_load INVx1_ASAP7_75t_R",
-                  "Xload_qb 0 VDD qb qb_load INVx1_ASAP7_75t_R"]
-        probes = "v(clk) v(q) v(qb) i(Vclock_sense)"
-    else:
-        lines += ["Xdut VDD 0 inp inn clk q cal_comp",
-                  "Xload_q 0 VDD q q_load INVx1_ASAP7_75t_R"]
-        probes = "v(clk) v(q) v(xdut.qb) i(Vclock_sense)"
-    lines += [f".tran 1p {stop:.6g} uic", ".control", "run", "set wr_singlescale",
-              f"wrdata {save} {probes}", "echo dunstrobe_run_complete", ".endc", ".end"]
-    return f"{block} ramp\n" + "\n".join(lines) + "\n"
+        text += settle("Bshort", "short", vdd if short else 0)
+        for k in range(5):
+            text += settle(f"Btrim{k}", f"trim{k}", vdd * ((code >> k) & 1))
+    return text + f".tran 1p {stop:.6g} 0 5p uic\n"
 
 
-def input_deck(corner, common_mode):
-    """Small-signal capacitance of inp at 4 GHz with the clock held low and then high, and
-    the resistance of the closed short switch at the ends of the common-mode range."""
-    vdd = corner.vdd
-    lines = [corner.preamble(), kit.cells(CELLS),
-             "Vsupply VDD 0 {vdd}",
-             "Vclock clk 0 0",
-             f"Vinput_p inp 0 dc {common_mode:g} ac 1",
-             f"Vinput_n inn 0 dc {common_mode:g}",
-             "Vshort short 0 0"]
-    lines += [f"Vtrim{k} trim{k} 0 {vdd if k == 4 else 0:g}" for k in range(5)]
-    lines += ["Xdut VDD 0 inp inn clk short trim0 trim1 trim2 trim3 trim4 q qb rx_slicer",
-              "Xload_q 0 VDD q q_load INVx1_ASAP7_75t_R",
-              "Xload_qb 0 VDD qb qb_load INVx1_ASAP7_75t_R",
-              ".option rshunt=1e15", ".ac lin 1 4e9 4e9", ".control", "run",
-              "let input_low_ff = -imag(i(Vinput_p)) / (2 * pi * 4e9) * 1e15",
-              "print input_low_ff",
-              f"alter Vclock dc = {vdd:g}", "run",
-              "let input_high_ff = -imag(i(Vinput_p)) / (2 * pi * 4e9) * 1e15",
-              "print input_high_ff",
-              "alter Vclock dc = 0", f"alter Vshort dc = {vdd:g}"]
-    for level in (0.3, 0.5):
-        lines += [f"alter Vinput_p dc = {level + 0.005:g}", f"alter Vinput_n dc = {level - 0.005:g}", "op",
-                  f"let short_cm{level * 1000:.0f}_ohms = 0.01 / abs(i(Vinput_p))",
-                  f"print short_cm{level * 1000:.0f}_ohms"]
-    lines += ["echo dunstrobe_run_complete", ".endc", ".end"]
-    return "rx_slicer input capacitance\n" + "\n".join(lines) + "\n"
+@functools.cache
+def cells():
+    return kit.cells(CELLS)
+
+
+def run_deck(corner, deck, folder, name, stimulus_text=None):
+    """Run one bench deck in its own folder with the corner, kit cells and stimulus beside it."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.sp").write_text(corner.header + "\n" + corner.netlist)
+    (folder / "cells.sp").write_text(cells())
+    if stimulus_text is not None:
+        (folder / "stimulus.sp").write_text(stimulus_text)
+    spice.spiceinit(folder)
+    log = folder / (name + ".log")
+    with open(log, "w") as out:
+        code = subprocess.call(["ngspice", "-b", str(BENCH / deck)], cwd=folder,
+                               stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    spice.check_log(text, code, log)
+    return folder, text
 
 
 class Bench:
@@ -105,10 +92,9 @@ class Bench:
     def transient(self, block, common_mode, levels, code=MID_CODE, short=False):
         self.count += 1
         name = f"{block}_{self.count:03d}"
-        wave = self.folder / (name + ".txt")
-        text = deck(self.corner, block, common_mode, levels, code, short, wave.name)
-        spice.run(text, self.folder, name)
-        return slicer.read_waves(wave, 4)
+        folder, _ = run_deck(self.corner, DECKS[block], self.folder, name,
+                             stimulus(self.corner, block, common_mode, levels, code, short))
+        return slicer.read_waves(folder / "slicer.txt", 4)
 
     def outcomes(self, block, common_mode, levels, code=MID_CODE, short=False):
         """Decisions for each level; the first level is evaluated twice to set the SR latch."""
@@ -139,10 +125,9 @@ class Bench:
         keep = time > FIRST_RISE + PERIOD[block] / 2
         return slicer.decision_times(time[keep], clock[keep], q[keep], qb[keep], self.corner.vdd)
 
-    def input_capacitance(self, common_mode=0.4):
+    def input_capacitance(self):
         self.count += 1
-        name = f"input_{self.count:03d}"
-        log = spice.run(input_deck(self.corner, common_mode), self.folder, name)
+        _, log = run_deck(self.corner, "slicer_input.sp", self.folder, f"input_{self.count:03d}")
         return spice.measures(log, ["input_low_ff", "input_high_ff", "short_cm300_ohms", "short_cm500_ohms"])
 
     def clock_capacitance(self, block):
@@ -162,12 +147,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--wires", type=float, default=None)
+    parser.add_argument("--folder", default=None)
     parser.add_argument("--full-trim", action="store_true", help="offset at all 32 trim codes")
-    parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args()
 
-    corner = Corner(arguments.corner, wires=arguments.wires,
-                    folder=os.environ.get("SIGNOFF_DIR") or Path("/work/runs/slicer") / arguments.corner)
+    corner = Corner(arguments.corner, wires=arguments.wires, folder=arguments.folder)
     bench = Bench(corner, corner.folder)
     codes = range(32) if arguments.full_trim else [0, 1, 15, 16, 17, 31]
 
@@ -190,8 +174,7 @@ def main():
     jobs += [("offset", "cal_comp", cm) for cm in (0.33, 0.35, 0.37)]
     jobs += [("decision", "cal_comp", cm) for cm in (0.33, 0.37)]
     jobs += [("clock", "rx_slicer"), ("clock", "cal_comp"), ("input",)]
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        results = dict(zip(jobs, pool.map(task, jobs)))
+    results = {job: task(job) for job in jobs}
 
     offsets = {code: results[("trim", code, 0.4)] for code in codes}
     trim = slicer.trim_figures(offsets, MID_CODE)
@@ -223,6 +206,9 @@ def main():
     figures["comparator_decision_ps"] = max(max(results[("decision", "cal_comp", cm)])
                                            for cm in (0.33, 0.37)) * 1e12
     figures["comparator_clock_ff"] = results[("clock", "cal_comp")] * 1e15
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["simulations"] = bench.count
     if arguments.full_trim:
         for code in codes:
             print(f"# code {code:2d} offset {offsets[code] * 1e3:8.3f} mV")

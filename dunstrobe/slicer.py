@@ -143,3 +143,25 @@ def worst(values):
     if not values or not all(np.isfinite(values)):
         raise MeasurementError("no finite figure to pick a worst from")
     return max(values, key=abs)
+
+
+def compare_bits(rises, high, bits, start, unit):
+    """Slicer decisions against the bits that were at its input when it was clocked.
+
+    Bit k occupies start + k*unit to start + (k+1)*unit at the slicer input. A decision
+    clocked outside every bit is not compared. Returns the count compared, the count
+    wrong, and each compared clock's distance from its bit's centre."""
+    rises = np.asarray(rises, dtype=float)
+    high = np.asarray(high)
+    bits = np.asarray(bits)
+    if rises.ndim != 1 or high.shape != rises.shape:
+        raise MeasurementError("one decision is needed for each clock rise")
+    if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError("bits must be a sequence of 0 and 1")
+    if not np.all(np.isfinite(rises)):
+        raise MeasurementError("clock rise not finite")
+    index = np.floor((rises - start) / unit).astype(int)
+    inside = (index >= 0) & (index < bits.size)
+    wrong = int(np.count_nonzero(high[inside].astype(bool) != bits[index[inside]].astype(bool)))
+    offsets = rises[inside] - (start + (index[inside] + 0.5) * unit)
+    return int(np.count_nonzero(inside)), wrong, offsets

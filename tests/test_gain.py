@@ -62,3 +62,54 @@ def test_missing_or_garbled_data_raise():
         gain.gain_at([1e9, 1e10], [1.0, np.nan], [0.0, 0.0], 4e9)
     with pytest.raises(GainError):
         gain.gain_at([1e10, 1e9], [1.0, 1.0], [0.0, 0.0], 4e9)
+
+
+def tone_pair(source_amplitude, output_amplitude, points=4287):
+    time = np.linspace(0, 3e-9, points)
+    source = source_amplitude * np.sin(2 * np.pi * 4e9 * time)
+    output = 0.4 + output_amplitude * np.sin(2 * np.pi * 4e9 * time - 1.1)
+    return time, source, output
+
+
+@pytest.mark.parametrize("source_amplitude, output_amplitude", [(0.005, 0.02), (0.02, 0.005)])
+def test_tone_gain_known_ratio_in_both_orders(source_amplitude, output_amplitude):
+    time, source, output = tone_pair(source_amplitude, output_amplitude)
+    measured = gain.tone_gain(time, source, output, 4e9, 1e-9, 3e-9)
+    assert measured == pytest.approx(output_amplitude / source_amplitude, rel=1e-3)
+
+
+def test_tone_ignores_other_harmonics_of_the_clock():
+    time, source, output = tone_pair(0.005, 0.02)
+    output = output + 0.05 * np.sin(2 * np.pi * 2e9 * time) + 0.05 * np.sin(2 * np.pi * 8e9 * time)
+    assert gain.tone_gain(time, source, output, 4e9, 1e-9, 3e-9) == pytest.approx(4.0, rel=1e-3)
+
+
+def test_tone_window_too_short_or_outside_raises():
+    time, source, output = tone_pair(0.005, 0.02)
+    with pytest.raises(GainError):
+        gain.tone_gain(time, source, output, 4e9, 1e-9, 1.3e-9)
+    with pytest.raises(GainError):
+        gain.tone_gain(time, source, output, 4e9, 2e-9, 4e-9)
+    with pytest.raises(GainError):
+        gain.tone_gain(time, np.zeros_like(time), output, 4e9, 1e-9, 3e-9)
+    source[100] = np.nan
+    with pytest.raises(GainError):
+        gain.tone_gain(time, source, output, 4e9, 1e-9, 3e-9)
+
+
+def test_window_mean_of_a_step():
+    time = np.linspace(0, 2e-9, 2001)
+    values = np.where(time < 1e-9, 0.0, 1e-3)
+    assert gain.window_mean(time, values, 1.2e-9, 2e-9) == pytest.approx(1e-3)
+    assert gain.window_mean(time, values, 0.2e-9, 0.9e-9) == pytest.approx(0.0)
+    assert gain.window_mean(time, values, 0.5e-9, 1.5e-9) == pytest.approx(0.5e-3, rel=0.01)
+
+
+def test_window_mean_outside_or_garbled_raises():
+    time = np.linspace(0, 2e-9, 201)
+    with pytest.raises(GainError):
+        gain.window_mean(time, np.zeros_like(time), 1.5e-9, 2.5e-9)
+    with pytest.raises(GainError):
+        gain.window_mean(time, np.zeros_like(time), 1.5e-9, 1.0e-9)
+    with pytest.raises(GainError):
+        gain.window_mean(time, np.zeros(10), 0.5e-9, 1.0e-9)

@@ -230,3 +230,38 @@ def test_slicer_sense_and_trim_direction(tmp_path):
     assert list(bench.outcomes("rx_slicer", 0.4, levels, code=31)) == [False, False, False]
     assert list(bench.outcomes("rx_slicer", 0.4, levels, code=0)) == [True, True, True]
     assert list(bench.outcomes("cal_comp", 0.35, levels)) == [True, False, True]
+
+
+def test_compare_bits_known_errors_and_offsets():
+    bits = np.array([1, 0, 0, 1, 1, 0, 1, 0])
+    start, unit = 1.0e-9, 125e-12
+    rises = start + (np.arange(bits.size) + 0.5) * unit + 10e-12
+    high = bits.astype(bool).copy()
+    high[3] = not high[3]
+    compared, wrong, offsets = slicer.compare_bits(rises, high, bits, start, unit)
+    assert (compared, wrong) == (8, 1)
+    assert np.allclose(offsets, 10e-12)
+
+
+def test_compare_bits_one_unit_late_shows_errors():
+    bits = np.array([1, 0, 0, 1, 1, 0, 1, 0, 0, 1])
+    start, unit = 1.0e-9, 125e-12
+    rises = start + (np.arange(bits.size) + 0.5) * unit
+    _, wrong, _ = slicer.compare_bits(rises, bits.astype(bool), bits, start - unit, unit)
+    assert wrong >= 4
+
+
+def test_compare_bits_skips_clocks_outside_the_bits():
+    bits = np.array([1, 0, 1])
+    rises = np.array([0.5e-9, 1.06e-9, 1.19e-9, 1.31e-9, 2.0e-9])
+    compared, wrong, _ = slicer.compare_bits(rises, [True, True, False, True, False], bits, 1.0e-9, 125e-12)
+    assert (compared, wrong) == (3, 0)
+
+
+def test_compare_bits_garbled_input_raises():
+    with pytest.raises(MeasurementError):
+        slicer.compare_bits([1e-9, 2e-9], [True], [1, 0], 0.0, 125e-12)
+    with pytest.raises(MeasurementError):
+        slicer.compare_bits([1e-9], [True], [2], 0.0, 125e-12)
+    with pytest.raises(MeasurementError):
+        slicer.compare_bits([np.nan], [True], [1], 0.0, 125e-12)
