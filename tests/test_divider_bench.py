@@ -120,7 +120,7 @@ def test_measure_catches_a_swapped_phase(tmp_path):
         divider.measure(corner, waveforms(tmp_path / "swapped.data", order=(0, 3, 2, 1)))
 
 
-@pytest.mark.parametrize("name", ["divider_garbled.data", "divider_truncated.data", "missing.data"])
+@pytest.mark.parametrize("name", ["divider_garbled.data", "divider_truncated.data", "divider_cut_short.data", "missing.data"])
 def test_measure_of_a_broken_file_fails(tmp_path, name):
     corner = Corner("tt", wires=1, folder=tmp_path)
     with pytest.raises((ValueError, OSError, spice.SimulationError)):
