@@ -105,7 +105,7 @@ Ntap3_second_n tap3_second tap3_first VSS VSS nmos_rvt l=20n nfin=2 asej={2*fin_
 Ntap3_second_p tap3_second tap3_first VDD VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: as the n device
 
 * rclk buffer
-Nrclk_out_n rclk tap1_second VSS VSS nmos_rvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ 5 fins: 2 fF of des4to8 clock input and route
+Nrclk_out_n rclk tap1_second VSS VSS nmos_rvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ 5 fins: 7 ps edge into two flop clock pins and three routes at tt
 Nrclk_out_p rclk tap1_second VDD VDD pmos_rvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ 5 fins: as the n device
 
 Cw_reset reset VSS {cwire*wires}
