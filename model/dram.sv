@@ -1,0 +1,107 @@
+`timescale 1ps / 1fs
+
+module model_dram #(parameter int DQS = 8) (
+  input  logic       clk_word,
+  input  logic [1:0] dram_command,
+  input  logic       dram_vref_write,
+  input  logic [5:0] dram_vref
+);
+
+  localparam real UI = 125.0;
+  localparam real READ_LATENCY = 8000.0;
+  localparam int BURST = 16;
+  localparam int DEPTH = 4;
+
+  logic [5:0] vref_code = 6'd30;
+  logic [BURST-1:0] captured [DQS];
+  logic [BURST-1:0] fifo [DEPTH * DQS];
+  logic [6:0] pattern [DQS];
+  integer count = 0;
+  integer stored = 0;
+  integer taken = 0;
+  bit armed = 0;
+  bit spurious = 0;
+  real last_crossing = -1.0e9;
+  logic level [DQS];
+
+  initial begin
+    spurious = $test$plusargs("spurious_strobe");
+    for (int dq = 0; dq < DQS; dq++) begin
+      pattern[dq] = 7'h7f;
+      level[dq] = 1'b0;
+    end
+  end
+
+  function automatic real vref;
+    return tables.vdd * (0.10 + 0.01 * vref_code);
+  endfunction
+
+  // mode register and commands
+  always @(posedge clk_word) begin
+    if (dram_vref_write)
+      vref_code <= dram_vref;
+    if (dram_command == 2'd1)
+      armed <= 1'b1;
+    else if (dram_command == 2'd2 || dram_command == 2'd3)
+      read_burst(dram_command == 2'd3);
+  end
+
+  // write sampler
+  // A crossing more than three UI after the one before starts a burst, and the
+  // first burst of sixteen crossings to complete after a write command enters the FIFO.
+  task automatic crossing(input real at_ps);
+    if (at_ps - last_crossing > 3 * UI)
+      count = 0;
+    last_crossing = at_ps;
+    for (int dq = 0; dq < DQS; dq++)
+      if (count < BURST)
+        captured[dq][count] = dunstrobe_model.write_voltage(dq, at_ps) > vref();
+    count = count + 1;
+    if (count == BURST && armed) begin
+      for (int dq = 0; dq < DQS; dq++)
+        fifo[(stored % DEPTH) * DQS + dq] = captured[dq];
+      stored = stored + 1;
+      armed = 0;
+    end
+  endtask
+
+  function automatic logic next_prbs(input integer dq);
+    logic bit_out;
+    bit_out = pattern[dq][6] ^ pattern[dq][5];
+    pattern[dq] = {pattern[dq][5:0], bit_out};
+    return bit_out;
+  endfunction
+
+  // read driver
+  // Data edges start READ_LATENCY after the command, edge-aligned with the
+  // strobe, after a static preamble of two strobe periods and one toggle.
+  task automatic read_burst(input bit own_pattern);
+    real start;
+    logic [BURST-1:0] burst [DQS];
+    start = $realtime + READ_LATENCY;
+    for (int dq = 0; dq < DQS; dq++) begin
+      if (own_pattern)
+        for (int k = 0; k < BURST; k++) burst[dq][k] = next_prbs(dq);
+      else
+        burst[dq] = taken < stored ? fifo[(taken % DEPTH) * DQS + dq] : '0;
+    end
+    if (!own_pattern && taken < stored)
+      taken = taken + 1;
+    for (int dq = 0; dq < DQS; dq++) begin
+      for (int k = 0; k < BURST; k++) begin
+        if (burst[dq][k] != level[dq])
+          dunstrobe_model.read_line.add(dq, start + k * UI, burst[dq][k] ? tables.vdd : -tables.vdd, dunstrobe_model.short_profile,
+                              dunstrobe_model.short_profile ? 3 : 5);
+        level[dq] = burst[dq][k];
+      end
+      if (level[dq])
+        dunstrobe_model.read_line.add(dq, start + BURST * UI, -tables.vdd, dunstrobe_model.short_profile, dunstrobe_model.short_profile ? 3 : 5);
+      level[dq] = 1'b0;
+    end
+    if (spurious)
+      dunstrobe_model.receive.strobe_later(start - 8 * UI);
+    for (int k = -2; k < BURST; k++)
+      dunstrobe_model.receive.strobe_later(start + k * UI);
+  endtask
+
+endmodule

@@ -1,0 +1,54 @@
+`timescale 1ps / 1fs
+
+module model_events #(parameter int SIZE = 256) ();
+
+  localparam real NEVER = 1.0e30;
+
+  real at [SIZE];
+  integer kind [SIZE];
+  integer number [SIZE];
+  bit used [SIZE];
+  integer pending = 0;
+  real earliest = NEVER;
+  event posted;
+
+  initial
+    for (int slot = 0; slot < SIZE; slot++) used[slot] = 0;
+
+  task automatic post(input real time_ps, input integer what, input integer value);
+    for (int slot = 0; slot < SIZE; slot++)
+      if (!used[slot]) begin
+        used[slot] = 1;
+        at[slot] = time_ps;
+        kind[slot] = what;
+        number[slot] = value;
+        pending = pending + 1;
+        if (time_ps < earliest) earliest = time_ps;
+        -> posted;
+        return;
+      end
+    $display("model_events: more than %0d events pending", SIZE);
+    $fatal(1);
+  endtask
+
+  // Icarus shares an automatic task's variables between the threads that a
+  // fork...join_none leaves running, so future instants are kept here and
+  // polled on a 1 ps grid. Handlers get the exact instant.
+  always begin
+    integer first;
+    if (pending == 0) @(posted);
+    #1;
+    while (earliest <= $realtime) begin
+      first = -1;
+      for (int slot = 0; slot < SIZE; slot++)
+        if (used[slot] && (first < 0 || at[slot] < at[first])) first = slot;
+      used[first] = 0;
+      pending = pending - 1;
+      earliest = NEVER;
+      for (int slot = 0; slot < SIZE; slot++)
+        if (used[slot] && at[slot] < earliest) earliest = at[slot];
+      dunstrobe_model.handle(kind[first], at[first], number[first]);
+    end
+  end
+
+endmodule
