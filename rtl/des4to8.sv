@@ -10,30 +10,34 @@ module des4to8 (
 );
 
   // q1 and q0 on rph3, q3 and q2 on the next rph1
+  // The first rph1 after the divider leaves reset comes before any rph3, so it completes no nibble.
   logic [1:0] lower;
-  logic [15:0] history;
-  logic second;
+  logic [15:0] history, incoming;
+  logic second, primed;
 
   always_ff @(negedge rclk or negedge enable_n) begin
-    if (!enable_n)
+    if (!enable_n) begin
       lower <= 2'd0;
-    else
+      primed <= 1'b0;
+    end else begin
       lower <= q[1:0];
+      primed <= 1'b1;
+    end
   end
 
-  // nibbles into words, oldest bit lowest
+  // The word leaves before the rph1 edge that completes it, so rx_fifo takes it on that edge:
+  // the strobe's postamble gives no edge after the last nibble.
+  assign incoming = {q[3:2], lower, history[15:4]};
+  assign word = 8'(incoming >> (5'd8 - {2'd0, bit_slip}));
+  assign word_valid = second && primed;
+
   always_ff @(posedge rclk or negedge enable_n) begin
     if (!enable_n) begin
       history <= 16'd0;
       second <= 1'b0;
-      word <= 8'd0;
-      word_valid <= 1'b0;
-    end else begin
-      history <= {q[3:2], lower, history[15:4]};
+    end else if (primed) begin
+      history <= incoming;
       second <= ~second;
-      word_valid <= second;
-      if (second)
-        word <= 8'({q[3:2], lower, history[15:4]} >> (5'd8 - {2'd0, bit_slip}));
     end
   end
 

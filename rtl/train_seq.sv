@@ -176,10 +176,12 @@ module train_seq
     end
   end
 
-  // pattern match with a bit-slip of 0 to 7 bits
+  // The burst matches when the received bits equal the pattern moved by a shift of -4 to 7 bits,
+  // over the bits that both hold. A shift s puts the pattern's first bit at received bit s, and the
+  // smallest shift that matches is kept.
   logic [15:0] expected;
   logic [DQS-1:0] matched;
-  logic [2:0] slip [DQS];
+  logic signed [3:0] slip [DQS];
 
   assign expected = prbs_burst(seed);
 
@@ -188,11 +190,16 @@ module train_seq
       logic [15:0] received;
       received = {second_word[d], first_word[d]};
       matched[d] = 1'b0;
-      slip[d] = 3'd0;
+      slip[d] = 4'sd0;
+      for (int s = 4; s >= 1; s--)
+        if (words_seen >= 2'd2 && ((received ^ (expected >> s)) & (16'hffff >> s)) == 16'd0) begin
+          matched[d] = 1'b1;
+          slip[d] = 4'(-s);
+        end
       for (int s = 7; s >= 0; s--)
         if (words_seen >= 2'd2 && (((received >> s) ^ expected) & (16'hffff >> s)) == 16'd0) begin
           matched[d] = 1'b1;
-          slip[d] = 3'(s);
+          slip[d] = 4'(s);
         end
     end
   end
@@ -202,9 +209,9 @@ module train_seq
   logic [DQS-1:0] alive;
   logic run_open, run_found;
   logic [8:0] run_start, run_end, best_start, best_end, center;
-  logic [2:0] run_slip [DQS];
-  logic [2:0] best_slip [DQS];
-  logic [2:0] read_slip [DQS];
+  logic signed [3:0] run_slip [DQS];
+  logic signed [3:0] best_slip [DQS];
+  logic signed [3:0] read_slip [DQS];
   logic [8:0] left_edge [DQS];
   logic [8:0] right_edge [DQS];
   logic [5:0] vref_low [DQS];
@@ -221,12 +228,13 @@ module train_seq
   assign midpoint = 9'(({1'b0, best_start} + {1'b0, best_end}) >> 1);
   logic all_pass;
 
-  // the write sweep holds every DQ to the slip found by the read sweep
+  // A read must hold the pattern's first bit, so its shift is 0 or more. A write must have been
+  // taken by the DRAM from its first bit, so it reads back at the shift of the read.
   always_comb begin
     for (int d = 0; d < DQS; d++) begin
       same_slip[d] = (slip[d] == run_slip[d]);
       lane_pass[d] = matched[d] && (slip[d] == best_slip[d]);
-      sweep_pass[d] = matched[d] && (state != WRITE_SWEEP || slip[d] == read_slip[d]);
+      sweep_pass[d] = matched[d] && ((state == WRITE_SWEEP) ? (slip[d] == read_slip[d]) : (slip[d] >= 0));
     end
     all_pass = &sweep_pass;
   end
@@ -308,9 +316,9 @@ module train_seq
       gate_delay <= 4'd0;
       for (int d = 0; d < DQS; d++) begin
         vref[d] <= 6'd0;
-        run_slip[d] <= 3'd0;
-        best_slip[d] <= 3'd0;
-        read_slip[d] <= 3'd0;
+        run_slip[d] <= 4'sd0;
+        best_slip[d] <= 4'sd0;
+        read_slip[d] <= 4'sd0;
         left_edge[d] <= 9'd0;
         right_edge[d] <= 9'd0;
         vref_low[d] <= 6'd0;
@@ -590,7 +598,7 @@ module train_seq
               reg_data <= {23'd0, center};
             end else if (int'(store_index) <= DQS) begin
               reg_address <= (LANE + 8'(store_index - 6'd1)) | (profile ? SHORT : 8'd0);
-              reg_data <= {21'd0, 3'(4'd8 - {1'b0, read_slip[store_index - 6'd1]}), 2'd0, vref[store_index - 6'd1]};
+              reg_data <= {21'd0, 3'(4'd8 - read_slip[store_index - 6'd1]), 2'd0, vref[store_index - 6'd1]};
             end else if (int'(store_index) <= 2 * DQS) begin
               reg_address <= (DELAY_EDGES + 8'(store_index - 6'(DQS + 1))) | (profile ? SHORT : 8'd0);
               reg_data <= {7'd0, right_edge[store_index - 6'(DQS + 1)], 7'd0, left_edge[store_index - 6'(DQS + 1)]};
