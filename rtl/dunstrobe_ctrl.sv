@@ -59,7 +59,8 @@ module dunstrobe_ctrl
   logic fifo_overflow;
 
   // registers
-  logic profile, errors_clear, host_command_valid, host_vref_load, trained;
+  logic profile, errors_clear, host_command_valid, host_vref_load, trained, seed_load;
+  logic [5:0] profile_pu_code;
   logic [3:0] votes, read_latency, write_latency, gate_delay_reg;
   logic [6:0] seed;
   logic [1:0] host_command;
@@ -104,11 +105,12 @@ module dunstrobe_ctrl
     .write_latency,
     .seed,
     .errors_clear,
+    .seed_load,
     .command_valid(host_command_valid),
     .command(host_command),
     .dram_vref_load(host_vref_load),
     .trim(trim_reg),
-    .pu_code,
+    .pu_code(profile_pu_code),
     .pd_code,
     .odt_code,
     .odt_read,
@@ -168,6 +170,8 @@ module dunstrobe_ctrl
     .start(train),
     .profile,
     .seed,
+    .seed_load,
+    .host_pattern_read(host_command_valid && host_command == 2'd3 && !busy),
     .read_latency,
     .write_latency,
     .tx_now(tx_delay_reg),
@@ -212,6 +216,9 @@ module dunstrobe_ctrl
   assign loopback = select_slicers;
   assign pd_active = odt_on ? odt_code : pd_code;
 
+  // the pull-down is set against the replica of the pull-up just found
+  assign pu_code = cal_down ? cal_pu : profile_pu_code;
+
   // DRAM commands
   logic command_valid;
   logic [1:0] command;
@@ -222,6 +229,7 @@ module dunstrobe_ctrl
   assign dram_vref_write = train_vref_write || host_vref_load;
 
   // transmit words
+  // The strobe carries 1, 0, 1, 0 in the order of its UIs, so its first crossing opens bit 0.
   logic transmit, transmit_previous;
   logic [DQS-1:0][7:0] transmit_word;
 
@@ -243,7 +251,7 @@ module dunstrobe_ctrl
     .clk_word,
     .clk_q,
     .rst_n,
-    .word((transmit || select_slicers) ? 8'b1010_1010 : 8'd0),
+    .word((transmit || select_slicers) ? 8'b0101_0101 : 8'd0),
     .nibble(dqs_nibble)
   );
 

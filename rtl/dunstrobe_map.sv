@@ -45,4 +45,22 @@ package dunstrobe_map;
     return bits;
   endfunction
 
+  // the sixteen bits that follow seven earlier ones, the latest in bit 0, and the seven that end them
+  function automatic logic [15:0] prbs_after(logic [6:0] earlier);
+    logic [6:0] state;
+    logic [15:0] bits;
+    state = earlier;
+    for (int i = 0; i < 16; i++) begin
+      bits[i] = state[6] ^ state[5];
+      state = {state[5:0], bits[i]};
+    end
+    return bits;
+  endfunction
+
+  function automatic logic [6:0] prbs_advance(logic [6:0] earlier);
+    logic [15:0] bits;
+    bits = prbs_after(earlier);
+    return {bits[9], bits[10], bits[11], bits[12], bits[13], bits[14], bits[15]};
+  endfunction
+
 endpackage

@@ -28,6 +28,7 @@ module regs
   output logic [3:0]               write_latency,
   output logic [6:0]               seed,
   output logic                     errors_clear,
+  output logic                     seed_load,
   output logic                     command_valid,
   output logic [1:0]               command,
   output logic                     dram_vref_load,
@@ -106,6 +107,7 @@ module regs
       write_latency <= 4'd0;
       seed <= 7'h7f;
       errors_clear <= 1'b0;
+      seed_load <= 1'b0;
       command_valid <= 1'b0;
       command <= 2'd0;
       dram_vref_load <= 1'b0;
@@ -118,7 +120,7 @@ module regs
         tx_store[p] <= 9'd0;
         rx_store[p] <= 9'd0;
         gate_store[p] <= 4'd0;
-        dram_vref_store[p] <= 6'd32;
+        dram_vref_store[p] <= (p == 0) ? 6'd15 : 6'd30;
         for (int d = 0; d < DQS; d++) begin
           vref_store[p][d] <= 6'd20;
           slip_store[p][d] <= 3'd0;
@@ -135,6 +137,7 @@ module regs
       trained_store <= 2'b00;
     end else begin
       errors_clear <= 1'b0;
+      seed_load <= 1'b0;
       command_valid <= 1'b0;
       dram_vref_load <= 1'b0;
       if (mark_trained)
@@ -157,7 +160,10 @@ module regs
             read_latency <= write_data[3:0];
             write_latency <= write_data[7:4];
           end
-          PATTERN: seed <= write_data[6:0];
+          PATTERN: begin
+            seed <= write_data[6:0];
+            seed_load <= 1'b1;
+          end
           ERRORS: errors_clear <= 1'b1;
           default: ;
         endcase

@@ -14,6 +14,8 @@ module train_seq
   input  logic                 start,
   input  logic                 profile,
   input  logic [6:0]           seed,
+  input  logic                 seed_load,
+  input  logic                 host_pattern_read,
   input  logic [3:0]           read_latency,
   input  logic [3:0]           write_latency,
   input  logic [8:0]           tx_now,
@@ -87,6 +89,10 @@ module train_seq
   end
 
   // burst transfers
+  // The DRAM's own pattern runs on from burst to burst, so its last seven bits are followed here
+  // through every pattern read, the host's included.
+  logic [6:0] dram_history;
+  logic [15:0] read_expected;
   logic launch, launch_write;
   logic [5:0] transfer_count;
   logic [1:0] words_seen;
@@ -103,11 +109,17 @@ module train_seq
       pattern_load <= 1'b0;
       pattern_advance <= 1'b0;
       write_valid <= 1'b0;
+      dram_history <= 7'h7f;
+      read_expected <= 16'd0;
       for (int d = 0; d < DQS; d++) begin
         first_word[d] <= 8'd0;
         second_word[d] <= 8'd0;
       end
     end else begin
+      if (seed_load)
+        dram_history <= seed;
+      else if (host_pattern_read)
+        dram_history <= prbs_advance(dram_history);
       command_valid <= 1'b0;
       command <= 2'd0;
       pattern_load <= 1'b0;
@@ -125,6 +137,8 @@ module train_seq
               transfer <= X_WRITE;
             end else begin
               command <= 2'd3;
+              read_expected <= prbs_after(dram_history);
+              dram_history <= prbs_advance(dram_history);
               transfer <= X_COLLECT;
             end
           end
@@ -183,7 +197,7 @@ module train_seq
   logic [DQS-1:0] matched;
   logic signed [3:0] slip [DQS];
 
-  assign expected = prbs_burst(seed);
+  assign expected = launch_write ? prbs_burst(seed) : read_expected;
 
   always_comb begin
     for (int d = 0; d < DQS; d++) begin

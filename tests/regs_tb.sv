@@ -13,7 +13,7 @@ module regs_tb;
   logic [31:0] read_data;
   logic mark_trained = 1'b0, trim_load = 1'b0;
   logic [DQS-1:0][3:0][4:0] trim_value = '0;
-  logic profile, errors_clear, command_valid, dram_vref_load;
+  logic profile, errors_clear, seed_load, command_valid, dram_vref_load;
   logic [3:0] votes, read_latency, write_latency, gate_delay;
   logic [6:0] seed;
   logic [1:0] command;
@@ -29,7 +29,7 @@ module regs_tb;
     .clk, .rst_n, .address, .write, .write_data, .read_data,
     .busy(1'b1), .done(1'b0), .overflow(1'b0), .fail(8'h5a), .null_code(6'd37), .errors(16'd1234),
     .mark_trained, .trim_load, .trim_value,
-    .profile, .votes, .read_latency, .write_latency, .seed, .errors_clear, .command_valid, .command,
+    .profile, .votes, .read_latency, .write_latency, .seed, .errors_clear, .seed_load, .command_valid, .command,
     .dram_vref_load, .trim, .pu_code, .pd_code, .odt_code, .odt_read, .odt_write, .trained,
     .tx_delay, .rx_delay, .gate_delay, .dram_vref, .vref_read, .bit_slip
   );

@@ -39,7 +39,7 @@ module slice_standin #(
   localparam real RAMP = 40.0;
   localparam real FIRST_EDGE = 7060.0;
   localparam real DQ_LAG = 60.0;
-  localparam real WRITE_LEAD = 140.0;
+  localparam real WRITE_LEAD = 15.0;
   localparam real WRITE_KEEP_OUT = 20.0;
   localparam real TRIM_STEP_MV = 3.0;
 
@@ -47,8 +47,9 @@ module slice_standin #(
   real write_skew [DQS];
   real chain_offset_mv [DQS];
   real slicer_offset_mv [DQS][4];
-  logic [6:0] dram_seed = 7'h7f;
+  logic [6:0] dram_history = 7'h7f;
   logic spurious_edge = 1'b0;
+  logic silent = 1'b0;
   logic [DQS*4-1:0] q_bits = '0;
   logic [DQS*4-1:0] nibble_bits;
   logic [DQS*20-1:0] trim_bits;
@@ -175,11 +176,13 @@ module slice_standin #(
   real burst_start = -1.0e9;
 
   always @(negedge clk_word) begin
-    if (dram_command[1]) begin
+    if (dram_command[1] && !silent) begin
       real first;
       first = $realtime + FIRST_EDGE;
       for (int d = 0; d < DQS; d++)
-        burst_bits[d] = (dram_command == 2'd3) ? dunstrobe_map::prbs_burst(dram_seed) : fifo_bits[d];
+        burst_bits[d] = (dram_command == 2'd3) ? dunstrobe_map::prbs_after(dram_history) : fifo_bits[d];
+      if (dram_command == 2'd3)
+        dram_history = dunstrobe_map::prbs_advance(dram_history);
       burst_start = first;
       fork
         begin

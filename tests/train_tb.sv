@@ -70,6 +70,7 @@ module train_tb;
         slice.slicer_offset_mv[d][k] = 2.5 * real'(k) - 4.0 + real'(d);
     end
     slice.spurious_edge = (mode == "spurious");
+    slice.silent = (mode == "silent");
 
     #100 rst_n = 1'b0;
     #2000 rst_n = 1'b1;

@@ -1,0 +1,91 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+from logic import TESTS, compile_sources, rtl_sources, simulate
+
+DQS = 8
+STEP = 4
+# the walks step from the centre on a grid of STEP codes, and the burst's last bit runs into the
+# idle bus, so an edge may lie up to two steps from the stand-in's nominal one
+EDGE = 2 * STEP
+
+
+# the stand-in's figures, as train_tb sets them
+def read_skew(d):
+    return 4.0 * d - 14.0
+
+
+def write_skew(d):
+    return 10.0 - 3.0 * d
+
+
+def chain_offset(d):
+    return 6.0 * d - 21.0
+
+
+def slicer_offset(d, k):
+    return 2.5 * k - 4.0 + d
+
+
+def vref_window(d):
+    low = math.floor((120.0 + chain_offset(d)) / 7.0 - 10.0) + 1
+    high = math.ceil((340.0 + chain_offset(d)) / 7.0 - 10.0) - 1
+    return low, high
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    return compile_sources(tmp_path_factory.mktemp("train"), "train_tb",
+                           rtl_sources() + [TESTS / "slice_standin.sv"])
+
+
+def run(bench, mode):
+    text = simulate(bench, [f"+mode={mode}"])
+    values = {name: int(value) for name, value in re.findall(r"^(\w+) = (\d+)$", text, re.MULTILINE)}
+    lanes = {}
+    for name, lane, first, second in re.findall(r"^(\w+) (\d+) = (\d+)(?: (\d+))?$", text, re.MULTILINE):
+        lanes[(name, int(lane))] = (int(first), int(second)) if second else int(first)
+    trims = {(int(d), int(k)): int(v) for d, k, v in re.findall(r"^trim (\d) (\d) = (\d+)$", text, re.MULTILINE)}
+    return values, lanes, trims, text
+
+
+@pytest.mark.parametrize("mode", ["normal", "spurious"])
+def test_training_lands_on_the_stand_in_eyes(bench, mode):
+    values, lanes, trims, text = run(bench, mode)
+    assert values["fail"] == 0, text
+    assert values["trained"] & 4
+    assert values["codes"] == (40 << 16) | (40 << 8) | 30
+    assert values["short_codes"] == (40 << 16) | (20 << 8) | 15
+    assert values["gate_delay"] == 6
+    assert abs(values["rx_delay"] - 122.5) <= 6
+    assert abs(values["tx_delay"] - 77.0) <= 4
+    for d in range(DQS):
+        left, right = lanes[("read_edges", d)]
+        assert abs(left - (read_skew(d) + 64)) <= EDGE and abs(right - (read_skew(d) + 181)) <= EDGE
+        left, right = lanes[("write_edges", d)]
+        assert abs(left - (write_skew(d) + 35)) <= EDGE and abs(right - (write_skew(d) + 120)) <= EDGE
+        assert lanes[("vref_edges", d)] == vref_window(d)
+        assert lanes[("vref", d)] == sum(vref_window(d)) // 2
+        assert lanes[("slip", d)] == 0
+        for k in range(4):
+            assert trims[(d, k)] == 16 + math.ceil(slicer_offset(d, k) / 3.0) - 1
+
+
+def test_known_vref_windows():
+    assert vref_window(0) == (5, 35)
+    assert vref_window(7) == (11, 41)
+
+
+def test_silent_dram_fails_the_gate_and_keeps_the_delays(bench):
+    values, lanes, _, text = run(bench, "silent")
+    assert values["fail"] == 16, text
+    assert values["trained"] & 4 == 0
+    assert values["codes"] == (40 << 16) | (40 << 8) | 30
+    assert values["rx_delay"] == 0 and values["tx_delay"] == 0 and values["gate_delay"] == 0
+    assert values["cycles"] < 20000
