@@ -10,6 +10,20 @@ Nmn_a y a stack VSS nmos_lvt l=20n nfin={fins_n} asej={fins_n*fin_area} adej={fi
 Nmn_b stack b VSS VSS nmos_lvt l=20n nfin={fins_n} asej={fins_n*fin_area} adej={fins_n*fin_area} psej={fins_n*fin_perimeter} pdej={fins_n*fin_perimeter} $ static input at the rail
 Cw_stack stack VSS {cwire*wires}
 .ends delay_nand
+.subckt select_gate VDD VSS a a_enable b b_enable y
+.param fin_area=1.08e-15 fin_perimeter=8e-8
+Nmp_a y a upper VDD pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ two in series, rise matched to the stacked fall
+Nmp_a_enable y a_enable upper VDD pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ as the signal side
+Nmp_b upper b VDD VDD pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ as the signal side
+Nmp_b_enable upper b_enable VDD VDD pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ as the signal side
+Nmn_a y a lower_a VSS nmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ fall matched to the stacked rise
+Nmn_a_enable lower_a a_enable VSS VSS nmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ static input at the rail
+Nmn_b y b lower_b VSS nmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ fall matched to the stacked rise
+Nmn_b_enable lower_b b_enable VSS VSS nmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ static input at the rail
+Cw_upper upper VSS {cwire*wires}
+Cw_lower_a lower_a VSS {cwire*wires}
+Cw_lower_b lower_b VSS {cwire*wires}
+.ends select_gate
 .subckt buffer_nand VDD VSS a b y fins_n=1 fins_p=1
 .param fin_area=1.08e-15 fin_perimeter=8e-8
 Nmp_a y a VDD VDD pmos_rvt l=20n nfin={fins_p} asej={fins_p*fin_area} adej={fins_p*fin_area} psej={fins_p*fin_perimeter} pdej={fins_p*fin_perimeter} $ set by the instance
@@ -155,9 +169,7 @@ Cw_foot foot VSS {cwire*wires}
 
 * loopback select
 Xsel_bar VDD VSS sel sel_bar inverter fins_n=1 fins_p=1
-Xpick_in VDD VSS in sel_bar pick_in delay_nand
-Xpick_alt VDD VSS alt sel pick_alt delay_nand
-Xpick VDD VSS pick_in pick_alt forward0 delay_nand
+Xpick VDD VSS in sel_bar alt sel forward0 select_gate
 
 * code predecode
 Xc0_bar VDD VSS c0 c0_bar inverter fins_n=1 fins_p=1
@@ -350,33 +362,34 @@ Xbend31 VDD VSS forward31 VDD bend31 delay_nand
 Xback31 VDD VSS VDD bend31 back31 delay_nand
 
 * fine stage
-* Each unit is a gate input sized so that its wire share matches a coarse node's, and the keeper
-* resistor holds a disconnected unit at the level of the fine node so that a code change does not
-* disturb a held input.
-Xbuffer VDD VSS back0 VDD fine buffer_nand fins_n=32 fins_p=23
+* The step gate keeps the buffer's large input off back0, whose stacked fall would otherwise
+* lag its rise by half again and skew the output's duty. A disconnected unit is parked at VDD,
+* the fine node's level while the input rests low, so a code set then does not disturb the line.
+Xstep VDD VSS back0 VDD step delay_nand fins_n=10 fins_p=12
+Xbuffer VDD VSS step VDD fine buffer_nand fins_n=32 fins_p=23
 Xf0_bar VDD VSS f0 f0_bar inverter fins_n=1 fins_p=1
 Xf0_true VDD VSS f0_bar f0_true inverter fins_n=1 fins_p=1
 Nmn_switch0 fine f0_true load0 VSS nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ one unit, small beside the load
 Nmp_switch0 fine f0_bar load0 VDD pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ one unit, as the n device
-Rkeep0 fine load0 {2e6/1*rscale}
+Nmp_keep0 load0 f0_true VDD VDD pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin a unit parks it high while it is off
 Xload0 VDD VSS load0 dummy0 delay_inverter fins_n=8 fins_p=9
 Xf1_bar VDD VSS f1 f1_bar inverter fins_n=2 fins_p=2
 Xf1_true VDD VSS f1_bar f1_true inverter fins_n=2 fins_p=2
 Nmn_switch1 fine f1_true load1 VSS nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 2 units, small beside the load
 Nmp_switch1 fine f1_bar load1 VDD pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 2 units, as the n device
-Rkeep1 fine load1 {2e6/2*rscale}
+Nmp_keep1 load1 f1_true VDD VDD pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ one fin a unit parks it high while it is off
 Xload1 VDD VSS load1 dummy1 delay_inverter fins_n=16 fins_p=18
 Xf2_bar VDD VSS f2 f2_bar inverter fins_n=4 fins_p=4
 Xf2_true VDD VSS f2_bar f2_true inverter fins_n=4 fins_p=4
 Nmn_switch2 fine f2_true load2 VSS nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 4 units, small beside the load
 Nmp_switch2 fine f2_bar load2 VDD pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 4 units, as the n device
-Rkeep2 fine load2 {2e6/4*rscale}
+Nmp_keep2 load2 f2_true VDD VDD pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ one fin a unit parks it high while it is off
 Xload2 VDD VSS load2 dummy2 delay_inverter fins_n=32 fins_p=36
 Xf3_bar VDD VSS f3 f3_bar inverter fins_n=8 fins_p=8
 Xf3_true VDD VSS f3_bar f3_true inverter fins_n=8 fins_p=8
 Nmn_switch3 fine f3_true load3 VSS nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ 8 units, small beside the load
 Nmp_switch3 fine f3_bar load3 VDD pmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ 8 units, as the n device
-Rkeep3 fine load3 {2e6/8*rscale}
+Nmp_keep3 load3 f3_true VDD VDD pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ one fin a unit parks it high while it is off
 Xload3 VDD VSS load3 dummy3 delay_inverter fins_n=64 fins_p=72
 
 * output driver
@@ -385,8 +398,6 @@ Xdriver VDD VSS fine out delay_inverter fins_n=4 fins_p=4
 * wire load
 * A load net of m units carries the wire of m unit cells.
 Cw_sel_bar sel_bar VSS {cwire*wires}
-Cw_pick_in pick_in VSS {cwire*wires}
-Cw_pick_alt pick_alt VSS {cwire*wires}
 Cw_c0_bar c0_bar VSS {cwire*wires}
 Cw_c0_true c0_true VSS {cwire*wires}
 Cw_c1_bar c1_bar VSS {cwire*wires}
@@ -572,6 +583,7 @@ Cw_forward31 forward31 VSS {cwire*wires}
 Cw_bend31 bend31 VSS {cwire*wires}
 Cw_back31 back31 VSS {cwire*wires}
 Cw_forward32 forward32 VSS {cwire*wires}
+Cw_step step VSS {cwire*wires}
 Cw_fine fine VSS {cwire*wires}
 Cw_f0_bar f0_bar VSS {cwire*wires}
 Cw_f0_true f0_true VSS {cwire*wires}

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -124,3 +125,273 @@ def figures(table):
         "fine_per_coarse_min": min(ratio),
         "fine_per_coarse_max": max(ratio),
     }
+
+
+PERIOD = 250e-12
+RAMP = 20e-12
+CODE_EDGE = 10e-12
+FORWARD_MARGIN = 20e-12
+CONTROL_SETTLE = 150e-12
+MATCH_WINDOW = PERIOD / 4
+FINE_GUARD = 10e-12
+QUIET_WINDOWS = {FINE_CODES - 1: (400e-12, 500e-12), 0: (800e-12, 900e-12)}
+QUIET_CHANGE = 550e-12
+QUIET_START = 1000e-12
+SHORT_START = 500e-12
+
+
+class Estimate:
+    """Expected delay of a code, from an insertion delay, a coarse step and a fine range.
+
+    The schedule uses it to place each code change where no measured edge is passing,
+    so it needs to hold within a quarter period."""
+
+    def __init__(self, insertion, coarse, fine_range):
+        if not (0 < insertion < 1e-9 and 0 < coarse < 100e-12 and 0 < fine_range < 200e-12):
+            raise DelayError(f"estimate out of reach: insertion {insertion:g} s, coarse {coarse:g} s, "
+                             f"fine range {fine_range:g} s")
+        self.insertion, self.coarse, self.fine_range = insertion, coarse, fine_range
+
+    def delay(self, code):
+        coarse, fine = code
+        return self.insertion + coarse * self.coarse + fine * self.fine_range / (FINE_CODES - 1)
+
+    def to_element(self, coarse):
+        """Time from the line input to the forward gate of element `coarse`."""
+        return 0.25 * self.insertion + coarse * self.coarse / 2
+
+
+class Slot:
+    def __init__(self, code, first, measured, coarse_change, fine_change):
+        self.code = code
+        self.first, self.measured = first, measured
+        self.coarse_change, self.fine_change = coarse_change, fine_change
+
+
+def rising_edge(index, start):
+    return start + index * PERIOD
+
+
+def schedule(codes, estimate=None, quiet=False):
+    """Slots that hold each code for at least one unmeasured period and then measure one.
+
+    Codes are taken in the order of the line. A coarse change is made once the last
+    measured falling edge has passed the forward gate of the element that turned it,
+    and early enough for the controls to settle before the first measured edge gets
+    there. A fine change is made while the fine node rests high between the last
+    measured edge and the first edge of the slot. Without an estimate only coarse
+    changes at the first element are safe, and one extra period is held."""
+    codes = sorted(set(codes), key=lambda code: code[0] * FINE_CODES + code[1])
+    for coarse, fine in codes:
+        if not (0 <= coarse < COARSE_CODES and 0 <= fine < FINE_CODES):
+            raise DelayError(f"code {(coarse, fine)} outside the line")
+    start = QUIET_START if quiet else SHORT_START
+    slots, index = [], 0
+    for code in codes:
+        if not slots:
+            slots.append(Slot(code, 0, 1, None, None))
+            index = 2
+            continue
+        previous = slots[-1]
+        last_fall = rising_edge(previous.measured, start) + PERIOD / 2
+        if estimate is None:
+            if previous.code[0] != 0 or previous.code[1] != code[1]:
+                raise DelayError("without an estimate only coarse changes from code 0 can be scheduled")
+            coarse_change = last_fall + 60e-12 if code[0] != previous.code[0] else None
+            slots.append(Slot(code, index, index + 2, coarse_change, None))
+            index += 3
+            continue
+        coarse_change = fine_change = None
+        held = 1
+        if code[0] != previous.code[0]:
+            coarse_change = last_fall + estimate.to_element(previous.code[0]) + FORWARD_MARGIN
+            low = min(code[0], previous.code[0])
+            while (rising_edge(index + held, start) + estimate.to_element(low)
+                   < coarse_change + CONTROL_SETTLE):
+                held += 1
+        if code[1] != previous.code[1]:
+            fine_change = 0.5 * (last_fall + estimate.delay(previous.code)
+                                 + rising_edge(index, start) + estimate.delay(code))
+        slots.append(Slot(code, index, index + held, coarse_change, fine_change))
+        index += held + 1
+    return slots, start
+
+
+def code_waves(slots, vdd, quiet=False):
+    """Levels of the pins c0..c4 and f0..f3 over the run, by pin name."""
+    from .pwl import Waveform
+    first = slots[0].code
+    waves = {}
+    for pin, width, place in (("c", 5, 0), ("f", 4, 1)):
+        for bit in range(width):
+            level = (first[place] >> bit) & 1
+            initial = (((FINE_CODES - 1) >> bit) & 1) if (quiet and pin == "f") else level
+            wave = Waveform(vdd * initial)
+            if quiet and pin == "f" and initial != level:
+                wave.edge(QUIET_CHANGE, CODE_EDGE, vdd * level)
+            for slot in slots[1:]:
+                when = slot.coarse_change if pin == "c" else slot.fine_change
+                value = vdd * ((slot.code[place] >> bit) & 1)
+                if when is not None:
+                    wave.edge(when, CODE_EDGE, value)
+                elif value != wave.values[-1]:
+                    raise DelayError(f"{pin}{bit} changes at code {slot.code} with no time set for it")
+            waves[f"{pin}{bit}"] = wave
+    return waves
+
+
+def code_sources(slots, vdd, quiet=False):
+    """B sources of tanh edges for the code pins."""
+    return [wave.smooth_source(f"B{pin}", pin) for pin, wave in code_waves(slots, vdd, quiet).items()]
+
+
+def clock_source(start, periods):
+    """A 4 GHz clock that rests high until it falls at `start`, so the inverting
+    driver gives the line a rising edge there. It starts and stops at the low point
+    of its sine, so neither end makes an edge of its own."""
+    begin = start - PERIOD / 4
+    end = start + (periods - 0.25) * PERIOD
+    window = (f"0.25*(1+tanh((time-{begin:.6g})/10e-12))*(1-tanh((time-{end:.6g})/10e-12))")
+    return [f"Bclock clock 0 v={{vdd}}*0.5*(1-tanh(2.8*(sin(2*pi*{1 / PERIOD:.6g}*(time-{start:.6g}))*{window}"
+            f"-(1-{window}))))"]
+
+
+def stimulus(slots, start, vdd, stop, quiet=False):
+    lines = [f".csparam stop={stop:.6g}"]
+    lines += clock_source(start, slots[-1].measured + 1)
+    lines += code_sources(slots, vdd, quiet)
+    return "\n".join(lines) + "\n"
+
+
+def stop_time(slots, start, estimate=None):
+    last = rising_edge(slots[-1].measured, start) + PERIOD / 2
+    tail = estimate.delay(slots[-1].code) + 60e-12 if estimate else 400e-12
+    return last + tail
+
+
+def read_slots(time, vin, vout, level, slots, start, estimate=None):
+    """Rise and fall delay of each slot's measured period.
+
+    With an estimate, each measured input edge is paired with the one output edge
+    of its direction within a quarter period of the estimated delay, and no output
+    edge of the other direction may lie there. Without one, the delay must be under
+    a period, and the edge is paired with the next output edge of its direction."""
+    begin = start - PERIOD / 2
+    in_rise, in_fall = (crossings(time, vin, level, d) for d in ("rise", "fall"))
+    out_rise, out_fall = (crossings(time, vout, level, d) for d in ("rise", "fall"))
+    in_rise, in_fall = in_rise[in_rise > begin], in_fall[in_fall > begin]
+    if in_fall.size and in_rise.size and in_fall[0] < in_rise[0]:
+        raise DelayError("input falls before its first rising edge")
+
+    def pair(edge, same, other, code):
+        if estimate is None:
+            later = same[same > edge]
+            if later.size == 0 or later[0] - edge > PERIOD:
+                raise DelayError(f"no output edge within a period of the input edge at {edge:g} s, code {code}")
+            return later[0]
+        expected = edge + estimate.delay(code)
+        low, high = expected - MATCH_WINDOW, expected + MATCH_WINDOW
+        near = same[(same > low) & (same < high)]
+        if near.size != 1 or ((other > low) & (other < high)).any():
+            raise DelayError(f"code {code}: {near.size} output edges near {expected * 1e12:.1f} ps, one expected "
+                             "and none of the other direction, so its code changes were misplaced")
+        return near[0]
+
+    results = {}
+    for slot in slots:
+        k = slot.measured
+        if k >= min(in_rise.size, in_fall.size):
+            raise DelayError(f"input edge {k} missing")
+        rise = pair(in_rise[k], out_rise, out_fall, slot.code) - in_rise[k]
+        fall = pair(in_fall[k], out_fall, out_rise, slot.code) - in_fall[k]
+        results[slot.code] = {"rise": rise, "fall": fall, "high": in_fall[k] - in_rise[k],
+                              "out_rise": in_rise[k] + rise, "out_fall": in_fall[k] + fall,
+                              "first": in_rise[slot.first]}
+    for previous, slot in zip(slots, slots[1:]):
+        if slot.fine_change is None:
+            continue
+        after = results[previous.code]["out_fall"] + FINE_GUARD
+        before = results[slot.code]["first"] + estimate.delay(slot.code) - FINE_GUARD
+        if not after < slot.fine_change < before:
+            raise DelayError(f"fine change to code {slot.code} at {slot.fine_change * 1e12:.1f} ps is not "
+                             f"between the output edges at {after * 1e12:.1f} and {before * 1e12:.1f} ps")
+    return results
+
+
+def mean_current(time, current, window):
+    low, high = window
+    inside = (time >= low) & (time <= high)
+    if inside.sum() < 3:
+        raise DelayError(f"no supply samples between {low:g} and {high:g} s")
+    return float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def duty_figures(results):
+    """Largest output duty error over the codes for an input of exact half duty, the
+    fall delay less the rise delay, and the input's own largest error."""
+    line = [r["fall"] - r["rise"] for r in results.values()]
+    source = [r["high"] - PERIOD / 2 for r in results.values()]
+    worst = max(line, key=abs)
+    return {"duty_error_ps": abs(worst) * 1e12, "duty_error_signed_ps": worst * 1e12,
+            "input_duty_error_ps": max(source, key=abs) * 1e12}
+
+
+BENCH = Path(__file__).resolve().parent.parent / "bench" / "dcdl.sp"
+DRIVER = "INVx2_ASAP7_75t_R"
+PROBE_CODES = [(0, 0), (4, 0)]
+
+
+def run_codes(corner, folder, codes, estimate=None, quiet=False):
+    """Run bench dcdl over `codes` and return the measured delays by code.
+
+    With quiet set, the line first rests with the clock stopped at fine codes 15
+    and 0, and the mean supply current of each is returned too."""
+    from . import kit, spice
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    slots, start = schedule(codes, estimate, quiet)
+    stop = stop_time(slots, start, estimate)
+    (folder / "corner.spice").write_text(corner.preamble())
+    (folder / "cells.spice").write_text(kit.cells([DRIVER]))
+    (folder / "stimulus.spice").write_text(stimulus(slots, start, corner.vdd, stop, quiet))
+    spice.run(BENCH.read_text(), folder, "dcdl")
+    time, (vin, vout, current) = spice.read_wrdata(folder / "waves.txt", 3)
+    results = read_slots(time, vin, vout, corner.vdd / 2, slots, start, estimate)
+    currents = {}
+    if quiet:
+        currents = {fine: mean_current(time, current, window) for fine, window in QUIET_WINDOWS.items()}
+    return results, currents
+
+
+def probe(corner, folder):
+    """Insertion delay and coarse step from codes 0 and 4, with the fine range taken
+    as 15/16 of a coarse step."""
+    results, _ = run_codes(corner, folder, PROBE_CODES)
+    insertion = results[PROBE_CODES[0]]["rise"]
+    coarse = (results[PROBE_CODES[1]]["rise"] - insertion) / PROBE_CODES[1][0]
+    return Estimate(insertion, coarse, coarse * (FINE_CODES - 1) / FINE_CODES)
+
+
+def measure_codes(corner, folder, codes):
+    """Rise delay, fall delay and output duty error of a few codes, for the model.
+
+    The duty error is the fall delay less the rise delay, the output's error for an
+    input of exact half duty."""
+    folder = Path(folder)
+    estimate = probe(corner, folder / "probe")
+    results, _ = run_codes(corner, folder / "codes", codes, estimate)
+    return {code: {"rise": r["rise"], "fall": r["fall"], "duty": r["fall"] - r["rise"]}
+            for code, r in results.items()}
+
+
+def sweep_codes():
+    """Every coarse code at fine 0 and 15 and every fine code at coarse 0 and 31."""
+    codes = {(c, f) for c in range(COARSE_CODES) for f in (0, FINE_CODES - 1)}
+    codes |= {(c, f) for c in (0, COARSE_CODES - 1) for f in range(FINE_CODES)}
+    return sorted(codes, key=lambda code: code[0] * FINE_CODES + code[1])
+
+
+def pwl_steepness(rise):
+    """Scale of a tanh edge with a 20 to 80 % time of `rise`."""
+    from .pwl import TANH_20_80
+    return TANH_20_80 / rise

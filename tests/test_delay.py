@@ -159,3 +159,140 @@ def test_expected_delay_ignores_an_earlier_pulse():
         delay.edge_delays(time, vin, 0.7 - vout, 0.35, "rise", expected=41e-12, window=20e-12)
     with pytest.raises(delay.DelayError, match="one expected"):
         delay.edge_delays(time, vin, vout, 0.35, "rise", expected=90e-12, window=20e-12)
+
+
+def estimate(insertion=52.0, coarse=14.6):
+    return delay.Estimate(insertion * 1e-12, coarse * 1e-12, coarse * 15 / 16 * 1e-12)
+
+
+def step(time, at, height, rise=8e-12):
+    return 0.5 * height * (1 + np.tanh((time - at) * delay.pwl_steepness(rise)))
+
+
+def line_waves(slots, start, rise_delays, fall_delays, vdd=0.7, resolution=0.5e-12):
+    """Input clock and an output whose measured edges have the given delays by code."""
+    periods = slots[-1].measured + 1
+    time = np.arange(0.0, start + (periods + 4) * delay.PERIOD, resolution)
+    vin = np.zeros_like(time)
+    vout = np.zeros_like(time)
+    measured = {slot.measured: slot.code for slot in slots}
+    for k in range(periods):
+        up = start + k * delay.PERIOD
+        down = up + delay.PERIOD / 2
+        code = measured.get(k)
+        rise = rise_delays.get(code, 60e-12) if code else 60e-12
+        fall = fall_delays.get(code, 60e-12) if code else 60e-12
+        vin += step(time, up, vdd) - step(time, down, vdd)
+        vout += step(time, up + rise, vdd) - step(time, down + fall, vdd)
+    return time, vin, vout
+
+
+def test_schedule_holds_each_code_an_unmeasured_period():
+    slots, start = delay.schedule(delay.sweep_codes(), estimate(), quiet=True)
+    assert len(slots) == 92
+    assert [slot.code for slot in slots][:3] == [(0, 0), (0, 1), (0, 2)]
+    for previous, slot in zip(slots, slots[1:]):
+        assert slot.first == previous.measured + 1
+        assert slot.measured >= slot.first + 1
+    assert start == delay.QUIET_START
+
+
+def test_coarse_change_waits_for_the_last_measured_edge():
+    guess = estimate()
+    slots, start = delay.schedule([(30, 15), (31, 0)], guess)
+    last_fall = start + slots[0].measured * delay.PERIOD + delay.PERIOD / 2
+    change = slots[1].coarse_change
+    assert change > last_fall + guess.to_element(30)
+    first_measured = start + slots[1].measured * delay.PERIOD
+    assert first_measured + guess.to_element(30) >= change + delay.CONTROL_SETTLE
+    assert slots[1].fine_change > last_fall + guess.delay((30, 15))
+    assert slots[1].fine_change < start + slots[1].first * delay.PERIOD + guess.delay((31, 0))
+
+
+def test_schedule_sorts_codes_and_refuses_others():
+    slots, _ = delay.schedule([(3, 0), (0, 5), (0, 5)], estimate())
+    assert [slot.code for slot in slots] == [(0, 5), (3, 0)]
+    with pytest.raises(delay.DelayError, match="outside"):
+        delay.schedule([(0, 16)], estimate())
+    with pytest.raises(delay.DelayError, match="without an estimate"):
+        delay.schedule([(0, 0), (0, 15)])
+
+
+def test_code_pins_hold_each_code_at_its_measured_edges():
+    guess = estimate()
+    slots, start = delay.schedule(delay.sweep_codes(), guess, quiet=True)
+    waves = delay.code_waves(slots, 0.7, quiet=True)
+    for slot in slots:
+        entry = start + slot.measured * delay.PERIOD
+        coarse = sum(int(waves[f"c{b}"].smooth_at(entry + guess.to_element(slot.code[0])) > 0.35) << b
+                     for b in range(5))
+        fine = sum(int(waves[f"f{b}"].smooth_at(entry + guess.delay(slot.code)) > 0.35) << b for b in range(4))
+        assert (coarse, fine) == slot.code
+    fine_rest = [int(waves[f"f{b}"].smooth_at(delay.QUIET_WINDOWS[15][0]) > 0.35) for b in range(4)]
+    assert fine_rest == [1, 1, 1, 1]
+
+
+def test_slot_delays_read_back():
+    guess = estimate()
+    codes = [(0, 0), (0, 15), (1, 0)]
+    slots, start = delay.schedule(codes, guess)
+    rises = {(0, 0): 52e-12, (0, 15): 66e-12, (1, 0): 67.5e-12}
+    falls = {(0, 0): 49e-12, (0, 15): 64e-12, (1, 0): 68.5e-12}
+    time, vin, vout = line_waves(slots, start, rises, falls)
+    found = delay.read_slots(time, vin, vout, 0.35, slots, start, guess)
+    for code in codes:
+        assert found[code]["rise"] == pytest.approx(rises[code], abs=0.05e-12)
+        assert found[code]["fall"] == pytest.approx(falls[code], abs=0.05e-12)
+    figures = delay.duty_figures(found)
+    assert figures["duty_error_signed_ps"] == pytest.approx(-3.0, abs=0.05)
+    assert figures["duty_error_ps"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_slot_delays_without_estimate_need_the_next_edge():
+    codes = [(0, 0), (4, 0)]
+    slots, start = delay.schedule(codes)
+    rises = {(0, 0): 52e-12, (4, 0): 110e-12}
+    time, vin, vout = line_waves(slots, start, rises, rises)
+    found = delay.read_slots(time, vin, vout, 0.35, slots, start)
+    assert found[(4, 0)]["rise"] == pytest.approx(110e-12, abs=0.05e-12)
+    with pytest.raises(delay.DelayError, match="within a period"):
+        delay.read_slots(time, vin, np.zeros_like(vout), 0.35, slots, start)
+
+
+def test_inverted_or_misplaced_output_raises():
+    guess = estimate()
+    slots, start = delay.schedule([(0, 0), (0, 15)], guess)
+    delays = {(0, 0): 52e-12, (0, 15): 66e-12}
+    time, vin, vout = line_waves(slots, start, delays, delays)
+    with pytest.raises(delay.DelayError, match="one expected"):
+        delay.read_slots(time, vin, 0.7 - vout, 0.35, slots, start, guess)
+    late = estimate(insertion=140.0)
+    with pytest.raises(delay.DelayError):
+        delay.read_slots(time, vin, vout, 0.35, slots, start, late)
+
+
+def test_duty_worst_picked_by_size_in_either_order():
+    first = {(0, 0): {"rise": 50e-12, "fall": 52.5e-12, "high": 125e-12},
+             (0, 1): {"rise": 51e-12, "fall": 47e-12, "high": 124e-12}}
+    second = dict(reversed(list(first.items())))
+    for results in (first, second):
+        figures = delay.duty_figures(results)
+        assert figures["duty_error_signed_ps"] == pytest.approx(-4.0)
+        assert figures["duty_error_ps"] == pytest.approx(4.0)
+        assert figures["input_duty_error_ps"] == pytest.approx(-1.0)
+
+
+def test_mean_supply_current():
+    time = np.linspace(0, 1e-9, 1001)
+    current = np.where(time < 0.5e-9, 2e-6, 40e-6)
+    assert delay.mean_current(time, current, (0.1e-9, 0.4e-9)) == pytest.approx(2e-6)
+    assert delay.mean_current(time, current, (0.6e-9, 0.9e-9)) == pytest.approx(40e-6)
+    with pytest.raises(delay.DelayError, match="no supply"):
+        delay.mean_current(time, current, (2e-9, 3e-9))
+
+
+def test_estimate_out_of_reach_raises():
+    with pytest.raises(delay.DelayError, match="out of reach"):
+        delay.Estimate(-1e-12, 14e-12, 13e-12)
+    with pytest.raises(delay.DelayError, match="out of reach"):
+        delay.Estimate(50e-12, 0.0, 13e-12)
