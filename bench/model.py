@@ -124,6 +124,33 @@ def measure(corner, folder):
     return tables, printed
 
 
+def harness(tables_folder, codes, chain_mv, profile, folder):
+    """PRBS7 bursts written and read on the SystemVerilog model with the codes
+    trained in Python, after the harness's own calibration and slicer nulls."""
+    folder = Path(folder).resolve()
+    program = folder / "model_harness.vvp"
+    sources = sorted(str(path) for path in (ROOT / "model").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", str(program)] + sources, check=True)
+    arguments = ["vvp", "-n", str(program), f"+tables={Path(tables_folder).resolve()}", f"+tx_delay={codes.tx_delay}",
+                 f"+rx_delay={codes.rx_delay}", f"+dram_vref={codes.dram_vref}",
+                 f"+write_offset={codes.write_offset}", f"+pu_code={codes.pu_code}", f"+pd_code={codes.pd_code}"]
+    arguments += [f"+vref_read_{dq}={code}" for dq, code in enumerate(codes.vref_read)]
+    arguments += [f"+offset_mv_{dq}={value:.3f}" for dq, value in enumerate(chain_mv)]
+    if profile == "short":
+        arguments.append("+channel=short")
+    run = subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
+    (folder / f"model_harness_{profile}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise model.ModelError(f"model harness on the {profile} profile stopped: {run.stderr.strip()[-200:]}")
+    found = {}
+    for name in ("harness_errors", "harness_bits", "harness_pu_code", "harness_pd_code", "harness_time_ns"):
+        hits = [line.split("=")[1] for line in run.stdout.splitlines() if line.startswith(name + " =")]
+        if len(hits) != 1:
+            raise model.ModelError(f"model harness printed no single {name}")
+        found[name] = float(hits[0])
+    return found
+
+
 def train(corner, folder):
     """Block tables at the corner, then training of both profiles on the model.
 
@@ -138,7 +165,8 @@ def train(corner, folder):
     figures.update({"short_eye_mv": trained["short_eye_mv"], "short_eye_ui": trained["short_eye_ui"],
                     "long_eye_mv": trained["long_eye_mv"], "long_eye_ui": trained["long_eye_ui"],
                     "errors": trained["errors"], "bits": trained["bits"],
-                    "training_us": trained["training_us"], "bathtub_ui": trained["bathtub_ui"]})
+                    "training_us": trained["training_us"], "bathtub_ui": trained["bathtub_ui"],
+                    "training_failures": trained["training_failures"]})
     codes = {}
     for profile in model.PROFILES:
         profile_codes = result[profile]
@@ -148,6 +176,14 @@ def train(corner, folder):
         for dq in range(model.DQS):
             figures[f"{profile}_vref_read_{dq}"] = profile_codes.vref_read[dq]
             figures[f"{profile}_bit_slip_{dq}"] = profile_codes.bit_slip[dq]
+    for profile in model.PROFILES:
+        checked = harness(tables_folder, codes[profile], result["chain_offset_mv"], profile, folder)
+        figures[f"sv_{profile}_errors"] = int(checked["harness_errors"])
+        figures[f"sv_{profile}_bits"] = int(checked["harness_bits"])
+        figures["errors"] += int(checked["harness_errors"])
+        figures["bits"] += int(checked["harness_bits"])
+    figures["sv_pu_code"] = int(checked["harness_pu_code"])
+    figures["sv_pd_code"] = int(checked["harness_pd_code"])
     for dq, trims in enumerate(result["slicer_trim"]):
         for k, trim in enumerate(trims):
             figures[f"slicer_trim_{dq}_{k}"] = trim

@@ -30,8 +30,8 @@ Cwire_ph1 ph1 0 {cwire*wires}
 Cwire_ph2 ph2 0 {cwire*wires}
 Cwire_ph3 ph3 0 {cwire*wires}
 
-* the 1010 nibble of the strobe, so the pad toggles every UI
-Xmux vdd 0 vdd 0 vdd 0 ph0 ph1 ph2 ph3 serial tx_mux4
+* a 1000 nibble, so each pad edge belongs to one phase however long the launch
+Xmux vdd 0 vdd 0 0 0 ph0 ph1 ph2 ph3 serial tx_mux4
 Xdriver vdd 0 serial en odt pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad tx_pod
 Rload pad 0 50
 

@@ -41,47 +41,42 @@ def driver_legs(folder):
 
 
 def launch(time, phases, pad, vdd, settle=1.2e-9):
-    """Delay from each mux phase's rising edge to the pad crossing it launches,
-    and the pad's 20 to 80 % edge, both averaged over the settled edges.
+    """Delay from the mux phase edges to the pad edges they launch, and the
+    pad's 20 to 80 % edge, averaged over the settled edges.
 
-    The pad toggles every UI, so each crossing belongs to the latest phase edge
-    before it; a launch longer than one UI would be read one UI short."""
+    The mux passes a 1000 nibble, so the pad rises after each rising edge of
+    ph0 and falls after each rising edge of ph1."""
     time = np.asarray(time, dtype=float)
     keep = time >= settle
-    pad = np.asarray(pad, dtype=float)
-    low, high = float(pad[keep].min()), float(pad[keep].max())
+    pad = np.asarray(pad, dtype=float)[keep]
+    low, high = float(pad.min()), float(pad.max())
     if high - low < 0.2 * vdd:
         raise ModelError(f"pad swing {high - low:.3f} V is too small to time")
-    middle = (low + high) / 2
-    starts = np.sort(np.concatenate([_rising(time[keep], np.asarray(p)[keep], vdd / 2) for p in phases]))
-    pad_crossings = threshold_crossings(time[keep], pad[keep], middle)
     delays = []
-    for at in pad_crossings:
-        before = starts[starts < at]
-        if before.size:
-            delays.append(at - before[-1])
+    for phase, direction in ((phases[0], 1), (phases[1], -1)):
+        starts = _crossings(time[keep], np.asarray(phase, dtype=float)[keep], vdd / 2, 1)
+        for at in _crossings(time[keep], pad, (low + high) / 2, direction):
+            before = starts[starts < at]
+            if before.size:
+                delays.append(at - before[-1])
     if len(delays) < 4:
         raise ModelError("too few pad edges to time the launch")
-    lower, upper = low + 0.2 * (high - low), low + 0.8 * (high - low)
-    first = threshold_crossings(time[keep], pad[keep], lower)
-    last = threshold_crossings(time[keep], pad[keep], upper)
     edges = []
-    for at in first:
-        after = last[last > at]
-        if after.size and after[0] - at < 60e-12:
-            edges.append(after[0] - at)
-    for at in last:
-        after = first[first > at]
-        if after.size and after[0] - at < 60e-12:
-            edges.append(after[0] - at)
+    for direction in (1, -1):
+        first = _crossings(time[keep], pad, low + (0.2 if direction > 0 else 0.8) * (high - low), direction)
+        last = _crossings(time[keep], pad, low + (0.8 if direction > 0 else 0.2) * (high - low), direction)
+        for at in first:
+            after = last[last > at]
+            if after.size:
+                edges.append(after[0] - at)
     if not edges:
-        raise ModelError("no pad edge completes within 60 ps")
+        raise ModelError("no complete pad edge")
     return float(np.mean(delays)), float(np.mean(edges))
 
 
-def _rising(time, signal, level):
+def _crossings(time, signal, level, direction):
     above = signal > level
-    index = np.flatnonzero(~above[:-1] & above[1:])
+    index = np.flatnonzero((~above[:-1] & above[1:]) if direction > 0 else (above[:-1] & ~above[1:]))
     v0, v1 = signal[index], signal[index + 1]
     return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
 

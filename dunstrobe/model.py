@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -6,6 +7,7 @@ import numpy as np
 
 from . import eye as eyes
 from .prbs import prbs7
+from .spice import NUMBER
 
 UI = 125e-12
 STEP = 1e-12
@@ -42,6 +44,7 @@ class Tables:
     cal_dac: np.ndarray
     long: dict
     short: dict
+    table_ohm: dict = field(default_factory=lambda: {"long": 60.0, "short": 120.0})
 
     @property
     def vdd(self):
@@ -102,17 +105,23 @@ def load(folder):
     if np.any(np.diff(driver[:, 0]) <= 0):
         raise ModelError("driver_iv.txt: pad voltage is not increasing")
     steps = {}
+    table_ohm = {}
     for profile, names in (("long", ("write", "aggressor", "strobe", "read", "read_aggressor")),
                            ("short", ("write", "strobe", "read", "line_current", "line_far"))):
         data = read_table(folder / f"steps_{profile}.txt", 1 + len(names))
         if not np.allclose(np.diff(data[:, 0]), STEP * 1e12):
             raise ModelError(f"steps_{profile}.txt: time is not on a 1 ps grid")
         steps[profile] = {name: data[:, k + 1] for k, name in enumerate(names)}
+        heading = (folder / f"steps_{profile}.txt").read_text().split("\n", 1)[0]
+        found = re.search(r"driver (" + NUMBER + r") ohm", heading)
+        if not found:
+            raise ModelError(f"steps_{profile}.txt: first line gives no driver impedance")
+        table_ohm[profile] = float(found.group(1))
     dcdl = read_table(folder / "dcdl.txt", 2, DELAY_CODES)
     vref = read_table(folder / "vref_dac.txt", 2, CODES)
     cal = read_table(folder / "cal_dac.txt", 2, CODES)
     return Tables(figures, driver[:, 0], driver[:, 1:1 + LEGS].T, driver[:, 1 + LEGS:].T,
-                  dcdl[:, 1] * 1e-12, vref[:, 1], cal[:, 1], steps["long"], steps["short"])
+                  dcdl[:, 1] * 1e-12, vref[:, 1], cal[:, 1], steps["long"], steps["short"], table_ohm)
 
 
 # driver
@@ -245,8 +254,8 @@ class Lane:
         load = TERMINATION_OHM + LINE_OHM if profile == "long" else 1e9
         high, _ = levels(tables, codes.pu_code, codes.pd_code, load)
         if profile == "long":
-            resistance = chord_ohm(tables, codes.pu_code, codes.pd_code, load)
-            settled = TERMINATION_OHM / (resistance + LINE_OHM + TERMINATION_OHM)
+            # the table's settled level is that of the impedance it was made for
+            settled = TERMINATION_OHM / (tables.table_ohm["long"] + LINE_OHM + TERMINATION_OHM)
             self.amplitude = high * TERMINATION_OHM / load / settled
         else:
             self.amplitude = high
@@ -324,17 +333,29 @@ class Lane:
             crossings = crossings + jitter[:crossings.size]
         return crossings, self.far_voltage(bit_stream, crossings, aggressor_seeds)
 
-    def write_eye(self, bit_stream, aggressor_seeds=AGGRESSOR_SEEDS, vref=None):
+    def write_eye(self, bit_stream, aggressor_seeds=AGGRESSOR_SEEDS, vref=None, settle=8):
         """Write eye at the DRAM pad, on a 1 ps grid over each UI, around the
-        instants at which each bit is centred."""
+        instants at which each bit is centred. vref is the trained DRAM VREF
+        when None, or the midpoint of the inner eye at the centres when "midpoint"."""
         stream = np.asarray(bit_stream)
+        if stream.ndim != 1 or stream.size < settle + 8 or not np.all((stream == 0) | (stream == 1)):
+            raise ModelError(f"write eye needs a flat stream of {settle + 8} or more bits of 0 and 1")
         flight = self.data_flight()
         centres = flight + (np.arange(stream.size) + 0.5) * UI
-        keep = slice(40, stream.size - 2)
+        keep = slice(settle, stream.size - 2)
         clock = centres[keep]
         times = np.arange(clock[0] - 2 * UI, clock[-1] + 2 * UI, STEP)
         wave = self.far_voltage(stream, times, aggressor_seeds)
-        level = self.dram_vref() if vref is None else vref
+        if vref is None:
+            level = self.dram_vref()
+        elif vref == "midpoint":
+            sampled = np.interp(clock, times, wave)
+            ones = stream[keep] == 1
+            if ones.all() or not ones.any():
+                raise ModelError("write eye needs both ones and zeros")
+            level = (sampled[ones].min() + sampled[~ones].max()) / 2
+        else:
+            level = float(vref)
         return eyes.measure(times, wave, level, clock, bits=stream[keep], points=int(UI / STEP))
 
     # read
@@ -369,6 +390,27 @@ class Lane:
             out[n] = out[n - 1] + alpha * (pad[n] - out[n - 1])
         shift = int(round(figures["receive_delay_ps"]))
         return np.concatenate([np.zeros(shift), out])[:pad.size]
+
+
+# the lane's comparison
+
+def write_eye(tables, bits, codes, aggressor_seeds=AGGRESSOR_SEEDS, profile="long"):
+    """The model's write eye at the DRAM pad on the given bits, as (height in mV,
+    width in UI), at the midpoint VREF of its own inner eye as the lane's
+    sampler takes it. tables is a folder of tables or loaded Tables; codes
+    holds pu_code and pd_code at least."""
+    if not isinstance(tables, Tables):
+        tables = load(tables)
+    if isinstance(codes, dict):
+        codes = Codes(int(codes["pu_code"]), int(codes["pd_code"]), int(codes.get("odt_code", codes["pd_code"])))
+    eye = Lane(tables, profile, codes).write_eye(bits, aggressor_seeds if profile == "long" else (),
+                                                 vref="midpoint")
+    return eye.height_mv, eye.width_ui
+
+
+def short_write_eye(tables, bits, codes):
+    """The model's short-profile write eye, for the comparison with the transistor short deck."""
+    return write_eye(tables, bits, codes, (), "short")
 
 
 # periodic waveforms
@@ -416,6 +458,16 @@ def read_wave(lane, seed=0x7F, aggressor_seeds=AGGRESSOR_SEEDS):
     return Periodic(start, wave), prbs7(127, seed)
 
 
+def centre(passing, wrong, effort, what):
+    """Centre of the widest passing window, or, when nothing passes, the code
+    with fewest wrong bits, with the failure recorded as the logic's fail flag would."""
+    window = widest(passing)
+    if window is None:
+        effort.failures.append(what)
+        return int(np.argmin(wrong))
+    return (window[0] + window[1]) // 2
+
+
 def widest(passing):
     """First and last index of the longest run of True; None when nothing passes."""
     best, run_start, result = 0, None, None
@@ -434,7 +486,7 @@ class Effort:
     """Bursts that training spends, which set its time."""
     writes: int = 0
     reads: int = 0
-    decisions: int = 0
+    failures: list = field(default_factory=list)
 
 
 # write training
@@ -465,23 +517,18 @@ def train_write(lane, wave, sent, effort):
     all_codes = np.arange(DELAY_CODES)
     for _ in range(2):
         stored, expected, offset = write_decisions(lane, wave, sent, all_codes, lane.dram_vref())
-        passing = np.all(stored == expected, axis=1)
+        wrong = np.count_nonzero(stored != expected, axis=1)
         effort.writes += DELAY_CODES // 4 + 16
-        window = widest(passing)
-        if window is None:
-            raise ModelError(f"{lane.profile} write training found no passing transmit delay")
-        codes.tx_delay = (window[0] + window[1]) // 2
+        codes.tx_delay = centre(wrong == 0, wrong, effort, f"{lane.profile} transmit delay")
         codes.write_offset = int(offset[codes.tx_delay])
-        levels_passing = []
+        wrong = []
         for code in range(CODES):
             stored, expected, _ = write_decisions(lane, wave, sent, [codes.tx_delay],
                                                   lane.vdd * (0.10 + 0.01 * code))
-            levels_passing.append(bool(np.all(stored == expected)))
+            wrong.append(int(np.count_nonzero(stored != expected)))
         effort.writes += CODES
-        window = widest(levels_passing)
-        if window is None:
-            raise ModelError(f"{lane.profile} write training found no passing DRAM VREF")
-        codes.dram_vref = (window[0] + window[1]) // 2
+        wrong = np.array(wrong)
+        codes.dram_vref = centre(wrong == 0, wrong, effort, f"{lane.profile} DRAM VREF")
     return codes
 
 
@@ -509,26 +556,21 @@ def read_decisions(lane, wave, sent, delay_codes, vref, offset_mv=0.0, jitter=No
 def train_read(lane, wave, sent, offsets_mv, effort):
     codes = lane.codes
     all_codes = np.arange(DELAY_CODES)
-    passing = np.ones(DELAY_CODES, dtype=bool)
+    wrong = np.zeros(DELAY_CODES, dtype=int)
     for dq, offset in enumerate(offsets_mv):
         vref = lane.vdd * (0.10 + 0.01 * codes.vref_read[dq])
         decided, expected, slip = read_decisions(lane, wave, sent, all_codes, vref, offset)
-        passing &= np.all(decided == expected, axis=1)
+        wrong += np.count_nonzero(decided != expected, axis=1)
     effort.reads += DELAY_CODES // 4 + 16
-    window = widest(passing)
-    if window is None:
-        raise ModelError(f"{lane.profile} read training found no passing receive delay")
-    codes.rx_delay = (window[0] + window[1]) // 2
+    codes.rx_delay = centre(wrong == 0, wrong, effort, f"{lane.profile} receive delay")
     for dq, offset in enumerate(offsets_mv):
-        levels_passing = []
+        wrong = []
         for code in range(CODES):
             decided, expected, slip = read_decisions(lane, wave, sent, [codes.rx_delay],
                                                      lane.vdd * (0.10 + 0.01 * code), offset)
-            levels_passing.append(bool(np.all(decided == expected)))
-        window = widest(levels_passing)
-        if window is None:
-            raise ModelError(f"{lane.profile} read training found no passing VREF on DQ {dq}")
-        codes.vref_read[dq] = (window[0] + window[1]) // 2
+            wrong.append(int(np.count_nonzero(decided != expected)))
+        wrong = np.array(wrong)
+        codes.vref_read[dq] = centre(wrong == 0, wrong, effort, f"{lane.profile} read VREF of DQ {dq}")
         codes.bit_slip[dq] = int(slip[0]) % 8
     effort.reads += CODES
     return codes
@@ -548,10 +590,12 @@ def chain_offsets(tables, seed):
 
 
 def null_slicers(tables, offsets_mv):
-    """Trim codes that cancel each slicer's offset, and the residuals (mV)."""
+    """Trim codes that cancel each slicer's offset, and the residuals (mV).
+
+    A trim code above mid raises the slicer's threshold by its steps."""
     step = tables.figures["slicer_trim_mv"]
-    trims = np.clip(TRIM_MID - np.round(offsets_mv / step), 0, 31).astype(int)
-    return trims, offsets_mv + (trims - TRIM_MID) * step
+    trims = np.clip(TRIM_MID + np.round(offsets_mv / step), 0, 31).astype(int)
+    return trims, offsets_mv - (trims - TRIM_MID) * step
 
 
 # training time
@@ -656,7 +700,7 @@ def train_tables(tables, seed=1, bits=8192):
         offsets = chain + residual.mean(axis=1) / tables.figures["receive_gain"]
         train_read(lane, received, sent_read, offsets, effort)
         train_write(lane, wave, sent, effort)
-        eye = lane.write_eye(periodic_stream(0x7F, 3 if profile == "short" else 5)[:381])
+        eye = lane.write_eye(periodic_stream(0x7F, 3), settle=127)
         figures[f"{profile}_eye_mv"] = eye.height_mv
         figures[f"{profile}_eye_ui"] = eye.width_ui
         if profile == "long":
@@ -674,5 +718,7 @@ def train_tables(tables, seed=1, bits=8192):
     figures["errors"] = errors
     figures["bits"] = checked
     figures["training_us"] = training_us(effort)
+    figures["training_failures"] = len(effort.failures)
+    results["failures"] = effort.failures
     results["figures"] = figures
     return results

@@ -216,6 +216,8 @@ module model_harness;
     wait (model.tables.loaded == 1);
     #2000;
     calibrate();
+    if ($value$plusargs("pu_code=%d", value)) pu_code = value;
+    if ($value$plusargs("pd_code=%d", value)) pd_active = value;
     null_slicers();
     @(posedge clk_word);
     dram_vref_write <= 1'b1;

@@ -1,0 +1,166 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dunstrobe import model
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "model" / "tables"
+CASES = Path(__file__).resolve().parent / "cases"
+UI = model.UI
+TAU = 40e-12
+
+
+def one_pole(points=4096):
+    return 1 - np.exp(-np.arange(points) * model.STEP / TAU)
+
+
+def linear_tables(up_ohm=100.0, down_ohm=100.0, vdd=0.7, steps=None):
+    """Tables whose legs are ideal resistors, leg k carrying 2^k units; code 63 gives the given ohms."""
+    volts = np.linspace(-0.2, 0.95, 231)
+    units = np.array([2 ** k for k in range(model.LEGS)], dtype=float) / 63
+    pullup = units[:, None] * (vdd - volts)[None, :] / up_ohm
+    pulldown = -units[:, None] * volts[None, :] / down_ohm
+    figures = {name: 0.0 for name in model.BLOCK_FIGURES}
+    figures.update(vdd=vdd, edge_ps=1.0, receive_gain=1.0, receive_pole_ghz=100.0, slicer_trim_mv=3.0)
+    short = steps or {}
+    return model.Tables(figures, volts, pullup, pulldown, np.zeros(512), np.zeros(64), np.zeros(64), {}, short)
+
+
+def test_superposition_matches_a_hand_computed_one_pole_channel():
+    bits = [0, 1, 1, 0, 1]
+    edge_times, deltas = model.transitions(bits, 0.0, 0.0)
+    times = np.array([1.5, 2.5, 3.5, 4.5, 6.0]) * UI
+
+    def rise(t):
+        return np.where(t > 0, 1 - np.exp(-t / TAU), 0.0)
+
+    hand = rise(times - 1 * UI) - rise(times - 3 * UI) + rise(times - 4 * UI)
+    summed = model.superpose(times, edge_times, deltas, one_pole())
+    assert np.allclose(summed, hand, atol=1e-3)
+    assert summed[2] < 0.25 and summed[1] > 0.9
+
+
+def test_superposition_holds_the_settled_value_past_the_table():
+    bits = [1] + [0] * 60
+    edge_times, deltas = model.transitions(bits, 0.0, 0.0)
+    short_table = one_pole(512)
+    late = model.superpose([3e-9, 7e-9], edge_times, deltas, short_table)
+    assert np.allclose(late, 0.0, atol=1e-6)
+    edge_times, deltas = model.transitions([1] * 61, 0.0, 0.0)
+    assert np.allclose(model.superpose([7e-9], edge_times, deltas, short_table), short_table[-1])
+
+
+def test_crossing_delay_of_one_pole_is_tau_ln_2():
+    assert model.crossing_delay(one_pole()) == pytest.approx(TAU * math.log(2), abs=0.05e-12)
+
+
+def test_crossing_delay_fails_on_a_flat_response():
+    with pytest.raises(model.ModelError):
+        model.crossing_delay(np.zeros(100))
+
+
+def test_widest_window_in_both_orders():
+    passing = [True, True, False, True, True, True, False]
+    assert model.widest(passing) == (3, 5)
+    assert model.widest(passing[::-1]) == (1, 3)
+    assert model.widest([False, False]) is None
+
+
+def test_nearest_code_in_both_orders_and_ties():
+    values = [math.inf, 90.0, 61.0, 58.0, 40.0]
+    assert model.nearest(values, 60.0) == 2
+    assert model.nearest([math.inf] + values[1:][::-1], 60.0) == 3
+    assert model.nearest([math.inf, 62.0, 58.0], 60.0) == 1
+
+
+def test_calibration_of_ideal_resistor_legs():
+    tables = linear_tables(up_ohm=30.0, down_ohm=20.0)
+    found = model.calibrate(tables)
+    assert found["pu_code"] == 32
+    assert found["pd_code"] == round(63 * 20.0 / (30.0 * 63 / 32))
+    assert found["short_pu_code"] == 16
+    assert found["pullup_ohm"] == pytest.approx(30.0 * 63 / 32)
+
+
+def test_driver_current_signs():
+    tables = linear_tables()
+    assert model.driver_current(tables, "pullup", 63, 0.35) == pytest.approx(0.35 / 100.0)
+    assert model.driver_current(tables, "pulldown", 63, 0.35) == pytest.approx(-0.35 / 100.0)
+    assert model.impedance(tables, "pulldown", 63) == pytest.approx(100.0)
+
+
+def test_pad_integration_charges_the_pad_through_the_driver():
+    """An open line that carries the pad voltage to the far end unchanged leaves
+    the pad capacitance alone on the driver: an RC rise of 100 ohm and 200 fF."""
+    points = 4096
+    steps = {"line_current": np.zeros(points), "line_far": np.concatenate([[0.0], np.ones(points - 1)])}
+    tables = linear_tables(steps=steps)
+    tables.figures["launch_ps"] = 0.0
+    tables.figures["strobe_launch_ps"] = 0.0
+    lane = model.Lane(tables, "short", model.Codes(63, 63, 63))
+    stream = [0, 0] + [1] * 8
+    times = 2 * UI + np.array([20e-12, 40e-12, 100e-12, 300e-12])
+    far = lane.integrated(stream, times)
+    expected = 0.7 * (1 - np.exp(-(times - 2 * UI) / (100.0 * model.PAD)))
+    assert np.allclose(far, expected, atol=0.02)
+
+
+def test_table_reader_fails_on_missing_garbled_or_unnamed_files(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_table(tmp_path / "absent.txt", 2)
+    shutil.copy(CASES / "model_table_garbled.txt", tmp_path / "garbled.txt")
+    with pytest.raises(model.ModelError):
+        model.read_table(tmp_path / "garbled.txt", 2)
+    (tmp_path / "unnamed.txt").write_text("0 1.0\n1 2.0\n")
+    with pytest.raises(model.ModelError):
+        model.read_table(tmp_path / "unnamed.txt", 2)
+    with pytest.raises(model.ModelError):
+        model.read_table(TABLES / "dcdl.txt", 2, rows=64)
+
+
+def test_figures_reader_fails_on_a_missing_or_repeated_name(tmp_path):
+    text = (TABLES / "blocks.txt").read_text().splitlines()
+    (tmp_path / "blocks.txt").write_text("\n".join(line for line in text if not line.startswith("edge_ps")))
+    with pytest.raises(model.ModelError):
+        model.read_figures(tmp_path / "blocks.txt")
+    (tmp_path / "blocks.txt").write_text("\n".join(text + ["vdd 0.7"]))
+    with pytest.raises(model.ModelError):
+        model.read_figures(tmp_path / "blocks.txt")
+
+
+def test_committed_tables_train_both_profiles():
+    tables = model.load(TABLES)
+    result = model.train_tables(tables, seed=1, bits=1024)
+    figures = result["figures"]
+    assert figures["errors"] == 0
+    assert figures["training_failures"] == 0
+    assert figures["short_eye_mv"] > 150 and figures["short_eye_ui"] > 0.6
+    assert 60 < figures["long_eye_mv"] < 200
+    assert result["long"].pu_code == result["calibration"]["pu_code"]
+    assert result["short"].pu_code == (result["long"].pu_code + 1) // 2
+
+
+def test_write_eye_of_the_lane_closes_for_a_mistimed_or_weak_driver():
+    tables = model.load(TABLES)
+    bits = model.prbs7(128, 0x7F)
+    height, width = model.write_eye(tables, bits, {"pu_code": 32, "pd_code": 32})
+    assert 60 < height < 200 and 0.5 < width < 0.95
+    weak_height, _ = model.write_eye(tables, bits, {"pu_code": 4, "pd_code": 4})
+    assert weak_height < height / 2
+    short_height, short_width = model.short_write_eye(tables, bits, {"pu_code": 16, "pd_code": 16})
+    assert short_height > height
+    with pytest.raises(model.ModelError):
+        model.write_eye(tables, [1, 0, 1], {"pu_code": 32, "pd_code": 32})
+
+
+def test_slicer_null_trims_toward_the_offset():
+    tables = linear_tables()
+    offsets = np.array([[9.0, -9.0, 0.5, 60.0]])
+    trims, residual = model.null_slicers(tables, offsets)
+    assert trims.tolist() == [[19, 13, 16, 31]]
+    assert np.allclose(residual[0, :3], [0.0, 0.0, 0.5])
+    assert residual[0, 3] == pytest.approx(60.0 - 15 * 3.0)

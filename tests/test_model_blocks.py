@@ -1,0 +1,118 @@
+import numpy as np
+import pytest
+
+from dunstrobe import blocks
+from dunstrobe.model import ModelError
+
+VDD = 0.7
+UI = 125e-12
+
+
+def square(time, first_rise, period=4 * UI, high=VDD, edge=10e-12):
+    """A clock of 50 % duty with linear edges, rising through its midpoint at first_rise."""
+    phase = np.mod(time - first_rise + edge / 2, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - period / 2) / edge, 0, 1)
+    return high * (rising - falling)
+
+
+def launch_waves(delay, edge=10e-12, swing=0.3):
+    time = np.arange(0, 3e-9, 0.5e-12)
+    phases = [square(time, 500e-12 + k * UI) for k in range(4)]
+    # a box filter of width w makes a 20 to 80 % edge of 0.6 w
+    pad = swing * (np.mod(time - 500e-12 - delay, 4 * UI) < UI).astype(float)
+    width = int(round(edge / 0.6 / 0.5e-12))
+    pad = np.convolve(pad, np.ones(width) / width, mode="same")
+    return time, phases, pad
+
+
+@pytest.mark.parametrize("delay", [60e-12, 140e-12])
+def test_launch_reads_delays_longer_than_one_ui(delay):
+    time, phases, pad = launch_waves(delay)
+    launch, edge = blocks.launch(time, phases, pad, VDD)
+    assert launch == pytest.approx(delay, abs=1e-12)
+    assert edge == pytest.approx(10e-12, abs=1e-12)
+
+
+def test_launch_fails_without_a_pad_swing():
+    time, phases, pad = launch_waves(60e-12, swing=0.05)
+    with pytest.raises(ModelError):
+        blocks.launch(time, phases, pad, VDD)
+
+
+def pulse(time, rise, fall, edge=10e-12):
+    return VDD * (np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - fall) / edge + 0.5, 0, 1))
+
+
+def test_edge_delay_takes_the_last_output_pair_after_a_startup_glitch():
+    time = np.arange(0, 2e-9, 1e-12)
+    line_input = pulse(time, 500e-12, 1100e-12)
+    line_output = pulse(time, 100e-12, 200e-12) + pulse(time, 570e-12, 1180e-12)
+    assert blocks.edge_delay(time, line_input, line_output, VDD) == pytest.approx(75e-12, abs=0.5e-12)
+
+
+def test_edge_delay_fails_when_the_output_misses_an_edge():
+    time = np.arange(0, 2e-9, 1e-12)
+    line_input = pulse(time, 500e-12, 1100e-12)
+    with pytest.raises(ModelError):
+        blocks.edge_delay(time, line_input, pulse(time, 1950e-12, 2500e-12), VDD)
+
+
+def test_delay_table_interpolates_coarse_and_adds_fine():
+    points = {(0, 0): 50e-12, (0, 15): 65e-12, (1, 0): 66e-12, (16, 0): 300e-12,
+              (31, 0): 530e-12, (31, 15): 545e-12}
+    table = blocks.delay_table(points)
+    assert table.size == 512
+    assert table[0] == pytest.approx(50e-12)
+    assert table[15] == pytest.approx(65e-12)
+    assert table[16] == pytest.approx(66e-12)
+    assert table[16 * 8] == pytest.approx(66e-12 + (300e-12 - 66e-12) * 7 / 15)
+    assert table[511] == pytest.approx(545e-12)
+
+
+def test_delay_table_fails_on_missing_or_falling_points():
+    points = {(0, 0): 50e-12, (0, 15): 65e-12, (1, 0): 66e-12, (16, 0): 300e-12, (31, 0): 530e-12}
+    with pytest.raises(ModelError):
+        blocks.delay_table(points)
+    points[(31, 15)] = 545e-12
+    points[(16, 0)] = 600e-12
+    with pytest.raises(ModelError):
+        blocks.delay_table(points)
+
+
+def test_dac_table_is_linear_and_refuses_a_bent_dac():
+    table = blocks.dac_table({0: 0.070, 32: 0.294, 63: 0.511})
+    assert table[1] - table[0] == pytest.approx(0.007, rel=1e-3)
+    assert table[63] == pytest.approx(0.511, abs=1e-4)
+    with pytest.raises(ModelError):
+        blocks.dac_table({0: 0.07, 16: 0.30, 32: 0.294, 63: 0.511})
+
+
+def write_sweep(folder, name, volts, current):
+    np.savetxt(folder / name, np.column_stack([volts, current]))
+
+
+def test_driver_legs_take_out_the_idle_leakage(tmp_path):
+    volts = np.linspace(-0.2, 0.95, 231)
+    leakage = 1e-6 * np.ones_like(volts)
+    write_sweep(tmp_path, "idle.data", volts, leakage)
+    for k in range(6):
+        write_sweep(tmp_path, f"pullup{k}.data", volts, leakage + 2 ** k * (VDD - volts) / 2000)
+        write_sweep(tmp_path, f"pulldown{k}.data", volts, leakage - 2 ** k * volts / 2000)
+    swept, pullup, pulldown = blocks.driver_legs(tmp_path)
+    assert np.allclose(pullup[5], 32 * (VDD - volts) / 2000)
+    assert np.allclose(pulldown[0], -volts / 2000)
+    (tmp_path / "pulldown3.data").unlink()
+    with pytest.raises(ModelError):
+        blocks.driver_legs(tmp_path)
+
+
+def test_driver_legs_refuse_a_truncated_sweep(tmp_path):
+    volts = np.linspace(-0.2, 0.95, 231)
+    write_sweep(tmp_path, "idle.data", volts, np.zeros_like(volts))
+    for k in range(6):
+        write_sweep(tmp_path, f"pullup{k}.data", volts, (VDD - volts) / 2000)
+        write_sweep(tmp_path, f"pulldown{k}.data", volts[:100] if k == 2 else volts, -volts[:100] / 2000
+                    if k == 2 else -volts / 2000)
+    with pytest.raises(ModelError):
+        blocks.driver_legs(tmp_path)
