@@ -1,4 +1,4 @@
-.subckt cal_slice VDD VSS clk null up down k0 k1 k2 k3 k4 k5
+.subckt cal_slice VDD VSS clk up down k0 k1 k2 k3 k4 k5
 + trial0 trial1 trial2 trial3 trial4 trial5 pu0 pu1 pu2 pu3 pu4 pu5 zq q
 .param fin_area=1.08e-15 fin_perimeter=8e-8
 
@@ -12,17 +12,25 @@ Xreplica_zq VDD VSS VDD up VSS trial0 trial1 trial2 trial3 trial4 trial5 VSS VSS
 Xreplica_upper VDD VSS VDD down VSS pu0 pu1 pu2 pu3 pu4 pu5 VSS VSS VSS VSS VSS VSS middle tx_pod
 Xreplica_lower VDD VSS VSS VSS down VSS VSS VSS VSS VSS VSS trial0 trial1 trial2 trial3 trial4 trial5 middle tx_pod
 
+* reference select
+* The reference switch closes whenever neither phase selects the input, so inp never
+* rests on leakage in null, idle or reset.
+Nreference_up_n reference_select up VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: static select
+Nreference_down_n reference_select down VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: static select
+Nreference_up_p reference_stack up VDD VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: series pair, settles within a tenth of a clock period
+Nreference_down_p reference_select down reference_stack VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: series pair, settles within a tenth of a clock period
+Nreference_inv_n reference_bar reference_select VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: static select
+Nreference_inv_p reference_bar reference_select VDD VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: static select
+
 * phase select inverters
-Nnull_inv_n null_bar null VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: static select
-Nnull_inv_p null_bar null VDD VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: static select
 Nup_inv_n up_bar up VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: static select
 Nup_inv_p up_bar up VDD VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: static select
 Ndown_inv_n down_bar down VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: static select
 Ndown_inv_p down_bar down VDD VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: static select
 
 * comparator input selection
-Nselect_null_n ref null inp VSS nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: a few kilohm into the comparator input at mid-rail
-Nselect_null_p ref null_bar inp VDD pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: matched to the NMOS at mid-rail
+Nselect_reference_n ref reference_select inp VSS nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: a few kilohm into the comparator input at mid-rail
+Nselect_reference_p ref reference_bar inp VDD pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: matched to the NMOS at mid-rail
 Nselect_up_n zq up inp VSS nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: a few kilohm into the comparator input at mid-rail
 Nselect_up_p zq up_bar inp VDD pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: matched to the NMOS at mid-rail
 Nselect_down_n middle down inp VSS nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: a few kilohm into the comparator input at mid-rail
@@ -36,7 +44,9 @@ Cw_dac dac VSS {cwire*wires}
 Cw_ref ref VSS {cwire*wires}
 Cw_middle middle VSS {cwire*wires}
 Cw_inp inp VSS {cwire*wires}
-Cw_null_bar null_bar VSS {cwire*wires}
+Cw_reference_select reference_select VSS {cwire*wires}
+Cw_reference_stack reference_stack VSS {cwire*wires}
+Cw_reference_bar reference_bar VSS {cwire*wires}
 Cw_up_bar up_bar VSS {cwire*wires}
 Cw_down_bar down_bar VSS {cwire*wires}
 .ends cal_slice

@@ -17,6 +17,8 @@ EDGE = 20e-12
 CLOCK_SOURCE_OHMS = 100
 ZQ_OHMS = 60
 PAD_CAPACITANCE = 200e-15
+FIN_AREA = 1.08e-15
+FIN_PERIMETER = 8e-8
 RESET_END = 3.2e-9
 START_BEGIN = 4.2e-9
 RUN_CYCLES = 130
@@ -32,7 +34,7 @@ DRIVEN = ["null", "up", "down"] + [f"k{5 - i}" for i in range(6)] \
 
 
 def compile_engine(folder):
-    target = Path(folder) / "cal_cosim.vvp"
+    target = (Path(folder) / "cal_cosim.vvp").resolve()
     command = ["iverilog", "-g2012", "-o", str(target),
                str(ROOT / "rtl" / "cal_engine.sv"), str(ROOT / "bench" / "cal_cosim.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -68,21 +70,33 @@ def loop_deck(corner, engine, max_step=MAX_STEP):
                  f"[{' '.join(f'{name}_bar' for name in DRIVEN)} done_level] drive")
     lines.append(f".model drive dac_bridge out_low=0 out_high={vdd:g} out_undef={half:g} "
                  f"t_rise={EDGE:g} t_fall={EDGE:g}")
-    for name in DRIVEN:
+    # the slice selects its reference from up and down, so null drives nothing
+    for name in DRIVEN[1:]:
         lines.append(f"X{name}_driver 0 VDD {name}_bar {name} INVx1_ASAP7_75t_R")
 
     lines.append("* calibration slice, zq pin and comparator load")
-    lines.append("Xcal VDD 0 clk null up down " + " ".join(f"k{i}" for i in range(6)) + " "
+    lines.append("Xcal VDD 0 clk up down " + " ".join(f"k{i}" for i in range(6)) + " "
                  + " ".join(f"trial{i}" for i in range(6)) + " " + " ".join(f"pu{i}" for i in range(6))
                  + " zq q cal_slice")
     lines.append(f"Rzq zq 0 {ZQ_OHMS}")
     lines.append(f"Cpad_zq zq 0 {PAD_CAPACITANCE:g}")
-    lines.append("Xq_load 0 VDD q q_load INVx1_ASAP7_75t_R")
+    lines.append(q_load())
 
     lines += [".control", f"tran 1p {START_BEGIN + RUN_CYCLES * PERIOD:g} 0 {max_step:g}",
               f"meas tran done_time when v(done_level) = {half:g} rise = 1",
               "echo dunstrobe_run_complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def q_load():
+    """The synchroniser's input on q, an inverter of the kit's INVx1 fins netlisted by hand.
+
+    The kit cell's extracted network of milliohm resistors and attofarad capacitors on
+    its output stalled the loop on a time step too small as q rose (tt, 37.1 ns)."""
+    junctions = f"asej={3 * FIN_AREA:g} adej={3 * FIN_AREA:g} psej={3 * FIN_PERIMETER:g} pdej={3 * FIN_PERIMETER:g}"
+    return "\n".join([f"Nq_load_n q_load q 0 0 nmos_rvt l=20n nfin=3 {junctions}",
+                      f"Nq_load_p q_load q VDD VDD pmos_rvt l=20n nfin=3 {junctions}",
+                      "Cq_load q_load 0 {cwire*wires}"])
 
 
 def code_sources(prefix, code, vdd):
@@ -118,7 +132,7 @@ def residual_deck(corner, null_code, pu_code, max_step=RESIDUAL_STEP):
     top = half + RAMP_SPAN / 2
     lines = ["comparator residual at the found codes", corner.preamble(),
              (ROOT / "analog" / "cal_slice.sp").read_text(), kit.cells(CELLS, floor=kit.SHORT_FLOOR),
-             f"Vsupply VDD 0 {vdd:g}", "Vnull null 0 0", f"Vup up 0 {vdd:g}", "Vdown down 0 0",
+             f"Vsupply VDD 0 {vdd:g}", f"Vup up 0 {vdd:g}", "Vdown down 0 0",
              *code_sources("k", null_code, vdd), *code_sources("trial", pu_code, vdd),
              *code_sources("pu", pu_code, vdd),
              f"Vramp zq 0 pwl(0 {top:g} {begin:g} {top:g} {end:g} {top - RAMP_SPAN:g})",
@@ -126,10 +140,10 @@ def residual_deck(corner, null_code, pu_code, max_step=RESIDUAL_STEP):
              f"{PERIOD / 2 - EDGE:g} {PERIOD:g})",
              f"Rclock clock_source clock_input {CLOCK_SOURCE_OHMS}",
              "Xclock_driver 0 VDD clock_input clk INVx2_ASAP7_75t_R",
-             "Xcal VDD 0 clk null up down " + " ".join(f"k{i}" for i in range(6)) + " "
+             "Xcal VDD 0 clk up down " + " ".join(f"k{i}" for i in range(6)) + " "
              + " ".join(f"trial{i}" for i in range(6)) + " " + " ".join(f"pu{i}" for i in range(6))
              + " zq q cal_slice",
-             "Xq_load 0 VDD q q_load INVx1_ASAP7_75t_R",
+             q_load(),
              ".control", f"tran 1p {end + PERIOD:g} 0 {max_step:g}",
              f"meas tran flip_time when v(q) = {half:g} fall = 1 from = {begin:g}",
              "meas tran ramp_at_flip find v(zq) at = flip_time",
