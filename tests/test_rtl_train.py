@@ -26,16 +26,22 @@ def write_skew(d):
 
 
 def chain_offset(d):
-    return 6.0 * d - 21.0
+    return 6.0 * d - 21.4
 
 
 def slicer_offset(d, k):
     return 2.5 * k - 4.0 + d
 
 
+def trim(d, k):
+    return 16 + math.ceil(slicer_offset(d, k) / 3.0) - 1
+
+
+# every slicer of the DQ must read 120 mV low and 340 mV high, each with its residual after the null
 def vref_window(d):
-    low = math.floor((120.0 + chain_offset(d)) / 7.0 - 10.0) + 1
-    high = math.ceil((340.0 + chain_offset(d)) / 7.0 - 10.0) - 1
+    residual = [slicer_offset(d, k) - 3.0 * (trim(d, k) - 16) for k in range(4)]
+    low = math.floor((120.0 + chain_offset(d) + max(residual)) / 7.0 - 10.0) + 1
+    high = math.ceil((340.0 + chain_offset(d) + min(residual)) / 7.0 - 10.0) - 1
     return low, high
 
 
@@ -74,12 +80,12 @@ def test_training_lands_on_the_stand_in_eyes(bench, mode):
         assert lanes[("vref", d)] == sum(vref_window(d)) // 2
         assert lanes[("slip", d)] == 0
         for k in range(4):
-            assert trims[(d, k)] == 16 + math.ceil(slicer_offset(d, k) / 3.0) - 1
+            assert trims[(d, k)] == trim(d, k)
 
 
 def test_known_vref_windows():
     assert vref_window(0) == (5, 35)
-    assert vref_window(7) == (11, 41)
+    assert vref_window(2) == (7, 37)
 
 
 def test_silent_dram_fails_the_gate_and_keeps_the_delays(bench):

@@ -65,7 +65,7 @@ module train_tb;
     for (int d = 0; d < DQS; d++) begin
       slice.read_skew[d] = 4.0 * real'(d) - 14.0;
       slice.write_skew[d] = 10.0 - 3.0 * real'(d);
-      slice.chain_offset_mv[d] = 6.0 * real'(d) - 21.0;
+      slice.chain_offset_mv[d] = 6.0 * real'(d) - 21.4;
       for (int k = 0; k < 4; k++)
         slice.slicer_offset_mv[d][k] = 2.5 * real'(k) - 4.0 + real'(d);
     end
