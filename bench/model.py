@@ -18,15 +18,15 @@ CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 SEED = 1
 
 # Receive-side figures that bench model does not yet measure: the datasheet
-# tables of bench receiver, slicer and divider at each process corner.
+# tables of bench receiver and bench slicer at each process corner.
 RECEIVE = {
-    "tt": {"receive_delay_ps": 88, "receive_gain": 10.2, "receive_pole_ghz": 4.82, "slicer_trim_mv": 2.86},
-    "ss": {"receive_delay_ps": 88, "receive_gain": 7.03, "receive_pole_ghz": 4.10, "slicer_trim_mv": 2.65},
-    "ff": {"receive_delay_ps": 78, "receive_gain": 11.5, "receive_pole_ghz": 5.44, "slicer_trim_mv": 3.35},
+    "tt": {"receive_delay_ps": 88, "slicer_trim_mv": 2.86},
+    "ss": {"receive_delay_ps": 88, "slicer_trim_mv": 2.65},
+    "ff": {"receive_delay_ps": 78, "slicer_trim_mv": 3.35},
 }
 STATED = {"strobe_receive_ps": 140.0, "phase0_ps": 0.0, "phase1_ps": 0.0, "phase2_ps": 0.0, "phase3_ps": 0.0,
           "slicer_offset_sigma_mv": 8.0, "chain_offset_sigma_mv": 10.0, "comparator_residual_mv": -1.38,
-          "noise_mv": 1.0, "jitter_ps": 1.0}
+          "jitter_ps": 1.0}
 
 
 def prepare(corner, folder):
@@ -97,6 +97,15 @@ def measure(corner, folder):
         (tables / file).write_text(generated(corner) + "\n# code volts\n" + "\n".join(
             f"{code} {value:.6g}" for code, value in enumerate(table)) + "\n")
 
+    simulate("model_receive.sp", folder)
+    frequency, (gain,) = blocks.read_columns(folder / "receive_ac.data", 1)
+    low, pole = blocks.chain_pole(frequency, gain)
+    # ngspice's integrated noise is in volts rms; the slicer-input noise is referred to the pad by the in-band gain
+    noise = spice.measures((folder / "model_receive.log").read_text(), ["onoise_total"])["onoise_total"]
+    figures["receive_gain"] = low
+    figures["receive_pole_ghz"] = pole / 1e9
+    figures["noise_mv"] = noise / low * 1e3
+
     figures["vdd"] = vdd
     figures.update(RECEIVE[corner.process])
     figures.update(STATED)
@@ -120,7 +129,9 @@ def measure(corner, folder):
                "dcdl_fine_ps": (delays[15] - delays[0]) / 15 * 1e12,
                "vref_lsb_mv": (np.polyfit(range(model.CODES), model.read_table(tables / "vref_dac.txt", 2)[:, 1], 1)[0]
                                * 1e3),
-               "long_driver_ohm": long_ohm, "short_driver_ohm": short_ohm, "odt_ohm": odt_ohm}
+               "long_driver_ohm": long_ohm, "short_driver_ohm": short_ohm, "odt_ohm": odt_ohm,
+               "receive_gain": figures["receive_gain"], "receive_pole_ghz": figures["receive_pole_ghz"],
+               "noise_mv": figures["noise_mv"], "jitter_ps": figures["jitter_ps"]}
     return tables, printed
 
 

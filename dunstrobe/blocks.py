@@ -130,3 +130,19 @@ def dac_table(points):
     if residual > abs(slope) / 2:
         raise ModelError(f"DAC is not linear within half a step ({residual * 1e3:.2f} mV)")
     return offset + slope * np.arange(CODES)
+
+
+def chain_pole(frequency, gain):
+    """Low-frequency gain of the receive chain and the frequency where it falls by 3 dB."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if frequency.size < 3 or frequency.shape != gain.shape or np.any(np.diff(frequency) <= 0):
+        raise ModelError("gain sweep needs three or more rising frequencies")
+    low = float(gain[0])
+    below = np.flatnonzero(gain < low / np.sqrt(2))
+    if low <= 0 or below.size == 0 or below[0] == 0:
+        raise ModelError("gain never falls by 3 dB in the sweep")
+    k = below[0]
+    share = (gain[k - 1] - low / np.sqrt(2)) / (gain[k - 1] - gain[k])
+    pole = np.exp(np.log(frequency[k - 1]) + share * (np.log(frequency[k]) - np.log(frequency[k - 1])))
+    return low, float(pole)

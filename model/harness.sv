@@ -164,7 +164,7 @@ module model_harness;
       if (!cal_q) cal_trial[b] <= 1'b0;
     end
     repeat (2) @(posedge clk_word);
-    pd_active <= cal_trial;
+    pd_active = cal_trial;
     cal_down <= 1'b0;
     $display("harness_pu_code = %0d", pu_code);
     $display("harness_pd_code = %0d", pd_active);

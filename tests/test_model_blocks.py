@@ -116,3 +116,15 @@ def test_driver_legs_refuse_a_truncated_sweep(tmp_path):
                     if k == 2 else -volts / 2000)
     with pytest.raises(ModelError):
         blocks.driver_legs(tmp_path)
+
+
+def test_chain_pole_of_a_one_pole_response():
+    frequency = np.geomspace(1e8, 4e10, 200)
+    gain = 12.0 / np.sqrt(1 + (frequency / 4.5e9) ** 2)
+    low, pole = blocks.chain_pole(frequency, gain)
+    assert low == pytest.approx(12.0, rel=1e-3)
+    assert pole == pytest.approx(4.5e9, rel=0.01)
+    with pytest.raises(ModelError):
+        blocks.chain_pole(frequency, np.full_like(frequency, 12.0))
+    with pytest.raises(ModelError):
+        blocks.chain_pole(frequency[::-1], gain[::-1])

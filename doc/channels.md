@@ -66,3 +66,23 @@ The budget drives the long channel from a 60 ohm source switching between 0 and 
 |---|---|---|
 | scikit-rf model (link budget) | 129 mV | 0.81 UI |
 | channel_strobe ladder in ngspice | 128 mV | 0.82 UI |
+
+## Step tables for the model
+
+`python3 budget/link_budget.py --steps FOLDER --long-ohm R --short-ohm R --odt-ohm R --edge-ps T` writes steps_long.txt and steps_short.txt, which the real-number model reads. Bench model runs it at each corner with the driver impedances and edge that it has measured there. Each table holds 4096 points at 1 ps and names its generator and the impedances in its first line.
+
+The three coupled lines of the long channel are solved by modes. Neighbours couple by 5 % of L at 4 GHz and 5 % of the line's capacitance, with its dielectric loss, as the ladder builds them, so the tridiagonal neighbour matrix diagonalises both the series and the shunt matrices and each of the three modes is a plain line. The modes give the lines' nodal admittance matrix, to which the pads, the source resistances and the terminations are added at the ports, and one linear solve a frequency gives every port voltage. Each response is the inverse FFT of that transfer times the spectrum of a linear ramp of the given edge, summed into a step. A causal double pole at 200 GHz limits the band, because a zero-phase window would fold part of the pad current's spike to the end of the window and offset the whole table.
+
+| table | column | response |
+|---|---|---|
+| steps_long.txt | write | victim at the DRAM pad for a unit source step behind the driver impedance, 200 fF at both pads, 60 ohm termination, aggressors at 60 ohm at both ends |
+| steps_long.txt | aggressor | the same pad for a unit step of aggressor a behind 60 ohm, 20 ps edge |
+| steps_long.txt | strobe | one strobe line at its DRAM pad, single line, 60 ohm termination |
+| steps_long.txt | read | victim at the controller pad, ODT at the given impedance, for a unit step of the DRAM's 40 ohm driver with a 30 ps edge |
+| steps_long.txt | read_aggressor | the controller pad for a unit step of aggressor a at the controller end |
+| steps_short.txt | write, strobe | far pad of the unterminated short line |
+| steps_short.txt | read | controller pad with ODT, DRAM driver as above |
+| steps_short.txt | line_current | current into the short line and far pad for a unit step of the near pad voltage (1 ps edge) |
+| steps_short.txt | line_far | far pad voltage for the same step |
+
+The long line's step reaches 0.478 of the source at 4 ns against the 0.492 of its DC divider, because the skin and dielectric terms settle slowly. The model holds a table's last value for older transitions.

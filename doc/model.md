@@ -1,0 +1,105 @@
+# Real-number model
+
+The model gives the voltage at any pad of the slice at any instant from figures that block simulations measure at the corner. It exists in two forms that read the same tables. dunstrobe/model.py holds the channel sums, the pad integration of the short profile, the training sequence, the eyes and the error-rate estimate, and is fast enough to check 260,000 bits in seconds. model/ holds the SystemVerilog model, whose top dunstrobe_model has the analog side of dunstrobe_ctrl's ports, so the logic can close its loops around it in Icarus Verilog.
+
+Bench model (`python3 bench/model.py --corner X [--wires 2] --folder F`) measures the blocks in four short transistor decks, writes the tables, runs the link budget for the step responses at the measured driver impedance and edge, trains both profiles on the model and prints the model's rows. Every figure below is from the model on block figures measured on the schematic.
+
+## Tables
+
+Bench model writes its tables into F/model/tables. The typical set, from the tt run, is committed under model/tables and is read when no folder is given. Each file names its generator in its first line.
+
+| file | contents | source |
+|---|---|---|
+| driver_iv.txt | current into the pad of each of the six pull-up and six pull-down legs, pad from -0.2 to 0.95 V in 5 mV steps | bench/model_driver.sp, one DC sweep a leg, the banks' idle leakage taken out |
+| blocks.txt | scalar block figures, `name value` a line | bench/model_launch.sp and the receive figures listed under Limitations |
+| dcdl.txt | delay of each of the 512 codes, ps | bench/model_dcdl.sp at six codes |
+| vref_dac.txt, cal_dac.txt | output of each of the 64 codes, V (cal_dac as output less its reference) | bench/model_dac.sp at five codes, straight-line fit |
+| steps_long.txt | step responses of the long profile, 1 ps a row, 4096 rows | budget/link_budget.py --steps |
+| steps_short.txt | step responses of the short profile, and the line's input current and far pad voltage for a unit step of the near pad | budget/link_budget.py --steps |
+
+The driver's banks are measured a leg at a time, so the I-V at any code is the sum of its legs. The delay table interpolates the coarse delay between the measured coarse codes 0, 1, 16 and 31 and adds the mean fine step measured at coarse 0 and 31, so it holds no boundary step of its own. Bench dcdl measures every code.
+
+## Block measurements
+
+| deck | circuit | stimulus | result |
+|---|---|---|---|
+| model_driver.sp | tx_pod | pad swept by a source, one leg on at a time, data high for pull-up legs and low for pull-down legs | driver_iv.txt |
+| model_launch.sp | tx_mux4 and tx_pod at the calibrated codes into 50 ohm | four 2 GHz phases as tanh of a sine through kit INVx2 and INVx4, mux inputs 1000 | launch_ps from the phase edge to the pad's mid-swing, pad edge from 20 to 80 % |
+| model_dcdl.sp | dcdl with a kit INVx2 at its input and its output loaded as in bench dcdl | one rising and one falling edge after the supply ramp | delay of codes (0,0), (0,15), (1,0), (16,0), (31,0) and (31,15), mean of rising and falling edges |
+| model_dac.sp | vref_dac and cal_dac | codes 0, 16, 32, 48 and 63 | vref_dac.txt, cal_dac.txt |
+
+The decks are plain ngspice decks that include corner.spice (the corner's header and leaf cells), cells.spice (kit cells) and codes.spice (the launch deck's driver codes) from the run folder, and each can be run there with `ngspice -b`. The driver's edge is given to the link budget as a linear ramp of the 20 to 80 % time over 0.6.
+
+## Channel
+
+The far pad voltage of a write is the settled low level plus the sum over past transitions of the bit change times the amplitude times the step response at the time since the transition. The two aggressors of the long channel add their own coupled step responses with the full supply as amplitude. A transition older than the table holds its last value. The step tables come from the link budget, which solves the three coupled lines by modes (see the channel section), with pads, the driver at the impedance measured at the corner, the aggressors' 60 ohm ends and the DRAM termination. The amplitude on the long profile is the settled far-pad high level that the pull-up's I-V table gives into the termination and line resistance, over the settled level of the table's own driver impedance, so the driver's nonlinearity sets the launched level.
+
+On the short profile the line is unterminated and the driver swings rail to rail, where its FinFETs leave the linear region. There the model integrates the near pad node on a 1 ps grid: the pad capacitance, the driver's pull-up and pull-down currents from the I-V table at the pad voltage (blended over the measured edge), and the line's input current, which is the pad voltage's history convolved with the line's current step response. The far pad is the near pad's history convolved with the line's far-end response. Each step solves the pad voltage by the I-V table's monotonic residual.
+
+The read path at the controller pad is the DRAM's 40 ohm, 30 ps driver through the channel into the 60 ohm ODT (at the impedance of odt_code), with the aggressors' near-end coupling on the long profile. The slicer input is that voltage through the receive chain's pole and delay, times its gain, against the DQ's read VREF, plus the DQ's chain offset and the slicer's offset less its trim.
+
+## Timing
+
+| instant | sum |
+|---|---|
+| DQ bit n at the DRAM pad, mid-swing | phase edge of UI n + launch_ps + the write step's half-value time |
+| strobe crossing n at the DRAM | phase edge of UI n + strobe_launch_ps + dcdl(tx_delay) + the strobe step's half-value time |
+| read strobe edge n at the controller pad | DRAM edge n + the read step's half-value time |
+| sampling edge n | read strobe edge n + strobe_receive_ps + dcdl(rx_delay) + phase(n mod 4) |
+| read data at the slicer | pad voltage delayed by receive_delay_ps through the chain's pole |
+
+## Training
+
+dunstrobe_ctrl holds only its port list in this landing, so bench model trains with a sequence in dunstrobe/model.py that follows the architecture's train_seq and says so in its output. Calibration picks the pull-up code nearest 60 ohm at VDDQ/2, and the pull-down code nearest the trimmed pull-up, each the nearer of k and k+1 as the rounding SAR ends. The short profile takes both codes halved and rounded, and odt_code is the long pull-down code. The slicer nulls set each trim to cancel the slicer's offset. Read training sweeps all 512 receive codes on PRBS7 from the DRAM, takes the middle of the widest window that passes on all eight DQs, then sweeps each DQ's read VREF at that code and takes the middle of its passing range. Write training sweeps the 512 transmit codes with the framing offset that each code needs, takes the middle of the widest passing window, then sweeps the DRAM VREF, and repeats both once at the new VREF.
+
+training_us counts the sequence's bursts with a write burst (write and read back) at 24 ns and a read burst at 12 ns, a sweep at a quarter of the codes plus 16, calibration at 3 phases of 7 decisions of 15 votes at 1 ns, and slicer nulls at 4 slicer phases of 6 decisions of 15 votes. It is the model's count, not a run of the logic.
+
+The SystemVerilog harness (model/harness.sv) then runs calibration and slicer nulls on the SystemVerilog model by its own successive approximation, with one vote a step, and writes and reads eight bursts of 16 PRBS7 bits on eight DQs with the codes trained in Python. Its errors and bits are added to the model's rows.
+
+## Error-rate estimate
+
+Each profile writes and reads 8192 bits of PRBS7 on each of eight DQs after training, 262,144 bits in all, with the aggressor seeds moved by one for each DQ. Each decision adds Gaussian noise of noise_mv rms at the sampler input (DRAM and slicer alike, input-referred) and Gaussian jitter of jitter_ps rms on the sampling instant. Both are stated values, 1 mV and 1 ps, not yet from .noise runs. The bathtub width is the span of sampling phases over which the mean error rate of the PRBS7 period, from the settled intersymbol interference with the same noise and with the jitter taken through each bit's slope, stays below 1e-12. All figures are estimates from the model.
+
+## SystemVerilog model
+
+`dunstrobe_model #(DQS = 8)` has the ports of the contract on the analog side, with the opposite direction, and two inputs added at the end.
+
+| port | direction | meaning |
+|---|---|---|
+| clk_word | in | 1 GHz word clock, which clocks cal_comp and the DRAM's commands |
+| clk_q | in | 2 GHz ph0, whose edges open the mux's four UIs |
+
+| plusarg | effect |
+|---|---|
+| +tables=DIR | folder of tables, model/tables when absent |
+| +channel=short | short-profile channel (no write termination); the long channel otherwise |
+| +zq_ohm=R | ZQ resistor, 0 for a short |
+| +cal_stuck=0 or 1 | comparator stuck low or high |
+| +offset_mv_D=X | chain offset of DQ D at the preamplifier input |
+| +spurious_strobe | one extra strobe edge 8 UI before each read burst's first data edge, ahead of the preamble |
+| +no_dram_strobe | accepted; the DRAM model drives no strobe outside read bursts in any case |
+
+The channel is the board's, not a register, so it is a plusarg. cal_q is high when the selected input is above the DAC's output, which is cal_dac_code's value centred on VDDQ/2: in the null phase the input is VDDQ/2, in the pull-up phase the ZQ node with the pull-up at cal_trial, and in the pull-down phase the node between the pull-up at pu_code and the pull-down at cal_trial, each solved on the I-V table. The comparator's own offset is 5 mV. A slicer decides high when its input plus its offset exceeds its threshold, and each trim step above 16 raises the threshold by slicer_trim_mv. Slicer offsets are drawn with 8 mV sigma from a fixed seed.
+
+The DRAM model stores, on a write command, the first 16 strobe crossings that complete after it, a crossing more than 3 UI after the one before starting a burst. A read command drives 16 bits 8 ns after it, from its four-burst FIFO (command 2) or its own PRBS7 (command 3), edge-aligned with the strobe after a preamble of two strobe periods low and one toggle, with one and a half periods of postamble. Its VREF is 10 % of VDDQ plus 1 % a code. The divider counts strobe edges passed by the gate while div_rstb is high, rph(k) fires on edge k mod 4, and rclk is high from rph1 to rph3. In loopback the receive line takes the transmit strobe's edges after the transmit delay line.
+
+Icarus Verilog shares an automatic task's variables between the threads that fork...join_none leaves behind, so future instants are held in model_events and polled on a 1 ps grid. Each handler gets the exact instant, so only the output events are on the grid.
+
+## Functions for the lane
+
+| function | returns |
+|---|---|
+| `train(corner, folder)` in bench/model.py | (figures, codes, tables folder): the printed figures, a `dunstrobe.model.Codes` for each of "long" and "short", and the folder of the corner's tables |
+| `dunstrobe.model.write_eye(tables, bits, codes, aggressor_seeds=(0x35, 0x4B), profile="long")` | (height in mV, width in UI) of the write eye at the DRAM pad for those bits, VREF at the midpoint of its inner eye as the lane's sampler takes it; tables is a folder or loaded tables, codes a Codes or a dict with pu_code and pd_code |
+| `dunstrobe.model.short_write_eye(tables, bits, codes)` | the same on the short profile, with no aggressors |
+| `dunstrobe.model.load(folder)` | the tables, which fails on a missing, garbled or unnamed file |
+
+## Results
+
+Every figure is from the model on block figures measured on the schematic at the corner, printed by `python3 bench/model.py --corner X [--wires 2] --folder build/work/model/X`.
+
+RESULTS
+
+## Limitations
+
+The receive-side figures are not yet measured by bench model. It takes them from the datasheet tables of bench receiver and bench slicer at the same process corner: receive_delay_ps (88, 88 and 78 ps at tt, ss and ff), receive_gain (10.2, 7.03, 11.5), receive_pole_ghz (4.82, 4.10, 5.44) and slicer_trim_mv (2.86, 2.65, 3.35). The strobe's receive path to the divider's phases (strobe_receive_ps, 140 ps), the phase errors (0), the slicer offset sigma (8 mV), the chain offset sigma (10 mV), the comparator residual (-1.38 mV), the noise (1 mV rms) and the jitter (1 ps rms) are stated values. The divider phases, the receive chain and the slicers therefore do not follow wire load or the crossed corners in the model. The SystemVerilog model has no aggressors, uses one step table for every pull-up code, and has no noise. The strobe launch is taken equal to the DQ launch, so the strobe's own complement path and duty error are not in the model.
