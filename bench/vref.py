@@ -1,0 +1,120 @@
+import argparse
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from dunstrobe import prbs, spice, vref
+from dunstrobe.corner import Corner
+from dunstrobe.pwl import TANH_20_80
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "bench" / "vref.sp"
+UNIT = 125e-12
+EDGE = 20e-12
+DATA_START = 1e-9
+DATA_BITS = 2 * prbs.PERIOD
+START_CODE = 20
+STEPS = [("up", 34e-9, 60), ("down", 64e-9, 0)]
+STOP = 94e-9
+GRID = 1e-12
+TERMS_A_LINE = 4
+
+
+def tanh_source(name, node, initial, changes, edge):
+    """A B source at {vdd} times a level that starts at initial and moves by each
+    (time, change) of changes with a tanh edge, so the source adds no breakpoint."""
+    tau = edge / TANH_20_80
+    terms = [f"{change / 2:+g}*(1+tanh((time-{at:.6g})/{tau:.4g}))" for at, change in changes]
+    lines = [f"B{name} {node} 0 V = {{vdd}}*({initial:g}"]
+    for i in range(0, len(terms), TERMS_A_LINE):
+        lines.append("+ " + " ".join(terms[i:i + TERMS_A_LINE]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def changes_of(levels, times):
+    return [(at, float(b - a)) for at, a, b in zip(times, levels, levels[1:]) if b != a]
+
+
+def stimulus():
+    bits = prbs.prbs7(DATA_BITS)
+    levels = [0] + [int(b) for b in bits] + [0]
+    times = [DATA_START + k * UNIT for k in range(len(levels) - 1)]
+    lines = ["* prbs7 at the dram driver", tanh_source("dram", "dram", 0, changes_of(levels, times), EDGE)]
+
+    lines.append("* vref code")
+    codes = [START_CODE] + [code for _, _, code in STEPS]
+    times = [at for _, at, _ in STEPS]
+    for b in range(6):
+        bit_levels = [code >> b & 1 for code in codes]
+        lines.append(tanh_source(f"code{b}", f"v{b}", bit_levels[0], changes_of(bit_levels, times), EDGE))
+    return "\n".join(lines) + "\n"
+
+
+def simulate(corner, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.spiceinit(folder)
+    (folder / "corner.sp").write_text(corner.preamble())
+    (folder / "stimulus.sp").write_text(stimulus())
+    log = folder / "vref.log"
+    with open(log, "w") as out:
+        code = subprocess.call(["ngspice", "-b", str(DECK)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    spice.check_log(log.read_text(errors="replace"), code, log)
+    return vref.read_waves(folder / "vref.txt")
+
+
+def figures(corner, time, vref_wave, pad):
+    vdd = corner.vdd
+    lsb = vref.STEP * vdd
+    found = {}
+
+    found["start_error_mv"] = 1e3 * (np.interp(DATA_START, time, vref_wave) - vref.tap_voltage(START_CODE, vdd))
+
+    start = DATA_START + prbs.PERIOD * UNIT
+    stop = DATA_START + DATA_BITS * UNIT
+    if STEPS[0][1] <= stop:
+        raise ValueError("the first code step falls inside the data")
+    found["kickback_mv"] = vref.kickback_mv(time, vref_wave, start, stop)
+    grid = np.arange(start, stop, GRID)
+    found["pad_correlation"] = vref.correlation(np.interp(grid, time, vref_wave), np.interp(grid, time, pad))
+
+    ends = [at for _, at, _ in STEPS[1:]] + [STOP]
+    settling = {name: vref.settle_ns(time, vref_wave, at, end, vref.tap_voltage(code, vdd), lsb)
+                for (name, at, code), end in zip(STEPS, ends)}
+    for name, value in settling.items():
+        found[f"settle_{name}_ns"] = value
+    found["settle_ns"] = vref.slowest(settling)[1]
+    return found
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--wires", type=float, default=None)
+    parser.add_argument("--folder", default=None)
+    args = parser.parse_args()
+    corner = Corner(args.corner, wires=args.wires, folder=args.folder)
+    began = time.process_time()
+    try:
+        found = figures(corner, *simulate(corner, corner.folder / "vref"))
+    except (spice.SimulationError, ValueError) as error:
+        sys.exit(f"bench vref: {error}")
+    found["cpu_s"] = time.process_time() - began + child_cpu()
+    for name, value in found.items():
+        print(f"vref.{name} = {value:.3f}" if name != "cpu_s" else f"vref.{name} = {value:.0f}")
+
+
+if __name__ == "__main__":
+    main()
