@@ -160,12 +160,8 @@ def toggles(time, clk, phases, vdd, start, stop=np.inf):
     edges = [crossings(time[window], phase[window], level) for phase in phases]
     try:
         spacings(edges)
-    except PhaseOrderError:
-        return False
     except ValueError:
-        if any(edge.size == 0 for edge in edges):
-            return False
-        raise
+        return False
     clock_edges = crossings(time[window], clk[window], level).size
     for phase, edge in zip(phases, edges):
         if abs(2 * edge.size - clock_edges) > 2:

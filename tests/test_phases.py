@@ -142,6 +142,10 @@ def test_toggle_check():
     assert not phases.toggles(time, clk, [waves[0], waves[3], waves[2], waves[1]], VDD, 300e-12)
     weak = [waves[0], 0.3 + 0.1 * waves[1], waves[2], waves[3]]
     assert not phases.toggles(time, clk, weak, VDD, 300e-12)
+    once = [square(time, [1000e-12 + k * 100e-12], 200e-12) for k in range(4)]
+    assert not phases.toggles(time, clk, once, VDD, 300e-12)
+    with pytest.raises(ValueError):
+        phases.toggles(time, clk, waves, VDD, time[-1] + 1e-12)
 
 
 def test_garbled_and_truncated_waveform_files_raise():
