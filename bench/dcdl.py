@@ -26,10 +26,16 @@ def main():
     estimate = delay.probe(corner, root / "probe")
     results, currents = delay.run_codes(corner, root / "sweep", delay.sweep_codes(), estimate, quiet=True)
 
+    with open(root / "sweep" / "codes.csv", "w") as table:
+        table.write("coarse,fine,rise_ps,fall_ps\n")
+        for (coarse, fine), r in sorted(results.items()):
+            table.write(f"{coarse},{fine},{r['rise'] * 1e12:.3f},{r['fall'] * 1e12:.3f}\n")
+
     figures = delay.figures({code: r["rise"] for code, r in results.items()})
     figures.update(delay.duty_figures(results))
     figures["supply_fine0_ua"] = currents[0] * 1e6
     figures["supply_fine15_ua"] = currents[delay.FINE_CODES - 1] * 1e6
+    figures["held_output_peak_mv"] = currents["held_peak"] * 1e3
     figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -131,7 +131,7 @@ PERIOD = 250e-12
 RAMP = 20e-12
 CODE_EDGE = 10e-12
 FORWARD_MARGIN = 20e-12
-CONTROL_SETTLE = 150e-12
+CONTROL_SETTLE = 650e-12
 MATCH_WINDOW = PERIOD / 4
 FINE_GUARD = 10e-12
 QUIET_WINDOWS = {FINE_CODES - 1: (400e-12, 500e-12), 0: (800e-12, 900e-12)}
@@ -318,6 +318,19 @@ def read_slots(time, vin, vout, level, slots, start, estimate=None):
     return results
 
 
+def held_output_peak(time, vout, level, start):
+    """Highest output level while the input rests low and the fine code changes from
+    15 to 0; past half the threshold the change has disturbed the line."""
+    low, high = QUIET_WINDOWS[FINE_CODES - 1][0], start - PERIOD / 4
+    inside = (time >= low) & (time <= high)
+    if inside.sum() < 3:
+        raise DelayError("no output samples while the input is held")
+    peak = float(vout[inside].max())
+    if peak > level / 2:
+        raise DelayError(f"the output rose to {peak:.3f} V while the input was held")
+    return peak
+
+
 def mean_current(time, current, window):
     low, high = window
     inside = (time >= low) & (time <= high)
@@ -360,6 +373,7 @@ def run_codes(corner, folder, codes, estimate=None, quiet=False):
     currents = {}
     if quiet:
         currents = {fine: mean_current(time, current, window) for fine, window in QUIET_WINDOWS.items()}
+        currents["held_peak"] = held_output_peak(time, vout, corner.vdd / 2, start)
     return results, currents
 
 

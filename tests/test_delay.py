@@ -296,3 +296,14 @@ def test_estimate_out_of_reach_raises():
         delay.Estimate(-1e-12, 14e-12, 13e-12)
     with pytest.raises(delay.DelayError, match="out of reach"):
         delay.Estimate(50e-12, 0.0, 13e-12)
+
+
+def test_held_output_must_rest():
+    time = np.linspace(0, 1.2e-9, 1201)
+    quiet = np.full_like(time, 0.004)
+    assert delay.held_output_peak(time, quiet, 0.35, delay.QUIET_START) == pytest.approx(0.004)
+    glitch = quiet + 0.3 * np.exp(-((time - 0.6e-9) / 10e-12) ** 2)
+    with pytest.raises(delay.DelayError, match="rose"):
+        delay.held_output_peak(time, glitch, 0.35, delay.QUIET_START)
+    with pytest.raises(delay.DelayError, match="no output"):
+        delay.held_output_peak(time[:2], quiet[:2], 0.35, delay.QUIET_START)
