@@ -14,6 +14,10 @@ from dunstrobe.corner import Corner  # noqa: E402
 from dunstrobe.spice import ROOT  # noqa: E402
 
 BENCH = ROOT / "bench"
+MODEL_SOURCES = [ROOT / "model" / f"{name}.sv" for name in
+                 ("model_tables", "channel", "events", "dram", "receive", "cal_slice", "dunstrobe_model")]
+LOGIC_FIGURES = ["ctrl_training_us", "ctrl_fail", "ctrl_codes", "ctrl_tx_delay", "ctrl_rx_delay",
+                 "ctrl_gate_delay", "ctrl_dram_vref", "ctrl_read_errors", "ctrl_read_bits"]
 CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 SEED = 1
 
@@ -140,7 +144,7 @@ def harness(tables_folder, codes, chain_mv, profile, folder):
     trained in Python, after the harness's own calibration and slicer nulls."""
     folder = Path(folder).resolve()
     program = folder / "model_harness.vvp"
-    sources = sorted(str(path) for path in (ROOT / "model").glob("*.sv"))
+    sources = [str(path) for path in MODEL_SOURCES + [ROOT / "model" / "harness.sv"]]
     subprocess.run(["iverilog", "-g2012", "-o", str(program)] + sources, check=True)
     arguments = ["vvp", "-n", str(program), f"+tables={Path(tables_folder).resolve()}", f"+tx_delay={codes.tx_delay}",
                  f"+rx_delay={codes.rx_delay}", f"+dram_vref={codes.dram_vref}",
@@ -158,6 +162,32 @@ def harness(tables_folder, codes, chain_mv, profile, folder):
         hits = [line.split("=")[1] for line in run.stdout.splitlines() if line.startswith(name + " =")]
         if len(hits) != 1:
             raise model.ModelError(f"model harness printed no single {name}")
+        found[name] = float(hits[0])
+    return found
+
+
+def logic(tables_folder, profile, folder):
+    """dunstrobe_ctrl trained on the SystemVerilog model, then reads of the DRAM's
+    PRBS7 against the logic's own checker."""
+    folder = Path(folder).resolve()
+    program = folder / "ctrl_harness.vvp"
+    package = ROOT / "rtl" / "dunstrobe_map.sv"
+    rtl = [package] + sorted(path for path in (ROOT / "rtl").glob("*.sv") if path != package)
+    sources = [str(path) for path in rtl + MODEL_SOURCES + [ROOT / "model" / "ctrl_harness.sv"]]
+    subprocess.run(["iverilog", "-g2012", "-o", str(program)] + sources, check=True)
+    arguments = ["vvp", "-n", str(program), f"+tables={Path(tables_folder).resolve()}",
+                 f"+profile={1 if profile == 'short' else 0}"]
+    if profile == "short":
+        arguments.append("+channel=short")
+    run = subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
+    (folder / f"ctrl_harness_{profile}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise model.ModelError(f"logic on the {profile} profile stopped: {run.stderr.strip()[-200:]}")
+    found = {}
+    for name in LOGIC_FIGURES:
+        hits = [line.split("=")[1] for line in run.stdout.splitlines() if line.startswith(name + " =")]
+        if len(hits) != 1:
+            raise model.ModelError(f"logic bench printed no single {name}")
         found[name] = float(hits[0])
     return found
 
@@ -195,6 +225,14 @@ def train(corner, folder):
         figures["bits"] += int(checked["harness_bits"])
     figures["sv_pu_code"] = int(checked["harness_pu_code"])
     figures["sv_pd_code"] = int(checked["harness_pd_code"])
+    figures["sequence_training_us"] = figures["training_us"]
+    for profile in model.PROFILES:
+        ran = logic(tables_folder, profile, folder)
+        for name, value in ran.items():
+            figures[name.replace("ctrl_", f"logic_{profile}_")] = value if name == "ctrl_training_us" else int(value)
+        figures["errors"] += int(ran["ctrl_read_errors"])
+        figures["bits"] += int(ran["ctrl_read_bits"])
+    figures["training_us"] = figures["logic_long_training_us"]
     for dq, trims in enumerate(result["slicer_trim"]):
         for k, trim in enumerate(trims):
             figures[f"slicer_trim_{dq}_{k}"] = trim

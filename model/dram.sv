@@ -8,7 +8,7 @@ module model_dram #(parameter int DQS = 8) (
 );
 
   localparam real UI = 125.0;
-  localparam real READ_LATENCY = 8000.0;
+  localparam real READ_LATENCY = 7000.0;
   localparam int BURST = 16;
   localparam int DEPTH = 4;
 
@@ -18,7 +18,6 @@ module model_dram #(parameter int DQS = 8) (
   logic [6:0] pattern [DQS];
   integer count = 0;
   integer stored = 0;
-  integer taken = 0;
   bit armed = 0;
   bit spurious = 0;
   real last_crossing = -1.0e9;
@@ -37,7 +36,8 @@ module model_dram #(parameter int DQS = 8) (
   endfunction
 
   // mode register and commands
-  always @(posedge clk_word) begin
+  // The logic launches both on the rising edge of clk_word, so they are taken on its falling edge.
+  always @(negedge clk_word) begin
     if (dram_vref_write)
       vref_code <= dram_vref;
     if (dram_command == 2'd1)
@@ -48,7 +48,8 @@ module model_dram #(parameter int DQS = 8) (
 
   // write sampler
   // A crossing more than three UI after the one before starts a burst, and the
-  // first burst of sixteen crossings to complete after a write command enters the FIFO.
+  // first burst of sixteen crossings to complete after a write command enters
+  // the FIFO. A read of the FIFO returns its latest burst.
   task automatic crossing(input real at_ps);
     if (at_ps - last_crossing > 3 * UI)
       count = 0;
@@ -73,8 +74,9 @@ module model_dram #(parameter int DQS = 8) (
   endfunction
 
   // read driver
-  // Data edges start READ_LATENCY after the command, edge-aligned with the
-  // strobe, after a static preamble of two strobe periods and one toggle.
+  // Data edges start READ_LATENCY after the falling edge that takes the
+  // command, edge-aligned with the strobe, after a static preamble of two
+  // strobe periods and one toggle.
   task automatic read_burst(input bit own_pattern);
     real start;
     logic [BURST-1:0] burst [DQS];
@@ -83,10 +85,8 @@ module model_dram #(parameter int DQS = 8) (
       if (own_pattern)
         for (int k = 0; k < BURST; k++) burst[dq][k] = next_prbs(dq);
       else
-        burst[dq] = taken < stored ? fifo[(taken % DEPTH) * DQS + dq] : '0;
+        burst[dq] = stored > 0 ? fifo[((stored - 1) % DEPTH) * DQS + dq] : '0;
     end
-    if (!own_pattern && taken < stored)
-      taken = taken + 1;
     for (int dq = 0; dq < DQS; dq++) begin
       for (int k = 0; k < BURST; k++) begin
         if (burst[dq][k] != level[dq])

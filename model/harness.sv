@@ -115,7 +115,7 @@ module model_harness;
     first = model.receive.logged;
     @(posedge clk_word);
     dram_command <= 2'd0;
-    #6500;
+    #6000;
     odt_on <= 1'b1;
     div_rstb <= 1'b1;
     gate <= 1'b1;

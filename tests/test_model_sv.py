@@ -15,7 +15,7 @@ pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus
 @pytest.fixture(scope="module")
 def program(tmp_path_factory):
     path = tmp_path_factory.mktemp("model") / "harness.vvp"
-    sources = sorted(str(p) for p in (ROOT / "model").glob("*.sv"))
+    sources = sorted(str(p) for p in (ROOT / "model").glob("*.sv") if p.name != "ctrl_harness.sv")
     subprocess.run(["iverilog", "-g2012", "-o", str(path)] + sources, check=True)
     return path
 

@@ -1,0 +1,105 @@
+`timescale 1ps / 1fs
+
+module ctrl_harness;
+  import dunstrobe_map::*;
+
+  localparam int DQS = 8;
+  localparam int READS = 64;
+
+  logic clk_word = 1'b0;
+  logic clk_q = 1'b0;
+  logic rst_n;
+  logic [7:0] reg_addr = 8'd0;
+  logic reg_write = 1'b0;
+  logic [31:0] reg_wdata = 32'd0;
+  logic [31:0] reg_rdata;
+  logic train = 1'b0;
+  logic busy, done;
+  logic [DQS-1:0][7:0] write_word = '0;
+  logic write_valid = 1'b0;
+  logic [DQS-1:0][7:0] read_word;
+  logic read_valid;
+  logic [DQS-1:0][3:0] dq_nibble;
+  logic [3:0] dqs_nibble;
+  logic drive_en, odt_on;
+  logic [5:0] pu_code, pd_active;
+  logic [8:0] tx_delay, rx_delay;
+  logic [DQS-1:0][5:0] vref_read;
+  logic [DQS-1:0][3:0][4:0] slicer_trim;
+  logic rx_short, gate, div_rstb, loopback, rclk;
+  logic [DQS-1:0][3:0] slicer_q;
+  logic cal_null, cal_up, cal_down, cal_q;
+  logic [5:0] cal_dac_code, cal_trial;
+  logic [1:0] dram_command;
+  logic dram_vref_write;
+  logic [5:0] dram_vref;
+  int cycles = 0;
+  int profile = 0;
+  int latency = 4;
+  real trained_at;
+
+  dunstrobe_ctrl #(.DQS(DQS)) ctrl (.*);
+  dunstrobe_model #(.DQS(DQS)) model (.*);
+
+  always #500 clk_word = ~clk_word;
+  always #250 clk_q = ~clk_q;
+
+  task automatic put(input logic [7:0] where, input logic [31:0] value);
+    @(negedge clk_word);
+    reg_addr = where;
+    reg_wdata = value;
+    reg_write = 1'b1;
+    @(negedge clk_word);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic show(input string name, input logic [7:0] where);
+    reg_addr = where;
+    @(negedge clk_word);
+    @(negedge clk_word);
+    $display("%s = %0d", name, reg_rdata);
+  endtask
+
+  initial begin
+    void'($value$plusargs("profile=%d", profile));
+    void'($value$plusargs("latency=%d", latency));
+    #100 rst_n = 1'b0;
+    #2000 rst_n = 1'b1;
+    wait (model.tables.loaded == 1);
+    put(LATENCY, latency);
+    put(CONTROL, 32'hf0 | profile);
+    @(negedge clk_word) train = 1'b1;
+    @(negedge clk_word) train = 1'b0;
+    while (!done && cycles < 200000) begin
+      @(negedge clk_word);
+      cycles++;
+    end
+    trained_at = $realtime;
+    $display("ctrl_training_us = %0.3f", cycles * 1e-3);
+    show("ctrl_done", STATUS);
+    show("ctrl_fail", FAIL);
+    show("ctrl_codes", CODES | (profile ? SHORT : 0));
+    show("ctrl_tx_delay", TX_DELAY | (profile ? SHORT : 0));
+    show("ctrl_rx_delay", RX_DELAY | (profile ? SHORT : 0));
+    show("ctrl_gate_delay", GATE_DELAY | (profile ? SHORT : 0));
+    show("ctrl_dram_vref", DRAM_VREF | (profile ? SHORT : 0));
+    for (int d = 0; d < DQS; d++) begin
+      reg_addr = LANE + 8'(d) + (profile ? SHORT : 0);
+      @(negedge clk_word);
+      @(negedge clk_word);
+      $display("ctrl_vref_read_%0d = %0d", d, reg_rdata[5:0]);
+      $display("ctrl_bit_slip_%0d = %0d", d, reg_rdata[10:8]);
+    end
+
+    // read bursts of the DRAM's own PRBS7 against the logic's checker
+    put(ERRORS, 32'd0);
+    for (int k = 0; k < READS; k++) begin
+      put(COMMAND, 32'd3);
+      repeat (20) @(negedge clk_word);
+    end
+    show("ctrl_read_errors", ERRORS);
+    $display("ctrl_read_bits = %0d", READS * 16 * DQS);
+    $finish;
+  end
+
+endmodule
