@@ -94,6 +94,8 @@ All figures are from the schematic, bench divider (`python3 bench/divider.py --c
 
 The architecture's first-cut budget (dunstrobe architecture, Analog blocks) asks for a phase spacing within 5 ps of 125 ps with eight slicers on each phase and toggling at 5 GHz at ss with wires doubled. Both hold at every corner and wire load.
 
+At ss with wires doubled the divider still toggles at 6.25 GHz and fails the check at 7.14 GHz, in bench divider's deck run outside the bench with the fast clock period set to 160 and 140 ps.
+
 The crossed corners were run once each with wires 1.
 
 | corner | phase error (ps) | delay skew (ps) | first edge (ps) | rclk delay from rph1 (ps) | toggles at 5 GHz |
