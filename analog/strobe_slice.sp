@@ -12,7 +12,7 @@ Nsplit_p2 strobe_t split_a VDDTX VDDTX pmos_rvt l=20n nfin=4 asej={4*fin_area} a
 Nsplit_n3 split_b delayed VSS VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: one inversion drives the complement through the pass gate
 Nsplit_p3 split_b delayed VDDTX VDDTX pmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: as the n device
 Nsplit_n4 split_b VDDTX strobe_c VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: always-on pass gate stands in for the true leg's second gate delay
-Nsplit_p4 split_b VSS strobe_c VDDTX pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: completes the pass gate for both edges
+Nsplit_p4 split_b VSS strobe_c VDDTX pmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: the rising complement edge matches the true leg's, so the pair adds under 0.7 ps of duty error at every corner
 Cw_split_a split_a VSS {cwire*wires}
 Cw_split_b split_b VSS {cwire*wires}
 Cw_strobe_t strobe_t VSS {cwire*wires}

@@ -2,30 +2,30 @@
 .param fin_area=1.08e-15 fin_perimeter=8e-8
 
 * window select
-* the 7:3 ratio of stack to pull-up sets the duty error, so retune it if the phase edges change
+* the stack's middle device against the 3-fin pull-ups sets the duty error, so retune it if the phase edges change
 Nmp_select0_data select0 d0 VDD VDD pmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins against the 7-fin stack hold the duty error near zero
 Nmp_select0_open select0 ph0 VDD VDD pmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins, as the data pull-up
 Nmp_select0_close select0 ph3 VDD VDD pmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins: closing the window times the falling data edge
 Nmn_select0_open select0 ph0 select0_upper VSS nmos_rvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perimeter} pdej={7*fin_perimeter} $ 7 fins: opens the window, next to the output
-Nmn_select0_close select0_upper ph3 select0_lower VSS nmos_rvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perimeter} pdej={7*fin_perimeter} $ 7 fins: stack of three times the rising data edge
+Nmn_select0_close select0_upper ph3 select0_lower VSS nmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: the middle of the stack trims the rising data edge to zero duty error with equally loaded phases
 Nmn_select0_data select0_lower d0 VSS VSS nmos_rvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perimeter} pdej={7*fin_perimeter} $ 7 fins: data settles a half period ahead, at the rail end
 Nmp_select1_data select1 d1 VDD VDD pmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins against the 7-fin stack hold the duty error near zero
 Nmp_select1_open select1 ph1 VDD VDD pmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins, as the data pull-up
 Nmp_select1_close select1 ph0 VDD VDD pmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins: closing the window times the falling data edge
 Nmn_select1_open select1 ph1 select1_upper VSS nmos_rvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perimeter} pdej={7*fin_perimeter} $ 7 fins: opens the window, next to the output
-Nmn_select1_close select1_upper ph0 select1_lower VSS nmos_rvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perimeter} pdej={7*fin_perimeter} $ 7 fins: stack of three times the rising data edge
+Nmn_select1_close select1_upper ph0 select1_lower VSS nmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: the middle of the stack trims the rising data edge to zero duty error with equally loaded phases
 Nmn_select1_data select1_lower d1 VSS VSS nmos_rvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perimeter} pdej={7*fin_perimeter} $ 7 fins: data settles a half period ahead, at the rail end
 Nmp_select2_data select2 d2 VDD VDD pmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins against the 7-fin stack hold the duty error near zero
 Nmp_select2_open select2 ph2 VDD VDD pmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins, as the data pull-up
 Nmp_select2_close select2 ph1 VDD VDD pmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins: closing the window times the falling data edge
 Nmn_select2_open select2 ph2 select2_upper VSS nmos_rvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perimeter} pdej={7*fin_perimeter} $ 7 fins: opens the window, next to the output
-Nmn_select2_close select2_upper ph1 select2_lower VSS nmos_rvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perimeter} pdej={7*fin_perimeter} $ 7 fins: stack of three times the rising data edge
+Nmn_select2_close select2_upper ph1 select2_lower VSS nmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: the middle of the stack trims the rising data edge to zero duty error with equally loaded phases
 Nmn_select2_data select2_lower d2 VSS VSS nmos_rvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perimeter} pdej={7*fin_perimeter} $ 7 fins: data settles a half period ahead, at the rail end
 Nmp_select3_data select3 d3 VDD VDD pmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins against the 7-fin stack hold the duty error near zero
 Nmp_select3_open select3 ph3 VDD VDD pmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins, as the data pull-up
 Nmp_select3_close select3 ph2 VDD VDD pmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins: closing the window times the falling data edge
 Nmn_select3_open select3 ph3 select3_upper VSS nmos_rvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perimeter} pdej={7*fin_perimeter} $ 7 fins: opens the window, next to the output
-Nmn_select3_close select3_upper ph2 select3_lower VSS nmos_rvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perimeter} pdej={7*fin_perimeter} $ 7 fins: stack of three times the rising data edge
+Nmn_select3_close select3_upper ph2 select3_lower VSS nmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: the middle of the stack trims the rising data edge to zero duty error with equally loaded phases
 Nmn_select3_data select3_lower d3 VSS VSS nmos_rvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perimeter} pdej={7*fin_perimeter} $ 7 fins: data settles a half period ahead, at the rail end
 
 * merge

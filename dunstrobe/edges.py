@@ -72,3 +72,42 @@ def duty_error(time, value, level, unit):
     if high.size == 0 or low.size == 0:
         raise ValueError("no one-unit pulse of each level")
     return float(high.mean() - low.mean())
+
+
+def pulse_runs(time, value, level, unit):
+    """Complete pulses about level as (width, high), split into runs at every pulse longer than 1.5 units."""
+    up, down = crossings(time, value, level)
+    events = sorted([(t, True) for t in up] + [(t, False) for t in down])
+    runs, run = [], []
+    for (t0, up0), (t1, up1) in zip(events, events[1:]):
+        if up0 == up1:
+            raise ValueError("crossings do not alternate")
+        width = t1 - t0
+        if width > 1.5 * unit:
+            if run:
+                runs.append(run)
+            run = []
+        else:
+            run.append((width, up0))
+    if run:
+        runs.append(run)
+    return runs
+
+
+def burst_duty_errors(time, value, level, unit, bursts, settle=4):
+    """Duty error of each toggling burst, as duty_error gives it, skipping the first settle pulses.
+
+    Bursts are told apart by the long pulses between them, and exactly
+    `bursts` runs of more than settle + 4 pulses must be found."""
+    runs = [run for run in pulse_runs(time, value, level, unit) if len(run) > settle + 4]
+    if len(runs) != bursts:
+        raise ValueError(f"{len(runs)} toggling bursts found, {bursts} expected")
+    errors = []
+    for run in runs:
+        kept = run[settle:]
+        high = [width for width, up in kept if up]
+        low = [width for width, up in kept if not up]
+        if not high or not low:
+            raise ValueError("burst without pulses of both levels")
+        errors.append(float(np.mean(high) - np.mean(low)))
+    return errors

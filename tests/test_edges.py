@@ -79,3 +79,33 @@ def test_truncated_or_garbled_waveform_raises():
 def test_repeated_time_point_kept_once():
     rising, _ = edges.crossings(np.array([0.0, 1.0, 1.0, 2.0]), np.array([0.0, 0.2, 0.4, 1.0]), 0.7)
     assert rising == pytest.approx([1.5])
+
+
+def two_bursts(first_high, second_high, step=0.25e-12):
+    """A strobe at rest low, a burst of 16 one-unit pulses, a two-unit gap, another burst, then rest."""
+    edges_at, t = [], 1e-9
+    for high in (first_high, second_high):
+        for k in range(8):
+            edges_at += [t, t + high]
+            t += 2 * UNIT
+        t += UNIT
+    time = np.arange(0, t + 1e-9, step)
+    value = np.zeros_like(time)
+    for rise, fall in zip(edges_at[::2], edges_at[1::2]):
+        value[(time >= rise) & (time < fall)] = 1.0
+    return time, value
+
+
+@pytest.mark.parametrize("first, second", [(UNIT + 5e-12, UNIT - 2e-12), (UNIT - 2e-12, UNIT + 5e-12)])
+def test_burst_duty_errors_in_order(first, second):
+    time, value = two_bursts(first, second)
+    errors = edges.burst_duty_errors(time, value, 0.5, UNIT, bursts=2)
+    assert errors == pytest.approx([2 * (first - UNIT), 2 * (second - UNIT)], abs=0.3e-12)
+
+
+def test_burst_count_checked():
+    time, value = two_bursts(UNIT + 5e-12, UNIT - 2e-12)
+    with pytest.raises(ValueError):
+        edges.burst_duty_errors(time, value, 0.5, UNIT, bursts=3)
+    with pytest.raises(ValueError):
+        edges.burst_duty_errors(time[: time.size // 3], value[: time.size // 3], 0.5, UNIT, bursts=2)
