@@ -3,7 +3,7 @@
 
 * bias mirror
 Nmn_bias ibias ibias VSS VSS nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 8 fins: 20 uA reference diode at the same density as rx_preamp's, so both load rx_bias alike
-Nmn_tail tail ibias VSS VSS nmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ 24 fins: 60 uA tail, 3x the diode
+Nmn_tail tail ibias VSS VSS nmos_lvt l=20n nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ 36 fins: 90 uA tail, 4.5x the diode, for the gm that four slicer loads need at 4 GHz
 Nmn_mirror reference ibias VSS VSS nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 8 fins: 1:1 copy into the PMOS diode
 Nmp_reference reference reference VDD VDD pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: PMOS diode for the follower sources
 Nmp_source_left shiftp reference VDD VDD pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins: 30 uA follower current
@@ -15,14 +15,14 @@ Nmp_follower_left VSS inp shiftp VDD pmos_lvt l=20n nfin=8 asej={8*fin_area} ade
 Nmp_follower_right VSS inn shiftn VDD pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 8 fins: matches the left side
 
 * input pair
-Nmn_left outn shiftp tail VSS nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ 12 fins: gm for a stage gain near 3
-Nmn_right outp shiftn tail VSS nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ 12 fins: matches the left side
+Nmn_left outn shiftp tail VSS nmos_slvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perimeter} pdej={18*fin_perimeter} $ 18 fins: the 12-fin pair's current density at 45 uA a side
+Nmn_right outp shiftn tail VSS nmos_slvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perimeter} pdej={18*fin_perimeter} $ 18 fins: matches the left side
 
 * load
-Nmp_diode_left outn outn VDD VDD pmos_lvt l=20n nfin=14 asej={14*fin_area} adej={14*fin_area} psej={14*fin_perimeter} pdej={14*fin_perimeter} $ 14 fins: output common mode near 0.43 V for the slicers
-Nmp_diode_right outp outp VDD VDD pmos_lvt l=20n nfin=14 asej={14*fin_area} adej={14*fin_area} psej={14*fin_perimeter} pdej={14*fin_perimeter} $ 14 fins: matches the left side
-Nmp_cross_left outn outp VDD VDD pmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ 10 fins: cancels part of the diode conductance, short of latching
-Nmp_cross_right outp outn VDD VDD pmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ 10 fins: matches the left side
+Nmp_diode_left outn outn VDD VDD pmos_lvt l=20n nfin=21 asej={21*fin_area} adej={21*fin_area} psej={21*fin_perimeter} pdej={21*fin_perimeter} $ 21 fins: the 14-fin diode's density at 45 uA, output common mode near 0.43 V for the slicers
+Nmp_diode_right outp outp VDD VDD pmos_lvt l=20n nfin=21 asej={21*fin_area} adej={21*fin_area} psej={21*fin_perimeter} pdej={21*fin_perimeter} $ 21 fins: matches the left side
+Nmp_cross_left outn outp VDD VDD pmos_lvt l=20n nfin=15 asej={15*fin_area} adej={15*fin_area} psej={15*fin_perimeter} pdej={15*fin_perimeter} $ 15 fins: cancels part of the diode conductance, short of latching
+Nmp_cross_right outp outn VDD VDD pmos_lvt l=20n nfin=15 asej={15*fin_area} adej={15*fin_area} psej={15*fin_perimeter} pdej={15*fin_perimeter} $ 15 fins: matches the left side
 
 Cw_tail tail VSS {cwire*wires}
 Cw_reference reference VSS {cwire*wires}

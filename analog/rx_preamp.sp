@@ -16,8 +16,8 @@ Nmp_park reference short_bar VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} ade
 Nmn_drain tail short VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: carries only the off tail's leakage
 
 * input pair
-Nmp_left outn inp tail VDD pmos_slvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter} $ 64 fins: Vsg near 0.2 V so the tail has headroom at 0.45 V input common mode
-Nmp_right outp inn tail VDD pmos_slvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter} $ 64 fins: matches the left side
+Nmp_left outn inp tail VDD pmos_slvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter} $ 96 fins: about 20 mV less source-gate voltage than 64 fins near weak inversion, which the tail needs at 0.45 V input common mode at ss, while more would push the pair towards triode at 0.1 V
+Nmp_right outp inn tail VDD pmos_slvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter} $ 96 fins: matches the left side
 
 * load
 * Each side sinks 20 uA of its 50 uA in an NMOS bleed, so the resistor can be larger for the same low output common mode and the gain rises.

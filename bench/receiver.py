@@ -143,6 +143,7 @@ def data_figures(runner, figures):
     kept = bits[SETTLE_BITS:]
     first = SETTLE_BITS * UNIT
     delay = latency.bit_delay(time, out, kept, UNIT, (first, first + UNIT + 100e-12))
+    delay = gain.edge_delay(time[time >= delay], out[time >= delay], delay, UNIT)
     figures["latency_ps"] = (delay - first) * 1e12
     middles = delay + (np.arange(kept.size - 1) + 0.5) * UNIT
     result = eye.measure(time, out, 0.0, middles, kept[:-1])
@@ -201,7 +202,7 @@ def strobe_figures(runner, figures):
     figures["duty_error_ps"] = squared["error"] * 1e12
     figures["strobe_source_duty_error_ps"] = duty.duty(time, differential, 0.0, STROBE_START)["error"] * 1e12
     figures["strobe_gain_duty_error_ps"] = duty.duty(time, gainp - gainn, 0.0, STROBE_START)["error"] * 1e12
-    figures["idd_squarer_idle_ua"] = spice.measures(log, ["idd_squarer_idle_ua"])["idd_squarer_idle_ua"]
+    figures["idd_squarer_balanced_ua"] = spice.measures(log, ["idd_squarer_balanced_ua"])["idd_squarer_balanced_ua"]
     figures["idd_squarer_ua"] = gain.window_mean(time, supply, STROBE_START, STROBE_STOP) * 1e6
 
 

@@ -26,11 +26,12 @@ vdd_square vdd_square 0 {vdd}
 Xsquarer vdd_square 0 gainp gainn square rx_squarer
 Xdelay_line_input 0 VDD square VDD delay_line_input NAND2x1_ASAP7_75t_R
 
-.option rshunt=1e15
+* A gigaohm from every node to ground keeps the operating point defined at 0 C, where some nodes are held only by leakage.
+.option rshunt=1e9
 .control
 op
-let idd_squarer_idle_ua = -i(vdd_square)*1e6
-print idd_squarer_idle_ua
+let idd_squarer_balanced_ua = -i(vdd_square)*1e6
+print idd_squarer_balanced_ua
 run
 let idd_square = -i(vdd_square)
 let differential = v(true)-v(complement)

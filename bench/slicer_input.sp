@@ -11,7 +11,8 @@ Xdut VDD 0 inp inn clk short 0 0 0 0 VDD q qb rx_slicer
 Xload_q 0 VDD q q_load INVx1_ASAP7_75t_R
 Xload_qb 0 VDD qb qb_load INVx1_ASAP7_75t_R
 
-.option rshunt=1e15
+* A gigaohm from every node to ground lets ngspice find the operating point of the slicers' varactors at 0 C, whose drain is tied to their source.
+.option rshunt=1e9
 .control
 op
 let vdd_level = v(VDD)

@@ -85,3 +85,24 @@ def window_mean(time, values, start, stop):
     if stop <= start or time[0] > start or time[-1] < stop or np.count_nonzero(inside) < 2:
         raise GainError("window lies outside the waveform")
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def edge_delay(time, signal, start, unit):
+    """Mean time of the zero crossings of a bit stream, as a bit boundary nearest start.
+
+    Each crossing is folded onto the unit interval around start, so the result is the
+    boundary at which the stream changes on average. A stream with no crossing after
+    start raises."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or signal.shape != time.shape or not np.all(np.isfinite(signal)):
+        raise GainError("edge delay needs matching finite time and value arrays")
+    above = signal >= 0
+    index = np.flatnonzero(above[:-1] != above[1:])
+    v0, v1 = signal[index], signal[index + 1]
+    crossings = time[index] - v0 * (time[index + 1] - time[index]) / (v1 - v0)
+    crossings = crossings[crossings >= start - unit / 2]
+    if crossings.size == 0:
+        raise GainError("no zero crossing after the start")
+    folded = np.mod(crossings - start + unit / 2, unit) - unit / 2
+    return float(start + np.mean(folded))

@@ -113,3 +113,24 @@ def test_window_mean_outside_or_garbled_raises():
         gain.window_mean(time, np.zeros_like(time), 1.5e-9, 1.0e-9)
     with pytest.raises(GainError):
         gain.window_mean(time, np.zeros(10), 0.5e-9, 1.0e-9)
+
+
+@pytest.mark.parametrize("shift", [7e-12, -20e-12])
+def test_edge_delay_finds_the_mean_boundary(shift):
+    unit = 125e-12
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 1])
+    time = np.linspace(0, bits.size * unit, 6001)
+    signal = np.zeros_like(time)
+    for k in range(bits.size):
+        edge = 1e-9 + k * unit + shift
+        step = (2 * bits[k] - 1) - (2 * bits[k - 1] - 1 if k else -1)
+        signal += step / 2 * np.tanh((time - edge) / 8e-12)
+    signal -= signal[0] + 1
+    found = gain.edge_delay(time, signal, 1e-9, unit)
+    assert found == pytest.approx(1e-9 + shift, abs=0.5e-12)
+
+
+def test_edge_delay_without_crossing_raises():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(GainError):
+        gain.edge_delay(time, np.ones_like(time), 0.1e-9, 125e-12)
