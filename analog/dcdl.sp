@@ -24,12 +24,12 @@ Cw_upper upper VSS {cwire*wires}
 Cw_lower_a lower_a VSS {cwire*wires}
 Cw_lower_b lower_b VSS {cwire*wires}
 .ends select_gate
-.subckt buffer_nand VDD VSS a b y fins_n=1 fins_p=1
+.subckt buffer_nand VDD VSS a b y fins_n=1 fins_p=1 fins_rail=1
 .param fin_area=1.08e-15 fin_perimeter=8e-8
 Nmp_a y a VDD VDD pmos_rvt l=20n nfin={fins_p} asej={fins_p*fin_area} adej={fins_p*fin_area} psej={fins_p*fin_perimeter} pdej={fins_p*fin_perimeter} $ set by the instance
 Nmp_b y b VDD VDD pmos_rvt l=20n nfin={fins_p} asej={fins_p*fin_area} adej={fins_p*fin_area} psej={fins_p*fin_perimeter} pdej={fins_p*fin_perimeter} $ set by the instance
 Nmn_a y a stack VSS nmos_rvt l=20n nfin={fins_n} asej={fins_n*fin_area} adej={fins_n*fin_area} psej={fins_n*fin_perimeter} pdej={fins_n*fin_perimeter} $ set by the instance
-Nmn_b stack b VSS VSS nmos_rvt l=20n nfin={fins_n} asej={fins_n*fin_area} adej={fins_n*fin_area} psej={fins_n*fin_perimeter} pdej={fins_n*fin_perimeter} $ set by the instance
+Nmn_b stack b VSS VSS nmos_rvt l=20n nfin={fins_rail} asej={fins_rail*fin_area} adej={fins_rail*fin_area} psej={fins_rail*fin_perimeter} pdej={fins_rail*fin_perimeter} $ set by the instance
 Cw_stack stack VSS {cwire*wires}
 .ends buffer_nand
 
@@ -365,32 +365,34 @@ Xback31 VDD VSS VDD bend31 back31 delay_nand
 * The step gate keeps the buffer's large input off back0, whose stacked fall would otherwise
 * lag its rise by half again and skew the output's duty. A disconnected unit is parked at VDD,
 * the fine node's level while the input rests low, so a code set then does not disturb the line.
+* The switches' resistance shields the units and drifts with the corner, so the switches are
+* slvt, and the buffer's unequal stack trims the fine step to a sixteenth of a coarse step.
 Xstep VDD VSS back0 VDD step delay_nand fins_n=10 fins_p=12
-Xbuffer VDD VSS step VDD fine buffer_nand fins_n=32 fins_p=23
+Xbuffer VDD VSS step VDD fine buffer_nand fins_n=38 fins_p=23 fins_rail=26
 Xf0_bar VDD VSS f0 f0_bar inverter fins_n=1 fins_p=1
 Xf0_true VDD VSS f0_bar f0_true inverter fins_n=1 fins_p=1
-Nmn_switch0 fine f0_true load0 VSS nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ one unit, small beside the load
-Nmp_switch0 fine f0_bar load0 VDD pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ one unit, as the n device
+Nmn_switch0 fine f0_true load0 VSS nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ one unit, slvt so its resistance moves little between corners
+Nmp_switch0 fine f0_bar load0 VDD pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ one unit, as the n device
 Nmp_keep0 load0 f0_true VDD VDD pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin a unit parks it high while it is off
-Xload0 VDD VSS load0 dummy0 delay_inverter fins_n=8 fins_p=9
+Xload0 VDD VSS load0 dummy0 delay_inverter fins_n=6 fins_p=7
 Xf1_bar VDD VSS f1 f1_bar inverter fins_n=2 fins_p=2
 Xf1_true VDD VSS f1_bar f1_true inverter fins_n=2 fins_p=2
-Nmn_switch1 fine f1_true load1 VSS nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 2 units, small beside the load
-Nmp_switch1 fine f1_bar load1 VDD pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 2 units, as the n device
+Nmn_switch1 fine f1_true load1 VSS nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 2 units, slvt so its resistance moves little between corners
+Nmp_switch1 fine f1_bar load1 VDD pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 2 units, as the n device
 Nmp_keep1 load1 f1_true VDD VDD pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ one fin a unit parks it high while it is off
-Xload1 VDD VSS load1 dummy1 delay_inverter fins_n=16 fins_p=18
+Xload1 VDD VSS load1 dummy1 delay_inverter fins_n=12 fins_p=14
 Xf2_bar VDD VSS f2 f2_bar inverter fins_n=4 fins_p=4
 Xf2_true VDD VSS f2_bar f2_true inverter fins_n=4 fins_p=4
-Nmn_switch2 fine f2_true load2 VSS nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 4 units, small beside the load
-Nmp_switch2 fine f2_bar load2 VDD pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 4 units, as the n device
+Nmn_switch2 fine f2_true load2 VSS nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 4 units, slvt so its resistance moves little between corners
+Nmp_switch2 fine f2_bar load2 VDD pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ 4 units, as the n device
 Nmp_keep2 load2 f2_true VDD VDD pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ one fin a unit parks it high while it is off
-Xload2 VDD VSS load2 dummy2 delay_inverter fins_n=32 fins_p=36
+Xload2 VDD VSS load2 dummy2 delay_inverter fins_n=24 fins_p=28
 Xf3_bar VDD VSS f3 f3_bar inverter fins_n=8 fins_p=8
 Xf3_true VDD VSS f3_bar f3_true inverter fins_n=8 fins_p=8
-Nmn_switch3 fine f3_true load3 VSS nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ 8 units, small beside the load
-Nmp_switch3 fine f3_bar load3 VDD pmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ 8 units, as the n device
+Nmn_switch3 fine f3_true load3 VSS nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ 8 units, slvt so its resistance moves little between corners
+Nmp_switch3 fine f3_bar load3 VDD pmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ 8 units, as the n device
 Nmp_keep3 load3 f3_true VDD VDD pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ one fin a unit parks it high while it is off
-Xload3 VDD VSS load3 dummy3 delay_inverter fins_n=64 fins_p=72
+Xload3 VDD VSS load3 dummy3 delay_inverter fins_n=48 fins_p=56
 
 * output driver
 Xdriver VDD VSS fine out delay_inverter fins_n=4 fins_p=4
