@@ -51,8 +51,7 @@ def loop_deck(corner, engine, max_step=MAX_STEP):
              f"Vsupply VDD 0 {vdd:g}"]
 
     lines.append("* clock, reset and start")
-    lines.append(f"Vclock clock_source 0 pulse(0 {vdd:g} {PERIOD / 2:g} {EDGE:g} {EDGE:g} "
-                 f"{PERIOD / 2 - EDGE:g} {PERIOD:g})")
+    lines.append(clock_source(vdd))
     lines.append(f"Rclock clock_source clock_input {CLOCK_SOURCE_OHMS}")
     lines.append("Xclock_driver 0 VDD clock_input clk INVx2_ASAP7_75t_R")
     lines.append(f"Vreset reset_level 0 pwl(0 0 {RESET_END:g} 0 {RESET_END + EDGE:g} {vdd:g})")
@@ -86,6 +85,16 @@ def loop_deck(corner, engine, max_step=MAX_STEP):
               f"meas tran done_time when v(done_level) = {half:g} rise = 1",
               "echo dunstrobe_run_complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def clock_source(vdd):
+    """The bench clock, high at time zero so that the comparator starts in precharge.
+
+    With the reference selected in reset, both comparator inputs sit at VDDQ/2
+    exactly, and a latch held in evaluation at the operating point is a balanced
+    regenerative pair through which gmin and source stepping lose convergence."""
+    return (f"Vclock clock_source 0 pulse({vdd:g} 0 {PERIOD / 2:g} {EDGE:g} {EDGE:g} "
+            f"{PERIOD / 2 - EDGE:g} {PERIOD:g})")
 
 
 def q_load():
@@ -136,8 +145,7 @@ def residual_deck(corner, null_code, pu_code, max_step=RESIDUAL_STEP):
              *code_sources("k", null_code, vdd), *code_sources("trial", pu_code, vdd),
              *code_sources("pu", pu_code, vdd),
              f"Vramp zq 0 pwl(0 {top:g} {begin:g} {top:g} {end:g} {top - RAMP_SPAN:g})",
-             f"Vclock clock_source 0 pulse(0 {vdd:g} {PERIOD / 2:g} {EDGE:g} {EDGE:g} "
-             f"{PERIOD / 2 - EDGE:g} {PERIOD:g})",
+             clock_source(vdd),
              f"Rclock clock_source clock_input {CLOCK_SOURCE_OHMS}",
              "Xclock_driver 0 VDD clock_input clk INVx2_ASAP7_75t_R",
              "Xcal VDD 0 clk up down " + " ".join(f"k{i}" for i in range(6)) + " "

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dunstrobe import prbs, spice, vref
 from dunstrobe.corner import Corner
-from dunstrobe.pwl import TANH_20_80
+from dunstrobe.pwl import Waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "vref.sp"
@@ -23,37 +23,19 @@ START_CODE = 20
 STEPS = [("up", 34e-9, 60), ("down", 64e-9, 0)]
 STOP = 94e-9
 GRID = 1e-12
-TERMS_A_LINE = 4
 
 
-def tanh_source(name, node, initial, changes, edge):
-    """A B source at {vdd} times a level that starts at initial and moves by each
-    (time, change) of changes with a tanh edge, so the source adds no breakpoint."""
-    tau = edge / TANH_20_80
-    terms = [f"{change / 2:+g}*(1+tanh((time-{at:.6g})/{tau:.4g}))" for at, change in changes]
-    lines = [f"B{name} {node} 0 V = {{vdd}}*({initial:g}"]
-    for i in range(0, len(terms), TERMS_A_LINE):
-        lines.append("+ " + " ".join(terms[i:i + TERMS_A_LINE]))
-    lines.append("+ )")
-    return "\n".join(lines)
-
-
-def changes_of(levels, times):
-    return [(at, float(b - a)) for at, a, b in zip(times, levels, levels[1:]) if b != a]
-
-
-def stimulus():
-    bits = prbs.prbs7(DATA_BITS)
-    levels = [0] + [int(b) for b in bits] + [0]
-    times = [DATA_START + k * UNIT for k in range(len(levels) - 1)]
-    lines = ["* prbs7 at the dram driver", tanh_source("dram", "dram", 0, changes_of(levels, times), EDGE)]
-
-    lines.append("* vref code")
-    codes = [START_CODE] + [code for _, _, code in STEPS]
-    times = [at for _, at, _ in STEPS]
+def stimulus(vdd):
+    """PRBS7 at the dram driver and the code bits, as B sources of tanh edges."""
+    ramp = EDGE / 0.6
+    data = Waveform(0).bits(prbs.prbs7(DATA_BITS), DATA_START, UNIT, ramp, vdd)
+    data.edge(DATA_START + DATA_BITS * UNIT, ramp, 0)
+    lines = ["* prbs7 at the dram driver", data.smooth_source("Vdram", "dram"), "* vref code"]
     for b in range(6):
-        bit_levels = [code >> b & 1 for code in codes]
-        lines.append(tanh_source(f"code{b}", f"v{b}", bit_levels[0], changes_of(bit_levels, times), EDGE))
+        bit = Waveform(vdd * (START_CODE >> b & 1))
+        for _, at, code in STEPS:
+            bit.edge(at, ramp, vdd * (code >> b & 1))
+        lines.append(bit.smooth_source(f"Vcode{b}", f"v{b}"))
     return "\n".join(lines) + "\n"
 
 
@@ -62,7 +44,7 @@ def simulate(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)
     (folder / "corner.sp").write_text(corner.preamble())
-    (folder / "stimulus.sp").write_text(stimulus())
+    (folder / "stimulus.sp").write_text(stimulus(corner.vdd))
     log = folder / "vref.log"
     with open(log, "w") as out:
         code = subprocess.call(["ngspice", "-b", str(DECK)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
