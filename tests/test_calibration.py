@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from dunstrobe import calibration
@@ -67,3 +69,28 @@ def test_residual_is_relative_to_the_reference():
 def test_residual_failed_measure_raises():
     with pytest.raises(SimulationError):
         calibration.residual_mv("ramp_at_flip = failed\nref_level = 0.35\n", 1e5, 1e-9)
+
+
+def devices(path):
+    found = {}
+    for line in path.read_text().replace("\n+", " ").splitlines():
+        if line[:1] == "N":
+            name, drain, gate, source, bulk, model = line.split()[:6]
+            found[name] = (drain, gate, source, model)
+    return found
+
+
+def test_reference_switch_follows_nor_of_up_and_down():
+    slice_devices = devices(Path(__file__).resolve().parent.parent / "analog" / "cal_slice.sp")
+    select = slice_devices["Nselect_reference_n"][1]
+    pulldowns = {gate for drain, gate, source, model in slice_devices.values()
+                 if model.startswith("nmos") and drain == select and source == "VSS"}
+    assert pulldowns == {"up", "down"}
+    top = [(drain, gate) for drain, gate, source, model in slice_devices.values()
+           if model.startswith("pmos") and source == "VDD" and gate in ("up", "down")
+           and drain not in ("up_bar", "down_bar")]
+    assert len(top) == 1
+    middle, first = top[0]
+    second = [gate for drain, gate, source, model in slice_devices.values()
+              if model.startswith("pmos") and source == middle and drain == select]
+    assert second == [{"up": "down", "down": "up"}[first]]
