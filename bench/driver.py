@@ -1,11 +1,11 @@
 import argparse
-import concurrent.futures
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from dunstrobe import edges, energy, impedance, kit, prbs, spice
+from dunstrobe import edges, energy, impedance, kit, launch, prbs, spice
 from dunstrobe.corner import Corner
 from dunstrobe.spice import ROOT
 
@@ -16,14 +16,18 @@ CYCLES = {"long": 20, "short": 8}
 LINE_OHMS = 50
 TERMINATION_OHMS = 60
 CHANNELS = {"long": "channel_strobe.sp", "short": "channel_short.sp"}
-CELLS = ["DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
+CELLS = launch.CELLS
 REPORTED_CODES = (1, 2, 4, 8, 16, 32, 63)
-SOURCE_EDGE = 15e-12
-SOURCE_OHMS = 100
+# the supplies rise from zero, so the transients start from the all-zero state and need no operating point
+POWER_UP = 100e-12
 
 
 def code_sources(prefix, code, vdd):
     return "\n".join(f"V{prefix}{b} {prefix}{b} 0 {vdd if code >> b & 1 else 0:g}" for b in range(6))
+
+
+def code_ties(prefix, code):
+    return "\n".join(f"V{prefix}{b} {prefix}{b} {'power' if code >> b & 1 else '0'} 0" for b in range(6))
 
 
 def sweep_deck(corner):
@@ -50,20 +54,6 @@ def sweep_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def pwl(times_values):
-    return "pwl(" + " ".join(f"{t:.4e} {v:g}" for t, v in times_values) + ")"
-
-
-def data_source(name, node, bits, change_times, vdd):
-    points, level = [(0, vdd * (1 - bits[0]))], vdd * (1 - bits[0])
-    for bit, at in zip(bits, change_times):
-        new = vdd * (1 - bit)
-        if new != level:
-            points += [(at, level), (at + SOURCE_EDGE, new)]
-            level = new
-    return f"V{name} {node} 0 {pwl(points)}"
-
-
 def load(kind, pad, tag):
     if kind == "long":
         return "\n".join([f"Cpad_{tag} {pad} 0 200f", f"Xchannel_{tag} {pad} far_{tag} channel_strobe",
@@ -74,34 +64,15 @@ def load(kind, pad, tag):
     return "\n".join([f"Cpad_{tag} {pad} 0 200f", f"Rload_{tag} {pad} 0 {LINE_OHMS}"])
 
 
-def transient_deck(corner, profile, codes, bits):
+def transient_deck(corner, profile, codes, bits, timing):
     vdd = corner.vdd
-    cycles = CYCLES[profile]
     pu, pd = codes
     lines = [f"driver transient {profile}", corner.preamble(), kit.bench_cells(CELLS),
-             f"Vbench vdd 0 {vdd:g}", f"Vdata vdd_data 0 {vdd:g}", f"Vstrobe vdd_strobe 0 {vdd:g}",
-             f"Ven en 0 {vdd:g}", "Vodt odt 0 0", code_sources("pu", pu, vdd), code_sources("pd", pd, vdd)]
-
-    lines.append("* phases")
-    for i in range(4):
-        delay = START + i * UNIT - SOURCE_EDGE / 2
-        lines.append(f"Vphase{i} phase_source{i} 0 pulse(0 {vdd:g} {delay:.4e} {SOURCE_EDGE:g} {SOURCE_EDGE:g} "
-                     f"{PERIOD / 2 - SOURCE_EDGE:.4e} {PERIOD:.4e})")
-        lines.append(f"Rphase{i} phase_source{i} phase_input{i} {SOURCE_OHMS}")
-        lines.append(f"Xphase{i}_first 0 vdd phase_input{i} phase_middle{i} INVx2_ASAP7_75t_R")
-        lines.append(f"Xphase{i}_second 0 vdd phase_middle{i} ph{i} INVx4_ASAP7_75t_R")
-    for name, i in (("rise", 0), ("fall", 2)):
-        lines.append(f"Xclock_{name}_first 0 vdd phase_input{i} clock_middle_{name} INVx2_ASAP7_75t_R")
-        lines.append(f"Xclock_{name}_second 0 vdd clock_middle_{name} clock_{name} INVx2_ASAP7_75t_R")
-
-    lines.append("* data flops")
-    for i in range(4):
-        launch = [START + k * PERIOD - (PERIOD / 2 if i >= 2 else PERIOD) for k in range(cycles)]
-        changes = [t - PERIOD / 4 for t in launch]
-        nibble = [bits[4 * k + i] for k in range(cycles)]
-        clock = "clock_rise" if i >= 2 else "clock_fall"
-        lines.append(data_source(f"flop_input{i}", f"flop_input{i}", nibble, changes, vdd))
-        lines.append(f"Xflop{i} 0 vdd {clock} flop_input{i} d{i} DFFHQNx1_ASAP7_75t_R")
+             launch.smooth_source("power", "power", [(POWER_UP, vdd)], 0.0, POWER_UP / 2),
+             "Vbench vdd power 0", "Vdata vdd_data power 0", "Vstrobe vdd_strobe power 0",
+             "Ven en power 0", "Vodt odt 0 0", code_ties("pu", pu), code_ties("pd", pd),
+             "* phases", launch.phase_clocks(vdd, START, supply="vdd"),
+             "* launch", launch.mux_inputs(bits, timing, vdd, START + timing.phase_delay, supply="vdd")]
 
     lines.append("* data path")
     lines.append("Xmux_data vdd_data 0 d0 d1 d2 d3 ph0 ph1 ph2 ph3 din_data tx_mux4")
@@ -115,8 +86,8 @@ def transient_deck(corner, profile, codes, bits):
         lines.append(f"Xpod_{tag} vdd_strobe 0 {din} en odt pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad_{tag} tx_pod")
         lines.append(load("long" if profile == "long" else "launch", f"pad_{tag}", tag))
 
-    stop = START + cycles * PERIOD + PERIOD
-    lines += [".control", f"tran 1p {stop:.4e} 0 1p",
+    stop = START + CYCLES[profile] * PERIOD + PERIOD
+    lines += [".control", f"tran 1p {stop:.4e} 0 1p uic",
               "wrdata wave.data v(din_data) v(din_strobe) v(pad_data) v(pad_strobe) i(vdata) i(vstrobe)",
               "echo dunstrobe_run_complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -129,10 +100,10 @@ def sweep(corner, folder):
     return tables, extra
 
 
-def transient(corner, folder, profile, codes, bits):
+def transient(corner, folder, profile, codes, bits, timing):
     name = f"transient_{profile}"
     sub = Path(folder) / name
-    spice.run(transient_deck(corner, profile, codes, bits), sub, name)
+    spice.run(transient_deck(corner, profile, codes, bits[:4 * CYCLES[profile]], timing), sub, name)
     return spice.read_wrdata(sub / "wave.data", 6)
 
 
@@ -189,6 +160,7 @@ def main():
             figures[f"r{code}_{side}_ohm"] = table[code]
         for target in (60, 120, 240):
             figures[f"code_{target}_{side}"] = impedance.nearest_code(table, target)
+            figures[f"r_{target}_{side}_ohm"] = table[figures[f"code_{target}_{side}"]]
         near = figures[f"code_60_{side}"]
         figures[f"step_60_{side}_pct"] = impedance.step_percent(table, near if near < 63 else near - 1)
         figures[f"reversals_{side}"] = impedance.reversals(table)
@@ -198,13 +170,12 @@ def main():
     bits = [int(bit) for bit in prbs.prbs7(4 * max(CYCLES.values()))]
     runs = {"long": (figures["code_60_pullup"], figures["code_60_pulldown"]),
             "short": (figures["code_120_pullup"], figures["code_120_pulldown"])}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {profile: pool.submit(transient, corner, folder, profile, codes, bits)
-                for profile, codes in runs.items()}
-        waves = {profile: job.result() for profile, job in jobs.items()}
+    timing = launch.flop_timing(corner, folder / "flop")
+    waves = {profile: transient(corner, folder, profile, codes, bits, timing) for profile, codes in runs.items()}
     figures.update(long_figures(waves["long"], vdd, tables["pullup"][figures["code_60_pullup"]]))
     figures.update(short_figures(waves["short"], vdd, tables["pullup"][figures["code_120_pullup"]]))
 
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -6,7 +6,7 @@ Each DQ and the strobe are written by a 4:1 multiplexer, tx_mux4, that drives a 
 
 Input d_i passes to out while ph_i and ph_(i+3) are both high. That is the 125 ps window from the rising edge of ph_i to the rising edge of ph_(i+1), so the bits leave in the order d0, d1, d2, d3. Each window is a NAND3 of d_i, ph_i and ph_(i+3), and a NAND4 merges the four windows before two inverters drive out. The output is not inverted.
 
-The NAND4 pull-down is built as four stacks in parallel, each with the inputs in a rotated order, so every window sees the same stack position and the same delay. In each NAND3 the window-opening phase sits next to the output and the data input at the rail, because the data settle at least 125 ps before their window opens. A rising data edge is timed by a NAND3 stack at the rising edge of ph_(i+1), and a falling data edge by a NAND3 pull-up at the falling edge of ph_(i+3). The ratio of 7 stack fins to 3 pull-up fins sets the duty error to zero with the phases of the bench, which reach the mux through kit inverters. A phase distribution with other edge rates needs this ratio checked.
+The NAND4 pull-down is built as four stacks in parallel, each with the inputs in a rotated order, so every window sees the same stack position and the same delay. In each NAND3 the window-opening phase sits next to the output and the data input at the rail, because the data settle at least 125 ps before their window opens. A rising data edge is timed by a NAND3 stack at the rising edge of ph_(i+1), and a falling data edge by a NAND3 pull-up at the falling edge of ph_(i+3). The middle device of each NAND3 stack, 6 fins against the 3-fin pull-ups, sets the duty error to zero with four equally loaded phases that reach the mux through kit inverters. A phase distribution with other edge rates or unequal loads needs this size checked.
 
 | port | direction | function |
 |---|---|---|
@@ -17,7 +17,7 @@ The NAND4 pull-down is built as four stacks in parallel, each with the inputs in
 
 | group | devices | fins each | reason |
 |---|---|---|---|
-| window select, per window | 3 series NMOS, 3 parallel PMOS | 7 N, 3 P | zero duty error |
+| window select, per window | 3 series NMOS, 3 parallel PMOS | 7, 6 and 7 N from the output, 3 P | zero duty error |
 | merge | 4 PMOS, 16 NMOS in four rotated stacks | 3 P, 2 N | equal delay for every window |
 | output buffer | two inverters | 2 N 3 P, then 4 N 6 P | drives the tx_pod input well inside 25 ps |
 
@@ -63,7 +63,7 @@ tx_pod
 
 ## Measured figures
 
-The figures come from `python3 bench/driver.py --corner NAME` on the schematics with wires at 1, run once at each corner with ngspice-45. The bench is a testbench of both blocks together. Four kit DFFHQNx1 flops launch a PRBS7 into the data tx_mux4 as ser8to4 does, with d3 and d2 clocked on the rising edge and d1 and d0 on the falling edge of a ph0 copy. The phases come from pulse sources with 15 ps edges through 100 ohm and a kit INVx2 and INVx4 each. A second tx_mux4 at 1010 makes the strobe, whose complement driver takes its input through a kit INVx1.
+The figures come from `python3 bench/driver.py --corner NAME` on the schematics with wires at 1, run once at each corner with ngspice-45. The bench is a testbench of both blocks together. The launch stimulus of the write strobe path's datasheet section sends a PRBS7 into the data tx_mux4 as ser8to4 does, with d3 and d2 changing a kit flop's launch delay after ph0 rises and d1 and d0 after it falls, each through a kit INVx1. The phases come from smooth 20 ps sources through a kit INVx2 and INVx4 each and carry equal loads. The supplies rise from zero in the first 100 ps of each transient. A second tx_mux4 at 1010 makes the strobe, whose complement driver takes its input through a kit INVx1.
 
 The impedance is the large-signal ratio (rail - VDDQ/2) / I with the pad held at VDDQ/2 by a source, for every code from 1 to 63. The transients use the codes nearest 60 ohm on the long profile and nearest 120 ohm on the short profile. On the long profile each pad drives 200 fF, channel_strobe, 200 fF and 60 ohm to ground at the far end. On the short profile the data pad drives 200 fF, channel_short and an open 200 fF, and the strobe pads drive 200 fF in parallel with 50 ohm, the incident load of a 50 ohm line. Edges are 20 to 80 %. The mux edges span 0 V to VDD, the settling edge spans 0 V to VDD, and the pad and launch edges span 0 V to the launched level VDD x 50 / (50 + R), with R the pull-up impedance at the code used. Duty error is the mean width of one-UI high pulses less that of one-UI low pulses, at VDD/2 for the mux and at half the launched level for the pad, which is twice the deviation of either pulse from one UI. Energy is taken from the supplies of the blocks over 68 UI of PRBS7 and includes the termination current. It does not include the bench's flops and phase inverters, nor the delay line on the strobe.
 
@@ -81,26 +81,31 @@ The impedance is the large-signal ratio (rail - VDDQ/2) / I with the pad held at
 | pull-down code nearest 120 ohm | 16 | 20 | 13 |  |
 | pull-up code nearest 240 ohm | 8 | 10 | 6 |  |
 | pull-down code nearest 240 ohm | 8 | 10 | 7 |  |
+| pull-up at its code nearest 240 ohm (ohm) | 236.5 | 243.0 | 254.5 | 240 reachable at ff |
+| pull-down at its code nearest 240 ohm (ohm) | 237.7 | 235.6 | 223.8 | 240 reachable at ff |
 | pull-up step at the 60 ohm code (%) | 3.03 | 2.38 | 3.85 |  |
 | pull-down step at the 60 ohm code (%) | 3.03 | 2.50 | 3.70 |  |
 | codes whose impedance does not fall, both banks | 0 | 0 | 0 | 0 |
 | termination, en low, odt high, code 63 (ohm) | 30.2 | 37.4 | 24.9 |  |
 | pad leakage at high impedance (uA) | 0.0054 | 0.24 | 5.1e-05 |  |
 | mux edge, 20 to 80 % (ps) | 6.5 | 9.2 | 5.1 | 25 or less |
-| mux duty error, strobe (ps) | 0.77 | 1.48 | 0.22 | 3 or less |
-| mux duty error, data (ps) | 0.63 | 1.41 | 0.09 | 3 or less |
+| mux duty error, strobe (ps) | 0.28 | 0.37 | 0.30 | 3 or less |
+| mux duty error, data (ps) | 0.01 | 0.56 | 0.03 | 3 or less |
 | pad edge, long profile (ps) | 16.9 | 18.5 | 16.8 |  |
 | launch edge, short profile (ps) | 17.0 | 19.7 | 15.8 | 20 or less at ss |
-| settling edge, short profile (ps) | 168 | 171 | 170 |  |
-| pad duty error, short profile (ps) | 3.59 | 6.01 | 2.19 |  |
-| energy, data path (pJ/bit) | 0.259 | 0.233 | 0.283 |  |
-| energy, strobe mux and both drivers (pJ/UI) | 0.631 | 0.566 | 0.690 |  |
-| write energy, data plus one eighth of strobe (pJ/bit) | 0.338 | 0.304 | 0.370 | 0.39 at tt, limit 1.2 |
+| settling edge, short profile (ps) | 168 | 172 | 170 |  |
+| pad duty error, short profile (ps) | 4.08 | 7.88 | 2.12 |  |
+| energy, data path (pJ/bit) | 0.258 | 0.233 | 0.283 |  |
+| energy, strobe mux and both drivers (pJ/UI) | 0.626 | 0.562 | 0.685 |  |
+| write energy, data plus one eighth of strobe (pJ/bit) | 0.336 | 0.303 | 0.369 | 0.39 at tt, limit 1.2 |
+| CPU of the bench's simulations (s) | 93 | 107 | 87 |  |
 
 ## Limits and runs not made
 
 The short-profile launch edge is 19.7 ps at ss, inside the budget of 20 ps by less than half a picosecond, and about 10 ps of it is the pad's 200 fF behind the driver in parallel with the 50 ohm line. The settling edge of the short profile into channel_short is near 170 ps at every corner, because the driver at 120 ohm charges about 0.8 pF of pads and line. No driver can meet 20 ps on that measure, so the budget is read here as the launched edge.
 
-At the 120 ohm code the pad duty error grows to 6.01 ps at ss, with the high pulse the shorter. With fewer legs on, the pull-up PMOS works at a larger drain voltage than at its calibration point while the pull-down NMOS works near zero, so the rising pad edge is the slower. The pre-driver is balanced at the 60 ohm code, where the long profile's binding write eye is measured.
+At the 120 ohm code the pad duty error grows to 7.88 ps at ss, with the high pulse the shorter. With fewer legs on, the pull-up PMOS works at a larger drain voltage than at its calibration point while the pull-down NMOS works near zero, so the rising pad edge is the slower. The pre-driver is balanced at the 60 ohm code, where the long profile's binding write eye is measured. The mux's own duty error offset about 1.1 ps of it before tx_mux4 was retuned for equally loaded phases.
+
+At ff 240 ohm falls between codes 6 and 7 of each bank, and the nearest code is within 6.8 % of it.
 
 The bench was not run with wires at 2, under the mismatch run, on channel_long with its aggressors or in the lane. The strobe share of the energy leaves out the delay line.
