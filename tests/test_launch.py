@@ -140,3 +140,31 @@ def test_kit_flop_timing_at_tt(tmp_path):
     assert 35e-12 < timing.launch_fall < 60e-12
     assert 6e-12 < timing.driver_rise < 16e-12
     assert timing.flop_edge_rise < UI / 4
+
+
+@pytest.mark.spice
+def test_mux_inputs_follow_the_kit_flop_at_tt(tmp_path):
+    corner = Corner("tt", folder=tmp_path)
+    timing = launch.flop_timing(corner, tmp_path / "flop")
+    bits = [0, 0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0, 1, 1, 1, 1]
+    first = 1e-9
+    deck = "\n".join(["mux inputs", corner.preamble(), launch.kit.bench_cells(launch.CELLS),
+                      f"Vsupply vdd 0 {corner.vdd:g}", f"Vclock vdd_clock 0 {corner.vdd:g}",
+                      launch.phase_clocks(corner.vdd, first),
+                      launch.mux_inputs(bits, timing, corner.vdd, first + timing.phase_delay, supply="vdd_clock"),
+                      "Xmux vdd 0 d0 d1 d2 d3 ph0 ph1 ph2 ph3 out tx_mux4",
+                      ".tran 1p 3.5n 0 1p", ".control", "run", "wrdata mux.txt v(ph0) v(ph2) v(d0) v(d2)",
+                      "echo dunstrobe_run_complete", ".endc", ".end"]) + "\n"
+    spice.run(deck, tmp_path, "mux")
+    time, (ph0, ph2, d0, d2) = spice.read_wrdata(tmp_path / "mux.txt", 4)
+    half = corner.vdd / 2
+    ph0_up, _ = edges.crossings(time, ph0, half)
+    ph2_up, _ = edges.crossings(time, ph2, half)
+    d0_up, d0_down = edges.crossings(time, d0, half)
+    d2_up, d2_down = edges.crossings(time, d2, half)
+    # nibble 1 sets every input and nibble 2 clears it; d1 and d0 launch on ph2's rising edge, as ph0 falls
+    rise = first + timing.phase_delay + NIBBLE
+    assert d2_up[0] == pytest.approx(ph0_up[np.argmin(abs(ph0_up - rise))] + timing.launch_rise, abs=1e-12)
+    assert d2_down[0] == pytest.approx(ph0_up[np.argmin(abs(ph0_up - rise - NIBBLE))] + timing.launch_fall, abs=1e-12)
+    assert d0_up[0] == pytest.approx(ph2_up[np.argmin(abs(ph2_up - rise + NIBBLE / 2))] + timing.launch_rise,
+                                     abs=1e-12)
