@@ -196,8 +196,8 @@ def nibble_edges(bits, timing, vdd, first_edge):
     UI n = 4m + i is d_i of nibble m, sent in the window that opens on ph_i's
     rising edge, with ph0 rising at first_edge + m * NIBBLE. As ser8to4
     launches, d3 and d2 change a launch delay after ph0 rises at the start of
-    their nibble and d1 and d0 a launch delay after ph0 falls half a nibble
-    earlier. The driver inverts, so each source carries the inverse bit and
+    their nibble and d1 and d0 a launch delay after ph2 rises half a nibble
+    earlier, the instant ph0 falls, since their flops take ph2 as clock. The driver inverts, so each source carries the inverse bit and
     its edge leads the output by the driver's delay."""
     if any(bit not in (0, 1) for bit in bits):
         raise LaunchError("bits must be 0 or 1")

@@ -33,7 +33,7 @@ Benches make the mux inputs with dunstrobe/launch.py instead of kit flip-flops. 
 
 A short deck at the run's corner gives the timing. It clocks the kit's DFFHQNx1 as ser8to4 launches, from the clock source through its own kit INVx2 and INVx4, next to a phase made by the same two inverters. The flop's output and a kit INVx1 driven by a smooth source each load a real tx_mux4 data pin. The launch delay runs from the phase's midpoint crossing to the flop output's.
 
-The writer then gives each mux input a smooth source through one kit INVx1 with one wire load. d3 and d2 change a launch delay after ph0 rises and d1 and d0 a launch delay after ph0 falls, each source edge leading by the inverter's own delay. Nothing in the stimulus hangs on a phase, so the four phases carry equal loads.
+The writer then gives each mux input a smooth source through one kit INVx1 with one wire load. d3 and d2 change a launch delay after ph0 rises and d1 and d0 a launch delay after ph2 rises, which is ph0's falling edge, each source edge leading by the inverter's own delay. A test at tt places every input within 1 ps of that instant. Nothing in the stimulus hangs on a phase, so the four phases carry equal loads.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
