@@ -23,6 +23,10 @@ PAD = 200e-15
 AGGRESSOR_SEEDS = (0x35, 0x4B)
 DQS = 8
 BURST = 16
+# a burst's two preamble edges reach bits 0 and 1, so a read may sample up to two UI late
+READ_SLIPS = (0, 2)
+# the logic's write offset sends a DQ's bits up to three UI later
+WRITE_OFFSETS = (0, 3)
 BLOCK_FIGURES = ("vdd", "edge_ps", "launch_ps", "strobe_launch_ps", "receive_delay_ps", "receive_gain",
                  "receive_pole_ghz", "strobe_receive_ps", "phase0_ps", "phase1_ps", "phase2_ps",
                  "phase3_ps", "slicer_trim_mv", "slicer_offset_sigma_mv", "chain_offset_sigma_mv",
@@ -518,6 +522,7 @@ def train_write(lane, wave, sent, effort):
     for _ in range(2):
         stored, expected, offset = write_decisions(lane, wave, sent, all_codes, lane.dram_vref())
         wrong = np.count_nonzero(stored != expected, axis=1)
+        wrong = np.where((offset >= WRITE_OFFSETS[0]) & (offset <= WRITE_OFFSETS[1]), wrong, sent.size)
         effort.writes += DELAY_CODES // 4 + 16
         codes.tx_delay = centre(wrong == 0, wrong, effort, f"{lane.profile} transmit delay")
         codes.write_offset = int(offset[codes.tx_delay])
@@ -554,25 +559,30 @@ def read_decisions(lane, wave, sent, delay_codes, vref, offset_mv=0.0, jitter=No
 
 
 def train_read(lane, wave, sent, offsets_mv, effort):
+    """Receive delay on all eight DQs, then each DQ's read VREF, twice, because
+    the first sweep runs at the VREF estimated from the read levels."""
     codes = lane.codes
     all_codes = np.arange(DELAY_CODES)
-    wrong = np.zeros(DELAY_CODES, dtype=int)
-    for dq, offset in enumerate(offsets_mv):
-        vref = lane.vdd * (0.10 + 0.01 * codes.vref_read[dq])
-        decided, expected, slip = read_decisions(lane, wave, sent, all_codes, vref, offset)
-        wrong += np.count_nonzero(decided != expected, axis=1)
-    effort.reads += DELAY_CODES // 4 + 16
-    codes.rx_delay = centre(wrong == 0, wrong, effort, f"{lane.profile} receive delay")
-    for dq, offset in enumerate(offsets_mv):
-        wrong = []
-        for code in range(CODES):
-            decided, expected, slip = read_decisions(lane, wave, sent, [codes.rx_delay],
-                                                     lane.vdd * (0.10 + 0.01 * code), offset)
-            wrong.append(int(np.count_nonzero(decided != expected)))
-        wrong = np.array(wrong)
-        codes.vref_read[dq] = centre(wrong == 0, wrong, effort, f"{lane.profile} read VREF of DQ {dq}")
-        codes.bit_slip[dq] = int(slip[0]) % 8
-    effort.reads += CODES
+    for attempt in range(2):
+        wrong = np.zeros(DELAY_CODES, dtype=int)
+        for dq, offset in enumerate(offsets_mv):
+            vref = lane.vdd * (0.10 + 0.01 * codes.vref_read[dq])
+            decided, expected, slip = read_decisions(lane, wave, sent, all_codes, vref, offset)
+            wrong += np.where((slip >= READ_SLIPS[0]) & (slip <= READ_SLIPS[1]),
+                              np.count_nonzero(decided != expected, axis=1), sent.size)
+        effort.reads += DELAY_CODES // 4 + 16
+        quiet = Effort() if attempt == 0 else effort
+        codes.rx_delay = centre(wrong == 0, wrong, quiet, f"{lane.profile} receive delay")
+        for dq, offset in enumerate(offsets_mv):
+            wrong = []
+            for code in range(CODES):
+                decided, expected, slip = read_decisions(lane, wave, sent, [codes.rx_delay],
+                                                         lane.vdd * (0.10 + 0.01 * code), offset)
+                wrong.append(int(np.count_nonzero(decided != expected)))
+            wrong = np.array(wrong)
+            codes.vref_read[dq] = centre(wrong == 0, wrong, quiet, f"{lane.profile} read VREF of DQ {dq}")
+            codes.bit_slip[dq] = int(slip[0]) % 8
+        effort.reads += CODES
     return codes
 
 

@@ -11,7 +11,7 @@ Bench model writes its tables into F/model/tables. The typical set, from the tt 
 | file | contents | source |
 |---|---|---|
 | driver_iv.txt | current into the pad of each of the six pull-up and six pull-down legs, pad from -0.2 to 0.95 V in 5 mV steps | bench/model_driver.sp, one DC sweep a leg, the banks' idle leakage taken out |
-| blocks.txt | scalar block figures, `name value` a line | bench/model_launch.sp and the receive figures listed under Limitations |
+| blocks.txt | scalar block figures, `name value` a line | bench/model_launch.sp, bench/model_receive.sp and the figures listed under Limitations |
 | dcdl.txt | delay of each of the 512 codes, ps | bench/model_dcdl.sp at six codes |
 | vref_dac.txt, cal_dac.txt | output of each of the 64 codes, V (cal_dac as output less its reference) | bench/model_dac.sp at five codes, straight-line fit |
 | steps_long.txt | step responses of the long profile, 1 ps a row, 4096 rows | budget/link_budget.py --steps |
@@ -27,6 +27,7 @@ The driver's banks are measured a leg at a time, so the I-V at any code is the s
 | model_launch.sp | tx_mux4 and tx_pod at the calibrated codes into 50 ohm | four 2 GHz phases as tanh of a sine through kit INVx2 and INVx4, mux inputs 1000 | launch_ps from the phase edge to the pad's mid-swing, pad edge from 20 to 80 % |
 | model_dcdl.sp | dcdl with a kit INVx2 at its input and its output loaded as in bench dcdl | one rising and one falling edge after the supply ramp | delay of codes (0,0), (0,15), (1,0), (16,0), (31,0) and (31,15), mean of rising and falling edges |
 | model_dac.sp | vref_dac and cal_dac | codes 0, 16, 32, 48 and 63 | vref_dac.txt, cal_dac.txt |
+| model_receive.sp | rx_preamp and rx_gain loaded with four rx_slicers (clock low, trim 16), 20 uA bench references | pad and VREF at 0.2 V, AC on the pad, then .noise at the chain's differential output | receive_gain (low-frequency gain), receive_pole_ghz (3 dB frequency), noise_mv |
 
 The decks are plain ngspice decks that include corner.spice (the corner's header and leaf cells), cells.spice (kit cells) and codes.spice (the launch deck's driver codes) from the run folder, and each can be run there with `ngspice -b`. The driver's edge is given to the link budget as a linear ramp of the 20 to 80 % time over 0.6.
 
@@ -50,15 +51,15 @@ The read path at the controller pad is the DRAM's 40 ohm, 30 ps driver through t
 
 ## Training
 
-dunstrobe_ctrl holds only its port list in this landing, so bench model trains with a sequence in dunstrobe/model.py that follows the architecture's train_seq and says so in its output. Calibration picks the pull-up code nearest 60 ohm at VDDQ/2, and the pull-down code nearest the trimmed pull-up, each the nearer of k and k+1 as the rounding SAR ends. The short profile takes both codes halved and rounded, and odt_code is the long pull-down code. The slicer nulls set each trim to cancel the slicer's offset. Read training sweeps all 512 receive codes on PRBS7 from the DRAM, takes the middle of the widest window that passes on all eight DQs, then sweeps each DQ's read VREF at that code and takes the middle of its passing range. Write training sweeps the 512 transmit codes with the framing offset that each code needs, takes the middle of the widest passing window, then sweeps the DRAM VREF, and repeats both once at the new VREF.
+Bench model trains twice. The logic itself, dunstrobe_ctrl with the rest of rtl/, runs on the SystemVerilog model in model/ctrl_harness.sv: a reset, the read latency register at 4, a train pulse with 15 votes on the selected profile, then 64 reads of the DRAM's own PRBS7 against the logic's checker. Its figures are printed as logic_long_* and logic_short_*, and training_us is the long profile's time from the train pulse to done. In this landing the logic does not finish write training on the model, for the reason given in the note on read framing (doc/notes/model-logic-read-framing.md), so bench model also trains with its own sequence in dunstrobe/model.py, which follows the architecture's train_seq. Its codes are the ones that train() returns and that the error-rate estimate uses.
 
-training_us counts the sequence's bursts with a write burst (write and read back) at 24 ns and a read burst at 12 ns, a sweep at a quarter of the codes plus 16, calibration at 3 phases of 7 decisions of 15 votes at 1 ns, and slicer nulls at 4 slicer phases of 6 decisions of 15 votes. It is the model's count, not a run of the logic.
+In that sequence, calibration picks the pull-up code nearest 60 ohm at VDDQ/2 and the pull-down code nearest the trimmed pull-up, each the nearer of k and k+1 as the rounding SAR ends. The short profile takes both codes halved and rounded, and odt_code is the long pull-down code. The slicer nulls set each trim to cancel the slicer's offset. Read training sweeps all 512 receive codes on PRBS7 from the DRAM, takes the middle of the widest window that passes on all eight DQs, then sweeps each DQ's read VREF at that code and takes the middle of its passing range. Write training sweeps the 512 transmit codes with the framing offset that each code needs, takes the middle of the widest passing window, then sweeps the DRAM VREF, and repeats both once at the new VREF. A sweep with no passing code takes the code with fewest wrong bits and counts a training failure. sequence_training_us counts the sequence's bursts with a write burst (write and read back) at 24 ns and a read burst at 12 ns, a sweep at a quarter of the codes plus 16, calibration at 3 phases of 7 decisions of 15 votes at 1 ns, and slicer nulls at 4 slicer phases of 6 decisions of 15 votes.
 
-The SystemVerilog harness (model/harness.sv) then runs calibration and slicer nulls on the SystemVerilog model by its own successive approximation, with one vote a step, and writes and reads eight bursts of 16 PRBS7 bits on eight DQs with the codes trained in Python. Its errors and bits are added to the model's rows.
+The SystemVerilog harness (model/harness.sv) then runs calibration and slicer nulls on the SystemVerilog model by its own successive approximation, with one vote a step, and writes and reads eight bursts of 16 PRBS7 bits on eight DQs with the sequence's codes. errors and bits add the sequence's estimate, the harness's bursts and the logic's reads.
 
 ## Error-rate estimate
 
-Each profile writes and reads 8192 bits of PRBS7 on each of eight DQs after training, 262,144 bits in all, with the aggressor seeds moved by one for each DQ. Each decision adds Gaussian noise of noise_mv rms at the sampler input (DRAM and slicer alike, input-referred) and Gaussian jitter of jitter_ps rms on the sampling instant. Both are stated values, 1 mV and 1 ps, not yet from .noise runs. The bathtub width is the span of sampling phases over which the mean error rate of the PRBS7 period, from the settled intersymbol interference with the same noise and with the jitter taken through each bit's slope, stays below 1e-12. All figures are estimates from the model.
+Each profile writes and reads 8192 bits of PRBS7 on each of eight DQs after training, 262,144 bits in all, with the aggressor seeds moved by one for each DQ. Each decision adds Gaussian noise of noise_mv rms, referred to the pad, and Gaussian jitter of jitter_ps rms on the sampling instant. noise_mv is the receive chain's output noise from the .noise run of model_receive.sp, integrated from 0.1 to 20 GHz, over its low-frequency gain, and the DRAM's sampler is given the same noise. The jitter is a stated 1 ps rms. The bathtub width is the span of sampling phases over which the mean error rate of the PRBS7 period, from the settled intersymbol interference with the same noise and with the jitter taken through each bit's slope, stays below 1e-12. All figures are estimates from the model.
 
 ## SystemVerilog model
 
@@ -102,4 +103,4 @@ RESULTS
 
 ## Limitations
 
-The receive-side figures are not yet measured by bench model. It takes them from the datasheet tables of bench receiver and bench slicer at the same process corner: receive_delay_ps (88, 88 and 78 ps at tt, ss and ff), receive_gain (10.2, 7.03, 11.5), receive_pole_ghz (4.82, 4.10, 5.44) and slicer_trim_mv (2.86, 2.65, 3.35). The strobe's receive path to the divider's phases (strobe_receive_ps, 140 ps), the phase errors (0), the slicer offset sigma (8 mV), the chain offset sigma (10 mV), the comparator residual (-1.38 mV), the noise (1 mV rms) and the jitter (1 ps rms) are stated values. The divider phases, the receive chain and the slicers therefore do not follow wire load or the crossed corners in the model. The SystemVerilog model has no aggressors, uses one step table for every pull-up code, and has no noise. The strobe launch is taken equal to the DQ launch, so the strobe's own complement path and duty error are not in the model.
+Two receive-side figures are not yet measured by bench model and come from the datasheet tables of bench receiver and bench slicer at the same process corner: receive_delay_ps (88, 88 and 78 ps at tt, ss and ff) and slicer_trim_mv (2.86, 2.65, 3.35). The strobe's receive path to the divider's phases (strobe_receive_ps, 140 ps), the phase errors (0), the slicer offset sigma (8 mV), the chain offset sigma (10 mV), the comparator residual (-1.38 mV) and the jitter (1 ps rms) are stated values. These do not follow wire load or the crossed corners in the model. The SystemVerilog model has no aggressors, uses one step table for every pull-up code, and has no noise. The strobe launch is taken equal to the DQ launch, so the strobe's own complement path and duty error are not in the model.
