@@ -61,7 +61,7 @@ module dunstrobe_ctrl
   // registers
   logic profile, errors_clear, host_command_valid, host_vref_load, trained, seed_load;
   logic [5:0] profile_pu_code;
-  logic [3:0] votes, read_latency, write_latency, gate_delay_reg;
+  logic [3:0] votes, read_latency_reg, write_latency, gate_delay_reg;
   logic [6:0] seed;
   logic [1:0] host_command;
   logic [DQS-1:0][3:0][4:0] trim_reg;
@@ -70,6 +70,7 @@ module dunstrobe_ctrl
   logic [8:0] tx_delay_reg, rx_delay_reg;
   logic [DQS-1:0][5:0] vref_reg;
   logic [DQS-1:0][2:0] bit_slip_reg;
+  logic [DQS-1:0][1:0] write_offset_reg, train_write_offset;
   logic [31:0] register_data;
 
   logic train_write;
@@ -101,7 +102,6 @@ module dunstrobe_ctrl
     .trim_value(trim_result),
     .profile,
     .votes,
-    .read_latency,
     .write_latency,
     .seed,
     .errors_clear,
@@ -119,9 +119,11 @@ module dunstrobe_ctrl
     .tx_delay(tx_delay_reg),
     .rx_delay(rx_delay_reg),
     .gate_delay(gate_delay_reg),
+    .read_latency(read_latency_reg),
     .dram_vref,
     .vref_read(vref_reg),
-    .bit_slip(bit_slip_reg)
+    .bit_slip(bit_slip_reg),
+    .write_offset(write_offset_reg)
   );
 
   always_ff @(posedge clk_word or negedge rst_n) begin
@@ -135,7 +137,7 @@ module dunstrobe_ctrl
   logic train_command_valid, train_vref_write, pattern_load, pattern_advance, train_word_valid;
   logic [1:0] train_command;
   logic [8:0] train_tx_delay, train_rx_delay;
-  logic [3:0] train_gate_delay;
+  logic [3:0] train_gate_delay, train_read_latency, read_latency;
   logic [DQS-1:0][5:0] train_vref;
 
   cal_engine #(.DQS(DQS)) engine (
@@ -172,11 +174,11 @@ module dunstrobe_ctrl
     .seed,
     .seed_load,
     .host_pattern_read(host_command_valid && host_command == 2'd3 && !busy),
-    .read_latency,
     .write_latency,
     .tx_now(tx_delay_reg),
     .rx_now(rx_delay_reg),
     .gate_now(gate_delay_reg),
+    .latency_now(read_latency_reg),
     .vref_now(vref_reg),
     .busy,
     .done,
@@ -193,7 +195,9 @@ module dunstrobe_ctrl
     .tx_delay(train_tx_delay),
     .rx_delay(train_rx_delay),
     .gate_delay(train_gate_delay),
+    .read_latency(train_read_latency),
     .vref(train_vref),
+    .write_offset(train_write_offset),
     .command_valid(train_command_valid),
     .command(train_command),
     .dram_vref_write(train_vref_write),
@@ -211,6 +215,7 @@ module dunstrobe_ctrl
   assign rx_delay = busy ? train_rx_delay : rx_delay_reg;
   assign vref_read = busy ? train_vref : vref_reg;
   assign gate_delay_now = busy ? train_gate_delay : gate_delay_reg;
+  assign read_latency = busy ? train_read_latency : read_latency_reg;
   assign slicer_trim = select_slicers ? trim_trial : trim_reg;
   assign rx_short = select_slicers;
   assign loopback = select_slicers;
@@ -230,19 +235,30 @@ module dunstrobe_ctrl
 
   // transmit words
   // The strobe carries 1, 0, 1, 0 in the order of its UIs, so its first crossing opens bit 0.
+  // A DQ's write offset sends its bits that many UIs after the strobe's framing.
   logic transmit, transmit_previous;
-  logic [DQS-1:0][7:0] transmit_word;
+  logic [DQS-1:0][7:0] transmit_word, transmit_last, offset_word;
+  logic [DQS-1:0][1:0] write_offset_now;
 
   assign transmit = busy ? train_word_valid : write_valid;
+  assign write_offset_now = busy ? train_write_offset : write_offset_reg;
 
   for (genvar d = 0; d < DQS; d++) begin : transmit_lanes
     assign transmit_word[d] = !transmit ? 8'd0 : busy ? pattern[d] : write_word[d];
+    assign offset_word[d] = 8'({transmit_word[d], transmit_last[d]} >> (4'd8 - {2'd0, write_offset_now[d]}));
+
+    always_ff @(posedge clk_word or negedge rst_n) begin
+      if (!rst_n)
+        transmit_last[d] <= 8'd0;
+      else
+        transmit_last[d] <= transmit_word[d];
+    end
 
     ser8to4 serialiser (
       .clk_word,
       .clk_q,
       .rst_n,
-      .word(transmit_word[d]),
+      .word(offset_word[d]),
       .nibble(dq_nibble[d])
     );
   end

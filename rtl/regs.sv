@@ -24,7 +24,6 @@ module regs
 
   output logic                     profile,
   output logic [3:0]               votes,
-  output logic [3:0]               read_latency,
   output logic [3:0]               write_latency,
   output logic [6:0]               seed,
   output logic                     errors_clear,
@@ -43,9 +42,11 @@ module regs
   output logic [8:0]               tx_delay,
   output logic [8:0]               rx_delay,
   output logic [3:0]               gate_delay,
+  output logic [3:0]               read_latency,
   output logic [5:0]               dram_vref,
   output logic [DQS-1:0][5:0]      vref_read,
-  output logic [DQS-1:0][2:0]      bit_slip
+  output logic [DQS-1:0][2:0]      bit_slip,
+  output logic [DQS-1:0][1:0]      write_offset
 );
 
   logic [5:0] pu_store [2];
@@ -55,9 +56,11 @@ module regs
   logic [8:0] tx_store [2];
   logic [8:0] rx_store [2];
   logic [3:0] gate_store [2];
+  logic [3:0] latency_store [2];
   logic [5:0] dram_vref_store [2];
   logic [5:0] vref_store [2][DQS];
   logic [2:0] slip_store [2][DQS];
+  logic [1:0] offset_store [2][DQS];
   logic [8:0] left_store [2][DQS];
   logic [8:0] right_store [2][DQS];
   logic [5:0] low_store [2][DQS];
@@ -90,11 +93,13 @@ module regs
   assign tx_delay = tx_store[profile];
   assign rx_delay = rx_store[profile];
   assign gate_delay = gate_store[profile];
+  assign read_latency = latency_store[profile];
   assign dram_vref = dram_vref_store[profile];
 
   for (genvar d = 0; d < DQS; d++) begin : lanes
     assign vref_read[d] = vref_store[profile][d];
     assign bit_slip[d] = slip_store[profile][d];
+    assign write_offset[d] = offset_store[profile][d];
     assign trim[d] = trim_store[d];
   end
 
@@ -103,7 +108,6 @@ module regs
     if (!rst_n) begin
       profile <= 1'b0;
       votes <= 4'd15;
-      read_latency <= 4'd0;
       write_latency <= 4'd0;
       seed <= 7'h7f;
       errors_clear <= 1'b0;
@@ -120,10 +124,12 @@ module regs
         tx_store[p] <= 9'd0;
         rx_store[p] <= 9'd0;
         gate_store[p] <= 4'd0;
+        latency_store[p] <= 4'd0;
         dram_vref_store[p] <= (p == 0) ? 6'd15 : 6'd30;
         for (int d = 0; d < DQS; d++) begin
           vref_store[p][d] <= 6'd20;
           slip_store[p][d] <= 3'd0;
+          offset_store[p][d] <= 2'd0;
           left_store[p][d] <= 9'd0;
           right_store[p][d] <= 9'd0;
           low_store[p][d] <= 6'd0;
@@ -156,10 +162,7 @@ module regs
             command <= write_data[1:0];
             dram_vref_load <= write_data[8];
           end
-          LATENCY: begin
-            read_latency <= write_data[3:0];
-            write_latency <= write_data[7:4];
-          end
+          LATENCY: write_latency <= write_data[7:4];
           PATTERN: begin
             seed <= write_data[6:0];
             seed_load <= 1'b1;
@@ -177,7 +180,10 @@ module regs
           end
           TX_DELAY: tx_store[side] <= write_data[8:0];
           RX_DELAY: rx_store[side] <= write_data[8:0];
-          GATE_DELAY: gate_store[side] <= write_data[3:0];
+          GATE_DELAY: begin
+            gate_store[side] <= write_data[3:0];
+            latency_store[side] <= write_data[11:8];
+          end
           MODE: begin
             odt_read_store[side] <= write_data[0];
             odt_write_store[side] <= write_data[1];
@@ -190,6 +196,7 @@ module regs
             LANE: begin
               vref_store[side][lane] <= write_data[5:0];
               slip_store[side][lane] <= write_data[10:8];
+              offset_store[side][lane] <= write_data[13:12];
             end
             DELAY_EDGES: begin
               left_store[side][lane] <= write_data[8:0];
@@ -217,7 +224,7 @@ module regs
       STATUS: read_data = {28'd0, overflow, trained, done, busy};
       FAIL: read_data = {24'd0, fail};
       CALIBRATION: read_data = {26'd0, null_code};
-      LATENCY: read_data = {24'd0, write_latency, read_latency};
+      LATENCY: read_data = {24'd0, write_latency, 4'd0};
       PATTERN: read_data = {25'd0, seed};
       ERRORS: read_data = {16'd0, errors};
       default: ;
@@ -228,14 +235,15 @@ module regs
       CODES: read_data = {10'd0, odt_store[side], 2'd0, pd_store[side], 2'd0, pu_store[side]};
       TX_DELAY: read_data = {23'd0, tx_store[side]};
       RX_DELAY: read_data = {23'd0, rx_store[side]};
-      GATE_DELAY: read_data = {28'd0, gate_store[side]};
+      GATE_DELAY: read_data = {20'd0, latency_store[side], 4'd0, gate_store[side]};
       MODE: read_data = {29'd0, trained_store[side], odt_write_store[side], odt_read_store[side]};
       DRAM_VREF: read_data = {26'd0, dram_vref_store[side]};
       default: ;
     endcase
     if (lane_valid)
       case (group)
-        LANE: read_data = {21'd0, slip_store[side][lane], 2'd0, vref_store[side][lane]};
+        LANE: read_data = {18'd0, offset_store[side][lane], 1'b0, slip_store[side][lane], 2'd0,
+                           vref_store[side][lane]};
         DELAY_EDGES: read_data = {7'd0, right_store[side][lane], 7'd0, left_store[side][lane]};
         VREF_EDGES: read_data = {18'd0, high_store[side][lane], 2'd0, low_store[side][lane]};
         WRITE_EDGES: read_data = {7'd0, write_right_store[side][lane], 7'd0, write_left_store[side][lane]};

@@ -7,7 +7,8 @@ module train_seq
   parameter int DELAY_STEP = 4,
   parameter int WINDOW = 24,
   parameter int WRITE_GAP = 8,
-  parameter int CAL_TIMEOUT = 16384
+  parameter int CAL_TIMEOUT = 16384,
+  parameter int VREF_BURSTS = 4
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
@@ -16,11 +17,11 @@ module train_seq
   input  logic [6:0]           seed,
   input  logic                 seed_load,
   input  logic                 host_pattern_read,
-  input  logic [3:0]           read_latency,
   input  logic [3:0]           write_latency,
   input  logic [8:0]           tx_now,
   input  logic [8:0]           rx_now,
   input  logic [3:0]           gate_now,
+  input  logic [3:0]           latency_now,
   input  logic [DQS-1:0][5:0]  vref_now,
   output logic                 busy,
   output logic                 done,
@@ -40,7 +41,9 @@ module train_seq
   output logic [8:0]           tx_delay,
   output logic [8:0]           rx_delay,
   output logic [3:0]           gate_delay,
+  output logic [3:0]           read_latency,
   output logic [DQS-1:0][5:0]  vref,
+  output logic [DQS-1:0][1:0]  write_offset,
 
   output logic                 command_valid,
   output logic [1:0]           command,
@@ -66,8 +69,8 @@ module train_seq
   localparam int TRANSFER_CYCLES = 2 * 16 + 2 + WRITE_GAP + WINDOW + 4;
   localparam int SWEEP_LIMIT = (512 / DELAY_STEP + 2) * TRANSFER_CYCLES;
   localparam int WALK_LIMIT = (512 / DELAY_STEP + 2) * TRANSFER_CYCLES;
-  localparam int VREF_LIMIT = 66 * TRANSFER_CYCLES;
-  localparam int GATE_LIMIT = 10 * TRANSFER_CYCLES;
+  localparam int VREF_LIMIT = 66 * VREF_BURSTS * TRANSFER_CYCLES;
+  localparam int GATE_LIMIT = 66 * (TRANSFER_CYCLES + 16);
   localparam int STORE_LIMIT = 4 * DQS + 8;
 
   state_t state;
@@ -192,26 +195,29 @@ module train_seq
 
   // The burst matches when the received bits equal the pattern moved by a shift of -4 to 7 bits,
   // over the bits that both hold. A shift s puts the pattern's first bit at received bit s, and the
-  // smallest shift that matches is kept.
+  // smallest shift that matches is kept. A read back of the DRAM's FIFO holds the burst only from
+  // the read's own shift on, so the bits ahead of it are left out.
   logic [15:0] expected;
   logic [DQS-1:0] matched;
+  logic signed [3:0] read_slip [DQS];
   logic signed [3:0] slip [DQS];
 
   assign expected = launch_write ? prbs_burst(seed) : read_expected;
 
   always_comb begin
     for (int d = 0; d < DQS; d++) begin
-      logic [15:0] received;
+      logic [15:0] received, held;
       received = {second_word[d], first_word[d]};
+      held = (launch_write && read_slip[d] > 0) ? 16'hffff << read_slip[d] : 16'hffff;
       matched[d] = 1'b0;
       slip[d] = 4'sd0;
       for (int s = 4; s >= 1; s--)
-        if (words_seen >= 2'd2 && ((received ^ (expected >> s)) & (16'hffff >> s)) == 16'd0) begin
+        if (words_seen >= 2'd2 && ((received ^ (expected >> s)) & (16'hffff >> s) & held) == 16'd0) begin
           matched[d] = 1'b1;
           slip[d] = 4'(-s);
         end
       for (int s = 7; s >= 0; s--)
-        if (words_seen >= 2'd2 && (((received >> s) ^ expected) & (16'hffff >> s)) == 16'd0) begin
+        if (words_seen >= 2'd2 && ((received ^ (expected << s)) & (16'hffff << s) & held) == 16'd0) begin
           matched[d] = 1'b1;
           slip[d] = 4'(s);
         end
@@ -225,16 +231,17 @@ module train_seq
   logic [8:0] run_start, run_end, best_start, best_end, center;
   logic signed [3:0] run_slip [DQS];
   logic signed [3:0] best_slip [DQS];
-  logic signed [3:0] read_slip [DQS];
   logic [8:0] left_edge [DQS];
   logic [8:0] right_edge [DQS];
   logic [5:0] vref_low [DQS];
   logic [5:0] vref_high [DQS];
   logic [5:0] vref_start [DQS];
-  logic [3:0] gate_last;
+  logic [6:0] gate_position, gate_last;
   logic gate_found;
   logic [5:0] store_index;
   logic in_flight;
+  logic [2:0] bursts_left;
+  logic [DQS-1:0] step_ok;
 
   logic [8:0] midpoint;
   logic [DQS-1:0] same_slip, lane_pass, sweep_pass;
@@ -242,13 +249,17 @@ module train_seq
   assign midpoint = 9'(({1'b0, best_start} + {1'b0, best_end}) >> 1);
   logic all_pass;
 
-  // A read must hold the pattern's first bit, so its shift is 0 or more. A write must have been
-  // taken by the DRAM from its first bit, so it reads back at the shift of the read.
+  // A read must sample the pattern's first bit on rph0 at shift 0: at any later shift the burst's
+  // last bits fall after the strobe's last edge and never leave des4to8. A write read back at a
+  // shift up to three below the read's was taken by the DRAM that many bits late, which a DQ's
+  // write offset puts right by sending its bits as many UIs later.
   always_comb begin
     for (int d = 0; d < DQS; d++) begin
+      logic signed [4:0] lateness;
+      lateness = 5'(read_slip[d]) - 5'(slip[d]);
       same_slip[d] = (slip[d] == run_slip[d]);
       lane_pass[d] = matched[d] && (slip[d] == best_slip[d]);
-      sweep_pass[d] = matched[d] && ((state == WRITE_SWEEP) ? (slip[d] == read_slip[d]) : (slip[d] >= 0));
+      sweep_pass[d] = matched[d] && ((state == WRITE_SWEEP) ? (lateness >= 0 && lateness <= 3) : (slip[d] == 0));
     end
     all_pass = &sweep_pass;
   end
@@ -322,14 +333,19 @@ module train_seq
       best_start <= 9'd0;
       best_end <= 9'd0;
       center <= 9'd0;
-      gate_last <= 4'd0;
+      gate_position <= 7'd0;
+      gate_last <= 7'd0;
       gate_found <= 1'b0;
       store_index <= 6'd0;
+      bursts_left <= 3'd0;
+      step_ok <= '0;
       tx_delay <= 9'd0;
       rx_delay <= 9'd0;
       gate_delay <= 4'd0;
+      read_latency <= 4'd0;
       for (int d = 0; d < DQS; d++) begin
         vref[d] <= 6'd0;
+        write_offset[d] <= 2'd0;
         run_slip[d] <= 4'sd0;
         best_slip[d] <= 4'sd0;
         read_slip[d] <= 4'sd0;
@@ -366,9 +382,11 @@ module train_seq
               tx_delay <= tx_now;
               rx_delay <= rx_now;
               gate_delay <= gate_now;
+              read_latency <= latency_now;
               for (int d = 0; d < DQS; d++) begin
                 vref[d] <= vref_now[d];
                 vref_start[d] <= vref_now[d];
+                write_offset[d] <= 2'd0;
               end
               dram_vref_write <= 1'b1;
               enter(CAL_START);
@@ -405,14 +423,19 @@ module train_seq
               reg_address <= CODES | SHORT;
               reg_data <= {10'd0, cal_pd, 2'd0, 6'((cal_pd + 6'd1) >> 1), 2'd0, 6'((cal_pu + 6'd1) >> 1)};
               gate_found <= 1'b0;
+              gate_position <= 7'd0;
               gate_delay <= 4'd0;
+              read_latency <= 4'd0;
               enter(GATE_SWEEP);
             end
           end
 
-          // read gate: the last opening that still sees the whole burst, less one clk_q edge
+          // read gate over read latency and UI: the last opening that still sees the whole burst,
+          // less one clk_q edge
           GATE_SWEEP: begin
             if (!in_flight) begin
+              read_latency <= gate_position[6:3];
+              gate_delay <= {1'b0, gate_position[2:0]};
               launch <= 1'b1;
               launch_write <= 1'b0;
               in_flight <= 1'b1;
@@ -420,17 +443,18 @@ module train_seq
               in_flight <= 1'b0;
               if (words_seen >= 2'd2) begin
                 gate_found <= 1'b1;
-                gate_last <= gate_delay;
+                gate_last <= gate_position;
               end
-              if (gate_delay == 4'd14) begin
-                if (words_seen >= 2'd2 || !gate_found || gate_last == 4'd0) begin
+              if (gate_position == 7'd126) begin
+                if (words_seen >= 2'd2 || !gate_found || gate_last == 7'd0) begin
                   stop(FAIL_GATE);
                 end else begin
-                  gate_delay <= gate_last - 4'd2;
+                  read_latency <= 4'((gate_last - 7'd2) >> 3);
+                  gate_delay <= {1'b0, 3'(gate_last - 7'd2)};
                   enter(GATE_STORE);
                 end
               end else begin
-                gate_delay <= gate_delay + 4'd2;
+                gate_position <= gate_position + 7'd2;
               end
             end
           end
@@ -438,7 +462,7 @@ module train_seq
           GATE_STORE: begin
             reg_write <= 1'b1;
             reg_address <= GATE_DELAY | (profile ? SHORT : 8'd0);
-            reg_data <= {28'd0, gate_delay};
+            reg_data <= {20'd0, read_latency, 4'd0, gate_delay};
             code <= 9'd0;
             rx_delay <= 9'd0;
             run_open <= 1'b0;
@@ -523,6 +547,8 @@ module train_seq
                   enter(VREF_UP);
                 end else begin
                   tx_delay <= center;
+                  for (int d = 0; d < DQS; d++)
+                    write_offset[d] <= 2'(read_slip[d] - best_slip[d]);
                   store_index <= 6'd0;
                   enter(WRITE_STORE);
                 end
@@ -550,7 +576,9 @@ module train_seq
             end
           end
 
-          // each DQ's VREF edges at the read centre, stepping every live DQ together
+          // each DQ's VREF edges at the read centre, stepping every live DQ together; a step passes a
+          // DQ only if every one of its VREF_BURSTS bursts does, since one burst's pattern may lack
+          // the worst intersymbol interference
           VREF_UP, VREF_DOWN: begin
             if (!in_flight) begin
               if (step_cycles == 20'd0) begin
@@ -583,16 +611,22 @@ module train_seq
                   for (int d = 0; d < DQS; d++)
                     if (alive[d])
                       vref[d] <= (state == VREF_UP) ? vref[d] + 6'd1 : vref[d] - 6'd1;
+                  step_ok <= alive;
+                  bursts_left <= 3'(VREF_BURSTS - 1);
                   launch <= 1'b1;
                   launch_write <= 1'b0;
                   in_flight <= 1'b1;
                 end
               end
+            end else if (transfer == X_DONE && bursts_left != 3'd0) begin
+              step_ok <= step_ok & lane_pass;
+              bursts_left <= bursts_left - 3'd1;
+              launch <= 1'b1;
             end else if (transfer == X_DONE) begin
               in_flight <= 1'b0;
               for (int d = 0; d < DQS; d++)
                 if (alive[d]) begin
-                  if (lane_pass[d]) begin
+                  if (step_ok[d] && lane_pass[d]) begin
                     if (state == VREF_UP)
                       vref_high[d] <= vref[d];
                     else
@@ -612,7 +646,7 @@ module train_seq
               reg_data <= {23'd0, center};
             end else if (int'(store_index) <= DQS) begin
               reg_address <= (LANE + 8'(store_index - 6'd1)) | (profile ? SHORT : 8'd0);
-              reg_data <= {21'd0, 3'(4'd8 - read_slip[store_index - 6'd1]), 2'd0, vref[store_index - 6'd1]};
+              reg_data <= {18'd0, 2'd0, 1'b0, 3'(4'd8 - read_slip[store_index - 6'd1]), 2'd0, vref[store_index - 6'd1]};
             end else if (int'(store_index) <= 2 * DQS) begin
               reg_address <= (DELAY_EDGES + 8'(store_index - 6'(DQS + 1))) | (profile ? SHORT : 8'd0);
               reg_data <= {7'd0, right_edge[store_index - 6'(DQS + 1)], 7'd0, left_edge[store_index - 6'(DQS + 1)]};
@@ -651,10 +685,14 @@ module train_seq
             if (store_index == 6'd0) begin
               reg_address <= TX_DELAY | (profile ? SHORT : 8'd0);
               reg_data <= {23'd0, center};
-            end else begin
+            end else if (int'(store_index) <= DQS) begin
               reg_address <= (WRITE_EDGES + 8'(store_index - 6'd1)) | (profile ? SHORT : 8'd0);
               reg_data <= {7'd0, right_edge[store_index - 6'd1], 7'd0, left_edge[store_index - 6'd1]};
-              if (int'(store_index) == DQS) begin
+            end else begin
+              reg_address <= (LANE + 8'(store_index - 6'(DQS + 1))) | (profile ? SHORT : 8'd0);
+              reg_data <= {18'd0, write_offset[store_index - 6'(DQS + 1)], 1'b0,
+                           3'(4'd8 - read_slip[store_index - 6'(DQS + 1)]), 2'd0, vref[store_index - 6'(DQS + 1)]};
+              if (int'(store_index) == 2 * DQS) begin
                 mark_trained <= 1'b1;
                 state <= FINISH;
               end

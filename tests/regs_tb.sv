@@ -23,15 +23,16 @@ module regs_tb;
   logic [8:0] tx_delay, rx_delay;
   logic [DQS-1:0][5:0] vref_read;
   logic [DQS-1:0][2:0] bit_slip;
+  logic [DQS-1:0][1:0] write_offset;
   int checks = 0, failures = 0;
 
   regs #(.DQS(DQS)) dut (
     .clk, .rst_n, .address, .write, .write_data, .read_data,
     .busy(1'b1), .done(1'b0), .overflow(1'b0), .fail(8'h5a), .null_code(6'd37), .errors(16'd1234),
     .mark_trained, .trim_load, .trim_value,
-    .profile, .votes, .read_latency, .write_latency, .seed, .errors_clear, .seed_load, .command_valid, .command,
+    .profile, .votes, .write_latency, .seed, .errors_clear, .seed_load, .command_valid, .command,
     .dram_vref_load, .trim, .pu_code, .pd_code, .odt_code, .odt_read, .odt_write, .trained,
-    .tx_delay, .rx_delay, .gate_delay, .dram_vref, .vref_read, .bit_slip
+    .tx_delay, .rx_delay, .gate_delay, .read_latency, .dram_vref, .vref_read, .bit_slip, .write_offset
   );
 
   always #500 clk = ~clk;
@@ -98,6 +99,8 @@ module regs_tb;
     check("short vref of DQ 5", vref_read[5], 33);
     check("short slip of DQ 5", bit_slip[5], 2);
     expect_read("long lane read back", LANE + 8'd5, {21'd0, 3'd6, 2'd0, 6'd27});
+    put(LANE + 8'd4 | SHORT, {18'd0, 2'd3, 1'b0, 3'd1, 2'd0, 6'd40});
+    check("short write offset of DQ 4", write_offset[4], 3);
 
     // trained flag of the selected profile only
     @(negedge clk) mark_trained = 1'b1;

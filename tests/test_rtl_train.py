@@ -68,14 +68,18 @@ def test_training_lands_on_the_stand_in_eyes(bench, mode):
     assert values["trained"] & 4
     assert values["codes"] == (40 << 16) | (40 << 8) | 30
     assert values["short_codes"] == (40 << 16) | (20 << 8) | 15
-    assert values["gate_delay"] == 6
+    assert values["gate_delay"] == (4 << 8) | 6
     assert abs(values["rx_delay"] - 122.5) <= 6
-    assert abs(values["tx_delay"] - 77.0) <= 4
+    # every whole UI of write offset gives the same eye one UI later, and the widest is taken
+    offset = lanes[("write_offset", 0)]
+    assert abs(values["tx_delay"] - 125 * offset - 77.0) <= 4
     for d in range(DQS):
+        assert lanes[("write_offset", d)] == offset
         left, right = lanes[("read_edges", d)]
         assert abs(left - (read_skew(d) + 64)) <= EDGE and abs(right - (read_skew(d) + 181)) <= EDGE
         left, right = lanes[("write_edges", d)]
-        assert abs(left - (write_skew(d) + 35)) <= EDGE and abs(right - (write_skew(d) + 120)) <= EDGE
+        nominal = write_skew(d) + 125 * offset
+        assert abs(left - (nominal + 35)) <= EDGE and abs(right - (nominal + 120)) <= EDGE
         assert lanes[("vref_edges", d)] == vref_window(d)
         assert lanes[("vref", d)] == sum(vref_window(d)) // 2
         assert lanes[("slip", d)] == 0

@@ -74,7 +74,6 @@ module train_tb;
 
     #100 rst_n = 1'b0;
     #2000 rst_n = 1'b1;
-    put(LATENCY, 32'h04);
     put(CONTROL, 32'h10);
     @(negedge clk_word) train = 1'b1;
     @(negedge clk_word) train = 1'b0;
@@ -96,6 +95,7 @@ module train_tb;
       @(negedge clk_word);
       $display("vref %0d = %0d", d, reg_rdata[5:0]);
       $display("slip %0d = %0d", d, reg_rdata[10:8]);
+      $display("write_offset %0d = %0d", d, reg_rdata[13:12]);
       reg_addr = DELAY_EDGES + 8'(d);
       @(negedge clk_word);
       @(negedge clk_word);

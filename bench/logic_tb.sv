@@ -1,0 +1,339 @@
+`timescale 1ps / 1fs
+
+module logic_tb;
+  import dunstrobe_map::*;
+
+  localparam int DQS = 8;
+  localparam int TRAIN_LIMIT = 200000;
+  localparam int READ_WAIT = 30;
+
+  logic clk_word = 1'b0;
+  logic clk_q = 1'b0;
+  logic rst_n;
+  logic [7:0] reg_addr = 8'd0;
+  logic reg_write = 1'b0;
+  logic [31:0] reg_wdata = 32'd0;
+  logic [31:0] reg_rdata;
+  logic train = 1'b0;
+  logic busy, done;
+  logic [DQS-1:0][7:0] write_word = '0;
+  logic write_valid = 1'b0;
+  logic [DQS-1:0][7:0] read_word;
+  logic read_valid;
+  logic [DQS-1:0][3:0] dq_nibble;
+  logic [3:0] dqs_nibble;
+  logic drive_en, odt_on;
+  logic [5:0] pu_code, pd_active;
+  logic [8:0] tx_delay, rx_delay;
+  logic [DQS-1:0][5:0] vref_read;
+  logic [DQS-1:0][3:0][4:0] slicer_trim;
+  logic rx_short, gate, div_rstb, loopback, rclk;
+  logic [DQS-1:0][3:0] slicer_q;
+  logic cal_null, cal_up, cal_down, cal_q;
+  logic [5:0] cal_dac_code, cal_trial;
+  logic [1:0] dram_command;
+  logic dram_vref_write;
+  logic [5:0] dram_vref;
+
+  dunstrobe_ctrl #(.DQS(DQS)) ctrl (.*);
+  dunstrobe_model #(.DQS(DQS)) model (.*);
+
+  always #500 clk_word = ~clk_word;
+  always #250 clk_q = ~clk_q;
+
+  int checks = 0;
+  int failures = 0;
+  int cycles;
+  int training_round = 0;
+
+  task automatic check(input string what, input logic passed);
+    checks++;
+    if (passed !== 1'b1) begin
+      failures++;
+      $display("check failed: %s", what);
+    end
+  endtask
+
+  // register port
+  task automatic put(input logic [7:0] where, input logic [31:0] value);
+    @(negedge clk_word);
+    reg_addr = where;
+    reg_wdata = value;
+    reg_write = 1'b1;
+    @(negedge clk_word);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic get(input logic [7:0] where, output logic [31:0] value);
+    @(negedge clk_word);
+    reg_addr = where;
+    @(negedge clk_word);
+    @(negedge clk_word);
+    value = reg_rdata;
+  endtask
+
+  // training, bounded by its own time-outs and a bench limit far above them
+  task automatic run_training();
+    @(negedge clk_word) train = 1'b1;
+    @(negedge clk_word) train = 1'b0;
+    cycles = 0;
+    while (!done && cycles < TRAIN_LIMIT) begin
+      @(negedge clk_word);
+      cycles++;
+    end
+    check("training ends within the bench limit", done && !busy);
+    training_round++;
+    $display("training_cycles = %0d", cycles);
+  endtask
+
+  // host bursts: PRBS7 words written into the DRAM's FIFO and read back
+  logic [6:0] host_state = 7'h35;
+  logic [DQS-1:0][7:0] host_sent [2];
+
+  function automatic logic [7:0] host_next();
+    logic [7:0] value;
+    for (int i = 0; i < 8; i++) begin
+      value[i] = host_state[6] ^ host_state[5];
+      host_state = {host_state[5:0], value[i]};
+    end
+    return value;
+  endfunction
+
+  task automatic host_write();
+    for (int w = 0; w < 2; w++)
+      for (int d = 0; d < DQS; d++)
+        host_sent[w][d] = host_next();
+    put(COMMAND, 32'd1);
+    for (int w = 0; w < 2; w++) begin
+      write_word = host_sent[w];
+      write_valid = 1'b1;
+      @(negedge clk_word);
+    end
+    write_valid = 1'b0;
+    write_word = '0;
+    repeat (8) @(negedge clk_word);
+  endtask
+
+  // a read of the DRAM's FIFO (2) or of its own running pattern (3), whose next bits the model holds
+  task automatic host_read(input string what, input logic [1:0] command);
+    logic [DQS-1:0][7:0] got [4];
+    int count;
+    count = 0;
+    if (command == 2'd3)
+      for (int d = 0; d < DQS; d++) begin
+        logic [6:0] state;
+        state = model.dram.pattern[d];
+        for (int w = 0; w < 2; w++) begin
+          logic [7:0] bits;
+          for (int i = 0; i < 8; i++) begin
+            bits[i] = state[6] ^ state[5];
+            state = {state[5:0], bits[i]};
+          end
+          host_sent[w][d] = bits;
+        end
+      end
+    put(COMMAND, 32'(command));
+    repeat (READ_WAIT) begin
+      @(negedge clk_word);
+      if (read_valid) begin
+        if (count < 4)
+          got[count] = read_word;
+        count++;
+      end
+    end
+    check({what, ": two words a burst"}, count == 2);
+    for (int w = 0; w < 2; w++)
+      for (int d = 0; d < DQS; d++)
+        check($sformatf("%s: word %0d of DQ %0d", what, w, d), count > w && got[w][d] === host_sent[w][d]);
+  endtask
+
+  // codes at the slice while the host writes and reads
+  logic [5:0] long_pd, long_odt, short_pu, short_pd;
+  int terminated = 0;
+  int driven = 0;
+  logic watch = 1'b0;
+
+  always @(negedge clk_word)
+    if (watch) begin
+      if (odt_on) begin
+        terminated++;
+        check("termination at odt_code", pd_active === long_odt);
+        check("no termination while driving", !drive_en);
+      end else if (drive_en) begin
+        driven++;
+        check("short pull-down while driving", pd_active === short_pd);
+        check("short pull-up while driving", pu_code === short_pu);
+      end
+    end
+
+  // slicer offsets left after the nulls, from the model's own offsets and trim step
+  task automatic check_slicers();
+    logic [31:0] value;
+    real residual, worst;
+    worst = 0.0;
+    for (int d = 0; d < DQS; d++) begin
+      get(TRIM + 8'(d), value);
+      for (int k = 0; k < 4; k++) begin
+        residual = model.receive.slicer_offset_mv[d * 4 + k]
+                   - (real'(value[5 * k +: 5]) - 16.0) * model.tables.slicer_trim_mv;
+        if (residual < 0.0) residual = -residual;
+        if (residual > worst) worst = residual;
+        check($sformatf("slicer %0d of DQ %0d nulled to 8 mV", k, d), residual <= 8.0);
+      end
+    end
+    $display("slicer_residual_mv = %0.2f", worst);
+  endtask
+
+  task automatic report_training();
+    logic [31:0] value;
+    $display("training_us = %0.3f", real'(cycles) / 1000.0);
+    get(FAIL, value);
+    $display("fail = %0d", value[7:0]);
+    get(CODES, value);
+    $display("pu_code = %0d", value[5:0]);
+    $display("pd_code = %0d", value[13:8]);
+    get(GATE_DELAY, value);
+    $display("gate_delay = %0d", value);
+    get(RX_DELAY, value);
+    $display("rx_delay = %0d", value);
+    get(TX_DELAY, value);
+    $display("tx_delay = %0d", value);
+    for (int d = 0; d < DQS; d++) begin
+      get(LANE + 8'(d), value);
+      $display("vref_read_%0d = %0d", d, value[5:0]);
+      $display("bit_slip_%0d = %0d", d, value[10:8]);
+      get(VREF_EDGES + 8'(d), value);
+      $display("vref_low_%0d = %0d", d, value[5:0]);
+      $display("vref_high_%0d = %0d", d, value[13:8]);
+    end
+  endtask
+
+  // a calibration that fails after a good one keeps the good codes
+  task automatic failed_calibration(input string what, input real zq_ohm, input int stuck,
+                                    input logic [7:0] flags);
+    logic [31:0] long_prior, long_now, fail_flags, short_prior, short_now;
+    get(CODES, long_prior);
+    get(CODES | SHORT, short_prior);
+    model.cal.zq_ohm = zq_ohm;
+    model.cal.stuck = stuck;
+    run_training();
+    get(FAIL, fail_flags);
+    get(CODES, long_now);
+    get(CODES | SHORT, short_now);
+    $display("%s_fail = %0d", what, fail_flags[7:0]);
+    check({what, ": fail flags"}, fail_flags[7:0] === flags);
+    check({what, ": long codes kept"}, long_now === long_prior);
+    check({what, ": short codes kept"}, short_now === short_prior);
+    check({what, ": selects released"}, !cal_null && !cal_up && !cal_down);
+    model.cal.zq_ohm = 60.0;
+    model.cal.stuck = -1;
+  endtask
+
+  // read VREF codes of the nominal training, to compare with those found with chain offsets
+  logic [5:0] nominal_vref [DQS];
+
+  task automatic train_and_check(input string what);
+    logic [31:0] value;
+    run_training();
+    report_training();
+    get(FAIL, value);
+    check({what, ": trained without a fail flag"}, value[7:0] == 8'd0);
+    get(STATUS, value);
+    check({what, ": profile marked trained"}, value[2]);
+    check_slicers();
+  endtask
+
+  // data, with write, read, idle and pattern read, then the transmit delay moved
+  task automatic traffic(input string what, input int bursts);
+    logic [31:0] trained_tx;
+    get(TX_DELAY, trained_tx);
+    for (int n = 0; n < bursts; n++) begin
+      host_write();
+      host_read($sformatf("%s: burst %0d", what, n), 2'd2);
+      repeat (40) @(negedge clk_word);
+      host_read($sformatf("%s: pattern %0d after idle", what, n), 2'd3);
+    end
+    for (int shift = -2; shift <= 2; shift++) begin
+      put(TX_DELAY, 32'(int'(trained_tx) + 4 * shift));
+      host_write();
+      host_read($sformatf("%s: transmit delay moved by %0d", what, 4 * shift), 2'd2);
+    end
+
+    // the write strobe anywhere in one strobe period leaves the reads alone
+    for (int step = 0; step < 10; step++) begin
+      put(TX_DELAY, 32'((int'(trained_tx) + 25 * step) % 512));
+      host_write();
+      host_read($sformatf("%s: pattern with the write strobe at %0d", what, 25 * step), 2'd3);
+    end
+    put(TX_DELAY, trained_tx);
+  endtask
+
+  initial begin
+    logic [31:0] value;
+    real vref_step_mv, offset_mv;
+
+    #100 rst_n = 1'b0;
+    #2000 rst_n = 1'b1;
+    wait (model.tables.loaded == 1);
+
+    // nominal training and data
+    train_and_check("nominal");
+    for (int d = 0; d < DQS; d++) begin
+      get(LANE + 8'(d), value);
+      nominal_vref[d] = value[5:0];
+    end
+    traffic("nominal", 24);
+
+    // calibrations that can't succeed
+    failed_calibration("zq_open", 1.0e9, -1, 8'b0000_0110);
+    failed_calibration("zq_short", 0.0, -1, 8'b0000_0110);
+    failed_calibration("zq_30_ohm", 30.0, -1, 8'b0000_0110);
+    failed_calibration("stuck_high", 60.0, 1, 8'b0000_0111);
+    failed_calibration("stuck_low", 60.0, 0, 8'b0000_0111);
+
+    // a spurious strobe edge before every read preamble
+    model.dram.spurious = 1'b1;
+    train_and_check("spurious");
+    traffic("spurious", 4);
+    model.dram.spurious = 1'b0;
+
+    // each DQ with its own chain offset lands its read VREF on its own eye centre
+    vref_step_mv = 1.0e3 * (model.tables.vref_volts[40] - model.tables.vref_volts[20]) / 20.0;
+    for (int d = 0; d < DQS; d++)
+      model.receive.chain_offset_mv[d] = 6.0 * real'(d) - 20.0;
+    train_and_check("offsets");
+    for (int d = 0; d < DQS; d++) begin
+      get(LANE + 8'(d), value);
+      offset_mv = model.receive.chain_offset_mv[d];
+      $display("offset_vref_%0d = %0d", d, value[5:0]);
+      check($sformatf("DQ %0d read VREF follows its offset", d),
+            ((real'(value[5:0]) - real'(nominal_vref[d])) * vref_step_mv - offset_mv) ** 2
+              <= (1.5 * vref_step_mv) ** 2);
+    end
+    traffic("offsets", 4);
+
+    // the short profile drives at its halved codes and terminates reads at odt_code
+    get(CODES, value);
+    long_pd = value[13:8];
+    long_odt = value[21:16];
+    get(CODES | SHORT, value);
+    short_pu = value[5:0];
+    short_pd = value[13:8];
+    check("short odt_code is the long pull-down", value[21:16] === long_pd);
+    put(CONTROL, 32'h000000f1);
+    watch = 1'b1;
+    for (int n = 0; n < 4; n++) begin
+      host_write();
+      put(COMMAND, 32'd2);
+      repeat (READ_WAIT) @(negedge clk_word);
+    end
+    watch = 1'b0;
+    check("short profile drove", driven > 0);
+    check("short profile terminated", terminated > 0);
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
