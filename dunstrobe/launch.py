@@ -21,6 +21,7 @@ SHAPE = 2 * math.atanh(0.6)
 FLOP_CYCLES = 6
 FLOP_STEP = 1e-12
 DATA_LEAD = 200e-12
+POWER_UP = 100e-12
 
 
 class LaunchError(ValueError):
@@ -117,11 +118,14 @@ def flop_deck(corner, stimulus="stimulus.spi"):
     ph0 and the flop's clock each come from the clock source through their
     own kit INVx2 and INVx4, as the bench's phases do, so the flop loads no
     phase. ph0 drives a real tx_mux4 phase pin, and the flop and the inverter
-    each drive a real tx_mux4 data pin."""
+    each drive a real tx_mux4 data pin. The supply rises from zero and the
+    run starts from the all-zero state, because the kit flop's operating
+    point fails at 0 C; the first clock edges set the flop."""
     stop = (FLOP_CYCLES + 1) * NIBBLE
     lines = ["kit flop launch timing", corner.preamble(), kit.bench_cells(CELLS),
              f".include {stimulus}",
-             f"Vsupply vdd 0 {corner.vdd:g}",
+             smooth_source("power", "power", [(POWER_UP, corner.vdd)], 0.0, POWER_UP / 2),
+             "Vsupply vdd power 0",
              f"Xclock_first 0 vdd clock_source clock_b {CLOCK_CELLS[0]}",
              f"Xclock_phase 0 vdd clock_b ph0 {CLOCK_CELLS[1]}",
              f"Xlaunch_first 0 vdd clock_source launch_b {CLOCK_CELLS[0]}",
@@ -131,7 +135,7 @@ def flop_deck(corner, stimulus="stimulus.spi"):
              f"Xdriver 0 vdd driver_source driver_q {DRIVER}",
              "Xload vdd 0 flop_q driver_q 0 0 ph0 0 0 0 load_out tx_mux4",
              wire("clock_b", "ph0", "launch_b", "launch", "flop_d", "flop_q", "driver_q"),
-             f".tran {FLOP_STEP:g} {stop:.6g} 0 {FLOP_STEP:g}",
+             f".tran {FLOP_STEP:g} {stop:.6g} 0 {FLOP_STEP:g} uic",
              ".control", "run",
              "wrdata flop.txt v(clock_source) v(ph0) v(flop_q) v(driver_source) v(driver_q)",
              "echo dunstrobe_run_complete", ".endc", ".end"]
