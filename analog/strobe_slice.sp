@@ -47,9 +47,9 @@ xdiv VDDRX VSS rxclk rstb rph0 rph1 rph2 rph3 rclk rx_div
 + tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 tf3 en odt
 + pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqs_t dqs_c
 + ibias_pre ibias_gain gate loop rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 rf3
-+ rstb rph0 rph1 rph2 rph3
++ rstb rph0 rph1 rph2 rph3 rclk
 xwrite VDDTX VSS s0 s1 s2 s3 ph0 ph1 ph2 ph3 tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 tf3 serial strobe_t strobe_c strobe_write
 xdrive VDDTX VSS strobe_t strobe_c en odt pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqs_t dqs_c strobe_drive
 xread VDDRX VSS dqs_t dqs_c ibias_pre ibias_gain gate loop serial rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 rf3
-+ rstb rph0 rph1 rph2 rph3 strobe_read
++ rstb rph0 rph1 rph2 rph3 rclk strobe_read
 .ends strobe_slice

@@ -64,17 +64,19 @@ def _read_waveforms(reads, vdd, ui, edge):
 
 
 def netlist(vdd, dq, dqs_t, dqs_c, reads=(), termination=(), name="dram",
-            ui=UI, edge=DRIVER_EDGE, switching=SWITCHING_TIME):
+            ui=UI, edge=DRIVER_EDGE, switching=SWITCHING_TIME, smooth=False):
     """Instance and control sources of the DRAM model for one run.
 
     reads is a list of Read bursts, each starting at its first data edge.
     termination is a list of (on, off) times, and off may be None. The termination
     starts to switch at each time and takes `switching` to do so."""
     reads = list(reads)
-    term = Waveform(0.0)
-    windows = []
-    for on, off in sorted(termination, key=lambda w: w[0]):
-        term.ramp(on, switching, 1.0)
+    windows = sorted(termination, key=lambda w: w[0])
+    term = Waveform(1.0 if windows and windows[0][0] <= 0 else 0.0)
+    termination, windows = windows, []
+    for on, off in termination:
+        if on > 0:
+            term.ramp(on, switching, 1.0)
         if off is not None:
             term.ramp(off, switching, 0.0)
         windows.append((on, np.inf if off is None else off + switching))
@@ -86,12 +88,10 @@ def netlist(vdd, dq, dqs_t, dqs_c, reads=(), termination=(), name="dram",
 
     drive, level, true, complement = _read_waveforms(reads, vdd, ui, edge)
     nets = {key: f"{name}_{key}" for key in ("term", "drive", "dq_level", "dqs_t_level", "dqs_c_level")}
-    lines = [
-        term.source(f"V{name}_term", nets["term"]),
-        drive.source(f"V{name}_drive", nets["drive"]),
-        level.source(f"V{name}_dq_level", nets["dq_level"]),
-        true.source(f"V{name}_dqs_t_level", nets["dqs_t_level"]),
-        complement.source(f"V{name}_dqs_c_level", nets["dqs_c_level"]),
+    waves = [(term, "term"), (drive, "drive"), (level, "dq_level"), (true, "dqs_t_level"),
+             (complement, "dqs_c_level")]
+    lines = [(wave.smooth_source if smooth else wave.source)(f"V{name}_{key}", nets[key]) for wave, key in waves]
+    lines += [
         f"X{name} {dq} {dqs_t} {dqs_c} " + " ".join(nets.values()) + " dram",
     ]
     return "\n".join(lines) + "\n"

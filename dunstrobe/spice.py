@@ -50,6 +50,25 @@ def run(deck, folder, name="run"):
     return text
 
 
+def run_deck(deck, folder, name):
+    """Run a committed deck in batch mode from folder, which holds the files it includes from there.
+
+    ngspice looks for an include in the working folder and then beside the deck,
+    so the corner and stimulus files come from the run's folder and the deck's
+    own parts from bench/. A run folder must therefore hold no file named as
+    one of the deck's parts."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    log = folder / (name + ".log")
+    with open(log, "w") as out:
+        code = subprocess.call(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder,
+                               stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    check_log(text, code, log)
+    return text
+
+
 def check_log(text, code=0, where="ngspice log"):
     if code != 0:
         raise SimulationError(f"{where}: ngspice exit code {code}")
