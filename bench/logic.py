@@ -9,8 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TESTS = ROOT / "tests"
+BENCH = ROOT / "bench"
+MODEL = ROOT / "model"
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+)$", re.MULTILINE)
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+FAILED_CHECK = re.compile(r"^check failed: ", re.MULTILINE)
 
 
 class LogicError(Exception):
@@ -22,12 +25,17 @@ def rtl_sources():
     return [package] + sorted(path for path in RTL.glob("*.sv") if path != package)
 
 
+def model_sources(root=ROOT):
+    # the model's own harness is a second top and stays out
+    return sorted(path for path in (Path(root) / "model").glob("*.sv") if path.name != "harness.sv")
+
+
 def compile_sources(folder, name, sources, top_folder=TESTS, root=ROOT):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / (name + ".vvp")
     paths = [str(path) for path in sources] + [str(Path(top_folder) / (name + ".sv"))]
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), *paths],
+    result = subprocess.run(["iverilog", "-g2012", "-s", name, "-o", str(target), *paths],
                             capture_output=True, text=True, cwd=root)
     if result.returncode != 0:
         raise LogicError("iverilog: " + (result.stderr or result.stdout).strip())
@@ -38,9 +46,9 @@ def compile_bench(folder, name, modules):
     return compile_sources(folder, name, [RTL / "dunstrobe_map.sv"] + [RTL / module for module in modules])
 
 
-def simulate(target, plusargs=(), timeout=600):
+def simulate(target, plusargs=(), timeout=600, cwd=ROOT):
     result = subprocess.run(["vvp", "-n", str(target), *plusargs], capture_output=True, text=True,
-                            timeout=timeout)
+                            timeout=timeout, cwd=cwd)
     return result.stdout + result.stderr
 
 
@@ -54,3 +62,68 @@ def summary(text):
 
 def figures(text):
     return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def bench_result(text):
+    """checks and failures of a logic_tb run, which must have reached its end"""
+    values = figures(text)
+    if "checks" not in values or "failures" not in values:
+        raise LogicError("the logic bench stopped before its totals")
+    failures = int(values["failures"])
+    if failures != len(FAILED_CHECK.findall(text)):
+        raise LogicError("the logic bench's failure count disagrees with its failed checks")
+    training = re.findall(r"^training_us = ([0-9.]+)$", text, re.MULTILINE)
+    if not training:
+        raise LogicError("the logic bench printed no training time")
+    return int(values["checks"]), failures, float(training[0])
+
+
+def reset_result(text):
+    found = re.findall(r"^reset_unknowns = (\d+)$", text, re.MULTILINE)
+    if not found:
+        raise LogicError("the reset test printed no reset_unknowns")
+    summary(text)
+    return int(found[-1])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="logic bench: dunstrobe_ctrl around the model, and its reset test")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--wires", type=int, default=1)
+    parser.add_argument("--folder", required=True)
+    parser.add_argument("--tables", help="folder of model tables; the committed typical tables when absent")
+    parser.add_argument("--root", default=str(ROOT), help="tree to take rtl/, model/ and bench/ from")
+    args = parser.parse_args(argv)
+    if args.corner != "tt" or args.wires != 1:
+        sys.exit("bench logic runs once, on the typical tables; give another corner's tables with --tables")
+
+    root = Path(args.root).resolve()
+    folder = Path(args.folder).resolve()
+    rtl = [root / "rtl" / "dunstrobe_map.sv"] + sorted(
+        path for path in (root / "rtl").glob("*.sv") if path.name != "dunstrobe_map.sv")
+    try:
+        bench = compile_sources(folder, "logic_tb", rtl + model_sources(root), root / "bench", root)
+        plusargs = [f"+tables={Path(args.tables).resolve()}"] if args.tables else []
+        text = simulate(bench, plusargs, timeout=900, cwd=root)
+        (folder / "logic_tb.log").write_text(text)
+        checks, failures, training_us = bench_result(text)
+
+        reset = compile_sources(folder, "dunstrobe_ctrl_reset_tb", rtl, root / "tests", root)
+        reset_text = simulate(reset, cwd=root)
+        (folder / "reset.log").write_text(reset_text)
+        unknowns = reset_result(reset_text)
+    except (LogicError, subprocess.TimeoutExpired) as error:
+        print(f"bench logic failed: {error}", file=sys.stderr)
+        return 1
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"checks = {checks}")
+    print(f"failures = {failures}")
+    print(f"reset_unknowns = {unknowns}")
+    print(f"training_us = {training_us:.3f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -291,17 +291,13 @@ module logic_tb;
     failed_calibration("stuck_high", 60.0, 1, 8'b0000_0111);
     failed_calibration("stuck_low", 60.0, 0, 8'b0000_0111);
 
-    // a spurious strobe edge before every read preamble
+    // a spurious strobe edge before every read preamble, and each DQ with its own chain offset,
+    // whose read VREF must land on its own eye centre
     model.dram.spurious = 1'b1;
-    train_and_check("spurious");
-    traffic("spurious", 4);
-    model.dram.spurious = 1'b0;
-
-    // each DQ with its own chain offset lands its read VREF on its own eye centre
     vref_step_mv = 1.0e3 * (model.tables.vref_volts[40] - model.tables.vref_volts[20]) / 20.0;
     for (int d = 0; d < DQS; d++)
       model.receive.chain_offset_mv[d] = 6.0 * real'(d) - 20.0;
-    train_and_check("offsets");
+    train_and_check("spurious edge and offsets");
     for (int d = 0; d < DQS; d++) begin
       get(LANE + 8'(d), value);
       offset_mv = model.receive.chain_offset_mv[d];
@@ -310,7 +306,8 @@ module logic_tb;
             ((real'(value[5:0]) - real'(nominal_vref[d])) * vref_step_mv - offset_mv) ** 2
               <= (1.5 * vref_step_mv) ** 2);
     end
-    traffic("offsets", 4);
+    traffic("spurious edge and offsets", 8);
+    model.dram.spurious = 1'b0;
 
     // the short profile drives at its halved codes and terminates reads at odt_code
     get(CODES, value);
