@@ -67,6 +67,7 @@ module cal_engine #(
 
   logic [3:0] vote_total;
   logic [4:0] ones_next;
+  logic [5:0] kept;
   logic last_vote, decision, keep_sense, keep;
 
   assign vote_total = (votes == 4'd0) ? 4'd1 : votes;
@@ -77,6 +78,7 @@ module cal_engine #(
   // a comparator high keeps the trial bit while nulling and pulling down, and clears it while pulling up
   assign keep_sense = (phase != PULLUP);
   assign keep = (decision == keep_sense);
+  assign kept = keep ? (code | (6'd1 << bit_index)) : code;
 
   assign select_null = (phase == NULLING);
   assign select_up = (phase == PULLUP);
@@ -215,8 +217,6 @@ module cal_engine #(
 
         // successive approximation
         SEARCH: begin
-          logic [5:0] kept;
-          kept = keep ? (code | (6'd1 << bit_index)) : code;
           code <= kept;
           seen_keep <= seen_keep | keep;
           seen_clear <= seen_clear | !keep;
@@ -298,12 +298,16 @@ module cal_engine #(
   logic slicer_running;
 
   logic [4:0] slicer_ones_next [SLICERS_TOTAL];
-  logic [SLICERS_TOTAL-1:0] slicer_high;
+  logic [4:0] slicer_kept [SLICERS_TOTAL];
+  logic [SLICERS_TOTAL-1:0] slicer_high, slicer_failed;
   logic slicer_last_word;
 
   for (genvar k = 0; k < SLICERS_TOTAL; k++) begin : slicer_votes
     assign slicer_ones_next[k] = slicer_ones[k] + 5'(words[k / 4][k % 4]) + 5'(words[k / 4][k % 4 + 4]);
     assign slicer_high[k] = (slicer_ones_next[k] > {1'b0, vote_total});
+    assign slicer_kept[k] = slicer_high[k] ? slicer_trial[k] : slicer_code[k];
+    assign slicer_failed[k] = slicer_kept[k] == 5'd0 || slicer_kept[k] == 5'd31
+                              || !((slicer_seen_keep[k] | slicer_high[k]) && (slicer_seen_clear[k] | !slicer_high[k]));
     assign trim_trial[k / 4][k % 4] = slicer_trial[k];
     assign trim_result[k / 4][k % 4] = slicer_code[k];
   end
@@ -382,25 +386,18 @@ module cal_engine #(
 
           // a high decision means the threshold is still below the input, so the bit stays
           SEARCH: begin
-            logic failed;
-            failed = 1'b0;
             for (int k = 0; k < SLICERS_TOTAL; k++) begin
-              logic [4:0] kept;
-              kept = slicer_high[k] ? slicer_trial[k] : slicer_code[k];
-              slicer_code[k] <= kept;
+              slicer_code[k] <= slicer_kept[k];
               slicer_seen_keep[k] <= slicer_seen_keep[k] | slicer_high[k];
               slicer_seen_clear[k] <= slicer_seen_clear[k] | !slicer_high[k];
               if (slicer_bit != 3'd0)
-                slicer_trial[k] <= kept | (5'd1 << (slicer_bit - 3'd1));
+                slicer_trial[k] <= slicer_kept[k] | (5'd1 << (slicer_bit - 3'd1));
               else
-                slicer_trial[k] <= kept;
-              if (slicer_bit == 3'd0 && (kept == 5'd0 || kept == 5'd31
-                  || !((slicer_seen_keep[k] | slicer_high[k]) && (slicer_seen_clear[k] | !slicer_high[k]))))
-                failed = 1'b1;
+                slicer_trial[k] <= slicer_kept[k];
             end
             if (slicer_bit != 3'd0) begin
               slicer_bit <= slicer_bit - 3'd1;
-            end else if (failed) begin
+            end else if (|slicer_failed) begin
               slicer_running <= 1'b0;
               slicers_end <= 1'b1;
               slicers_failed <= 1'b1;

@@ -244,6 +244,9 @@ module train_seq
   logic [DQS-1:0] step_ok;
 
   logic [8:0] midpoint;
+  logic [DQS-1:0] vref_clipped;
+  logic run_continues;
+  logic [8:0] run_start_next;
   logic [DQS-1:0] same_slip, lane_pass, sweep_pass;
 
   assign midpoint = 9'(({1'b0, best_start} + {1'b0, best_end}) >> 1);
@@ -262,6 +265,10 @@ module train_seq
       sweep_pass[d] = matched[d] && ((state == WRITE_SWEEP) ? (lateness >= 0 && lateness <= 3) : (slip[d] == 0));
     end
     all_pass = &sweep_pass;
+    run_continues = run_open && (&same_slip);
+    run_start_next = run_continues ? run_start : code;
+    for (int d = 0; d < DQS; d++)
+      vref_clipped[d] = alive[d] && vref[d] == ((state == VREF_UP) ? 6'd63 : 6'd0);
   end
 
   task automatic stop(input int flag);
@@ -278,27 +285,23 @@ module train_seq
 
   // sweep of a delay code, keeping the widest run over which every DQ passes at one slip
   task automatic sweep_step(input int flag, input state_t next);
-    logic open_next;
-    logic [8:0] start_next;
-    open_next = all_pass;
-    start_next = (run_open && (&same_slip)) ? run_start : code;
-    run_open <= open_next;
-    if (open_next) begin
-      run_start <= start_next;
+    run_open <= all_pass;
+    if (all_pass) begin
+      run_start <= run_start_next;
       run_end <= code;
-      if (!(run_open && (&same_slip)))
+      if (!run_continues)
         for (int d = 0; d < DQS; d++)
           run_slip[d] <= slip[d];
-      if (!run_found || code - start_next > best_end - best_start) begin
+      if (!run_found || code - run_start_next > best_end - best_start) begin
         run_found <= 1'b1;
-        best_start <= start_next;
+        best_start <= run_start_next;
         best_end <= code;
         for (int d = 0; d < DQS; d++)
-          best_slip[d] <= (run_open && (&same_slip)) ? run_slip[d] : slip[d];
+          best_slip[d] <= run_continues ? run_slip[d] : slip[d];
       end
     end
     if (code == 9'(LAST_CODE)) begin
-      if (!run_found && !open_next) begin
+      if (!run_found && !all_pass) begin
         stop(flag);
       end else begin
         enter(next);
@@ -600,12 +603,7 @@ module train_seq
                   enter(READ_STORE);
                 end
               end else begin
-                logic clipped;
-                clipped = 1'b0;
-                for (int d = 0; d < DQS; d++)
-                  if (alive[d] && vref[d] == ((state == VREF_UP) ? 6'd63 : 6'd0))
-                    clipped = 1'b1;
-                if (clipped) begin
+                if (|vref_clipped) begin
                   stop(FAIL_READ);
                 end else begin
                   for (int d = 0; d < DQS; d++)
