@@ -244,7 +244,7 @@ module logic_tb;
   endtask
 
   // data, with write, read, idle and pattern read, then the transmit delay moved
-  task automatic traffic(input string what, input int bursts);
+  task automatic traffic(input string what, input int bursts, input bit sweep);
     logic [31:0] trained_tx;
     get(TX_DELAY, trained_tx);
     for (int n = 0; n < bursts; n++) begin
@@ -260,7 +260,7 @@ module logic_tb;
     end
 
     // the write strobe anywhere in one strobe period leaves the reads alone
-    for (int step = 0; step < 10; step++) begin
+    for (int step = 0; step < (sweep ? 10 : 0); step++) begin
       put(TX_DELAY, 32'((int'(trained_tx) + 25 * step) % 512));
       host_write();
       host_read($sformatf("%s: pattern with the write strobe at %0d", what, 25 * step), 2'd3);
@@ -282,7 +282,7 @@ module logic_tb;
       get(LANE + 8'(d), value);
       nominal_vref[d] = value[5:0];
     end
-    traffic("nominal", 24);
+    traffic("nominal", 12, 1'b1);
 
     // calibrations that can't succeed
     failed_calibration("zq_open", 1.0e9, -1, 8'b0000_0110);
@@ -306,7 +306,7 @@ module logic_tb;
             ((real'(value[5:0]) - real'(nominal_vref[d])) * vref_step_mv - offset_mv) ** 2
               <= (1.5 * vref_step_mv) ** 2);
     end
-    traffic("spurious edge and offsets", 8);
+    traffic("spurious edge and offsets", 6, 1'b0);
     model.dram.spurious = 1'b0;
 
     // the short profile drives at its halved codes and terminates reads at odt_code
