@@ -1,0 +1,144 @@
+# Logic
+
+dunstrobe_ctrl is the controller of the byte: eight DQ lanes and the strobe. It holds the registers of both profiles, calibrates the drivers and nulls the slicers through cal_engine, trains the read gate, the read eye and the write eye through train_seq, serialises the host's words for the transmit muxes and collects the received words through des4to8 and rx_fifo. Every module is synthesisable SystemVerilog, one module a file under rtl/, with the register addresses and the PRBS7 functions in the package dunstrobe_map.
+
+| module | function |
+|---|---|
+| dunstrobe_ctrl | top: registers, cal_engine, train_seq, eight transmit and receive lanes, read gate |
+| regs | register port, both profiles, trims and results |
+| cal_engine | comparator null, pull-up and pull-down searches, slicer nulls |
+| train_seq | calibration, read gate, read eye, read VREF and write eye, with time-outs |
+| prbs7 | x^7 + x^6 + 1 generator and self-synchronising checker, 8 bits a word |
+| ser8to4 | 1 GHz word to the 2 GHz nibble of a tx_mux4 |
+| des4to8 | four slicer decisions a 2 GHz cycle to 8-bit words, bit-slip 0 to 7 |
+| rx_fifo | four-entry asynchronous FIFO from rclk to clk_word, Gray pointers, two-stage synchronisers |
+
+## Ports
+
+The ports are those of the contract with the model top, `timescale 1ps/1fs`. Packed arrays index the DQ first. No port has been added.
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| clk_word | in | 1 | 1 GHz word clock |
+| clk_q | in | 1 | 2 GHz mux phase ph0, rising with clk_word |
+| rst_n | in | 1 | asynchronous reset, active low |
+| reg_addr, reg_write, reg_wdata | in | 8, 1, 32 | register port on clk_word |
+| reg_rdata | out | 32 | register at reg_addr, one cycle later |
+| train | in | 1 | one-cycle pulse that starts the sequence on the selected profile |
+| busy, done | out | 1 each | sequence running, sequence ended |
+| write_word, write_valid | in | DQS x 8, 1 | host words, bit 0 first on the wire |
+| read_word, read_valid | out | DQS x 8, 1 | received words |
+| dq_nibble | out | DQS x 4 | d3..d0 of each DQ's tx_mux4, d0 in ph0's UI |
+| dqs_nibble | out | 4 | 0101 (d0 = 1) while a word is written, so the strobe carries 1, 0, 1, 0 in the order of its UIs, and 0 otherwise |
+| drive_en, odt_on | out | 1 each | tx_pod en and odt |
+| pu_code, pd_active | out | 6 each | pull-up code; pd_code while driving and odt_code while terminating |
+| tx_delay, rx_delay | out | 9 each | {coarse[4:0], fine[3:0]} of the two delay lines |
+| vref_read | out | DQS x 6 | read VREF code of each DQ |
+| slicer_trim | out | DQS x 4 x 5 | trim of each slicer, 16 is mid |
+| rx_short, loopback | out | 1 each | high during the slicer nulls |
+| gate, div_rstb | out | 1 each | read gate and rx_div reset, the same signal |
+| rclk, slicer_q | in | 1, DQS x 4 | rx_div's rph1 and the slicer decisions |
+| cal_null, cal_up, cal_down | out | 1 each | cal_slice phase selects |
+| cal_dac_code, cal_trial | out | 6 each | cal_dac code and the replicas' trial code |
+| cal_q | in | 1 | comparator decision, synchronised by two flops |
+| dram_command | out | 2 | 1 write burst into the DRAM's FIFO, 2 read of its FIFO, 3 read of its own PRBS7 |
+| dram_vref_write, dram_vref | out | 1, 6 | DRAM VREF mode-register write |
+
+While the pull-down is searched, pu_code carries cal_engine's new pull-up code, which the upper replica takes. At every other time it is the selected profile's code.
+
+## Registers
+
+Addresses 0x10 to 0x5F belong to the long profile and the same offsets plus 0x80 to the short one. Changing the profile in CONTROL applies that profile's stored codes at once. The per-DQ registers sit at the base address plus the DQ number.
+
+| address | name | bits | reset | meaning |
+|---|---|---|---|---|
+| 0x00 | CONTROL | [0] profile, [7:4] votes | 0, 15 | selected profile (1 short); comparator and slicer decisions a step, 0 counts as 1 |
+| 0x01 | STATUS | [0] busy, [1] done, [2] trained, [3] overflow | | read only; trained belongs to the selected profile |
+| 0x02 | FAIL | [7:0] | 0 | read only, flags below, cleared by train |
+| 0x03 | CALIBRATION | [5:0] | 31 | read only, the comparator's null code |
+| 0x04 | COMMAND | [1:0] command, [8] VREF write | | write only, one DRAM command and a DRAM VREF write |
+| 0x05 | LATENCY | [7:4] | 0 | write latency, clk_word cycles from a write command to its first word |
+| 0x06 | PATTERN | [6:0] | 0x7F | seed of the written pattern and of the DRAM's pattern as followed by the logic |
+| 0x07 | ERRORS | [15:0] | 0 | read only, PRBS7 checker errors of the host's reads, summed over the DQs, cleared by a write |
+| 0x08 | TRIM | [19:0] | 16 each | t4..t0 of slicers 0 to 3 of a DQ, five bits each |
+| 0x10 | CODES | [5:0] pu, [13:8] pd, [21:16] odt | 32, 32, 32 (short 16, 16, 32) | driver and termination codes |
+| 0x11 | TX_DELAY | [8:0] | 0 | transmit delay line |
+| 0x12 | RX_DELAY | [8:0] | 0 | receive delay line |
+| 0x13 | GATE_DELAY | [3:0] gate, [11:8] read latency | 0, 0 | gate opening after a read command, in UI and in words |
+| 0x14 | MODE | [0] odt_read, [1] odt_write, [2] trained | 1, 1, 0 (short 1, 0, 0) | controller termination on reads, DRAM termination on writes |
+| 0x15 | DRAM_VREF | [5:0] | 15 (short 30) | DRAM VREF mode-register value |
+| 0x20 | LANE | [5:0] vref_read, [10:8] bit_slip, [13:12] write offset | 20, 0, 0 | per DQ |
+| 0x30 | DELAY_EDGES | [8:0] left, [24:16] right | 0 | read eye edges of a DQ in receive delay codes |
+| 0x40 | VREF_EDGES | [5:0] low, [13:8] high | 0 | read VREF edges of a DQ |
+| 0x50 | WRITE_EDGES | [8:0] left, [24:16] right | 0 | write eye edges of a DQ in transmit delay codes |
+
+| FAIL bit | step |
+|---|---|
+| 0, 1, 2 | comparator null, pull-up, pull-down |
+| 3 | slicer nulls |
+| 4 | read gate |
+| 5 | read eye and read VREF |
+| 6 | write eye |
+| 7 | a step's time-out, set with that step's own flag |
+
+## Transmit and receive
+
+ser8to4 takes a word on each rising edge of clk_word. d1 and d0 launch on the falling edges of clk_q 250 and 750 ps after it (the low and high halves), and d3 and d2 on the rising edges 500 and 1000 ps after it, staged through a falling-edge flop because the edge at 1000 ps meets the next word. The strobe's serialiser is a ninth ser8to4 fed with 0x55 while a word is written, so its edges match the DQ's. A DQ's write offset delays its bits by 0 to 3 UI behind the strobe's framing. drive_en rises with the first word and falls one word after the last.
+
+rx_div's first edge after its reset gives rph0. des4to8 takes q1 and q0 on rph3 and q3 and q2 on the next rph1, and ignores the first rph1, which comes before any rph3. Each second nibble completes a word, which leaves des4to8 before the rph1 edge that completes it so that rx_fifo takes it on that edge: the strobe stops with the burst and gives no later edge. A bit-slip of s makes each word start s bits ahead of the nibble pair. des4to8 is held in reset with rx_div, so rx_fifo is written only while the gate is open. rx_fifo is read on every clk_word cycle it is not empty.
+
+The gate opens after a read command at the read latency in words plus gate_delay in UI, to the nearest clk_q edge (2 UI), and stays open four words. A third ser8to4 places its opening edge, and gate is the OR of that serialiser's two outputs that carry the falling and rising clk_q edges. div_rstb is the same signal. odt_on is high from a read command until the gate has closed, and never while driving. During the slicer nulls the gate stays open, loopback and rx_short are high and the strobe toggles continuously.
+
+The DRAM's own pattern (command 3) is followed in the logic as the DRAM model keeps it: PRBS7 running on from burst to burst, each bit the XOR of the sixth and seventh bits before it, from the seed 0x7F taken as the seven bits before the first burst. Every command 3, from the host or from training, moves the followed pattern on by 16 bits, and a write to PATTERN restarts it at the seed.
+
+## Calibration and training
+
+A train pulse runs the steps below on the selected profile. A step that fails sets its flag, leaves every register that it would have written as it was, and ends the sequence with done. A completed sequence sets the profile's trained bit.
+
+1. The DRAM VREF is written from DRAM_VREF.
+2. cal_engine nulls the comparator, searches the pull-up against ZQ and the pull-down against the new pull-up, as described in the calibration datasheet, then nulls every slicer. Each slicer's trim runs its own five-bit search in step with the others, with rx_short and loopback high, two decisions a slicer from each received word (word bit j is slicer j mod 4), votes words a step after eight words for the trim to settle, and ends on the nearer of k and k + 1 by the vote counts. A slicer that ends on code 0 or 31 or sees no flip, or 64 cycles without a word, fails the nulls and no trim is changed. On success the long profile takes the codes as found, the short profile the pull-up and pull-down codes halved with halves rounded up, and both profiles take the long pull-down code as odt_code.
+3. The read gate is swept over read latency and UI from 0 to 126 UI in steps of 2 UI, with one read of the DRAM's pattern at each. The last opening that still delivers two words is taken less 2 UI, which places the gate in the static preamble with at least 125 ps to the first strobe edge. No passing opening, or a last one at 0 or at the end of the sweep, fails.
+4. The receive delay is swept in steps of 4 codes with one pattern read at each. A DQ passes when its 16 bits equal the pattern with bit 0 on rph0; at any later alignment the burst's last bits fall after the strobe's last edge. The widest run of codes over which every DQ passes is kept and its middle becomes rx_delay. Each DQ's edges are then walked out from the middle. A run that touches code 0 or the end of the sweep, or an edge walk that reaches either end, fails.
+5. At that delay each DQ's read VREF is walked up and down from its present code in steps of one code, four pattern reads a step, and set to the middle of its own passing range, which absorbs that DQ's chain offset. A DQ still passing at code 0 or 63 fails the step.
+6. The transmit delay is swept in steps of 4 codes, each code with a write of the written pattern into the DRAM's FIFO and a read of it back. A DQ passes when the read back equals the pattern at the read's alignment or up to 3 bits later, which is a DRAM capture late by as many UI. The widest run at one such lateness for every DQ is kept, its middle becomes tx_delay, each DQ's lateness becomes its write offset, and the edges are walked as in read training.
+
+Each step has a time-out in clk_word cycles sized from its worst case: 16384 for calibration, 66 bursts for the gate, 130 bursts for a sweep or an edge walk, 264 bursts for a VREF walk, at 70 cycles a burst. Write VREF training is not implemented, so the DRAM's VREF is the value programmed in DRAM_VREF.
+
+## Verification
+
+| test | what it checks | command |
+|---|---|---|
+| prbs7 | the generator against a reference of the polynomial from two seeds, its period of 127 words, no error on a clean stream, exactly 3 errors for one wrong bit, 24 for three stuck-low words | `python3 -m pytest tests/test_rtl_prbs7.py` |
+| ser8to4 and des4to8 | every mux window holds its bit, bit 0 first, swapped pairs rejected, words start exactly s bits earlier at slip s | `python3 -m pytest tests/test_rtl_ser_des.py` |
+| rx_fifo | order and no loss with the writer at, below and above 500 ps, one-bit Gray steps, overflow on the fifth word with the reader stopped | `python3 -m pytest tests/test_rtl_rx_fifo.py` |
+| regs | reset values, both profiles, trims, trained bit, command pulse, addresses past the DQs | `python3 -m pytest tests/test_rtl_regs.py` |
+| cal_engine | the cases of tests/cases/cal_engine.txt, the slicer nulls against eight known offsets, a stuck slicer and no words | `python3 -m pytest tests/test_cal_engine.py tests/test_rtl_cal_slicers.py` |
+| train_seq | dunstrobe_ctrl trained on a timing stand-in with known skews and offsets, with and without a spurious strobe edge, and with a silent DRAM | `python3 -m pytest tests/test_rtl_train.py` |
+| reset | no unknown output for 40 cycles after reset with the analog inputs unknown and rclk still | `python3 -m pytest tests/test_rtl_dunstrobe_ctrl.py` |
+| synthesis | every module through yosys (read_slang, synth) with no latch, warning or error | `python3 -m pytest tests/test_rtl_synthesis.py` |
+
+Bench logic (`python3 bench/logic.py --corner tt --folder F`) closes the loops around the SystemVerilog model (model/dunstrobe_model.sv) on the committed typical tables and runs the reset test. It trains the long profile and checks the slicers' residual offsets against the model's own offsets (8 mV each), then writes, reads, idles and reads the DRAM's pattern, moves the transmit delay 8 codes either way, and moves it over one strobe period while reading the pattern. It then fails five calibrations after the good one (ZQ open, 0 ohm and 30 ohm, comparator stuck high and low), each of which must end with its flags, the earlier codes of both profiles and the selects released. It retrains with a spurious strobe edge before every preamble and a chain offset of 6d - 20 mV on DQ d, where each DQ's read VREF must move from its nominal code by its offset within 1.5 codes, and repeats the data checks. Last it selects the short profile and checks the codes at the slice while writing and reading. The DRAM gives no strobe in any calibration, so the slicer nulls run from the loopback alone. It prints checks, failures, reset_unknowns, the first training's time and the CPU seconds of its simulations, and exits non-zero when a simulation stops before its totals. The fault tests/faults/cal_engine_inverted_pulldown_sense.patch inverts the comparator sense of the pull-down search.
+
+## Results
+
+Simulation of the RTL in Icarus Verilog 13 around the model on the typical tables (model figures from schematic block simulations at tt). The bench has no process corner.
+
+| figure | result | run |
+|---|---|---|
+| checks | 1154 | bench logic |
+| failed checks | 0 | bench logic |
+| unknown outputs after reset | 0 | bench logic |
+| training time, long profile, fifteen votes a step | 16.3 us | bench logic |
+| pull-up and pull-down codes | 31, 31 | bench logic |
+| rx_delay, tx_delay, gate | 250, 128, 4 words and 6 UI | bench logic |
+| worst slicer residual after the nulls | 2.64 mV | bench logic |
+| fail flags: ZQ open, 0 ohm, 30 ohm | 0x06 each | bench logic |
+| fail flags: comparator stuck high, low | 0x07 each | bench logic |
+| CPU time | 58 to 118 s, depending on the machine's load | bench logic |
+| failed checks with the pull-down sense inverted | 1606, pull-down flag set | bench logic on a patched copy |
+
+## Limitations
+
+The short profile does not train on the model. Its read eye reaches down to 0 V at the pad, below vref_dac's lowest code (10 % of VDDQ), so the low VREF edge is never found and the read step fails (FAIL 0x20). The bench checks the short profile's codes only.
+
+The bench trains with fifteen votes a step on a noiseless model, so the votes' effect on noisy decisions is not exercised. Write VREF is not trained. The gate has a resolution of 2 UI, the delay sweeps of 4 codes. The short profile, the crossed corners and the corners' own tables were not run in bench logic.
