@@ -134,8 +134,8 @@ Simulation of the RTL in Icarus Verilog 13 around the model on the typical table
 | worst slicer residual after the nulls | 2.64 mV | bench logic |
 | fail flags: ZQ open, 0 ohm, 30 ohm | 0x06 each | bench logic |
 | fail flags: comparator stuck high, low | 0x07 each | bench logic |
-| CPU time | 58 to 118 s, depending on the machine's load | bench logic |
-| failed checks with the pull-down sense inverted | 1606, pull-down flag set | bench logic on a patched copy |
+| CPU time | 60 s (118 s in one run on a loaded machine) | bench logic |
+| failed checks with the pull-down sense inverted | 960 of 1154, pull-down flag set | bench logic on a patched copy |
 
 ## Limitations
 
