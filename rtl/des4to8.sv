@@ -25,8 +25,8 @@ module des4to8 (
     end
   end
 
-  // The word leaves before the rph1 edge that completes it, so rx_fifo takes it on that edge:
-  // the strobe's postamble gives no edge after the last nibble.
+  // The word leaves before the rph1 edge that completes it, so rx_fifo takes it on that edge,
+  // because the strobe gives no edge after a burst's last nibble.
   assign incoming = {q[3:2], lower, history[15:4]};
   assign word = 8'(incoming >> (5'd8 - {2'd0, bit_slip}));
   assign word_valid = second && primed;

@@ -1,6 +1,5 @@
 `timescale 1ps / 1fs
 
-// timing stand-in for the slice and the DRAM, with round numbers that the tests can work by hand
 module slice_standin #(
   parameter int DQS = 8
 ) (
