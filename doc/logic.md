@@ -117,7 +117,7 @@ Each step has a time-out in clk_word cycles sized from its worst case: 16384 for
 | reset | no unknown output for 40 cycles after reset with the analog inputs unknown and rclk still | `python3 -m pytest tests/test_rtl_dunstrobe_ctrl.py` |
 | synthesis | every module through yosys (read_slang, synth) with no latch, warning or error | `python3 -m pytest tests/test_rtl_synthesis.py` |
 
-Bench logic (`python3 bench/logic.py --corner tt --folder F`) closes the loops around the SystemVerilog model (model/dunstrobe_model.sv) on the committed typical tables and runs the reset test. It trains the long profile and checks the slicers' residual offsets against the model's own offsets (8 mV each), then writes, reads, idles and reads the DRAM's pattern, moves the transmit delay 8 codes either way, and moves it over one strobe period while reading the pattern. It then fails five calibrations after the good one (ZQ open, 0 ohm and 30 ohm, comparator stuck high and low), each of which must end with its flags, the earlier codes of both profiles and the selects released. It retrains with a spurious strobe edge before every preamble and a chain offset of 6d - 20 mV on DQ d, where each DQ's read VREF must move from its nominal code by its offset within 1.5 codes, and repeats the data checks. Last it selects the short profile and checks the codes at the slice while writing and reading. The DRAM gives no strobe in any calibration, so the slicer nulls run from the loopback alone. It prints checks, failures, reset_unknowns, the first training's time and the CPU seconds of its simulations, and exits non-zero when a simulation stops before its totals. The fault tests/faults/cal_engine_inverted_pulldown_sense.patch inverts the comparator sense of the pull-down search.
+Bench logic (`python3 bench/logic.py --corner tt --folder F`) closes the loops around the SystemVerilog model (model/dunstrobe_model.sv) on the committed typical tables and runs the reset test. It trains the long profile and checks the slicers' residual offsets against the model's own offsets (8 mV each), then writes, reads, idles and reads the DRAM's pattern, moves the transmit delay 8 codes either way, and moves it over one strobe period while reading the pattern. It then fails five calibrations after the good one (ZQ open, 0 ohm and 30 ohm, comparator stuck high and low), each of which must end with its flags, the earlier codes of both profiles and the selects released. It retrains with a spurious strobe edge before every preamble and a chain offset of 6d - 20 mV on DQ d, where each DQ's read VREF must move from its nominal code by its offset within 1.5 codes, and repeats the data checks. Last it selects the short profile and checks the codes at the slice while writing and reading. The DRAM gives no strobe in any calibration, so the slicer nulls run from the loopback alone. The bench sets the model's ZQ resistor, comparator state, spurious edge and chain offsets through the model variables that its plusargs set, so that one simulation holds every case. It prints checks, failures, reset_unknowns, the first training's time and the CPU seconds of its simulations, and exits non-zero when a simulation stops before its totals. The fault tests/faults/cal_engine_inverted_pulldown_sense.patch inverts the comparator sense of the pull-down search.
 
 ## Results
 
