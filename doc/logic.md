@@ -136,6 +136,7 @@ Simulation of the RTL in Icarus Verilog 13 around the model on the typical table
 | fail flags: comparator stuck high, low | 0x07 each | bench logic |
 | CPU time | 60 s (118 s in one run on a loaded machine) | bench logic |
 | failed checks with the pull-down sense inverted | 960 of 1154, pull-down flag set | bench logic on a patched copy |
+| null, pull-up and pull-down codes through bench/cal_cosim.sv, slicer nulls off | 40, 31, 31, no fail flag (schematic) | `python3 bench/cal.py --corner tt` |
 
 ## Limitations
 
