@@ -99,3 +99,11 @@ def test_silent_dram_fails_the_gate_and_keeps_the_delays(bench):
     assert values["codes"] == (40 << 16) | (40 << 8) | 30
     assert values["rx_delay"] == 0 and values["tx_delay"] == 0 and values["gate_delay"] == 0
     assert values["cycles"] < 20000
+
+
+def test_calibration_that_never_ends_times_out(bench):
+    values, _, _, text = run(bench, "hung_calibration")
+    assert values["fail"] == 0x81, text
+    assert values["trained"] & 4 == 0
+    assert values["codes"] == (32 << 16) | (32 << 8) | 32
+    assert 16384 <= values["cycles"] < 17000

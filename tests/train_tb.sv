@@ -71,6 +71,8 @@ module train_tb;
     end
     slice.spurious_edge = (mode == "spurious");
     slice.silent = (mode == "silent");
+    if (mode == "hung_calibration")
+      force dut.cal_done = 1'b0;
 
     #100 rst_n = 1'b0;
     #2000 rst_n = 1'b1;

@@ -113,7 +113,7 @@ Each step has a time-out in clk_word cycles sized from its worst case: 16384 for
 | rx_fifo | order and no loss with the writer at, below and above 500 ps, one-bit Gray steps, overflow on the fifth word with the reader stopped | `python3 -m pytest tests/test_rtl_rx_fifo.py` |
 | regs | reset values, both profiles, trims, trained bit, command pulse, addresses past the DQs | `python3 -m pytest tests/test_rtl_regs.py` |
 | cal_engine | the cases of tests/cases/cal_engine.txt, the slicer nulls against eight known offsets, a stuck slicer and no words | `python3 -m pytest tests/test_cal_engine.py tests/test_rtl_cal_slicers.py` |
-| train_seq | dunstrobe_ctrl trained on a timing stand-in with known skews and offsets, with and without a spurious strobe edge, and with a silent DRAM | `python3 -m pytest tests/test_rtl_train.py` |
+| train_seq | dunstrobe_ctrl trained on a timing stand-in with known skews and offsets, with and without a spurious strobe edge, with a silent DRAM, and with a calibration that never ends, which must time out | `python3 -m pytest tests/test_rtl_train.py` |
 | reset | no unknown output for 40 cycles after reset with the analog inputs unknown and rclk still | `python3 -m pytest tests/test_rtl_dunstrobe_ctrl.py` |
 | synthesis | every module through yosys (read_slang, synth) with no latch, warning or error | `python3 -m pytest tests/test_rtl_synthesis.py` |
 
