@@ -142,4 +142,4 @@ Simulation of the RTL in Icarus Verilog 13 around the model on the typical table
 
 The short profile does not train on the model. Its read eye reaches down to 0 V at the pad, below vref_dac's lowest code (10 % of VDDQ), so the low VREF edge is never found and the read step fails (FAIL 0x20). The bench checks the short profile's codes only.
 
-The long profile's training takes 16.3 us, over the architecture's budget of 12 us and within the specification's stretch of 30 us; the read-gate sweep over 64 openings and the write sweep's read backs take most of it. The bench trains with fifteen votes a step on a noiseless model, so the votes' effect on noisy decisions is not exercised. Write VREF is not trained. The gate has a resolution of 2 UI, the delay sweeps of 4 codes. The short profile, the crossed corners and the corners' own tables were not run in bench logic.
+The long profile's training takes 16.3 us, over the architecture's budget of 12 us and within the specification's stretch of 30 us. The read-gate sweep over 64 openings and the write sweep's read backs take most of it. The bench trains with fifteen votes a step on a noiseless model, so the votes' effect on noisy decisions is not exercised. Write VREF is not trained. The gate has a resolution of 2 UI, the delay sweeps of 4 codes. The short profile, the crossed corners and the corners' own tables were not run in bench logic.
