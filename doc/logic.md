@@ -31,7 +31,7 @@ The ports are those of the contract with the model top, `timescale 1ps/1fs`. Pac
 | dq_nibble | out | DQS x 4 | d3..d0 of each DQ's tx_mux4, d0 in ph0's UI |
 | dqs_nibble | out | 4 | 0101 (d0 = 1) while a word is written, so the strobe carries 1, 0, 1, 0 in the order of its UIs, and 0 otherwise |
 | drive_en, odt_on | out | 1 each | tx_pod en and odt |
-| pu_code, pd_active | out | 6 each | pull-up code; pd_code while driving and odt_code while terminating |
+| pu_code, pd_active | out | 6 each | pull-up code, and pd_code while driving or odt_code while terminating |
 | tx_delay, rx_delay | out | 9 each | {coarse[4:0], fine[3:0]} of the two delay lines |
 | vref_read | out | DQS x 6 | read VREF code of each DQ |
 | slicer_trim | out | DQS x 4 x 5 | trim of each slicer, 16 is mid |
@@ -52,8 +52,8 @@ Addresses 0x10 to 0x5F belong to the long profile and the same offsets plus 0x80
 
 | address | name | bits | reset | meaning |
 |---|---|---|---|---|
-| 0x00 | CONTROL | [0] profile, [7:4] votes | 0, 15 | selected profile (1 short); comparator and slicer decisions a step, 0 counts as 1 |
-| 0x01 | STATUS | [0] busy, [1] done, [2] trained, [3] overflow | | read only; trained belongs to the selected profile |
+| 0x00 | CONTROL | [0] profile, [7:4] votes | 0, 15 | selected profile (1 short) and the comparator and slicer decisions a step (0 counts as 1) |
+| 0x01 | STATUS | [0] busy, [1] done, [2] trained, [3] overflow | | read only, trained of the selected profile |
 | 0x02 | FAIL | [7:0] | 0 | read only, flags below, cleared by train |
 | 0x03 | CALIBRATION | [5:0] | 31 | read only, the comparator's null code |
 | 0x04 | COMMAND | [1:0] command, [8] VREF write | | write only, one DRAM command and a DRAM VREF write |
@@ -98,7 +98,7 @@ A train pulse runs the steps below on the selected profile. A step that fails se
 1. The DRAM VREF is written from DRAM_VREF.
 2. cal_engine nulls the comparator, searches the pull-up against ZQ and the pull-down against the new pull-up, as described in the calibration datasheet, then nulls every slicer. Each slicer's trim runs its own five-bit search in step with the others, with rx_short and loopback high, two decisions a slicer from each received word (word bit j is slicer j mod 4), votes words a step after eight words for the trim to settle, and ends on the nearer of k and k + 1 by the vote counts. A slicer that ends on code 0 or 31 or sees no flip, or 64 cycles without a word, fails the nulls and no trim is changed. On success the long profile takes the codes as found, the short profile the pull-up and pull-down codes halved with halves rounded up, and both profiles take the long pull-down code as odt_code.
 3. The read gate is swept over read latency and UI from 0 to 126 UI in steps of 2 UI, with one read of the DRAM's pattern at each. The last opening that still delivers two words is taken less 2 UI, which places the gate in the static preamble with at least 125 ps to the first strobe edge. No passing opening, or a last one at 0 or at the end of the sweep, fails.
-4. The receive delay is swept in steps of 4 codes with one pattern read at each. A DQ passes when its 16 bits equal the pattern with bit 0 on rph0; at any later alignment the burst's last bits fall after the strobe's last edge. The widest run of codes over which every DQ passes is kept and its middle becomes rx_delay. Each DQ's edges are then walked out from the middle. A run that touches code 0 or the end of the sweep, or an edge walk that reaches either end, fails.
+4. The receive delay is swept in steps of 4 codes with one pattern read at each. A DQ passes when its 16 bits equal the pattern with bit 0 on rph0. At any later alignment the burst's last bits fall after the strobe's last edge. The widest run of codes over which every DQ passes is kept and its middle becomes rx_delay. Each DQ's edges are then walked out from the middle. A run that touches code 0 or the end of the sweep, or an edge walk that reaches either end, fails.
 5. At that delay each DQ's read VREF is walked up and down from its present code in steps of one code, four pattern reads a step, and set to the middle of its own passing range, which absorbs that DQ's chain offset. A DQ still passing at code 0 or 63 fails the step.
 6. The transmit delay is swept in steps of 4 codes, each code with a write of the written pattern into the DRAM's FIFO and a read of it back. A DQ passes when the read back equals the pattern at the read's alignment or up to 3 bits later, which is a DRAM capture late by as many UI. The widest run at one such lateness for every DQ is kept, its middle becomes tx_delay, each DQ's lateness becomes its write offset, and the edges are walked as in read training.
 
