@@ -51,8 +51,8 @@ Xload_qb1 0 VDD qb1 qb1_load INVx1_ASAP7_75t_R
 Xload_qb2 0 VDD qb2 qb2_load INVx1_ASAP7_75t_R
 Xload_qb3 0 VDD qb3 qb3_load INVx1_ASAP7_75t_R
 
-* A gigaohm from every node to ground lets ngspice find the operating point of the slicers' varactors at 0 C, whose drain is tied to their source.
-.option rshunt=1e9
+* A gigaohm from every node to ground and a tenfold device gmin let ngspice find the operating point of the slicers' varactors, whose drain is tied to their source.
+.option rshunt=1e9 gmin=1e-10
 .control
 op
 let bias_preamp0_ua = i(v.xbyte.vsense_preamp0)*1e6

@@ -14,8 +14,8 @@ vdd_chain vdd_chain 0 {vdd}
 Xpreamp vdd_chain 0 inp inn ibias_preamp 0 prep pren rx_preamp
 Xgain vdd_chain 0 prep pren ibias_gain gainp gainn rx_gain
 
-* A gigaohm from every node to ground keeps the operating point defined at 0 C, where some nodes are held only by leakage.
-.option rshunt=1e9
+* A gigaohm from every node to ground and a tenfold device gmin keep the operating point defined at 0 C, where some nodes are held only by leakage.
+.option rshunt=1e9 gmin=1e-10
 .control
 alter vinp dc = 0.1
 alter vinn dc = 0.1

@@ -26,8 +26,8 @@ vdd_square vdd_square 0 {vdd}
 Xsquarer vdd_square 0 gainp gainn square rx_squarer
 Xdelay_line_input 0 VDD square VDD delay_line_input NAND2x1_ASAP7_75t_R
 
-* A gigaohm from every node to ground keeps the operating point defined at 0 C, where some nodes are held only by leakage.
-.option rshunt=1e9
+* A gigaohm from every node to ground and a tenfold device gmin keep the operating point defined at 0 C, where some nodes are held only by leakage.
+.option rshunt=1e9 gmin=1e-10
 .control
 op
 let idd_squarer_balanced_ua = -i(vdd_square)*1e6

@@ -36,7 +36,7 @@ def test_data_source_holds_each_bit_mid_unit():
 
 
 def chain_deck(corner, difference, short):
-    bias = (ROOT / "analog" / "rx_bias.sp").read_text()
+    bias = "" if ".subckt rx_bias" in corner.netlist.lower() else (ROOT / "analog" / "rx_bias.sp").read_text()
     load = (ROOT / "bench" / "bias_load.sp").read_text()
     return "receiver polarity and null\n" + corner.preamble() + bias + load + f"""
 vdd VDD 0 {{vdd}}
