@@ -101,9 +101,9 @@ def null_stimulus(vdd):
 
 def strobe_stimulus():
     wave = "tanh(2*sin(2*pi*4e9*time))"
-    return (f"Btrue true_source 0 V = vdd/2*(1+{wave})\n"
-            f"Bcomplement complement_source 0 V = vdd/2*(1-{wave})\n"
-            + TRANSIENT.format(stop=STROBE_STOP)).replace("vdd/2", "{vdd}/2")
+    return (f"Btrue true_source 0 V = {{vdd}}/2*(1+{wave})\n"
+            f"Bcomplement complement_source 0 V = {{vdd}}/2*(1-{wave})\n"
+            + TRANSIENT.format(stop=STROBE_STOP))
 
 
 def columns(folder, name, count):

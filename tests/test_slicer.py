@@ -265,3 +265,19 @@ def test_compare_bits_garbled_input_raises():
         slicer.compare_bits([1e-9], [True], [2], 0.0, 125e-12)
     with pytest.raises(MeasurementError):
         slicer.compare_bits([np.nan], [True], [1], 0.0, 125e-12)
+
+
+def b_source_values(text, time):
+    expression = text.replace("\n+ ", " ").split("V = ", 1)[1]
+    return eval(expression, {"tanh": np.tanh, "time": time})
+
+
+def test_input_steps_hold_each_level_at_its_clock_rise():
+    bench_code = bench_module()
+    levels = [0.004, -0.002, 0.010, 0.010, -0.008]
+    period = bench_code.PERIOD["rx_slicer"]
+    rises = bench_code.FIRST_RISE + np.arange(len(levels)) * period
+    positive = b_source_values(bench_code.steps("Binput_p", "source_p", 0.4, levels, 1, period), rises)
+    negative = b_source_values(bench_code.steps("Binput_n", "source_n", 0.4, levels, -1, period), rises)
+    assert np.allclose(positive - negative, levels, atol=1e-6)
+    assert np.allclose((positive + negative) / 2, 0.4, atol=1e-6)
