@@ -97,10 +97,62 @@ Icarus Verilog shares an automatic task's variables between the threads that for
 
 ## Results
 
-Every figure is from the model on block figures measured on the schematic at the corner, printed by `python3 bench/model.py --corner X [--wires 2] --folder build/work/model/X`.
+Every figure is from the model on block figures measured on the schematic at the corner, printed by `python3 bench/model.py --corner X [--wires 2] --folder build/work/model/X`. The write eyes are at the DRAM pad on PRBS7, the short one after training and at the trained DRAM VREF.
 
-RESULTS
+The crossed corners are ss_cold (ss devices at 0 C), ff_hot_low (ff devices at 100 C and 0.665 V), ss_passives_low (ss with on-die R and C at 0.85) and ff_passives_high (ff with 1.15), each run once with single wires. The logic (rtl/ as it stood in the working tree at each run) failed read training on the short profile at every corner, and its read errors are the whole of model.errors; the model's own sequence and the harness read every bit right. The rows short_eye_mv, short_eye_ui and model_bits are met at every corner run, model_errors is not, and the stretch row training_time is met by the logic's long-profile training.
+
+The judged rows and the runs behind them:
+
+| figure | tt | ss | ff | tt, wires 2 | ss, wires 2 | ff, wires 2 | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| short_eye_mv (150 or more) | 254.5 | 246.6 | 265.3 | 254.8 | 243.0 | 265.5 | 239.5 | 237.3 | 246.6 | 272.0 |
+| short_eye_ui (0.6 or more) | 0.696 | 0.691 | 0.689 | 0.697 | 0.691 | 0.689 | 0.684 | 0.691 | 0.671 | 0.708 |
+| errors (0) | 1192 | 1192 | 1200 | 1216 | 1208 | 1216 | 1216 | 1208 | 1192 | 1216 |
+| bits (100,000 or more) | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 |
+| training_us, logic, long profile (30 or less, stretch) | 16.6 | 15.6 | 17.3 | 16.5 | 15.6 | 17.2 | 16.3 | 16.8 | 15.7 | 17.3 |
+| bathtub_ui at 1e-12 (reported) | 0.688 | 0.688 | 0.688 | 0.688 | 0.688 | 0.688 | 0.696 | 0.688 | 0.688 | 0.696 |
+| long_eye_mv, trained DRAM VREF | 128.2 | 121.6 | 130.4 | 128.2 | 121.6 | 130.4 | 121.1 | 121.4 | 121.6 | 133.6 |
+| long_eye_ui | 0.794 | 0.795 | 0.795 | 0.794 | 0.795 | 0.795 | 0.795 | 0.794 | 0.793 | 0.795 |
+| errors of the model's own sequence, 262,144 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| harness errors, long and short, 2048 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| logic fail flags, long | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| logic read errors, long, 8192 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| logic fail flags, short | 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 |
+| logic read errors, short, 8192 bits | 1192 | 1192 | 1200 | 1216 | 1208 | 1216 | 1216 | 1208 | 1192 | 1216 |
+| sequence_training_us | 30.6 | 30.6 | 30.6 | 30.6 | 30.6 | 30.6 | 30.6 | 30.6 | 30.6 | 30.6 |
+| CPU s of the bench's simulations | 107 | 131 | 107 | 153 | 87 | 91 | 98 | 99 | 112 | 132 |
+
+Block figures and codes of the same runs:
+
+| figure | tt | ss | ff | tt, wires 2 | ss, wires 2 | ff, wires 2 | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pu_code, pd_code (long) | 32, 32 | 41, 40 | 25, 26 | 32, 32 | 41, 40 | 25, 26 | 38, 38 | 28, 28 | 35, 34 | 32, 33 |
+| pull-up at VDDQ/2, ohm | 59.1 | 59.3 | 61.1 | 59.1 | 59.3 | 61.1 | 59.7 | 59.4 | 59.3 | 59.9 |
+| pull-down at VDDQ/2, ohm | 59.4 | 58.9 | 60.2 | 59.4 | 58.9 | 60.2 | 59.2 | 59.8 | 58.6 | 59.5 |
+| short pull-up, ohm | 118.2 | 115.7 | 117.5 | 118.2 | 115.7 | 117.5 | 119.3 | 118.8 | 115.3 | 119.8 |
+| driver edge, linear 0 to 100 %, ps | 11.4 | 14.8 | 9.7 | 11.6 | 15.1 | 9.8 | 13.9 | 11.5 | 15.7 | 9.2 |
+| mux and driver launch, ps | 93.4 | 129.4 | 72.0 | 101.3 | 142.5 | 76.8 | 119.7 | 89.2 | 129.1 | 72.1 |
+| dcdl code 0, ps | 53.5 | 72.9 | 41.8 | 57.2 | 78.9 | 44.1 | 67.5 | 50.6 | 72.9 | 41.8 |
+| dcdl range, ps | 468 | 633 | 368 | 511 | 704 | 395 | 588 | 444 | 633 | 368 |
+| dcdl fine step, ps | 0.894 | 1.234 | 0.697 | 1.007 | 1.426 | 0.768 | 1.145 | 0.872 | 1.234 | 0.697 |
+| vref_dac step, mV | 7.00 | 6.65 | 7.35 | 7.00 | 6.65 | 7.35 | 6.65 | 6.65 | 6.65 | 7.35 |
+| receive gain | 14.27 | 10.47 | 15.28 | 14.27 | 10.47 | 15.28 | 13.59 | 10.83 | 8.75 | 18.99 |
+| receive pole, GHz | 4.15 | 3.62 | 4.63 | 4.05 | 3.52 | 4.54 | 4.15 | 4.03 | 3.62 | 4.47 |
+| noise at the pad, mV rms | 0.412 | 0.549 | 0.377 | 0.407 | 0.541 | 0.374 | 0.399 | 0.537 | 0.623 | 0.340 |
+| tx_delay, long | 266 | 80 | 180 | 365 | 67 | 165 | 91 | 140 | 80 | 181 |
+| rx_delay, long | 111 | 69 | 140 | 98 | 58 | 290 | 184 | 254 | 169 | 142 |
+| write offset, long | 2 | 1 | 1 | 3 | 1 | 1 | 1 | 1 | 1 | 1 |
+| DRAM VREF code, long | 14 | 14 | 14 | 14 | 14 | 14 | 14 | 14 | 14 | 14 |
+| tx_delay, short | 124 | 75 | 173 | 109 | 154 | 158 | 85 | 133 | 75 | 348 |
+| rx_delay, short | 245 | 65 | 138 | 96 | 55 | 127 | 74 | 107 | 65 | 312 |
+| DRAM VREF code, short | 40 | 40 | 40 | 40 | 40 | 40 | 40 | 40 | 40 | 39 |
+
+The driver's measured I-V is close to linear because each leg has its series resistor. At ss the short pull-up (code 21) gives 5.05 mA into a grounded pad against 5.75 mA from a linear 115.7 ohm, and the integrated short eye at ss (246.6 mV, 0.691 UI) is 2 % lower in height than linear superposition at the same impedance (251.5 mV, 0.745 UI), not the quarter that a lumped estimate gave.
+
+The fault tests/faults/tx_pod_half_pulldown_leg.patch halves pull-down bit 4. Calibration on the long profile still lands on bit 5, but the short profile's pull-down (code 16 at tt) is bit 4 alone, and bench model at tt on a patched copy of the tree printed short_eye_mv = 124.6 and short_eye_ui = 0.432, under the 150 mV and 0.6 UI of the specification, with one training failure. The long eye did not move (128.2 mV, 0.793 UI).
 
 ## Limitations
 
 Two receive-side figures are not yet measured by bench model and come from the datasheet tables of bench receiver and bench slicer at the same process corner: receive_delay_ps (88, 88 and 78 ps at tt, ss and ff) and slicer_trim_mv (2.86, 2.65, 3.35). The strobe's receive path to the divider's phases (strobe_receive_ps, 140 ps), the phase errors (0), the slicer offset sigma (8 mV), the chain offset sigma (10 mV), the comparator residual (-1.38 mV) and the jitter (1 ps rms) are stated values. These do not follow wire load or the crossed corners in the model. The SystemVerilog model has no aggressors, uses one step table for every pull-up code, and has no noise. The strobe launch is taken equal to the DQ launch, so the strobe's own complement path and duty error are not in the model.
+
+Bench model was not run by signoff in this landing, the mismatch seeds were not run on the model, and the lane has not yet called write_eye or short_write_eye, so the agreement rows have no figure from this work.
