@@ -179,6 +179,8 @@ def null_figures(runner, figures):
     figures["null_cm_shift_mv"] = slicer.worst(
         [(figures[f"gain_output_cm_null_{label}_v"] - figures["gain_output_cm_balanced_v"]) * 1e3
          for label in ("low", "high")])
+    figures["null_cm_below_read_mean_mv"] = (figures["gain_output_cm_read_v"]
+                                             - figures["gain_output_cm_null_low_v"]) * 1e3
 
 
 def ac_figures(runner, figures):
