@@ -22,7 +22,9 @@ CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 SEED = 1
 
 # Receive-side figures that bench model does not yet measure: the datasheet
-# tables of bench receiver and bench slicer at each process corner.
+# tables of bench receiver and bench slicer at each process corner. The
+# receive delay is the large-signal one from a transient, which the chain's
+# small-signal response understates.
 RECEIVE = {
     "tt": {"receive_delay_ps": 88, "slicer_trim_mv": 2.86},
     "ss": {"receive_delay_ps": 88, "slicer_trim_mv": 2.65},
@@ -135,6 +137,7 @@ def measure(corner, folder):
                                * 1e3),
                "long_driver_ohm": long_ohm, "short_driver_ohm": short_ohm, "odt_ohm": odt_ohm,
                "receive_gain": figures["receive_gain"], "receive_pole_ghz": figures["receive_pole_ghz"],
+               "receive_delay_ps": figures["receive_delay_ps"],
                "noise_mv": figures["noise_mv"], "jitter_ps": figures["jitter_ps"]}
     return tables, printed
 

@@ -153,6 +153,6 @@ The fault tests/faults/tx_pod_half_pulldown_leg.patch halves pull-down bit 4. Ca
 
 ## Limitations
 
-Two receive-side figures are not yet measured by bench model and come from the datasheet tables of bench receiver and bench slicer at the same process corner: receive_delay_ps (88, 88 and 78 ps at tt, ss and ff) and slicer_trim_mv (2.86, 2.65, 3.35). The strobe's receive path to the divider's phases (strobe_receive_ps, 140 ps), the phase errors (0), the slicer offset sigma (8 mV), the chain offset sigma (10 mV), the comparator residual (-1.38 mV) and the jitter (1 ps rms) are stated values. These do not follow wire load or the crossed corners in the model. The SystemVerilog model has no aggressors, uses one step table for every pull-up code, and has no noise. The strobe launch is taken equal to the DQ launch, so the strobe's own complement path and duty error are not in the model.
+Two receive-side figures are not yet measured by bench model and come from the datasheet tables of bench receiver and bench slicer at the same process corner: receive_delay_ps (88, 88 and 78 ps at tt, ss and ff) and slicer_trim_mv (2.86, 2.65, 3.35). The receive delay is the large-signal one from bench receiver's transient. The chain's small-signal response in model_receive.sp gives only 11 ps of group delay at 1 GHz beyond its 4.15 GHz pole at tt, 49 ps in all, so it was not used in its place. The strobe's receive path to the divider's phases (strobe_receive_ps, 140 ps), the phase errors (0), the slicer offset sigma (8 mV), the chain offset sigma (10 mV), the comparator residual (-1.38 mV) and the jitter (1 ps rms) are stated values. These do not follow wire load or the crossed corners in the model. The SystemVerilog model has no aggressors, uses one step table for every pull-up code, and has no noise. The strobe launch is taken equal to the DQ launch, so the strobe's own complement path and duty error are not in the model.
 
 Bench model was not run by signoff in this landing, the mismatch seeds were not run on the model, and the lane has not yet called write_eye or short_write_eye, so the agreement rows have no figure from this work.
