@@ -86,3 +86,38 @@ def test_short_removes_the_drive_ahead_of_rx_gain(tmp_path, difference):
     assert abs(shorted["preamp_difference"]) < 1e-5
     assert abs(shorted["gain_difference"]) < 1e-4
     assert abs(shorted["gain_common"] - balanced["gain_common"]) < 0.02
+
+
+def dq_read_deck(corner, pad):
+    bias = "" if ".subckt rx_bias" in corner.netlist.lower() else (ROOT / "analog" / "rx_bias.sp").read_text()
+    load = (ROOT / "bench" / "bias_load.sp").read_text()
+    slice_text = (ROOT / "analog" / "dq_slice.sp").read_text()
+    trims = " ".join(["0 0 0 0 VDD"] * 4)
+    return "dq_read null\n" + corner.preamble() + bias + load + slice_text + f"""
+vdd VDD 0 {{vdd}}
+iref iref 0 20u
+Xbyte VDD 0 iref ibias_preamp ibias_gain ibias_strobe_preamp ibias_strobe_gain byte_bias
+Xload_strobe_preamp VDD 0 ibias_strobe_preamp bias_load
+Xload_strobe_gain VDD 0 ibias_strobe_gain bias_load
+vpad pad 0 {pad}
+Xread VDD 0 pad 0 0 0 0 0 VDD ibias_preamp ibias_gain 0 0 0 0 VDD {trims} q0 q1 q2 q3 qb0 qb1 qb2 qb3 dq_read
+.option rshunt=1e9 gmin=1e-10
+.control
+op
+let null_residual = v(xread.gainp)-v(xread.gainn)
+let preamp_sum = v(xread.prep)+v(xread.pren)
+print null_residual preamp_sum
+echo {spice.END_MARK}
+.endc
+.end
+"""
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("pad", [0.0, 0.4])
+def test_dq_read_short_nulls_the_slicer_inputs(tmp_path, pad):
+    corner = Corner("tt", folder=tmp_path)
+    log = spice.run(dq_read_deck(corner, pad), tmp_path, f"dq_read_{pad:g}")
+    found = spice.measures(log, ["null_residual", "preamp_sum"])
+    assert abs(found["null_residual"]) < 1e-4
+    assert abs(found["preamp_sum"]) < 1e-3
