@@ -4,7 +4,7 @@ The receiver amplifies the pad voltage against VREF, or DQS_t against DQS_c, to 
 
 ## rx_preamp
 
-The input pair is two 128-fin slvt PMOS devices. They run near weak inversion, so the tail keeps enough headroom at 0.45 V input common mode. The 100 uA tail is a 160-fin slvt PMOS mirrored from a 32-fin diode, and the diode takes its 20 uA from an NMOS mirror of ibias. Each output has a 3.3 kohm load to VSS and an NMOS bleed that sinks 20 uA of the side's 50 uA. The bleed lets the resistor be larger for the same output common mode, which must stay low so that the pair stays in saturation at 0.1 V input common mode.
+The input pair is two 96-fin slvt PMOS devices. They run near weak inversion, so the tail keeps enough headroom at 0.45 V input common mode. The 100 uA tail is a 160-fin slvt PMOS mirrored from a 32-fin diode, and the diode takes its 20 uA from an NMOS mirror of ibias. Each output has a 3.3 kohm load to VSS and an NMOS bleed that sinks 20 uA of the side's 50 uA. The bleed lets the resistor be larger for the same output common mode, which must stay low so that the pair stays in saturation at 0.1 V input common mode.
 
 While short is high the tail is off. A series NMOS opens the tail mirror, a PMOS holds the tail's gate at VDD, and an NMOS holds the tail node at VSS. Both outputs then rest at VSS through their loads whatever the pad does, so the slicers are nulled with no drive from the pad and rx_gain stays at its operating point. strobe_read ties short low.
 
@@ -24,7 +24,7 @@ With both inputs equal, as with an idle bus, rx_squarer's output level is not de
 
 ## rx_bias
 
-rx_bias takes the 20 uA bench reference out of iref through a stacked PMOS diode and gives 20 uA from each of 18 outputs, one for each amplifier of the byte. Every mirror device is a stack of two 8-fin lvt PMOS devices, because the kit offers only 20 nm channels and a single device does not hold its current over the 0.1 V spread of the loads' diode voltages. Each amplifier's ibias input is an 8-fin lvt NMOS diode, so every output sees the same load. An output left unused in a deck ends in bias_load (bench/bias_load.sp), the same 8-fin diode. bench/bias_load.sp also holds byte_bias, which wires rx_bias for one DQ and the strobe, hangs the other 14 outputs on bias_load and senses all 18.
+rx_bias takes the 20 uA bench reference out of iref through a stacked PMOS diode and gives 20 uA from each of 18 outputs, one for each amplifier of the byte. Every mirror device is a stack of two 8-fin lvt PMOS devices, because the kit offers only 20 nm channels and a single device gave up to 6 % error at ff, where its drain sits further from the diode's voltage. Each amplifier's ibias input is an 8-fin lvt NMOS diode, so every output sees the same load. An output left unused in a deck ends in bias_load (bench/bias_load.sp), the same 8-fin diode. bench/bias_load.sp also holds byte_bias, which wires rx_bias for one DQ and the strobe, hangs the other 14 outputs on bias_load and senses all 18.
 
 ## Ports
 
@@ -124,19 +124,14 @@ Two figures miss those budgets at a crossed corner. rx_preamp's gain at 6 GHz an
 ```
 rx_preamp
 
-ibias --+------------+                        VDD ----+--------------+
-        |            |                                |              |
-    [N bias 8]  [N mirror 8]--[N enable 8, short_bar]--reference     [P tail 160]
-        |            |                          [P reference 32]     | tail --[N drain 1, short]-- VSS
-       VSS          VSS               [P park 1, short_bar] VDD  +---+----+
-                                                                 |        |
-                                                   inp --[P left 128]  [P right 128]-- inn
-                                                                 |        |
-                                                               outn      outp
-                                                                 |        |
-                                                  3.3k || [N bleed 8]  3.3k || [N bleed 8]
-                                                                 |        |
-                                                                VSS      VSS
+ ibias --[N bias 8, diode]-- VSS
+ reference --[N enable 8, gate short_bar]-- mirror --[N mirror 8, gate ibias]-- VSS
+ VDD --[P reference 32, diode]-- reference        VDD --[P park 1, gate short_bar]-- reference
+ VDD --[P tail 160, gate reference]-- tail        tail --[N drain 1, gate short]-- VSS
+ tail --[P left 96, gate inp]-- outn              tail --[P right 96, gate inn]-- outp
+ outn --3.3k-- VSS, outn --[N bleed 8, gate ibias]-- VSS
+ outp --3.3k-- VSS, outp --[N bleed 8, gate ibias]-- VSS
+ short --[inverter, P 1, N 1]-- short_bar
 
 rx_gain
 
@@ -169,4 +164,4 @@ rx_squarer and rx_bias are leaf cells and must be listed with the other receiver
 
 ## Not run
 
-No mismatch run, noise analysis, supply-rejection or common-mode-rejection run was made, so the chain's offset and the residual of a null with mismatch are not known. The ss and ff corners were not run with wires doubled. The strobe was run only from the pad stand-in and not through the strobe channel, and the data only through the lumped stand-in and not through the long or short channel. The slicers were clocked at trim code 16 only.
+No mismatch run, noise analysis, supply-rejection or common-mode-rejection run was made, so the chain's offset and the residual of a null with mismatch are not known. The ss and ff corners were not run with wires doubled. The strobe was run only from the pad stand-in and not through the strobe channel, and the data only through the lumped stand-in and not through the long or short channel. The slicers were clocked at trim code 16 only, and VREF came from a bench source instead of vref_dac.
