@@ -210,7 +210,10 @@ def train(corner, folder):
                     "long_eye_mv": trained["long_eye_mv"], "long_eye_ui": trained["long_eye_ui"],
                     "errors": trained["errors"], "bits": trained["bits"],
                     "training_us": trained["training_us"], "bathtub_ui": trained["bathtub_ui"],
-                    "training_failures": trained["training_failures"]})
+                    "training_failures": trained["training_failures"],
+                    "short_eye_mv_66_ohm": trained["short_eye_mv_66_ohm"],
+                    "short_eye_ui_66_ohm": trained["short_eye_ui_66_ohm"],
+                    "short_pu_code_66_ohm": trained["short_pu_code_66_ohm"]})
     codes = {}
     for profile in model.PROFILES:
         profile_codes = result[profile]

@@ -417,6 +417,17 @@ def short_write_eye(tables, bits, codes):
     return write_eye(tables, bits, codes, (), "short")
 
 
+def short_eye_at(tables, pullup_ohm, pulldown_ohm=None):
+    """Short write eye, at its own midpoint VREF, with the codes nearest the given
+    long-profile impedances halved and rounded as the short profile takes them."""
+    up = nearest([math.inf] + [impedance(tables, "pullup", c) for c in range(1, CODES)], pullup_ohm)
+    down = nearest([math.inf] + [impedance(tables, "pulldown", c) for c in range(1, CODES)],
+                   pulldown_ohm or pullup_ohm)
+    codes = Codes(max(1, int(math.floor(up / 2 + 0.5))), max(1, int(math.floor(down / 2 + 0.5))), down)
+    eye = Lane(tables, "short", codes).write_eye(periodic_stream(0x7F, 3), (), vref="midpoint", settle=127)
+    return eye.height_mv, eye.width_ui, codes
+
+
 # periodic waveforms
 
 class Periodic:
@@ -725,6 +736,10 @@ def train_tables(tables, seed=1, bits=8192):
                                    chain[dq], residual[dq])
             checked += 2 * bits
         results[profile] = codes
+    height, width, weak = short_eye_at(tables, 66.0)
+    figures["short_eye_mv_66_ohm"] = height
+    figures["short_eye_ui_66_ohm"] = width
+    figures["short_pu_code_66_ohm"] = weak.pu_code
     figures["errors"] = errors
     figures["bits"] = checked
     figures["training_us"] = training_us(effort)

@@ -164,3 +164,11 @@ def test_slicer_null_trims_toward_the_offset():
     assert trims.tolist() == [[19, 13, 16, 31]]
     assert np.allclose(residual[0, :3], [0.0, 0.0, 0.5])
     assert residual[0, 3] == pytest.approx(60.0 - 15 * 3.0)
+
+
+def test_short_eye_closes_as_the_calibrated_impedance_rises():
+    tables = model.load(TABLES)
+    nominal, _, codes = model.short_eye_at(tables, 60.0)
+    weak, _, weak_codes = model.short_eye_at(tables, 66.0)
+    assert weak_codes.pu_code < codes.pu_code
+    assert weak < nominal
