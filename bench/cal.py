@@ -81,7 +81,9 @@ def loop_deck(corner, engine, max_step=MAX_STEP):
     lines.append(f"Cpad_zq zq 0 {PAD_CAPACITANCE:g}")
     lines.append(q_load())
 
-    lines += [".control", f"tran 1p {START_BEGIN + RUN_CYCLES * PERIOD:g} 0 {max_step:g}",
+    # XSPICE cuts trtol to 1 for decks with A devices, and at that tolerance a close
+    # comparator decision drove the step to nothing as the latch regenerated.
+    lines += [".control", "option xtrtol=7", f"tran 1p {START_BEGIN + RUN_CYCLES * PERIOD:g} 0 {max_step:g}",
               f"meas tran done_time when v(done_level) = {half:g} rise = 1",
               "echo dunstrobe_run_complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"

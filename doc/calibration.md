@@ -4,7 +4,7 @@ The slice calibrates its driver against an off-chip 60 ohm resistor on the ZQ pi
 
 ## Circuit
 
-cal_slice contains the DAC, the comparator, three tx_pod replicas and a transmission-gate selector for the comparator's positive input. The DAC output always drives the negative input. The selector passes the reference while nulling, the ZQ pin while the pull-up is set, and the midpoint of a replica pull-up and a replica pull-down while the pull-down is set. A replica is enabled only in its own phase, so nothing draws current from the ZQ pin outside the pull-up phase.
+cal_slice contains the DAC, the comparator, three tx_pod replicas and a transmission-gate selector for the comparator's positive input. The DAC output always drives the negative input. The selector passes the ZQ pin while up is high and the midpoint of a replica pull-up and a replica pull-down while down is high. At every other time, in nulling, idle and reset alike, it passes the reference, whose switch is driven by NOR(up, down). The comparator input therefore never rests on switch leakage, which at 0 C leaves it without a defined level. A replica is enabled only in its own phase, so nothing draws current from the ZQ pin outside the pull-up phase.
 
 | replica | din | en | odt | pull-up code | pull-down code | pad |
 |---|---|---|---|---|---|---|
@@ -14,7 +14,7 @@ cal_slice contains the DAC, the comparator, three tx_pod replicas and a transmis
 
 The lower replica is in its termination mode, which turns on the same pull-down legs as driving low.
 
-cal_dac is a resistor string of 350 unit steps between VSS and VDD with 64 taps around the middle. Code 31 is VDDQ/2 and is also the ref output, which carries a 200 fF decoupling capacitor. The step is VDDQ/350 (2.0 mV at 0.7 V), so codes 0 to 62 span VDDQ/2 -62 to +62 mV and code 63 is +64 mV. A binary tree of transmission gates, six levels deep and driven by a buffered inverter pair for each bit, selects the tap. The string is 7 kohm and draws 100 uA from VDDQ at 0.7 V. vref_dac uses the same tree on a 10 kohm string of 100 steps whose taps sit at 10 % to 73 % of VDDQ in 1 % steps, and its output carries 100 fF.
+cal_dac is a resistor string of 350 unit steps between VSS and VDD with 64 taps around the middle. Code 31 is VDDQ/2 and is also the ref output, which carries a 200 fF decoupling capacitor. The step is VDDQ/350 (2.0 mV at 0.7 V), so codes 0 to 62 span VDDQ/2 -62 to +62 mV and code 63 is +64 mV. A binary tree of transmission gates, six levels deep and driven by a buffered inverter pair for each bit, selects the tap. The string is 7 kohm and draws 100 uA from VDDQ at 0.7 V. vref_dac, the read reference, is described in its own section.
 
 ## Ports
 
@@ -22,7 +22,7 @@ cal_dac is a resistor string of 350 unit steps between VSS and VDD with 64 taps 
 |---|---|---|
 | VDD, VSS | supply | VDDQ and ground |
 | clk | in | comparator clock, 1 GHz |
-| null, up, down | in | phase selects from the engine, at most one high |
+| up, down | in | phase selects from the engine, at most one high; with both low the reference is selected |
 | k0 to k5 | in | DAC code |
 | trial0 to trial5 | in | trial code, to the ZQ replica's pull-up and the lower replica's pull-down |
 | pu0 to pu5 | in | trimmed pull-up code, to the upper replica |
@@ -32,7 +32,6 @@ cal_dac is a resistor string of 350 unit steps between VSS and VDD with 64 taps 
 | block | ports after VDD VSS |
 |---|---|
 | cal_dac | k0 k1 k2 k3 k4 k5 out ref |
-| vref_dac | v0 v1 v2 v3 v4 v5 vref |
 
 | cal_engine port | width | direction | meaning |
 |---|---|---|---|
@@ -73,30 +72,46 @@ The comparator's input pair kicks back onto both inputs, and the DAC output behi
 
 ## Verification
 
-Bench cal closes the calibration on the transistor slice with cal_engine in ngspice's d_cosim, one vote a step. The engine runs in Icarus on the rising edge of the bench clock, and the comparator clock comes from the same source through a kit inverter. Codes reach the slice through kit inverters, and the comparator output is loaded by one. The ZQ resistor is 60 ohm to ground with 200 fF of pad capacitance and does not spread with the corner. The bench then holds one tx_pod at VDDQ/2 with the found codes and reports the large-signal impedance (VDDQ - VDDQ/2) / I of the pull-up and VDDQ/2 / I of the pull-down. Read termination is measured with the driver off and termination on at odt_code, for each profile. The short-profile figure is whichever of its pull-up and pull-down lies farther from 120 ohm. The residual offset is the ZQ pin voltage, relative to the reference, at which the comparator flips with the slice held in its pull-up phase at the found codes and the pin ramped by a source.
+Bench cal closes the calibration on the transistor slice with cal_engine in ngspice's d_cosim, one vote a step. The engine runs in Icarus on the rising edge of the bench clock, and the comparator clock comes from the same source through a kit inverter. The bench clock starts high, so the comparator is in precharge at the operating point. Codes and phase selects reach the slice through kit inverters. The engine's null select has no input on the slice and is left unloaded. The comparator output is loaded by an inverter of the kit INVx1's fins, netlisted by hand, because the kit cell's extracted output network stalled the loop on a time step too small as q rose. The ZQ resistor is 60 ohm to ground with 200 fF of pad capacitance and does not spread with the corner. The bench then holds one tx_pod at VDDQ/2 with the found codes and reports the large-signal impedance (VDDQ - VDDQ/2) / I of the pull-up and VDDQ/2 / I of the pull-down. Read termination is measured with the driver off and termination on at odt_code, for each profile. The short-profile figure is whichever of its pull-up and pull-down lies farther from 120 ohm. The residual offset is the ZQ pin voltage, relative to the reference, at which the comparator flips with the slice held in its pull-up phase at the found codes and the pin ramped by a source.
 
-The closed loop runs with a maximum time step of 10 ps and the residual deck with 5 ps. At the house step of 1 ps the loop costs about 40 CPU minutes a corner, because the slice has about 600 BSIM-CMG devices that are evaluated at every step. The loop at ff stops on a time step too small at 10 ps, so its run was made at 5 ps (`--max-step 5e-12`).
+The closed loop runs with a maximum time step of 10 ps at every corner and wire load, with the truncation error tolerance of its XSPICE devices set back to ngspice's default (`option xtrtol=7`), and the residual deck runs at 5 ps. At the house step of 1 ps the loop costs about 40 CPU minutes a corner, because the slice has about 600 BSIM-CMG devices that are evaluated at every step.
 
 The engine's own testbench runs every case in tests/cases/cal_engine.txt against a behavioural comparator with offset, each after a good calibration. Its cases cover the nearer of k and k + 1 on each side, a negative offset, fifteen votes, an open, shorted and 30 ohm ZQ pin, a comparator stuck high or low, and an offset beyond the DAC range. A separate Icarus test holds the comparator input unknown and finds no unknown output after reset.
 
 ## Results
 
-Schematic, nominal devices, bench cal, wires 1.
+Schematic, nominal devices, bench cal (`python3 bench/cal.py --corner C`, with `--wires 2` for the doubled wire load). Each column is one run at the 10 ps loop step.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| null code | 40 | 40 | 40 |
-| pull-up code | 31 | 40 | 25 |
-| pull-down code | 31 | 39 | 26 |
-| fail flags | 000 | 000 | 000 |
-| pull-up impedance (ohm) | 61.03 | 60.76 | 61.08 |
-| pull-down impedance (ohm) | 61.34 | 60.41 | 60.24 |
-| read termination, both profiles (ohm) | 61.34 | 60.41 | 60.24 |
-| short-profile pull-up, code halved (ohm) | 118.24 | 121.51 | 117.47 |
-| short-profile pull-down, code halved (ohm) | 118.85 | 117.81 | 120.48 |
-| residual offset at the ZQ pin (mV) | -0.64 | -1.39 | -0.39 |
-| calibration time (ns) | 96 | 92 | 108 |
-| maximum time step of the loop (ps) | 10 | 10 | 5 |
-| bench CPU time (s) | 515 | 537 | 773 |
+| figure | tt | ss | ff | tt, wires 2 | ss, wires 2 | ff, wires 2 |
+|---|---|---|---|---|---|---|
+| null code | 40 | 41 | 40 | 39 | 39 | 39 |
+| pull-up code | 31 | 40 | 25 | 31 | 40 | 25 |
+| pull-down code | 31 | 39 | 26 | 31 | 39 | 26 |
+| fail flags (null, pull-up, pull-down) | 000 | 000 | 000 | 000 | 000 | 000 |
+| pull-up impedance (ohm) | 61.03 | 60.76 | 61.08 | 61.03 | 60.76 | 61.08 |
+| pull-down impedance (ohm) | 61.34 | 60.41 | 60.24 | 61.34 | 60.41 | 60.24 |
+| read termination, both profiles (ohm) | 61.34 | 60.41 | 60.24 | 61.34 | 60.41 | 60.24 |
+| short-profile pull-up, code halved (ohm) | 118.24 | 121.51 | 117.47 | 118.24 | 121.51 | 117.47 |
+| short-profile pull-down, code halved (ohm) | 118.85 | 117.81 | 120.48 | 118.85 | 117.81 | 120.48 |
+| residual offset at the ZQ pin (mV) | -1.02 | -0.04 | -0.76 | -0.02 | -0.04 | -0.26 |
+| calibration time (ns) | 96 | 100 | 100 | 96 | 100 | 108 |
+| bench CPU time (s) | 110 | 127 | 170 | 113 | 103 | 164 |
 
-The limits on these rows are the specification's (54 to 66 ohm for the driver and the termination, 108 to 132 ohm for the short profile). The runs used nominal devices and single wire loads. Bench cal was not run with wires doubled, nor with mismatch, and no run of the loop at the 1 ps step reached its end.
+The crossed corners, each run once outside sign-off, are ss_cold (ss devices at 0 C), ff_hot_low (ff devices at 100 C and 0.665 V), ss_passives_low (ss with rscale and cscale 0.85) and ff_passives_high (ff with rscale and cscale 1.15). Wires 1.
+
+| figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| null code | 39 | 42 | 40 | 40 |
+| pull-up code | 37 | 28 | 34 | 32 |
+| pull-down code | 37 | 28 | 33 | 33 |
+| fail flags (null, pull-up, pull-down) | 000 | 000 | 000 | 000 |
+| pull-up impedance (ohm) | 61.26 | 59.40 | 61.04 | 59.89 |
+| pull-down impedance (ohm) | 60.76 | 59.79 | 60.41 | 59.51 |
+| read termination, both profiles (ohm) | 60.76 | 59.79 | 60.41 | 59.51 |
+| short-profile pull-up, code halved (ohm) | 119.30 | 118.79 | 122.08 | 119.78 |
+| short-profile pull-down, code halved (ohm) | 118.33 | 119.59 | 117.27 | 115.51 |
+| residual offset at the ZQ pin (mV) | -1.06 | -0.53 | -1.82 | -0.71 |
+| calibration time (ns) | 100 | 100 | 92 | 96 |
+| bench CPU time (s) | 167 | 176 | 163 | 170 |
+
+The limit on the driver and termination rows is the specification's, 54 to 66 ohm at every corner. The short profile is reported against 108 to 132 ohm. The impedances are DC figures of one tx_pod at the found codes, so the doubled wire load changes them only through the codes, which it left unchanged. Over the ten runs the driver and termination figures span 59.40 ohm (pull-up at ff_hot_low) to 61.34 ohm (pull-down at tt), at most 2.2 % from 60 ohm, so the nearest limit is still 4.7 ohm away. The short profile spans 115.51 ohm (pull-down at ff_passives_high) to 122.08 ohm (pull-up at ss_passives_low). The null code moves by 3 codes over the runs (39 to 42), which is the comparator's offset with the DAC's own kickback, and the residual after the null stays within 1.82 mV. Bench cal was not run with mismatch, and no run of the loop at the 1 ps step reached its end.

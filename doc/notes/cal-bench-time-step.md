@@ -1,5 +1,7 @@
 # Calibration bench time step
 
-The closed loop of bench cal first ran at the usual 1 ps maximum step and reached only 13 ns of its 135 ns in five CPU minutes, because each of its 600 BSIM-CMG devices is evaluated at every step. The loop was moved to a 10 ps maximum step, which closes at tt in about six CPU minutes. The residual deck, the slice held in its pull-up phase with the ZQ pin ramped by a source, then stopped at tt with a time step too small on the clock input at 10 ps, and it converges at 5 ps, so it runs there. After the comparator's trim varactors were tied to fixed levels, the loop at ff stopped the same way at 9 ns with singular-matrix warnings on a varactor's internal drain, and the ff run of bench cal was made at 5 ps (`--max-step 5e-12`).
+The closed loop of bench cal first ran at the usual 1 ps maximum step and reached only 13 ns of its 135 ns in five CPU minutes, because each of its 600 BSIM-CMG devices is evaluated at every step. The loop was moved to a 10 ps maximum step. The residual deck, the slice held in its pull-up phase with the ZQ pin ramped by a source, stopped at tt with a time step too small on the clock input at 10 ps and converges at 5 ps, so it runs there. The loop deck later stopped on "timestep too small" at 14 to 32 ns at tt once the kit cells for benches set rshunt, and without rshunt it ran to its end. The first landing's ff run was made at 5 ps.
 
-The loop deck later stopped on "timestep too small" at 14 to 32 ns at tt, once the kit cells for benches set rshunt for the flip-flops' sake. The same deck without rshunt ran to its end at the 10 ps step in 6.5 CPU minutes with the codes found before (null 39, pull-up 31, pull-down 31). The loop holds no kit flip-flop, so it takes the kit cells with only the 1 milliohm floor and no rshunt.
+After the reference select of cal_slice moved to NOR(up, down), the loop stopped again at tt at 37.1 ns, and gear integration moved the stop to 61.1 ns. Both stops fell about 85 ps after a comparator clock edge, while q rose. The nodes that moved fastest in the last accepted steps all belonged to the kit INVx1 that loaded q, whose output fell from 0.73 to 0.20 V in one 10 ps step across an extracted network of resistors down to 0.03 ohm. With that load replaced by an inverter of the same fins netlisted by hand, the loop ran past both points.
+
+Once the bench clock started high (see the note on the calibration loop at ff), the loop with wires doubled stopped at tt at 28.6 ns and at ff at 49.0 ns. Here the fastest nodes were the comparator's own latch and integration nodes, 60 ps into an evaluation with the inputs 5 mV apart, where latch_p and latch_n fell together before they parted. The log of every loop run says that XSPICE reduces trtol to 1 for a deck with A devices, which makes the truncation error test seven times tighter than ngspice's default. The same tt deck passed the failing point with `option xtrtol=7`, which restores the default for the A devices, at 20 CPU s to 32 ns against 36 s at a 5 ps step, and with gear integration at 22 s. A regenerating latch grows with a time constant of a few picoseconds, and the tightened test rejected step after step there. The loop now sets xtrtol to 7 and keeps the 10 ps step at every corner and wire load. Its codes at tt and ff with wires 1 are the same as at the first landing, where the ff run was made at 5 ps.
