@@ -32,7 +32,7 @@ The block's budget is a kickback of 2 mV peak to peak or less and settling withi
 
 ## Results
 
-Schematic, bench vref (`python3 bench/vref.py --corner C`), wires 1, with the rx_preamp that has the short input. The crossed corners are ss_cold (ss devices at 0 C), ff_hot_low (ff devices at 100 C and 0.665 V), ss_passives_low (ss with rscale and cscale 0.85) and ff_passives_high (ff with rscale and cscale 1.15). The operating-point error is VREF against the ideal tap voltage of code 20 before the data starts.
+Schematic, bench vref (`python3 bench/vref.py --corner C`, with `--wires 2` where the row says so), with the rx_preamp that has the short input. The crossed corners are ss_cold (ss devices at 0 C), ff_hot_low (ff devices at 100 C and 0.665 V), ss_passives_low (ss with rscale and cscale 0.85) and ff_passives_high (ff with rscale and cscale 1.15). The operating-point error is VREF against the ideal tap voltage of code 20 before the data starts.
 
 | corner | kickback (mV pp) | correlation with the pad | settling 20 to 60 (ns) | settling 60 to 0 (ns) | operating-point error (mV) | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -43,5 +43,7 @@ Schematic, bench vref (`python3 bench/vref.py --corner C`), wires 1, with the rx
 | ff_hot_low | 1.11 | 0.96 | 7.4 | 4.7 | -0.06 | 48 |
 | ss_passives_low | 1.24 | 0.96 | 8.5 | 5.5 | -0.03 | 45 |
 | ff_passives_high | 0.93 | 0.97 | 11.3 | 6.9 | -0.01 | 38 |
+| ss, wires 2 | 0.79 | 0.96 | 13.4 | 8.4 | -0.04 | 45 |
+| ff, wires 2 | 1.17 | 0.96 | 7.1 | 4.4 | -0.00 | 45 |
 
-The largest kickback is at ss_passives_low and ff, where cscale is 0.85, and the slowest settling at ss and ss_cold, where the tree's gates are slowest and cscale is 1.15. Neither bench vref with wires doubled nor mismatch was run. The kickback is measured with rx_gain unloaded by slicers, and the DRAM driver and termination are resistors, so the lane's VREF may differ from these figures by the slicers' kick through rx_gain.
+The largest kickback is at ss_passives_low and ff, where cscale is 0.85, and the slowest settling at ss and ss_cold, where the tree's gates are slowest and cscale is 1.15. Doubling the wire load moves no figure by more than 0.1 ns or 0.01 mV. Bench vref was not run with mismatch, nor with wires doubled at tt or the crossed corners. The kickback is measured with rx_gain unloaded by slicers, and the DRAM driver and termination are resistors, so the lane's VREF may differ from these figures by the slicers' kick through rx_gain.
