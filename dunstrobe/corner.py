@@ -5,7 +5,7 @@ from pathlib import Path
 from .spice import ROOT, pdk_root
 
 LEAVES = ["tx_mux4", "tx_pod", "dcdl", "rx_preamp", "rx_gain", "rx_squarer", "rx_slicer",
-          "rx_div", "cal_comp", "cal_dac", "vref_dac"]
+          "rx_div", "cal_comp", "cal_dac", "vref_dac", "rx_bias"]
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 # crossings of the specification's ranges, run outside sign-off
