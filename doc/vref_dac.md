@@ -41,9 +41,9 @@ Schematic, bench vref (`python3 bench/vref.py --corner C`, with `--wires 2` wher
 | ff | 1.17 | 0.96 | 7.0 | 4.4 | -0.00 | 45 |
 | ss_cold | 0.76 | 0.96 | 13.1 | 8.0 | -0.00 | 44 |
 | ff_hot_low | 1.11 | 0.96 | 7.4 | 4.7 | -0.06 | 48 |
-| ss_passives_low | 1.24 | 0.96 | 8.5 | 5.5 | -0.03 | 45 |
+| ss_passives_low | 0.98 | 0.96 | 8.5 | 5.5 | -0.03 | 41 |
 | ff_passives_high | 0.93 | 0.97 | 11.3 | 6.9 | -0.01 | 38 |
 | ss, wires 2 | 0.79 | 0.96 | 13.4 | 8.4 | -0.04 | 45 |
 | ff, wires 2 | 1.17 | 0.96 | 7.1 | 4.4 | -0.00 | 45 |
 
-The largest kickback is at ss_passives_low and ff, where cscale is 0.85, and the slowest settling at ss and ss_cold, where the tree's gates are slowest and cscale is 1.15. Doubling the wire load moves no figure by more than 0.1 ns or 0.01 mV. Bench vref was not run with mismatch, nor with wires doubled at tt or the crossed corners. The kickback is measured with rx_gain unloaded by slicers, and the DRAM driver and termination are resistors, so the lane's VREF may differ from these figures by the slicers' kick through rx_gain.
+The largest kickback is at ff and ff_hot_low, where the devices are fast and cscale is 0.85, and the slowest settling at ss and ss_cold, where the tree's gates are slowest and cscale is 1.15. Doubling the wire load moves no figure by more than 0.1 ns or 0.01 mV. Bench vref was not run with mismatch, nor with wires doubled at tt or the crossed corners. The kickback is measured with rx_gain unloaded by slicers, and the DRAM driver and termination are resistors, so the lane's VREF may differ from these figures by the slicers' kick through rx_gain.
