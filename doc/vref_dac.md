@@ -32,7 +32,7 @@ The block's budget is a kickback of 2 mV peak to peak or less and settling withi
 
 ## Results
 
-Schematic, bench vref (`python3 bench/vref.py --corner C`, with `--wires 2` where the row says so), with the rx_preamp that has the short input. The crossed corners are ss_cold (ss devices at 0 C), ff_hot_low (ff devices at 100 C and 0.665 V), ss_passives_low (ss with rscale and cscale 0.85) and ff_passives_high (ff with rscale and cscale 1.15). The operating-point error is VREF against the ideal tap voltage of code 20 before the data starts.
+Schematic, bench vref (`python3 bench/vref.py --corner C`, with `--wires 2` where the row says so), with rx_preamp as widened for four clocked slicers, with its short input. The crossed corners are ss_cold (ss devices at 0 C), ff_hot_low (ff devices at 100 C and 0.665 V), ss_passives_low (ss with rscale and cscale 0.85) and ff_passives_high (ff with rscale and cscale 1.15). The operating-point error is VREF against the ideal tap voltage of code 20 before the data starts.
 
 | corner | kickback (mV pp) | correlation with the pad | settling 20 to 60 (ns) | settling 60 to 0 (ns) | operating-point error (mV) | CPU (s) |
 |---|---|---|---|---|---|---|
