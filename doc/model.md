@@ -2,7 +2,7 @@
 
 The model gives the voltage at any pad of the slice at any instant from figures that block simulations measure at the corner. It exists in two forms that read the same tables. dunstrobe/model.py holds the channel sums, the pad integration of the short profile, the training sequence, the eyes and the error-rate estimate, and is fast enough to check 260,000 bits in seconds. model/ holds the SystemVerilog model, whose top dunstrobe_model has the analog side of dunstrobe_ctrl's ports, so the logic can close its loops around it in Icarus Verilog.
 
-Bench model (`python3 bench/model.py --corner X [--wires 2] --folder F`) measures the blocks in four short transistor decks, writes the tables, runs the link budget for the step responses at the measured driver impedance and edge, trains both profiles on the model and prints the model's rows. Every figure below is from the model on block figures measured on the schematic.
+Bench model (`python3 bench/model.py --corner X [--wires 2] --folder F`) measures the blocks in five short transistor decks, writes the tables, runs the link budget for the step responses at the measured driver impedance and edge, trains both profiles on the model and prints the model's rows. Every figure below is from the model on block figures measured on the schematic.
 
 ## Tables
 
@@ -33,9 +33,9 @@ The decks are plain ngspice decks that include corner.spice (the corner's header
 
 ## Channel
 
-The far pad voltage of a write is the settled low level plus the sum over past transitions of the bit change times the amplitude times the step response at the time since the transition. The two aggressors of the long channel add their own coupled step responses with the full supply as amplitude. A transition older than the table holds its last value. The step tables come from the link budget, which solves the three coupled lines by modes (see the channel section), with pads, the driver at the impedance measured at the corner, the aggressors' 60 ohm ends and the DRAM termination. The amplitude on the long profile is the settled far-pad high level that the pull-up's I-V table gives into the termination and line resistance, over the settled level of the table's own driver impedance, so the driver's nonlinearity sets the launched level.
+The far pad voltage of a write is the settled low level plus the sum over past transitions of the bit change times the amplitude times the step response at the time since the transition. The two aggressors of the long channel add their own coupled step responses with the full supply as amplitude. A transition older than the table holds its last value. The step tables come from the link budget, which solves the three coupled lines by modes (see Step tables for the model in the channel datasheet), with pads, the driver at the impedance measured at the corner, the aggressors' 60 ohm ends and the DRAM termination. The amplitude on the long profile is the settled far-pad high level that the pull-up's I-V table gives into the termination and line resistance, over the settled level of the table's own driver impedance, so the driver's nonlinearity sets the launched level.
 
-On the short profile the line is unterminated and the driver swings rail to rail, where its FinFETs leave the linear region. There the model integrates the near pad node on a 1 ps grid: the pad capacitance, the driver's pull-up and pull-down currents from the I-V table at the pad voltage (blended over the measured edge), and the line's input current, which is the pad voltage's history convolved with the line's current step response. The far pad is the near pad's history convolved with the line's far-end response. Each step solves the pad voltage by the I-V table's monotonic residual.
+On the short profile the line is unterminated and the driver swings rail to rail, across its whole I-V table. There the model integrates the near pad node on a 1 ps grid: the pad capacitance, the driver's pull-up and pull-down currents from the I-V table at the pad voltage (blended over the measured edge), and the line's input current, which is the pad voltage's history convolved with the line's current step response. The far pad is the near pad's history convolved with the line's far-end response. Each step solves the pad voltage by the I-V table's monotonic residual.
 
 The read path at the controller pad is the DRAM's 40 ohm, 30 ps driver through the channel into the 60 ohm ODT (at the impedance of odt_code), with the aggressors' near-end coupling on the long profile. The slicer input is that voltage through the receive chain's pole and delay, times its gain, against the DQ's read VREF, plus the DQ's chain offset and the slicer's offset less its trim.
 
@@ -51,7 +51,7 @@ The read path at the controller pad is the DRAM's 40 ohm, 30 ps driver through t
 
 ## Training
 
-Bench model trains twice. The logic itself, dunstrobe_ctrl with the rest of rtl/, runs on the SystemVerilog model in model/ctrl_harness.sv: a reset, the read latency register at 4, a train pulse with 15 votes on the selected profile, then 64 reads of the DRAM's own PRBS7 against the logic's checker. Its figures are printed as logic_long_* and logic_short_*, and training_us is the long profile's time from the train pulse to done. In this landing the logic does not finish write training on the model, for the reason given in the note on read framing (doc/notes/model-logic-read-framing.md), so bench model also trains with its own sequence in dunstrobe/model.py, which follows the architecture's train_seq. Its codes are the ones that train() returns and that the error-rate estimate uses.
+Bench model trains twice. The logic itself, dunstrobe_ctrl with the rest of rtl/, runs on the SystemVerilog model in model/ctrl_harness.sv: a reset, the read latency register at 4, a train pulse with 15 votes on the selected profile, then 64 reads of the DRAM's own PRBS7 against the logic's checker. Its figures are printed as logic_long_* and logic_short_*, and training_us is the long profile's time from the train pulse to done. In this landing the logic trains the long profile on the model at every corner run but fails read training on the short profile (see the note on read framing, doc/notes/model-logic-read-framing.md), so bench model also trains with its own sequence in dunstrobe/model.py, which follows the architecture's train_seq. Its codes are the ones that train() returns and that the error-rate estimate uses.
 
 In that sequence, calibration picks the pull-up code nearest 60 ohm at VDDQ/2 and the pull-down code nearest the trimmed pull-up, each the nearer of k and k+1 as the rounding SAR ends. The short profile takes both codes halved and rounded, and odt_code is the long pull-down code. The slicer nulls set each trim to cancel the slicer's offset. Read training sweeps all 512 receive codes on PRBS7 from the DRAM, takes the middle of the widest window that passes on all eight DQs, then sweeps each DQ's read VREF at that code and takes the middle of its passing range. Write training sweeps the 512 transmit codes with the framing offset that each code needs, takes the middle of the widest passing window, then sweeps the DRAM VREF, and repeats both once at the new VREF. A sweep with no passing code takes the code with fewest wrong bits and counts a training failure. sequence_training_us counts the sequence's bursts with a write burst (write and read back) at 24 ns and a read burst at 12 ns, a sweep at a quarter of the codes plus 16, calibration at 3 phases of 7 decisions of 15 votes at 1 ns, and slicer nulls at 4 slicer phases of 6 decisions of 15 votes.
 
@@ -99,28 +99,32 @@ Icarus Verilog shares an automatic task's variables between the threads that for
 
 Every figure is from the model on block figures measured on the schematic at the corner, printed by `python3 bench/model.py --corner X [--wires 2] --folder build/work/model/X`. The write eyes are at the DRAM pad on PRBS7, the short one after training and at the trained DRAM VREF.
 
-The crossed corners are ss_cold (ss devices at 0 C), ff_hot_low (ff devices at 100 C and 0.665 V), ss_passives_low (ss with on-die R and C at 0.85) and ff_passives_high (ff with 1.15), each run once with single wires. The logic (rtl/ as it stood in the working tree at each run) failed read training on the short profile at every corner, and its read errors are the whole of model.errors; the model's own sequence and the harness read every bit right. The rows short_eye_mv, short_eye_ui and model_bits are met at every corner run, model_errors is not, and the stretch row training_time is met by the logic's long-profile training.
+The crossed corners are ss_cold (ss devices at 0 C), ff_hot_low (ff devices at 100 C and 0.665 V), ss_passives_low (ss with on-die R and C at 0.85) and ff_passives_high (ff with 1.15), each run once with single wires. The logic (rtl/ as it stood in the working tree at each run) failed read training on the short profile at every corner, and its read errors are the whole of model.errors; the model's own sequence and the harness read every bit right. The rows short_eye_mv, short_eye_ui and model_bits are met at every corner run, model_errors is not, and the stretch row training_time is met by the logic's long-profile training. With the codes of a 66 ohm calibration halved, the short eye at its own midpoint VREF stays above 150 mV at every corner run, and its width falls under 0.6 UI at ss_cold (0.600) and ss_passives_low (0.583); these runs are reported and not judged.
 
 The judged rows and the runs behind them:
 
 | figure | tt | ss | ff | tt, wires 2 | ss, wires 2 | ff, wires 2 | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|---|---|---|
-| short_eye_mv (150 or more) | 254.5 | 246.6 | 265.3 | 254.8 | 243.0 | 265.5 | 239.5 | 237.3 | 246.6 | 272.0 |
-| short_eye_ui (0.6 or more) | 0.696 | 0.691 | 0.689 | 0.697 | 0.691 | 0.689 | 0.684 | 0.691 | 0.671 | 0.708 |
+| short_eye_mv (150 or more) | 254.5 | 246.6 | 265.3 | 254.8 | 243.0 | 265.6 | 239.5 | 237.2 | 246.6 | 272.0 |
+| short_eye_ui (0.6 or more) | 0.696 | 0.691 | 0.689 | 0.697 | 0.692 | 0.689 | 0.684 | 0.692 | 0.671 | 0.708 |
 | errors (0) | 1192 | 1192 | 1200 | 1216 | 1208 | 1216 | 1216 | 1208 | 1192 | 1216 |
 | bits (100,000 or more) | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 |
 | training_us, logic, long profile (30 or less, stretch) | 16.6 | 15.6 | 17.3 | 16.5 | 15.6 | 17.2 | 16.3 | 16.8 | 15.7 | 17.3 |
 | bathtub_ui at 1e-12 (reported) | 0.688 | 0.688 | 0.688 | 0.688 | 0.688 | 0.688 | 0.696 | 0.688 | 0.688 | 0.696 |
 | long_eye_mv, trained DRAM VREF | 128.2 | 121.6 | 130.4 | 128.2 | 121.6 | 130.4 | 121.1 | 121.4 | 121.6 | 133.6 |
 | long_eye_ui | 0.794 | 0.795 | 0.795 | 0.794 | 0.795 | 0.795 | 0.795 | 0.794 | 0.793 | 0.795 |
+| short_eye_mv_66_ohm, midpoint VREF | 230.1 | 208.0 | 236.1 | 230.4 | 208.5 | 236.4 | 200.5 | 213.4 | 200.4 | 235.5 |
+| short_eye_ui_66_ohm | 0.645 | 0.616 | 0.636 | 0.645 | 0.616 | 0.636 | 0.600 | 0.633 | 0.583 | 0.640 |
+| short pull-up code at 66 ohm, halved | 15 | 19 | 12 | 15 | 19 | 12 | 17 | 13 | 16 | 15 |
 | errors of the model's own sequence, 262,144 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | harness errors, long and short, 2048 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | logic fail flags, long | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | logic read errors, long, 8192 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | logic fail flags, short | 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 |
 | logic read errors, short, 8192 bits | 1192 | 1192 | 1200 | 1216 | 1208 | 1216 | 1216 | 1208 | 1192 | 1216 |
+| logic training, short profile, us | 12.5 | 11.9 | 12.9 | 12.4 | 11.8 | 12.8 | 12.3 | 12.5 | 11.9 | 12.7 |
 | sequence_training_us | 30.6 | 30.6 | 30.6 | 30.6 | 30.6 | 30.6 | 30.6 | 30.6 | 30.6 | 30.6 |
-| CPU s of the bench's simulations | 107 | 131 | 107 | 153 | 87 | 91 | 98 | 99 | 112 | 132 |
+| CPU s of the bench's simulations | 130 | 130 | 150 | 156 | 140 | 140 | 125 | 125 | 125 | 145 |
 
 Block figures and codes of the same runs:
 
@@ -131,7 +135,7 @@ Block figures and codes of the same runs:
 | pull-down at VDDQ/2, ohm | 59.4 | 58.9 | 60.2 | 59.4 | 58.9 | 60.2 | 59.2 | 59.8 | 58.6 | 59.5 |
 | short pull-up, ohm | 118.2 | 115.7 | 117.5 | 118.2 | 115.7 | 117.5 | 119.3 | 118.8 | 115.3 | 119.8 |
 | driver edge, linear 0 to 100 %, ps | 11.4 | 14.8 | 9.7 | 11.6 | 15.1 | 9.8 | 13.9 | 11.5 | 15.7 | 9.2 |
-| mux and driver launch, ps | 93.4 | 129.4 | 72.0 | 101.3 | 142.5 | 76.8 | 119.7 | 89.2 | 129.1 | 72.1 |
+| mux and driver launch, ps | 93.4 | 129.4 | 72.0 | 101.3 | 140.8 | 77.1 | 120.6 | 90.6 | 129.8 | 73.3 |
 | dcdl code 0, ps | 53.5 | 72.9 | 41.8 | 57.2 | 78.9 | 44.1 | 67.5 | 50.6 | 72.9 | 41.8 |
 | dcdl range, ps | 468 | 633 | 368 | 511 | 704 | 395 | 588 | 444 | 633 | 368 |
 | dcdl fine step, ps | 0.894 | 1.234 | 0.697 | 1.007 | 1.426 | 0.768 | 1.145 | 0.872 | 1.234 | 0.697 |
