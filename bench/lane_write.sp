@@ -1,0 +1,49 @@
+dunstrobe lane write
+
+* corner, kit cells and stimulus
+.include corner.spice
+.include cells.spice
+.include write_stimulus.spice
+
+* slices, channels and dram
+.include ../analog/dq_slice.sp
+.include ../analog/strobe_slice.sp
+.include channel_long.sp
+.include channel_strobe.sp
+.include dram.sp
+
+* supplies
+Vsupply_dq vdd_dq 0 {vdd}
+Vsupply_dqs vdd_dqs 0 {vdd}
+Vsupply_clock vdd_clock 0 {vdd}
+Vtie tie_high 0 {vdd}
+
+* transmit halves
+Xdq_write vdd_dq 0 d0 d1 d2 d3 ph0 ph1 ph2 ph3 en odt pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
++ dq_pad dq_write
+Xdqs_write vdd_dqs 0 s0 s1 s2 s3 ph0 ph1 ph2 ph3 tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 tf3
++ strobe_serial strobe_t strobe_c strobe_write
+Xdqs_drive vdd_dqs 0 strobe_t strobe_c en odt pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
++ dqs_t_pad dqs_c_pad strobe_drive
+
+* pads and channels
+Cpad_dq dq_pad 0 200f
+Cpad_dqs_t dqs_t_pad 0 200f
+Cpad_dqs_c dqs_c_pad 0 200f
+Raggressor_a_near aggressor_a_source aggressor_a_near 60
+Raggressor_a_far aggressor_a_far 0 60
+Raggressor_b_near aggressor_b_source aggressor_b_near 60
+Raggressor_b_far aggressor_b_far 0 60
+Xchannel aggressor_a_near dq_pad aggressor_b_near aggressor_a_far dram_dq aggressor_b_far channel_long
+Xchannel_t dqs_t_pad dram_dqs_t channel_strobe
+Xchannel_c dqs_c_pad dram_dqs_c channel_strobe
+
+.options reltol=1e-3 klu
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata write.txt v(dram_dq) v(dram_dqs_t) v(dram_dqs_c) v(strobe_serial) v(xdqs_write.delayed) i(vsupply_dq) i(vsupply_dqs)
+echo dunstrobe_run_complete
+.endc
+.end
