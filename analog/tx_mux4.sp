@@ -29,26 +29,26 @@ Nmn_select3_close select3_upper ph2 select3_lower VSS nmos_rvt l=20n nfin=6 asej
 Nmn_select3_data select3_lower d3 VSS VSS nmos_rvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perimeter} pdej={7*fin_perimeter} $ 7 fins: data settles a half period ahead, at the rail end
 
 * merge
-Nmp_merge0 merged select0 VDD VDD pmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins: rising data edge
-Nmp_merge1 merged select1 VDD VDD pmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins: rising data edge
-Nmp_merge2 merged select2 VDD VDD pmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins: rising data edge
-Nmp_merge3 merged select3 VDD VDD pmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3 fins: rising data edge
-Nmn_merge0_0 merged select0 merge0_1 VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins in each of four rotated stacks, so every window sees the same delay
-Nmn_merge0_1 merge0_1 select1 merge0_2 VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins in each of four rotated stacks, so every window sees the same delay
-Nmn_merge0_2 merge0_2 select2 merge0_3 VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins in each of four rotated stacks, so every window sees the same delay
-Nmn_merge0_3 merge0_3 select3 VSS VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins in each of four rotated stacks, so every window sees the same delay
-Nmn_merge1_0 merged select1 merge1_1 VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins in each of four rotated stacks, so every window sees the same delay
-Nmn_merge1_1 merge1_1 select2 merge1_2 VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins in each of four rotated stacks, so every window sees the same delay
-Nmn_merge1_2 merge1_2 select3 merge1_3 VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins in each of four rotated stacks, so every window sees the same delay
-Nmn_merge1_3 merge1_3 select0 VSS VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins in each of four rotated stacks, so every window sees the same delay
-Nmn_merge2_0 merged select2 merge2_1 VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins in each of four rotated stacks, so every window sees the same delay
-Nmn_merge2_1 merge2_1 select3 merge2_2 VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins in each of four rotated stacks, so every window sees the same delay
-Nmn_merge2_2 merge2_2 select0 merge2_3 VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins in each of four rotated stacks, so every window sees the same delay
-Nmn_merge2_3 merge2_3 select1 VSS VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins in each of four rotated stacks, so every window sees the same delay
-Nmn_merge3_0 merged select3 merge3_1 VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins in each of four rotated stacks, so every window sees the same delay
-Nmn_merge3_1 merge3_1 select0 merge3_2 VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins in each of four rotated stacks, so every window sees the same delay
-Nmn_merge3_2 merge3_2 select1 merge3_3 VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins in each of four rotated stacks, so every window sees the same delay
-Nmn_merge3_3 merge3_3 select2 VSS VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins in each of four rotated stacks, so every window sees the same delay
+Nmp_merge0 merged select0 VDD VDD pmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: rising data edge, balanced against the 4-fin stacks
+Nmp_merge1 merged select1 VDD VDD pmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: rising data edge, balanced against the 4-fin stacks
+Nmp_merge2 merged select2 VDD VDD pmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: rising data edge, balanced against the 4-fin stacks
+Nmp_merge3 merged select3 VDD VDD pmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 fins: rising data edge, balanced against the 4-fin stacks
+Nmn_merge0_0 merged select0 merge0_1 VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins in each of four rotated stacks: every window sees the same delay, and the stack's own capacitance swamps its three wire loads
+Nmn_merge0_1 merge0_1 select1 merge0_2 VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins in each of four rotated stacks: every window sees the same delay, and the stack's own capacitance swamps its three wire loads
+Nmn_merge0_2 merge0_2 select2 merge0_3 VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins in each of four rotated stacks: every window sees the same delay, and the stack's own capacitance swamps its three wire loads
+Nmn_merge0_3 merge0_3 select3 VSS VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins in each of four rotated stacks: every window sees the same delay, and the stack's own capacitance swamps its three wire loads
+Nmn_merge1_0 merged select1 merge1_1 VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins in each of four rotated stacks: every window sees the same delay, and the stack's own capacitance swamps its three wire loads
+Nmn_merge1_1 merge1_1 select2 merge1_2 VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins in each of four rotated stacks: every window sees the same delay, and the stack's own capacitance swamps its three wire loads
+Nmn_merge1_2 merge1_2 select3 merge1_3 VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins in each of four rotated stacks: every window sees the same delay, and the stack's own capacitance swamps its three wire loads
+Nmn_merge1_3 merge1_3 select0 VSS VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins in each of four rotated stacks: every window sees the same delay, and the stack's own capacitance swamps its three wire loads
+Nmn_merge2_0 merged select2 merge2_1 VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins in each of four rotated stacks: every window sees the same delay, and the stack's own capacitance swamps its three wire loads
+Nmn_merge2_1 merge2_1 select3 merge2_2 VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins in each of four rotated stacks: every window sees the same delay, and the stack's own capacitance swamps its three wire loads
+Nmn_merge2_2 merge2_2 select0 merge2_3 VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins in each of four rotated stacks: every window sees the same delay, and the stack's own capacitance swamps its three wire loads
+Nmn_merge2_3 merge2_3 select1 VSS VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins in each of four rotated stacks: every window sees the same delay, and the stack's own capacitance swamps its three wire loads
+Nmn_merge3_0 merged select3 merge3_1 VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins in each of four rotated stacks: every window sees the same delay, and the stack's own capacitance swamps its three wire loads
+Nmn_merge3_1 merge3_1 select0 merge3_2 VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins in each of four rotated stacks: every window sees the same delay, and the stack's own capacitance swamps its three wire loads
+Nmn_merge3_2 merge3_2 select1 merge3_3 VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins in each of four rotated stacks: every window sees the same delay, and the stack's own capacitance swamps its three wire loads
+Nmn_merge3_3 merge3_3 select2 VSS VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins in each of four rotated stacks: every window sees the same delay, and the stack's own capacitance swamps its three wire loads
 
 * output buffer
 Nmp_buffer buffered merged VDD VDD pmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ fan-out of two into the output stage

@@ -12,6 +12,9 @@ write strobe path
 Xwrite vdd_strobe 0 s0 s1 s2 s3 ph0 ph1 ph2 ph3 tc0 tc1 tc2 tc3 tc4 tf0 tf1 tf2 tf3 serial strobe_t strobe_c strobe_write
 Xdrive vdd_strobe 0 strobe_t strobe_c en odt pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dqs_t_pad dqs_c_pad strobe_drive
 
+* the dq mux shares the phases, with its inputs held low so that every phase sees the same load
+Xdq_mux vdd_strobe 0 0 0 0 0 ph0 ph1 ph2 ph3 dq_serial tx_mux4
+
 * pads and channels
 Cpad_t dqs_t_pad 0 200f
 Cpad_c dqs_c_pad 0 200f
