@@ -6,7 +6,7 @@ Each DQ and the strobe are written by a 4:1 multiplexer, tx_mux4, that drives a 
 
 Input d_i passes to out while ph_i and ph_(i+3) are both high. That is the 125 ps window from the rising edge of ph_i to the rising edge of ph_(i+1), so the bits leave in the order d0, d1, d2, d3. Each window is a NAND3 of d_i, ph_i and ph_(i+3), and a NAND4 merges the four windows before two inverters drive out. The output is not inverted.
 
-The NAND4 pull-down is built as four stacks in parallel, each with the inputs in a rotated order, so every window sees the same stack position and the same delay. In each NAND3 the window-opening phase sits next to the output and the data input at the rail, because the data settle at least 125 ps before their window opens. A rising data edge is timed by a NAND3 stack at the rising edge of ph_(i+1), and a falling data edge by a NAND3 pull-up at the falling edge of ph_(i+3). The middle device of each NAND3 stack, 6 fins against the 3-fin pull-ups, sets the duty error to zero with four equally loaded phases that reach the mux through kit inverters. A phase distribution with other edge rates or unequal loads needs this size checked.
+The NAND4 pull-down is built as four stacks in parallel, each with the inputs in a rotated order, so every window sees the same stack position and the same delay. In each NAND3 the window-opening phase sits next to the output and the data input at the rail, because the data settle at least 125 ps before their window opens. A rising data edge is timed by a NAND3 stack at the rising edge of ph_(i+1), and a falling data edge by a NAND3 pull-up at the falling edge of ph_(i+3). The NAND4 and the middle device of each NAND3 stack set the duty error. Each NAND4 stack device has 4 fins, so the stack's own capacitance outweighs the wire loads of its three inner nodes and doubling the wires moves the duty error by under 0.7 ps. The 6-fin NAND4 pull-ups balance those stacks, and the 6-fin middle device trims the error near zero with four equally loaded phases that reach the mux through kit inverters. A phase distribution with other edge rates or unequal loads needs these sizes checked.
 
 | port | direction | function |
 |---|---|---|
@@ -18,7 +18,7 @@ The NAND4 pull-down is built as four stacks in parallel, each with the inputs in
 | group | devices | fins each | reason |
 |---|---|---|---|
 | window select, per window | 3 series NMOS, 3 parallel PMOS | 7, 6 and 7 N from the output, 3 P | zero duty error |
-| merge | 4 PMOS, 16 NMOS in four rotated stacks | 3 P, 2 N | equal delay for every window |
+| merge | 4 PMOS, 16 NMOS in four rotated stacks | 6 P, 4 N | equal delay for every window, little change with wire load |
 | output buffer | two inverters | 2 N 3 P, then 4 N 6 P | drives the tx_pod input well inside 25 ps |
 
 ## tx_pod
