@@ -8,7 +8,9 @@ module train_seq
   parameter int WINDOW = 24,
   parameter int WRITE_GAP = 8,
   parameter int CAL_TIMEOUT = 16384,
-  parameter int VREF_BURSTS = 4
+  parameter int VREF_BURSTS = 4,
+  parameter int READ_FLOOR = 10,
+  parameter int LINGER = 4
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
@@ -99,6 +101,7 @@ module train_seq
   logic launch, launch_write;
   logic [5:0] transfer_count;
   logic [1:0] words_seen;
+  logic [2:0] linger;
   logic [7:0] first_word [DQS];
   logic [7:0] second_word [DQS];
 
@@ -107,6 +110,7 @@ module train_seq
       transfer <= X_IDLE;
       transfer_count <= 6'd0;
       words_seen <= 2'd0;
+      linger <= 3'd0;
       command_valid <= 1'b0;
       command <= 2'd0;
       pattern_load <= 1'b0;
@@ -133,6 +137,7 @@ module train_seq
           if (launch) begin
             transfer_count <= 6'd0;
             words_seen <= 2'd0;
+            linger <= 3'd0;
             command_valid <= 1'b1;
             if (launch_write) begin
               command <= 2'd1;
@@ -184,7 +189,15 @@ module train_seq
                 second_word[d] <= read_word[d];
             end
           end
+          if (read_valid && words_seen == 2'd1)
+            linger <= 3'(LINGER);
+          else if (linger != 3'd0)
+            linger <= linger - 3'd1;
           if (transfer_count == 6'(WINDOW) + {2'b0, read_latency})
+            transfer <= X_DONE;
+          // A transfer ends LINGER cycles after its second word, and a late third word would fail the
+          // next one. Only a burst that loses its words waits out the window.
+          if (words_seen >= 2'd2 && linger == 3'd1)
             transfer <= X_DONE;
         end
 
@@ -244,7 +257,7 @@ module train_seq
   logic [DQS-1:0] step_ok;
 
   logic [8:0] midpoint;
-  logic [DQS-1:0] vref_clipped;
+  logic [DQS-1:0] vref_clipped, floor_short;
   logic run_continues;
   logic [8:0] run_start_next;
   logic [DQS-1:0] same_slip, lane_pass, sweep_pass;
@@ -267,8 +280,10 @@ module train_seq
     all_pass = &sweep_pass;
     run_continues = run_open && (&same_slip);
     run_start_next = run_continues ? run_start : code;
-    for (int d = 0; d < DQS; d++)
+    for (int d = 0; d < DQS; d++) begin
       vref_clipped[d] = alive[d] && vref[d] == ((state == VREF_UP) ? 6'd63 : 6'd0);
+      floor_short[d] = vref_low[d] == 6'd0 && vref_high[d] < 6'(READ_FLOOR);
+    end
   end
 
   task automatic stop(input int flag);
@@ -435,6 +450,8 @@ module train_seq
 
           // read gate over read latency and UI: the last opening that still sees the whole burst,
           // less one clk_q edge
+          // A later opening sees fewer strobe edges, so the passing openings form one run and the
+          // sweep ends at the first failure after it.
           GATE_SWEEP: begin
             if (!in_flight) begin
               read_latency <= gate_position[6:3];
@@ -448,7 +465,7 @@ module train_seq
                 gate_found <= 1'b1;
                 gate_last <= gate_position;
               end
-              if (gate_position == 7'd126) begin
+              if (gate_position == 7'd126 || (gate_found && words_seen < 2'd2)) begin
                 if (words_seen >= 2'd2 || !gate_found || gate_last == 7'd0) begin
                   stop(FAIL_GATE);
                 end else begin
@@ -596,6 +613,8 @@ module train_seq
                 alive <= '1;
                 if (state == VREF_UP) begin
                   enter(VREF_DOWN);
+                end else if (|floor_short) begin
+                  stop(FAIL_READ);
                 end else begin
                   for (int d = 0; d < DQS; d++)
                     vref[d] <= 6'(({1'b0, vref_low[d]} + {1'b0, vref_high[d]}) >> 1);
@@ -603,7 +622,12 @@ module train_seq
                   enter(READ_STORE);
                 end
               end else begin
-                if (|vref_clipped) begin
+                // A read low rests on the termination's ground, READ_FLOOR codes below code 0, so a DQ
+                // still passing at code 0 keeps 0 as its low edge. It fails only when its high edge lies
+                // below READ_FLOOR, where the centre could sit more than half the eye off.
+                if (state == VREF_DOWN && (|vref_clipped)) begin
+                  alive <= alive & ~vref_clipped;
+                end else if (|vref_clipped) begin
                   stop(FAIL_READ);
                 end else begin
                   for (int d = 0; d < DQS; d++)

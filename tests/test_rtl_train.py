@@ -38,10 +38,11 @@ def trim(d, k):
 
 
 # every slicer of the DQ must read 120 mV low and 340 mV high, each with its residual after the null
-def vref_window(d):
+def vref_window(d, offset=None):
+    offset = chain_offset(d) if offset is None else offset
     residual = [slicer_offset(d, k) - 3.0 * (trim(d, k) - 16) for k in range(4)]
-    low = math.floor((120.0 + chain_offset(d) + max(residual)) / 7.0 - 10.0) + 1
-    high = math.ceil((340.0 + chain_offset(d) + min(residual)) / 7.0 - 10.0) - 1
+    low = math.floor((120.0 + offset + max(residual)) / 7.0 - 10.0) + 1
+    high = math.ceil((340.0 + offset + min(residual)) / 7.0 - 10.0) - 1
     return low, high
 
 
@@ -90,6 +91,9 @@ def test_training_lands_on_the_stand_in_eyes(bench, mode):
 def test_known_vref_windows():
     assert vref_window(0) == (5, 35)
     assert vref_window(2) == (7, 37)
+    assert vref_window(3, -60.0) == (-1, 30)
+    assert vref_window(3, -230.0) == (-25, 5)
+    assert vref_window(3, 300.0) == (51, 81)
 
 
 def test_silent_dram_fails_the_gate_and_keeps_the_delays(bench):
@@ -107,3 +111,22 @@ def test_calibration_that_never_ends_times_out(bench):
     assert values["trained"] & 4 == 0
     assert values["codes"] == (32 << 16) | (32 << 8) | 32
     assert 16384 <= values["cycles"] < 17000
+
+
+def test_low_edge_below_the_dac_takes_code_zero(bench):
+    values, lanes, _, text = run(bench, "floor")
+    assert values["fail"] == 0, text
+    low, high = vref_window(3, -60.0)
+    assert low < 0
+    assert lanes[("vref_edges", 3)] == (0, high)
+    assert lanes[("vref", 3)] == high // 2
+    assert lanes[("vref_edges", 2)] == vref_window(2)
+
+
+@pytest.mark.parametrize("mode", ["floor_narrow", "ceiling"])
+def test_clipped_vref_edge_fails_the_read_step(bench, mode):
+    values, lanes, _, text = run(bench, mode)
+    assert values["fail"] == 0x20, text
+    assert values["trained"] & 4 == 0
+    assert values["rx_delay"] == 0 and values["tx_delay"] == 0
+    assert lanes[("vref", 3)] == (3 if mode == "floor_narrow" else 57)

@@ -69,6 +69,12 @@ module train_tb;
       for (int k = 0; k < 4; k++)
         slice.slicer_offset_mv[d][k] = 2.5 * real'(k) - 4.0 + real'(d);
     end
+    if (mode == "floor")
+      slice.chain_offset_mv[3] = -60.0;
+    if (mode == "floor_narrow")
+      slice.chain_offset_mv[3] = -230.0;
+    if (mode == "ceiling")
+      slice.chain_offset_mv[3] = 300.0;
     slice.spurious_edge = (mode == "spurious");
     slice.silent = (mode == "silent");
     if (mode == "hung_calibration")
@@ -77,6 +83,10 @@ module train_tb;
     #100 rst_n = 1'b0;
     #2000 rst_n = 1'b1;
     put(CONTROL, 32'h10);
+    if (mode == "floor_narrow")
+      put(LANE + 8'd3, 32'd3);
+    if (mode == "ceiling")
+      put(LANE + 8'd3, 32'd57);
     @(negedge clk_word) train = 1'b1;
     @(negedge clk_word) train = 1'b0;
     while (!done && cycles < 100000) begin
