@@ -107,6 +107,9 @@ def main(argv=None):
         text = simulate(bench, plusargs, timeout=900, cwd=root)
         (folder / "logic_tb.log").write_text(text)
         checks, failures, training_us = bench_result(text)
+        short_text = simulate(bench, plusargs + ["+channel=short"], timeout=900, cwd=root)
+        (folder / "logic_tb_short.log").write_text(short_text)
+        short_checks, short_failures, short_training_us = bench_result(short_text)
 
         reset = compile_sources(folder, "dunstrobe_ctrl_reset_tb", rtl, root / "tests", root)
         reset_text = simulate(reset, cwd=root)
@@ -117,10 +120,11 @@ def main(argv=None):
         return 1
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"checks = {checks}")
-    print(f"failures = {failures}")
+    print(f"checks = {checks + short_checks}")
+    print(f"failures = {failures + short_failures}")
     print(f"reset_unknowns = {unknowns}")
     print(f"training_us = {training_us:.3f}")
+    print(f"training_short_us = {short_training_us:.3f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 

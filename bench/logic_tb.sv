@@ -45,6 +45,7 @@ module logic_tb;
   int failures = 0;
   int cycles;
   int training_round = 0;
+  logic [7:0] bank = 8'd0;
 
   task automatic check(input string what, input logic passed);
     checks++;
@@ -189,20 +190,20 @@ module logic_tb;
     $display("training_us = %0.3f", real'(cycles) / 1000.0);
     get(FAIL, value);
     $display("fail = %0d", value[7:0]);
-    get(CODES, value);
+    get(CODES | bank, value);
     $display("pu_code = %0d", value[5:0]);
     $display("pd_code = %0d", value[13:8]);
-    get(GATE_DELAY, value);
+    get(GATE_DELAY | bank, value);
     $display("gate_delay = %0d", value);
-    get(RX_DELAY, value);
+    get(RX_DELAY | bank, value);
     $display("rx_delay = %0d", value);
-    get(TX_DELAY, value);
+    get(TX_DELAY | bank, value);
     $display("tx_delay = %0d", value);
     for (int d = 0; d < DQS; d++) begin
-      get(LANE + 8'(d), value);
+      get((LANE + 8'(d)) | bank, value);
       $display("vref_read_%0d = %0d", d, value[5:0]);
       $display("bit_slip_%0d = %0d", d, value[10:8]);
-      get(VREF_EDGES + 8'(d), value);
+      get((VREF_EDGES + 8'(d)) | bank, value);
       $display("vref_low_%0d = %0d", d, value[5:0]);
       $display("vref_high_%0d = %0d", d, value[13:8]);
     end
@@ -246,7 +247,7 @@ module logic_tb;
   // data, with write, read, idle and pattern read, then the transmit delay moved
   task automatic traffic(input string what, input int bursts, input bit sweep);
     logic [31:0] trained_tx;
-    get(TX_DELAY, trained_tx);
+    get(TX_DELAY | bank, trained_tx);
     for (int n = 0; n < bursts; n++) begin
       host_write();
       host_read($sformatf("%s: burst %0d", what, n), 2'd2);
@@ -254,18 +255,61 @@ module logic_tb;
       host_read($sformatf("%s: pattern %0d after idle", what, n), 2'd3);
     end
     for (int shift = -2; shift <= 2; shift++) begin
-      put(TX_DELAY, 32'(int'(trained_tx) + 4 * shift));
+      put(TX_DELAY | bank, 32'(int'(trained_tx) + 4 * shift));
       host_write();
       host_read($sformatf("%s: transmit delay moved by %0d", what, 4 * shift), 2'd2);
     end
 
     // the write strobe anywhere in one strobe period leaves the reads alone
     for (int step = 0; step < (sweep ? 10 : 0); step++) begin
-      put(TX_DELAY, 32'((int'(trained_tx) + 25 * step) % 512));
+      put(TX_DELAY | bank, 32'((int'(trained_tx) + 25 * step) % 512));
       host_write();
       host_read($sformatf("%s: pattern with the write strobe at %0d", what, 25 * step), 2'd3);
     end
-    put(TX_DELAY, trained_tx);
+    put(TX_DELAY | bank, trained_tx);
+  endtask
+
+  // The short channel's read low rests at 0 V, below vref_dac's lowest code, so a DQ's low VREF
+  // edge is taken at code 0 while its high edge leaves room. A chain offset that brings the high
+  // edge down near code 0 must still fail the read step.
+  task automatic clipped_read(input string what, input int dq, input real offset_mv, input int start);
+    logic [31:0] value, rx_prior;
+    get(RX_DELAY | SHORT, rx_prior);
+    put((LANE + 8'(dq)) | SHORT, 32'(start));
+    model.receive.chain_offset_mv[dq] = offset_mv;
+    run_training();
+    get(FAIL, value);
+    $display("%s_fail = %0d", what, value[7:0]);
+    check({what, ": read step fails"}, value[7:0] === 8'h20);
+    get(RX_DELAY | SHORT, value);
+    check({what, ": receive delay kept"}, value === rx_prior);
+    get((LANE + 8'(dq)) | SHORT, value);
+    check({what, ": read VREF kept"}, value[5:0] === 6'(start));
+    model.receive.chain_offset_mv[dq] = 0.0;
+  endtask
+
+  task automatic short_channel();
+    logic [31:0] value, edges, lane;
+    int floored;
+    bank = SHORT;
+    put(CONTROL, 32'h000000f1);
+    train_and_check("short channel");
+    floored = 0;
+    for (int d = 0; d < DQS; d++) begin
+      get((VREF_EDGES + 8'(d)) | SHORT, edges);
+      get((LANE + 8'(d)) | SHORT, lane);
+      if (edges[5:0] == 6'd0) begin
+        floored++;
+        check($sformatf("DQ %0d high VREF edge 10 codes or more above a low edge at code 0", d),
+              edges[13:8] >= 6'd10);
+      end
+      check($sformatf("DQ %0d read VREF between its edges", d),
+            lane[5:0] == 6'((edges[5:0] + edges[13:8]) >> 1));
+    end
+    $display("vref_floor_dqs = %0d", floored);
+    check("a short channel read low below vref_dac's range", floored > 0);
+    traffic("short channel", 4, 1'b0);
+    clipped_read("high_edge_near_floor", 2, -210.0, 2);
   endtask
 
   initial begin
@@ -275,6 +319,13 @@ module logic_tb;
     #100 rst_n = 1'b0;
     #2000 rst_n = 1'b1;
     wait (model.tables.loaded == 1);
+
+    if ($test$plusargs("channel=short")) begin
+      short_channel();
+      $display("checks = %0d", checks);
+      $display("failures = %0d", failures);
+      $finish;
+    end
 
     // nominal training and data
     train_and_check("nominal");

@@ -10,7 +10,7 @@ module train_seq
   parameter int CAL_TIMEOUT = 16384,
   parameter int VREF_BURSTS = 4,
   parameter int READ_FLOOR = 10,
-  parameter int LINGER = 4
+  parameter int LINGER = 2
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
