@@ -16,23 +16,23 @@ dcdl delays a 4 GHz strobe by a 9-bit code. One instance delays the transmit str
 
 ## Structure
 
-The select is three NAND2 gates, and the last of them drives the first element as every element drives the next. Each coarse element holds three NAND2 gates: a forward gate that passes the edge on to the next element, a turn gate that sends it back, and a return gate on the path back to the output. Coarse code c passes the edge through the forward gates of elements 0 to c-1, turns it in element c and returns it through the return gates of elements c to 0. Each code step therefore adds one forward and one return gate, and the two gates switch in the same direction, so steps alternate between two falling and two rising gate transitions. The NAND2 gates are lvt with 4 n fins in the stack and 5 p fins, which makes the two kinds of step equal within 2 % at tt.
+The select is one lvt and-or-invert gate, which passes in while sel is low and alt while sel is high, inverted, to the first element. Its devices have 5 n fins and 6 p fins, two in series on each side, which sets its rise equal to its fall. Each coarse element holds three NAND2 gates: a forward gate that passes the edge on to the next element, a turn gate that sends it back, and a return gate on the path back to the output. Coarse code c passes the edge through the forward gates of elements 0 to c-1, turns it in element c and returns it through the return gates of elements c to 0. Each code step therefore adds one forward and one return gate, and the two gates switch in the same direction, so steps alternate between two falling and two rising gate transitions. The NAND2 gates are lvt with 4 n fins in the stack and 5 p fins, which makes the two kinds of step equal within 2 % at tt.
 
-Each element has two controls, pass (forward gate enabled) and turn (turn gate enabled). A decoder inside the block forms them from c0 to c4 with a two-level predecode, and element 31 is tied to turn. Every control gate has a footer resistor (60 kohm) and a 0.5 fF capacitor, so its output rises fast and falls slowly. An element therefore passes through the state with both controls high whenever it changes, and never through the state with both low. With both high, an element whose forward input sits high holds its return output high whatever the rest of the line does, so by this reasoning a code change does not disturb a held input at either level, between any two codes and through the intermediate codes of skewed code bits. That has not yet been simulated.
+Each element has two controls, pass (forward gate enabled) and turn (turn gate enabled). A decoder inside the block forms them from c0 to c4 with a two-level predecode, and element 31 is tied to turn. Every control gate has a footer resistor (60 kohm) and a 0.5 fF capacitor, so its output rises fast and falls slowly. An element therefore passes through the state with both controls high whenever it changes, and never through the state with both low. With both high, an element's return output is the OR of the short and the long path, so by this reasoning an edge that passes during a change is stretched rather than split.
 
-The return output drives a buffer, a stacked rvt NAND2 of 32 n fins and 23 p fins with its second input tied high, whose output is the fine node. Fine bit k connects 2^k units to the fine node through a transmission gate of two fins a unit, whose two gates an inverter pair of 2^k fins drives. A unit is the gate input of an lvt inverter of 8 n and 9 p fins and one wire load, which gives it the same share of wire as a coarse node, so the ratio of coarse to fine step holds when the wire load doubles. The rvt buffer slows at the slow corner slightly more than the lvt elements do, which cancels the drift that the switches bring. A 2 Mohm resistor for each unit keeps a disconnected unit at the fine node's level, so that switching a unit in while the input is held does not disturb the fine node. A unit reaches that level within about 10 ns of the last edge, so a fine code should change no sooner after a burst. An lvt inverter of 4 n and 4 p fins drives the output.
+The return output of element 0 drives a step gate, an lvt NAND2 of 10 n fins in the stack and 12 p fins, which drives the buffer. The step keeps the buffer's input off the return gate, whose stacked fall would otherwise lag its rise by half again. The buffer is a stacked rvt NAND2 with 38 n fins at the output, 26 n fins at the rail and 23 p fins, and its output is the fine node. Fine bit k connects 2^k units to the fine node through a slvt transmission gate of two fins a unit, whose two gates an inverter pair of 2^k fins drives. A unit is the gate input of an lvt inverter of 6 n and 7 p fins and one wire load, so the wire is a similar share of a unit as of a coarse node and the ratio of coarse to fine step holds when the wire load doubles. The switches' resistance shields the units, and its drift over the corners is the main drift of the ratio, so the switches are slvt. The rvt buffer slows at the slow corner slightly more than the lvt elements do, which cancels part of the rest, and its unequal stack trims the fine step to a sixteenth of a coarse step. A p keeper of one fin a unit parks each disconnected unit at VDD, so no unit input sits near mid-rail and the line draws no crowbar current at any fine code. VDD is the fine node's level while the input rests low, so a fine code set then switches units in without disturbing the line. An lvt inverter of 4 n and 4 p fins drives the output.
 
 ```
         sel                        c4..c0 -> predecode -> pass0..30, turn0..30 (slow fall)
          |
- in  --[NAND]--+
- alt --[NAND]--+--[NAND]-- forward0 --[F0]-- forward1 --[F1]-- ... --[F30]-- forward31 --[F31]-- (tied off)
-                              |                 |                               |
-                            [T0]              [T1]                           [T31]
-                              |                 |                               |
- out --<INV]--fine--<NAND]-- back0 ---[R0]--- back1 ---[R1]--- ... ---[R30]--- back31 ---[R31]--- VDD
+ in  --[AOI]-- forward0 --[F0]-- forward1 --[F1]-- ... --[F30]-- forward31 --[F31]-- (tied off)
+ alt --/          |                 |                               |
+                [T0]              [T1]                           [T31]
+                  |                 |                               |
+ out --<INV]--fine--<NAND]--step--<NAND]-- back0 ---[R0]--- back1 ---[R1]--- ... ---[R30]--- back31 ---[R31]--- VDD
                |
                +--TG(f0)--1 unit   +--TG(f1)--2 units   +--TG(f2)--4 units   +--TG(f3)--8 units
+                  each unit parked at VDD by a p keeper while its gate is off
 ```
 
 ## Codes
@@ -46,27 +46,52 @@ The return output drives a buffer, a stacked rvt NAND2 of 32 n fins and 23 p fin
 
 The delay rises with the code word 16 c + f, which the registers hold as tx_delay and rx_delay.
 
+## Bench
+
+Bench dcdl is the plain deck bench/dcdl.sp. It includes corner.spice (the corner's header and leaf cells), cells.spice (the kit inverters) and stimulus.spice (the clock, the code pins and the stop time), which bench/dcdl.py writes into the run folder, so `ngspice -b` of the deck in that folder repeats the run. A 4 GHz clock of tanh edges drives the line through a kit INVx2_ASAP7_75t_R, and the output carries 1 fF and a kit INVx2_ASAP7_75t_R. The code pins are sums of tanh edges, so no source sets a breakpoint, and the maximum time step is 2 ps.
+
+The script first runs a probe deck over codes 0 and 4, which gives the insertion delay and the coarse step. The sweep deck then steps one line through every coarse code at fine codes 0 and 15 and every fine code at coarse codes 0 and 31, 92 codes in the order of the line. Each code is held for one clock period that is not measured and then for the measured period. A coarse change is made once the last measured falling edge has passed the forward gate of its turning element and at least 650 ps before the first measured edge reaches that element, because the turn controls fall slowly by design. The coarse changes therefore hold three unmeasured periods. A fine change is made while the fine node rests high between the last measured edge and the first edge of the code. Each measured edge is paired with the one output edge of its direction within a quarter period of the delay that the probe predicts, and a missing, extra or inverted edge there stops the bench.
+
+Before the clock starts, the line rests with its input low at fine code 15 and then at fine code 0, and the bench reports the mean supply current of each and the highest output level across the change between them. The delay is taken between the rising edges of the line input and output at VDD/2. The duty error is the fall delay less the rise delay, which is the output's duty error for an input of exact half duty. The bench's own input is off by the figure input_duty_error_ps, which the duty error leaves out.
+
+`delay.measure_codes(corner, folder, codes)` runs the probe and one deck over a short list of codes, and returns the rise delay, fall delay and duty error of each. Seven codes cost 30 to 45 CPU seconds.
+
 ## Results
 
-Bench dcdl measures every coarse code at fine codes 0 and 15 and every fine code at coarse codes 0 and 31, on the schematic, with a 4 GHz clock driven through a kit INVx2_ASAP7_75t_R into each instance and each output loaded with 1 fF and a kit INVx2_ASAP7_75t_R. The delay is taken between the rising edges of the line input and output at VDD/2. Fine codes are switched between clock edges, 85 ps ahead of the edge they are for, so one instance measures both fine codes of a coarse code and one instance sweeps the fine codes at each end of the line. The tt and ff rows were run with the committed bench, which has 250 ps between the supply ramp and the first clock edge. The ss row with wires doubled was run with a variant of the bench that waits 400 ps, because with 250 ps that run stops in the bench's own edge-order check, and the variant is not committed.
+All figures are from the schematic, each from one run of `python3 bench/dcdl.py --corner CORNER --wires WIRES --folder build/work/dcdl/full_CORNER_WIRES`. The ratio is the coarse step over the mean fine step of the same coarse code. The duty error is the signed value of largest size over the 92 codes. The supply currents are taken with the input held low, and the held output peak is the highest output level while the fine code changes from 15 to 0 with the input held.
 
-| corner | wires | range (ps) | largest fine step (ps) | largest step (ps) | reversals | coarse step (ps) | fine steps a coarse step | delay at code 0 (ps) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 466.2 | 0.99 | 1.22 | 0 | 14.47 to 14.74 | 15.83 to 16.35 | 52.1 | 1694 |
-| tt | 2 | not run | | | | | | | |
-| ss | 1 | 630.9 | 1.83 | not recorded | 0 | not recorded | not recorded | not recorded | not recorded |
-| ss | 2 | 701.1 | 2.42 | 5.26 | 0 | 21.58 to 22.35 | 16.48 to 19.69 | 77.8 | 2203 |
-| ff | 1 | 366.5 | 0.81 | 0.81 | 0 | 11.35 to 11.53 | 15.27 to 15.61 | 40.5 | 1555 |
-| ff | 2 | 393.3 | 0.87 | 0.87 | 0 | 12.15 to 12.42 | 15.22 to 15.57 | 42.8 | 1657 |
+| corner | wires | range (ps) | largest fine step (ps) | largest step (ps) | reversals | coarse step (ps) | fine steps a coarse step | delay at code 0 (ps) | duty error (ps) | supply at fine 0 and 15 (uA) | held output peak (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 468.1 | 0.97 | 1.08 | 0 | 14.59 to 14.72 | 16.04 to 16.19 | 52.5 | 1.48 | 1.2 and 3.7 | 0.6 | 260 |
+| tt | 2 | 511.4 | 1.09 | 1.09 | 0 | 15.93 to 16.08 | 15.71 to 15.85 | 55.8 | 1.49 | 1.7 and 5.3 | 0.6 | 360 |
+| ss | 1 | 632.7 | 1.27 | 1.87 | 0 | 19.69 to 19.97 | 16.31 to 16.55 | 71.5 | 1.91 | 3.0 and 6.7 | 0.5 | 263 |
+| ss | 2 | 703.3 | 1.46 | 1.61 | 0 | 21.90 to 22.15 | 15.99 to 16.18 | 76.9 | 1.93 | 3.8 and 9.8 | 0.4 | 279 |
+| ff | 1 | 368.8 | 0.80 | 0.81 | 0 | 11.41 to 11.69 | 15.78 to 16.12 | 41.0 | 1.45 | 1.0 and 3.0 | 0.8 | 334 |
+| ff | 2 | 395.5 | 0.87 | 0.87 | 0 | 12.31 to 12.46 | 15.58 to 15.73 | 43.0 | 1.46 | 1.3 and 4.2 | 0.7 | 377 |
 
-The ratio of coarse to fine step falls from 15.8 to 16.4 at tt to 15.2 to 15.6 at ff, under the plan's lower bound of 15.3, so the step across a coarse boundary at ff is about a quarter of a fine step. No step falls at any corner that was run.
+The crossed corners were run once each with single wires. The passive spreads move only the decoder's footers and capacitors, since the wire load keeps its corner's value, so those two rows match their plain corners' delays.
 
-At ss a fine code switched in 85 ps ahead of an edge is not yet fully effective, because the switches conduct poorly near mid-rail at the slow corner and a disconnected unit sits near mid-rail while the clock runs. The ss row therefore reads the fine range of a coarse code about 16 % short (16.9 ps against 20.1 ps from the step-by-step sweep), which inflates the step across a coarse boundary and the ratio, and it shows a step of 0.46 ps into fine code 8 followed by one of 2.42 ps. Its largest step of 5.26 ps is such a boundary step. A code that is set while the input is held does not see this, since the keepers then hold every unit at the level of the fine node. Holding each fine code over two edges and measuring the second would remove it from the bench, and that has not been run.
+| corner | range (ps) | largest fine step (ps) | largest step (ps) | reversals | coarse step (ps) | fine steps a coarse step | delay at code 0 (ps) | duty error (ps) | supply at fine 0 and 15 (uA) | held output peak (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 588.4 | 1.22 | 1.22 | 0 | 18.36 to 18.47 | 15.80 to 15.88 | 66.3 | 1.56 | 1.2 and 3.9 | 0.5 | 413 |
+| ff_hot_low | 444.4 | 0.95 | 0.95 | 0 | 13.79 to 14.00 | 15.54 to 15.75 | 49.7 | 1.48 | 4.0 and 6.7 | 0.8 | 396 |
+| ss_passives_low | 632.7 | 1.27 | 1.87 | 0 | 19.69 to 19.97 | 16.31 to 16.55 | 71.5 | 1.91 | 2.9 and 5.8 | 0.5 | 383 |
+| ff_passives_high | 368.8 | 0.80 | 0.81 | 0 | 11.41 to 11.69 | 15.78 to 16.12 | 41.0 | 1.45 | 1.1 and 4.2 | 0.8 | 420 |
+
+Every corner meets the specification's range, fine step and reversal rows, the stretch row on the largest step, and the plan's ratio window and duty budget. The per-code delays of each run are in codes.csv in its sweep folder.
+
+Each sweep deck has about 31,500 time points, set by the 2 ps maximum step, at every corner. The CPU figures were taken while four to seven other simulations shared the machine's eight cores, and at that load the runs at ff, at tt with wires doubled and at the crossed corners took more than the 5 CPU minutes budgeted for a corner and wire load. An earlier sweep of 47 ns, which allowed 150 ps for coarse settling, took 188 CPU seconds at tt under a lighter load.
 
 ## Integration
 
-Decks that hold dcdl must start with uic and ramp the supply from zero, because the operating point of the block does not converge in ngspice. The power-up state of the line can then reach the output as a pulse up to one line delay after the ramp, so a bench must ignore output edges until then or look for each edge near its expected arrival, as bench dcdl does. The select and the line add their delay only for the selected input, and an unselected input may toggle.
+Decks that hold dcdl must start with uic and ramp the supply from zero, because the operating point of the block does not converge in ngspice. The power-up state of the line can then reach the output as a pulse up to one line delay after the ramp, so a bench must ignore output edges until then. Codes should change while the input rests low, which is how the read gate and the write path leave the line between bursts. A fine change settles within a strobe period, but a coarse change needs about 650 ps at ss with wires doubled, because the turn controls fall slowly by design. The select and the line add their delay only for the selected input, and an unselected input may toggle.
 
-The delay at code 0 is the insertion delay of the select, the turn of element 0 and the fine stage with no unit switched in. The output driver is an lvt inverter of 4 n and 4 p fins, sized for 1 fF of wire and one kit inverter. With the swapped fine-weight fault applied, bench dcdl at tt with single wires reports 4 reversals, the fine steps from code 3 to 4 (-2.6 ps) and from 11 to 12 (-2.8 ps) at coarse codes 0 and 31.
+The delay at code 0 is the insertion delay of the select, the turn of element 0, the step gate and the fine stage with no unit switched in. The output driver is an lvt inverter of 4 n and 4 p fins, sized for 1 fF of wire and one kit inverter.
 
-One bench dcdl run costs about 28 CPU minutes at tt (15 minutes on two processes), because each instance holds 804 BSIM-CMG devices and every code needs its own transient of one line delay. No simulation of a code change with the input held (the glitch-free claim above) has been run.
+## Fault
+
+The swapped fine-weight fault crosses the switches and keepers of bits f1 and f2. Applied to a copy of the tree, it makes bench dcdl at tt with single wires report 4 reversals, the fine steps from code 3 to 4 and from 11 to 12 at coarse codes 0 and 31, each of -2.81 ps. The run is `python3 bench/dcdl.py --corner tt --folder build/work/dcdl/fault_tt` in the patched copy.
+
+## Not run
+
+No run has changed a coarse code while the input is held, so the stretch-not-split reasoning above is unchecked for coarse changes, and only the fine change from 15 to 0 has been run with the input held. The crossed corners have not been run with wires doubled, no mismatch run covers the line, and the lane has not yet been run with this design.
