@@ -20,7 +20,7 @@ The select is one lvt and-or-invert gate, which passes in while sel is low and a
 
 Each element has two controls, pass (forward gate enabled) and turn (turn gate enabled). A decoder inside the block forms them from c0 to c4 with a two-level predecode, and element 31 is tied to turn. Every control gate has a footer resistor (60 kohm) and a 0.5 fF capacitor, so its output rises fast and falls slowly. An element therefore passes through the state with both controls high whenever it changes, and never through the state with both low. With both high, an element's return output is the OR of the short and the long path, so by this reasoning an edge that passes during a change is stretched rather than split.
 
-The return output of element 0 drives a step gate, an lvt NAND2 of 10 n fins in the stack and 12 p fins, which drives the buffer. The step keeps the buffer's input off the return gate, whose stacked fall would otherwise lag its rise by half again. The buffer is a stacked rvt NAND2 with 38 n fins at the output, 26 n fins at the rail and 23 p fins, and its output is the fine node. Fine bit k connects 2^k units to the fine node through a slvt transmission gate of two fins a unit, whose two gates an inverter pair of 2^k fins drives. A unit is the gate input of an lvt inverter of 6 n and 7 p fins and one wire load, so the wire is a similar share of a unit as of a coarse node and the ratio of coarse to fine step holds when the wire load doubles. The switches' resistance shields the units, and its drift over the corners is the main drift of the ratio, so the switches are slvt. The rvt buffer slows at the slow corner slightly more than the lvt elements do, which cancels part of the rest, and its unequal stack trims the fine step to a sixteenth of a coarse step. A p keeper of one fin a unit parks each disconnected unit at VDD, so no unit input sits near mid-rail and the line draws no crowbar current at any fine code. VDD is the fine node's level while the input rests low, so a fine code set then switches units in without disturbing the line. An lvt inverter of 4 n and 4 p fins drives the output.
+The return output of element 0 drives a step gate, an lvt NAND2 of 10 n fins in the stack and 12 p fins, which drives the buffer. The step keeps the buffer's input off the return gate, whose stacked fall would otherwise lag its rise by half again. The buffer is a stacked rvt NAND2 with 38 n fins at the output, 26 n fins at the rail and 23 p fins, and its output is the fine node. Fine bit k connects 2^k units to the fine node through a slvt transmission gate of two fins a unit, whose two gates an inverter pair of 2^k fins drives. A unit is the gate input of an lvt inverter of 6 n and 7 p fins and one wire load, so the wire is a similar share of a unit as of a coarse node and the ratio of coarse to fine step holds when the wire load doubles. The switches' resistance shields the units, and its drift over the corners is the main drift of the ratio, so the switches are slvt. The rvt buffer slows at the slow corner slightly more than the lvt elements do, which cancels part of the rest, and its unequal stack trims the fine step to a sixteenth of a coarse step. A p keeper of one fin a unit parks each disconnected unit at VDD, so no unit input sits near mid-rail and the line draws no crowbar current at any fine code. VDD is the fine node's level while the input rests low, so a fine code set then switches units in without disturbing the fine node. An lvt inverter of 4 n and 4 p fins drives the output.
 
 ```
         sel                        c4..c0 -> predecode -> pass0..30, turn0..30 (slow fall)
@@ -84,7 +84,7 @@ Each sweep deck has about 31,500 time points, set by the 2 ps maximum step, at e
 
 ## Integration
 
-Decks that hold dcdl must start with uic and ramp the supply from zero, because the operating point of the block does not converge in ngspice. The power-up state of the line can then reach the output as a pulse up to one line delay after the ramp, so a bench must ignore output edges until then. Codes should change while the input rests low, which is how the read gate and the write path leave the line between bursts. A fine change settles within a strobe period, but a coarse change needs about 650 ps at ss with wires doubled, because the turn controls fall slowly by design. The select and the line add their delay only for the selected input, and an unselected input may toggle.
+Decks that hold dcdl must start with uic and ramp the supply from zero, because the operating point of the block does not converge in ngspice. The power-up state of the line can then reach the output as a pulse up to one line delay after the ramp, so a bench must ignore output edges until then. Codes should change while the input rests low. With the input held low, nine coarse changes left the output at 0.0 mV at tt and at ss with wires doubled. With the input held high, the change from coarse code 7 to 31 gave a full output pulse at both corners, and fine changes moved the output by 7.4 mV at most. The read gate holds the receive line's input high while it is closed, when rx_div is in reset. A fine change settles within a strobe period, but a coarse change needs about 650 ps at ss with wires doubled, because the turn controls fall slowly by design. The select and the line add their delay only for the selected input, and an unselected input may toggle.
 
 The delay at code 0 is the insertion delay of the select, the turn of element 0, the step gate and the fine stage with no unit switched in. The output driver is an lvt inverter of 4 n and 4 p fins, sized for 1 fF of wire and one kit inverter.
 
@@ -94,4 +94,4 @@ The swapped fine-weight fault crosses the switches and keepers of bits f1 and f2
 
 ## Not run
 
-No run has changed a coarse code while the input is held, so the stretch-not-split reasoning above is unchecked for coarse changes, and only the fine change from 15 to 0 has been run with the input held. The crossed corners have not been run with wires doubled, no mismatch run covers the line, and the lane has not yet been run with this design.
+No run has checked that an edge passing during a coarse change is stretched rather than split, since the bench discards the edges that meet a change. Code changes with the input held were run only at tt and at ss with wires doubled. The crossed corners have not been run with wires doubled, no mismatch run covers the line, and the lane has not yet been run with this design.
