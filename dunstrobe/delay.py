@@ -128,7 +128,6 @@ def figures(table):
 
 
 PERIOD = 250e-12
-RAMP = 20e-12
 CODE_EDGE = 10e-12
 FORWARD_MARGIN = 20e-12
 CONTROL_SETTLE = 650e-12

@@ -18,7 +18,7 @@ dcdl delays a 4 GHz strobe by a 9-bit code. One instance delays the transmit str
 
 The select is one lvt and-or-invert gate, which passes in while sel is low and alt while sel is high, inverted, to the first element. Its devices have 5 n fins and 6 p fins, two in series on each side, which sets its rise equal to its fall. Each coarse element holds three NAND2 gates: a forward gate that passes the edge on to the next element, a turn gate that sends it back, and a return gate on the path back to the output. Coarse code c passes the edge through the forward gates of elements 0 to c-1, turns it in element c and returns it through the return gates of elements c to 0. Each code step therefore adds one forward and one return gate, and the two gates switch in the same direction, so steps alternate between two falling and two rising gate transitions. The NAND2 gates are lvt with 4 n fins in the stack and 5 p fins, which makes the two kinds of step equal within 2 % at tt.
 
-Each element has two controls, pass (forward gate enabled) and turn (turn gate enabled). A decoder inside the block forms them from c0 to c4 with a two-level predecode, and element 31 is tied to turn. Every control gate has a footer resistor (60 kohm) and a 0.5 fF capacitor, so its output rises fast and falls slowly. An element therefore passes through the state with both controls high whenever it changes, and never through the state with both low. With both high, an element's return output is the OR of the short and the long path, so by this reasoning an edge that passes during a change is stretched rather than split.
+Each element has two controls, pass (forward gate enabled) and turn (turn gate enabled). A decoder inside the block forms them from c0 to c4 with a two-level predecode, and element 31 is tied to turn. Every control gate has a footer resistor (60 kohm) and a 0.5 fF capacitor, so its output rises fast and falls slowly. An element therefore passes through the state with both controls high whenever it changes, and never through the state with both low. With both high, an element's return output is the OR of the short and the long path, so by this reasoning an edge that passes during a change is stretched rather than split. The held-input runs under Integration show one change for which the reasoning fails.
 
 The return output of element 0 drives a step gate, an lvt NAND2 of 10 n fins in the stack and 12 p fins, which drives the buffer. The step keeps the buffer's input off the return gate, whose stacked fall would otherwise lag its rise by half again. The buffer is a stacked rvt NAND2 with 38 n fins at the output, 26 n fins at the rail and 23 p fins, and its output is the fine node. Fine bit k connects 2^k units to the fine node through a slvt transmission gate of two fins a unit, whose two gates an inverter pair of 2^k fins drives. A unit is the gate input of an lvt inverter of 6 n and 7 p fins and one wire load, so the wire is a similar share of a unit as of a coarse node and the ratio of coarse to fine step holds when the wire load doubles. The switches' resistance shields the units, and its drift over the corners is the main drift of the ratio, so the switches are slvt. The rvt buffer slows at the slow corner slightly more than the lvt elements do, which cancels part of the rest, and its unequal stack trims the fine step to a sixteenth of a coarse step. A p keeper of one fin a unit parks each disconnected unit at VDD, so no unit input sits near mid-rail and the line draws no crowbar current at any fine code. VDD is the fine node's level while the input rests low, so a fine code set then switches units in without disturbing the fine node. An lvt inverter of 4 n and 4 p fins drives the output.
 
