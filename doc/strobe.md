@@ -43,7 +43,7 @@ The writer then gives each mux input a smooth source through one kit INVx1 with 
 
 ## Bench strobe
 
-Bench strobe holds the strobe path alone: the launch stimulus, strobe_write and strobe_drive, 200 fF on each pad, a channel_strobe ladder on each leg and the DRAM model with its 60 ohm write termination on. bench/strobe.sp is the deck, and `python3 bench/strobe.py --corner C [--wires 2] --folder F` writes its corner, kit cells and stimulus into F, runs the deck there with `ngspice -b`, and measures what it writes. It runs the kit-flop deck first, then one run for each tx_delay code (0, 143 and 271 unless --codes says otherwise), and prints the CPU seconds of all its simulations. The driver codes are the nearest to 60 ohm at the corner's process (32 and 32 at tt, 41 and 39 at ss, 25 and 26 at ff).
+Bench strobe holds the strobe path alone: the launch stimulus, strobe_write and strobe_drive, 200 fF on each pad, a channel_strobe ladder on each leg and the DRAM model with its 60 ohm write termination on. A second tx_mux4 with its inputs held low stands for the DQ mux on the same phases, so the phases see the slice's load and every phase the same. bench/strobe.sp is the deck, and `python3 bench/strobe.py --corner C [--wires 2] --folder F` writes its corner, kit cells and stimulus into F, runs the deck there with `ngspice -b`, and measures what it writes. It runs the kit-flop deck first, then one run for each tx_delay code (0, 143 and 271 unless --codes says otherwise), and prints the CPU seconds of all its simulations. The driver codes are the nearest to 60 ohm at the corner's process (32 and 32 at tt, 41 and 39 at ss, 25 and 26 at ff).
 
 The supplies rise from zero in the first 100 ps, so each run starts from the all-zero state. The strobe sends two bursts of 32 UI of 1010 with one extra 0 between them. The first burst puts its ones on d0 and d2 and the second on d1 and d3, the two framings that the write training can choose. Both drivers terminate with en low until en rises during the first burst, so the channels start from zero differential and carry no wander from a static preamble. The first 12 pulses of each burst after that are left out.
 
@@ -51,20 +51,20 @@ Duty error is the mean width of the one-UI high pulses less that of the one-UI l
 
 ## Results
 
-All figures are from the schematic, bench strobe with wires 1 (`python3 bench/strobe.py --corner C --folder F`), with analog/dcdl.sp as committed in 75b92e7. The budget is 3 ps or less at the DRAM pad, at the delay line's output and at the mux output.
+All figures are from the schematic, bench strobe (`python3 bench/strobe.py --corner C [--wires 2] --folder F`), with analog/dcdl.sp as committed in f12db3f. The budget is 3 ps or less at the DRAM pad, at the delay line's output and at the mux output.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| mux output, the delay line's input (ps) | 0.25 | 0.26 | 0.23 |
-| delay line output (ps) | 4.22 | 8.18 | 3.18 |
-| split, differential (ps) | 4.30 | 8.06 | 3.11 |
-| pads, differential (ps) | 3.77 | 7.98 | 2.57 |
-| DRAM pad, differential (ps) | 5.11 | 11.22 | 3.45 |
-| mux output edge, 20 to 80 % (ps) | 5.5 | 7.6 | 4.4 |
-| CPU, three codes (s) | 171 | 167 | 233 |
+| figure | tt | ss | ff | ss, wires 2 |
+|---|---|---|---|---|
+| mux output, the delay line's input (ps) | 0.19 | 1.12 | 1.16 | 0.60 |
+| delay line output (ps) | 4.54 | 8.63 | 2.85 | 8.33 |
+| split, differential (ps) | 4.80 | 8.79 | 2.67 | 8.86 |
+| pads, differential (ps) | 4.24 | 8.76 | 2.09 | 8.77 |
+| DRAM pad, differential (ps) | 5.82 | 12.32 | 2.89 | 12.18 |
+| mux output edge, 20 to 80 % (ps) | 5.4 | 7.5 | 4.4 | 8.6 |
+| CPU, three codes (s) | 268 | 237 | 255 | 284 |
 
-Between the delay line's output and the pads the path moves the duty error by −1.1 to +1.0 ps at every corner and code. The channel multiplies the pads' error by 1.2 to 1.4 at the DRAM pad, because it loses more of the strobe's fundamental than of the offset a duty error leaves. The remaining error is the delay line's, 3 to 8 ps at its output, and it does not meet the budget at tt or ss.
+Between the delay line's output and the pads the split and drivers move the duty error by −1.1 to +1.4 ps at every corner, code and wire load run. The channel multiplies the pads' error by about 1.4 at the DRAM pad, because it loses more of the strobe's fundamental than of the offset that a duty error leaves. The remaining error is the delay line's, which adds 3.3 to 7.7 ps at tt and ss and 2.3 to 4.0 ps at ff, so the DRAM pad meets the budget only at ff.
 
 ## Not run
 
-Bench strobe was not run with wires 2 at tt or ff, under the mismatch run, or with the DQ mux sharing the phases as in the lane.
+Bench strobe was not run under the mismatch run, and the lane's DQ mux carries data where the bench's idle copy holds its inputs low.
