@@ -88,23 +88,23 @@ The impedance is the large-signal ratio (rail - VDDQ/2) / I with the pad held at
 | codes whose impedance does not fall, both banks | 0 | 0 | 0 | 0 |
 | termination, en low, odt high, code 63 (ohm) | 30.2 | 37.4 | 24.9 |  |
 | pad leakage at high impedance (uA) | 0.0054 | 0.24 | 5.1e-05 |  |
-| mux edge, 20 to 80 % (ps) | 6.5 | 9.2 | 5.1 | 25 or less |
-| mux duty error, strobe (ps) | 0.28 | 0.37 | 0.30 | 3 or less |
-| mux duty error, data (ps) | 0.01 | 0.56 | 0.03 | 3 or less |
+| mux edge, 20 to 80 % (ps) | 6.5 | 9.1 | 5.1 | 25 or less |
+| mux duty error, strobe (ps) | 0.09 | 1.38 | 0.84 | 3 or less |
+| mux duty error, data (ps) | 0.21 | 1.12 | 1.13 | 3 or less |
 | pad edge, long profile (ps) | 16.9 | 18.5 | 16.8 |  |
 | launch edge, short profile (ps) | 17.0 | 19.7 | 15.8 | 20 or less at ss |
 | settling edge, short profile (ps) | 168 | 172 | 170 |  |
-| pad duty error, short profile (ps) | 4.08 | 7.88 | 2.12 |  |
-| energy, data path (pJ/bit) | 0.258 | 0.233 | 0.283 |  |
-| energy, strobe mux and both drivers (pJ/UI) | 0.626 | 0.562 | 0.685 |  |
-| write energy, data plus one eighth of strobe (pJ/bit) | 0.336 | 0.303 | 0.369 | 0.39 at tt, limit 1.2 |
-| CPU of the bench's simulations (s) | 93 | 107 | 87 |  |
+| pad duty error, short profile (ps) | 4.27 | 6.11 | 3.26 |  |
+| energy, data path (pJ/bit) | 0.258 | 0.234 | 0.283 |  |
+| energy, strobe mux and both drivers (pJ/UI) | 0.627 | 0.562 | 0.686 |  |
+| write energy, data plus one eighth of strobe (pJ/bit) | 0.337 | 0.304 | 0.369 | 0.39 at tt, limit 1.2 |
+| CPU of the bench's simulations (s) | 104 | 107 | 98 |  |
 
 ## Limits and runs not made
 
 The short-profile launch edge is 19.7 ps at ss, inside the budget of 20 ps by less than half a picosecond, and about 10 ps of it is the pad's 200 fF behind the driver in parallel with the 50 ohm line. The settling edge of the short profile into channel_short is near 170 ps at every corner, because the driver at 120 ohm charges about 0.8 pF of pads and line. No driver can meet 20 ps on that measure, so the budget is read here as the launched edge.
 
-At the 120 ohm code the pad duty error grows to 7.88 ps at ss, with the high pulse the shorter. With fewer legs on, the pull-up PMOS works at a larger drain voltage than at its calibration point while the pull-down NMOS works near zero, so the rising pad edge is the slower. The pre-driver is balanced at the 60 ohm code, where the long profile's binding write eye is measured. The mux's own duty error offset about 1.1 ps of it before tx_mux4 was retuned for equally loaded phases.
+At the 120 ohm code the pad duty error grows to 6.11 ps at ss, with the high pulse the shorter. With fewer legs on, the pull-up PMOS works at a larger drain voltage than at its calibration point while the pull-down NMOS works near zero, so the rising pad edge is the slower. The pre-driver is balanced at the 60 ohm code, where the long profile's binding write eye is measured.
 
 At ff 240 ohm falls between codes 6 and 7 of each bank, and the nearest code is within 6.8 % of it.
 
