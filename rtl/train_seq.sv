@@ -449,9 +449,8 @@ module train_seq
           end
 
           // read gate over read latency and UI: the last opening that still sees the whole burst,
-          // less one clk_q edge
-          // A later opening sees fewer strobe edges, so the passing openings form one run and the
-          // sweep ends at the first failure after it.
+          // less one clk_q edge. A later opening sees fewer strobe edges, so the passing openings form
+          // one run and the sweep ends at the first failure after it.
           GATE_SWEEP: begin
             if (!in_flight) begin
               read_latency <= gate_position[6:3];
@@ -624,7 +623,7 @@ module train_seq
               end else begin
                 // A read low rests on the termination's ground, READ_FLOOR codes below code 0, so a DQ
                 // still passing at code 0 keeps 0 as its low edge. It fails only when its high edge lies
-                // below READ_FLOOR, where the centre could sit more than half the eye off.
+                // below READ_FLOOR, too near the floor for the centre to keep a known margin.
                 if (state == VREF_DOWN && (|vref_clipped)) begin
                   alive <= alive & ~vref_clipped;
                 end else if (|vref_clipped) begin

@@ -97,12 +97,20 @@ A train pulse runs the steps below on the selected profile. A step that fails se
 
 1. The DRAM VREF is written from DRAM_VREF.
 2. cal_engine nulls the comparator, searches the pull-up against ZQ and the pull-down against the new pull-up, as described in the calibration datasheet, then nulls every slicer. Each slicer's trim runs its own five-bit search in step with the others, with rx_short and loopback high, two decisions a slicer from each received word (word bit j is slicer j mod 4), votes words a step after eight words for the trim to settle, and ends on the nearer of k and k + 1 by the vote counts. A slicer that ends on code 0 or 31 or sees no flip, or 64 cycles without a word, fails the nulls and no trim is changed. On success the long profile takes the codes as found, the short profile the pull-up and pull-down codes halved with halves rounded up, and both profiles take the long pull-down code as odt_code.
-3. The read gate is swept over read latency and UI from 0 to 126 UI in steps of 2 UI, with one read of the DRAM's pattern at each. The last opening that still delivers two words is taken less 2 UI, which places the gate in the static preamble with at least 125 ps to the first strobe edge. No passing opening, or a last one at 0 or at the end of the sweep, fails.
+3. The read gate is swept over read latency and UI from 0 to 126 UI in steps of 2 UI, with one read of the DRAM's pattern at each. A later opening sees fewer strobe edges, so the openings that deliver two words form one run, and the sweep ends at the first opening that fails after it. The last passing opening is taken less 2 UI, which places the gate in the static preamble with at least 125 ps to the first strobe edge. No passing opening, or a last one at 0 or at the end of the sweep, fails.
 4. The receive delay is swept in steps of 4 codes with one pattern read at each. A DQ passes when its 16 bits equal the pattern with bit 0 on rph0. At any later alignment the burst's last bits fall after the strobe's last edge. The widest run of codes over which every DQ passes is kept and its middle becomes rx_delay. Each DQ's edges are then walked out from the middle. A run that touches code 0 or the end of the sweep, or an edge walk that reaches either end, fails.
-5. At that delay each DQ's read VREF is walked up and down from its present code in steps of one code, four pattern reads a step, and set to the middle of its own passing range, which absorbs that DQ's chain offset. A DQ still passing at code 0 or 63 fails the step.
+5. At that delay each DQ's read VREF is walked up and down from its present code in steps of one code, four pattern reads a step, and set to the middle of its own passing range, which absorbs that DQ's chain offset. A DQ still passing at code 63 fails the step. A DQ still passing at code 0 takes code 0 as its low edge, as the next section explains, and fails the step only when its high edge lies below code 10.
 6. The transmit delay is swept in steps of 4 codes, each code with a write of the written pattern into the DRAM's FIFO and a read of it back. A DQ passes when the read back equals the pattern at the read's alignment or up to 3 bits later, which is a DRAM capture late by as many UI. The widest run at one such lateness for every DQ is kept, its middle becomes tx_delay, each DQ's lateness becomes its write offset, and the edges are walked as in read training.
 
+A training read ends two cycles after its second word, and waits out a window of 24 cycles plus the read latency only when a word is missing. A third word from a burst would then arrive in the next read and fail it.
+
 Each step has a time-out in clk_word cycles sized from its worst case: 16384 for calibration, 66 bursts for the gate, 130 bursts for a sweep or an edge walk, 264 bursts for a VREF walk, at 70 cycles a burst. Write VREF training is not implemented, so the DRAM's VREF is the value programmed in DRAM_VREF.
+
+## Read VREF below the DAC's range
+
+A read is terminated by the controller's pull-down, so the read low rests at the ground and lies 10 codes below vref_dac's lowest code (10 % of VDDQ, 1 % a code). On the short channel little intersymbol interference lifts it, and every DQ still reads right at code 0. The low edge then lies between code -10 and code 0, and the walk can't reach it.
+
+Training takes code 0 as the low edge and sets VREF to half the high edge. The true centre then lies at most 5 codes below the chosen code, and the margin to the low edge is at least as large as the margin to the high edge. The choice needs a high edge at code 10 or above, so that the chosen code sits at least 5 codes (35 mV at the pad) below the high edge. Below that, the eye is treated as clipped and the read step fails, because the DAC can't place VREF in an eye that low with a known margin. The high end has no such floor, since a read high depends on the drive, the termination and the channel, so a DQ still passing at code 63 fails the step as before. The low edge register reads 0 for a DQ whose low edge was taken at the floor.
 
 ## Verification
 
@@ -113,33 +121,53 @@ Each step has a time-out in clk_word cycles sized from its worst case: 16384 for
 | rx_fifo | order and no loss with the writer at, below and above 500 ps, one-bit Gray steps, overflow on the fifth word with the reader stopped | `python3 -m pytest tests/test_rtl_rx_fifo.py` |
 | regs | reset values, both profiles, trims, trained bit, command pulse, addresses past the DQs | `python3 -m pytest tests/test_rtl_regs.py` |
 | cal_engine | the cases of tests/cases/cal_engine.txt, the slicer nulls against eight known offsets, a stuck slicer and no words | `python3 -m pytest tests/test_cal_engine.py tests/test_rtl_cal_slicers.py` |
-| train_seq | dunstrobe_ctrl trained on a timing stand-in with known skews and offsets, with and without a spurious strobe edge, with a silent DRAM, and with a calibration that never ends, which must time out | `python3 -m pytest tests/test_rtl_train.py` |
+| train_seq | dunstrobe_ctrl trained on a timing stand-in with known skews and offsets, with and without a spurious strobe edge, with a silent DRAM, with a calibration that never ends, which must time out, and with one DQ's chain offset at -60, -230 and +300 mV, of which only the first may train (low edge at code 0) | `python3 -m pytest tests/test_rtl_train.py` |
 | reset | no unknown output for 40 cycles after reset with the analog inputs unknown and rclk still | `python3 -m pytest tests/test_rtl_dunstrobe_ctrl.py` |
 | synthesis | every module through yosys (read_slang, synth) with no latch, warning or error | `python3 -m pytest tests/test_rtl_synthesis.py` |
 
-Bench logic (`python3 bench/logic.py --corner tt --folder F`) closes the loops around the SystemVerilog model (model/dunstrobe_model.sv) on the committed typical tables and runs the reset test. It trains the long profile and checks the slicers' residual offsets against the model's own offsets (8 mV each), then writes, reads, idles and reads the DRAM's pattern, moves the transmit delay 8 codes either way, and moves it over one strobe period while reading the pattern. It then fails five calibrations after the good one (ZQ open, 0 ohm and 30 ohm, comparator stuck high and low), each of which must end with its flags, the earlier codes of both profiles and the selects released. It retrains with a spurious strobe edge before every preamble and a chain offset of 6d - 20 mV on DQ d, where each DQ's read VREF must move from its nominal code by its offset within 1.5 codes, and repeats the data checks. Last it selects the short profile and checks the codes at the slice while writing and reading. The DRAM gives no strobe in any calibration, so the slicer nulls run from the loopback alone. The bench sets the model's ZQ resistor, comparator state, spurious edge and chain offsets through the model variables that its plusargs set, so that one simulation holds every case. It prints checks, failures, reset_unknowns, the first training's time and the CPU seconds of its simulations, and exits non-zero when a simulation stops before its totals. The fault tests/faults/cal_engine_inverted_pulldown_sense.patch inverts the comparator sense of the pull-down search.
+Bench logic (`python3 bench/logic.py --corner tt --folder F`) closes the loops around the SystemVerilog model (model/dunstrobe_model.sv) on the committed typical tables and runs the reset test. It trains the long profile and checks the slicers' residual offsets against the model's own offsets (8 mV each), then writes, reads, idles and reads the DRAM's pattern, moves the transmit delay 8 codes either way, and moves it over one strobe period while reading the pattern. It then fails five calibrations after the good one (ZQ open, 0 ohm and 30 ohm, comparator stuck high and low), each of which must end with its flags, the earlier codes of both profiles and the selects released. It retrains with a spurious strobe edge before every preamble and a chain offset of 6d - 20 mV on DQ d, where each DQ's read VREF must move from its nominal code by its offset within 1.5 codes, and repeats the data checks. Last it selects the short profile and checks the codes at the slice while writing and reading. A second simulation of the same bench runs the model on the short channel (+channel=short). It trains the short profile, checks that at least one DQ takes its low VREF edge at code 0 with a high edge at code 10 or above and that every DQ's VREF lies halfway between its edges, and writes and reads the DRAM. It then retrains with DQ 2 started at VREF code 2 and a chain offset of -210 mV, which puts its high edge near code 5, and the read step must fail with the short profile's receive delay and that DQ's VREF left as they were. The DRAM gives no strobe in any calibration, so the slicer nulls run from the loopback alone. The bench sets the model's ZQ resistor, comparator state, spurious edge and chain offsets through the model variables that its plusargs set, so that one simulation holds every case. It prints the checks and failures of both simulations, reset_unknowns, the first training's time on each channel and the CPU seconds of its simulations, and exits non-zero when a simulation stops before its totals. The fault tests/faults/cal_engine_inverted_pulldown_sense.patch inverts the comparator sense of the pull-down search.
 
 ## Results
 
-Simulation of the RTL in Icarus Verilog 13 around the model on the typical tables (model figures from schematic block simulations at tt). The bench has no process corner.
+Simulation of the RTL in Icarus Verilog 13 around the model. Bench logic runs on the typical tables (model figures from schematic block simulations at tt) and has no process corner of its own. The rows marked ctrl harness come from model/ctrl_harness.sv, which trains the selected profile and then checks 64 reads of the DRAM's pattern. It was run outside bench model with `vvp -n` and +tables, +profile and +channel, on the block tables of an earlier bench model run at each corner and wire load (schematic). Over these runs training of eight DQs takes 9.3 to 10.5 us on the long profile and 10.5 to 11.4 us on the short one, within the architecture's budget of 12 us.
+
+| figure | long profile | short profile | run |
+|---|---|---|---|
+| checks | 1154 | 277 | bench logic |
+| failed checks | 0 | 0 | bench logic |
+| training time, eight DQs, fifteen votes a step | 9.98 us | 11.01 us | bench logic |
+| fail flags after training | 0 | 0 | bench logic |
+| pull-up and pull-down codes | 31, 31 | 16, 16 | bench logic |
+| rx_delay, tx_delay | 250, 128 | 260, 146 | bench logic |
+| gate | 4 words and 6 UI | 4 words and 4 UI | bench logic |
+| read VREF low and high edges, every DQ | | 0 and 35 (low edge at the floor) | bench logic |
+| worst slicer residual after the nulls | 2.64 mV | 2.64 mV | bench logic |
+| fail flags, DQ 2 at -210 mV from VREF code 2 | | 0x20 | bench logic |
 
 | figure | result | run |
 |---|---|---|
-| checks | 1154 | bench logic |
-| failed checks | 0 | bench logic |
 | unknown outputs after reset | 0 | bench logic |
-| training time, long profile, fifteen votes a step | 16.3 us | bench logic |
-| pull-up and pull-down codes | 31, 31 | bench logic |
-| rx_delay, tx_delay, gate | 250, 128, 4 words and 6 UI | bench logic |
-| worst slicer residual after the nulls | 2.64 mV | bench logic |
 | fail flags: ZQ open, 0 ohm, 30 ohm | 0x06 each | bench logic |
 | fail flags: comparator stuck high, low | 0x07 each | bench logic |
-| CPU time | 60 s (118 s in one run on a loaded machine) | bench logic |
-| failed checks with the pull-down sense inverted | 960 of 1154, pull-down flag set | bench logic on a patched copy |
+| CPU time of both simulations | 95 s | bench logic |
+| failed checks with the pull-down sense inverted | 1200 of 1431, pull-down flag (0x04) set on both channels | bench logic on a patched copy |
 | null, pull-up and pull-down codes through bench/cal_cosim.sv, slicer nulls off | 40, 31, 31, no fail flag (schematic) | `python3 bench/cal.py --corner tt` |
+
+| tables | long: training, rx_delay, tx_delay | short: training, rx_delay, tx_delay | fail flags | read errors of 8192, each profile | run |
+|---|---|---|---|---|---|
+| tt | 9.98 us, 250, 128 | 11.01 us, 260, 146 | 0, 0 | 0, 0 | ctrl harness |
+| ss | 9.42 us, 172, 78 | 10.55 us, 178, 94 | 0, 0 | 0, 0 | ctrl harness |
+| ff | 10.45 us, 312, 178 | 11.41 us, 328, 202 | 0, 0 | 0, 0 | ctrl harness |
+| tt, wires 2 | 9.83 us, 226, 112 | 10.90 us, 234, 130 | 0, 0 | 0, 0 | ctrl harness |
+| ss, wires 2 | 9.26 us, 154, 66 | 10.49 us, 156, 260 | 0, 0 | 0, 0 | ctrl harness |
+| ff, wires 2 | 10.41 us, 290, 162 | 11.33 us, 302, 186 | 0, 0 | 0, 0 | ctrl harness |
+| ss_cold | 9.73 us, 186, 306 | 10.80 us, 194, 104 | 0, 0 | 0, 0 | ctrl harness |
+| ff_hot_low | 10.01 us, 256, 138 | 11.11 us, 264, 156 | 0, 0 | 0, 0 | ctrl harness |
+| ss_passives_low | 9.44 us, 174, 78 | 10.57 us, 178, 94 | 0, 0 | 0, 0 | ctrl harness |
+| ff_passives_high | 10.50 us, 314, 178 | 11.31 us, 330, 202 | 0, 0 | 0, 0 | ctrl harness |
 
 ## Limitations
 
-The short profile does not train on the model. Its read eye reaches down to 0 V at the pad, below vref_dac's lowest code (10 % of VDDQ), so the low VREF edge is never found and the read step fails (FAIL 0x20). The bench checks the short profile's codes only.
+Read training keeps a bit-slip of 0 on every DQ. A read burst's 18 strobe edges fill exactly four nibbles from its first preamble edge, so a DQ at any other word alignment loses bits at one end of the burst and fails the read step. No bench case has an alignment other than 0, because the DRAM model has no skew between a DQ and the strobe and no strobe edges beyond the burst.
 
-The long profile's training takes 16.3 us, over the architecture's budget of 12 us and within the specification's stretch of 30 us. The read-gate sweep over 64 openings and the write sweep's read backs take most of it. The bench trains with fifteen votes a step on a noiseless model, so the votes' effect on noisy decisions is not exercised. Write VREF is not trained. The gate has a resolution of 2 UI, the delay sweeps of 4 codes. The short profile, the crossed corners and the corners' own tables were not run in bench logic.
+The bench trains with fifteen votes a step on a noiseless model, so the votes' effect on noisy decisions is not exercised. Write VREF is not trained. The gate has a resolution of 2 UI, the delay sweeps of 4 codes. Bench logic runs the typical tables only, and the corners' tables were run through the ctrl harness alone.
