@@ -9,30 +9,36 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from dunstrobe import blocks, kit, model, spice  # noqa: E402
+from dunstrobe import blocks, dram, kit, launch, model, prbs, spice  # noqa: E402
 from dunstrobe.corner import Corner  # noqa: E402
+from dunstrobe.model import UI  # noqa: E402
 from dunstrobe.spice import ROOT  # noqa: E402
 
 BENCH = ROOT / "bench"
 MODEL_SOURCES = [ROOT / "model" / f"{name}.sv" for name in
                  ("model_tables", "channel", "events", "dram", "receive", "cal_slice", "dunstrobe_model")]
-LOGIC_FIGURES = ["ctrl_training_us", "ctrl_fail", "ctrl_codes", "ctrl_tx_delay", "ctrl_rx_delay",
-                 "ctrl_gate_delay", "ctrl_dram_vref", "ctrl_read_errors", "ctrl_read_bits"]
-CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
+LOGIC_FIGURES = (["ctrl_training_us", "ctrl_done", "ctrl_fail", "ctrl_codes", "ctrl_tx_delay", "ctrl_rx_delay",
+                  "ctrl_gate_delay", "ctrl_dram_vref", "ctrl_read_errors", "ctrl_read_bits"]
+                 + [f"ctrl_{name}_{dq}" for name in ("vref_read", "bit_slip") for dq in range(model.DQS)])
+CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 SEED = 1
-
-# Receive-side figures that bench model does not yet measure: the datasheet
-# tables of bench receiver and bench slicer at each process corner. The
-# receive delay is the large-signal one from a transient, which the chain's
-# small-signal response understates.
-RECEIVE = {
-    "tt": {"receive_delay_ps": 88, "slicer_trim_mv": 2.86},
-    "ss": {"receive_delay_ps": 88, "slicer_trim_mv": 2.65},
-    "ff": {"receive_delay_ps": 78, "slicer_trim_mv": 3.35},
-}
-STATED = {"strobe_receive_ps": 140.0, "phase0_ps": 0.0, "phase1_ps": 0.0, "phase2_ps": 0.0, "phase3_ps": 0.0,
-          "slicer_offset_sigma_mv": 8.0, "chain_offset_sigma_mv": 10.0, "comparator_residual_mv": -1.38,
+DONE = 0b10
+STATED = {"slicer_offset_sigma_mv": 8.0, "chain_offset_sigma_mv": 10.0, "comparator_residual_mv": -1.38,
           "jitter_ps": 1.0}
+
+# ph0's first rising edge sits 45 degrees off the phase sources' zero at time 0, so no phase starts at mid-rail
+FIRST_EDGE = 8.5 * UI
+STROBE_IDLE_UI = 4
+STROBE_CROSSINGS = 8
+READ_START = 1.5e-9
+READ_BITS = 48
+READ_VREF_CODE = 20
+TRIM_CODES = (0, 15, 17, 31)
+TRIM_RAMP = 30e-9
+TRIM_SPAN = 0.009
+GATE_LEAD = 4 * UI
+RESET_LEAD = 250e-12
+CONTROL_EDGE = 20e-12
 
 
 def prepare(corner, folder):
@@ -57,6 +63,62 @@ def write_codes(folder, pu, pd, vdd):
     (folder / "codes.spice").write_text("\n".join(lines) + "\n")
 
 
+def ties(prefix, value, width):
+    return "\n".join(f"Vcode_{prefix}{k} {prefix}{k} {'tie_high' if value >> k & 1 else '0'} 0"
+                     for k in range(width)) + "\n"
+
+
+def control(name, edges, vdd):
+    """A control through a kit INVx2, whose source carries the inverse of the (time, level) edges."""
+    inverse = [(at, vdd * (1 - level)) for at, level in edges]
+    return (launch.smooth_source(f"{name}_source", f"{name}_source", inverse, vdd, CONTROL_EDGE) + "\n"
+            f"X{name}_driver 0 vdd_clock {name}_source {name} INVx2_ASAP7_75t_R\n" + launch.wire(name))
+
+
+def launch_stimulus(vdd, timing):
+    """Phases, the DQ's 1000 nibbles and the strobe's idle UI and 1010 framing, with the transmit delay at code 0."""
+    data = [1, 0, 0, 0] * 6
+    strobe = [0] * STROBE_IDLE_UI + [1, 0] * (STROBE_CROSSINGS // 2) + [0] * 4
+    stop = FIRST_EDGE + (len(strobe) + 4) * UI
+    return "".join([ties("tc", 0, 5), ties("tf", 0, 4), launch.phase_clocks(vdd, FIRST_EDGE),
+                    launch.mux_inputs(data, timing, vdd, FIRST_EDGE, prefix="data"),
+                    launch.mux_inputs(strobe, timing, vdd, FIRST_EDGE, outputs=("s0", "s1", "s2", "s3"),
+                                      prefix="strobe"),
+                    f".tran 1p {stop * 1e12:.0f}p 0 2p uic\n"])
+
+
+def read_windows(flight):
+    """Gate and divider reset edges of the read burst, timed at the controller as the lane times them."""
+    static = READ_START - 2 * UI * (dram.PREAMBLE_STATIC_PERIODS + dram.PREAMBLE_TOGGLE_PERIODS)
+    opened = static + GATE_LEAD / 2 + flight + UI
+    closed = READ_START + READ_BITS * UI + 1.5 * UI + flight
+    return opened, closed
+
+
+def read_stimulus(vdd, flight):
+    """A DRAM read burst of PRBS7 at the far pads, receive delay at code 0, read VREF at the eye's middle."""
+    bits = list(prbs.prbs7(READ_BITS))
+    opened, closed = read_windows(flight)
+    text = "".join([ties("rc", 0, 5), ties("rf", 0, 4), ties("v", READ_VREF_CODE, 6)]
+                   + [ties(f"t{slicer}", model.TRIM_MID, 5) for slicer in "abcd"]
+                   + [control("gate", [(opened, 1), (closed, 0)], vdd),
+                      control("rstb", [(opened - RESET_LEAD, 1)], vdd),
+                      dram.netlist(vdd, "dram_dq", "dram_dqs_t", "dram_dqs_c",
+                                   reads=[dram.Read(READ_START, bits)], smooth=True),
+                      f".tran 1p {(closed + 0.5e-9) * 1e12:.0f}p 0 5p uic\n"])
+    return text, bits, (opened, closed)
+
+
+def trim_stimulus(vdd, vref):
+    """Four 2 GHz phases, the slicers' trim codes, and the pad on a slow straight ramp through VREF."""
+    slope = 2 * TRIM_SPAN / TRIM_RAMP
+    return "".join([ties("v", READ_VREF_CODE, 6)]
+                   + [ties(f"t{slicer}", code, 5) for slicer, code in zip("abcd", TRIM_CODES)]
+                   + [launch.phase_clocks(vdd, FIRST_EDGE),
+                      f"Bpad pad 0 v={{{vref - TRIM_SPAN:.6g}+{slope:.6g}*time}}\n",
+                      f".tran 1p {TRIM_RAMP * 1e12:.0f}p 0 5p\n"])
+
+
 def generated(corner):
     return f"# generated by bench/model.py --corner {corner.name} --wires {corner.params['wires']}"
 
@@ -78,12 +140,6 @@ def measure(corner, folder):
     partial = model.Tables({"vdd": vdd}, volts, pullup, pulldown, None, None, None, {}, {})
     calibration = model.calibrate(partial)
     write_codes(folder, calibration["pu_code"], calibration["pd_code"], vdd)
-    simulate("model_launch.sp", folder)
-    time, waves = blocks.read_columns(folder / "launch.data", 6)
-    launch, edge = blocks.launch(time, waves[:4], waves[5], vdd)
-    figures["launch_ps"] = launch * 1e12
-    figures["strobe_launch_ps"] = launch * 1e12
-    figures["edge_ps"] = edge / 0.6 * 1e12
 
     simulate("model_dcdl.sp", folder)
     points = {}
@@ -94,6 +150,17 @@ def measure(corner, folder):
     (tables / "dcdl.txt").write_text(generated(corner) + "\n# code delay_ps\n" + "\n".join(
         f"{code} {delay * 1e12:.4f}" for code, delay in enumerate(delays)) + "\n")
 
+    timing = launch.flop_timing(corner, folder / "flop")
+    (folder / "launch_stimulus.spice").write_text(launch_stimulus(vdd, timing))
+    simulate("model_launch.sp", folder)
+    time, waves = blocks.read_columns(folder / "launch.data", 8)
+    launched, edge = blocks.launch(time, waves[:4], waves[5], vdd)
+    strobe = blocks.strobe_launch(time, waves[:4], waves[6], waves[7], FIRST_EDGE + STROBE_IDLE_UI * UI,
+                                  STROBE_CROSSINGS, vdd)
+    figures["launch_ps"] = launched * 1e12
+    figures["strobe_launch_ps"] = (strobe - delays[0]) * 1e12
+    figures["edge_ps"] = edge / 0.6 * 1e12
+
     simulate("model_dac.sp", folder)
     log = (folder / "model_dac.log").read_text()
     found = spice.measures(log, [f"vref_{c}" for c in blocks.DAC_CODES] + [f"cal_{c}" for c in blocks.DAC_CODES])
@@ -102,6 +169,8 @@ def measure(corner, folder):
         file = "vref_dac.txt" if name == "vref" else "cal_dac.txt"
         (tables / file).write_text(generated(corner) + "\n# code volts\n" + "\n".join(
             f"{code} {value:.6g}" for code, value in enumerate(table)) + "\n")
+        if name == "vref":
+            read_vref = table[READ_VREF_CODE]
 
     simulate("model_receive.sp", folder)
     frequency, (gain,) = blocks.read_columns(folder / "receive_ac.data", 1)
@@ -112,12 +181,6 @@ def measure(corner, folder):
     figures["receive_pole_ghz"] = pole / 1e9
     figures["noise_mv"] = noise / low * 1e3
 
-    figures["vdd"] = vdd
-    figures.update(RECEIVE[corner.process])
-    figures.update(STATED)
-    (tables / "blocks.txt").write_text(generated(corner) + "\n" + "\n".join(
-        f"{name} {figures[name]:.6g}" for name in model.BLOCK_FIGURES) + "\n")
-
     long_ohm = model.chord_ohm(partial, calibration["pu_code"], calibration["pd_code"],
                                model.TERMINATION_OHM + model.LINE_OHM)
     short_ohm = model.chord_ohm(partial, calibration["short_pu_code"], calibration["short_pd_code"], 1e9)
@@ -126,6 +189,33 @@ def measure(corner, folder):
                "--long-ohm", f"{long_ohm:.3f}", "--short-ohm", f"{short_ohm:.3f}",
                "--odt-ohm", f"{odt_ohm:.3f}", "--edge-ps", f"{figures['edge_ps']:.3f}"]
     subprocess.run(command, check=True)
+
+    flight = model.crossing_delay(model.read_table(tables / "steps_long.txt", 6)[:, 4])
+    text, bits, gate = read_stimulus(vdd, flight)
+    (folder / "read_stimulus.spice").write_text(text)
+    simulate("model_read.sp", folder)
+    time, waves = blocks.read_columns(folder / "read.data", 12)
+    read = blocks.read_timing(time, waves, READ_START, bits, gate, pole, vdd)
+    if read["first_bit_phase"] not in (1, 2):
+        raise model.ModelError(f"the first bit's strobe crossing makes rph{read['first_bit_phase']}, "
+                               "where the divider's start allows rph1 or rph2")
+    figures["first_bit_phase"] = read["first_bit_phase"]
+    figures["receive_delay_ps"] = read["beyond_pole"] * 1e12
+    path = np.array(read["strobe_to_phase"])
+    figures["strobe_receive_ps"] = (path.mean() - delays[0]) * 1e12
+    for k in range(4):
+        figures[f"phase{k}_ps"] = (path[k] - path.mean()) * 1e12
+
+    (folder / "trim_stimulus.spice").write_text(trim_stimulus(vdd, read_vref))
+    simulate("model_trim.sp", folder)
+    time, waves = blocks.read_columns(folder / "trim.data", 10)
+    step, _ = blocks.trim_step(time, waves[0] - waves[1], waves[2:6], waves[6:10], TRIM_CODES, vdd)
+    figures["slicer_trim_mv"] = step * 1e3
+
+    figures["vdd"] = vdd
+    figures.update(STATED)
+    (tables / "blocks.txt").write_text(generated(corner) + "\n" + "\n".join(
+        f"{name} {figures[name]:.6g}" for name in model.BLOCK_FIGURES) + "\n")
 
     printed = {"pullup_code": calibration["pu_code"], "pulldown_code": calibration["pd_code"],
                "pullup_ohm": calibration["pullup_ohm"], "pulldown_ohm": calibration["pulldown_ohm"],
@@ -137,7 +227,11 @@ def measure(corner, folder):
                                * 1e3),
                "long_driver_ohm": long_ohm, "short_driver_ohm": short_ohm, "odt_ohm": odt_ohm,
                "receive_gain": figures["receive_gain"], "receive_pole_ghz": figures["receive_pole_ghz"],
-               "receive_delay_ps": figures["receive_delay_ps"],
+               "receive_delay_ps": figures["receive_delay_ps"], "pad_to_slicer_ps": read["pad_to_slicer"] * 1e12,
+               "read_data_delay_ps": read["read_data_delay"] * 1e12,
+               "strobe_launch_ps": figures["strobe_launch_ps"], "strobe_receive_ps": figures["strobe_receive_ps"],
+               **{f"phase{k}_ps": figures[f"phase{k}_ps"] for k in range(4)},
+               "slicer_trim_mv": figures["slicer_trim_mv"], "first_bit_phase": figures["first_bit_phase"],
                "noise_mv": figures["noise_mv"], "jitter_ps": figures["jitter_ps"]}
     return tables, printed
 
@@ -195,6 +289,23 @@ def logic(tables_folder, profile, folder):
     return found
 
 
+def logic_codes(tables, profile, sequence, ran):
+    """The codes that the logic trained, from its register read-back.
+
+    The logic's bench prints no write offset, so it is the model's framing
+    offset at the logic's transmit delay. The slicer trims stay the sequence's,
+    which null the model's drawn offsets."""
+    packed = int(ran["ctrl_codes"])
+    codes = model.Codes(pu_code=packed & 0x3F, pd_code=packed >> 8 & 0x3F, odt_code=packed >> 16 & 0x3F,
+                        tx_delay=int(ran["ctrl_tx_delay"]) & 0x1FF, rx_delay=int(ran["ctrl_rx_delay"]) & 0x1FF,
+                        vref_read=[int(ran[f"ctrl_vref_read_{dq}"]) for dq in range(model.DQS)],
+                        dram_vref=int(ran["ctrl_dram_vref"]) & 0x3F,
+                        bit_slip=[int(ran[f"ctrl_bit_slip_{dq}"]) for dq in range(model.DQS)],
+                        slicer_trim=sequence.slicer_trim)
+    codes.write_offset = model.Lane(tables, profile, codes).framing_offset()
+    return codes
+
+
 def train(corner, folder):
     """Block tables at the corner, then training of both profiles on the model.
 
@@ -218,11 +329,8 @@ def train(corner, folder):
     for profile in model.PROFILES:
         profile_codes = result[profile]
         codes[profile] = profile_codes
-        for name in ("pu_code", "pd_code", "odt_code", "tx_delay", "rx_delay", "dram_vref", "write_offset"):
-            figures[f"{profile}_{name}"] = getattr(profile_codes, name)
-        for dq in range(model.DQS):
-            figures[f"{profile}_vref_read_{dq}"] = profile_codes.vref_read[dq]
-            figures[f"{profile}_bit_slip_{dq}"] = profile_codes.bit_slip[dq]
+        for name in ("pu_code", "pd_code", "tx_delay", "rx_delay", "dram_vref", "write_offset"):
+            figures[f"sequence_{profile}_{name}"] = getattr(profile_codes, name)
     for profile in model.PROFILES:
         checked = harness(tables_folder, codes[profile], result["chain_offset_mv"], profile, folder)
         figures[f"sv_{profile}_errors"] = int(checked["harness_errors"])
@@ -236,9 +344,21 @@ def train(corner, folder):
         ran = logic(tables_folder, profile, folder)
         for name, value in ran.items():
             figures[name.replace("ctrl_", f"logic_{profile}_")] = value if name == "ctrl_training_us" else int(value)
-        figures["errors"] += int(ran["ctrl_read_errors"])
+        passed = ran["ctrl_fail"] == 0 and int(ran["ctrl_done"]) & DONE
+        # reads after a failed training check nothing, so each of their bits counts as an error
+        figures["errors"] += int(ran["ctrl_read_errors"]) if passed else int(ran["ctrl_read_bits"])
         figures["bits"] += int(ran["ctrl_read_bits"])
-    figures["training_us"] = figures["logic_long_training_us"]
+        figures[f"{profile}_codes_from_logic"] = int(passed)
+        if passed:
+            codes[profile] = logic_codes(tables, profile, codes[profile], ran)
+    for profile in model.PROFILES:
+        for name in ("pu_code", "pd_code", "odt_code", "tx_delay", "rx_delay", "dram_vref", "write_offset"):
+            figures[f"{profile}_{name}"] = getattr(codes[profile], name)
+        for dq in range(model.DQS):
+            figures[f"{profile}_vref_read_{dq}"] = codes[profile].vref_read[dq]
+            figures[f"{profile}_bit_slip_{dq}"] = codes[profile].bit_slip[dq]
+    figures["training_us"] = (figures["logic_long_training_us"] if figures["long_codes_from_logic"]
+                              else figures["sequence_training_us"])
     for dq, trims in enumerate(result["slicer_trim"]):
         for k, trim in enumerate(trims):
             figures[f"slicer_trim_{dq}_{k}"] = trim

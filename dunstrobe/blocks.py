@@ -2,8 +2,9 @@ from pathlib import Path
 
 import numpy as np
 
+from . import dram
 from .eye import threshold_crossings
-from .model import CODES, DELAY_CODES, LEGS, ModelError
+from .model import CODES, DELAY_CODES, LEGS, UI, ModelError
 
 DAC_CODES = (0, 16, 32, 48, 63)
 DELAY_POINTS = ((0, 0), (0, 15), (1, 0), (16, 0), (31, 0), (31, 15))
@@ -146,3 +147,150 @@ def chain_pole(frequency, gain):
     share = (gain[k - 1] - low / np.sqrt(2)) / (gain[k - 1] - gain[k])
     pole = np.exp(np.log(frequency[k - 1]) + share * (np.log(frequency[k]) - np.log(frequency[k - 1])))
     return low, float(pole)
+
+
+def _phase_edge(time, phase, nominal, vdd):
+    rising = _crossings(time, np.asarray(phase, dtype=float), vdd / 2, 1)
+    if rising.size == 0:
+        raise ModelError("a phase never rises")
+    nearest = rising[np.argmin(np.abs(rising - nominal))]
+    if abs(nearest - nominal) > UI:
+        raise ModelError(f"no phase edge near {nominal * 1e12:.1f} ps")
+    return float(nearest)
+
+
+def _consistent(delays, what):
+    delays = np.asarray(delays, dtype=float)
+    if delays.size == 0:
+        raise ModelError(f"no {what} to time")
+    if np.any(delays <= 0) or np.ptp(delays) > UI / 2:
+        raise ModelError(f"{what} spread from {delays.min() * 1e12:.1f} to {delays.max() * 1e12:.1f} ps, "
+                         "so an edge is missing or extra")
+    return delays
+
+
+def strobe_launch(time, phases, true, complement, first_edge, count, vdd):
+    """Mean delay from the phase edge that opens each UI of the strobe's framing to the
+    differential pad crossing that UI launches.
+
+    first_edge is the nominal rising instant of the phase that opens the framing's
+    first UI, and the framing makes count crossings, one a UI. Crossing i is taken
+    as UI i's, which ph(i mod 4) opens, so the launch may be longer than a UI."""
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(true, dtype=float) - np.asarray(complement, dtype=float)
+    pad = threshold_crossings(time, difference, 0.0)
+    pad = pad[pad > first_edge]
+    if pad.size != count:
+        raise ModelError(f"strobe framing made {pad.size} pad crossings, {count} expected")
+    delays = [at - _phase_edge(time, phases[i % 4], first_edge + i * UI, vdd) for i, at in enumerate(pad)]
+    return float(_consistent(delays, "strobe launch").mean())
+
+
+def _pair(starts, ends, what):
+    """Each start with the end that follows it in order, from the first end after the first start."""
+    ends = ends[ends > starts[0]]
+    if ends.size < starts.size:
+        raise ModelError(f"{what}: {starts.size} edges in, {ends.size} out")
+    return _consistent(ends[:starts.size] - starts, what)
+
+
+def single_pole(time, value, pole_hz, step=0.5e-12):
+    """value through a first-order low-pass, on a uniform grid."""
+    grid = np.arange(time[0], time[-1], step)
+    sampled = np.interp(grid, time, value)
+    alpha = step / (step + 1 / (2 * np.pi * pole_hz))
+    out = np.empty_like(sampled)
+    out[0] = sampled[0]
+    for n in range(1, sampled.size):
+        out[n] = out[n - 1] + alpha * (sampled[n] - out[n - 1])
+    return grid, out
+
+
+def read_timing(time, waves, start, bits, gate, pole_hz, vdd):
+    """Receive timing of a DRAM read burst in bench/model_read.sp's saved columns.
+
+    Data edges are paired in order from the burst's first one: the DRAM pad's,
+    the controller pad's crossing of VREF and the slicer inputs' zero crossing.
+    Strobe crossings at the controller pad after the gate opens are paired in
+    order with the receive delay line's output edges, and each rising phase edge
+    with the delay line edge before it. Returns the data delay from the DRAM's
+    source edge to the slicer inputs, the pad to slicer-input delay and its part
+    beyond the chain's pole, and the delay from each strobe crossing at the pad to
+    the phase edge it makes, for each phase, and the phase that the strobe
+    crossing of the burst's first bit makes."""
+    (gainp, gainn, vref, pad, dram_pad, dqs_t, dqs_c, rxclk, *phases) = [np.asarray(w, dtype=float)
+                                                                        for w in waves]
+    time = np.asarray(time, dtype=float)
+    count = len(bits)
+    stop = start + (count - 0.5) * UI
+    level = (dram_pad.max() + dram_pad.min()) / 2
+    source = threshold_crossings(time, dram_pad, level)
+    source = source[(source > start - UI / 2) & (source < stop)]
+    if source.size < 4:
+        raise ModelError(f"read burst made {source.size} data edges at the DRAM pad")
+    index = np.round((source - start) / UI)
+    if np.any(np.abs(source - start - index * UI) > UI / 3):
+        raise ModelError("DRAM pad edges are off the bit grid")
+    if any(bits[int(k)] == bits[int(k) - 1] for k in index if k > 0):
+        raise ModelError("a DRAM pad edge falls where the bits do not change")
+    at_pad = _pair(source, threshold_crossings(time, pad - vref, 0.0), "pad edges")
+    arrivals = source + at_pad
+    slicer = _pair(arrivals, threshold_crossings(time, gainp - gainn, 0.0), "slicer input edges")
+    grid, filtered = single_pole(time, pad - vref, pole_hz)
+    pole = _pair(arrivals, threshold_crossings(grid, filtered, 0.0), "pole edges")
+    figures = {"read_data_delay": float(np.mean(source + at_pad + slicer - start - index * UI)),
+               "pad_to_slicer": float(slicer.mean()), "beyond_pole": float((slicer - pole).mean())}
+
+    opened, closed = gate
+    crossings = dram.strobe_crossings(time, dqs_t, dqs_c)
+    crossings = crossings[(crossings > opened) & (crossings < closed - 2 * UI)]
+    if crossings.size < 8:
+        raise ModelError(f"only {crossings.size} strobe crossings inside the gate")
+    clock = threshold_crossings(time, rxclk, vdd / 2)
+    line = _pair(crossings, clock, "receive delay line edges")
+    line_out = crossings + line
+    delays = {k: [] for k in range(4)}
+    first_bit = float(np.mean(source + at_pad - index * UI))
+    nearest = int(np.argmin(np.abs(crossings - first_bit)))
+    figures["first_bit_phase"] = None
+    used = []
+    for k, phase in enumerate(phases):
+        for edge in _crossings(time, phase, vdd / 2, 1):
+            before = np.flatnonzero(line_out < edge)
+            if before.size and edge - line_out[before[-1]] < UI:
+                delays[k].append(edge - crossings[before[-1]])
+                used.append(int(before[-1]))
+                if before[-1] == nearest:
+                    figures["first_bit_phase"] = k
+    if sorted(used) != list(range(min(used, default=0), max(used, default=-1) + 1)):
+        raise ModelError("the phases skip or repeat a strobe crossing")
+    if figures["first_bit_phase"] is None:
+        raise ModelError("no phase edge follows the strobe crossing of the burst's first bit")
+    for k in range(4):
+        if len(delays[k]) < 2:
+            raise ModelError(f"rph{k} made {len(delays[k])} edges from strobe crossings")
+        _consistent(delays[k], f"rph{k} edges")
+    figures["strobe_to_phase"] = [float(np.mean(delays[k])) for k in range(4)]
+    return figures
+
+
+def trim_step(time, difference, phases, decisions, codes, vdd, settle=2e-9):
+    """Threshold step of the slicers' trim, from a slow rising ramp of the slicer
+    inputs: each slicer's threshold is the input midway between its last low and
+    first high decision, and the step is the slope of threshold over code."""
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    thresholds = []
+    for phase, decision, code in zip(phases, decisions, codes):
+        edges = _crossings(time, np.asarray(phase, dtype=float), vdd / 2, 1)
+        edges = edges[(edges > settle) & (edges < time[-1] - 2 * UI)]
+        inputs = np.interp(edges, time, difference)
+        high = np.interp(edges + 2 * UI, time, np.asarray(decision, dtype=float)) > vdd / 2
+        flips = np.flatnonzero(high[1:] != high[:-1])
+        if flips.size != 1 or high[0] or not high[-1]:
+            raise ModelError(f"slicer at trim {code} did not flip once from low to high on the ramp")
+        thresholds.append((inputs[flips[0]] + inputs[flips[0] + 1]) / 2)
+    slope = float(np.polyfit(codes, thresholds, 1)[0])
+    if slope <= 0:
+        raise ModelError(f"trim lowers the threshold ({slope * 1e3:.3f} mV a code)")
+    return slope, thresholds

@@ -23,14 +23,15 @@ PAD = 200e-15
 AGGRESSOR_SEEDS = (0x35, 0x4B)
 DQS = 8
 BURST = 16
-# a burst's two preamble edges reach bits 0 and 1, so a read may sample up to two UI late
-READ_SLIPS = (0, 2)
+# A read may sample up to first_bit_phase UI late, which is 2 when rph0 comes from the preamble's first edge and 1
+# when the divider can only start on its second.
+READ_SLIP_LOW = 0
 # the logic's write offset sends a DQ's bits up to three UI later
 WRITE_OFFSETS = (0, 3)
 BLOCK_FIGURES = ("vdd", "edge_ps", "launch_ps", "strobe_launch_ps", "receive_delay_ps", "receive_gain",
                  "receive_pole_ghz", "strobe_receive_ps", "phase0_ps", "phase1_ps", "phase2_ps",
                  "phase3_ps", "slicer_trim_mv", "slicer_offset_sigma_mv", "chain_offset_sigma_mv",
-                 "comparator_residual_mv", "noise_mv", "jitter_ps")
+                 "comparator_residual_mv", "noise_mv", "jitter_ps", "first_bit_phase")
 
 
 class ModelError(ValueError):
@@ -324,6 +325,11 @@ class Lane:
         flight = crossing_delay(self.steps["strobe"])
         return start + self.strobe_launch + delay + flight + np.arange(count) * UI
 
+    def framing_offset(self):
+        """UI by which the strobe's framing leads the data so that a crossing falls in each bit."""
+        strobe = self.strobe_launch + self.tables.dcdl[self.codes.tx_delay] + crossing_delay(self.steps["strobe"])
+        return int(np.floor((strobe - self.data_flight()) / UI))
+
     def data_flight(self):
         return self.launch + crossing_delay(self.steps["write"])
 
@@ -372,7 +378,7 @@ class Lane:
         edges = flight + np.arange(len(bit_stream)) * UI
         phases = np.array([figures[f"phase{k}_ps"] for k in range(4)]) * 1e-12
         sample = (edges + figures["strobe_receive_ps"] * 1e-12 + self.tables.dcdl[self.codes.rx_delay]
-                  + phases[np.arange(len(bit_stream)) % 4])
+                  + phases[(np.arange(len(bit_stream)) + first_bit_phase(self.tables)) % 4])
         if jitter is not None:
             sample = sample + jitter[:sample.size]
         edge_times, deltas = transitions(bit_stream, 0.0, 0.0)
@@ -550,6 +556,14 @@ def train_write(lane, wave, sent, effort):
 
 # read training
 
+def first_bit_phase(tables):
+    """The phase that the strobe crossing of a read burst's first bit makes, 1 or 2."""
+    phase = tables.figures["first_bit_phase"]
+    if phase not in (1, 2):
+        raise ModelError(f"first_bit_phase is {phase}, not 1 or 2")
+    return int(phase)
+
+
 def read_decisions(lane, wave, sent, delay_codes, vref, offset_mv=0.0, jitter=None, noise=None):
     figures = lane.tables.figures
     flight = crossing_delay(lane.steps["read"])
@@ -557,7 +571,8 @@ def read_decisions(lane, wave, sent, delay_codes, vref, offset_mv=0.0, jitter=No
     phases = np.array([figures[f"phase{j}_ps"] for j in range(4)]) * 1e-12
     edges = flight + (k + 127 * 2) * UI
     sample = (edges[None, :] + figures["strobe_receive_ps"] * 1e-12
-              + lane.tables.dcdl[np.asarray(delay_codes)][:, None] + phases[k % 4][None, :])
+              + lane.tables.dcdl[np.asarray(delay_codes)][:, None]
+              + phases[(k + first_bit_phase(lane.tables)) % 4][None, :])
     arrival = flight + figures["receive_delay_ps"] * 1e-12 + (k + 127 * 2) * UI
     slip = np.floor((sample[:, :1] - arrival[0]) / UI).astype(int)
     if jitter is not None:
@@ -579,7 +594,7 @@ def train_read(lane, wave, sent, offsets_mv, effort):
         for dq, offset in enumerate(offsets_mv):
             vref = lane.vdd * (0.10 + 0.01 * codes.vref_read[dq])
             decided, expected, slip = read_decisions(lane, wave, sent, all_codes, vref, offset)
-            wrong += np.where((slip >= READ_SLIPS[0]) & (slip <= READ_SLIPS[1]),
+            wrong += np.where((slip >= READ_SLIP_LOW) & (slip <= first_bit_phase(lane.tables)),
                               np.count_nonzero(decided != expected, axis=1), sent.size)
         effort.reads += DELAY_CODES // 4 + 16
         quiet = Effort() if attempt == 0 else effort

@@ -99,9 +99,9 @@ module model_dram #(parameter int DQS = 8) (
       level[dq] = 1'b0;
     end
     if (spurious)
-      dunstrobe_model.receive.strobe_later(start - 8 * UI);
+      dunstrobe_model.receive.strobe_later(start - 8 * UI, 0);
     for (int k = -2; k < BURST; k++)
-      dunstrobe_model.receive.strobe_later(start + k * UI);
+      dunstrobe_model.receive.strobe_later(start + k * UI, k % 2 == 0);
   endtask
 
 endmodule

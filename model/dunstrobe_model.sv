@@ -105,8 +105,8 @@ module dunstrobe_model #(parameter int DQS = 8) (
   task automatic handle(input integer kind, input real at_ps, input integer number);
     case (kind)
       1: dram.crossing(at_ps);
-      2: receive.at_gate(at_ps);
-      3: receive.divide(at_ps);
+      2: receive.at_gate(at_ps, number);
+      3: receive.divide(at_ps, number);
       4: receive.decide(number, at_ps);
       default: $fatal(1, "unknown model event %0d", kind);
     endcase

@@ -9,7 +9,7 @@ module model_tables;
 
   // block figures
   real vdd, edge_ps, launch_ps, strobe_launch_ps, receive_delay_ps, receive_gain, receive_pole_ghz;
-  real strobe_receive_ps, slicer_trim_mv, comparator_residual_mv;
+  real strobe_receive_ps, slicer_trim_mv, comparator_residual_mv, first_bit_phase;
   real phase_ps [4];
 
   real dcdl_ps [512];
@@ -73,13 +73,14 @@ module model_tables;
           "phase3_ps": phase_ps[3] = value;
           "slicer_trim_mv": slicer_trim_mv = value;
           "comparator_residual_mv": comparator_residual_mv = value;
+          "first_bit_phase": first_bit_phase = value;
           default: count = count - 1;
         endcase
       end
     end
     $fclose(fd);
-    if (count != 14) begin
-      $display("model_tables: blocks.txt holds %0d of the 14 figures the model reads", count);
+    if (count != 15) begin
+      $display("model_tables: blocks.txt holds %0d of the 15 figures the model reads", count);
       $fatal(1);
     end
   endtask

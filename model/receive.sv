@@ -50,16 +50,16 @@ module model_receive #(parameter int DQS = 8) (
   end
 
   // strobe from the DRAM pad, gated ahead of the receive delay line
-  task automatic strobe_later(input real dram_ps);
+  task automatic strobe_later(input real dram_ps, input integer rising);
     real pad_ps;
     pad_ps = dram_ps + tables.half_time(dunstrobe_model.short_profile, dunstrobe_model.short_profile ? 2 : 3);
-    dunstrobe_model.events.post(pad_ps + tables.receive_delay_ps, 2, 0);
+    dunstrobe_model.events.post(pad_ps + tables.receive_delay_ps, 2, rising);
   endtask
 
-  task automatic at_gate(input real gate_ps);
+  task automatic at_gate(input real gate_ps, input integer rising);
     if (gate && !loopback)
       dunstrobe_model.events.post(gate_ps - tables.receive_delay_ps + tables.strobe_receive_ps
-                                  + tables.dcdl_ps[rx_delay], 3, 0);
+                                  + tables.dcdl_ps[rx_delay], 3, rising);
   endtask
 
   // transmit strobe taken at the receive delay line's input in loopback
@@ -69,9 +69,11 @@ module model_receive #(parameter int DQS = 8) (
   endtask
 
   // divider: each strobe edge gives the next phase
-  task automatic divide(input real at_ps);
+  // rx_div starts on a rising edge of its clock. When the first bit's crossing makes rph1, the receive path inverts,
+  // so a rising crossing at the pads cannot be the divider's first edge.
+  task automatic divide(input real at_ps, input integer rising);
     integer phase;
-    if (!div_rstb) return;
+    if (!div_rstb || (edges == 0 && rising && tables.first_bit_phase < 1.5)) return;
     phase = edges % 4;
     edges = edges + 1;
     if (phase == 1) rclk <= 1'b1;

@@ -128,3 +128,112 @@ def test_chain_pole_of_a_one_pole_response():
         blocks.chain_pole(frequency, np.full_like(frequency, 12.0))
     with pytest.raises(ModelError):
         blocks.chain_pole(frequency[::-1], gain[::-1])
+
+
+def strobe_waves(delay, first_edge, count=8, edge=10e-12):
+    time = np.arange(0, first_edge + (count + 6) * UI, 0.5e-12)
+    phases = [square(time, 500e-12 + k * UI) for k in range(4)]
+    true = np.zeros_like(time)
+    for i in range(count):
+        step = VDD * (np.clip((time - first_edge - i * UI - delay) / edge + 0.5, 0, 1))
+        true += step if i % 2 == 0 else -step
+    return time, phases, true, VDD - true
+
+
+@pytest.mark.parametrize("delay", [60e-12, 200e-12])
+def test_strobe_launch_counts_crossings_from_the_framing(delay):
+    first = 500e-12 + 4 * UI
+    time, phases, true, complement = strobe_waves(delay, first)
+    assert blocks.strobe_launch(time, phases, true, complement, first, 8, VDD) == pytest.approx(delay, abs=0.5e-12)
+
+
+def test_strobe_launch_fails_on_a_missing_crossing():
+    first = 500e-12 + 4 * UI
+    time, phases, true, complement = strobe_waves(60e-12, first, count=7)
+    with pytest.raises(ModelError):
+        blocks.strobe_launch(time, phases, true, complement, first, 8, VDD)
+
+
+def trim_waves(thresholds, span=0.07, ramp=30e-9):
+    time = np.arange(0, ramp, 1e-12)
+    difference = -span + 2 * span * time / ramp
+    phases = [square(time, 500e-12 + k * UI) for k in range(4)]
+    decisions = []
+    for k, threshold in enumerate(thresholds):
+        edges = 500e-12 + k * UI + np.arange(0, ramp, 4 * UI)
+        first = edges[np.interp(edges, time, difference) > threshold][0]
+        decisions.append(VDD * np.clip((time - first - 20e-12) / 10e-12, 0, 1))
+    return time, difference, phases, decisions
+
+
+def test_trim_step_is_the_slope_of_threshold_over_code():
+    codes = (0, 15, 17, 31)
+    time, difference, phases, decisions = trim_waves([0.004 + 0.003 * (c - 16) for c in codes])
+    step, thresholds = blocks.trim_step(time, difference, phases, decisions, codes, VDD)
+    assert step == pytest.approx(0.003, rel=0.05)
+    assert thresholds[0] < thresholds[-1]
+
+
+def test_trim_step_refuses_a_trim_that_lowers_the_threshold():
+    codes = (0, 15, 17, 31)
+    time, difference, phases, decisions = trim_waves([0.004 - 0.003 * (c - 16) for c in codes])
+    with pytest.raises(ModelError):
+        blocks.trim_step(time, difference, phases, decisions, codes, VDD)
+
+
+def test_trim_step_fails_when_a_slicer_never_flips():
+    codes = (0, 15, 17, 31)
+    time, difference, phases, decisions = trim_waves([0.004 + 0.003 * (c - 16) for c in codes])
+    decisions[2] = np.zeros_like(time)
+    with pytest.raises(ModelError):
+        blocks.trim_step(time, difference, phases, decisions, codes, VDD)
+
+
+def stepped(time, instants, first, high, edge=20e-12):
+    """Levels toggling between 0 and high at each instant, from first, with linear edges."""
+    value = np.full_like(time, high * first)
+    level = first
+    for at in instants:
+        ramp = np.clip((time - at) / edge + 0.5, 0, 1)
+        value += high * ramp * (-1 if level else 1)
+        level = 1 - level
+    return value
+
+
+def read_waves(flight=270e-12, chain=40e-12, line=150e-12, divider=50e-12, drop=None):
+    start, bits = 2e-9, [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0]
+    time = np.arange(0, start + 24 * UI + flight, 0.5e-12)
+    swing = 0.42
+    edges = [start + k * UI + 3e-12 for k in range(len(bits)) if bits[k] != (bits[k - 1] if k else 0)]
+    dram_pad = stepped(time, edges, 0, swing)
+    pad = stepped(time, [e + flight for e in edges], 0, swing)
+    vref = np.full_like(time, swing / 2)
+    difference = 10 * (stepped(time, [e + flight + chain for e in edges], 0, swing) - swing / 2)
+    crossings = [start + k * UI + flight for k in range(-2, len(bits))]
+    true = stepped(time, crossings, 0, swing)
+    opened = start - 3 * UI + flight
+    closed = start + (len(bits) + 1.5) * UI + flight
+    clock = stepped(time, [c + line for c in crossings], 1, VDD)
+    phases = [np.zeros_like(time) for _ in range(4)]
+    # the divider starts on the first rising clock edge, which the second crossing makes
+    for j, at in enumerate(crossings[1:]):
+        if j != drop:
+            phases[j % 4] += stepped(time, [at + line + divider, at + line + divider + 2 * UI], 0, VDD)
+    waves = [0.35 + difference / 2, 0.35 - difference / 2, vref, pad, dram_pad, true, swing - true, clock, *phases]
+    return time, waves, start, bits, (opened, closed)
+
+
+def test_read_timing_of_known_delays():
+    time, waves, start, bits, gate = read_waves()
+    figures = blocks.read_timing(time, waves, start, bits, gate, 4e9, VDD)
+    assert figures["pad_to_slicer"] == pytest.approx(40e-12, abs=0.5e-12)
+    assert figures["read_data_delay"] == pytest.approx(313e-12, abs=0.5e-12)
+    assert 0 < figures["beyond_pole"] < figures["pad_to_slicer"]
+    assert figures["strobe_to_phase"] == pytest.approx([200e-12] * 4, abs=0.5e-12)
+    assert figures["first_bit_phase"] == 1
+
+
+def test_read_timing_fails_when_a_phase_edge_is_missing():
+    time, waves, start, bits, gate = read_waves(drop=5)
+    with pytest.raises(ModelError):
+        blocks.read_timing(time, waves, start, bits, gate, 4e9, VDD)

@@ -1,0 +1,9 @@
+# The strobe's first preamble edge makes no phase
+
+bench/model_read.sp shows at tt that the strobe crossing at the pads that is aligned with a read burst's first bit makes rph1. The receive path from the strobe pads to rx_div inverts, so a rising crossing at the pads is a falling edge of rx_div's clock. rx_div starts on the first rising clock edge after its reset is released (see the divider datasheet, Reset), so the preamble's rising crossing makes no phase, its falling crossing makes rph0, and the first bit's crossing makes rph1.
+
+The SystemVerilog model counted every gated edge from the first, so it gave rph0 on the preamble's rising crossing and rph2 on the first bit's, one phase earlier than the transistors. The Python model took the first bit's crossing as rph0's.
+
+The model now reads the measured phase as first_bit_phase from blocks.txt. When it is 1, the SystemVerilog divider ignores a rising crossing as its first edge, and the Python model assigns phase (n + 1) mod 4 to bit n's crossing and lets a read sample at most 1 UI late instead of 2. With this, dunstrobe_ctrl on the model fails read-gate training (FAIL 0x10) on both profiles at tt, because des4to8 then receives only 12 decisions a burst (see the logic's note on the divider's first edge). bench model then returns the codes of its own sequence.
+
+The next step belongs to the strobe receive path. Swapping the strobe pair at rx_preamp's input in strobe_read would make the preamble's first crossing a rising clock edge, after which bench model would measure first_bit_phase as 2 and the model would again start the divider on the first edge.
