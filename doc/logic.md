@@ -129,7 +129,7 @@ Bench logic (`python3 bench/logic.py --corner tt --folder F`) closes the loops a
 
 ## Results
 
-Simulation of the RTL in Icarus Verilog 13 around the model. Bench logic runs on the typical tables (model figures from schematic block simulations at tt) and has no process corner of its own. The rows marked ctrl harness come from model/ctrl_harness.sv, which trains the selected profile and then checks 64 reads of the DRAM's pattern. It was run outside bench model with `vvp -n` and +tables, +profile and +channel, on the block tables of an earlier bench model run at each corner and wire load (schematic). Over these runs training of eight DQs takes 9.3 to 10.5 us on the long profile and 10.5 to 11.4 us on the short one, within the architecture's budget of 12 us.
+Simulation of the RTL in Icarus Verilog 13 around the model. Bench logic runs on the typical tables (model figures from schematic block simulations at tt) and has no process corner of its own. The results below are from the model and tables in which rx_div starts on the read preamble's first strobe edge. The limitations give the results on the tables that measure the divider's first edge. The rows marked ctrl harness come from model/ctrl_harness.sv, which trains the selected profile and then checks 64 reads of the DRAM's pattern. It was run outside bench model with `vvp -n` and +tables, +profile and +channel, on the block tables of an earlier bench model run at each corner and wire load (schematic). Over these runs training of eight DQs takes 9.3 to 10.5 us on the long profile and 10.5 to 11.4 us on the short one, within the architecture's budget of 12 us.
 
 | figure | long profile | short profile | run |
 |---|---|---|---|
@@ -167,6 +167,8 @@ Simulation of the RTL in Icarus Verilog 13 around the model. Bench logic runs on
 | ff_passives_high | 10.50 us, 314, 178 | 11.31 us, 330, 202 | 0, 0 | 0, 0 | ctrl harness |
 
 ## Limitations
+
+Bench model now measures that the strobe crossing of a read's first bit makes rph1 (first_bit_phase 1 in the typical tables), because the receive path from the strobe pads to rx_div inverts. The model then starts rx_div on the preamble's second edge, des4to8 receives 12 decisions a burst, and read-gate training fails (FAIL 0x10) on both profiles. On these tables bench logic reports 990 failed checks of 1431. The same tables with first_bit_phase set to 2, which a strobe pair swapped at rx_preamp's input would give, train both profiles in the ctrl harness with no fail flag and 0 read errors of 8192 (long 9.98 us, rx_delay 172, tx_delay 116, short 11.02 us, rx_delay 186, tx_delay 134). The logic can't recover the burst's last bits itself, since no rclk edge follows them, so the fix belongs to the strobe's receive path.
 
 Read training keeps a bit-slip of 0 on every DQ. A read burst's 18 strobe edges fill exactly four nibbles from its first preamble edge, so a DQ at any other word alignment loses bits at one end of the burst and fails the read step. No bench case has an alignment other than 0, because the DRAM model has no skew between a DQ and the strobe and no strobe edges beyond the burst.
 
