@@ -312,7 +312,9 @@ def train(corner, folder):
     Returns the printed figures and the codes of each profile."""
     folder = Path(folder)
     prepare(corner, folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     tables_folder, printed = measure(corner, folder)
+    printed["block_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     tables = model.load(tables_folder)
     result = model.train_tables(tables, SEED)
     figures = dict(printed)

@@ -2,7 +2,7 @@
 
 The model gives the voltage at any pad of the slice at any instant from figures that block simulations measure at the corner. It exists in two forms that read the same tables. dunstrobe/model.py holds the channel sums, the pad integration of the short profile, the training sequence, the eyes and the error-rate estimate, and is fast enough to check 260,000 bits in seconds. model/ holds the SystemVerilog model, whose top dunstrobe_model has the analog side of dunstrobe_ctrl's ports, so the logic can close its loops around it in Icarus Verilog.
 
-Bench model (`python3 bench/model.py --corner X [--wires 2] --folder F`) measures the blocks in five short transistor decks, writes the tables, runs the link budget for the step responses at the measured driver impedance and edge, trains both profiles on the model and prints the model's rows. Every figure below is from the model on block figures measured on the schematic.
+Bench model (`python3 bench/model.py --corner X [--wires 2] --folder F`) measures the blocks in seven short transistor decks, writes the tables, runs the link budget for the step responses at the measured driver impedance and edge, trains both profiles on the model and prints the model's rows. Every figure below is from the model on block figures measured on the schematic.
 
 ## Tables
 
@@ -11,7 +11,7 @@ Bench model writes its tables into F/model/tables. The typical set, from the tt 
 | file | contents | source |
 |---|---|---|
 | driver_iv.txt | current into the pad of each of the six pull-up and six pull-down legs, pad from -0.2 to 0.95 V in 5 mV steps | bench/model_driver.sp, one DC sweep a leg, the banks' idle leakage taken out |
-| blocks.txt | scalar block figures, `name value` a line | bench/model_launch.sp, bench/model_receive.sp and the figures listed under Limitations |
+| blocks.txt | scalar block figures, `name value` a line | bench/model_launch.sp, bench/model_receive.sp, bench/model_read.sp, bench/model_trim.sp and the stated figures listed under Limitations |
 | dcdl.txt | delay of each of the 512 codes, ps | bench/model_dcdl.sp at six codes |
 | vref_dac.txt, cal_dac.txt | output of each of the 64 codes, V (cal_dac as output less its reference) | bench/model_dac.sp at five codes, straight-line fit |
 | steps_long.txt | step responses of the long profile, 1 ps a row, 4096 rows | budget/link_budget.py --steps |
@@ -24,12 +24,16 @@ The driver's banks are measured a leg at a time, so the I-V at any code is the s
 | deck | circuit | stimulus | result |
 |---|---|---|---|
 | model_driver.sp | tx_pod | pad swept by a source, one leg on at a time, data high for pull-up legs and low for pull-down legs | driver_iv.txt |
-| model_launch.sp | tx_mux4 and tx_pod at the calibrated codes into 50 ohm | four 2 GHz phases as tanh of a sine through kit INVx2 and INVx4, mux inputs 1000 | launch_ps from the phase edge to the pad's mid-swing, pad edge from 20 to 80 % |
+| model_launch.sp | the DQ's tx_mux4 and tx_pod, and strobe_write and strobe_drive with the transmit delay line at code 0, at the calibrated codes, each pad into 50 ohm | phases from dunstrobe.launch.phase_clocks, mux inputs from dunstrobe.launch.mux_inputs timed by the kit flop's measured timing, the DQ on 1000 nibbles and the strobe on four idle UI and eight UI of 1010 | launch_ps from the phase edge to the DQ pad's mid-swing, the pad edge from 20 to 80 %, and strobe_launch_ps from the phase edge to the strobe pair's crossing less the delay line at code 0 |
 | model_dcdl.sp | dcdl with a kit INVx2 at its input and its output loaded as in bench dcdl | one rising and one falling edge after the supply ramp | delay of codes (0,0), (0,15), (1,0), (16,0), (31,0) and (31,15), mean of rising and falling edges |
 | model_dac.sp | vref_dac and cal_dac | codes 0, 16, 32, 48 and 63 | vref_dac.txt, cal_dac.txt |
 | model_receive.sp | rx_preamp and rx_gain loaded with four rx_slicers (clock low, trim 16), 20 uA bench references | pad and VREF at 0.2 V, AC on the pad, then .noise at the chain's differential output | receive_gain (low-frequency gain), receive_pole_ghz (3 dB frequency), noise_mv |
+| model_read.sp | dq_read and strobe_read at receive code 0 and read VREF code 20, the drivers as ODT at odt_code, rx_bias through bench/bias_load.sp's byte_bias from one 20 uA reference, seven slicers' clock load a phase (bench/slicer_clock_load.sp), two kit DFFHQNx1 clock pins on rclk, the long channel with quiet aggressors and the strobe channels | the DRAM model's read burst of 48 PRBS7 bits at the far pads, gate and divider reset through kit INVx2 timed as the lane times them | receive_delay_ps, strobe_receive_ps, phase0_ps to phase3_ps, first_bit_phase, and the lane's read_data_delay_ps |
+| model_trim.sp | dq_read with its slicers at trim codes 0, 15, 17 and 31, seven slicers' clock load a phase, byte_bias | four 2 GHz phases from dunstrobe.launch.phase_clocks, the pad on a straight ramp from 9 mV below to 9 mV above VREF code 20 over 30 ns | slicer_trim_mv |
 
-The decks are plain ngspice decks that include corner.spice (the corner's header and leaf cells), cells.spice (kit cells) and codes.spice (the launch deck's driver codes) from the run folder, and each can be run there with `ngspice -b`. The driver's edge is given to the link budget as a linear ramp of the 20 to 80 % time over 0.6.
+The decks are plain ngspice decks that include corner.spice (the corner's header and leaf cells), cells.spice (kit cells), codes.spice (the calibrated driver codes) and their stimulus files (launch_stimulus.spice, read_stimulus.spice, trim_stimulus.spice) from the run folder, and each can be run there with `ngspice -b`. The launch and read decks ramp their supplies from zero and start with uic, because the delay line's operating point does not converge. The driver's edge is given to the link budget as a linear ramp of the 20 to 80 % time over 0.6.
+
+The read deck pairs the burst's data edges in order at the DRAM pad, at the controller pad's crossing of VREF and at the slicer inputs' zero crossing. receive_delay_ps is the mean pad-to-slicer delay less the same delay of the pad wave through the chain's pole alone, since the model applies the pole first. It pairs the strobe crossings at the controller pads inside the gate with the delay line's output edges, and each rising phase edge with the line edge before it, and fails if a phase skips or repeats a crossing. strobe_receive_ps is the mean crossing-to-phase delay less the delay line's code 0, and each phase's error is its own mean less that mean. The trim deck takes each slicer's threshold as the slicer input midway between its last low and first high decision, and the step as the slope of threshold over code.
 
 ## Channel
 
@@ -46,12 +50,24 @@ The read path at the controller pad is the DRAM's 40 ohm, 30 ps driver through t
 | DQ bit n at the DRAM pad, mid-swing | phase edge of UI n + launch_ps + the write step's half-value time |
 | strobe crossing n at the DRAM | phase edge of UI n + strobe_launch_ps + dcdl(tx_delay) + the strobe step's half-value time |
 | read strobe edge n at the controller pad | DRAM edge n + the read step's half-value time |
-| sampling edge n | read strobe edge n + strobe_receive_ps + dcdl(rx_delay) + phase(n mod 4) |
+| sampling edge n | read strobe edge n + strobe_receive_ps + dcdl(rx_delay) + phase((n + first_bit_phase) mod 4) |
 | read data at the slicer | pad voltage delayed by receive_delay_ps through the chain's pole |
+
+The receive path from the strobe pads to rx_div inverts, and rx_div starts on a rising edge of its clock, so at every corner run the preamble's rising crossing makes no phase and the crossing aligned with a read burst's bit n makes rph((n + 1) mod 4). bench model measures this as first_bit_phase and stops if it is neither 1 nor 2. With first_bit_phase 1 the SystemVerilog divider ignores a rising crossing as its first edge, and a read can sample at most 1 UI late, from the preamble's falling crossing (see doc/notes/model-divider-first-edge.md).
+
+## Framing for the lane
+
+The lane's decks (bench/lane_write.sp and bench/lane_read.sp) use the terms of bench/lane_new.py. The conventions below are the model's, with the figures that bench model prints at the corner.
+
+A write sends data bit 0 in mux UI LEAD_UI and moves the strobe's 1010 framing write_offset UI earlier, so the framing's first 1 sits in mux UI LEAD_UI - write_offset. The DRAM pad crossing that this first rising framing edge makes samples data bit 0, and the k-th crossing after it samples bit k. In the model that crossing reaches the DRAM pad strobe_launch_ps + dcdl(tx_delay) + the strobe step's half-value time after the phase edge of its UI, and bit 0 is centred launch_ps + the write step's half-value time + UI/2 after the phase edge of UI LEAD_UI.
+
+A read's bit 0 is centred at the slicer inputs read_data_delay_ps + UI/2 after the DRAM's first data edge, which is dram.Read.start (the centre of the DRAM source's first data edge), with the long channel between, and bit k is centred k UI later. read_data_delay_ps is the mean over the burst's data edges of the slicer inputs' zero crossing less the DRAM source edge, from the transistors of bench/model_read.sp, and is the data_delay that the lane's read_back takes.
 
 ## Training
 
-Bench model trains twice. The logic itself, dunstrobe_ctrl with the rest of rtl/, runs on the SystemVerilog model in model/ctrl_harness.sv: a reset, the read latency register at 4, a train pulse with 15 votes on the selected profile, then 64 reads of the DRAM's own PRBS7 against the logic's checker. Its figures are printed as logic_long_* and logic_short_*, and training_us is the long profile's time from the train pulse to done. In this landing the logic trains the long profile on the model at every corner run but fails read training on the short profile (see the note on read framing, doc/notes/model-logic-read-framing.md), so bench model also trains with its own sequence in dunstrobe/model.py, which follows the architecture's train_seq. Its codes are the ones that train() returns and that the error-rate estimate uses.
+Bench model trains twice. The logic itself, dunstrobe_ctrl with the rest of rtl/, runs on the SystemVerilog model in model/ctrl_harness.sv: a reset, the read latency register at 4, a train pulse with 15 votes on the selected profile, then 64 reads of the DRAM's own PRBS7 against the logic's checker. Its figures are printed as logic_long_* and logic_short_*. bench model also trains with its own sequence in dunstrobe/model.py, which follows the architecture's train_seq, and prints its codes as sequence_long_* and sequence_short_*.
+
+For each profile whose logic run ends with done set and no fail flag, train() returns the logic's codes and prints long_codes_from_logic or short_codes_from_logic as 1. They are read back from the logic's CODES, TX_DELAY, RX_DELAY, DRAM_VREF and LANE registers. The logic's bench prints no write offset, so the returned write_offset is the model's framing offset at the logic's tx_delay, and the slicer trims are the sequence's. Where the logic's run fails, train() returns the sequence's codes and the figure is 0. The printed long_* and short_* codes are always the returned ones. training_us is the logic's long-profile time when the logic passed and the sequence's otherwise, and the reads after a failed logic training count every bit as an error, since they check nothing.
 
 In that sequence, calibration picks the pull-up code nearest 60 ohm at VDDQ/2 and the pull-down code nearest the trimmed pull-up, each the nearer of k and k+1 as the rounding SAR ends. The short profile takes both codes halved and rounded, and odt_code is the long pull-down code. The slicer nulls set each trim to cancel the slicer's offset. Read training sweeps all 512 receive codes on PRBS7 from the DRAM, takes the middle of the widest window that passes on all eight DQs, then sweeps each DQ's read VREF at that code and takes the middle of its passing range. Write training sweeps the 512 transmit codes with the framing offset that each code needs, takes the middle of the widest passing window, then sweeps the DRAM VREF, and repeats both once at the new VREF. A sweep with no passing code takes the code with fewest wrong bits and counts a training failure. sequence_training_us counts the sequence's bursts with a write burst (write and read back) at 24 ns and a read burst at 12 ns, a sweep at a quarter of the codes plus 16, calibration at 3 phases of 7 decisions of 15 votes at 1 ns, and slicer nulls at 4 slicer phases of 6 decisions of 15 votes.
 
@@ -82,7 +98,7 @@ Each profile writes and reads 8192 bits of PRBS7 on each of eight DQs after trai
 
 The channel is the board's, not a register, so it is a plusarg. cal_q is high when the selected input is above the DAC's output, which is cal_dac_code's value centred on VDDQ/2: in the null phase the input is VDDQ/2, in the pull-up phase the ZQ node with the pull-up at cal_trial, and in the pull-down phase the node between the pull-up at pu_code and the pull-down at cal_trial, each solved on the I-V table. The comparator's own offset is 5 mV. A slicer decides high when its input plus its offset exceeds its threshold, and each trim step above 16 raises the threshold by slicer_trim_mv. Slicer offsets are drawn with 8 mV sigma from a fixed seed.
 
-The DRAM model stores, on a write command, the first 16 strobe crossings that complete after it, a crossing more than 3 UI after the one before starting a burst. A read command drives 16 bits 8 ns after it, from its four-burst FIFO (command 2) or its own PRBS7 (command 3), edge-aligned with the strobe after a preamble of two strobe periods low and one toggle, with one and a half periods of postamble. Its VREF is 10 % of VDDQ plus 1 % a code. The divider counts strobe edges passed by the gate while div_rstb is high, rph(k) fires on edge k mod 4, and rclk is high from rph1 to rph3. In loopback the receive line takes the transmit strobe's edges after the transmit delay line.
+The DRAM model stores, on a write command, the first 16 strobe crossings that complete after it, a crossing more than 3 UI after the one before starting a burst. A read command drives 16 bits 8 ns after it, from its four-burst FIFO (command 2) or its own PRBS7 (command 3), edge-aligned with the strobe after a preamble of two strobe periods low and one toggle, with one and a half periods of postamble. Its VREF is 10 % of VDDQ plus 1 % a code. The divider counts strobe edges passed by the gate while div_rstb is high, rph(k) fires on counted edge k mod 4, and rclk is high from rph1 to rph3. With first_bit_phase 1 a rising crossing at the pads is not counted as the first edge. In loopback the receive line takes the transmit strobe's edges after the transmit delay line.
 
 Icarus Verilog shares an automatic task's variables between the threads that fork...join_none leaves behind, so future instants are held in model_events and polled on a 1 ps grid. Each handler gets the exact instant, so only the output events are on the grid.
 
@@ -157,6 +173,15 @@ The fault tests/faults/tx_pod_half_pulldown_leg.patch halves pull-down bit 4. Ca
 
 ## Limitations
 
-Two receive-side figures are not yet measured by bench model and come from the datasheet tables of bench receiver and bench slicer at the same process corner: receive_delay_ps (88, 88 and 78 ps at tt, ss and ff) and slicer_trim_mv (2.86, 2.65, 3.35). The receive delay is the large-signal one from bench receiver's transient. The chain's small-signal response in model_receive.sp gives only 11 ps of group delay at 1 GHz beyond its 4.15 GHz pole at tt, 49 ps in all, so it was not used in its place. The strobe's receive path to the divider's phases (strobe_receive_ps, 140 ps), the phase errors (0), the slicer offset sigma (8 mV), the chain offset sigma (10 mV), the comparator residual (-1.38 mV) and the jitter (1 ps rms) are stated values. These do not follow wire load or the crossed corners in the model. The SystemVerilog model has no aggressors, uses one step table for every pull-up code, and has no noise. The strobe launch is taken equal to the DQ launch, so the strobe's own complement path and duty error are not in the model.
+Four figures stay stated, and none of them follows corner or wire load.
 
-Bench model was not run by signoff in this landing, the mismatch seeds were not run on the model, and the lane has not yet called write_eye or short_write_eye, so the agreement rows have no figure from this work.
+| figure | value | reason |
+|---|---|---|
+| slicer_offset_sigma_mv | 8 mV | the mismatch run has not been made on rx_slicer |
+| chain_offset_sigma_mv | 10 mV | the mismatch run has not been made on rx_preamp and rx_gain |
+| comparator_residual_mv | -1.38 mV | cal_comp is not simulated by bench model |
+| jitter_ps | 1 ps rms | no jitter source is simulated |
+
+The receive timing is measured at receive code 0 and read VREF code 20 on the long channel, and the short profile uses the same figures. The strobe launch is measured on the 1010 framing at transmit code 0 into 50 ohm, and the model gives both strobe edges its mean, so the strobe's duty error at the DRAM is not in the model. The trim step is a fit over codes 0, 15, 17 and 31 at the chain's own common mode with VREF code 20. The SystemVerilog model has no aggressors, uses one step table for every pull-up code, and has no noise. The logic's bench prints no write offset or slicer trim, so codes taken from the logic carry the model's framing offset and the sequence's trims.
+
+Bench model was not run by signoff in this landing, the mismatch seeds were not run on the model, and the agreement rows have no figure from this work.
