@@ -350,7 +350,7 @@ def train(corner, folder):
         # reads after a failed training check nothing, so each of their bits counts as an error
         figures["errors"] += int(ran["ctrl_read_errors"]) if passed else int(ran["ctrl_read_bits"])
         figures["bits"] += int(ran["ctrl_read_bits"])
-        figures[f"{profile}_codes_from_logic"] = int(passed)
+        figures[f"{profile}_codes_from_logic"] = int(bool(passed))
         if passed:
             codes[profile] = logic_codes(tables, profile, codes[profile], ran)
     for profile in model.PROFILES:
