@@ -168,7 +168,7 @@ Simulation of the RTL in Icarus Verilog 13 around the model. Bench logic runs on
 
 ## Limitations
 
-Bench model now measures that the strobe crossing of a read's first bit makes rph1 (first_bit_phase 1 in the typical tables), because the receive path from the strobe pads to rx_div inverts. The model then starts rx_div on the preamble's second edge, des4to8 receives 12 decisions a burst, and read-gate training fails (FAIL 0x10) on both profiles. On these tables bench logic reports 990 failed checks of 1431. The same tables with first_bit_phase set to 2, which a strobe pair swapped at rx_preamp's input would give, train both profiles in the ctrl harness with no fail flag and 0 read errors of 8192 (long 9.98 us, rx_delay 172, tx_delay 116, short 11.02 us, rx_delay 186, tx_delay 134). No rclk edge follows the burst's last bits. The logic could take them only from slicer decisions held after the strobe stops, and the short channel's read eye would then begin at receive code 0, so the fix belongs to the strobe's receive path (note on the divider's first edge).
+Bench model now measures that the strobe crossing of a read's first bit makes rph1 (first_bit_phase 1 in the typical tables), because the receive path from the strobe pads to rx_div inverts. The model then starts rx_div on the preamble's second edge, des4to8 receives 12 decisions a burst, and read-gate training fails (FAIL 0x10) on both profiles. On these tables bench logic reports 990 failed checks of 1431. A copy of the same tables with first_bit_phase set to 2, which a strobe pair swapped at rx_preamp's input would give, passes all 1431 checks of bench logic (`python3 bench/logic.py --corner tt --tables F`, 98 s CPU). On that copy the ctrl harness trains both profiles with no fail flag and 0 read errors of 8192 (long 9.98 us, rx_delay 172, tx_delay 116, short 11.02 us, rx_delay 186, tx_delay 134). No rclk edge follows the burst's last bits. The logic could take them only from slicer decisions held after the strobe stops, and the short channel's read eye would then begin at receive code 0, so the fix belongs to the strobe's receive path (note on the divider's first edge).
 
 Read training keeps a bit-slip of 0 on every DQ. A read burst's 18 strobe edges fill exactly four nibbles from its first preamble edge, so a DQ at any other word alignment loses bits at one end of the burst and fails the read step. No bench case has an alignment other than 0, because the DRAM model has no skew between a DQ and the strobe and no strobe edges beyond the burst.
 
