@@ -100,6 +100,24 @@ The impedance is the large-signal ratio (rail - VDDQ/2) / I with the pad held at
 | write energy, data plus one eighth of strobe (pJ/bit) | 0.337 | 0.304 | 0.369 | 0.39 at tt, limit 1.2 |
 | CPU of the bench's simulations (s) | 104 | 107 | 98 |  |
 
+The crossed corners of the specification's ranges were run once each with wires 1 (`python3 bench/driver.py --corner C --folder F`).
+
+| figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| pull-up, code 63 (ohm) | 36.0 | 26.4 | 32.9 | 30.4 |
+| pull-down, code 63 (ohm) | 35.7 | 26.6 | 31.6 | 31.2 |
+| pull-up code nearest 240 ohm | 9 | 7 | 9 | 8 |
+| pull-up at that code (ohm) | 251.9 | 237.6 | 230.6 | 239.5 |
+| pull-down code nearest 240 ohm | 9 | 7 | 8 | 8 |
+| pull-down at that code (ohm) | 249.8 | 239.2 | 249.2 | 245.5 |
+| launch edge, short profile (ps) | 18.5 | 17.4 | 22.1 | 15.2 |
+| pad edge, long profile (ps) | 18.4 | 17.2 | 18.8 | 16.5 |
+| mux edge, 20 to 80 % (ps) | 7.9 | 6.3 | 9.1 | 5.1 |
+| mux duty error, strobe (ps) | 0.97 | 0.36 | 1.38 | 0.84 |
+| mux duty error, data (ps) | 0.62 | 0.59 | 1.12 | 1.13 |
+| write energy, data plus one eighth of strobe (pJ/bit) | 0.299 | 0.304 | 0.299 | 0.379 |
+| CPU of the bench's simulations (s) | 102 | 93 | 93 | 92 |
+
 ## Limits and runs not made
 
 The short-profile launch edge is 19.7 ps at ss, inside the budget of 20 ps by less than half a picosecond, and about 10 ps of it is the pad's 200 fF behind the driver in parallel with the 50 ohm line. The settling edge of the short profile into channel_short is near 170 ps at every corner, because the driver at 120 ohm charges about 0.8 pF of pads and line. No driver can meet 20 ps on that measure, so the budget is read here as the launched edge.
@@ -107,5 +125,7 @@ The short-profile launch edge is 19.7 ps at ss, inside the budget of 20 ps by le
 At the 120 ohm code the pad duty error grows to 6.11 ps at ss, with the high pulse the shorter. With fewer legs on, the pull-up PMOS works at a larger drain voltage than at its calibration point while the pull-down NMOS works near zero, so the rising pad edge is the slower. The pre-driver is balanced at the 60 ohm code, where the long profile's binding write eye is measured.
 
 At ff 240 ohm falls between codes 6 and 7 of each bank, and the nearest code is within 6.8 % of it.
+
+At ss_passives_low the short-profile launch edge is 22.1 ps at the 120 ohm code of 17, over the budget of 20 ps, and the pad duty error there is 10.1 ps. With the leg resistors at 0.85 of their value, 120 ohm takes fewer legs, so the FinFETs carry a larger share of the impedance and turn on more slowly. The budget is set at ss, where the edge is 19.7 ps, and this crossing is noted in doc/notes/driver-short-edge-passives-low.md.
 
 The bench was not run with wires at 2, under the mismatch run, on channel_long with its aggressors or in the lane. The strobe share of the energy leaves out the delay line.

@@ -65,6 +65,18 @@ All figures are from the schematic, bench strobe (`python3 bench/strobe.py --cor
 
 Between the delay line's output and the pads the split and drivers move the duty error by −1.1 to +1.4 ps at every corner, code and wire load run. The channel multiplies the pads' error by about 1.4 at the DRAM pad, because it loses more of the strobe's fundamental than of the offset that a duty error leaves. The remaining error is the delay line's, which adds 3.3 to 7.7 ps at tt and ss and 2.3 to 4.0 ps at ff, so the DRAM pad meets the budget only at ff.
 
+The crossed corners of the specification's ranges were run once each with wires 1 (`python3 bench/strobe.py --corner C --folder F`). They keep the driver codes of their process corner.
+
+| figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| mux output, the delay line's input (ps) | 0.68 | 0.59 | 1.12 | 1.15 |
+| delay line output (ps) | 6.25 | 3.94 | 8.63 | 2.94 |
+| split, differential (ps) | 6.75 | 4.11 | 8.80 | 2.68 |
+| pads, differential (ps) | 6.17 | 3.74 | 8.76 | 2.12 |
+| DRAM pad, differential (ps) | 8.34 | 5.12 | 12.22 | 2.98 |
+| mux output edge, 20 to 80 % (ps) | 6.5 | 5.3 | 7.5 | 4.4 |
+| CPU, three codes (s) | 250 | 250 | 244 | 241 |
+
 ## Not run
 
 Bench strobe was not run under the mismatch run, and the lane's DQ mux carries data where the bench's idle copy holds its inputs low.
