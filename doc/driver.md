@@ -126,6 +126,6 @@ At the 120 ohm code the pad duty error grows to 6.11 ps at ss, with the high pul
 
 At ff 240 ohm falls between codes 6 and 7 of each bank, and the nearest code is within 6.8 % of it.
 
-At ss_passives_low the short-profile launch edge is 22.1 ps at the 120 ohm code of 17, over the budget of 20 ps, and the pad duty error there is 10.1 ps. With the leg resistors at 0.85 of their value, 120 ohm takes fewer legs, so the FinFETs carry a larger share of the impedance and turn on more slowly. The budget is set at ss, where the edge is 19.7 ps, and this crossing is noted in doc/notes/driver-short-edge-passives-low.md.
+At ss_passives_low the short-profile launch edge is 22.1 ps at the 120 ohm code of 17, over the budget of 20 ps, and the pad duty error there is 10.1 ps. With the leg resistors at 0.85 of their value, 120 ohm takes fewer legs, so the FinFETs carry a larger share of the impedance and turn on more slowly. The budget is set at ss, where the edge is 19.7 ps, and the design note "Short-profile launch edge with low passives" gives the next attempt.
 
 The bench was not run with wires at 2, under the mismatch run, on channel_long with its aggressors or in the lane. The strobe share of the energy leaves out the delay line.

@@ -7,7 +7,7 @@ Bench strobe reproduced the path alone. With the delay line of 84dd19d, at tt an
 Four causes were found, and three are fixed in this part.
 
 - The lane's launch flops took their clocks from phase0_b and phase2_b only, so ph0 and ph2 arrived late, and the mux's output duty swung with the framing of the 1010 pattern. The launch stimulus of dunstrobe/launch.py loads no phase, and bench strobe's two framings now differ by under 0.13 ps at the mux output.
-- tx_mux4 had been tuned to the unequal phases. Its window stacks' middle device went from 7 to 6 fins, which moves the rising data edge, and its NAND4 was doubled so that the wire load moves it less (the tx_mux4 duty note gives the sweep). The mux output now reads 0.19 to 1.16 ps at tt, ss and ff and 0.60 ps at ss with wires 2.
+- tx_mux4 had been tuned to the unequal phases. Its window stacks' middle device went from 7 to 6 fins, which moves the rising data edge, and its NAND4 was doubled so that the wire load moves it less (the design note "tx_mux4 duty error from the window select ratio" gives the sweep). The mux output now reads 0.19 to 1.16 ps at tt, ss and ff and 0.60 ps at ss with wires 2.
 - The complement leg's 2-fin pass-gate PMOS made a slow rising edge, and each tx_pod input turned the two legs' different edges into different delays. A sweep of the split alone into both drivers, with a 15 ps input edge, gave the change from the split's input to the pads for pass-gate PMOS widths of 2, 4 and 6 fins.
 
 | pass-gate PMOS | tt | ss | ff |
