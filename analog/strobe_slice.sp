@@ -37,9 +37,12 @@ Ngate_n1 gated squared gate_mid VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej
 Ngate_n2 gate_mid gate VSS VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: stacked enable, as the input device
 Ngate_p1 gated squared VDDRX VDDRX pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: equal pull-up for the 2-fin stack
 Ngate_p2 gated gate VDDRX VDDRX pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: holds the output high while the gate is closed
+Ngate_n3 passed gated VSS VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: restores the strobe's sense, so the line's input rests low while the gate is closed and in the static preamble
+Ngate_p3 passed gated VDDRX VDDRX pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: equal rise and fall with the n device
 Cw_gated gated VSS {cwire*wires}
 Cw_gate_mid gate_mid VSS {cwire*wires}
-xrxdl VDDRX VSS gated alt loop rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 rf3 rxclk dcdl
+Cw_passed passed VSS {cwire*wires}
+xrxdl VDDRX VSS passed alt loop rc0 rc1 rc2 rc3 rc4 rf0 rf1 rf2 rf3 rxclk dcdl
 xdiv VDDRX VSS rxclk rstb rph0 rph1 rph2 rph3 rclk rx_div
 .ends strobe_read
 

@@ -15,12 +15,12 @@ dunstrobe lane read
 .include bias_load.sp
 
 * supplies and bias
-Vsupply_dq vdd_dq 0 {vdd}
-Vsupply_dqs vdd_dqs 0 {vdd}
-Vsupply_rx vdd_rx 0 {vdd}
-Vsupply_clock vdd_clock 0 {vdd}
-Vtie tie_high 0 {vdd}
-Ireference iref 0 20u
+Vsupply_dq vdd_dq 0 pwl(0 0 200p {vdd})
+Vsupply_dqs vdd_dqs 0 pwl(0 0 200p {vdd})
+Vsupply_rx vdd_rx 0 pwl(0 0 200p {vdd})
+Vsupply_clock vdd_clock 0 pwl(0 0 200p {vdd})
+Vtie tie_high 0 pwl(0 0 200p {vdd})
+Ireference iref 0 pwl(0 0 200p 20u)
 Xbias vdd_rx 0 iref ibias_dq_pre ibias_dq_gain ibias_dqs_pre ibias_dqs_gain byte_bias
 
 * transmit halves as termination

@@ -13,10 +13,10 @@ dunstrobe lane write
 .include dram.sp
 
 * supplies
-Vsupply_dq vdd_dq 0 {vdd}
-Vsupply_dqs vdd_dqs 0 {vdd}
-Vsupply_clock vdd_clock 0 {vdd}
-Vtie tie_high 0 {vdd}
+Vsupply_dq vdd_dq 0 pwl(0 0 200p {vdd})
+Vsupply_dqs vdd_dqs 0 pwl(0 0 200p {vdd})
+Vsupply_clock vdd_clock 0 pwl(0 0 200p {vdd})
+Vtie tie_high 0 pwl(0 0 200p {vdd})
 
 * transmit halves
 Xdq_write vdd_dq 0 d0 d1 d2 d3 ph0 ph1 ph2 ph3 en odt pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5

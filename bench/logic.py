@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import re
 import resource
 import subprocess
@@ -90,10 +91,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="logic bench: dunstrobe_ctrl around the model, and its reset test")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--wires", type=int, default=1)
-    parser.add_argument("--folder", required=True)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--tables", help="folder of model tables; the committed typical tables when absent")
     parser.add_argument("--root", default=str(ROOT), help="tree to take rtl/, model/ and bench/ from")
     args = parser.parse_args(argv)
+    if not args.folder:
+        parser.error("--folder is needed outside sign-off")
     if args.corner != "tt" or args.wires != 1:
         sys.exit("bench logic runs once, on the typical tables; give another corner's tables with --tables")
 

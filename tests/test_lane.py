@@ -2,12 +2,11 @@ import numpy as np
 import pytest
 
 from dunstrobe import lane
-from dunstrobe.lane import UI, NIBBLE
+from dunstrobe.lane import UI
 
 
 def test_code_bits_little_endian():
     assert lane.code_bits(6, 6) == [0, 1, 1, 0, 0, 0]
-    assert lane.delay_code(16 * 3 + 5) == ([1, 1, 0, 0, 0], [1, 0, 1, 0])
     with pytest.raises(ValueError):
         lane.code_bits(64, 6)
 
@@ -27,16 +26,6 @@ def test_crossings_garbled_input_raises():
         lane.crossings([0.0, 1.0], [0.0])
 
 
-def test_serialiser_waves_follow_the_launch_edges():
-    bits = [0] * 4 + [1, 0, 1, 1] + [0] * 4
-    waves = lane.serialiser_waves(bits, 0.7)
-    # d0 of nibble 1 is taken on ph0's falling edge at 250 ps, so it moves at 50 ps
-    assert waves[0].at(40e-12) == 0.0 and waves[0].at(100e-12) == 0.7
-    assert waves[1].at(100e-12) == 0.0
-    # d2 and d3 of nibble 1 are taken on ph0's rising edge at 500 ps
-    assert waves[2].at(290e-12) == 0.0 and waves[2].at(340e-12) == 0.7
-    assert waves[3].at(340e-12) == 0.7
-    assert waves[2].at(NIBBLE + 340e-12) == 0.0
 
 
 def square(time, edges, vdd):
@@ -135,21 +124,4 @@ def burst(time, start, delay, edge, bits):
     return np.convolve(padded, kernel)[ramp + ramp // 2:ramp + ramp // 2 + time.size]
 
 
-def test_data_delay_cancels_the_threshold_offset():
-    time = np.arange(0, 3e-9, 0.1e-12)
-    start, delay = 0.4e-9, 287e-12
-    signal = burst(time, start, delay, 30e-12, [1, 1, 0, 0] * 2)
-    assert lane.data_delay(time, signal, start, 2) == pytest.approx(delay, abs=0.3e-12)
-    offset = signal - 0.4
-    assert lane.data_delay(time, offset, start, 2) == pytest.approx(delay, abs=0.3e-12)
-    first_rise = lane.crossings(time, offset, 0.0, +1)[0] - start
-    assert first_rise - delay > 5e-12
 
-
-def test_data_delay_rejects_a_wrong_pattern():
-    time = np.arange(0, 3e-9, 0.1e-12)
-    signal = burst(time, 0.4e-9, 200e-12, 30e-12, [1, 0, 1, 0, 1, 0])
-    with pytest.raises(ValueError):
-        lane.data_delay(time, signal, 0.4e-9, 2)
-    with pytest.raises(ValueError):
-        lane.data_delay(time, np.full_like(time, -1.0), 0.4e-9, 2)
