@@ -53,17 +53,17 @@ Duty error is the mean width of the one-UI high pulses less that of the one-UI l
 
 All figures are from the schematic, bench strobe (`python3 bench/strobe.py --corner C [--wires 2] --folder F`), with analog/dcdl.sp as committed in f12db3f. The budget is 3 ps or less at the DRAM pad, at the delay line's output and at the mux output.
 
-| figure | tt | ss | ff | ss, wires 2 |
-|---|---|---|---|---|
-| mux output, the delay line's input (ps) | 0.19 | 1.12 | 1.16 | 0.60 |
-| delay line output (ps) | 4.54 | 8.63 | 2.85 | 8.33 |
-| split, differential (ps) | 4.80 | 8.79 | 2.67 | 8.86 |
-| pads, differential (ps) | 4.24 | 8.76 | 2.09 | 8.77 |
-| DRAM pad, differential (ps) | 5.82 | 12.32 | 2.89 | 12.18 |
-| mux output edge, 20 to 80 % (ps) | 5.4 | 7.5 | 4.4 | 8.6 |
-| CPU, three codes (s) | 268 | 237 | 255 | 284 |
+| figure | tt | ss | ff | tt, wires 2 | ss, wires 2 | ff, wires 2 |
+|---|---|---|---|---|---|---|
+| mux output, the delay line's input (ps) | 0.19 | 1.12 | 1.16 | 0.51 | 0.60 | 1.30 |
+| delay line output (ps) | 4.54 | 8.63 | 2.85 | 4.34 | 8.33 | 2.67 |
+| split, differential (ps) | 4.80 | 8.79 | 2.67 | 4.67 | 8.86 | 2.59 |
+| pads, differential (ps) | 4.24 | 8.76 | 2.09 | 4.07 | 8.77 | 1.99 |
+| DRAM pad, differential (ps) | 5.82 | 12.32 | 2.89 | 5.51 | 12.18 | 2.70 |
+| mux output edge, 20 to 80 % (ps) | 5.4 | 7.5 | 4.4 | 6.1 | 8.6 | 4.7 |
+| CPU, three codes (s) | 268 | 237 | 255 | 252 | 284 | 249 |
 
-Between the delay line's output and the pads the split and drivers move the duty error by −1.1 to +1.4 ps at every corner, code and wire load run. The channel multiplies the pads' error by about 1.4 at the DRAM pad, because it loses more of the strobe's fundamental than of the offset that a duty error leaves. The remaining error is the delay line's, which adds 3.3 to 7.7 ps at tt and ss and 2.3 to 4.0 ps at ff, so the DRAM pad meets the budget only at ff.
+Between the delay line's output and the pads the split and drivers move the duty error by −1.2 to +1.4 ps at every corner, code and wire load run, crossed corners included. The channel multiplies the pads' error by about 1.4 at the DRAM pad, because it loses more of the strobe's fundamental than of the offset that a duty error leaves. The remaining error is the delay line's, which adds 3.4 to 7.7 ps at tt and ss and 2.1 to 4.0 ps at ff, so the DRAM pad meets the budget only at ff and ff_passives_high.
 
 The crossed corners of the specification's ranges were run once each with wires 1 (`python3 bench/strobe.py --corner C --folder F`). They keep the driver codes of their process corner.
 

@@ -16,4 +16,4 @@ Four causes were found, and three are fixed in this part.
 | 4 fins (ps) | 0.3 | 1.5 | −0.2 |
 | 6 fins (ps) | −0.3 | 0.7 | −0.6 |
 
-The 6-fin PMOS has the smallest worst case, and tx_pod's input was left as it is because with balanced legs the split and drivers move the error by −1.1 to +1.4 ps in bench strobe. The fourth cause is the delay line, which still adds 2.3 to 7.7 ps at its output in f12db3f and is owned by the delay line's design. The lossy channel multiplies the pads' error by about 1.4 at the DRAM pad, so the pads must stay near 2 ps for the DRAM pad to meet 3 ps.
+The 6-fin PMOS has the smallest worst case, and tx_pod's input was left as it is because with balanced legs the split and drivers move the error by −1.2 to +1.4 ps in bench strobe. The fourth cause is the delay line, which still adds 2.1 to 7.7 ps at its output in f12db3f and is owned by the delay line's design. The lossy channel multiplies the pads' error by about 1.4 at the DRAM pad, so the pads must stay near 2 ps for the DRAM pad to meet 3 ps.
