@@ -8,4 +8,4 @@ The model now reads the measured phase as first_bit_phase from blocks.txt. When 
 
 The fix belongs to the strobe receive path. strobe_read has since gained an inverter between the read gate and the receive delay line, which restores the strobe's sense, and bench model at ff on that schematic measured first_bit_phase 2, after which the logic trained both profiles on the model with no fail flag.
 
-At ss the same start costs the read most of its window. With read VREF at code 20 on the long profile, the model's read passes at receive codes 0 to 13 with a 1 UI slip and at codes 56 to 107 with a 2 UI slip, which needs the preamble's rising crossing. At tt the 1 UI window is codes 1 to 77 and at ff 40 to 144. The ss window is cut by code 0, so its middle (code 6) samples late in the eye, with the strobe path at code 0 already 238 ps long (strobe_receive_ps 165.1 ps and the delay line's 72.9 ps). A divider that starts on the preamble's first crossing would let the ss read take the 2 UI window, whose middle is near the eye's centre.
+At ss the same start costs the read most of its window. With read VREF at code 20 on the long profile, the model's read passes at receive codes 0 to 13 with a 1 UI slip and at codes 56 to 107 with a 2 UI slip, which needs the preamble's rising crossing. At tt the 1 UI window is codes 1 to 77 and at ff 40 to 144. The ss window is cut by code 0, so its middle (code 6) samples late in the eye, with the strobe path at code 0 already 238 ps long (strobe_receive_ps 165.1 ps and the delay line's 72.9 ps). A divider that starts on the preamble's first crossing lets the ss read take the 2 UI window, and with strobe_read's inverter the logic trained the long profile's rx_delay at 80 at ss.
