@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/dunstrobe.toml
 CORNER ?= tt
 
-.PHONY: setup test lane cal dcdl divider signoff pending plots channels clean
+.PHONY: setup test lane model cal dcdl divider logic receiver slicer vref strobe driver signoff pending plots channels clean
 
 setup: build/.setup
 
@@ -17,8 +17,14 @@ test: setup
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-cal dcdl divider: setup
+model cal dcdl divider: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+logic: setup
+	signoff sim $(CONFIG) logic
+
+receiver slicer vref strobe driver: setup
+	$(PYTHON) bench/$@.py --corner $(CORNER) --folder build/run/$@/$(CORNER)
 
 channels: setup
 	$(PYTHON) budget/link_budget.py

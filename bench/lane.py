@@ -172,10 +172,13 @@ def write_eye_of(wave, sent):
 
 
 def strobe_duty(wave):
-    """Duty error of the write strobe at the DRAM pad over the burst, high time less half the period."""
+    """Duty error of the write strobe at the DRAM pad, high time less half the period.
+
+    The static-low preamble leaves the lossy line charged unevenly for several
+    strobe periods, so the first 16 UI of the burst are left out."""
     time = wave["time"]
     strobe = wave["v(dram_dqs_t)"] - wave["v(dram_dqs_c)"]
-    inside = time > FIRST_EDGE + LEAD_UI * UI
+    inside = time > FIRST_EDGE + (LEAD_UI + 16) * UI
     return duty.duty(time[inside], strobe[inside], 0.0)["error"]
 
 
