@@ -69,7 +69,7 @@ Bench model trains twice. The logic itself, dunstrobe_ctrl with the rest of rtl/
 
 For each profile whose logic run ends with done set and no fail flag, train() returns the logic's codes and prints long_codes_from_logic or short_codes_from_logic as 1. They are read back from the logic's CODES, TX_DELAY, RX_DELAY, DRAM_VREF and LANE registers. The logic's bench prints no write offset, so the returned write_offset is the model's framing offset at the logic's tx_delay, and the slicer trims are the sequence's. Where the logic's run fails, train() returns the sequence's codes and the figure is 0. The printed long_* and short_* codes are always the returned ones. training_us is the logic's long-profile time when the logic passed and the sequence's otherwise, and the reads after a failed logic training count every bit as an error, since they check nothing.
 
-In that sequence, calibration picks the pull-up code nearest 60 ohm at VDDQ/2 and the pull-down code nearest the trimmed pull-up, each the nearer of k and k+1 as the rounding SAR ends. The short profile takes both codes halved and rounded, and odt_code is the long pull-down code. The slicer nulls set each trim to cancel the slicer's offset. Read training sweeps all 512 receive codes on PRBS7 from the DRAM, takes the middle of the widest window that passes on all eight DQs, then sweeps each DQ's read VREF at that code and takes the middle of its passing range. Write training sweeps the 512 transmit codes with the framing offset that each code needs, takes the middle of the widest passing window, then sweeps the DRAM VREF, and repeats both once at the new VREF. A sweep with no passing code takes the code with fewest wrong bits and counts a training failure. sequence_training_us counts the sequence's bursts with a write burst (write and read back) at 24 ns and a read burst at 12 ns, a sweep at a quarter of the codes plus 16, calibration at 3 phases of 7 decisions of 15 votes at 1 ns, and slicer nulls at 4 slicer phases of 6 decisions of 15 votes.
+In the sequence, calibration picks the pull-up code nearest 60 ohm at VDDQ/2 and the pull-down code nearest the trimmed pull-up, each the nearer of k and k+1 as the rounding SAR ends. The short profile takes both codes halved and rounded, and odt_code is the long pull-down code. The slicer nulls set each trim to cancel the slicer's offset. Read training sweeps all 512 receive codes on PRBS7 from the DRAM, takes the middle of the widest window that passes on all eight DQs, then sweeps each DQ's read VREF at that code and takes the middle of its passing range. Write training sweeps the 512 transmit codes with the framing offset that each code needs, takes the middle of the widest passing window, then sweeps the DRAM VREF, and repeats both once at the new VREF. A sweep with no passing code takes the code with fewest wrong bits and counts a training failure. sequence_training_us counts the sequence's bursts with a write burst (write and read back) at 24 ns and a read burst at 12 ns, a sweep at a quarter of the codes plus 16, calibration at 3 phases of 7 decisions of 15 votes at 1 ns, and slicer nulls at 4 slicer phases of 6 decisions of 15 votes.
 
 The SystemVerilog harness (model/harness.sv) then runs calibration and slicer nulls on the SystemVerilog model by its own successive approximation, with one vote a step, and writes and reads eight bursts of 16 PRBS7 bits on eight DQs with the sequence's codes. errors and bits add the sequence's estimate, the harness's bursts and the logic's reads.
 
@@ -115,48 +115,48 @@ Icarus Verilog shares an automatic task's variables between the threads that for
 
 Every figure is from the model on block figures measured on the schematic at the corner, with single wires, printed by `python3 bench/model.py --corner X --folder build/work/model2/X`. The write eyes are at the DRAM pad on PRBS7, the short one after training and at the trained DRAM VREF. The analog blocks and rtl/ are as they stood in the working tree at each run, in which strobe_read has an inverter between its read gate and its receive delay line that restores the strobe's sense, so the preamble's first crossing makes rph0 and first_bit_phase is 2 at every corner below.
 
-At every corner below the logic trained both profiles on the model with no fail flag, so train() returned the logic's codes, and the logic's reads, the model's own sequence and the SystemVerilog harness read every bit right. The rows short_eye_mv, short_eye_ui, model_errors and model_bits are met at every corner run, and the stretch row training_time is met by the logic's long-profile training. With the codes of a 66 ohm calibration halved, the short eye at its own midpoint VREF stays above 150 mV at every corner run, and its width is 0.600 UI at ss_cold. These runs are reported and not judged.
+At every corner below the logic trained both profiles on the model with no fail flag, so train() returned the logic's codes, and the logic's reads, the model's own sequence and the SystemVerilog harness read every bit right. The rows short_eye_mv, short_eye_ui, model_errors and model_bits are met at every corner run, and the stretch row training_time is met by the logic's long-profile training. With the codes of a 66 ohm calibration halved, the short eye at its own midpoint VREF stays above 150 mV at every corner run, and its width is 0.600 UI at ss_cold and falls under 0.6 UI at ss_passives_low (0.584). These runs are reported and not judged.
 
 The judged rows and the runs behind them:
 
-| figure | tt | ss | ff | ss_cold |
-|---|---|---|---|---|
-| short_eye_mv (150 or more) | 255.0 | 243.1 | 265.9 | 240.1 |
-| short_eye_ui (0.6 or more) | 0.697 | 0.692 | 0.689 | 0.684 |
-| errors (0) | 0 | 0 | 0 | 0 |
-| bits (100,000 or more) | 280576 | 280576 | 280576 | 280576 |
-| training_us (30 or less, stretch) | 9.9 | 9.5 | 10.5 | 9.7 |
-| bathtub_ui at 1e-12 (reported) | 0.688 | 0.688 | 0.688 | 0.696 |
-| long_eye_mv, trained DRAM VREF | 128.2 | 121.6 | 130.4 | 121.1 |
-| long_eye_ui | 0.794 | 0.795 | 0.795 | 0.795 |
-| short_eye_mv_66_ohm, midpoint VREF | 230.6 | 208.6 | 236.7 | 201.1 |
-| short_eye_ui_66_ohm | 0.645 | 0.616 | 0.636 | 0.600 |
-| errors of the model's own sequence and the harness | 0 | 0 | 0 | 0 |
-| logic fail flags, long and short | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| codes from the logic, long and short | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| CPU s of the bench's simulations | 232 | 219 | 246 | 254 |
-| CPU s of the block measurements | 183 | 172 | 188 | 196 |
+| figure | tt | ss | ff | ss_cold | ff_hot_low | ss_passives_low |
+|---|---|---|---|---|---|---|
+| short_eye_mv (150 or more) | 255.0 | 243.1 | 265.9 | 240.1 | 237.8 | 246.9 |
+| short_eye_ui (0.6 or more) | 0.697 | 0.692 | 0.689 | 0.684 | 0.692 | 0.671 |
+| errors (0) | 0 | 0 | 0 | 0 | 0 | 0 |
+| bits (100,000 or more) | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 |
+| training_us (30 or less, stretch) | 9.9 | 9.5 | 10.5 | 9.7 | 10.0 | 9.4 |
+| bathtub_ui at 1e-12 (reported) | 0.688 | 0.688 | 0.688 | 0.696 | 0.688 | 0.688 |
+| long_eye_mv, trained DRAM VREF | 128.2 | 121.6 | 130.4 | 121.1 | 121.4 | 121.6 |
+| long_eye_ui | 0.794 | 0.795 | 0.795 | 0.795 | 0.794 | 0.793 |
+| short_eye_mv_66_ohm, midpoint VREF | 230.6 | 208.6 | 236.7 | 201.1 | 213.9 | 200.8 |
+| short_eye_ui_66_ohm | 0.645 | 0.616 | 0.636 | 0.600 | 0.634 | 0.584 |
+| errors of the model's own sequence and the harness | 0 | 0 | 0 | 0 | 0 | 0 |
+| logic fail flags, long and short | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| codes from the logic, long and short | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| CPU s of the bench's simulations | 232 | 219 | 246 | 254 | 224 | 228 |
+| CPU s of the block measurements | 183 | 172 | 188 | 196 | 172 | 180 |
 
 Block figures and codes of the same runs:
 
-| figure | tt | ss | ff | ss_cold |
-|---|---|---|---|---|
-| launch_ps | 94.4 | 130.0 | 73.2 | 120.2 |
-| strobe_launch_ps | 104.7 | 144.5 | 80.9 | 134.3 |
-| pad_to_slicer_ps | 43.6 | 48.7 | 39.5 | 47.9 |
-| receive_delay_ps | 8.7 | 9.8 | 7.5 | 12.9 |
-| read_data_delay_ps | 324.9 | 329.7 | 321.1 | 329.0 |
-| strobe_receive_ps | 136.2 | 173.5 | 110.7 | 170.4 |
-| phase0_ps to phase3_ps | 2.7, -2.7, 2.7, -2.7 | 3.2, -3.1, 3.0, -3.1 | 1.5, -1.5, 1.5, -1.5 | 4.2, -4.1, 4.0, -4.1 |
-| first_bit_phase | 2 | 2 | 2 | 2 |
-| slicer_trim_mv | 2.94 | 2.62 | 3.56 | 1.96 |
-| tx_delay, rx_delay, long | 116, 170 | 66, 80 | 166, 254 | 294, 94 |
-| tx_delay, rx_delay, short | 134, 178 | 82, 84 | 192, 274 | 92, 102 |
-| write_offset, long and short | 1, 1 | 1, 1 | 1, 1 | 3, 1 |
+| figure | tt | ss | ff | ss_cold | ff_hot_low | ss_passives_low |
+|---|---|---|---|---|---|---|
+| launch_ps | 94.4 | 130.0 | 73.2 | 120.2 | 90.5 | 129.6 |
+| strobe_launch_ps | 104.7 | 144.5 | 80.9 | 134.3 | 100.3 | 144.2 |
+| pad_to_slicer_ps | 43.6 | 48.7 | 39.5 | 47.9 | 42.2 | 47.7 |
+| receive_delay_ps | 8.7 | 9.8 | 7.5 | 12.9 | 6.6 | 9.1 |
+| read_data_delay_ps | 324.9 | 329.7 | 321.1 | 329.0 | 323.7 | 329.0 |
+| strobe_receive_ps | 136.2 | 173.5 | 110.7 | 170.4 | 127.8 | 172.0 |
+| phase0_ps to phase3_ps | 2.7, -2.7, 2.7, -2.7 | 3.2, -3.1, 3.0, -3.1 | 1.5, -1.5, 1.5, -1.5 | 4.2, -4.1, 4.0, -4.1 | 0.7, -0.6, 0.5, -0.6 | 3.4, -3.2, 3.1, -3.3 |
+| first_bit_phase | 2 | 2 | 2 | 2 | 2 | 2 |
+| slicer_trim_mv | 2.94 | 2.62 | 3.56 | 1.96 | 3.63 | 2.62 |
+| tx_delay, rx_delay, long | 116, 170 | 66, 80 | 166, 254 | 294, 94 | 126, 184 | 66, 80 |
+| tx_delay, rx_delay, short | 134, 178 | 82, 84 | 192, 274 | 92, 102 | 146, 196 | 82, 86 |
+| write_offset, long and short | 1, 1 | 1, 1 | 1, 1 | 3, 1 | 1, 1 | 1, 1 |
 
 The driver's measured I-V is close to linear because each leg has its series resistor. At ss the short pull-up (code 21) gives 5.05 mA into a grounded pad against 5.75 mA from a linear 115.7 ohm.
 
-The fault tests/faults/tx_pod_half_pulldown_leg.patch halves pull-down bit 4. Calibration on the long profile still lands on bit 5, but the short profile's pull-down (code 16 at tt) is bit 4 alone. bench model at tt on a patched copy of the tree (`python3 bench/model.py --corner tt --folder build/work/model2/fault/tt` run in the copy) printed short_eye_mv = 125.1 and short_eye_ui = 0.432, under the 150 mV and 0.6 UI of the specification, with one training failure. The long eye did not move (128.2 mV, 0.794 UI).
+The fault tests/faults/tx_pod_half_pulldown_leg.patch halves pull-down bit 4. Calibration on the long profile still lands on bit 5, but the short profile's pull-down (code 16 at tt) is bit 4 alone. bench model at tt on a patched copy of the tree, taken before strobe_read's inverter, which touches only the read path (`python3 bench/model.py --corner tt --folder build/work/model2/fault/tt` run in the copy), printed short_eye_mv = 125.1 and short_eye_ui = 0.432, under the 150 mV and 0.6 UI of the specification, with one training failure. The long eye did not move (128.2 mV, 0.794 UI).
 
 The wire loads doubled and ff_passives_high were not run on this model.
 
