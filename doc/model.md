@@ -113,52 +113,52 @@ Icarus Verilog shares an automatic task's variables between the threads that for
 
 ## Results
 
-Every figure is from the model on block figures measured on the schematic at the corner, with single wires, printed by `python3 bench/model.py --corner X --folder build/work/model2/X`. The write eyes are at the DRAM pad on PRBS7, the short one after training and at the trained DRAM VREF. The analog blocks and rtl/ are as they stood in the working tree at each run, in which strobe_read has an inverter between its read gate and its receive delay line that restores the strobe's sense, so the preamble's first crossing makes rph0 and first_bit_phase is 2 at every corner below.
+Every figure is from the model on block figures measured on the schematic at the corner, with single wires except in the column tt_w2, printed by `python3 bench/model.py --corner X [--wires 2] --folder build/work/model2/X` (tt_w2 is tt with --wires 2). The write eyes are at the DRAM pad on PRBS7, the short one after training and at the trained DRAM VREF. The analog blocks and rtl/ are as they stood in the working tree at each run, in which strobe_read has an inverter between its read gate and its receive delay line that restores the strobe's sense, so the preamble's first crossing makes rph0 and first_bit_phase is 2 at every corner below.
 
 At every corner below the logic trained both profiles on the model with no fail flag, so train() returned the logic's codes, and the logic's reads, the model's own sequence and the SystemVerilog harness read every bit right. The rows short_eye_mv, short_eye_ui, model_errors and model_bits are met at every corner run, and the stretch row training_time is met by the logic's long-profile training. With the codes of a 66 ohm calibration halved, the short eye at its own midpoint VREF stays above 150 mV at every corner run, and its width is 0.600 UI at ss_cold and falls under 0.6 UI at ss_passives_low (0.584). These runs are reported and not judged.
 
 The judged rows and the runs behind them:
 
-| figure | tt | ss | ff | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
-|---|---|---|---|---|---|---|---|
-| short_eye_mv (150 or more) | 255.0 | 243.1 | 265.9 | 240.1 | 237.8 | 246.9 | 268.5 |
-| short_eye_ui (0.6 or more) | 0.697 | 0.692 | 0.689 | 0.684 | 0.692 | 0.671 | 0.708 |
-| errors (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| bits (100,000 or more) | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 |
-| training_us (30 or less, stretch) | 9.9 | 9.5 | 10.5 | 9.7 | 10.0 | 9.4 | 10.5 |
-| bathtub_ui at 1e-12 (reported) | 0.688 | 0.688 | 0.688 | 0.696 | 0.688 | 0.688 | 0.696 |
-| long_eye_mv, trained DRAM VREF | 128.2 | 121.6 | 130.4 | 121.1 | 121.4 | 121.6 | 133.6 |
-| long_eye_ui | 0.794 | 0.795 | 0.795 | 0.795 | 0.794 | 0.793 | 0.795 |
-| short_eye_mv_66_ohm, midpoint VREF | 230.6 | 208.6 | 236.7 | 201.1 | 213.9 | 200.8 | 236.5 |
-| short_eye_ui_66_ohm | 0.645 | 0.616 | 0.636 | 0.600 | 0.634 | 0.584 | 0.640 |
-| errors of the model's own sequence and the harness | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| logic fail flags, long and short | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| codes from the logic, long and short | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| CPU s of the bench's simulations | 232 | 219 | 246 | 254 | 224 | 228 | 236 |
-| CPU s of the block measurements | 183 | 172 | 188 | 196 | 172 | 180 | 182 |
+| figure | tt | ss | ff | tt_w2 | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|---|---|
+| short_eye_mv (150 or more) | 255.0 | 243.1 | 265.9 | 251.4 | 240.1 | 237.8 | 246.9 | 268.5 |
+| short_eye_ui (0.6 or more) | 0.697 | 0.692 | 0.689 | 0.697 | 0.684 | 0.692 | 0.671 | 0.708 |
+| errors (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bits (100,000 or more) | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 |
+| training_us (30 or less, stretch) | 9.9 | 9.5 | 10.5 | 9.8 | 9.7 | 10.0 | 9.4 | 10.5 |
+| bathtub_ui at 1e-12 (reported) | 0.688 | 0.688 | 0.688 | 0.688 | 0.696 | 0.688 | 0.688 | 0.696 |
+| long_eye_mv, trained DRAM VREF | 128.2 | 121.6 | 130.4 | 128.2 | 121.1 | 121.4 | 121.6 | 133.6 |
+| long_eye_ui | 0.794 | 0.795 | 0.795 | 0.794 | 0.795 | 0.794 | 0.793 | 0.795 |
+| short_eye_mv_66_ohm, midpoint VREF | 230.6 | 208.6 | 236.7 | 231.3 | 201.1 | 213.9 | 200.8 | 236.5 |
+| short_eye_ui_66_ohm | 0.645 | 0.616 | 0.636 | 0.645 | 0.600 | 0.634 | 0.584 | 0.640 |
+| errors of the model's own sequence and the harness | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| logic fail flags, long and short | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| codes from the logic, long and short | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| CPU s of the bench's simulations | 232 | 219 | 246 | 236 | 254 | 224 | 228 | 236 |
+| CPU s of the block measurements | 183 | 172 | 188 | 186 | 196 | 172 | 180 | 182 |
 
 Block figures and codes of the same runs:
 
-| figure | tt | ss | ff | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
-|---|---|---|---|---|---|---|---|
-| launch_ps | 94.4 | 130.0 | 73.2 | 120.2 | 90.5 | 129.6 | 73.4 |
-| strobe_launch_ps | 104.7 | 144.5 | 80.9 | 134.3 | 100.3 | 144.2 | 81.1 |
-| pad_to_slicer_ps | 43.6 | 48.7 | 39.5 | 47.9 | 42.2 | 47.7 | 41.2 |
-| receive_delay_ps | 8.7 | 9.8 | 7.5 | 12.9 | 6.6 | 9.1 | 8.2 |
-| read_data_delay_ps | 324.9 | 329.7 | 321.1 | 329.0 | 323.7 | 329.0 | 322.4 |
-| strobe_receive_ps | 136.2 | 173.5 | 110.7 | 170.4 | 127.8 | 172.0 | 113.9 |
-| phase0_ps to phase3_ps | 2.7, -2.7, 2.7, -2.7 | 3.2, -3.1, 3.0, -3.1 | 1.5, -1.5, 1.5, -1.5 | 4.2, -4.1, 4.0, -4.1 | 0.7, -0.6, 0.5, -0.6 | 3.4, -3.2, 3.1, -3.3 | 1.2, -1.0, 1.0, -1.1 |
-| first_bit_phase | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
-| slicer_trim_mv | 2.94 | 2.62 | 3.56 | 1.96 | 3.63 | 2.62 | 3.65 |
-| tx_delay, rx_delay, long | 116, 170 | 66, 80 | 166, 254 | 294, 94 | 126, 184 | 66, 80 | 340, 252 |
-| tx_delay, rx_delay, short | 134, 178 | 82, 84 | 192, 274 | 92, 102 | 146, 196 | 82, 86 | 192, 268 |
-| write_offset, long and short | 1, 1 | 1, 1 | 1, 1 | 3, 1 | 1, 1 | 1, 1 | 2, 1 |
+| figure | tt | ss | ff | tt_w2 | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|---|---|
+| launch_ps | 94.4 | 130.0 | 73.2 | 100.7 | 120.2 | 90.5 | 129.6 | 73.4 |
+| strobe_launch_ps | 104.7 | 144.5 | 80.9 | 112.7 | 134.3 | 100.3 | 144.2 | 81.1 |
+| pad_to_slicer_ps | 43.6 | 48.7 | 39.5 | 45.5 | 47.9 | 42.2 | 47.7 | 41.2 |
+| receive_delay_ps | 8.7 | 9.8 | 7.5 | 10.0 | 12.9 | 6.6 | 9.1 | 8.2 |
+| read_data_delay_ps | 324.9 | 329.7 | 321.1 | 326.8 | 329.0 | 323.7 | 329.0 | 322.4 |
+| strobe_receive_ps | 136.2 | 173.5 | 110.7 | 151.0 | 170.4 | 127.8 | 172.0 | 113.9 |
+| phase0_ps to phase3_ps | 2.7, -2.7, 2.7, -2.7 | 3.2, -3.1, 3.0, -3.1 | 1.5, -1.5, 1.5, -1.5 | 3.1, -3.0, 2.9, -3.0 | 4.2, -4.1, 4.0, -4.1 | 0.7, -0.6, 0.5, -0.6 | 3.4, -3.2, 3.1, -3.3 | 1.2, -1.0, 1.0, -1.1 |
+| first_bit_phase | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| slicer_trim_mv | 2.94 | 2.62 | 3.56 | 2.65 | 1.96 | 3.63 | 2.62 | 3.65 |
+| tx_delay, rx_delay, long | 116, 170 | 66, 80 | 166, 254 | 100, 134 | 294, 94 | 126, 184 | 66, 80 | 340, 252 |
+| tx_delay, rx_delay, short | 134, 178 | 82, 84 | 192, 274 | 118, 148 | 92, 102 | 146, 196 | 82, 86 | 192, 268 |
+| write_offset, long and short | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 3, 1 | 1, 1 | 1, 1 | 2, 1 |
 
 The driver's measured I-V is close to linear because each leg has its series resistor. At ss the short pull-up (code 21) gives 5.05 mA into a grounded pad against 5.75 mA from a linear 115.7 ohm.
 
 The fault tests/faults/tx_pod_half_pulldown_leg.patch halves pull-down bit 4. Calibration on the long profile still lands on bit 5, but the short profile's pull-down (code 16 at tt) is bit 4 alone. bench model at tt on a patched copy of the tree, taken before strobe_read's inverter, which touches only the read path (`python3 bench/model.py --corner tt --folder build/work/model2/fault/tt` run in the copy), printed short_eye_mv = 125.1 and short_eye_ui = 0.432, under the 150 mV and 0.6 UI of the specification, with one training failure. The long eye did not move (128.2 mV, 0.794 UI).
 
-The wire loads doubled were not run on this model.
+Of the doubled wire loads only tt was run on this model, and ss and ff with wires doubled were not.
 
 ## Limitations
 
