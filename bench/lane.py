@@ -80,21 +80,22 @@ def stimulus(corner, codes, plan, timing):
     Every run starts from zero with the supplies ramping, because the decks
     find no operating point."""
     vdd = corner.vdd
+    first_edge = FIRST_EDGE + timing.phase_delay
     lines = [ties("pu", codes["pu_code"], 6), ties("pd", codes[plan.pull_down], 6),
              launch.phase_clocks(vdd, FIRST_EDGE),
              control("en", plan.enable, vdd), control("odt", plan.odt, vdd)]
     if plan.direction in ("write", "short"):
         coarse, fine = divmod(codes["tx_delay"], 16)
         lines += [ties("tc", coarse, 5), ties("tf", fine, 4),
-                  launch.mux_inputs(plan.write_bits, timing, vdd, FIRST_EDGE, supply="vdd_dq", prefix="data"),
-                  launch.mux_inputs(plan.strobe_bits, timing, vdd, FIRST_EDGE, outputs=("s0", "s1", "s2", "s3"),
+                  launch.mux_inputs(plan.write_bits, timing, vdd, first_edge, supply="vdd_dq", prefix="data"),
+                  launch.mux_inputs(plan.strobe_bits, timing, vdd, first_edge, outputs=("s0", "s1", "s2", "s3"),
                                     supply="vdd_dqs", prefix="strobe")]
     else:
         coarse, fine = divmod(codes["rx_delay"], 16)
         lines += [ties("rc", coarse, 5), ties("rf", fine, 4), ties("v", codes["vref_read"], 6)]
         lines += [ties(f"t{slicer}", SLICER_TRIM_MID, 5) for slicer in "abcd"]
         lines += [control("gate", plan.gate, vdd), control("rstb", plan.reset, vdd),
-                  launch.mux_inputs([0] * 8, timing, vdd, FIRST_EDGE, supply="vdd_dq", prefix="data")]
+                  launch.mux_inputs([0] * 8, timing, vdd, first_edge, supply="vdd_dq", prefix="data")]
     if plan.direction != "short":
         lines.append(aggressors(vdd, int(plan.stop / UI) + 8))
     lines += [dram.netlist(vdd, "dram_dq", "dram_dqs_t", "dram_dqs_c", reads=plan.reads,
@@ -171,6 +172,13 @@ def write_eye_of(wave, sent):
     return stored, eye.measure(wave["time"], wave["v(dram_dq)"], samples.vref, samples.times, bits=np.asarray(sent))
 
 
+def draw_write_eye(write_eye, corner, folder):
+    from dunstrobe import plots
+    plots.eye_png(write_eye, Path(folder) / f"lane_write_eye_{corner.name}.png",
+                  f"write eye at the DRAM pad, transistors, {corner.name}, "
+                  f"{write_eye.height_mv:.0f} mV, {write_eye.width_ui:.2f} UI")
+
+
 def strobe_duty(wave):
     """Duty error of the write strobe at the DRAM pad, high time less half the period.
 
@@ -242,9 +250,17 @@ def main():
     parser.add_argument("--wires", type=float)
     parser.add_argument("--folder")
     parser.add_argument("--plots", help="draw the write eye into this folder")
+    parser.add_argument("--redraw", action="store_true",
+                        help="only draw the write eye from the write waveforms already in --folder")
     args = parser.parse_args()
     corner = Corner(args.corner, wires=args.wires, folder=args.folder)
     folder = corner.folder
+    if args.redraw:
+        if not args.plots:
+            parser.error("--redraw needs --plots")
+        _, write_eye = write_eye_of(load(folder / "write", "write"), prbs.prbs7(WRITE_BITS))
+        draw_write_eye(write_eye, corner, args.plots)
+        return
 
     # codes from the logic trained on the model
     start = cpu()
@@ -252,7 +268,7 @@ def main():
     tables = model.load(tables_folder)
     codes = lane_codes(trained["long"])
     flight = model.crossing_delay(tables.long["read"])
-    data_delay = flight + tables.figures["receive_delay_ps"] * 1e-12
+    data_delay = figures["read_data_delay_ps"] * 1e-12
     timing = launch.flop_timing(corner, folder / "flop")
     model_cpu = cpu() - start
 
@@ -261,10 +277,7 @@ def main():
     sent, stored, write_eye, write_energy, duty_error = write_run(corner, codes, timing, folder, "write", flight)
     write_errors = lane.errors(stored, sent)
     if args.plots:
-        from dunstrobe import plots
-        plots.eye_png(write_eye, Path(args.plots) / f"lane_write_eye_{corner.name}.png",
-                      f"write eye at the DRAM pad, transistors, {corner.name}, "
-                      f"{write_eye.height_mv:.0f} mV, {write_eye.width_ui:.2f} UI")
+        draw_write_eye(write_eye, corner, args.plots)
     model_height, model_width = model.write_eye(tables, sent, trained["long"], AGGRESSOR_SEEDS)
 
     # read back what the DRAM stored
@@ -308,7 +321,7 @@ def main():
     print(f"cpu_short_seconds = {cpu() - start - deck_cpu:.1f}")
     for key in ("pu_code", "pd_code", "odt_code", "tx_delay", "rx_delay", "vref_read", "write_offset"):
         print(f"code_{key} = {codes[key]}")
-    print(f"codes_from_logic = {figures.get('codes_from_logic', 0)}")
+    print(f"codes_from_logic = {figures['long_codes_from_logic']}")
 
 
 if __name__ == "__main__":

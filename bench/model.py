@@ -81,8 +81,8 @@ def launch_stimulus(vdd, timing):
     strobe = [0] * STROBE_IDLE_UI + [1, 0] * (STROBE_CROSSINGS // 2) + [0] * 4
     stop = FIRST_EDGE + (len(strobe) + 4) * UI
     return "".join([ties("tc", 0, 5), ties("tf", 0, 4), launch.phase_clocks(vdd, FIRST_EDGE),
-                    launch.mux_inputs(data, timing, vdd, FIRST_EDGE, prefix="data"),
-                    launch.mux_inputs(strobe, timing, vdd, FIRST_EDGE, outputs=("s0", "s1", "s2", "s3"),
+                    launch.mux_inputs(data, timing, vdd, FIRST_EDGE + timing.phase_delay, prefix="data"),
+                    launch.mux_inputs(strobe, timing, vdd, FIRST_EDGE + timing.phase_delay, outputs=("s0", "s1", "s2", "s3"),
                                       prefix="strobe"),
                     f".tran 1p {stop * 1e12:.0f}p 0 2p uic\n"])
 

@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation. Findings R1 to R9 came
-from the first review and C1 to C4 from a second one. L9 comes from the review of the first
-landing, whose other findings are listed in signoff/pending until they are repaired. Each row gives the failing case, its
+from the first review and C1 to C4 from a second one. L1 to L11 come from the review of the
+first landing, and A1 to A4 from the review of its fixes. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it. A run named here is a bench of
 signoff/dunstrobe.toml or a pytest test under tests/. "Not built" means that the part that the
 test needs does not exist yet, and the case stands in signoff/pending.
@@ -26,43 +26,49 @@ test needs does not exist yet, and the case stands in signoff/pending.
        preamble and closes in the postamble, and the divider leaves reset before the gate opens.
      - Bench lane reads two bursts with the gate closed and reopened between them, and compares
        every bit of both at a fixed, computed alignment. Bench divider and
-       tests/test_divider_bench.py check the reset state and the first edge after release. The
-       logic bench with a spurious strobe edge is not built.
+       tests/test_divider_bench.py check the reset state and the first edge after release. Bench
+       logic has a case with a spurious strobe edge before the preamble.
    * - R2
      - Slicer nulls run before any read, so with no DRAM strobe the slicers are never clocked.
      - Serious
      - The receive delay line has a loopback select (dcdl input alt) fed from the transmit strobe.
-     - Not built. The slicer-null phase of cal_engine and its logic and model case are pending.
+     - Bench logic's case with no DRAM strobe during calibration: the slicer nulls run through
+       the loopback, and the worst residual on the model is 2.64 mV.
    * - R3
      - A calibration with ZQ open, shorted or at 30 ohm ends on rail codes with no flag.
      - Serious
      - Each SAR phase of cal_engine checks for an end code or a missing flip, sets its fail flag
        and restores the previous codes.
      - The Icarus self-check of cal_engine (tests/test_cal_engine.py) with ZQ open and ZQ at
-       30 ohm. The logic bench around the model is not built.
+       30 ohm, and bench logic's cases with ZQ open, 0 ohm and 30 ohm and the comparator stuck
+       high and low. The case of an open channel is not built, because the model has no option
+       for it.
    * - R4
      - The short profile terminated reads with its halved pull-down code, 120 ohm.
      - Serious
      - A separate odt_code, the long profile's calibrated pull-down code, is used whenever tx_pod
        terminates.
-     - Bench cal measures cal.odt_ohm with odt_code on both profiles at every corner.
+     - Bench cal measures cal.odt_ohm with odt_code on both profiles at every corner, and bench
+       logic's short-profile case checks that tx_pod terminates with odt_code.
    * - R5
      - Launching d3 and d2 on ph1 left 125 ps less the launch delay before d2's window.
      - Serious
      - d3 and d2 launch on the rising and d1 and d0 on the falling edge of ph0.
-     - Bench lane drives tx_mux4 from kit flip-flops clocked that way. The flow's slack rows are
-       not built.
+     - Bench lane drives tx_mux4 from sources timed by a kit flip-flop deck clocked that way. The
+       flow's slack rows are not built.
    * - R6
      - Calibration at 125 MHz with 15 votes, closed on transistors for every seed, costs hours.
      - Serious
      - cal_comp runs at 1 GHz with one vote a step on transistors, and bench cal closes the loop
        once a corner. The mismatch bench is to run cal_engine on the model.
-     - Bench cal prints its CPU time. The mismatch bench and model.training_us are not built.
+     - Bench cal prints its CPU time, and bench model prints model.training_us. The mismatch
+       bench is not built.
    * - R7
      - With a 4 mm route and 128 ohm, the short-channel eye at ss is 147 mV against 150 mV.
      - Serious
      - Route of 3 mm (bench/channel_short.sp), short codes halved and rounded.
-     - Rows short_eye_mv and short_eye_ui are model rows and are not built.
+     - Rows short_eye_mv and short_eye_ui (bench model), and bench model's printed short eye
+       with a 66 ohm calibration halved.
    * - R8
      - A truncating SAR at ff, where a code step is 4.8 %, gives 67.4 ohm.
      - Serious
@@ -89,7 +95,7 @@ test needs does not exist yet, and the case stands in signoff/pending.
      - The lane closes the gate in the postamble, before the DRAM releases the strobe, and
        resets rx_div one nanosecond later, after the last sampling edge has left the delay line.
        des4to8 and rx_fifo must follow the same order.
-     - Bench lane for the analog order. des4to8 and rx_fifo are not built.
+     - Bench lane for the analog order, and bench logic for des4to8 and rx_fifo.
    * - C3
      - The write strobe always toggles and only en frames it, so the first stored bit depends on
        tx_delay and a realigning check hides a one-bit slip.
@@ -103,8 +109,104 @@ test needs does not exist yet, and the case stands in signoff/pending.
      - Each receive phase drives eight DQs' slicers, but benches loaded it with one.
      - Serious
      - rx_div has phase buffers sized for eight slicer clocks and the deserialiser's clock pins.
-     - Bench divider loads each phase with eight slicers and sixteen flop clock pins. The lane
-       carries one DQ and does not yet add the other seven DQs' load.
+     - Bench divider and the lane load each phase with one slicer and the clock pins of seven
+       more (bench/slicer_clock_load.sp, within 0.3 ps of seven slicers at tt, ss, ff and tt with
+       wires doubled), and rclk with two flop clock pins.
+   * - L1
+     - rx_div carried balance loads on rph0 and rph2 for capture flops that the lane did not have,
+       so its phases were 119.9 and 130.2 ps apart with the lane's load at tt.
+     - Serious
+     - The balance devices are gone, every phase carries the same load, and rclk for des4to8
+       comes from its own buffer off the master latch.
+     - Bench divider at every corner and wire load (phase error 0.75 ps or less) and at the four
+       crossed corners. The lane prints its read phase spacing, which still alternates by about
+       10 ps at tt because of the receive strobe's duty error (signoff/pending).
+   * - L2
+     - With the short switches closed, rx_gain kept driving the slicer inputs, 10.7 mV across
+       them at tt, which the null trimmed as slicer offset.
+     - Serious
+     - rx_preamp's tail is off while short is high, and rx_gain stays on.
+     - Bench receiver prints the null residual with the pad low and high (0.19 mV or less at tt,
+       ss and ff) and a spice test that an unwired short leaves 16.6 mV.
+   * - L3
+     - Bench receiver loaded rx_gain with 0.3 fF a slicer input, and four real clocked slicers cut
+       the gain at 4 GHz to about 3.9 at ss.
+     - Serious
+     - rx_gain's tail is 90 uA with its devices scaled by 1.5, and rx_preamp's pair is 96 fins a
+       side.
+     - Bench receiver with four clocked rx_slicers: gain at 4 GHz 4.66 at ss (8.08 at tt). The
+       preamplifier's 6 GHz gain at ss_passives_low (1.87) misses its budget of 2.
+   * - L4
+     - cal_comp's input floated in idle and reset, so the loop had no operating point at ff and
+       stopped at tt with wires doubled.
+     - Serious
+     - NOR(up, down) drives the reference switch, so the input takes VDDQ/2 whenever no phase
+       selects it. The loop runs with XSPICE's default truncation tolerance (xtrtol=7).
+     - Bench cal at tt, ss and ff with wires 1 and 2 and at the four crossed corners, all within
+       54 to 66 ohm.
+   * - L5
+     - 2 Mohm keepers held disconnected fine units near mid-supply, 42.7 uA a unit, and a unit
+       took 10 ns to settle.
+     - Moderate
+     - A one-fin PMOS keeper parks each disconnected unit at VDD.
+     - Bench dcdl prints the line's supply current at fine 0 and 15 (1.2 and 3.7 uA at tt).
+   * - L6
+     - The lane fed each amplifier from its own ideal 20 uA source.
+     - Moderate
+     - rx_bias mirrors one 20 uA reference to every amplifier of the byte.
+     - Bench receiver and the lane have one bench reference through rx_bias. Bench model's block
+       decks and bench vref still feed their amplifiers from their own sources.
+   * - L7
+     - vref_dac settled with a 2 ns time constant and carried 6.1 mV of the data.
+     - Moderate
+     - 650 fF at the output behind a widened tree; no .ic on VREF in any deck.
+     - Bench vref (kickback 0.76 to 1.17 mV, settling 7.0 to 13.4 ns at tt, ss, ff and the
+       crossed corners), measured there rather than in bench receiver.
+   * - L8
+     - The delay-line probe's first edge came inside the start-up at ss with wires doubled.
+     - Minor
+     - Each code is held one unmeasured period before its measured edge, and a coarse change
+       650 ps ahead of it.
+     - Bench dcdl at every corner and wire load.
+   * - L10
+     - The lane cost 9.6 CPU s a compared bit, and the whole run would have taken 500 to 630 CPU
+       minutes.
+     - Serious
+     - The lane takes its codes from the logic trained on the model, bench sources are tanh edges
+       with no breakpoints, the launch flops are sources timed by a kit-flop deck, bench dcdl is a
+       plain deck at a 2 ps step with several codes a deck.
+     - The lane prints CPU s a compared bit, bench model its block CPU, every bench its CPU, and
+       .ci/run each stage's time and each bench's CPU.
+   * - L11
+     - The write strobe's crossings at the DRAM pad alternated 150.4 and 99.5 ps at ss.
+     - Serious
+     - Equal phase loads in every bench, tx_mux4 retuned, a 6-fin pass-gate pull-up in the split,
+       and a size step between back0 and the delay line's fine buffer.
+     - The lane prints write_strobe_duty_ps and bench dcdl its output duty error (1.45 to
+       1.93 ps). Bench strobe still finds the strobe at the DRAM pad over the 3 ps budget at tt
+       and ss, from the delay line's share in the slice.
+   * - A1
+     - With rx_gain's tail off, the slicers would be nulled 0.2 V above their read common mode.
+     - Serious
+     - rx_gain stays on during the null and rx_preamp's tail is off.
+     - Bench receiver prints rx_gain's common mode in the null against its balanced operating
+       point (within 8.6 mV). The mismatch bench is not built.
+   * - A2
+     - The lane's CPU budget was unreachable as stated.
+     - Serious
+     - The budget is stated per deck and per block measurement, with phase loads as clock-pin
+       replicas.
+     - The lane prints both figures. The whole sign-off run's CPU is printed by .ci/run.
+   * - A3
+     - A linear 120 ohm driver overstates the short eye.
+     - Serious
+     - The model's driver is its measured I-V, and the short pad node is integrated.
+     - Project rows short_agree_height and short_agree_width (lane at ss against the model).
+   * - A4
+     - One read VREF for eight DQs leaves the outer DQs 11 to 17 mV off centre.
+     - Moderate
+     - vref_read is a code a DQ, set from that DQ's VREF edges.
+     - Bench logic's case with eight DQs of different chain offsets.
    * - L9
      - The read margin was the distance to the nearest crossing of the slicer input, so a sample
        past its crossing counted as margin and 2.96 ps was printed with 4 bits wrong.

@@ -615,14 +615,22 @@ def train_read(lane, wave, sent, offsets_mv, effort):
 # slicer nulls
 
 def slicer_offsets(tables, seed):
-    """Raw slicer offsets (mV) of eight DQs, four slicers each, drawn with the table's sigma."""
+    """Raw slicer offsets (mV) of eight DQs, four slicers each, drawn with the table's sigma, DQ 0's at zero."""
     generator = np.random.default_rng(seed)
-    return generator.normal(0.0, tables.figures["slicer_offset_sigma_mv"], (DQS, 4))
+    offsets = generator.normal(0.0, tables.figures["slicer_offset_sigma_mv"], (DQS, 4))
+    offsets[0] = 0.0
+    return offsets
 
 
 def chain_offsets(tables, seed):
+    """Chain offsets (mV) of eight DQs at the preamplifier input.
+
+    DQ 0 is the slice that the lane runs on nominal transistors, which carry no
+    offset, so its codes are the lane's."""
     generator = np.random.default_rng(seed + 1)
-    return generator.normal(0.0, tables.figures["chain_offset_sigma_mv"], DQS)
+    offsets = generator.normal(0.0, tables.figures["chain_offset_sigma_mv"], DQS)
+    offsets[0] = 0.0
+    return offsets
 
 
 def null_slicers(tables, offsets_mv):

@@ -16,48 +16,53 @@ The levels dq_slice, strobe_slice and cal_slice (analog/) instantiate the leaf b
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice at the typical corner unless the row says otherwise. "Run" names the command that made it. The limits are the specification's, and signoff/pending lists every figure not yet met or not yet built.
+Every figure below comes from a simulation in ngspice of the schematic, or from the model on block figures measured on the schematic where the source says so. "Run" names the command that made it. The limits are the specification's, and signoff/pending lists every figure not yet met or not yet built.
 
-| figure | limit | result | source | run |
-|---|---|---|---|---|
-| PRBS7 bit errors, write and read, long profile | 0 | 0 of 256 at tt; at ss write 0 of 128 and read 1 of 128 wrong | schematic | bench lane, tt and ss (`signoff sim signoff/dunstrobe.toml lane --corner X`) |
-| bits compared, write plus read | 254 or more | 256 at tt | schematic | bench lane, tt |
-| write eye height at the DRAM pad, long channel | 60 mV or more | 109.0 mV at tt, 91.1 mV at ss | schematic | bench lane, tt and ss (plot doc/plots/lane_write_eye_tt.png) |
-| write eye width at the DRAM pad, long channel | 0.45 UI or more | 0.720 UI at tt, 0.599 UI at ss | schematic | bench lane, tt and ss |
-| write energy, DQ path plus one eighth of the strobe | 1.2 pJ/bit or less | 0.368 pJ/bit at tt | schematic | bench lane, tt |
-| read sampling margin, signed (reported) | none | 19.9 ps at tt, 13.2 ps at ss | schematic | bench lane, tt and ss |
-| lane CPU time per compared bit | none | 2.7 s at tt, calibration and pilots included, on an otherwise idle machine | schematic | bench lane, tt |
-| pull-up impedance after calibration | 54 to 66 ohm | 61.03 ohm at tt | schematic | bench cal, tt |
-| pull-down impedance after calibration | 54 to 66 ohm | 61.34 ohm at tt | schematic | bench cal, tt |
-| read termination, both profiles | 54 to 66 ohm | 61.34 ohm at tt | schematic | bench cal, tt |
-| short-profile driver (reported against 108 to 132 ohm) | none | 118.24 ohm at tt | schematic | bench cal, tt |
-| comparator residual after the null, at the ZQ pin | none | -1.38 mV at tt | schematic | bench cal, tt |
-| receive phase error, wires 1 and 2 (reported) | none | 0.39 and 0.33 ps at tt, 0.50 and 0.73 ps at ss, 0.70 and 0.71 ps at ff | schematic | bench divider |
-| delay line range, fine step, reversals | 187.5 ps, 3 ps, 0 | 466 ps, 0.99 ps, 0 at tt, wires 1 | schematic | python3 bench/dcdl.py --corner tt |
-| driver code 63 at ss, pull-up and pull-down | 40 ohm or less | 38.6 and 37.4 ohm | schematic | python3 bench/driver.py --corner ss |
+| figure | limit | tt | ss | ff | source | run |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors, write and read, long profile | 0 | 0 of 256 | 0 of 256 | 0 of 256 | schematic | bench lane |
+| write eye height at the DRAM pad, long channel | 60 mV or more | 108.5 mV | 105.0 mV | 113.6 mV | schematic | bench lane |
+| write eye width at the DRAM pad, long channel | 0.45 UI or more | 0.756 UI | 0.740 UI | 0.753 UI | schematic | bench lane |
+| write energy, DQ path plus one eighth of the strobe | 1.2 pJ/bit or less | 0.364 pJ/bit | 0.327 pJ/bit | 0.404 pJ/bit | schematic | bench lane |
+| model against transistors, write eye height and width | 20 % or less | 16.1 %, 4.9 % | 14.2 %, 7.0 % | 16.1 %, 5.2 % | model and schematic | bench lane |
+| read sampling margin, signed (reported) | none | 25.7 ps | 18.6 ps | 23.5 ps | schematic | bench lane |
+| write strobe duty error at the DRAM pad (reported) | none | 2.4 ps | 5.6 ps | 0.2 ps | schematic | bench lane |
+| short-profile write eye, transistors (reported) | none | 202.8 mV, 0.583 UI | 163.5 mV, 0.492 UI | 221.6 mV, 0.617 UI | schematic | bench lane |
+| short-profile energy (stretch) | 0.4 pJ/bit or less | 0.125 pJ/bit | | | schematic | bench lane |
+| lane CPU time per compared bit | 3 s or less | 1.58 s | 1.45 s | 1.62 s | | bench lane |
+| short-channel write eye | 150 mV and 0.6 UI or more | 255.0 mV, 0.697 UI | 243.1 mV, 0.692 UI | 265.9 mV, 0.689 UI | model | bench model |
+| model bit errors and bits, both profiles, eight DQs | 0, 100,000 or more | 0 of 280,576 | 0 of 280,576 | 0 of 280,576 | model | bench model |
+| eight-DQ training time (stretch) | 30 us or less | 9.9 us | 9.5 us | 10.5 us | model | bench model |
+| pull-up and pull-down impedance after calibration | 54 to 66 ohm | 61.03, 61.34 ohm | 60.76, 60.41 ohm | 61.08, 60.24 ohm | schematic | bench cal |
+| read termination, both profiles | 54 to 66 ohm | 61.34 ohm | 60.41 ohm | 60.24 ohm | schematic | bench cal |
+| delay line range, largest fine step, reversals, wires 1 | 187.5 ps, 3 ps, 0 | 468.1 ps, 0.97 ps, 0 | 632.7 ps, 1.27 ps, 0 | 368.8 ps, 0.80 ps, 0 | schematic | bench dcdl |
+| delay line range, largest fine step, reversals, wires 2 | 187.5 ps, 3 ps, 0 | 511.4 ps, 1.09 ps, 0 | 703.3 ps, 1.46 ps, 0 | 395.5 ps, 0.87 ps, 0 | schematic | bench dcdl |
+| receive phase error, wires 1 and 2 (reported) | none | 0.65, 0.61 ps | 0.07, 0.28 ps | 0.73, 0.75 ps | schematic | bench divider |
+| logic checks and failures on the model | 1000 or more, 0 | 1431, 1 | | | model | bench logic |
 
-Corner results not in the table are in signoff/pending with their reason. At ss the read misses one isolated 0, whose eye at the slicer inputs closes about 12 ps after the computed sampling edge, while the receive phases are unevenly spaced. The calibration loop does not reach an operating point at ff, so bench cal and bench lane give no figure there yet. The real-number model, the mismatch run, the logic and its flow are not built. The lane proves no error rate: it compares 256 bits, and ngspice's devices are noiseless in a transient.
+Bench lane, bench model, bench cal, bench dcdl, bench divider and bench logic were run as `python3 bench/NAME.py --corner X [--wires 2] --folder F` in the working tree before landing; the sign-off run of the landing gives the same figures. The lane's codes are those that dunstrobe_ctrl found on the model at the same corner. The model overstates the short-profile write eye against the transistors by 27 % in height at tt and 45 % at ss, so the project's rows that hold the two together fail, and the short rows judged on the model alone carry that doubt. The lane proves no error rate: it compares 256 bits, and ngspice's devices are noiseless in a transient. The model's error count is an estimate with 0.34 to 0.62 mV rms of noise from .noise runs and a stated 1 ps rms of jitter. The mismatch run and the logic's OpenROAD flow are not built.
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine. The first runs the whole lane at the typical corner (calibration on transistors, PRBS7 written and read back through pads and the long channel) and prints its figures. The second installs the Python packages and passes the tests.
+Two commands do all the set-up on a fresh machine. The first runs the whole lane at the typical corner (block figures and the logic's training on the model, then PRBS7 written and read back through pads and the long channel on transistors) and prints its figures. The second installs the Python packages and passes the tests.
 
 ```
 make lane
 make test
 ```
 
-`make signoff` runs the project's sign-off, `signoff run signoff/dunstrobe.toml`, which CI runs whole on every landing. signoff is a tool that the project needs, installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending. `make cal`, `make dcdl` and `make divider` run one bench at one corner (CORNER=ss or ff selects another).
+`make signoff` runs the project's sign-off, `signoff run signoff/dunstrobe.toml`, which CI runs whole on every landing. signoff is a tool that the project needs, installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending. `make model`, `make cal`, `make dcdl`, `make divider` and `make logic` run one sign-off bench at one corner (CORNER=ss or ff selects another), and `make receiver`, `make slicer`, `make vref`, `make strobe` and `make driver` run the block benches that sign-off does not.
 
-The project needs ngspice 45 with OSDI and XSPICE d_cosim, Icarus Verilog, the ASAP7 kit under $PDK_ROOT, GNU make and Python 3.11 with the packages in requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest).
+The project needs ngspice 45 with OSDI and XSPICE d_cosim, Icarus Verilog, Yosys, the ASAP7 kit under $PDK_ROOT (which must be set), GNU make and Python 3.11 with the packages in requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | analog/ | leaf blocks and the three slice levels, ngspice subcircuits |
-| rtl/ | cal_engine, synthesisable SystemVerilog |
-| bench/ | benches (lane, cal, dcdl, divider, driver, receiver, slicer), the DRAM model and the generated channel ladders |
+| rtl/ | the logic, synthesisable SystemVerilog |
+| model/ | the real-number SystemVerilog model and its typical tables |
+| bench/ | benches and their plain decks, the DRAM model and the generated channel ladders |
 | budget/ | link budget and channel generator (numpy, scikit-rf) |
 | dunstrobe/ | Python measurement code used by the benches, with its tests under tests/ |
 | doc/ | datasheet sections of each block, design review, design-failure notes and plots |
@@ -65,4 +70,4 @@ The project needs ngspice 45 with OSDI and XSPICE d_cosim, Icarus Verilog, the A
 
 ## Datasheet
 
-The block sections are doc/driver.md, doc/dcdl.md, doc/receiver.md, doc/slicer.md, doc/divider.md, doc/calibration.md, doc/channels.md and doc/dram_model.md. doc/lane.md describes the lane bench. doc/design_review.rst keeps the review findings and the tests that cover them, and doc/notes/ holds one note for each design failure met, with its cause and fix.
+The block sections are doc/driver.md, doc/strobe.md, doc/dcdl.md, doc/receiver.md, doc/slicer.md, doc/vref_dac.md, doc/divider.md, doc/calibration.md, doc/channels.md and doc/dram_model.md. doc/logic.md describes the logic, doc/model.md the model, doc/lane.md the lane bench and doc/corners.md the runs at crossed corners. doc/design_review.rst keeps the review findings and the tests that cover them, and doc/notes/ holds one note for each design failure met, with its cause and fix.
