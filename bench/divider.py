@@ -1,7 +1,6 @@
 import argparse
 import math
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -53,11 +52,7 @@ def simulate(corner):
     (folder / "corner.spice").write_text(corner.preamble())
     (folder / "cells.spice").write_text(kit.bench_cells(CELLS))
     (folder / "divider_stimulus.spice").write_text(stimulus(corner.vdd))
-    spice.spiceinit(folder)
-    log = folder / "divider.log"
-    with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", str(DECK)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    spice.check_log(log.read_text(errors="replace"), code, log)
+    spice.run_deck(DECK, folder, "divider")
     return folder / "divider.data"
 
 

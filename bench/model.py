@@ -50,11 +50,7 @@ def prepare(corner, folder):
 
 def simulate(deck, folder):
     """Run a committed bench deck in the run folder, which holds the files it includes."""
-    log = folder / (Path(deck).stem + ".log")
-    with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", str(BENCH / deck)], cwd=folder,
-                               stdout=out, stderr=subprocess.STDOUT)
-    spice.check_log(log.read_text(errors="replace"), code, log)
+    spice.run_deck(BENCH / deck, folder, Path(deck).stem)
 
 
 def write_codes(folder, pu, pd, vdd):

@@ -1,6 +1,5 @@
 import argparse
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -53,16 +52,12 @@ class Runner:
         (folder / "corner.sp").write_text(self.corner_text)
         (folder / "cells.sp").write_text(self.cells_text)
         (folder / "stimulus.sp").write_text(stimulus)
-        spice.spiceinit(folder)
-        log = folder / (name + ".log")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log, "w") as out:
-            code = subprocess.call(["ngspice", "-b", str(BENCH / deck)], cwd=folder,
-                                   stdout=out, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        text = log.read_text(errors="replace")
-        spice.check_log(text, code, log)
+        try:
+            text = spice.run_deck(BENCH / deck, folder, name)
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         return folder, text
 
 

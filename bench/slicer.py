@@ -1,7 +1,6 @@
 import argparse
 import functools
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -73,14 +72,7 @@ def run_deck(corner, deck, folder, name, stimulus_text=None):
     (folder / "cells.sp").write_text(cells())
     if stimulus_text is not None:
         (folder / "stimulus.sp").write_text(stimulus_text)
-    spice.spiceinit(folder)
-    log = folder / (name + ".log")
-    with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", str(BENCH / deck)], cwd=folder,
-                               stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    spice.check_log(text, code, log)
-    return folder, text
+    return folder, spice.run_deck(BENCH / deck, folder, name)
 
 
 class Bench:

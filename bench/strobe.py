@@ -1,6 +1,5 @@
 import argparse
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -64,10 +63,7 @@ def simulate(corner, timing, code, driver_codes, folder):
     (folder / "corner.spi").write_text(corner.preamble())
     (folder / "cells.spi").write_text(kit.bench_cells(launch.CELLS))
     (folder / "stimulus.spi").write_text(stimulus(corner, timing, code, driver_codes))
-    log = folder / "strobe.log"
-    with open(log, "w") as out:
-        result = subprocess.call(["ngspice", "-b", str(DECK)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    spice.check_log(log.read_text(errors="replace"), result, log)
+    spice.run_deck(DECK, folder, "strobe")
     time, waves = spice.read_wrdata(folder / "strobe.txt", len(COLUMNS))
     return time, dict(zip(COLUMNS, waves))
 

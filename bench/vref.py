@@ -1,6 +1,5 @@
 import argparse
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -45,10 +44,7 @@ def simulate(corner, folder):
     spice.spiceinit(folder)
     (folder / "corner.sp").write_text(corner.preamble())
     (folder / "stimulus.sp").write_text(stimulus(corner.vdd))
-    log = folder / "vref.log"
-    with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", str(DECK)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    spice.check_log(log.read_text(errors="replace"), code, log)
+    spice.run_deck(DECK, folder, "vref")
     return vref.read_waves(folder / "vref.txt")
 
 

@@ -6,6 +6,7 @@ import numpy as np
 
 from . import kit, spice
 from .edges import crossings, transition_times
+from .pwl import TANH_20_80, Waveform
 
 UI = 125e-12
 NIBBLE = 4 * UI
@@ -15,8 +16,6 @@ DRIVER = "INVx1_ASAP7_75t_R"
 CLOCK_CELLS = ("INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R")
 CELLS = [FLOP, DRIVER, *CLOCK_CELLS]
 
-# 20 to 80 % time of 0.5 * (1 + tanh(t / tau)) over tau
-SHAPE = 2 * math.atanh(0.6)
 
 FLOP_CYCLES = 6
 FLOP_STEP = 1e-12
@@ -28,40 +27,26 @@ class LaunchError(ValueError):
     pass
 
 
-def tanh_terms(edges, initial, rise):
-    """Terms of a sum of tanh edges, each (centre, level), starting from initial."""
+def smooth_wave(edges, initial, rise):
+    """The levels stepping through (centre, level) edges, each with a 20 to 80 % time of rise."""
     if rise <= 0:
         raise LaunchError("edge time must be positive")
-    level, terms = float(initial), []
-    for centre, target in sorted(edges, key=lambda edge: edge[0]):
-        if target != level:
-            terms.append((float(centre), float(target) - level))
-            level = float(target)
-    return terms
+    wave = Waveform(float(initial))
+    for centre, level in sorted(edges, key=lambda edge: edge[0]):
+        wave.edge(float(centre), rise / 0.6, float(level))
+    return wave
 
 
 def smooth_value(time, edges, initial, rise):
     """The value that smooth_source gives, evaluated here."""
-    time = np.asarray(time, dtype=float)
-    value = np.full_like(time, float(initial))
-    for centre, step in tanh_terms(edges, initial, rise):
-        value += 0.5 * step * (1 + np.tanh(SHAPE * (time - centre) / rise))
-    return value
+    return smooth_wave(edges, initial, rise).smooth_at(time)
 
 
 def smooth_source(name, plus, edges, initial, rise=EDGE, minus="0"):
     """A B source stepping through (centre, level) edges with tanh shapes of 20 to 80 % time rise.
 
     The value is smooth everywhere, so the source sets no breakpoint."""
-    terms = tanh_terms(edges, initial, rise)
-    scale = SHAPE / rise
-    parts = [f"{initial:.6g}"] + [f"{0.5 * step:+.6g}*(1+tanh({scale:.6g}*(time-{centre:.6g})))"
-                                   for centre, step in terms]
-    lines = [f"B{name} {plus} {minus} v={{{parts[0]}"]
-    for k in range(1, len(parts), 4):
-        lines.append("+ " + "".join(parts[k:k + 4]))
-    lines[-1] += "}"
-    return "\n".join(lines)
+    return smooth_wave(edges, initial, rise).smooth_source(f"B{name}", plus, minus)
 
 
 def clock_source(name, plus, high, period, first_rise, rise=EDGE, minus="0"):
@@ -69,7 +54,7 @@ def clock_source(name, plus, high, period, first_rise, rise=EDGE, minus="0"):
 
     The scale puts the 20 to 80 % time at rise, and dividing by tanh of the scale
     makes the extremes exactly 0 and high."""
-    scale = SHAPE * period / (2 * math.pi * rise)
+    scale = TANH_20_80 * period / (2 * math.pi * rise)
     return (f"B{name} {plus} {minus} v={{{high / 2:.6g}*(1+tanh({scale:.6g}*sin({2 * math.pi / period:.6g}"
             f"*(time-{first_rise:.6g})))/{math.tanh(scale):.9g})}}")
 

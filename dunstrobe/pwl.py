@@ -70,11 +70,11 @@ class Waveform:
         """The same levels as a B source of tanh edges with the ramps' 20 to 80 % times.
 
         A PWL corner is a breakpoint that cuts ngspice's step, a tanh edge is not.
-        Each ramp must start at least one ramp duration after time 0, or the source
-        starts part way up its first edge."""
+        An edge centred so near time 0 that the source would start more than 1 %
+        of the way up it is refused."""
         terms = [f"{self.values[0]:.6g}"]
         for centre, rise, step in self.edges():
-            if centre < 1.5 * rise / 0.6:
+            if centre * TANH_20_80 / rise < np.arctanh(0.98):
                 raise ValueError(f"edge at {centre:.4g} s is too close to time 0 for a smooth source")
             terms.append(f"{0.5 * step:.6g}*(1+tanh((time-{centre:.6g})*{TANH_20_80 / rise:.6g}))")
         lines = [f"B{name[1:] if name[0] in 'vVbB' else name} {plus} {minus} v="]
