@@ -257,13 +257,17 @@ def read_timing(time, waves, start, bits, gate, pole_hz, vdd):
     for k, phase in enumerate(phases):
         for edge in _crossings(time, phase, vdd / 2, 1):
             before = np.flatnonzero(line_out < edge)
-            if before.size and edge - line_out[before[-1]] < UI:
+            if before.size and before[-1] >= nearest and edge - line_out[before[-1]] < UI:
                 delays[k].append(edge - crossings[before[-1]])
                 used.append(int(before[-1]))
                 if before[-1] == nearest:
                     figures["first_bit_phase"] = k
-    if sorted(used) != list(range(min(used, default=0), max(used, default=-1) + 1)):
-        raise ModelError("the phases skip or repeat a strobe crossing")
+    # the preamble's first pulse leaves a line that was static, so its width may be
+    # off by a fifth of a UI; only the burst's own crossings are timed, and each
+    # must make exactly one edge
+    used = sorted(used)
+    if not used or used != list(range(nearest, used[-1] + 1)):
+        raise ModelError("the phases skip or repeat a strobe crossing of the burst")
     if figures["first_bit_phase"] is None:
         raise ModelError("no phase edge follows the strobe crossing of the burst's first bit")
     for k in range(4):

@@ -237,3 +237,10 @@ def test_read_timing_fails_when_a_phase_edge_is_missing():
     time, waves, start, bits, gate = read_waves(drop=5)
     with pytest.raises(ModelError):
         blocks.read_timing(time, waves, start, bits, gate, 4e9, VDD)
+
+
+def test_read_timing_tolerates_a_lost_preamble_edge():
+    time, waves, start, bits, gate = read_waves(drop=0)
+    figures = blocks.read_timing(time, waves, start, bits, gate, 4e9, VDD)
+    assert figures["first_bit_phase"] == 1
+    assert figures["strobe_to_phase"] == pytest.approx([200e-12] * 4, abs=0.5e-12)
