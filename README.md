@@ -23,6 +23,7 @@ Every figure below comes from a simulation in ngspice of the schematic, or from 
 | PRBS7 bit errors, write and read, long profile | 0 | 0 of 256 | 0 of 256 | 0 of 256 | schematic | bench lane |
 | write eye height at the DRAM pad, long channel | 60 mV or more | 108.5 mV | 105.0 mV | 113.6 mV | schematic | bench lane |
 | write eye width at the DRAM pad, long channel | 0.45 UI or more | 0.756 UI | 0.740 UI | 0.753 UI | schematic | bench lane |
+| PRBS7 bit errors and write eye, wires doubled | 0, 60 mV, 0.45 UI | 0 of 256, 108.2 mV, 0.748 UI | 0 of 256, 104.2 mV, 0.737 UI | 0 of 256, 112.7 mV, 0.752 UI | schematic | bench lane --wires 2 |
 | write energy, DQ path plus one eighth of the strobe | 1.2 pJ/bit or less | 0.364 pJ/bit | 0.327 pJ/bit | 0.404 pJ/bit | schematic | bench lane |
 | model against transistors, write eye height and width | 20 % or less | 16.1 %, 4.9 % | 14.2 %, 7.0 % | 16.1 %, 5.2 % | model and schematic | bench lane |
 | read sampling margin, signed (reported) | none | 25.7 ps | 18.6 ps | 23.5 ps | schematic | bench lane |

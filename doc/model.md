@@ -53,7 +53,7 @@ The read path at the controller pad is the DRAM's 40 ohm, 30 ps driver through t
 | sampling edge n | read strobe edge n + strobe_receive_ps + dcdl(rx_delay) + phase((n + first_bit_phase) mod 4) |
 | read data at the slicer | pad voltage delayed by receive_delay_ps through the chain's pole |
 
-rx_div starts on the first rising edge of its clock after its reset is released, so which strobe crossing makes rph0 depends on the sense of the receive path. bench model measures first_bit_phase, the phase that the crossing aligned with a read burst's bit 0 makes, and stops if it is neither 1 nor 2. With 2 the preamble's first (rising) crossing makes rph0 and the model's divider counts from the first gated edge. With 1 the SystemVerilog divider ignores a rising crossing as its first edge and a read can sample at most 1 UI late (see doc/notes/model-divider-first-edge.md).
+rx_div starts on the first rising edge of its clock after its reset is released, so which strobe crossing makes rph0 depends on the sense of the receive path. bench model measures first_bit_phase, the phase that the crossing aligned with a read burst's bit 0 makes, and stops if it is neither 1 nor 2. With 2 the preamble's first (rising) crossing makes rph0 and the model's divider counts from the first gated edge. With 1 the SystemVerilog divider ignores a rising crossing as its first edge and a read can sample at most 1 UI late (see the note "The strobe's first preamble edge makes no phase").
 
 ## Framing for the lane
 
