@@ -22,7 +22,6 @@ LEAD_UI = 16
 FIRST_EDGE = 1e-9
 AGGRESSOR_SEEDS = (0x35, 0x4B)
 SLICER_TRIM_MID = 16
-CONTROL_EDGE = 20e-12
 PHASES = ["v(rph0)", "v(rph1)", "v(rph2)", "v(rph3)"]
 DECISIONS = ["v(q0)", "v(q1)", "v(q2)", "v(q3)"]
 WRITE_SAVED = ["v(dram_dq)", "v(dram_dqs_t)", "v(dram_dqs_c)", "v(strobe_serial)", "v(xdqs_write.delayed)",
