@@ -30,7 +30,7 @@ Every figure below comes from a simulation in ngspice of the schematic, or from 
 | write strobe duty error at the DRAM pad (reported) | none | 2.4 ps | 5.6 ps | 0.2 ps | schematic | bench lane |
 | short-profile write eye, transistors (reported) | none | 202.8 mV, 0.583 UI | 163.5 mV, 0.492 UI | 221.6 mV, 0.617 UI | schematic | bench lane |
 | short-profile energy (stretch) | 0.4 pJ/bit or less | 0.125 pJ/bit | | | schematic | bench lane |
-| lane CPU time per compared bit | 3 s or less | 1.58 s | 1.45 s | 1.62 s | | bench lane |
+| lane CPU time per compared bit | 3 s or less | 1.47 s | 1.33 s | 1.58 s | | bench lane in the sign-off run of a clean clone |
 | short-channel write eye | 150 mV and 0.6 UI or more | 255.0 mV, 0.697 UI | 243.1 mV, 0.692 UI | 265.9 mV, 0.689 UI | model | bench model |
 | model bit errors and bits, both profiles, eight DQs | 0, 100,000 or more | 0 of 280,576 | 0 of 280,576 | 0 of 280,576 | model | bench model |
 | eight-DQ training time (stretch) | 30 us or less | 9.9 us | 9.5 us | 10.5 us | model | bench model |
@@ -41,7 +41,7 @@ Every figure below comes from a simulation in ngspice of the schematic, or from 
 | receive phase error, wires 1 and 2 (reported) | none | 0.65, 0.61 ps | 0.07, 0.28 ps | 0.73, 0.75 ps | schematic | bench divider |
 | logic checks and failures on the model | 1000 or more, 0 | 1431, 1 | | | model | bench logic |
 
-Bench lane, bench model, bench cal, bench dcdl, bench divider and bench logic were run as `python3 bench/NAME.py --corner X [--wires 2] --folder F` in the working tree before landing; the sign-off run of the landing gives the same figures. The lane's codes are those that dunstrobe_ctrl found on the model at the same corner. The model overstates the short-profile write eye against the transistors by 27 % in height at tt and 45 % at ss, so the project's rows that hold the two together fail, and the short rows judged on the model alone carry that doubt. The lane proves no error rate: it compares 256 bits, and ngspice's devices are noiseless in a transient. The model's error count is an estimate with 0.34 to 0.62 mV rms of noise from .noise runs and a stated 1 ps rms of jitter. The mismatch run and the logic's OpenROAD flow are not built.
+Bench lane, bench model, bench cal, bench dcdl, bench divider and bench logic were run as `python3 bench/NAME.py --corner X [--wires 2] --folder F` in the working tree before landing, and the sign-off run of a clean clone gave the same figures. That whole run (`.ci/run`, tests included) took 30.5 minutes on 8 cores and 133 CPU minutes. The lane's codes are those that dunstrobe_ctrl found on the model at the same corner. The model overstates the short-profile write eye against the transistors by 27 % in height at tt and 45 % at ss, so the project's rows that hold the two together fail, and the short rows judged on the model alone carry that doubt. The lane proves no error rate: it compares 256 bits, and ngspice's devices are noiseless in a transient. The model's error count is an estimate with 0.34 to 0.62 mV rms of noise from .noise runs and a stated 1 ps rms of jitter. The mismatch run and the logic's OpenROAD flow are not built.
 
 ## Getting started
 
