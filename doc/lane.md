@@ -38,4 +38,4 @@ In a read, one 20 uA bench reference feeds rx_bias, whose other outputs end in t
 | cpu_seconds_per_bit | CPU time of the write and read decks over the bits compared |
 | cpu_model_minutes | CPU time of bench model and the kit-flop deck |
 
-Results are in the README, with the run that made them. With `--plots FOLDER` the bench draws the transistor write eye into FOLDER, and with `--redraw --folder RUN` it draws it again from the write waveforms of a finished run without simulating.
+Results are in the README, with the run that made them. With `--plots FOLDER` the bench draws the transistor write eye into FOLDER, and with `--redraw --folder RUN` it draws it again from the write waveforms of a finished run without simulating. doc/plots/lane_write_eye_tt.png was drawn that way from the tt run folder of the sign-off run of a clean clone (schematic).
