@@ -1,5 +1,4 @@
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -7,11 +6,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dunstrobe import delay, spice  # noqa: E402
 from dunstrobe.corner import Corner  # noqa: E402
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -36,7 +30,7 @@ def main():
     figures["supply_fine0_ua"] = currents[0] * 1e6
     figures["supply_fine15_ua"] = currents[delay.FINE_CODES - 1] * 1e6
     figures["held_output_peak_mv"] = currents["held_peak"] * 1e3
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = spice.child_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

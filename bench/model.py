@@ -238,25 +238,16 @@ def harness(tables_folder, codes, chain_mv, profile, folder):
     folder = Path(folder).resolve()
     program = folder / "model_harness.vvp"
     sources = [str(path) for path in MODEL_SOURCES + [ROOT / "model" / "harness.sv"]]
-    subprocess.run(["iverilog", "-g2012", "-o", str(program)] + sources, check=True)
-    arguments = ["vvp", "-n", str(program), f"+tables={Path(tables_folder).resolve()}", f"+tx_delay={codes.tx_delay}",
+    arguments = [f"+tables={Path(tables_folder).resolve()}", f"+tx_delay={codes.tx_delay}",
                  f"+rx_delay={codes.rx_delay}", f"+dram_vref={codes.dram_vref}",
                  f"+write_offset={codes.write_offset}", f"+pu_code={codes.pu_code}", f"+pd_code={codes.pd_code}"]
     arguments += [f"+vref_read_{dq}={code}" for dq, code in enumerate(codes.vref_read)]
     arguments += [f"+offset_mv_{dq}={value:.3f}" for dq, value in enumerate(chain_mv)]
     if profile == "short":
         arguments.append("+channel=short")
-    run = subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
-    (folder / f"model_harness_{profile}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise model.ModelError(f"model harness on the {profile} profile stopped: {run.stderr.strip()[-200:]}")
-    found = {}
-    for name in ("harness_errors", "harness_bits", "harness_pu_code", "harness_pd_code", "harness_time_ns"):
-        hits = [line.split("=")[1] for line in run.stdout.splitlines() if line.startswith(name + " =")]
-        if len(hits) != 1:
-            raise model.ModelError(f"model harness printed no single {name}")
-        found[name] = float(hits[0])
-    return found
+    names = ("harness_errors", "harness_bits", "harness_pu_code", "harness_pd_code", "harness_time_ns")
+    return icarus(program, sources, arguments, folder / f"model_harness_{profile}.log", names,
+                  f"model harness on the {profile} profile")
 
 
 def logic(tables_folder, profile, folder):
@@ -267,20 +258,25 @@ def logic(tables_folder, profile, folder):
     package = ROOT / "rtl" / "dunstrobe_map.sv"
     rtl = [package] + sorted(path for path in (ROOT / "rtl").glob("*.sv") if path != package)
     sources = [str(path) for path in rtl + MODEL_SOURCES + [ROOT / "model" / "ctrl_harness.sv"]]
-    subprocess.run(["iverilog", "-g2012", "-o", str(program)] + sources, check=True)
-    arguments = ["vvp", "-n", str(program), f"+tables={Path(tables_folder).resolve()}",
-                 f"+profile={1 if profile == 'short' else 0}"]
+    arguments = [f"+tables={Path(tables_folder).resolve()}", f"+profile={1 if profile == 'short' else 0}"]
     if profile == "short":
         arguments.append("+channel=short")
-    run = subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
-    (folder / f"ctrl_harness_{profile}.log").write_text(run.stdout + run.stderr)
+    return icarus(program, sources, arguments, folder / f"ctrl_harness_{profile}.log", LOGIC_FIGURES,
+                  f"logic on the {profile} profile")
+
+
+def icarus(program, sources, arguments, log, names, what):
+    """Compile sources, run them with plusargs, and return the named figures, each printed once."""
+    subprocess.run(["iverilog", "-g2012", "-o", str(program)] + sources, check=True)
+    run = subprocess.run(["vvp", "-n", str(program)] + arguments, capture_output=True, text=True, cwd=log.parent)
+    log.write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise model.ModelError(f"logic on the {profile} profile stopped: {run.stderr.strip()[-200:]}")
+        raise model.ModelError(f"{what} stopped: {run.stderr.strip()[-200:]}")
     found = {}
-    for name in LOGIC_FIGURES:
+    for name in names:
         hits = [line.split("=")[1] for line in run.stdout.splitlines() if line.startswith(name + " =")]
         if len(hits) != 1:
-            raise model.ModelError(f"logic bench printed no single {name}")
+            raise model.ModelError(f"{what} printed no single {name}")
         found[name] = float(hits[0])
     return found
 

@@ -1,5 +1,4 @@
 import argparse
-import resource
 import sys
 import time
 from pathlib import Path
@@ -72,11 +71,6 @@ def figures(corner, time, vref_wave, pad):
     return found
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -89,7 +83,7 @@ def main():
         found = figures(corner, *simulate(corner, corner.folder / "vref"))
     except (spice.SimulationError, ValueError) as error:
         sys.exit(f"bench vref: {error}")
-    found["cpu_s"] = time.process_time() - began + child_cpu()
+    found["cpu_s"] = time.process_time() - began + spice.child_cpu()
     for name, value in found.items():
         print(f"vref.{name} = {value:.3f}" if name != "cpu_s" else f"vref.{name} = {value:.0f}")
 

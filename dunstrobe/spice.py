@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -28,6 +29,12 @@ def spiceinit(folder):
     osdi = pdk_root() / OSDI
     Path(folder, ".spiceinit").write_text(
         "set num_threads=1\nset ngbehavior=hsa\nosdi " + str(osdi) + "\n")
+
+
+def child_cpu():
+    """User and system CPU seconds of every finished child process, ngspice runs included."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run(deck, folder, name="run"):
