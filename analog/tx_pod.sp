@@ -20,9 +20,9 @@ Nmp_up up up_b VDD VDD pmos_rvt l=20n nfin=52 asej={52*fin_area} adej={52*fin_ar
 Nmn_up up up_b VSS VSS nmos_rvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ fans out to six code gates
 
 * pull-down request
-Nmp_down_data down data down_high VDD pmos_rvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 20 fins against 24 in the pull-up request balance the pad duty
+Nmp_down_data down data down_high VDD pmos_rvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} $ a PMOS stack on the falling edge, 32 fins bring the unterminated fall level with the rise
 Nmp_down_enable down en down_high VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static
-Nmp_down_drive down_high en_b VDD VDD pmos_rvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ static, on while driving, in series with the data edge
+Nmp_down_drive down_high en_b VDD VDD pmos_rvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} $ static, on while driving, sized with its stack partner
 Nmp_down_termination down_high odt_b VDD VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static
 Nmn_down_data down data down_stack VSS nmos_rvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ pull-down release edge
 Nmn_down_enable down_stack en VSS VSS nmos_rvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ static, sized with its stack partner
@@ -82,8 +82,8 @@ Rleg_up5 leg_up5 pad {41.5625*rscale}
 * pull-down bit 0
 Nmp_code_down0_invert code_down0 pd0 VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static
 Nmn_code_down0_invert code_down0 pd0 VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static
-Nmp_code_down0 stack_down0 code_down0 VDD VDD pmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ static, sized with its stack partner
-Nmp_gate_down0 gate_down0 down_b stack_down0 VDD pmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ leg turn-on edge, 1 unit
+Nmp_code_down0 stack_down0 code_down0 VDD VDD pmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ static, sized with its stack partner
+Nmp_gate_down0 gate_down0 down_b stack_down0 VDD pmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ leg turn-on edge, 1 unit, 6 fins a unit for the NMOS leg's slower turn-on
 Nmn_gate_down0 gate_down0 down_b VSS VSS nmos_rvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ leg release, 1 unit
 Nmn_code_down0 gate_down0 code_down0 VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static, holds the leg off
 Nmn_leg_down0 leg_down0 gate_down0 VSS VSS nmos_rvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ 1 unit legs of 12 fins, 60 ohm near code 32 at tt
@@ -92,8 +92,8 @@ Rleg_down0 leg_down0 pad {1360*rscale}
 * pull-down bit 1
 Nmp_code_down1_invert code_down1 pd1 VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static
 Nmn_code_down1_invert code_down1 pd1 VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static
-Nmp_code_down1 stack_down1 code_down1 VDD VDD pmos_rvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ static, sized with its stack partner
-Nmp_gate_down1 gate_down1 down_b stack_down1 VDD pmos_rvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ leg turn-on edge, 2 unit
+Nmp_code_down1 stack_down1 code_down1 VDD VDD pmos_rvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ static, sized with its stack partner
+Nmp_gate_down1 gate_down1 down_b stack_down1 VDD pmos_rvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ leg turn-on edge, 2 unit, 6 fins a unit for the NMOS leg's slower turn-on
 Nmn_gate_down1 gate_down1 down_b VSS VSS nmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ leg release, 2 unit
 Nmn_code_down1 gate_down1 code_down1 VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static, holds the leg off
 Nmn_leg_down1 leg_down1 gate_down1 VSS VSS nmos_rvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ 2 unit legs of 12 fins, 60 ohm near code 32 at tt
@@ -102,8 +102,8 @@ Rleg_down1 leg_down1 pad {680*rscale}
 * pull-down bit 2
 Nmp_code_down2_invert code_down2 pd2 VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static
 Nmn_code_down2_invert code_down2 pd2 VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static
-Nmp_code_down2 stack_down2 code_down2 VDD VDD pmos_rvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ static, sized with its stack partner
-Nmp_gate_down2 gate_down2 down_b stack_down2 VDD pmos_rvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ leg turn-on edge, 4 unit
+Nmp_code_down2 stack_down2 code_down2 VDD VDD pmos_rvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ static, sized with its stack partner
+Nmp_gate_down2 gate_down2 down_b stack_down2 VDD pmos_rvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ leg turn-on edge, 4 unit, 6 fins a unit for the NMOS leg's slower turn-on
 Nmn_gate_down2 gate_down2 down_b VSS VSS nmos_rvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ leg release, 4 unit
 Nmn_code_down2 gate_down2 code_down2 VSS VSS nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static, holds the leg off
 Nmn_leg_down2 leg_down2 gate_down2 VSS VSS nmos_rvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter} $ 4 unit legs of 12 fins, 60 ohm near code 32 at tt
@@ -112,8 +112,8 @@ Rleg_down2 leg_down2 pad {340*rscale}
 * pull-down bit 3
 Nmp_code_down3_invert code_down3 pd3 VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static
 Nmn_code_down3_invert code_down3 pd3 VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static
-Nmp_code_down3 stack_down3 code_down3 VDD VDD pmos_rvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} $ static, sized with its stack partner
-Nmp_gate_down3 gate_down3 down_b stack_down3 VDD pmos_rvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} $ leg turn-on edge, 8 unit
+Nmp_code_down3 stack_down3 code_down3 VDD VDD pmos_rvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter} $ static, sized with its stack partner
+Nmp_gate_down3 gate_down3 down_b stack_down3 VDD pmos_rvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter} $ leg turn-on edge, 8 unit, 6 fins a unit for the NMOS leg's slower turn-on
 Nmn_gate_down3 gate_down3 down_b VSS VSS nmos_rvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ leg release, 8 unit
 Nmn_code_down3 gate_down3 code_down3 VSS VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ static, holds the leg off
 Nmn_leg_down3 leg_down3 gate_down3 VSS VSS nmos_rvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter} $ 8 unit legs of 12 fins, 60 ohm near code 32 at tt
@@ -122,8 +122,8 @@ Rleg_down3 leg_down3 pad {170*rscale}
 * pull-down bit 4
 Nmp_code_down4_invert code_down4 pd4 VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static
 Nmn_code_down4_invert code_down4 pd4 VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static
-Nmp_code_down4 stack_down4 code_down4 VDD VDD pmos_rvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter} $ static, sized with its stack partner
-Nmp_gate_down4 gate_down4 down_b stack_down4 VDD pmos_rvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter} $ leg turn-on edge, 16 unit
+Nmp_code_down4 stack_down4 code_down4 VDD VDD pmos_rvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter} $ static, sized with its stack partner
+Nmp_gate_down4 gate_down4 down_b stack_down4 VDD pmos_rvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter} $ leg turn-on edge, 16 unit, 6 fins a unit for the NMOS leg's slower turn-on
 Nmn_gate_down4 gate_down4 down_b VSS VSS nmos_rvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter} $ leg release, 16 unit
 Nmn_code_down4 gate_down4 code_down4 VSS VSS nmos_rvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ static, holds the leg off
 Nmn_leg_down4 leg_down4 gate_down4 VSS VSS nmos_rvt l=20n nfin=192 asej={192*fin_area} adej={192*fin_area} psej={192*fin_perimeter} pdej={192*fin_perimeter} $ 16 unit legs of 12 fins, 60 ohm near code 32 at tt
@@ -132,8 +132,8 @@ Rleg_down4 leg_down4 pad {85*rscale}
 * pull-down bit 5
 Nmp_code_down5_invert code_down5 pd5 VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static
 Nmn_code_down5_invert code_down5 pd5 VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static
-Nmp_code_down5 stack_down5 code_down5 VDD VDD pmos_rvt l=20n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} $ static, sized with its stack partner
-Nmp_gate_down5 gate_down5 down_b stack_down5 VDD pmos_rvt l=20n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} $ leg turn-on edge, 32 unit
+Nmp_code_down5 stack_down5 code_down5 VDD VDD pmos_rvt l=20n nfin=192 asej={192*fin_area} adej={192*fin_area} psej={192*fin_perimeter} pdej={192*fin_perimeter} $ static, sized with its stack partner
+Nmp_gate_down5 gate_down5 down_b stack_down5 VDD pmos_rvt l=20n nfin=192 asej={192*fin_area} adej={192*fin_area} psej={192*fin_perimeter} pdej={192*fin_perimeter} $ leg turn-on edge, 32 unit, 6 fins a unit for the NMOS leg's slower turn-on
 Nmn_gate_down5 gate_down5 down_b VSS VSS nmos_rvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter} $ leg release, 32 unit
 Nmn_code_down5 gate_down5 code_down5 VSS VSS nmos_rvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ static, holds the leg off
 Nmn_leg_down5 leg_down5 gate_down5 VSS VSS nmos_rvt l=20n nfin=384 asej={384*fin_area} adej={384*fin_area} psej={384*fin_perimeter} pdej={384*fin_perimeter} $ 32 unit legs of 12 fins, 60 ohm near code 32 at tt

@@ -132,6 +132,10 @@ def measure(corner, folder):
     rows = np.column_stack([volts, pullup.T, pulldown.T])
     (tables / "driver_iv.txt").write_text(heading + "\n".join(" ".join(f"{v:.6g}" for v in row)
                                                             for row in rows) + "\n")
+    pad = spice.measures((folder / "model_driver.log").read_text(), ["pad_off_farad", "pad_selected_farad"])
+    (tables / "driver_pad.txt").write_text(generated(corner) + "\n# code femtofarad\n"
+                                           f"0 {pad['pad_off_farad'] * 1e15:.4f}\n"
+                                           f"{model.CODES - 1} {pad['pad_selected_farad'] * 1e15:.4f}\n")
 
     partial = model.Tables({"vdd": vdd}, volts, pullup, pulldown, None, None, None, {}, {})
     calibration = model.calibrate(partial)

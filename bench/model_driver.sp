@@ -2,7 +2,7 @@
 .include corner.spice
 
 Vsupply vdd 0 {vdd}
-Vpad pad 0 0
+Vpad pad 0 dc 0 ac 1
 
 * controls
 Vselect_din select_din 0 1
@@ -94,6 +94,28 @@ wrdata pulldown5.data i(vpad)
 alter vselect_pd5 dc = 0
 dc vpad -0.2 0.95 0.005
 wrdata idle.data i(vpad)
+
+* the driver's capacitance at the pad at mid swing, every leg off and then every leg selected
+let half = @vsupply[dc] / 2
+alter vpad dc = $&half
+ac lin 1 2e9 2e9
+let pad_off_farad = -imag(i(vpad)) / (2 * pi * frequency)
+print pad_off_farad
+alter vselect_pu0 dc = 1
+alter vselect_pu1 dc = 1
+alter vselect_pu2 dc = 1
+alter vselect_pu3 dc = 1
+alter vselect_pu4 dc = 1
+alter vselect_pu5 dc = 1
+alter vselect_pd0 dc = 1
+alter vselect_pd1 dc = 1
+alter vselect_pd2 dc = 1
+alter vselect_pd3 dc = 1
+alter vselect_pd4 dc = 1
+alter vselect_pd5 dc = 1
+ac lin 1 2e9 2e9
+let pad_selected_farad = -imag(i(vpad)) / (2 * pi * frequency)
+print pad_selected_farad
 echo dunstrobe_run_complete
 .endc
 .end

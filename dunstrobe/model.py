@@ -50,6 +50,7 @@ class Tables:
     long: dict
     short: dict
     table_ohm: dict = field(default_factory=lambda: {"long": 60.0, "short": 120.0})
+    driver_farad: tuple = (0.0, 0.0)
 
     @property
     def vdd(self):
@@ -125,8 +126,12 @@ def load(folder):
     dcdl = read_table(folder / "dcdl.txt", 2, DELAY_CODES)
     vref = read_table(folder / "vref_dac.txt", 2, CODES)
     cal = read_table(folder / "cal_dac.txt", 2, CODES)
+    pad = read_table(folder / "driver_pad.txt", 2, 2)
+    if list(pad[:, 0]) != [0, CODES - 1] or np.any(pad[:, 1] <= 0):
+        raise ModelError("driver_pad.txt: needs positive capacitance at codes 0 and 63")
     return Tables(figures, driver[:, 0], driver[:, 1:1 + LEGS].T, driver[:, 1 + LEGS:].T,
-                  dcdl[:, 1] * 1e-12, vref[:, 1], cal[:, 1], steps["long"], steps["short"], table_ohm)
+                  dcdl[:, 1] * 1e-12, vref[:, 1], cal[:, 1], steps["long"], steps["short"], table_ohm,
+                  (pad[0, 1] * 1e-15, pad[1, 1] * 1e-15))
 
 
 # driver
@@ -142,6 +147,15 @@ def driver_current(tables, side, code, volts):
     legs = tables.pullup if side == "pullup" else tables.pulldown
     table = bits(code) @ legs
     return np.interp(volts, tables.pad_volts, table)
+
+
+def driver_capacitance(tables, code):
+    """The driver's own capacitance at the pad, straight between every leg off and every leg selected.
+
+    A selected leg's channel hides part of its drain behind the leg resistor,
+    and the deck's codes 0, 20, 40 and 63 lie within 0.3 fF of that line at ss."""
+    off, selected = tables.driver_farad
+    return off + (selected - off) * code / (CODES - 1)
 
 
 def impedance(tables, side, code):
@@ -302,7 +316,8 @@ class Lane:
         live = np.flatnonzero(np.abs(current) > 1e-4 * np.abs(current).max())
         taps = int(live[-1]) + 1 if live.size else 1
         kernel = current[1:taps][::-1]
-        conductance = PAD / STEP + current[0]
+        pad = PAD + driver_capacitance(tables, (codes.pu_code + codes.pd_code) / 2)
+        conductance = pad / STEP + current[0]
         near = np.zeros(grid.size)
         change = np.zeros(grid.size)
         for n in range(1, grid.size):

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import shutil
 from pathlib import Path
@@ -107,6 +108,38 @@ def test_pad_integration_charges_the_pad_through_the_driver():
     far = lane.integrated(stream, times)
     expected = 0.7 * (1 - np.exp(-(times - 2 * UI) / (100.0 * model.PAD)))
     assert np.allclose(far, expected, atol=0.02)
+
+
+def test_driver_capacitance_runs_straight_between_its_two_codes():
+    tables = dataclasses.replace(linear_tables(), driver_farad=(80e-15, 59e-15))
+    assert model.driver_capacitance(tables, 0) == pytest.approx(80e-15)
+    assert model.driver_capacitance(tables, 63) == pytest.approx(59e-15)
+    assert model.driver_capacitance(tables, 21) == pytest.approx(73e-15)
+
+
+def test_pad_integration_adds_the_driver_capacitance_to_the_pad():
+    """The open line of the test above with 100 fF of driver capacitance: the RC is 100 ohm and 300 fF."""
+    points = 4096
+    steps = {"line_current": np.zeros(points), "line_far": np.concatenate([[0.0], np.ones(points - 1)])}
+    tables = dataclasses.replace(linear_tables(steps=steps), driver_farad=(100e-15, 100e-15))
+    tables.figures["launch_ps"] = 0.0
+    lane = model.Lane(tables, "short", model.Codes(63, 63, 63))
+    times = 2 * UI + np.array([20e-12, 40e-12, 100e-12, 300e-12])
+    far = lane.integrated([0, 0] + [1] * 8, times)
+    expected = 0.7 * (1 - np.exp(-(times - 2 * UI) / (100.0 * (model.PAD + 100e-15))))
+    assert np.allclose(far, expected, atol=0.02)
+    assert far[1] < 0.7 * (1 - np.exp(-40e-12 / (100.0 * model.PAD))) - 0.05
+
+
+def test_loader_fails_without_the_driver_capacitance(tmp_path):
+    folder = tmp_path / "tables"
+    shutil.copytree(TABLES, folder)
+    (folder / "driver_pad.txt").unlink()
+    with pytest.raises(model.ModelError):
+        model.load(folder)
+    shutil.copy(CASES / "model_table_garbled.txt", folder / "driver_pad.txt")
+    with pytest.raises(model.ModelError):
+        model.load(folder)
 
 
 def test_table_reader_fails_on_missing_garbled_or_unnamed_files(tmp_path):
