@@ -136,6 +136,7 @@ module dunstrobe_ctrl
   // calibration and training
   logic train_command_valid, train_vref_write, pattern_load, pattern_advance, train_word_valid;
   logic [1:0] train_command;
+  logic [6:0] pattern_seed;
   logic [8:0] train_tx_delay, train_rx_delay;
   logic [3:0] train_gate_delay, train_read_latency, read_latency;
   logic [DQS-1:0][5:0] train_vref;
@@ -202,6 +203,7 @@ module dunstrobe_ctrl
     .command(train_command),
     .dram_vref_write(train_vref_write),
     .pattern_load,
+    .pattern_seed,
     .pattern_advance,
     .write_valid(train_word_valid),
     .read_valid,
@@ -236,7 +238,7 @@ module dunstrobe_ctrl
   // transmit words
   // The strobe carries 1, 0, 1, 0 in the order of its UIs, so its first crossing opens bit 0.
   // A DQ's write offset sends its bits that many UIs after the strobe's framing.
-  logic transmit, transmit_previous;
+  logic transmit, transmit_previous, transmit_spill, driving;
   logic [DQS-1:0][7:0] transmit_word, transmit_last, offset_word;
   logic [DQS-1:0][1:0] write_offset_now;
 
@@ -272,22 +274,27 @@ module dunstrobe_ctrl
   );
 
   // driver and termination
+  // A write offset moves a DQ's last bits into the word after the last, which the driver must still carry.
   logic [5:0] read_window;
+
+  assign driving = transmit || transmit_previous || (transmit_spill && (|write_offset_now));
 
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
       transmit_previous <= 1'b0;
+      transmit_spill <= 1'b0;
       drive_en <= 1'b0;
       read_window <= 6'd0;
       odt_on <= 1'b0;
     end else begin
       transmit_previous <= transmit;
-      drive_en <= transmit || transmit_previous;
+      transmit_spill <= transmit_previous;
+      drive_en <= driving;
       if (command_valid && command[1])
         read_window <= {2'd0, read_latency} + 6'(GATE_WORDS + 4);
       else if (read_window != 6'd0)
         read_window <= read_window - 6'd1;
-      odt_on <= odt_read && !transmit && !transmit_previous
+      odt_on <= odt_read && !driving
                 && (read_window != 6'd0 || (command_valid && command[1]));
     end
   end
@@ -409,7 +416,7 @@ module dunstrobe_ctrl
       .clk(clk_word),
       .rst_n,
       .load(pattern_load),
-      .seed,
+      .seed(pattern_seed),
       .advance(pattern_advance),
       .word(pattern[d]),
       .check_clear(errors_clear),

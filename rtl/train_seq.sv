@@ -8,7 +8,7 @@ module train_seq
   parameter int WINDOW = 24,
   parameter int WRITE_GAP = 8,
   parameter int CAL_TIMEOUT = 16384,
-  parameter int VREF_BURSTS = 4,
+  parameter int VREF_READS = 2,
   parameter int READ_FLOOR = 10,
   parameter int LINGER = 2
 ) (
@@ -51,6 +51,7 @@ module train_seq
   output logic [1:0]           command,
   output logic                 dram_vref_write,
   output logic                 pattern_load,
+  output logic [6:0]           pattern_seed,
   output logic                 pattern_advance,
   output logic                 write_valid,
   input  logic                 read_valid,
@@ -60,8 +61,9 @@ module train_seq
   typedef enum logic [4:0] {
     IDLE, CAL_START, CAL_WAIT, CAL_STORE,
     GATE_SWEEP, GATE_STORE,
-    READ_SWEEP, READ_LEFT, READ_RIGHT, VREF_UP, VREF_DOWN, READ_STORE,
-    WRITE_SWEEP, WRITE_LEFT, WRITE_RIGHT, WRITE_STORE,
+    READ_SWEEP, READ_LEFT, READ_RIGHT,
+    WRITE_SWEEP, WRITE_LEFT, WRITE_RIGHT,
+    VREF_WORD, VREF_UP, VREF_DOWN, STORE,
     FINISH
   } state_t;
 
@@ -71,9 +73,15 @@ module train_seq
   localparam int TRANSFER_CYCLES = 2 * 16 + 2 + WRITE_GAP + WINDOW + 4;
   localparam int SWEEP_LIMIT = (512 / DELAY_STEP + 2) * TRANSFER_CYCLES;
   localparam int WALK_LIMIT = (512 / DELAY_STEP + 2) * TRANSFER_CYCLES;
-  localparam int VREF_LIMIT = 66 * VREF_BURSTS * TRANSFER_CYCLES;
+  localparam int VREF_LIMIT = 66 * VREF_READS * TRANSFER_CYCLES;
+  localparam int STORE_CYCLES = 2 + 4 * DQS;
+
+  // The PRBS7 burst from this seed, 1011010110111101 in wire order, is the one of the DRAM's 127
+  // whose zero lies highest on the model's long channel (a zero after ten ones of fourteen with a one
+  // after it), and its first one follows the idle bus with a zero after it, the lowest one of all.
+  localparam logic [6:0] VREF_SEED = 7'h2d;
   localparam int GATE_LIMIT = 66 * (TRANSFER_CYCLES + 16);
-  localparam int STORE_LIMIT = 4 * DQS + 8;
+  localparam int STORE_LIMIT = STORE_CYCLES + 8;
 
   state_t state;
   transfer_t transfer;
@@ -88,7 +96,7 @@ module train_seq
       GATE_SWEEP: step_limit = 20'(GATE_LIMIT);
       READ_SWEEP, WRITE_SWEEP: step_limit = 20'(SWEEP_LIMIT);
       READ_LEFT, READ_RIGHT, WRITE_LEFT, WRITE_RIGHT: step_limit = 20'(WALK_LIMIT);
-      VREF_UP, VREF_DOWN: step_limit = 20'(VREF_LIMIT);
+      VREF_WORD, VREF_UP, VREF_DOWN: step_limit = 20'(VREF_LIMIT);
       default: step_limit = 20'(STORE_LIMIT);
     endcase
   end
@@ -98,7 +106,7 @@ module train_seq
   // through every pattern read, the host's included.
   logic [6:0] dram_history;
   logic [15:0] read_expected;
-  logic launch, launch_write;
+  logic launch, launch_write, read_fifo;
   logic [5:0] transfer_count;
   logic [1:0] words_seen;
   logic [2:0] linger;
@@ -143,6 +151,9 @@ module train_seq
               command <= 2'd1;
               pattern_load <= 1'b1;
               transfer <= X_WRITE;
+            end else if (read_fifo) begin
+              command_valid <= 1'b0;
+              transfer <= X_READ;
             end else begin
               command <= 2'd3;
               read_expected <= prbs_after(dram_history);
@@ -215,7 +226,18 @@ module train_seq
   logic signed [3:0] read_slip [DQS];
   logic signed [3:0] slip [DQS];
 
-  assign expected = launch_write ? prbs_burst(seed) : read_expected;
+  logic vref_phase;
+  logic [DQS-1:0] word_pass;
+
+  assign vref_phase = (state == VREF_WORD || state == VREF_UP || state == VREF_DOWN);
+  assign read_fifo = (state == VREF_UP || state == VREF_DOWN);
+  assign pattern_seed = vref_phase ? VREF_SEED : seed;
+  assign expected = vref_phase ? prbs_burst(VREF_SEED) : launch_write ? prbs_burst(seed) : read_expected;
+
+  // the VREF word read back whole at shift 0
+  always_comb
+    for (int d = 0; d < DQS; d++)
+      word_pass[d] = words_seen >= 2'd2 && {second_word[d], first_word[d]} == expected;
 
   always_comb begin
     for (int d = 0; d < DQS; d++) begin
@@ -246,6 +268,8 @@ module train_seq
   logic signed [3:0] best_slip [DQS];
   logic [8:0] left_edge [DQS];
   logic [8:0] right_edge [DQS];
+  logic [8:0] read_left [DQS];
+  logic [8:0] read_right [DQS];
   logic [5:0] vref_low [DQS];
   logic [5:0] vref_high [DQS];
   logic [5:0] vref_start [DQS];
@@ -369,6 +393,8 @@ module train_seq
         read_slip[d] <= 4'sd0;
         left_edge[d] <= 9'd0;
         right_edge[d] <= 9'd0;
+        read_left[d] <= 9'd0;
+        read_right[d] <= 9'd0;
         vref_low[d] <= 6'd0;
         vref_high[d] <= 6'd0;
         vref_start[d] <= 6'd0;
@@ -386,7 +412,7 @@ module train_seq
         case (state)
           CAL_START, CAL_WAIT: fail[FAIL_NULL] <= 1'b1;
           GATE_SWEEP: fail[FAIL_GATE] <= 1'b1;
-          READ_SWEEP, READ_LEFT, READ_RIGHT, VREF_UP, VREF_DOWN, READ_STORE: fail[FAIL_READ] <= 1'b1;
+          READ_SWEEP, READ_LEFT, READ_RIGHT, VREF_WORD, VREF_UP, VREF_DOWN: fail[FAIL_READ] <= 1'b1;
           default: fail[FAIL_WRITE] <= 1'b1;
         endcase
         state <= FINISH;
@@ -561,15 +587,21 @@ module train_seq
                 alive <= '1;
                 if (state == READ_RIGHT) begin
                   rx_delay <= center;
-                  for (int d = 0; d < DQS; d++)
+                  code <= 9'd0;
+                  run_open <= 1'b0;
+                  run_found <= 1'b0;
+                  for (int d = 0; d < DQS; d++) begin
                     read_slip[d] <= best_slip[d];
-                  enter(VREF_UP);
+                    run_slip[d] <= best_slip[d];
+                    read_left[d] <= left_edge[d];
+                    read_right[d] <= right_edge[d];
+                  end
+                  enter(WRITE_SWEEP);
                 end else begin
                   tx_delay <= center;
                   for (int d = 0; d < DQS; d++)
                     write_offset[d] <= 2'(read_slip[d] - best_slip[d]);
-                  store_index <= 6'd0;
-                  enter(WRITE_STORE);
+                  enter(VREF_WORD);
                 end
               end else if (code > 9'(LAST_CODE - DELAY_STEP)) begin
                 stop(state == READ_RIGHT ? FAIL_READ : FAIL_WRITE);
@@ -595,9 +627,24 @@ module train_seq
             end
           end
 
-          // each DQ's VREF edges at the read centre, stepping every live DQ together; a step passes a
-          // DQ only if every one of its VREF_BURSTS bursts does, since one burst's pattern may lack
-          // the worst intersymbol interference
+          // The read VREF is trained last, on the VREF word written into the DRAM's FIFO and read back,
+          // so that every step sees the same bits. Edges found on the DRAM's running pattern depended on
+          // which of its bursts a step happened to read.
+          VREF_WORD: begin
+            if (!in_flight) begin
+              launch <= 1'b1;
+              launch_write <= 1'b1;
+              in_flight <= 1'b1;
+            end else if (transfer == X_DONE) begin
+              in_flight <= 1'b0;
+              if (&word_pass)
+                enter(VREF_UP);
+              else
+                stop(FAIL_READ);
+            end
+          end
+
+          // each DQ's VREF edges at the read centre, stepping every live DQ together from its start
           VREF_UP, VREF_DOWN: begin
             if (!in_flight) begin
               if (step_cycles == 20'd0) begin
@@ -618,7 +665,7 @@ module train_seq
                   for (int d = 0; d < DQS; d++)
                     vref[d] <= 6'(({1'b0, vref_low[d]} + {1'b0, vref_high[d]}) >> 1);
                   store_index <= 6'd0;
-                  enter(READ_STORE);
+                  enter(STORE);
                 end
               end else begin
                 // A read low rests on the termination's ground, READ_FLOOR codes below code 0, so a DQ
@@ -633,21 +680,21 @@ module train_seq
                     if (alive[d])
                       vref[d] <= (state == VREF_UP) ? vref[d] + 6'd1 : vref[d] - 6'd1;
                   step_ok <= alive;
-                  bursts_left <= 3'(VREF_BURSTS - 1);
+                  bursts_left <= 3'(VREF_READS - 1);
                   launch <= 1'b1;
                   launch_write <= 1'b0;
                   in_flight <= 1'b1;
                 end
               end
             end else if (transfer == X_DONE && bursts_left != 3'd0) begin
-              step_ok <= step_ok & lane_pass;
+              step_ok <= step_ok & word_pass;
               bursts_left <= bursts_left - 3'd1;
               launch <= 1'b1;
             end else if (transfer == X_DONE) begin
               in_flight <= 1'b0;
               for (int d = 0; d < DQS; d++)
                 if (alive[d]) begin
-                  if (step_ok[d] && lane_pass[d]) begin
+                  if (step_ok[d] && word_pass[d]) begin
                     if (state == VREF_UP)
                       vref_high[d] <= vref[d];
                     else
@@ -656,32 +703,6 @@ module train_seq
                     alive[d] <= 1'b0;
                   end
                 end
-            end
-          end
-
-          READ_STORE: begin
-            reg_write <= 1'b1;
-            store_index <= store_index + 6'd1;
-            if (store_index == 6'd0) begin
-              reg_address <= RX_DELAY | (profile ? SHORT : 8'd0);
-              reg_data <= {23'd0, center};
-            end else if (int'(store_index) <= DQS) begin
-              reg_address <= (LANE + 8'(store_index - 6'd1)) | (profile ? SHORT : 8'd0);
-              reg_data <= {18'd0, 2'd0, 1'b0, 3'(4'd8 - read_slip[store_index - 6'd1]), 2'd0, vref[store_index - 6'd1]};
-            end else if (int'(store_index) <= 2 * DQS) begin
-              reg_address <= (DELAY_EDGES + 8'(store_index - 6'(DQS + 1))) | (profile ? SHORT : 8'd0);
-              reg_data <= {7'd0, right_edge[store_index - 6'(DQS + 1)], 7'd0, left_edge[store_index - 6'(DQS + 1)]};
-            end else begin
-              reg_address <= (VREF_EDGES + 8'(store_index - 6'(2 * DQS + 1))) | (profile ? SHORT : 8'd0);
-              reg_data <= {18'd0, vref_high[store_index - 6'(2 * DQS + 1)], 2'd0, vref_low[store_index - 6'(2 * DQS + 1)]};
-              if (int'(store_index) == 3 * DQS) begin
-                code <= 9'd0;
-                run_open <= 1'b0;
-                run_found <= 1'b0;
-                for (int d = 0; d < DQS; d++)
-                  run_slip[d] <= read_slip[d];
-                enter(WRITE_SWEEP);
-              end
             end
           end
 
@@ -700,20 +721,30 @@ module train_seq
             end
           end
 
-          WRITE_STORE: begin
+          // every trained code at once, so that a step that fails leaves them all as they were
+          STORE: begin
             reg_write <= 1'b1;
             store_index <= store_index + 6'd1;
             if (store_index == 6'd0) begin
+              reg_address <= RX_DELAY | (profile ? SHORT : 8'd0);
+              reg_data <= {23'd0, rx_delay};
+            end else if (store_index == 6'd1) begin
               reg_address <= TX_DELAY | (profile ? SHORT : 8'd0);
-              reg_data <= {23'd0, center};
-            end else if (int'(store_index) <= DQS) begin
-              reg_address <= (WRITE_EDGES + 8'(store_index - 6'd1)) | (profile ? SHORT : 8'd0);
-              reg_data <= {7'd0, right_edge[store_index - 6'd1], 7'd0, left_edge[store_index - 6'd1]};
+              reg_data <= {23'd0, tx_delay};
+            end else if (int'(store_index) < 2 + DQS) begin
+              reg_address <= (LANE + 8'(store_index - 6'd2)) | (profile ? SHORT : 8'd0);
+              reg_data <= {18'd0, write_offset[store_index - 6'd2], 1'b0,
+                           3'(4'd8 - read_slip[store_index - 6'd2]), 2'd0, vref[store_index - 6'd2]};
+            end else if (int'(store_index) < 2 + 2 * DQS) begin
+              reg_address <= (DELAY_EDGES + 8'(store_index - 6'(2 + DQS))) | (profile ? SHORT : 8'd0);
+              reg_data <= {7'd0, read_right[store_index - 6'(2 + DQS)], 7'd0, read_left[store_index - 6'(2 + DQS)]};
+            end else if (int'(store_index) < 2 + 3 * DQS) begin
+              reg_address <= (VREF_EDGES + 8'(store_index - 6'(2 + 2 * DQS))) | (profile ? SHORT : 8'd0);
+              reg_data <= {18'd0, vref_high[store_index - 6'(2 + 2 * DQS)], 2'd0, vref_low[store_index - 6'(2 + 2 * DQS)]};
             end else begin
-              reg_address <= (LANE + 8'(store_index - 6'(DQS + 1))) | (profile ? SHORT : 8'd0);
-              reg_data <= {18'd0, write_offset[store_index - 6'(DQS + 1)], 1'b0,
-                           3'(4'd8 - read_slip[store_index - 6'(DQS + 1)]), 2'd0, vref[store_index - 6'(DQS + 1)]};
-              if (int'(store_index) == 2 * DQS) begin
+              reg_address <= (WRITE_EDGES + 8'(store_index - 6'(2 + 3 * DQS))) | (profile ? SHORT : 8'd0);
+              reg_data <= {7'd0, right_edge[store_index - 6'(2 + 3 * DQS)], 7'd0, left_edge[store_index - 6'(2 + 3 * DQS)]};
+              if (int'(store_index) == STORE_CYCLES - 1) begin
                 mark_trained <= 1'b1;
                 state <= FINISH;
               end
