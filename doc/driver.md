@@ -27,7 +27,7 @@ The driver has two binary-weighted banks of six bits. A pull-up bit b holds 2^b 
 
 The series resistor carries about 70 % of a unit leg's impedance at tt. It spreads only by rscale (1.15 at ss, 0.85 at ff), so the leg's spread from tt to ss falls from 1.5 for a bare PMOS to 1.28. That places 60 ohm at code 32 at tt while code 63 stays under 40 ohm at ss. The leg conductance ratio from ss to ff, from the code 1 sweep, is 1.59 for the pull-up and 1.51 for the pull-down, so 60 ohm falls at code 25 or 26 at ff with a step under 4 %.
 
-The pre-driver buffers din by two inverters into one request gate for each bank. The pull-up request is a NAND2 of data and en, followed by an inverter that drives six NAND2 gates, one per bit, whose second input is the code bit. The pull-down request is an AOI22 that asks for the pull-down bank when en is high and din is low, or when en is low and odt is high, followed by an inverter that drives six NOR2 gates with the inverted code bit. The per-bit gates are scaled with the bit weight (4 N and 3 P fins a unit leg for the pull-up, 4 P and 3 N for the pull-down). Both paths have the same number of stages, and the AOI22's data PMOS (20 fins against 24) balances the pad duty at the 60 ohm code.
+The pre-driver buffers din by two inverters into one request gate for each bank. The pull-up request is a NAND2 of data and en, followed by an inverter that drives six NAND2 gates, one per bit, whose second input is the code bit. The pull-down request is an AOI22 that asks for the pull-down bank when en is high and din is low, or when en is low and odt is high, followed by an inverter that drives six NOR2 gates with the inverted code bit. The per-bit gates are scaled with the bit weight (4 N and 3 P fins a unit leg for the pull-up, 6 P and 3 N for the pull-down). Both paths have the same number of stages. A falling pad edge turns its legs on through two PMOS stacks, the AOI22's data and drive devices and each NOR2, where a rising edge uses NMOS stacks, so those PMOS are wider (32 fins in the AOI22, 6 a unit leg in the NOR2). With narrower stacks the unterminated short route fell 7 to 8 ps behind its rise at every corner, as the design note "Late falling edge on the short profile" records.
 
 | en | odt | din | pull-up bank | pull-down bank | use |
 |---|---|---|---|---|---|
@@ -91,16 +91,16 @@ The impedance is the large-signal ratio (rail - VDDQ/2) / I with the pad held at
 | mux edge, 20 to 80 % (ps) | 6.5 | 9.1 | 5.1 | 25 or less |
 | mux duty error, strobe (ps) | 0.09 | 1.38 | 0.84 | 3 or less |
 | mux duty error, data (ps) | 0.21 | 1.12 | 1.13 | 3 or less |
-| pad edge, long profile (ps) | 16.9 | 18.5 | 16.8 |  |
-| launch edge, short profile (ps) | 17.0 | 19.7 | 15.8 | 20 or less at ss |
+| pad edge, long profile (ps) | 16.4 | 17.0 | 16.5 |  |
+| launch edge, short profile (ps) | 17.0 | 19.8 | 15.9 | 20 or less at ss |
 | settling edge, short profile (ps) | 168 | 172 | 170 |  |
-| pad duty error, short profile (ps) | 4.27 | 6.11 | 3.26 |  |
-| energy, data path (pJ/bit) | 0.258 | 0.234 | 0.283 |  |
-| energy, strobe mux and both drivers (pJ/UI) | 0.627 | 0.562 | 0.686 |  |
-| write energy, data plus one eighth of strobe (pJ/bit) | 0.337 | 0.304 | 0.369 | 0.39 at tt, limit 1.2 |
-| CPU of the bench's simulations (s) | 104 | 107 | 98 |  |
+| pad duty error, short profile (ps) | 7.37 | 10.23 | 5.71 |  |
+| energy, data path (pJ/bit) | 0.260 | 0.235 | 0.284 |  |
+| energy, strobe mux and both drivers (pJ/UI) | 0.632 | 0.568 | 0.692 |  |
+| write energy, data plus one eighth of strobe (pJ/bit) | 0.339 | 0.306 | 0.371 | 0.39 at tt, limit 1.2 |
+| CPU of the bench's simulations (s) | 100 | 97 | 92 |  |
 
-The crossed corners of the specification's ranges were run once each with wires 1 (`python3 bench/driver.py --corner C --folder F`).
+The crossed corners of the specification's ranges were run once each with wires 1 (`python3 bench/driver.py --corner C --folder F`), with the pre-driver as it was before its falling-edge PMOS were widened. They were not run again after that change, which moves the edges and the energy but no impedance.
 
 | figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
@@ -122,7 +122,7 @@ The crossed corners of the specification's ranges were run once each with wires 
 
 The short-profile launch edge is 19.7 ps at ss, inside the budget of 20 ps by less than half a picosecond, and about 10 ps of it is the pad's 200 fF behind the driver in parallel with the 50 ohm line. The settling edge of the short profile into channel_short is near 170 ps at every corner, because the driver at 120 ohm charges about 0.8 pF of pads and line. No driver can meet 20 ps on that measure, so the budget is read here as the launched edge.
 
-At the 120 ohm code the pad duty error grows to 6.11 ps at ss, with the high pulse the shorter. With fewer legs on, the pull-up PMOS works at a larger drain voltage than at its calibration point while the pull-down NMOS works near zero, so the rising pad edge is the slower. The pre-driver is balanced at the 60 ohm code, where the long profile's binding write eye is measured.
+At the 120 ohm code the pad duty error is 10.23 ps at ss, with the high pulse the shorter. The bench takes it on the strobe pad into 200 fF and 50 ohm, the incident load of the line, at half the launched level, where the pad starts to fall as soon as the pull-up releases. The pre-driver is sized instead for the DRAM pad at mid-swing on both routes, where the lane's data crossings after the change agree with the model's on rising and falling edges alike (the design note "Late falling edge on the short profile"). Before the change the figure was 6.11 ps at ss and the unterminated short route's fall came 7 ps late at the DRAM pad.
 
 At ff 240 ohm falls between codes 6 and 7 of each bank, and the nearest code is within 6.8 % of it.
 

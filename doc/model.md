@@ -11,6 +11,7 @@ Bench model writes its tables into F/model/tables. The typical set, from the tt 
 | file | contents | source |
 |---|---|---|
 | driver_iv.txt | current into the pad of each of the six pull-up and six pull-down legs, pad from -0.2 to 0.95 V in 5 mV steps | bench/model_driver.sp, one DC sweep a leg, the banks' idle leakage taken out |
+| driver_pad.txt | the driver's own capacitance at the pad at mid-swing, with every leg off (code 0) and every leg selected (code 63), fF | bench/model_driver.sp, one AC point at 2 GHz for each |
 | blocks.txt | scalar block figures, `name value` a line | bench/model_launch.sp, bench/model_receive.sp, bench/model_read.sp, bench/model_trim.sp and the stated figures listed under Limitations |
 | dcdl.txt | delay of each of the 512 codes, ps | bench/model_dcdl.sp at six codes |
 | vref_dac.txt, cal_dac.txt | output of each of the 64 codes, V (cal_dac as output less its reference) | bench/model_dac.sp at five codes, straight-line fit |
@@ -39,7 +40,7 @@ The read deck pairs the burst's data edges in order at the DRAM pad, at the cont
 
 The far pad voltage of a write is the settled low level plus the sum over past transitions of the bit change times the amplitude times the step response at the time since the transition. The two aggressors of the long channel add their own coupled step responses with the full supply as amplitude. A transition older than the table holds its last value. The step tables come from the link budget, which solves the three coupled lines by modes (see Step tables for the model in the channel datasheet), with pads, the driver at the impedance measured at the corner, the aggressors' 60 ohm ends and the DRAM termination. The amplitude on the long profile is the settled far-pad high level that the pull-up's I-V table gives into the termination and line resistance, over the settled level of the table's own driver impedance, so the driver's nonlinearity sets the launched level.
 
-On the short profile the line is unterminated and the driver swings rail to rail, across its whole I-V table. There the model integrates the near pad node on a 1 ps grid: the pad capacitance, the driver's pull-up and pull-down currents from the I-V table at the pad voltage (blended over the measured edge), and the line's input current, which is the pad voltage's history convolved with the line's current step response. The far pad is the near pad's history convolved with the line's far-end response. Each step solves the pad voltage by the I-V table's monotonic residual.
+On the short profile the line is unterminated and the driver swings rail to rail, across its whole I-V table. There the model integrates the near pad node on a 1 ps grid: the pad capacitance with the driver's own capacitance at the code (straight between the two measured codes), the driver's pull-up and pull-down currents from the I-V table at the pad voltage (blended over the measured edge), and the line's input current, which is the pad voltage's history convolved with the line's current step response. The far pad is the near pad's history convolved with the line's far-end response. Each step solves the pad voltage by the I-V table's monotonic residual.
 
 The read path at the controller pad is the DRAM's 40 ohm, 30 ps driver through the channel into the 60 ohm ODT (at the impedance of odt_code), with the aggressors' near-end coupling on the long profile. The slicer input is that voltage through the receive chain's pole and delay, times its gain, against the DQ's read VREF, plus the DQ's chain offset and the slicer's offset less its trim.
 
@@ -156,7 +157,7 @@ Block figures and codes of the same runs:
 
 The driver's measured I-V is close to linear because each leg has its series resistor. At ss the short pull-up (code 21) gives 5.05 mA into a grounded pad against 5.75 mA from a linear 115.7 ohm.
 
-The fault tests/faults/tx_pod_half_pulldown_leg.patch halves pull-down bit 4. Calibration on the long profile still lands on bit 5, but the short profile's pull-down (code 16 at tt) is bit 4 alone. bench model at tt on a patched copy of the tree, taken before strobe_read's inverter, which touches only the read path (`python3 bench/model.py --corner tt --folder build/work/model2/fault/tt` run in the copy), printed short_eye_mv = 125.1 and short_eye_ui = 0.432, under the 150 mV and 0.6 UI of the specification, with one training failure. The long eye did not move (128.2 mV, 0.794 UI).
+The fault tests/faults/tx_pod_half_pulldown_leg.patch halves pull-down bit 4. Calibration on the long profile still lands on bit 5, but the short profile's pull-down (code 16 at tt) is bit 4 alone. bench model at tt on a patched copy of the tree at 5ba4d1d (`python3 bench/model.py --corner tt --folder F` run in the copy) printed short_eye_mv = 122.6 and short_eye_ui = 0.432, under the 150 mV and 0.6 UI of the specification, with one training failure and 131 errors in 280,576 bits.
 
 Of the doubled wire loads only tt was run on this model, and ss and ff with wires doubled were not.
 
