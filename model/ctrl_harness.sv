@@ -5,6 +5,7 @@ module ctrl_harness;
 
   localparam int DQS = 8;
   localparam int READS = 64;
+  localparam int WRITES = 16;
 
   logic clk_word = 1'b0;
   logic clk_q = 1'b0;
@@ -89,6 +90,7 @@ module ctrl_harness;
       @(negedge clk_word);
       $display("ctrl_vref_read_%0d = %0d", d, reg_rdata[5:0]);
       $display("ctrl_bit_slip_%0d = %0d", d, reg_rdata[10:8]);
+      $display("ctrl_write_offset_%0d = %0d", d, reg_rdata[13:12]);
     end
 
     // read bursts of the DRAM's own PRBS7 against the logic's checker
@@ -99,6 +101,56 @@ module ctrl_harness;
     end
     show("ctrl_read_errors", ERRORS);
     $display("ctrl_read_bits = %0d", READS * 16 * DQS);
+
+    // host bursts of PRBS7 written into the DRAM's FIFO and read back, a missing word counting all its bits
+    begin
+      logic [6:0] state;
+      logic [DQS-1:0][7:0] sent [2];
+      logic [7:0] got, want;
+      int wrong, words;
+      state = 7'h35;
+      wrong = 0;
+      for (int k = 0; k < WRITES; k++) begin
+        for (int w = 0; w < 2; w++)
+          for (int d = 0; d < DQS; d++) begin
+            for (int i = 0; i < 8; i++) begin
+              want[i] = state[6] ^ state[5];
+              state = {state[5:0], want[i]};
+            end
+            sent[w][d] = want;
+          end
+        put(COMMAND, 32'd1);
+        for (int w = 0; w < 2; w++) begin
+          write_word = sent[w];
+          write_valid = 1'b1;
+          @(negedge clk_word);
+        end
+        write_valid = 1'b0;
+        write_word = '0;
+        repeat (8) @(negedge clk_word);
+        put(COMMAND, 32'd2);
+        words = 0;
+        repeat (30) begin
+          @(negedge clk_word);
+          if (read_valid) begin
+            if (words < 2)
+              for (int d = 0; d < DQS; d++) begin
+                got = read_word[d];
+                want = sent[words][d];
+                for (int i = 0; i < 8; i++)
+                  wrong += (got[i] !== want[i]);
+              end
+            words++;
+          end
+        end
+        if (words < 2)
+          wrong += (2 - words) * 8 * DQS;
+        else if (words > 2)
+          wrong += 8 * DQS;
+      end
+      $display("ctrl_write_errors = %0d", wrong);
+      $display("ctrl_write_bits = %0d", WRITES * 16 * DQS);
+    end
     $finish;
   end
 
