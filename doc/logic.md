@@ -83,7 +83,7 @@ Addresses 0x10 to 0x5F belong to the long profile and the same offsets plus 0x80
 
 ## Transmit and receive
 
-ser8to4 takes a word on each rising edge of clk_word. d1 and d0 launch on the falling edges of clk_q 250 and 750 ps after it (the low and high halves), and d3 and d2 on the rising edges 500 and 1000 ps after it, staged through a falling-edge flop because the edge at 1000 ps meets the next word. The strobe's serialiser is a ninth ser8to4 fed with 0x55 while a word is written, so its edges match the DQ's. A DQ's write offset delays its bits by 0 to 3 UI behind the strobe's framing. drive_en rises with the first word and falls one word after the last.
+ser8to4 takes a word on each rising edge of clk_word. d1 and d0 launch on the falling edges of clk_q 250 and 750 ps after it (the low and high halves), and d3 and d2 on the rising edges 500 and 1000 ps after it, staged through a falling-edge flop because the edge at 1000 ps meets the next word. The strobe's serialiser is a ninth ser8to4 fed with 0x55 while a word is written, so its edges match the DQ's. A DQ's write offset delays its bits by 0 to 3 UI behind the strobe's framing, so its last bits leave in the word after the last one. drive_en rises with the first word and falls one word after the last, or two words after it when any DQ has a write offset (note "Driver released before a late DQ's last bits").
 
 rx_div's first edge after its reset gives rph0. des4to8 takes q1 and q0 on rph3 and q3 and q2 on the next rph1, and ignores the first rph1, which comes before any rph3. Each second nibble completes a word, which leaves des4to8 before the rph1 edge that completes it so that rx_fifo takes it on that edge: the strobe stops with the burst and gives no later edge. A bit-slip of s makes each word start s bits ahead of the nibble pair. des4to8 is held in reset with rx_div, so rx_fifo is written only while the gate is open. rx_fifo is read on every clk_word cycle it is not empty.
 
@@ -93,18 +93,20 @@ The DRAM's own pattern (command 3) is followed in the logic as the DRAM model ke
 
 ## Calibration and training
 
-A train pulse runs the steps below on the selected profile. A step that fails sets its flag, leaves every register that it would have written as it was, and ends the sequence with done. A completed sequence sets the profile's trained bit.
+A train pulse runs the steps below on the selected profile. A step that fails sets its flag, leaves every register that it would have written as it was, and ends the sequence with done. Calibration and the read gate store their codes as they end, and the last three steps store theirs together once the read VREF has passed. A completed sequence sets the profile's trained bit.
 
 1. The DRAM VREF is written from DRAM_VREF.
 2. cal_engine nulls the comparator, searches the pull-up against ZQ and the pull-down against the new pull-up, as described in the calibration datasheet, then nulls every slicer. Each slicer's trim runs its own five-bit search in step with the others, with rx_short and loopback high, two decisions a slicer from each received word (word bit j is slicer j mod 4), votes words a step after eight words for the trim to settle, and ends on the nearer of k and k + 1 by the vote counts. A slicer that ends on code 0 or 31 or sees no flip, or 64 cycles without a word, fails the nulls and no trim is changed. On success the long profile takes the codes as found, the short profile the pull-up and pull-down codes halved with halves rounded up, and both profiles take the long pull-down code as odt_code.
 3. The read gate is swept over read latency and UI from 0 to 126 UI in steps of 2 UI, with one read of the DRAM's pattern at each. A later opening sees fewer strobe edges, so the openings that deliver two words form one run, and the sweep ends at the first opening that fails after it. The last passing opening is taken less 2 UI, which places the gate in the static preamble with at least 125 ps to the first strobe edge. No passing opening, or a last one at 0 or at the end of the sweep, fails.
-4. The receive delay is swept in steps of 4 codes with one pattern read at each. A DQ passes when its 16 bits equal the pattern with bit 0 on rph0. At any later alignment the burst's last bits fall after the strobe's last edge. The widest run of codes over which every DQ passes is kept and its middle becomes rx_delay. Each DQ's edges are then walked out from the middle. A run that touches code 0 or the end of the sweep, or an edge walk that reaches either end, fails.
-5. At that delay each DQ's read VREF is walked up and down from its present code in steps of one code, four pattern reads a step, and set to the middle of its own passing range, which absorbs that DQ's chain offset. A DQ still passing at code 63 fails the step. A DQ still passing at code 0 takes code 0 as its low edge, as the next section explains, and fails the step only when its high edge lies below code 10.
-6. The transmit delay is swept in steps of 4 codes, each code with a write of the written pattern into the DRAM's FIFO and a read of it back. A DQ passes when the read back equals the pattern at the read's alignment or up to 3 bits later, which is a DRAM capture late by as many UI. The widest run at one such lateness for every DQ is kept, its middle becomes tx_delay, each DQ's lateness becomes its write offset, and the edges are walked as in read training.
+4. The receive delay is swept in steps of 4 codes with one pattern read at each, at the read VREF codes that the profile holds. A DQ passes when its 16 bits equal the pattern with bit 0 on rph0. At any later alignment the burst's last bits fall after the strobe's last edge. The widest run of codes over which every DQ passes is kept and its middle becomes rx_delay. Each DQ's edges are then walked out from the middle. A run that touches code 0 or the end of the sweep, or an edge walk that reaches either end, fails.
+5. The transmit delay is swept in steps of 4 codes, each code with a write of the written pattern into the DRAM's FIFO and a read of it back. A DQ passes when the read back equals the pattern at the read's alignment or up to 3 bits later, which is a DRAM capture late by as many UI. The widest run at one such lateness for every DQ is kept, its middle becomes tx_delay, each DQ's lateness becomes its write offset, and the edges are walked as in read training.
+6. The VREF burst, the PRBS7 burst from seed 0x2D (1011010110111101 in wire order), is written into the DRAM's FIFO and read back, and every DQ must return all 16 bits. Each DQ's read VREF is then walked up and down from its present code in steps of one code, two reads of the VREF burst a step, and set to the middle of its own passing range, which absorbs that DQ's chain offset. A DQ still passing at code 63 fails the step. A DQ still passing at code 0 takes code 0 as its low edge, as the next section explains, and fails the step only when its high edge lies below code 10. A failure sets the read flag.
+
+Every VREF step reads the same bits, so a DQ's edges are those of the VREF burst and move with its chain offset as a whole. A walk on the DRAM's running pattern judged each step on other bursts, and a step that missed the worst one moved the edge out (note "Read VREF walked on bursts that missed the worst zero"). Of the 127 bursts that the running pattern gives, the VREF burst has the highest zero on the model's long channel at tt, a zero after ten ones in fourteen bits with a one after it, and its first one, after the idle bus and before a zero, is as low as any. Its eye is therefore the eye of the running pattern on that channel. A trial that logged the slicer input of every bit over 254 reads of the running pattern at the trained receive delay, on the long profile with the tables of each corner in the results, gave the same low and high VREF edges as training at every corner.
 
 A training read ends two cycles after its second word, and waits out a window of 24 cycles plus the read latency only when a word is missing. A third word from a burst would then arrive in the next read and fail it.
 
-Each step has a time-out in clk_word cycles sized from its worst case: 16384 for calibration, 66 bursts for the gate, 130 bursts for a sweep or an edge walk, 264 bursts for a VREF walk, at 70 cycles a burst. Write VREF training is not implemented, so the DRAM's VREF is the value programmed in DRAM_VREF.
+Each step has a time-out in clk_word cycles sized from its worst case: 16384 for calibration, 66 bursts for the gate, 130 bursts for a sweep or an edge walk, 132 reads for a VREF walk, at 70 cycles a burst. Write VREF training is not implemented, so the DRAM's VREF is the value programmed in DRAM_VREF.
 
 ## Read VREF below the DAC's range
 
@@ -121,7 +123,7 @@ Training takes code 0 as the low edge and sets VREF to half the high edge. The t
 | rx_fifo | order and no loss with the writer at, below and above 500 ps, one-bit Gray steps, overflow on the fifth word with the reader stopped | `python3 -m pytest tests/test_rtl_rx_fifo.py` |
 | regs | reset values, both profiles, trims, trained bit, command pulse, addresses past the DQs | `python3 -m pytest tests/test_rtl_regs.py` |
 | cal_engine | the cases of tests/cases/cal_engine.txt, the slicer nulls against eight known offsets, a stuck slicer and no words | `python3 -m pytest tests/test_cal_engine.py tests/test_rtl_cal_slicers.py` |
-| train_seq | dunstrobe_ctrl trained on a timing stand-in with known skews and offsets, with and without a spurious strobe edge, with a silent DRAM, with a calibration that never ends, which must time out, and with one DQ's chain offset at -60, -230 and +300 mV, of which only the first may train (low edge at code 0) | `python3 -m pytest tests/test_rtl_train.py` |
+| train_seq | dunstrobe_ctrl trained on a timing stand-in with known skews and offsets, which trains a write offset of 3 UI, with and without a spurious strobe edge, with a silent DRAM, with a calibration that never ends, which must time out, and with one DQ's chain offset at -60, -230 and +300 mV, of which only the first may train (low edge at code 0) | `python3 -m pytest tests/test_rtl_train.py` |
 | reset | no unknown output for 40 cycles after reset with the analog inputs unknown and rclk still | `python3 -m pytest tests/test_rtl_dunstrobe_ctrl.py` |
 | synthesis | every module through yosys (read_slang, synth) with no latch, warning or error | `python3 -m pytest tests/test_rtl_synthesis.py` |
 
@@ -129,47 +131,51 @@ Bench logic (`python3 bench/logic.py --corner tt --folder F`) closes the loops a
 
 ## Results
 
-Simulation of the RTL in Icarus Verilog 13 around the model. Bench logic runs on the typical tables (model figures from schematic block simulations at tt) and has no process corner of its own. The results below are from the model and tables in which rx_div starts on the read preamble's first strobe edge. The limitations give the results on the tables that measure the divider's first edge. The rows marked ctrl harness come from model/ctrl_harness.sv, which trains the selected profile and then checks 64 reads of the DRAM's pattern. It was run outside bench model with `vvp -n` and +tables, +profile and +channel, on the block tables of an earlier bench model run at each corner and wire load (schematic). Over these runs training of eight DQs takes 9.3 to 10.5 us on the long profile and 10.5 to 11.4 us on the short one, within the architecture's budget of 12 us.
+Simulation of the RTL in Icarus Verilog 13 around the model. Bench logic runs on the committed typical tables (model figures from schematic block simulations at tt, first_bit_phase 2) and has no process corner of its own, with `python3 bench/logic.py --folder F`. The rows marked ctrl harness come from model/ctrl_harness.sv, which trains the selected profile, checks 64 reads of the DRAM's pattern and then writes and reads back 16 host bursts. It was run outside bench model with `vvp -n` and +tables, +profile and +channel, on the tables of the bench model runs given in the model datasheet's results (schematic). Over these runs training of eight DQs takes 8.95 to 9.77 us on the long profile and 9.47 to 10.21 us on the short one, within the architecture's budget of 12 us. Of the doubled wire loads only tt has tables there, so ss and ff with wires doubled were not run.
 
 | figure | long profile | short profile | run |
 |---|---|---|---|
 | checks | 1154 | 277 | bench logic |
 | failed checks | 0 | 0 | bench logic |
-| training time, eight DQs, fifteen votes a step | 9.98 us | 11.01 us | bench logic |
+| training time, eight DQs, fifteen votes a step | 9.33 us | 9.87 us | bench logic |
 | fail flags after training | 0 | 0 | bench logic |
 | pull-up and pull-down codes | 31, 31 | 16, 16 | bench logic |
-| rx_delay, tx_delay | 250, 128 | 260, 146 | bench logic |
+| rx_delay, tx_delay | 170, 116 | 178, 134 | bench logic |
 | gate | 4 words and 6 UI | 4 words and 4 UI | bench logic |
-| read VREF low and high edges, every DQ | | 0 and 35 (low edge at the floor) | bench logic |
-| worst slicer residual after the nulls | 2.64 mV | 2.64 mV | bench logic |
+| read VREF low and high edges, every DQ | 11 and 24 | 0 and 35 (low edge at the floor) | bench logic |
+| read VREF, every DQ | 17 | 17 | bench logic |
+| worst slicer residual after the nulls | 2.87 mV | 2.87 mV | bench logic |
+| read VREF, DQ 0 to 7 at 6d - 20 mV with a spurious strobe edge | 14, 15, 16, 16, 17, 18, 19, 20 | | bench logic |
 | fail flags, DQ 2 at -210 mV from VREF code 2 | | 0x20 | bench logic |
+
+With chain offsets each DQ's VREF lies at most 0.7 codes from its code without offsets plus its offset (7.0 mV a code), against 1.5 codes allowed.
 
 | figure | result | run |
 |---|---|---|
 | unknown outputs after reset | 0 | bench logic |
 | fail flags: ZQ open, 0 ohm, 30 ohm | 0x06 each | bench logic |
 | fail flags: comparator stuck high, low | 0x07 each | bench logic |
-| CPU time of both simulations | 95 s | bench logic |
+| CPU time of both simulations and the reset test | 86.5 s | bench logic |
 | failed checks with the pull-down sense inverted | 1200 of 1431, pull-down flag (0x04) set on both channels | bench logic on a patched copy |
 | null, pull-up and pull-down codes through bench/cal_cosim.sv, slicer nulls off | 40, 31, 31, no fail flag (schematic) | `python3 bench/cal.py --corner tt` |
 
-| tables | long: training, rx_delay, tx_delay | short: training, rx_delay, tx_delay | fail flags | read errors of 8192, each profile | run |
-|---|---|---|---|---|---|
-| tt | 9.98 us, 250, 128 | 11.01 us, 260, 146 | 0, 0 | 0, 0 | ctrl harness |
-| ss | 9.42 us, 172, 78 | 10.55 us, 178, 94 | 0, 0 | 0, 0 | ctrl harness |
-| ff | 10.45 us, 312, 178 | 11.41 us, 328, 202 | 0, 0 | 0, 0 | ctrl harness |
-| tt, wires 2 | 9.83 us, 226, 112 | 10.90 us, 234, 130 | 0, 0 | 0, 0 | ctrl harness |
-| ss, wires 2 | 9.26 us, 154, 66 | 10.49 us, 156, 260 | 0, 0 | 0, 0 | ctrl harness |
-| ff, wires 2 | 10.41 us, 290, 162 | 11.33 us, 302, 186 | 0, 0 | 0, 0 | ctrl harness |
-| ss_cold | 9.73 us, 186, 306 | 10.80 us, 194, 104 | 0, 0 | 0, 0 | ctrl harness |
-| ff_hot_low | 10.01 us, 256, 138 | 11.11 us, 264, 156 | 0, 0 | 0, 0 | ctrl harness |
-| ss_passives_low | 9.44 us, 174, 78 | 10.57 us, 178, 94 | 0, 0 | 0, 0 | ctrl harness |
-| ff_passives_high | 10.50 us, 314, 178 | 11.31 us, 330, 202 | 0, 0 | 0, 0 | ctrl harness |
+| tables | long: training, rx_delay, tx_delay, write offset | short: training, rx_delay, tx_delay, write offset | fail flags | read errors of 8192, each profile | write errors of 2048, each profile | run |
+|---|---|---|---|---|---|---|
+| tt | 9.33 us, 170, 116, 1 | 9.87 us, 178, 134, 1 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
+| ss | 9.00 us, 80, 66, 1 | 9.47 us, 84, 82, 1 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
+| ff | 9.77 us, 254, 166, 1 | 10.21 us, 274, 192, 1 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
+| tt, wires 2 | 9.27 us, 134, 100, 1 | 9.76 us, 148, 118, 1 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
+| ss_cold | 9.22 us, 94, 294, 3 | 9.68 us, 102, 92, 1 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
+| ff_hot_low | 9.42 us, 184, 126, 1 | 9.98 us, 196, 146, 1 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
+| ss_passives_low | 8.95 us, 80, 66, 1 | 9.49 us, 86, 82, 1 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
+| ff_passives_high | 9.74 us, 252, 340, 2 | 10.20 us, 268, 192, 1 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
+
+Every DQ took the same write offset in each run. The read VREF was 17 on every DQ in each run but three. On ff tables the short profile took 18, on ss_passives_low the long profile 16, and on ff_passives_high the short profile 17 or 18 by DQ, as each DQ's slicer residuals move its edges.
 
 ## Limitations
 
-Bench model now measures that the strobe crossing of a read's first bit makes rph1 (first_bit_phase 1 in the typical tables), because the receive path from the strobe pads to rx_div inverts. The model then starts rx_div on the preamble's second edge, des4to8 receives 12 decisions a burst, and read-gate training fails (FAIL 0x10) on both profiles. On these tables bench logic reports 990 failed checks of 1431. A copy of the same tables with first_bit_phase set to 2, which a strobe pair swapped at rx_preamp's input would give, passes all 1431 checks of bench logic (`python3 bench/logic.py --corner tt --tables F`, 98 s CPU). On that copy the ctrl harness trains both profiles with no fail flag and 0 read errors of 8192 (long 9.98 us, rx_delay 172, tx_delay 116, short 11.02 us, rx_delay 186, tx_delay 134). No rclk edge follows the burst's last bits. The logic could take them only from slicer decisions held after the strobe stops, and the short channel's read eye would then begin at receive code 0, so the fix belongs to the strobe's receive path (note on the divider's first edge).
+Read training keeps a bit-slip of 0 on every DQ. A read burst's 18 strobe edges fill exactly four nibbles from its first preamble edge, so a DQ at any other word alignment loses bits at one end of the burst and fails the read step. A DQ s UI late needs a third nibble pair, eight strobe edges after the burst, with the gate open for them and its words taken one word later than the other DQs'. A DQ s UI early needs s more toggling preamble edges with the gate opened ahead of them. The DRAM model gives neither, so no bench case has an alignment other than 0 (note "Read word alignment other than 0 loses bits of a burst").
 
-Read training keeps a bit-slip of 0 on every DQ. A read burst's 18 strobe edges fill exactly four nibbles from its first preamble edge, so a DQ at any other word alignment loses bits at one end of the burst and fails the read step. No bench case has an alignment other than 0, because the DRAM model has no skew between a DQ and the strobe and no strobe edges beyond the burst.
+The VREF burst was chosen as the worst of the running pattern's 127 bursts on the model's long channel at tt, and gives the running pattern's VREF edges at every corner run. A channel whose worst zero follows the pattern's longest run of ones rather than a dense run with a one after it would have another worst burst, and the trained VREF would then centre an eye a little wider at its low edge than that of the running pattern.
 
 The bench trains with fifteen votes a step on a noiseless model, so the votes' effect on noisy decisions is not exercised. Write VREF is not trained. The gate has a resolution of 2 UI, the delay sweeps of 4 codes. Bench logic runs the typical tables only, and the corners' tables were run through the ctrl harness alone.
