@@ -11,7 +11,9 @@ from dunstrobe.launch import UI  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "strobe.sp"
 CODES = (0, 143, 271)
-DRIVER_CODES = {"tt": (32, 32), "ss": (41, 39), "ff": (25, 26)}
+DRIVER_CODES = {"long": {"tt": (32, 32), "ss": (41, 39), "ff": (25, 26)},
+                "short": {"tt": (16, 16), "ss": (20, 20), "ff": (13, 13)}}
+CHANNELS = {"long": "channel_strobe", "short": "channel_short"}
 FIRST_EDGE = 250e-12
 LEAD_UI = 4
 BURST_UI = 32
@@ -47,7 +49,7 @@ def stimulus(corner, timing, code, driver_codes):
              "Xenable 0 vdd_clock enable_source en INVx2_ASAP7_75t_R",
              "Cwire_en en 0 {cwire*wires}",
              levels("pu", pu, 6), levels("pd", pd, 6), levels("tc", code >> 4, 5), levels("tf", code & 15, 4),
-             "Vdram_term dram_term 0 1", "Vdram_drive dram_drive 0 0",
+             "Vdram_drive dram_drive 0 0",
              "Vdram_dq_level dram_dq_level 0 0", "Vdram_dqs_t_level dram_dqs_t_level 0 0",
              "Vdram_dqs_c_level dram_dqs_c_level 0 0",
              launch.phase_clocks(vdd, FIRST_EDGE, supply="vdd_clock"),
@@ -56,13 +58,21 @@ def stimulus(corner, timing, code, driver_codes):
     return "\n".join(lines) + "\n"
 
 
-def simulate(corner, timing, code, driver_codes, folder):
+def profile_lines(profile):
+    """Both strobe channels and the DRAM's write termination, on for the long profile only."""
+    channel = CHANNELS[profile]
+    return (f"Xchannel_t dqs_t_pad dram_dqs_t {channel}\nXchannel_c dqs_c_pad dram_dqs_c {channel}\n"
+            f"Vdram_term dram_term 0 {1 if profile == 'long' else 0}\n")
+
+
+def simulate(corner, timing, code, profile, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)
     (folder / "corner.spi").write_text(corner.preamble())
     (folder / "cells.spi").write_text(kit.bench_cells(launch.CELLS))
-    (folder / "stimulus.spi").write_text(stimulus(corner, timing, code, driver_codes))
+    (folder / "stimulus.spi").write_text(stimulus(corner, timing, code, DRIVER_CODES[profile][corner.process]))
+    (folder / "profile.spi").write_text(profile_lines(profile))
     spice.run_deck(DECK, folder, "strobe")
     time, waves = spice.read_wrdata(folder / "strobe.txt", len(COLUMNS))
     return time, dict(zip(COLUMNS, waves))
@@ -100,10 +110,11 @@ def main():
     parser.add_argument("--wires", type=float)
     parser.add_argument("--folder")
     parser.add_argument("--codes", default=",".join(str(code) for code in CODES))
+    parser.add_argument("--profile", choices=sorted(CHANNELS), default="long")
     args = parser.parse_args()
     corner = Corner(args.corner, wires=args.wires, folder=args.folder)
     codes = [int(code) for code in args.codes.split(",")]
-    driver_codes = DRIVER_CODES[corner.process]
+    driver_codes = DRIVER_CODES[args.profile][corner.process]
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     timing = launch.flop_timing(corner, corner.folder / "flop")
@@ -112,7 +123,7 @@ def main():
     worst = {name: 0.0 for name in NODES}
     edge = 0.0
     for code in codes:
-        time, waves = simulate(corner, timing, code, driver_codes, corner.folder / f"code_{code}")
+        time, waves = simulate(corner, timing, code, args.profile, corner.folder / f"code_{code}")
         edge = max(edge, mux_edge(time, waves, corner.vdd))
         for name, errors in duty_errors(time, waves, corner.vdd).items():
             for framing, error in enumerate(errors):
