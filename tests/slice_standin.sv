@@ -49,6 +49,7 @@ module slice_standin #(
   logic [6:0] dram_history = 7'h7f;
   logic spurious_edge = 1'b0;
   logic silent = 1'b0;
+  real isi_mv = 0.0;
   logic [DQS*4-1:0] q_bits = '0;
   logic [DQS*4-1:0] nibble_bits;
   logic [DQS*20-1:0] trim_bits;
@@ -201,19 +202,33 @@ module slice_standin #(
     end
   end
 
+  // a zero is lifted by isi_mv for each one among the four bits of the burst before it
+  function automatic real bit_level(int d, int n);
+    int ones;
+    if (n < 0 || n >= 16)
+      return 0.0;
+    if (burst_bits[d][n])
+      return HIGH_MV;
+    ones = 0;
+    for (int k = n - 4; k < n; k++)
+      if (k >= 0 && burst_bits[d][k])
+        ones++;
+    return LOW_MV + isi_mv * real'(ones);
+  endfunction
+
   function automatic real pad_level(int d, real when);
     real position, earlier, later, blend;
     int n;
     position = when - burst_start - read_skew[d];
     n = $floor(position / UI);
-    earlier = (n >= 1 && n <= 16) ? (burst_bits[d][n - 1] ? HIGH_MV : LOW_MV) : 0.0;
-    later = (n >= 0 && n < 16) ? (burst_bits[d][n] ? HIGH_MV : LOW_MV) : 0.0;
+    earlier = (n >= 1 && n <= 16) ? bit_level(d, n - 1) : 0.0;
+    later = bit_level(d, n);
     position = position - UI * n;
     if (position >= RAMP / 2.0 && position <= UI - RAMP / 2.0)
       return later;
     if (position > UI - RAMP / 2.0) begin
       earlier = later;
-      later = (n + 1 >= 0 && n + 1 < 16) ? (burst_bits[d][n + 1] ? HIGH_MV : LOW_MV) : 0.0;
+      later = bit_level(d, n + 1);
       position = position - UI;
     end
     blend = (position + RAMP / 2.0) / RAMP;

@@ -37,11 +37,11 @@ def trim(d, k):
     return 16 + math.ceil(slicer_offset(d, k) / 3.0) - 1
 
 
-# every slicer of the DQ must read 120 mV low and 340 mV high, each with its residual after the null
-def vref_window(d, offset=None):
+# every slicer of the DQ must read the low level (120 mV) and 340 mV high, each with its residual after the null
+def vref_window(d, offset=None, low_mv=120.0):
     offset = chain_offset(d) if offset is None else offset
     residual = [slicer_offset(d, k) - 3.0 * (trim(d, k) - 16) for k in range(4)]
-    low = math.floor((120.0 + offset + max(residual)) / 7.0 - 10.0) + 1
+    low = math.floor((low_mv + offset + max(residual)) / 7.0 - 10.0) + 1
     high = math.ceil((340.0 + offset + min(residual)) / 7.0 - 10.0) - 1
     return low, high
 
@@ -88,12 +88,50 @@ def test_training_lands_on_the_stand_in_eyes(bench, mode):
             assert trims[(d, k)] == trim(d, k)
 
 
+# the VREF burst, bit 0 first, and the highest zero that the stand-in's intersymbol interference gives it
+VREF_BURST = [int(bit) for bit in "1011010110111101"]
+
+
+def level_mv(bits, n, isi_mv):
+    return 340.0 if bits[n] else 120.0 + isi_mv * sum(bits[max(0, n - 4):n])
+
+
+def lifted_zero_mv(bits, isi_mv):
+    return max(level_mv(bits, n, isi_mv) for n, bit in enumerate(bits) if not bit)
+
+
+# bit n of a burst is decided by slicer n mod 4, each with its own residual
+def burst_window(d, bits, isi_mv):
+    residual = [slicer_offset(d, k) - 3.0 * (trim(d, k) - 16) for k in range(4)]
+    edge = [(level_mv(bits, n, isi_mv) + chain_offset(d) + residual[n % 4]) / 7.0 - 10.0 for n in range(16)]
+    low = max(math.floor(edge[n]) + 1 for n in range(16) if not bits[n])
+    high = min(math.ceil(edge[n]) - 1 for n in range(16) if bits[n])
+    return low, high
+
+
 def test_known_vref_windows():
+    assert lifted_zero_mv(VREF_BURST, 10.0) == 160.0
+    assert lifted_zero_mv([1, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1], 10.0) == 140.0
+    assert vref_window(2, low_mv=160.0) == (12, 37)
+    assert burst_window(2, [1] * 4 + [0] * 12, 0.0) == vref_window(2)
     assert vref_window(0) == (5, 35)
     assert vref_window(2) == (7, 37)
     assert vref_window(3, -60.0) == (-1, 30)
     assert vref_window(3, -230.0) == (-25, 5)
     assert vref_window(3, 300.0) == (51, 81)
+
+
+# A zero after ones reads higher, and only some bursts of the DRAM's running pattern hold one after
+# four ones. Every step of the VREF walk reads the VREF burst, which does, so each DQ's edges are
+# those of its burst whatever bursts the running pattern gave.
+def test_vref_edges_follow_the_vref_burst_with_intersymbol_interference(bench):
+    values, lanes, _, text = run(bench, "isi")
+    assert values["fail"] == 0, text
+    for d in range(DQS):
+        window = burst_window(d, VREF_BURST, 10.0)
+        assert window[0] > vref_window(d)[0]
+        assert lanes[("vref_edges", d)] == window, d
+        assert lanes[("vref", d)] == sum(window) // 2
 
 
 def test_silent_dram_fails_the_gate_and_keeps_the_delays(bench):

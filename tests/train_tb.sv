@@ -75,6 +75,8 @@ module train_tb;
       slice.chain_offset_mv[3] = -230.0;
     if (mode == "ceiling")
       slice.chain_offset_mv[3] = 300.0;
+    if (mode == "isi")
+      slice.isi_mv = 10.0;
     slice.spurious_edge = (mode == "spurious");
     slice.silent = (mode == "silent");
     if (mode == "hung_calibration")

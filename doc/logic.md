@@ -123,7 +123,7 @@ Training takes code 0 as the low edge and sets VREF to half the high edge. The t
 | rx_fifo | order and no loss with the writer at, below and above 500 ps, one-bit Gray steps, overflow on the fifth word with the reader stopped | `python3 -m pytest tests/test_rtl_rx_fifo.py` |
 | regs | reset values, both profiles, trims, trained bit, command pulse, addresses past the DQs | `python3 -m pytest tests/test_rtl_regs.py` |
 | cal_engine | the cases of tests/cases/cal_engine.txt, the slicer nulls against eight known offsets, a stuck slicer and no words | `python3 -m pytest tests/test_cal_engine.py tests/test_rtl_cal_slicers.py` |
-| train_seq | dunstrobe_ctrl trained on a timing stand-in with known skews and offsets, which trains a write offset of 3 UI, with and without a spurious strobe edge, with a silent DRAM, with a calibration that never ends, which must time out, and with one DQ's chain offset at -60, -230 and +300 mV, of which only the first may train (low edge at code 0) | `python3 -m pytest tests/test_rtl_train.py` |
+| train_seq | dunstrobe_ctrl trained on a timing stand-in with known skews and offsets, which trains a write offset of 3 UI, with and without a spurious strobe edge, with a zero lifted 10 mV for each one among the four bits before it, where each DQ's VREF edges must be those of the VREF burst, with a silent DRAM, with a calibration that never ends, which must time out, and with one DQ's chain offset at -60, -230 and +300 mV, of which only the first may train (low edge at code 0) | `python3 -m pytest tests/test_rtl_train.py` |
 | reset | no unknown output for 40 cycles after reset with the analog inputs unknown and rclk still | `python3 -m pytest tests/test_rtl_dunstrobe_ctrl.py` |
 | synthesis | every module through yosys (read_slang, synth) with no latch, warning or error | `python3 -m pytest tests/test_rtl_synthesis.py` |
 
