@@ -9,3 +9,5 @@ A trial logged the slicer input of every bit at rx_delay 168 over 254 reads of t
 The read VREF is now trained last, after the write eye. Training writes one burst, the PRBS7 burst from seed 0x2D (1011010110111101, the burst above), into the DRAM's FIFO and reads it back whole at every VREF step, two reads a step. Every step then sees the same bits, so the edges are the eye of that burst, which on the model at tt is also the eye over every burst of the running pattern. The sequence stores its codes only once every step has passed.
 
 With this change bench logic runs 1431 checks with no failure. Without offsets every DQ passes from code 11 to 24 (VREF 17). With offsets the codes are 14, 15, 16, 16, 17, 18, 19, 20, at most 0.7 codes from nominal plus offset, and the edges of DQs 0 and 3 to 7 equal those of the 254-burst sweep. Training takes 9.33 us on the long profile and 9.87 us on the short one, against 9.89 and 11.00 us before.
+
+The timing stand-in of tests/slice_standin.sv shows the same. With each zero lifted 10 mV for each one among the four bits before it, the walk on the running pattern put the low edges of DQs 1, 2, 4 and 6 a code below the running pattern's eye, and the walk on the VREF burst puts every DQ's edges on that burst's eye, which tests/test_rtl_train.py checks.
