@@ -77,8 +77,8 @@ module train_seq
   localparam int STORE_CYCLES = 2 + 4 * DQS;
 
   // The PRBS7 burst from this seed, 1011010110111101 in wire order, is the one of the DRAM's 127
-  // whose zero lies highest on the model's long channel (a zero after ten ones of fourteen with a one
-  // after it), and its first one follows the idle bus with a zero after it, the lowest one of all.
+  // whose zero lies highest on the model's long channel at tt, a zero after ten ones of fourteen
+  // with a one after it. Its first one follows the idle bus with a zero after it, as low as any.
   localparam logic [6:0] VREF_SEED = 7'h2d;
   localparam int GATE_LIMIT = 66 * (TRANSFER_CYCLES + 16);
   localparam int STORE_LIMIT = STORE_CYCLES + 8;
@@ -234,7 +234,7 @@ module train_seq
   assign pattern_seed = vref_phase ? VREF_SEED : seed;
   assign expected = vref_phase ? prbs_burst(VREF_SEED) : launch_write ? prbs_burst(seed) : read_expected;
 
-  // the VREF word read back whole at shift 0
+  // the VREF burst read back whole at shift 0
   always_comb
     for (int d = 0; d < DQS; d++)
       word_pass[d] = words_seen >= 2'd2 && {second_word[d], first_word[d]} == expected;
