@@ -155,7 +155,7 @@ With chain offsets each DQ's VREF lies at most 0.7 codes from its code without o
 | unknown outputs after reset | 0 | bench logic |
 | fail flags: ZQ open, 0 ohm, 30 ohm | 0x06 each | bench logic |
 | fail flags: comparator stuck high, low | 0x07 each | bench logic |
-| CPU time of both simulations and the reset test | 86.5 s, 114.9 s and 125.7 s in three runs as the machine's load changed, against 89.3 s and 101.5 s for the logic before the read VREF moved | bench logic |
+| CPU time of both simulations and the reset test | 86.5 to 125.7 s over four runs as the machine's load changed, against 89.3 and 101.5 s for the logic before the read VREF moved, and 112 s against 121 s for the two simulations run back to back | bench logic |
 | failed checks with the pull-down sense inverted | 1200 of 1431, pull-down flag (0x04) set on both channels | bench logic on a patched copy |
 | null, pull-up and pull-down codes through bench/cal_cosim.sv, slicer nulls off | 40, 31, 31, no fail flag (schematic) | `python3 bench/cal.py --corner tt` |
 
