@@ -18,8 +18,9 @@ BENCH = ROOT / "bench"
 MODEL_SOURCES = [ROOT / "model" / f"{name}.sv" for name in
                  ("model_tables", "channel", "events", "dram", "receive", "cal_slice", "dunstrobe_model")]
 LOGIC_FIGURES = (["ctrl_training_us", "ctrl_done", "ctrl_fail", "ctrl_codes", "ctrl_tx_delay", "ctrl_rx_delay",
-                  "ctrl_gate_delay", "ctrl_dram_vref", "ctrl_read_errors", "ctrl_read_bits"]
-                 + [f"ctrl_{name}_{dq}" for name in ("vref_read", "bit_slip") for dq in range(model.DQS)])
+                  "ctrl_gate_delay", "ctrl_dram_vref", "ctrl_read_errors", "ctrl_read_bits", "ctrl_write_errors",
+                  "ctrl_write_bits"]
+                 + [f"ctrl_{name}_{dq}" for name in ("vref_read", "bit_slip", "write_offset") for dq in range(model.DQS)])
 CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 SEED = 1
 DONE = 0b10
@@ -286,19 +287,16 @@ def icarus(program, sources, arguments, log, names, what):
 
 
 def logic_codes(tables, profile, sequence, ran):
-    """The codes that the logic trained, from its register read-back.
-
-    The logic's bench prints no write offset, so it is the model's framing
-    offset at the logic's transmit delay. The slicer trims stay the sequence's,
-    which null the model's drawn offsets."""
+    """The codes that the logic trained, from its register read-back, with DQ 0's
+    write offset. The slicer trims stay the sequence's, which null the model's
+    drawn offsets."""
     packed = int(ran["ctrl_codes"])
     codes = model.Codes(pu_code=packed & 0x3F, pd_code=packed >> 8 & 0x3F, odt_code=packed >> 16 & 0x3F,
                         tx_delay=int(ran["ctrl_tx_delay"]) & 0x1FF, rx_delay=int(ran["ctrl_rx_delay"]) & 0x1FF,
                         vref_read=[int(ran[f"ctrl_vref_read_{dq}"]) for dq in range(model.DQS)],
                         dram_vref=int(ran["ctrl_dram_vref"]) & 0x3F,
                         bit_slip=[int(ran[f"ctrl_bit_slip_{dq}"]) for dq in range(model.DQS)],
-                        slicer_trim=sequence.slicer_trim)
-    codes.write_offset = model.Lane(tables, profile, codes).framing_offset()
+                        slicer_trim=sequence.slicer_trim, write_offset=int(ran["ctrl_write_offset_0"]))
     return codes
 
 
@@ -344,8 +342,9 @@ def train(corner, folder):
             figures[name.replace("ctrl_", f"logic_{profile}_")] = value if name == "ctrl_training_us" else int(value)
         passed = ran["ctrl_fail"] == 0 and int(ran["ctrl_done"]) & DONE
         # reads after a failed training check nothing, so each of their bits counts as an error
-        figures["errors"] += int(ran["ctrl_read_errors"]) if passed else int(ran["ctrl_read_bits"])
-        figures["bits"] += int(ran["ctrl_read_bits"])
+        checked_bits = int(ran["ctrl_read_bits"]) + int(ran["ctrl_write_bits"])
+        figures["errors"] += int(ran["ctrl_read_errors"]) + int(ran["ctrl_write_errors"]) if passed else checked_bits
+        figures["bits"] += checked_bits
         figures[f"{profile}_codes_from_logic"] = int(bool(passed))
         if passed:
             codes[profile] = logic_codes(tables, profile, codes[profile], ran)

@@ -27,6 +27,7 @@ def logic_run(pu, pd, odt, tx_delay, rx_delay):
            "ctrl_dram_vref": 14}
     ran.update({f"ctrl_vref_read_{dq}": 20 + dq for dq in range(model.DQS)})
     ran.update({f"ctrl_bit_slip_{dq}": dq % 2 for dq in range(model.DQS)})
+    ran.update({f"ctrl_write_offset_{dq}": 2 + dq % 2 for dq in range(model.DQS)})
     return ran
 
 
@@ -36,6 +37,7 @@ def test_logic_codes_unpack_the_codes_register(bench, trained):
     assert (codes.tx_delay, codes.rx_delay, codes.dram_vref) == (300, 7, 14)
     assert codes.vref_read == [20 + dq for dq in range(model.DQS)]
     assert codes.bit_slip[:2] == [0, 1]
+    assert codes.write_offset == 2
     assert codes.slicer_trim == trained["long"].slicer_trim
 
 

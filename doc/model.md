@@ -66,9 +66,9 @@ A read's bit 0 is centred at the slicer inputs read_data_delay_ps + UI/2 after t
 
 ## Training
 
-Bench model trains twice. The logic itself, dunstrobe_ctrl with the rest of rtl/, runs on the SystemVerilog model in model/ctrl_harness.sv: a reset, the read latency register at 4, a train pulse with 15 votes on the selected profile, then 64 reads of the DRAM's own PRBS7 against the logic's checker. Its figures are printed as logic_long_* and logic_short_*. bench model also trains with its own sequence in dunstrobe/model.py, which follows the architecture's train_seq, and prints its codes as sequence_long_* and sequence_short_*.
+Bench model trains twice. The logic itself, dunstrobe_ctrl with the rest of rtl/, runs on the SystemVerilog model in model/ctrl_harness.sv: a reset, the read latency register at 4, a train pulse with 15 votes on the selected profile, then 64 reads of the DRAM's own PRBS7 against the logic's checker and 16 host bursts written and read back. Their bits count in model.errors and model.bits. Its figures are printed as logic_long_* and logic_short_*. bench model also trains with its own sequence in dunstrobe/model.py, which follows the architecture's train_seq, and prints its codes as sequence_long_* and sequence_short_*.
 
-For each profile whose logic run ends with done set and no fail flag, train() returns the logic's codes and prints long_codes_from_logic or short_codes_from_logic as 1. They are read back from the logic's CODES, TX_DELAY, RX_DELAY, DRAM_VREF and LANE registers. The logic's bench prints no write offset, so the returned write_offset is the model's framing offset at the logic's tx_delay, and the slicer trims are the sequence's. Where the logic's run fails, train() returns the sequence's codes and the figure is 0. The printed long_* and short_* codes are always the returned ones. training_us is the logic's long-profile time when the logic passed and the sequence's otherwise, and the reads after a failed logic training count every bit as an error, since they check nothing.
+For each profile whose logic run ends with done set and no fail flag, train() returns the logic's codes and prints long_codes_from_logic or short_codes_from_logic as 1. They are read back from the logic's CODES, TX_DELAY, RX_DELAY, DRAM_VREF and LANE registers. The returned write_offset is the logic's for DQ 0, and the slicer trims are the sequence's. Where the logic's run fails, train() returns the sequence's codes and the figure is 0. The printed long_* and short_* codes are always the returned ones. training_us is the logic's long-profile time when the logic passed and the sequence's otherwise, and the reads after a failed logic training count every bit as an error, since they check nothing.
 
 In the sequence, calibration picks the pull-up code nearest 60 ohm at VDDQ/2 and the pull-down code nearest the trimmed pull-up, each the nearer of k and k+1 as the rounding SAR ends. The short profile takes both codes halved and rounded, and odt_code is the long pull-down code. The slicer nulls set each trim to cancel the slicer's offset. Read training sweeps all 512 receive codes on PRBS7 from the DRAM, takes the middle of the widest window that passes on all eight DQs, then sweeps each DQ's read VREF at that code and takes the middle of its passing range. Write training sweeps the 512 transmit codes with the framing offset that each code needs, takes the middle of the widest passing window, then sweeps the DRAM VREF, and repeats both once at the new VREF. A sweep with no passing code takes the code with fewest wrong bits and counts a training failure. sequence_training_us counts the sequence's bursts with a write burst (write and read back) at 24 ns and a read burst at 12 ns, a sweep at a quarter of the codes plus 16, calibration at 3 phases of 7 decisions of 15 votes at 1 ns, and slicer nulls at 4 slicer phases of 6 decisions of 15 votes.
 
@@ -172,6 +172,6 @@ Four figures stay stated, and none of them follows corner or wire load.
 | comparator_residual_mv | -1.38 mV | cal_comp is not simulated by bench model |
 | jitter_ps | 1 ps rms | no jitter source is simulated |
 
-The receive timing is measured at receive code 0 and read VREF code 20 on the long channel, and the short profile uses the same figures. The strobe launch is measured on the 1010 framing at transmit code 0 into 50 ohm, and the model gives both strobe edges its mean, so the strobe's duty error at the DRAM is not in the model. The trim step is a fit over codes 0, 15, 17 and 31 at the chain's own common mode with VREF code 20. The SystemVerilog model has no aggressors, uses one step table for every pull-up code, and has no noise. The logic's bench prints no write offset or slicer trim, so codes taken from the logic carry the model's framing offset and the sequence's trims.
+The receive timing is measured at receive code 0 and read VREF code 20 on the long channel, and the short profile uses the same figures. The strobe launch is measured on the 1010 framing at transmit code 0 into 50 ohm, and the model gives both strobe edges its mean, so the strobe's duty error at the DRAM is not in the model. The trim step is a fit over codes 0, 15, 17 and 31 at the chain's own common mode with VREF code 20. The SystemVerilog model has no aggressors, uses one step table for every pull-up code, and has no noise. The logic's bench prints no slicer trim, so codes taken from the logic carry the sequence's trims.
 
 Bench model was not run by signoff in this landing, the mismatch seeds were not run on the model, and the agreement rows have no figure from this work.
