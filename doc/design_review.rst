@@ -200,8 +200,11 @@ test needs does not exist yet, and the case stands in signoff/pending.
    * - A3
      - A linear 120 ohm driver overstates the short eye.
      - Serious
-     - The model's driver is its measured I-V, and the short pad node is integrated.
+     - The model's driver is its measured I-V, and the short pad node is integrated with the
+       pad capacitance and the driver's own capacitance, measured at the corner. tx_pod's
+       falling edge was brought level with its rising edge on the unterminated route.
      - Project rows short_agree_height and short_agree_width (lane at ss against the model).
+       Design note "Late falling edge on the short profile".
    * - A4
      - One read VREF for eight DQs leaves the outer DQs 11 to 17 mV off centre.
      - Moderate
