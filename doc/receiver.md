@@ -22,6 +22,14 @@ A plain CMOS inverter after outp does not square the strobe. outp is centred wel
 
 With both inputs equal, as with an idle bus, rx_squarer's output level is not defined by design. The read gate ahead of the delay line blocks it outside a burst.
 
+In strobe_read the squarer drives the read gate, a NAND of the squared strobe and gate with a 4-fin stack and a 3-fin pull-up, and an inverter of 4 n and 6 p fins after it restores the strobe's sense into the receive delay line's select gate. rx_div takes both edges of the line's output, so every stage's duty error is phase spacing error. The gate and the inverter are sized for equal edges, so together they add +0.6 to +0.7 ps at tt, ss and ff. A diagnostic deck of strobe_read alone, driven from this bench's strobe source at receive code 80, gave the figures below from the schematic. The deck is not kept as a bench, so they are not reproduced by any command of the project (the design note "Read gate duty error and the read phase spacing" describes it).
+
+| corner | rx_squarer output (ps) | delay line input (ps) | delay line output (ps) | spacing of rx_div's phases (ps) |
+|---|---|---|---|---|
+| tt | -2.02 | -1.40 | 1.11 | 123.8 to 126.1 |
+| ss | -2.12 | -1.39 | 1.96 | 122.6 to 127.3 |
+| ff | -0.62 | 0.02 | 2.09 | 122.9 to 127.1 |
+
 ## rx_bias
 
 rx_bias takes the 20 uA bench reference out of iref through a stacked PMOS diode and gives 20 uA from each of 18 outputs, one for each amplifier of the byte. Every mirror device is a stack of two 8-fin lvt PMOS devices, because the kit offers only 20 nm channels and a single device gave up to 6 % error at ff, where its drain sits further from the diode's voltage. Each amplifier's ibias input is an 8-fin lvt NMOS diode, so every output sees the same load. An output left unused in a deck ends in bias_load (bench/bias_load.sp), the same 8-fin diode. bench/bias_load.sp also holds byte_bias, which wires rx_bias for one DQ and the strobe, hangs the other 14 outputs on bias_load and senses all 18.

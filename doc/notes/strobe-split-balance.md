@@ -38,6 +38,22 @@ The split now adds 0.1 to 0.2 ps at its output, and strobe_c's edges are within 
 - Cross-coupled 1-fin inverters between strobe_t and strobe_c gave 8.5 ps.
 - A 6-fin NMOS and 8-fin PMOS complement inverter gave 3.0 ps at the DRAM pad at ss on the short profile, and a 4-fin NMOS and 6-fin PMOS one gave 2.2 ps. Both made the complement's rise 1.1 ps faster than its fall, which cancels the delay line's error at one corner instead of removing the split's own, so neither was kept.
 
+## Lane at ss
+
+`python3 bench/lane.py --corner ss` on the same trained codes (tx_delay 66) gave the figures below, before and after the change. The short profile's duty error is not printed by the lane. It was measured from the lane's short-profile waveforms with the same duty function as write_strobe_duty_ps.
+
+| figure, ss | inverter and pass gate | pass gate and inverter |
+|---|---|---|
+| write_strobe_duty_ps, long profile (ps) | 5.87 | 3.52 |
+| duty error at the DRAM pad, short profile (ps) | 7.71 | 5.37 |
+| crossings at the DRAM pad, short profile (ps) | 117.3 and 132.7 | 119.7 and 130.3 |
+| delay line output, long and short write (ps) | 4.18 and 3.93 | 3.48 and 3.32 |
+| write_eye_ui | 0.7504 | 0.7384 |
+| short_eye_ui | 0.5430 | 0.5722 |
+| short_agree_height_pct and short_agree_width_pct | 16.17 and 15.78 | 12.88 and 9.87 |
+
+The long write eye narrowed by 0.012 UI while its strobe's alternation fell from 5.9 to 3.5 ps. Its centre moved from 0.176 to 0.166 UI of the strobe instants, and the cause was not analysed further.
+
 ## What remains
 
 The DRAM pad's error is now the delay line's output error times the channel's factor. At ss the delay line's output carries 3.0 ps, of which 0.3 ps comes from the mux and 2.7 ps from the line itself in the strobe path (the delay line's datasheet gives 1.9 ps at ss from bench dcdl, whose input edge and output load differ). With 1.7 times on the short profile, the DRAM pad meets 3 ps only if the delay line's output stays under about 1.7 ps, so the plan's 3 ps for the delay line does not leave the DRAM pad within 3 ps on the short profile.
