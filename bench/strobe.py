@@ -79,7 +79,7 @@ def simulate(corner, timing, code, profile, folder):
 
 
 def duty_errors(time, waves, vdd):
-    """Duty error of each burst at each point of the path, in seconds.
+    """Duty error of each burst at each point of the path, high time less half the period, in seconds.
 
     Both pads rest at ground, terminated, until en rises during the first
     burst, so the channels start from zero differential and carry no wander
@@ -93,7 +93,8 @@ def duty_errors(time, waves, vdd):
             signal, level = waves[node[0]] - waves[node[1]], 0.0
         else:
             signal, level = waves[node], vdd / 2
-        found[name] = edges.burst_duty_errors(time, signal, level, UI, bursts=2, settle=SETTLE)
+        found[name] = [error / 2 for error in edges.burst_duty_errors(time, signal, level, UI, bursts=2,
+                                                                        settle=SETTLE)]
     return found
 
 

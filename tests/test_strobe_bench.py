@@ -54,24 +54,24 @@ def test_unknown_profile_fails():
         strobe.profile_lines("medium")
 
 
-def test_duty_error_is_high_less_low(time):
+def test_duty_error_is_high_less_half_period(time):
     found = strobe.duty_errors(time, waves_of(time, 3e-12, 3e-12), VDD)
     for error in found["dcdl_output"]:
-        assert error == pytest.approx(6e-12, abs=0.2e-12)
+        assert error == pytest.approx(3e-12, abs=0.1e-12)
 
 
 def test_long_complement_low_raises_differential_duty(time):
     found = strobe.duty_errors(time, waves_of(time, 0.0, 4e-12), VDD)
     for error in found["dram"]:
-        assert error == pytest.approx(4e-12, abs=0.3e-12)
+        assert error == pytest.approx(2e-12, abs=0.15e-12)
     for error in found["dcdl_output"]:
-        assert error == pytest.approx(0.0, abs=0.2e-12)
+        assert error == pytest.approx(0.0, abs=0.1e-12)
 
 
 def test_narrow_pulses_give_negative_error(time):
     found = strobe.duty_errors(time, waves_of(time, -2e-12, -2e-12), VDD)
     for error in found["split"]:
-        assert error == pytest.approx(-4e-12, abs=0.3e-12)
+        assert error == pytest.approx(-2e-12, abs=0.15e-12)
 
 
 def test_missing_burst_fails(time):
