@@ -18,14 +18,14 @@ The write strobe leaves the slice as a differential pair, DQS_t and DQS_c, made 
 
 ## Split
 
-The true leg is two inverters. The complement leg is one inverter followed by an always-on pass gate, which stands in for the true leg's second gate delay so that both legs switch at the same instant. A leg whose rising and falling delays differ from the other leg's turns into a duty error of the differential strobe, so the pass gate's PMOS is sized for the rising complement edge to match the true leg's.
+The true leg is two inverters. The complement leg is an always-on pass gate followed by one inverter, so the pass gate stands in for the true leg's first gate delay. Both legs end in the same 4-fin inverter into the same tx_pod input, so each driver sees the same edge in each direction, and the two output inverters' difference between rise and fall cancels in the differential strobe. The pass gate has the devices of the true leg's first inverter, so its rise and fall move with that inverter's over the corners. The split moves the duty error by 0.25 ps or less at tt, ss and ff on either profile (the design note "Write strobe split balance and the short profile's duty error").
 
 | device | fins | reason |
 |---|---|---|
 | true leg, first inverter | 2 N, 2 P | first of two inversions |
 | true leg, second inverter | 4 N, 4 P | drives the tx_pod input |
-| complement inverter | 4 N, 4 P | drives the complement through the pass gate |
-| pass gate | 2 N, 6 P | rising complement edge as fast as the true leg's |
+| complement pass gate | 2 N, 2 P | the true leg's first inverter's devices |
+| complement inverter | 4 N, 4 P | the true leg's second inverter |
 
 ## Launch stimulus
 
@@ -43,40 +43,35 @@ The writer then gives each mux input a smooth source through one kit INVx1 with 
 
 ## Bench strobe
 
-Bench strobe holds the strobe path alone: the launch stimulus, strobe_write and strobe_drive, 200 fF on each pad, a channel_strobe ladder on each leg and the DRAM model with its 60 ohm write termination on. A second tx_mux4 with its inputs held low stands for the DQ mux on the same phases, so the phases see the slice's load and every phase the same. bench/strobe.sp is the deck, and `python3 bench/strobe.py --corner C [--wires 2] --folder F` writes its corner, kit cells and stimulus into F, runs the deck there with `ngspice -b`, and measures what it writes. It runs the kit-flop deck first, then one run for each tx_delay code (0, 143 and 271 unless --codes says otherwise), and prints the CPU seconds of all its simulations. The driver codes are the nearest to 60 ohm at the corner's process (32 and 32 at tt, 41 and 39 at ss, 25 and 26 at ff).
+Bench strobe holds the strobe path alone: the launch stimulus, strobe_write and strobe_drive, 200 fF on each pad, a channel ladder on each leg and the DRAM model. A second tx_mux4 with its inputs held low stands for the DQ mux on the same phases, so the phases see the slice's load and every phase the same. bench/strobe.sp is the deck, and `python3 bench/strobe.py --corner C [--wires 2] --folder F` writes its corner, kit cells and stimulus into F, runs the deck there with `ngspice -b`, and measures what it writes. It runs the kit-flop deck first, then one run for each tx_delay code (0, 143 and 271 unless --codes says otherwise), and prints the CPU seconds of all its simulations.
+
+`--profile long` (the default) and `--profile short` choose the channel, the DRAM's write termination and the driver codes. The script writes the channels and the termination into profile.spi beside the stimulus.
+
+| profile | channel on each leg | DRAM write termination | driver codes, tt / ss / ff |
+|---|---|---|---|
+| long | channel_strobe (40 mm) | 60 ohm | 32 and 32 / 41 and 39 / 25 and 26, the nearest to 60 ohm |
+| short | channel_short (3 mm) | off | 16 and 16 / 20 and 20 / 13 and 13, near 120 ohm as the lane trains them |
 
 The supplies rise from zero in the first 100 ps, so each run starts from the all-zero state. The strobe sends two bursts of 32 UI of 1010 with one extra 0 between them. The first burst puts its ones on d0 and d2 and the second on d1 and d3, the two framings that the write training can choose. Both drivers terminate with en low until en rises during the first burst, so the channels start from zero differential and carry no wander from a static preamble. The first 12 pulses of each burst after that are left out.
 
-Duty error is the mean width of the one-UI high pulses less that of the one-UI low pulses, which is twice a pulse's error against one UI. It is taken at VDD/2 at the mux output and the delay line's output, and at zero differential for the split, the pads and the DRAM pad. A figure is the worst magnitude over both framings and every code.
+Duty error is half the mean width of the one-UI high pulses less that of the one-UI low pulses, which is the high time less half the period, as the lane and bench dcdl give it. It is taken at VDD/2 at the mux output and the delay line's output, and at zero differential for the split, the pads and the DRAM pad. A figure is the worst magnitude over both framings and every code.
 
 ## Results
 
-All figures are from the schematic, bench strobe (`python3 bench/strobe.py --corner C [--wires 2] --folder F`), with analog/dcdl.sp as committed in f12db3f. The budget is 3 ps or less at the DRAM pad, at the delay line's output and at the mux output.
+All figures are from the schematic, bench strobe (`python3 bench/strobe.py --corner C --profile P --folder F`) with single wires, with the split of the section above, tx_pod as committed in 5ba4d1d and analog/dcdl.sp as committed in f12db3f. The plan's budget is 3 ps or less at the DRAM pad, at the delay line's output and at the mux output.
 
-| figure | tt | ss | ff | tt, wires 2 | ss, wires 2 | ff, wires 2 |
+| figure | tt, long | ss, long | ff, long | tt, short | ss, short | ff, short |
 |---|---|---|---|---|---|---|
-| mux output, the delay line's input (ps) | 0.19 | 1.12 | 1.16 | 0.51 | 0.60 | 1.30 |
-| delay line output (ps) | 4.54 | 8.63 | 2.85 | 4.34 | 8.33 | 2.67 |
-| split, differential (ps) | 4.80 | 8.79 | 2.67 | 4.67 | 8.86 | 2.59 |
-| pads, differential (ps) | 4.24 | 8.76 | 2.09 | 4.07 | 8.77 | 1.99 |
-| DRAM pad, differential (ps) | 5.82 | 12.32 | 2.89 | 5.51 | 12.18 | 2.70 |
-| mux output edge, 20 to 80 % (ps) | 5.4 | 7.5 | 4.4 | 6.1 | 8.6 | 4.7 |
-| CPU, three codes (s) | 268 | 237 | 255 | 252 | 284 | 249 |
+| mux output, the delay line's input (ps) | 0.09 | 0.56 | 0.56 | 0.09 | 0.56 | 0.58 |
+| delay line output (ps) | 1.92 | 3.37 | 1.23 | 1.94 | 3.37 | 1.20 |
+| split, differential (ps) | 1.94 | 3.12 | 1.24 | 1.96 | 3.12 | 1.22 |
+| pads, differential (ps) | 1.78 | 2.92 | 1.14 | 4.15 | 6.83 | 2.59 |
+| DRAM pad, differential (ps) | 2.40 | 3.87 | 1.55 | 3.03 | 5.12 | 1.90 |
+| mux output edge, 20 to 80 % (ps) | 5.4 | 7.5 | 4.4 | 5.4 | 7.5 | 4.4 |
+| CPU, three codes (s) | 260 | 282 | 257 | 253 | 253 | 289 |
 
-Between the delay line's output and the pads the split and drivers move the duty error by −1.2 to +1.4 ps at every corner, code and wire load run, crossed corners included. The channel multiplies the pads' error by about 1.4 at the DRAM pad, because it loses more of the strobe's fundamental than of the offset that a duty error leaves. The remaining error is the delay line's, which adds 3.4 to 7.7 ps at tt and ss and 2.1 to 4.0 ps at ff, so the DRAM pad meets the budget only at ff and ff_passives_high.
-
-The crossed corners of the specification's ranges were run once each with wires 1 (`python3 bench/strobe.py --corner C --folder F`). They keep the driver codes of their process corner.
-
-| figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
-|---|---|---|---|---|
-| mux output, the delay line's input (ps) | 0.68 | 0.59 | 1.12 | 1.15 |
-| delay line output (ps) | 6.25 | 3.94 | 8.63 | 2.94 |
-| split, differential (ps) | 6.75 | 4.11 | 8.80 | 2.68 |
-| pads, differential (ps) | 6.17 | 3.74 | 8.76 | 2.12 |
-| DRAM pad, differential (ps) | 8.34 | 5.12 | 12.22 | 2.98 |
-| mux output edge, 20 to 80 % (ps) | 6.5 | 5.3 | 7.5 | 4.4 |
-| CPU, three codes (s) | 250 | 250 | 244 | 241 |
+The split moves the duty error by -0.25 to +0.02 ps from the delay line's output at every corner and profile. The channels multiply the split's error by about 1.25 at the DRAM pad on the long profile and by 1.55 to 1.65 on the short one, because the short profile's 120 ohm pads do not settle within a UI and the long line loses more of the strobe's fundamental than of the offset that a duty error leaves. The remaining error is the delay line's own, 2.0 ps at tt, 2.8 ps at ss and 1.8 ps at ff at its output in this path less the mux's signed share, so the DRAM pad meets the budget at tt and ff on the long profile and at ff on the short one, and misses it at ss on both profiles (3.87 and 5.12 ps) and at tt on the short profile (3.03 ps). The design note "Write strobe split balance and the short profile's duty error" gives the split by stage and the lane's figures at ss.
 
 ## Not run
 
-Bench strobe was not run under the mismatch run, and the lane's DQ mux carries data where the bench's idle copy holds its inputs low.
+With the current split, bench strobe was not run with wires 2, nor at the crossed corners (ss_cold, ff_hot_low, ss_passives_low, ff_passives_high) with three codes. It was not run under the mismatch run, and the lane's DQ mux carries data where the bench's idle copy holds its inputs low. The lane was run at ss only.
