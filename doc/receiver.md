@@ -22,13 +22,14 @@ A plain CMOS inverter after outp does not square the strobe. outp is centred wel
 
 With both inputs equal, as with an idle bus, rx_squarer's output level is not defined by design. The read gate ahead of the delay line blocks it outside a burst.
 
-In strobe_read the squarer drives the read gate, a NAND of the squared strobe and gate with a 4-fin stack and a 3-fin pull-up, and an inverter of 4 n and 6 p fins after it restores the strobe's sense into the receive delay line's select gate. rx_div takes both edges of the line's output, so every stage's duty error is phase spacing error. The gate and the inverter are sized for equal edges, so together they add +0.6 to +0.7 ps at tt, ss and ff. A diagnostic deck of strobe_read alone, driven from this bench's strobe source at receive code 80, gave the figures below from the schematic. The deck is not kept as a bench, so they are not reproduced by any command of the project (the design note "Read gate duty error and the read phase spacing" describes it).
+In strobe_read the squarer drives the read gate, a NAND of the squared strobe and gate with a 4-fin stack and a 3-fin pull-up, and an inverter of 4 n and 6 p fins after it restores the strobe's sense into the receive delay line's select gate. rx_div takes both edges of the line's output, so every stage's duty error is phase spacing error. The gate and the inverter are sized for equal edges, so together they add +0.6 to +0.7 ps at tt, ss and ff and +0.4 ps at ss_cold. A diagnostic deck of strobe_read alone, driven from this bench's strobe source at receive code 80, gave the figures below from the schematic. The deck is not kept as a bench, so they are not reproduced by any command of the project (the design note "Read gate duty error and the read phase spacing" describes it).
 
 | corner | rx_squarer output (ps) | delay line input (ps) | delay line output (ps) | spacing of rx_div's phases (ps) |
 |---|---|---|---|---|
 | tt | -2.02 | -1.40 | 1.11 | 123.8 to 126.1 |
 | ss | -2.12 | -1.39 | 1.96 | 122.6 to 127.3 |
 | ff | -0.62 | 0.02 | 2.09 | 122.9 to 127.1 |
+| ss_cold | -3.85 | -3.47 | -0.44 | 124.6 to 125.4 |
 
 ## rx_bias
 

@@ -72,6 +72,8 @@ All figures are from the schematic, bench strobe (`python3 bench/strobe.py --cor
 
 The split moves the duty error by -0.25 to +0.02 ps from the delay line's output at every corner and profile. The channels multiply the split's error by about 1.25 at the DRAM pad on the long profile and by 1.55 to 1.65 on the short one, because the short profile's 120 ohm pads do not settle within a UI and the long line loses more of the strobe's fundamental than of the offset that a duty error leaves. The remaining error is the delay line's own, 2.0 ps at tt, 2.8 ps at ss and 1.8 ps at ff at its output in this path less the mux's signed share, so the DRAM pad meets the budget at tt and ff on the long profile and at ff on the short one, and misses it at ss on both profiles (3.87 and 5.12 ps) and at tt on the short profile (3.03 ps). The design note "Write strobe split balance and the short profile's duty error" gives the split by stage and the lane's figures at ss.
 
+At ss_cold on the short profile, tx_delay code 0 only (`python3 bench/strobe.py --corner ss_cold --profile short --codes 0 --folder F`), run once, the mux output reads 0.34 ps, the delay line's output 2.66 ps, the split 2.53 ps, the pads 5.37 ps and the DRAM pad 3.93 ps.
+
 ## Not run
 
-With the current split, bench strobe was not run with wires 2, nor at the crossed corners (ss_cold, ff_hot_low, ss_passives_low, ff_passives_high) with three codes. It was not run under the mismatch run, and the lane's DQ mux carries data where the bench's idle copy holds its inputs low. The lane was run at ss only.
+With the current split, bench strobe was not run with wires 2, nor at ff_hot_low, ss_passives_low and ff_passives_high, nor at ss_cold on the long profile or at more than one code. It was not run under the mismatch run, and the lane's DQ mux carries data where the bench's idle copy holds its inputs low. The lane was run at ss only.

@@ -19,13 +19,14 @@ strobe_read was run alone from the ideal 4 GHz strobe source of the receiver ben
 | delay line output, rx_div's clock | -5.84 | 1.96 |
 | spacing of rx_div's phases, lowest to highest (ps) | 119.6 to 130.5 | 122.6 to 127.3 |
 
-The gate and its inverter added -5.7 ps. The gate's 2-fin stack fell in 11.4 ps against an 8.6 ps rise, and the 2-fin inverter rose in 13.7 ps against a 9.4 ps fall into the delay line's lvt select gate. The gate's stack is now 4 fins with a 3-fin pull-up, and the inverter has 4 n and 6 p fins. The inverter's edges are 7.5 and 7.4 ps at ss, and the gate and inverter add +0.6 to +0.7 ps at tt, ss and ff.
+The gate and its inverter added -5.7 ps. The gate's 2-fin stack fell in 11.4 ps against an 8.6 ps rise, and the 2-fin inverter rose in 13.7 ps against a 9.4 ps fall into the delay line's lvt select gate. The gate's stack is now 4 fins with a 3-fin pull-up, and the inverter has 4 n and 6 p fins. The inverter's edges are 7.5 and 7.4 ps at ss, and the gate and inverter add +0.6 to +0.7 ps at tt, ss and ff and +0.4 ps at ss_cold, where they added -5.5 ps before.
 
 | corner | squarer output (ps) | the delay line's input (ps) | delay line output (ps) | spacing of rx_div's phases (ps) |
 |---|---|---|---|---|
 | tt | -2.02 | -1.40 | 1.11 | 123.8 to 126.1 |
 | ss | -2.12 | -1.39 | 1.96 | 122.6 to 127.3 |
 | ff | -0.62 | 0.02 | 2.09 | 122.9 to 127.1 |
+| ss_cold | -3.85 | -3.47 | -0.44 | 124.6 to 125.4 |
 
 The delay line adds +2.5 to +3.4 ps of its own, so with balanced edges at its input the spacing is set by the squarer's -0.6 to -2.1 ps and the line's share. Sizing the squarer's output inverter to null its -2.1 ps (5 p fins) raised the delay line's output to +4.6 ps at ss, so it was not kept, and the squarer stays within its 3 ps budget.
 
