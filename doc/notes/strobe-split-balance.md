@@ -12,7 +12,7 @@ Bench strobe's short profile (`python3 bench/strobe.py --corner C --profile shor
 | long profile, inverter and pass gate | 3.68 | 4.39 | 4.46 | 6.09 | 1.65 | 8.1 / 7.0 | 16.3 / 15.7 |
 | short profile, complement as the supply less strobe_t | 3.91 | 4.63 | 9.46 | 6.79 | 1.74 | 8.0 / 6.9 | 7.0 / 7.9 |
 
-The last row replaces the complement leg with a behavioural source that gives exactly the supply less strobe_t. It is a diagnostic only and shows what the path does with a complement that adds nothing. The short profile's pads do not settle within a UI (120 ohm into the pads and an unterminated line), so they turn a duty error at the drivers' inputs into about twice as much at the pads and 1.7 times as much at the DRAM pad. The long profile's lossy line gives about 1.4 to 1.6 times. Most of the 7.6 ps is therefore the delay line's own error multiplied by the channel, and the split added about 0.8 ps at the DRAM pad.
+The last row replaces the complement leg with a behavioural source that gives exactly the supply less strobe_t. It is a diagnostic only and shows what the path does with a complement that adds nothing. The short profile's pads do not settle within a UI (120 ohm into the pads and an unterminated line), so they turn a duty error at the drivers' inputs into about twice as much at the pads and 1.7 times as much at the DRAM pad. The long profile's lossy line gives about 1.25 to 1.4 times from the split to the DRAM pad. Most of the 7.6 ps is therefore the delay line's own error multiplied by the channel, and the split added about 1.2 ps at the DRAM pad (7.60 ps against 1.74 times 3.68 ps).
 
 The single-ended figures mislead. Each leg's pad on the short profile idles at a level set by the pattern's history, and tx_pod's own difference between its rising and falling delays is the same on both legs. It shifts both legs' single-ended duty the same way and cancels in the differential.
 
@@ -36,7 +36,7 @@ The split now adds 0.1 to 0.2 ps at its output, and strobe_c's edges are within 
 
 - A 4-fin NMOS and 8-fin PMOS pass gate after the inverter slowed strobe_c's rise to 19.8 ps and gave 9.7 ps at the DRAM pad (ss, short).
 - Cross-coupled 1-fin inverters between strobe_t and strobe_c gave 8.5 ps.
-- A 6-fin NMOS and 8-fin PMOS complement inverter gave 3.0 ps at the DRAM pad at ss on the short profile, and a 4-fin NMOS and 6-fin PMOS one gave 2.2 ps. Both made the complement's rise 1.1 ps faster than its fall, which cancels the delay line's error at one corner instead of removing the split's own, so neither was kept.
+- With the pass gate kept after it, a complement inverter of 6 n and 8 p fins gave 3.0 ps at the DRAM pad at ss on the short profile, and one of 4 n and 6 p fins gave 2.2 ps. They made the complement's rising output 1.1 and 2.1 ps faster than its falling one, which cancels the delay line's error at one corner instead of removing the split's own, so neither was kept.
 
 ## Lane at ss
 
