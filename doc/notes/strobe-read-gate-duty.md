@@ -28,7 +28,7 @@ The gate and its inverter added -5.7 ps. The gate's 2-fin stack fell in 11.4 ps 
 | ff | -0.62 | 0.02 | 2.09 | 122.9 to 127.1 |
 | ss_cold | -3.85 | -3.47 | -0.44 | 124.6 to 125.4 |
 
-The delay line adds +2.5 to +3.4 ps of its own, so with balanced edges at its input the spacing is set by the squarer's -0.6 to -2.1 ps and the line's share. Sizing the squarer's output inverter to null its -2.1 ps (5 p fins) raised the delay line's output to +4.6 ps at ss, so it was not kept, and the squarer stays within its 3 ps budget.
+The delay line adds +2.1 to +3.4 ps of its own, so with balanced edges at its input the spacing is set by the squarer's -0.6 to -3.9 ps and the line's share, which partly cancel. Sizing the squarer's output inverter to null its -2.1 ps (5 p fins) raised the delay line's output to +4.6 ps at ss, so it was not kept. The squarer stays within its 3 ps budget at tt, ss and ff, and misses it at ss_cold as the design note "rx_squarer duty error at ss and 0 C" describes.
 
 Widening the gate's stack had broken the read deck's operating point before (the design note "Lane read deck without an operating point"). The read deck and this run both start from zero, so no operating point is solved.
 
