@@ -34,4 +34,4 @@ Widening the gate's stack had broken the read deck's operating point before (the
 
 ## Lane at ss
 
-`python3 bench/lane.py --corner ss` with the new gate (receive code 88 from training) gave read sampling edges 104.9 to 134.5 ps apart, against 97.2 to 141.9 ps before, a read margin of 22.9 ps against 18.6 ps, and no read error in 128 bits. From the fifth edge of each burst on, the spacing stays within 122.0 to 127.8 ps and alternates 123.4 and 126.6 ps on average, which is the DRAM strobe's own alternation at the controller's pads (123.6 and 126.4 ps). The first interval of each burst (104.9 and 106.4 ps) follows the preamble's first pulse at the pads (105.9 ps), so the spacing cannot reach 115 to 135 ps at its lowest while the figure counts the preamble's first pulse. tt and ff were not run in the lane.
+`python3 bench/lane.py --corner ss` with the new gate (receive code 88 from training) gave read sampling edges 104.9 to 134.5 ps apart, against 97.2 to 141.9 ps before, a read margin of 22.9 ps against 18.6 ps, and no read error in 128 bits. From the fifth edge of each burst on, the spacing stays within 122.0 to 127.8 ps and alternates 123.4 and 126.6 ps on average, which is the DRAM strobe's own alternation at the controller's pads (123.6 and 126.4 ps). The first interval of each burst (104.9 and 106.4 ps) follows the preamble's first pulse at the pads (105.9 ps), so the spacing cannot reach 115 to 135 ps at its lowest while the figure counts the preamble's first pulse. At tt (`python3 bench/lane.py --corner tt`, receive code 172) the edges were 102.1 to 136.2 ps apart against 97.1 to 141.7 ps before, with a read margin of 27.0 ps and no read error. From the fifth edge on they stayed within 120.4 to 128.4 ps, and the first interval again followed the preamble's first pulse at the pads (105.9 ps). ff was not run in the lane.

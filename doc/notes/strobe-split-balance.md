@@ -54,6 +54,8 @@ The split now adds 0.1 to 0.2 ps at its output, and strobe_c's edges are within 
 
 The long write eye narrowed by 0.012 UI while its strobe's alternation fell from 5.9 to 3.5 ps. Its centre moved from 0.176 to 0.166 UI of the strobe instants, and the cause was not analysed further.
 
+At tt with the new split, `python3 bench/lane.py --corner tt` gave write_strobe_duty_ps of 1.67 ps on the long profile and 2.91 ps on the short profile (measured as above), with the delay line's output at 1.80 and 1.95 ps, write_eye_ui 0.7449, short_eye_ui 0.6239 and short_agree_width_pct 3.90. ff was not run in the lane.
+
 ## What remains
 
 The DRAM pad's error is now the delay line's output error times the channel's factor. At ss the delay line's output carries 3.0 ps, of which 0.3 ps comes from the mux and 2.7 ps from the line itself in the strobe path (the delay line's datasheet gives 1.9 ps at ss from bench dcdl, whose input edge and output load differ). With 1.7 times on the short profile, the DRAM pad meets 3 ps only if the delay line's output stays under about 1.7 ps, so the plan's 3 ps for the delay line does not leave the DRAM pad within 3 ps on the short profile.
