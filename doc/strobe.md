@@ -76,4 +76,4 @@ At ss_cold on the short profile, tx_delay code 0 only (`python3 bench/strobe.py 
 
 ## Not run
 
-With the current split, bench strobe was not run with wires 2, nor at ff_hot_low, ss_passives_low and ff_passives_high, nor at ss_cold on the long profile or at more than one code. It was not run under the mismatch run, and the lane's DQ mux carries data where the bench's idle copy holds its inputs low. The lane was run at ss only.
+With the current split, bench strobe was not run with wires 2, nor at ff_hot_low, ss_passives_low and ff_passives_high, nor at ss_cold on the long profile or at more than one code. It was not run under the mismatch run, and the lane's DQ mux carries data where the bench's idle copy holds its inputs low. The lane was run with this split at ss and tt only.
