@@ -288,8 +288,8 @@ def main():
 
     # short profile
     short_codes = lane_codes(trained["short"])
-    short_sent, short_stored, short_eye, short_energy, _ = write_run(corner, short_codes, timing, folder, "short",
-                                                                     flight)
+    short_sent, short_stored, short_eye, short_energy, short_duty = write_run(corner, short_codes, timing, folder,
+                                                                              "short", flight)
     short_height, short_width = model.short_write_eye(tables, short_sent, trained["short"])
 
     print(f"errors = {write_errors + read_errors}")
@@ -311,6 +311,7 @@ def main():
     print(f"short_eye_mv = {short_eye.height_mv:.2f}")
     print(f"short_eye_ui = {short_eye.width_ui:.4f}")
     print(f"short_energy_pj = {short_energy * 1e12:.4f}")
+    print(f"short_strobe_duty_ps = {short_duty * 1e12:.2f}")
     print(f"model_short_eye_mv = {short_height:.2f}")
     print(f"model_short_eye_ui = {short_width:.4f}")
     print(f"short_agree_height_pct = {agreement(short_height, short_eye.height_mv):.2f}")

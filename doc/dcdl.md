@@ -84,7 +84,7 @@ Each sweep deck has about 31,500 time points, set by the 2 ps maximum step, at e
 
 ## Integration
 
-Decks that hold dcdl must start with uic and ramp the supply from zero, because the operating point of the block does not converge in ngspice. The power-up state of the line can then reach the output as a pulse up to one line delay after the ramp, so a bench must ignore output edges until then. Codes should change while the input rests low. With the input held low, nine coarse changes left the output at 0.0 mV at tt and at ss with wires doubled. With the input held high, the change from coarse code 7 to 31 gave a full output pulse at both corners, and fine changes moved the output by 7.4 mV at most. The read gate holds the receive line's input high while it is closed, when rx_div is in reset. A fine change settles within a strobe period, but a coarse change needs about 650 ps at ss with wires doubled, because the turn controls fall slowly by design. The select and the line add their delay only for the selected input, and an unselected input may toggle.
+Decks that hold dcdl must start with uic and ramp the supply from zero, because the operating point of the block does not converge in ngspice. The power-up state of the line can then reach the output as a pulse up to one line delay after the ramp, so a bench must ignore output edges until then. Codes should change while the input rests low. With the input held low, nine coarse changes left the output at 0.0 mV at tt and at ss with wires doubled. With the input held high, the change from coarse code 7 to 31 gave a full output pulse at both corners, and fine changes moved the output by 7.4 mV at most. The read gate's restoring inverter holds the receive line's input low while the gate is closed, when rx_div is in reset, so receive codes change with the input at rest low. A fine change settles within a strobe period, but a coarse change needs about 650 ps at ss with wires doubled, because the turn controls fall slowly by design. The select and the line add their delay only for the selected input, and an unselected input may toggle.
 
 The delay at code 0 is the insertion delay of the select, the turn of element 0, the step gate and the fine stage with no unit switched in. The output driver is an lvt inverter of 4 n and 4 p fins, sized for 1 fF of wire and one kit inverter.
 

@@ -33,7 +33,7 @@ In a read, one 20 uA bench reference feeds rx_bias, whose other outputs end in t
 | read_margin_ps | smallest signed distance from a slicer's sampling edge to a zero crossing of its differential input within one UI, negative where the input has the wrong sign |
 | read_phase_spacing_min_ps, read_phase_spacing_max_ps | shortest and longest interval between successive sampling edges inside the read bursts |
 | agree_height_pct, agree_width_pct | difference of the model's write eye from the transistors', in percent of the transistors' |
-| short_eye_mv, short_eye_ui, short_energy_pj | the same figures for the short write |
+| short_eye_mv, short_eye_ui, short_energy_pj, short_strobe_duty_ps | the same figures for the short write |
 | short_agree_height_pct, short_agree_width_pct | the model's short write eye against the transistors' |
 | cpu_seconds_per_bit | CPU time of the write and read decks over the bits compared |
 | cpu_model_minutes | CPU time of bench model and the kit-flop deck |
