@@ -22,10 +22,10 @@ FIN_PERIMETER = 8e-8
 RESET_END = 3.2e-9
 START_BEGIN = 4.2e-9
 RUN_CYCLES = 130
-# The loop runs at a 10 ps maximum step, not the usual 1 ps, because its 600 BSIM-CMG
-# devices cost about 40 CPU minutes a corner at 1 ps. The residual deck stalls on a
-# time step too small at 10 ps, so it runs at 5 ps.
-MAX_STEP = 10e-12
+# The loop runs at a 5 ps maximum step, not the usual 1 ps, because its 600 BSIM-CMG
+# devices cost about 40 CPU minutes a corner at 1 ps. At 10 ps both the residual deck
+# and the tt loop stalled on a time step too small.
+MAX_STEP = 5e-12
 RESIDUAL_STEP = 5e-12
 RAMP_CYCLES = 24
 RAMP_SPAN = 6e-3
