@@ -21,27 +21,28 @@ Every figure below comes from a simulation in ngspice of the schematic, or from 
 | figure | limit | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, write and read, long profile | 0 | 0 of 256 | 0 of 256 | 0 of 256 | schematic | bench lane |
-| write eye height at the DRAM pad, long channel | 60 mV or more | 108.5 mV | 105.0 mV | 113.6 mV | schematic | bench lane |
-| write eye width at the DRAM pad, long channel | 0.45 UI or more | 0.756 UI | 0.740 UI | 0.753 UI | schematic | bench lane |
-| PRBS7 bit errors and write eye, wires doubled | 0, 60 mV, 0.45 UI | 0 of 256, 108.2 mV, 0.748 UI | 0 of 256, 104.2 mV, 0.737 UI | 0 of 256, 112.7 mV, 0.752 UI | schematic | bench lane --wires 2 |
-| write energy, DQ path plus one eighth of the strobe | 1.2 pJ/bit or less | 0.364 pJ/bit | 0.327 pJ/bit | 0.404 pJ/bit | schematic | bench lane |
-| model against transistors, write eye height and width | 20 % or less | 16.1 %, 4.9 % | 14.2 %, 7.0 % | 16.1 %, 5.2 % | model and schematic | bench lane |
-| read sampling margin, signed (reported) | none | 25.7 ps | 18.6 ps | 23.5 ps | schematic | bench lane |
-| write strobe duty error at the DRAM pad (reported) | none | 2.4 ps | 5.6 ps | 0.2 ps | schematic | bench lane |
-| short-profile write eye, transistors (reported) | none | 202.8 mV, 0.583 UI | 163.5 mV, 0.492 UI | 221.6 mV, 0.617 UI | schematic | bench lane |
-| short-profile energy (stretch) | 0.4 pJ/bit or less | 0.125 pJ/bit | | | schematic | bench lane |
-| lane CPU time per compared bit | 3 s or less | 1.47 s | 1.33 s | 1.58 s | | bench lane in the sign-off run of a clean clone |
-| short-channel write eye | 150 mV and 0.6 UI or more | 255.0 mV, 0.697 UI | 243.1 mV, 0.692 UI | 265.9 mV, 0.689 UI | model | bench model |
-| model bit errors and bits, both profiles, eight DQs | 0, 100,000 or more | 0 of 280,576 | 0 of 280,576 | 0 of 280,576 | model | bench model |
-| eight-DQ training time (stretch) | 30 us or less | 9.9 us | 9.5 us | 10.5 us | model | bench model |
+| write eye height at the DRAM pad, long channel | 60 mV or more | 108.5 mV | 104.1 mV | 113.8 mV | schematic | bench lane |
+| write eye width at the DRAM pad, long channel | 0.45 UI or more | 0.745 UI | 0.738 UI | 0.752 UI | schematic | bench lane |
+| PRBS7 bit errors and write eye, wires doubled | 0, 60 mV, 0.45 UI | 0 of 256, 108.1 mV, 0.741 UI | 0 of 256, 103.0 mV, 0.736 UI | 0 of 256, 113.1 mV, 0.741 UI | schematic | bench lane --wires 2 |
+| write energy, DQ path plus one eighth of the strobe | 1.2 pJ/bit or less | 0.366 pJ/bit | 0.330 pJ/bit | 0.406 pJ/bit | schematic | bench lane |
+| model against transistors, write eye height and width | 20 % or less | 16.1 %, 6.4 % | 15.2 %, 7.3 % | 16.0 %, 5.2 % | model and schematic | bench lane |
+| read sampling margin, signed (reported) | none | 27.0 ps | 22.9 ps | 29.9 ps | schematic | bench lane |
+| write strobe duty error at the DRAM pad (reported) | none | 1.7 ps | 3.5 ps | 0.0 ps | schematic | bench lane |
+| short-profile write eye, transistors (reported) | none | 215.0 mV, 0.624 UI | 187.8 mV, 0.572 UI | 222.4 mV, 0.620 UI | schematic | bench lane |
+| model against transistors, short-profile write eye height and width | 20 % or less at ss | 5.7 %, 3.9 % | 12.9 %, 9.9 % | 6.7 %, 5.1 % | model and schematic | bench lane |
+| short-profile energy (stretch) | 0.4 pJ/bit or less | 0.129 pJ/bit | | | schematic | bench lane |
+| lane CPU time per compared bit | 3 s or less | 2.22 s | 2.00 s | 2.36 s | | bench lane in the sign-off run of a clean clone |
+| short-channel write eye | 150 mV and 0.6 UI or more | 224.5 mV, 0.642 UI | 217.5 mV, 0.637 UI | 234.4 mV, 0.634 UI | model | bench model |
+| model bit errors and bits, both profiles, eight DQs | 0, 100,000 or more | 0 of 284,672 | 0 of 284,672 | 0 of 284,672 | model | bench model |
+| eight-DQ training time (stretch) | 30 us or less | 9.4 us | 9.0 us | 9.8 us | model | bench model |
 | pull-up and pull-down impedance after calibration | 54 to 66 ohm | 61.03, 61.34 ohm | 60.76, 60.41 ohm | 61.08, 60.24 ohm | schematic | bench cal |
 | read termination, both profiles | 54 to 66 ohm | 61.34 ohm | 60.41 ohm | 60.24 ohm | schematic | bench cal |
 | delay line range, largest fine step, reversals, wires 1 | 187.5 ps, 3 ps, 0 | 468.1 ps, 0.97 ps, 0 | 632.7 ps, 1.27 ps, 0 | 368.8 ps, 0.80 ps, 0 | schematic | bench dcdl |
 | delay line range, largest fine step, reversals, wires 2 | 187.5 ps, 3 ps, 0 | 511.4 ps, 1.09 ps, 0 | 703.3 ps, 1.46 ps, 0 | 395.5 ps, 0.87 ps, 0 | schematic | bench dcdl |
 | receive phase error, wires 1 and 2 (reported) | none | 0.65, 0.61 ps | 0.07, 0.28 ps | 0.73, 0.75 ps | schematic | bench divider |
-| logic checks and failures on the model | 1000 or more, 0 | 1431, 1 | | | model | bench logic |
+| logic checks and failures on the model | 1000 or more, 0 | 1431, 0 | | | model | bench logic |
 
-Bench lane, bench model, bench cal, bench dcdl, bench divider and bench logic were run as `python3 bench/NAME.py --corner X [--wires 2] --folder F` in the working tree before landing, and the sign-off run of a clean clone gave the same figures. That whole run (`.ci/run`, tests included) took 30.5 minutes on 8 cores and 133 CPU minutes. The lane's codes are those that dunstrobe_ctrl found on the model at the same corner. The model overstates the short-profile write eye against the transistors by 27 % in height at tt and 45 % at ss, so the project's rows that hold the two together fail, and the short rows judged on the model alone carry that doubt. The lane proves no error rate: it compares 256 bits, and ngspice's devices are noiseless in a transient. The model's error count is an estimate with 0.34 to 0.62 mV rms of noise from .noise runs and a stated 1 ps rms of jitter. The mismatch run and the logic's OpenROAD flow are not built.
+Every figure in the table comes from the sign-off run of a clean clone at ee6b1f6 (`.ci/run` with an empty HOME), in which each bench runs as `python3 bench/NAME.py --corner X [--wires 2] --folder F`. The lane's codes are those that dunstrobe_ctrl found on the model at the same corner. The model holds the transistors' short-profile write eye within 13 % in height and 10 % in width at ss, and within 7 % at tt and ff. The lane proves no error rate: it compares 256 bits, and ngspice's devices are noiseless in a transient. The model's error count is an estimate with 0.34 to 0.62 mV rms of noise from .noise runs and a stated 1 ps rms of jitter. That whole run, tests included, took 44.7 minutes on 8 cores and 207 CPU minutes, against the 200 CPU minutes that the plan allows (bench dcdl, unchanged since an earlier sign-off run that took 246 to 277 CPU s a corner, took 347 CPU s at tt run alone on the day of this run). The mismatch run and the logic's OpenROAD flow are not built.
 
 ## Getting started
 

@@ -114,11 +114,34 @@ Icarus Verilog shares an automatic task's variables between the threads that for
 
 ## Results
 
-Every figure is from the model on block figures measured on the schematic at the corner, with single wires except in the column tt_w2, printed by `python3 bench/model.py --corner X [--wires 2] --folder build/work/model2/X` (tt_w2 is tt with --wires 2). The write eyes are at the DRAM pad on PRBS7, the short one after training and at the trained DRAM VREF. The analog blocks and rtl/ are as they stood in the working tree at each run, in which strobe_read has an inverter between its read gate and its receive delay line that restores the strobe's sense, so the preamble's first crossing makes rph0 and first_bit_phase is 2 at every corner below.
+The first table is from the sign-off run of a clean clone at ee6b1f6 (`.ci/run`, bench model as `python3 bench/model.py --corner X --folder F`), on block figures measured on the schematic at the corner with single wires. The write eyes are at the DRAM pad on PRBS7, the short one after training and at the trained DRAM VREF. In that run the short pad integration holds the driver's own capacitance, tx_pod's falling-edge stacks are widened, and the write strobe split and the read gate are balanced. At every corner the logic trained both profiles on the model with no fail flag, so train() returned the logic's codes, and the logic's reads and host writes, the model's own sequence and the SystemVerilog harness read every bit right. The rows short_eye_mv, short_eye_ui, model_errors and model_bits are met at every corner, the short eye's width by 0.034 to 0.042 UI. With the codes of a 66 ohm calibration halved, the short eye at its own midpoint VREF falls under 0.6 UI at every corner (0.555 at ss). That run is reported and not judged.
 
-At every corner below the logic trained both profiles on the model with no fail flag, so train() returned the logic's codes, and the logic's reads, the model's own sequence and the SystemVerilog harness read every bit right. The rows short_eye_mv, short_eye_ui, model_errors and model_bits are met at every corner run, and the stretch row training_time is met by the logic's long-profile training. With the codes of a 66 ohm calibration halved, the short eye at its own midpoint VREF stays above 150 mV at every corner run, and its width is 0.600 UI at ss_cold and falls under 0.6 UI at ss_passives_low (0.584). These runs are reported and not judged.
+| figure | tt | ss | ff |
+|---|---|---|---|
+| short_eye_mv (150 or more) | 224.5 | 217.5 | 234.4 |
+| short_eye_ui (0.6 or more) | 0.642 | 0.637 | 0.634 |
+| errors (0) | 0 | 0 | 0 |
+| bits (100,000 or more) | 284672 | 284672 | 284672 |
+| training_us (30 or less, stretch) | 9.4 | 9.0 | 9.8 |
+| bathtub_ui at 1e-12 (reported) | 0.688 | 0.688 | 0.688 |
+| long_eye_mv, trained DRAM VREF | 128.2 | 121.6 | 130.3 |
+| long_eye_ui | 0.794 | 0.795 | 0.795 |
+| short_eye_mv_66_ohm, midpoint VREF | 203.7 | 181.9 | 204.6 |
+| short_eye_ui_66_ohm | 0.587 | 0.555 | 0.577 |
+| logic fail flags, long and short | 0, 0 | 0, 0 | 0, 0 |
+| codes from the logic, long and short | 1, 1 | 1, 1 | 1, 1 |
+| CPU s of the bench's simulations | 283 | 331 | 375 |
+| CPU s of the block measurements | 223 | 262 | 308 |
+| launch_ps | 94.3 | 130.2 | 73.0 |
+| strobe_launch_ps | 104.6 | 144.7 | 80.8 |
+| strobe_receive_ps | 133.3 | 168.8 | 108.7 |
+| phase0_ps to phase3_ps | 0.0, 0.0, 0.1, -0.1 | -0.7, 0.8, -0.8, 0.7 | -0.3, 0.4, -0.3, 0.2 |
+| read_data_delay_ps | 324.8 | 329.9 | 321.1 |
+| tx_delay, rx_delay, long | 116, 172 | 66, 88 | 166, 260 |
+| tx_delay, rx_delay, short | 134, 180 | 82, 92 | 192, 274 |
+| write_offset, long and short | 1, 1 | 1, 1 | 1, 1 |
 
-The judged rows and the runs behind them:
+The second table is from earlier runs (`python3 bench/model.py --corner X [--wires 2] --folder build/work/model2/X`, tt_w2 with --wires 2), before the driver's capacitance entered the short integration and before the tx_pod, split and read gate changes above. They overstated the short eye against the transistors, and the crossed corners were not run again.
 
 | figure | tt | ss | ff | tt_w2 | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|---|
