@@ -20,7 +20,8 @@ MODEL_SOURCES = [ROOT / "model" / f"{name}.sv" for name in
 LOGIC_FIGURES = (["ctrl_training_us", "ctrl_done", "ctrl_fail", "ctrl_codes", "ctrl_tx_delay", "ctrl_rx_delay",
                   "ctrl_gate_delay", "ctrl_dram_vref", "ctrl_read_errors", "ctrl_read_bits", "ctrl_write_errors",
                   "ctrl_write_bits"]
-                 + [f"ctrl_{name}_{dq}" for name in ("vref_read", "bit_slip", "write_offset") for dq in range(model.DQS)])
+                 + [f"ctrl_{name}_{dq}" for name in ("vref_read", "bit_slip", "write_offset")
+                    for dq in range(model.DQS)])
 CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 SEED = 1
 DONE = 0b10
@@ -286,7 +287,7 @@ def icarus(program, sources, arguments, log, names, what):
     return found
 
 
-def logic_codes(tables, profile, sequence, ran):
+def logic_codes(sequence, ran):
     """The codes that the logic trained, from its register read-back, with DQ 0's
     write offset. The slicer trims stay the sequence's, which null the model's
     drawn offsets."""
@@ -347,7 +348,7 @@ def train(corner, folder):
         figures["bits"] += checked_bits
         figures[f"{profile}_codes_from_logic"] = int(bool(passed))
         if passed:
-            codes[profile] = logic_codes(tables, profile, codes[profile], ran)
+            codes[profile] = logic_codes(codes[profile], ran)
     for profile in model.PROFILES:
         for name in ("pu_code", "pd_code", "odt_code", "tx_delay", "rx_delay", "dram_vref", "write_offset"):
             figures[f"{profile}_{name}"] = getattr(codes[profile], name)

@@ -32,7 +32,7 @@ def logic_run(pu, pd, odt, tx_delay, rx_delay):
 
 
 def test_logic_codes_unpack_the_codes_register(bench, trained):
-    codes = bench.logic_codes(model.load(TABLES), "long", trained["long"], logic_run(33, 30, 29, 300, 7))
+    codes = bench.logic_codes(trained["long"], logic_run(33, 30, 29, 300, 7))
     assert (codes.pu_code, codes.pd_code, codes.odt_code) == (33, 30, 29)
     assert (codes.tx_delay, codes.rx_delay, codes.dram_vref) == (300, 7, 14)
     assert codes.vref_read == [20 + dq for dq in range(model.DQS)]
