@@ -6,11 +6,25 @@
 Xdac VDD VSS k0 k1 k2 k3 k4 k5 dac ref cal_dac
 
 * pull-up replica into zq
-Xreplica_zq VDD VSS VDD up VSS trial0 trial1 trial2 trial3 trial4 trial5 VSS VSS VSS VSS VSS VSS zq tx_pod
+Xreplica_zq VDD VSS up trial0 trial1 trial2 trial3 trial4 trial5 VDD VDD VDD VDD VDD VDD VDD zq tx_replica
 
 * pull-up and pull-down replicas
-Xreplica_upper VDD VSS VDD down VSS pu0 pu1 pu2 pu3 pu4 pu5 VSS VSS VSS VSS VSS VSS middle tx_pod
-Xreplica_lower VDD VSS VSS VSS down VSS VSS VSS VSS VSS VSS trial0 trial1 trial2 trial3 trial4 trial5 middle tx_pod
+Xreplica_upper VDD VSS down pu0 pu1 pu2 pu3 pu4 pu5 VDD VDD VDD VDD VDD VDD VDD middle tx_replica
+Xreplica_lower VDD VSS VSS VSS VSS VSS VSS VSS VSS down_bar trial0_bar trial1_bar trial2_bar trial3_bar trial4_bar trial5_bar middle tx_replica
+
+* lower replica code, low active
+Ntrial0_inv_n trial0_bar trial0 VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: as tx_pod's code inverter, into the same code gate load
+Ntrial0_inv_p trial0_bar trial0 VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: as tx_pod's code inverter, into the same code gate load
+Ntrial1_inv_n trial1_bar trial1 VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: as tx_pod's code inverter, into the same code gate load
+Ntrial1_inv_p trial1_bar trial1 VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: as tx_pod's code inverter, into the same code gate load
+Ntrial2_inv_n trial2_bar trial2 VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: as tx_pod's code inverter, into the same code gate load
+Ntrial2_inv_p trial2_bar trial2 VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: as tx_pod's code inverter, into the same code gate load
+Ntrial3_inv_n trial3_bar trial3 VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: as tx_pod's code inverter, into the same code gate load
+Ntrial3_inv_p trial3_bar trial3 VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: as tx_pod's code inverter, into the same code gate load
+Ntrial4_inv_n trial4_bar trial4 VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: as tx_pod's code inverter, into the same code gate load
+Ntrial4_inv_p trial4_bar trial4 VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: as tx_pod's code inverter, into the same code gate load
+Ntrial5_inv_n trial5_bar trial5 VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: as tx_pod's code inverter, into the same code gate load
+Ntrial5_inv_p trial5_bar trial5 VDD VDD pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: as tx_pod's code inverter, into the same code gate load
 
 * reference select
 * The reference switch closes whenever neither phase selects the input, so inp never
@@ -25,7 +39,7 @@ Nreference_inv_p reference_bar reference_select VDD VDD pmos_rvt l=20n nfin=2 as
 * phase select inverters
 Nup_inv_n up_bar up VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: static select
 Nup_inv_p up_bar up VDD VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: static select
-Ndown_inv_n down_bar down VSS VSS nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ 1 fin: static select
+Ndown_inv_n down_bar down VSS VSS nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 4 fins: also turns on the lower replica's pull-down source, within an eighth of a clock period at ss
 Ndown_inv_p down_bar down VDD VDD pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 2 fins: static select
 
 * comparator input selection
@@ -49,4 +63,10 @@ Cw_reference_stack reference_stack VSS {cwire*wires}
 Cw_reference_bar reference_bar VSS {cwire*wires}
 Cw_up_bar up_bar VSS {cwire*wires}
 Cw_down_bar down_bar VSS {cwire*wires}
+Cw_trial0_bar trial0_bar VSS {cwire*wires}
+Cw_trial1_bar trial1_bar VSS {cwire*wires}
+Cw_trial2_bar trial2_bar VSS {cwire*wires}
+Cw_trial3_bar trial3_bar VSS {cwire*wires}
+Cw_trial4_bar trial4_bar VSS {cwire*wires}
+Cw_trial5_bar trial5_bar VSS {cwire*wires}
 .ends cal_slice

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .spice import ROOT, pdk_root
 
-LEAVES = ["tx_mux4", "tx_pod", "dcdl", "rx_preamp", "rx_gain", "rx_squarer", "rx_slicer",
+LEAVES = ["tx_mux4", "tx_pod", "tx_replica", "dcdl", "rx_preamp", "rx_gain", "rx_squarer", "rx_slicer",
           "rx_div", "cal_comp", "cal_dac", "vref_dac", "rx_bias"]
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 

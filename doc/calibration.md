@@ -4,15 +4,17 @@ The slice calibrates its driver against an off-chip 60 ohm resistor on the ZQ pi
 
 ## Circuit
 
-cal_slice contains the DAC, the comparator, three tx_pod replicas and a transmission-gate selector for the comparator's positive input. The DAC output always drives the negative input. The selector passes the ZQ pin while up is high and the midpoint of a replica pull-up and a replica pull-down while down is high. At every other time, in nulling, idle and reset alike, it passes the reference, whose switch is driven by NOR(up, down). The comparator input therefore never rests on switch leakage, which at 0 C leaves it without a defined level. A replica is enabled only in its own phase, so nothing draws current from the ZQ pin outside the pull-up phase.
+cal_slice contains the DAC, the comparator, three replicas of the driver's legs and a transmission-gate selector for the comparator's positive input. The DAC output always drives the negative input. The selector passes the ZQ pin while up is high and the midpoint of a replica pull-up and a replica pull-down while down is high. At every other time, in nulling, idle and reset alike, it passes the reference, whose switch is driven by NOR(up, down). The comparator input therefore never rests on switch leakage, which at 0 C leaves it without a defined level. A replica is enabled only in its own phase, so nothing draws current from the ZQ pin outside the pull-up phase.
 
-| replica | din | en | odt | pull-up code | pull-down code | pad |
-|---|---|---|---|---|---|---|
-| ZQ | high | up | low | trial | 0 | zq |
-| upper | high | down | low | pu | 0 | middle |
-| lower | low | low | down | 0 | trial | middle |
+| replica | pull-up bank on | pull-up code | pull-down bank on | pull-down code | pad |
+|---|---|---|---|---|---|
+| ZQ | up | trial | never | none | zq |
+| upper | down | pu | never | none | middle |
+| lower | never | none | down | trial | middle |
 
-The lower replica is in its termination mode, which turns on the same pull-down legs as driving low.
+Each replica is a tx_replica, which holds tx_pod's twelve legs with their fins and resistors and drives each leg's gate from one static code gate. An on leg's gate therefore sits at the same rail as in tx_pod, and the legs of the bank that is off stay in place and leak into the pad as the driver's off bank does. The pre-drivers of tx_pod, which hold static levels in a replica, are left out. The lower replica takes its code through six 1-fin inverters in cal_slice, since its pull-down gates are one inverting stage from their code.
+
+With the replicas of tx_pod whole, the loop deck held 685 BSIM-CMG devices, and with tx_replica it holds 565. Run side by side at ss and tt at c0e55d3, before and after, bench cal printed the same codes, impedances and residuals to every digit, and its CPU fell from 548 to 466 s at ss and from 609 to 508 s at tt on a shared machine.
 
 cal_dac is a resistor string of 350 unit steps between VSS and VDD with 64 taps around the middle. Code 31 is VDDQ/2 and is also the ref output, which carries a 200 fF decoupling capacitor. The step is VDDQ/350 (2.0 mV at 0.7 V), so codes 0 to 62 span VDDQ/2 -62 to +62 mV and code 63 is +64 mV. A binary tree of transmission gates, six levels deep and driven by a buffered inverter pair for each bit, selects the tap. The string is 7 kohm and draws 100 uA from VDDQ at 0.7 V. vref_dac, the read reference, is described in its own section.
 
@@ -74,7 +76,7 @@ The comparator's input pair kicks back onto both inputs, and the DAC output behi
 
 Bench cal closes the calibration on the transistor slice with cal_engine in ngspice's d_cosim, one vote a step. The engine runs in Icarus on the rising edge of the bench clock, and the comparator clock comes from the same source through a kit inverter. The bench clock starts high, so the comparator is in precharge at the operating point. Codes and phase selects reach the slice through kit inverters. The engine's null select has no input on the slice and is left unloaded. The comparator output is loaded by an inverter of the kit INVx1's fins, netlisted by hand, because the kit cell's extracted output network stalled the loop on a time step too small as q rose. The ZQ resistor is 60 ohm to ground with 200 fF of pad capacitance and does not spread with the corner. The bench then holds one tx_pod at VDDQ/2 with the found codes and reports the large-signal impedance (VDDQ - VDDQ/2) / I of the pull-up and VDDQ/2 / I of the pull-down. Read termination is measured with the driver off and termination on at odt_code, for each profile. The short-profile figure is whichever of its pull-up and pull-down lies farther from 120 ohm. The residual offset is the ZQ pin voltage, relative to the reference, at which the comparator flips with the slice held in its pull-up phase at the found codes and the pin ramped by a source.
 
-The closed loop runs with a maximum time step of 5 ps at every corner and wire load, with the truncation error tolerance of its XSPICE devices set back to ngspice's default (`option xtrtol=7`), and the residual deck runs at 5 ps. The loop's transient ends when the engine's done output crosses VDDQ/2 (`stop when` in its control block), and the residual deck's when q falls after the ramp has begun. Both keep their full length as a time-out, 130 cycles after the start for the loop, so a loop whose engine never reports done and a comparator that never flips end without the stop, and the bench fails on the missing stop and on its failed measure. ngspice reports a met stop condition with a `doAnalyses:` line, sometimes carrying the text of an earlier recovered step failure, and the bench takes out only the line that follows the condition's own report before it checks the log. The loop deck has 685 BSIM-CMG devices, and every one is evaluated at every step, so the loop's CPU grows with the devices, idle ones too, and with the time points. At the house step of 1 ps the loop costs about 40 CPU minutes a corner.
+The closed loop runs with a maximum time step of 5 ps at every corner and wire load, with the truncation error tolerance of its XSPICE devices set back to ngspice's default (`option xtrtol=7`), and the residual deck runs at 5 ps. The loop's transient ends when the engine's done output crosses VDDQ/2 (`stop when` in its control block), and the residual deck's when q falls after the ramp has begun. Both keep their full length as a time-out, 130 cycles after the start for the loop, so a loop whose engine never reports done and a comparator that never flips end without the stop, and the bench fails on the missing stop and on its failed measure. ngspice reports a met stop condition with a `doAnalyses:` line, sometimes carrying the text of an earlier recovered step failure, and the bench takes out only the line that follows the condition's own report before it checks the log. The loop deck has 565 BSIM-CMG devices, and every one is evaluated at every step, so the loop's CPU grows with the devices, idle ones too, and with the time points. At the house step of 1 ps the loop costs about 40 CPU minutes a corner.
 
 The engine's own testbench runs every case in tests/cases/cal_engine.txt against a behavioural comparator with offset, each after a good calibration. Its cases cover the nearer of k and k + 1 on each side, a negative offset, fifteen votes, an open, shorted and 30 ohm ZQ pin, a comparator stuck high or low, and an offset beyond the DAC range. A separate Icarus test holds the comparator input unknown and finds no unknown output after reset.
 

@@ -17,3 +17,5 @@ The segmented cal_dac was not kept. It picked one of eight coarse segments of th
 Two further cuts were tried and not kept. With the bench's code, select and clock drivers netlisted by hand, without the kit cells' extraction networks, tt took 303 CPU s but ss took 330 against 322 with the kit cells, so the saving is within the spread of the runs. A longer maximum step changed or lost the loop. At 10 ps the loop at tt closed with pull-up and pull-down codes 32 and 32 instead of 31 and 31, and the residual deck stopped on a time step too small at clock_input at 15.6 ns. At 20 ps the loop stopped on a time step too small at 26 ps with the kit cells and at 61.6 ns without them, 100 ps after a comparator clock edge. At 50 ps it stopped at 0.3 ns. The loop therefore stays at 5 ps.
 
 The bench still takes about 400 CPU s at tt, well above its budget. Of the 685 devices in the loop deck, 288 are the three tx_pod replicas of cal_slice, and of these about 114 sit in banks that their replica never turns on and 72 in pre-drivers that hold static levels in a replica. A replica of the legs alone is the next cut to weigh.
+
+That cut is now made. Each replica is a tx_replica, tx_pod's twelve legs with one static code gate each, and the loop deck fell from 685 to 565 devices. Bench cal at ss and at tt, each run side by side with the bench before the cut, printed the same codes, impedances and residuals, and took 466 against 548 CPU s at ss and 508 against 609 at tt. The bench is still about four times its budget on this machine.
