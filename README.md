@@ -9,7 +9,7 @@ dunstrobe is the DQ data slice of an LPDDR-class DRAM interface for an edge-infe
         framed 1010  -> kit flops as ser8to4 -> tx_mux4 -> dcdl -> split -> tx_pod x2 ---> DQS_t/DQS_c pads -> strobe channels -> DRAM
  read   DQ pad (tx_pod pull-down as termination) -> rx_preamp (vs vref_dac) -> rx_gain -> rx_slicer x4 -> q0..q3
         DQS pads -> rx_preamp -> rx_gain -> rx_squarer -> read gate -> dcdl -> rx_div -> rph0..rph3 (slicer clocks)
- cal    cal_dac (centred on VDDQ/2) and cal_comp, tx_pod replicas, ZQ 60 ohm off chip; cal_engine (SystemVerilog) closes the loop
+ cal    cal_dac (centred on VDDQ/2) and cal_comp, tx_replica (the driver's legs) x3, ZQ 60 ohm off chip; cal_engine (SystemVerilog) closes the loop
 ```
 
 The levels dq_slice, strobe_slice and cal_slice (analog/) instantiate the leaf blocks. Each leaf is one subcircuit file under analog/ with the reason for each device size beside it.
