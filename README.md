@@ -44,26 +44,26 @@ Every figure below comes from a simulation in ngspice of the schematic, or from 
 | receive phase error, wires 1 and 2 (reported) | none | 0.66, 0.63 ps | 0.10, 0.27 ps | 0.72, 0.77 ps | schematic | bench divider |
 | logic checks and failures on the model | 1000 or more, 0 | 1431, 0 | | | model | bench logic |
 
-Every figure in the table comes from the sign-off run of a clean clone at bff1408 (`.ci/run` with an empty HOME, in which signoff ended SIGNOFF OPEN and the script then stopped on its own log file, which a later commit mends), in which each bench runs as `python3 bench/NAME.py --corner X [--wires 2] --folder F`. The lane's codes are those that dunstrobe_ctrl found on the model at the same corner. The model holds the transistors' short-profile write eye within 13 % in height and 10 % in width at ss and within 6 % at tt. The short write runs only at tt and ss, where its rows are judged. The lane proves no error rate: it compares 256 bits, and ngspice's devices are noiseless in a transient. The model's error count is an estimate with 0.34 to 0.62 mV rms of noise from .noise runs and a stated 1 ps rms of jitter. The mismatch run and the logic's OpenROAD flow are not built.
+Every figure in the table comes from the sign-off run of a clean clone at bff1408 (`.ci/run` with an empty HOME, in which signoff ended SIGNOFF OPEN and the script then stopped on its own log file, which a later commit mends), in which each bench runs as `python3 bench/NAME.py --corner X [--wires 2] --folder F`. The sign-off run of a clean clone at 175e029 gave the same figures to the digits shown, but for the lane's CPU a compared bit (4.37, 4.06 and 4.73 s on a slower machine). The lane's codes are those that dunstrobe_ctrl found on the model at the same corner. The model holds the transistors' short-profile write eye within 13 % in height and 10 % in width at ss and within 6 % at tt. The short write runs only at tt and ss, where its rows are judged. The lane proves no error rate: it compares 256 bits, and ngspice's devices are noiseless in a transient. The model's error count is an estimate with 0.34 to 0.62 mV rms of noise from .noise runs and a stated 1 ps rms of jitter. The mismatch run and the logic's OpenROAD flow are not built.
 
 ## Run time
 
-That run took 62.5 minutes on 8 cores and 286 CPU minutes with its tests, on a machine on which bench dcdl takes 2.2 times the CPU that it took on the machine where the plan's CPU table was set. The plan allows today's benches 100 CPU minutes, so the run does not fit a machine with 2 cores, and signoff/pending keeps the row signoff_cpu. `.ci/run` prints each bench run's CPU and wall time against the table and its time-out at its end. Every run ended within a third of its time-out.
+The sign-off run of a clean clone at 175e029 (`.ci/run` with an empty HOME, 8 cores) took 68.4 minutes and 316 CPU minutes with its tests, and ended SIGNOFF OPEN with the same figures as the run at bff1408. Its machine was about 1.2 times slower than that of the run at 6b4e779, by the lane and bench dcdl, which did not change between the two. The plan allows today's benches 100 CPU minutes, so the run does not fit a machine with 2 cores, and signoff/pending keeps the row signoff_cpu. `.ci/run` prints each bench run's CPU and wall time against the table and its time-out at its end. Every run ended within a third of its time-out but the lane at tt, which took 30.6 minutes against the 90 of that run, so the lane's time-out is now 100 minutes.
 
-| bench | runs | CPU minutes | plan's budget | before the cuts, this machine |
+| bench | runs | CPU minutes at 175e029 | CPU minutes at 6b4e779 | plan's budget |
 |---|---|---|---|---|
-| lane | 6 | 138.8 | 48 | about 188 |
-| dcdl | 6 | 74.7 | 12 | about 80 |
-| cal | 3 | 23.5 | 6 | about 24 |
-| model | 3 | 19.9 | 9 | about 30 |
-| faults: model, dcdl, logic | 3, 1, 1 | 19.6, 2.2, 0.1 | 9, 6, 3 | about 30, 40, 4 |
-| dcdl_fine | 1 | 2.0 | 2 | not run |
-| divider | 6 | 0.8 | 3 | about 3.4 |
-| logic | 1 | 0.6 | 3 | about 3.7 |
-| tests | 1 | 3.8 | 3 | |
-| total | | 286 | 100 | about 404 |
+| lane | 6 | 163.3 | 136.1 | 48 |
+| dcdl | 6 | 84.7 | 71.7 | 12 |
+| cal | 3 | 24.1 | 22.3 | 6 |
+| model | 3 | 23.8 | 20.4 | 9 |
+| faults: model, dcdl, logic | 1, 1, 1 | 7.8, 2.4, 0.1 | 17.1 (3 runs), 1.8, 0.1 | 3, 2, 3 |
+| dcdl_fine | 1 | 2.4 | 2.0 | 2 |
+| divider | 6 | 1.2 | 0.9 | 3 |
+| logic | 1 | 1.1 | 0.6 | 3 |
+| tests | 1 | 5.3 | 4.2 | 3 |
+| total | | 316 | 277 | 100 |
 
-The column before the cuts is each bench's CPU at tt, run alone on the same machine at ad7cd31, times its runs in the sign-off run. The cuts are described in the datasheet sections of the lane, the delay line, the divider, the calibration, the model and the logic, and the notes on each bench's run time give the causes that remain.
+The cuts are described in the datasheet sections of the lane, the delay line, the divider, the calibration, the model and the logic. The note "Sign-off run over the plan's CPU table" lists the attempts at the table and what stands in its way, and the notes on each bench's run time give the causes measured.
 
 ## Getting started
 
