@@ -214,7 +214,7 @@ Block figures and codes of the same runs:
 
 The driver's measured I-V is close to linear because each leg has its series resistor. At ss the short pull-up (code 21) gives 5.05 mA into a grounded pad against 5.75 mA from a linear 115.7 ohm.
 
-The fault tests/faults/tx_pod_half_pulldown_leg.patch halves pull-down bit 4. Calibration on the long profile still lands on bit 5, but the short profile's pull-down (code 16 at tt) is bit 4 alone. bench model at tt on a patched copy of the tree at 5ba4d1d (`python3 bench/model.py --corner tt --folder F` run in the copy) printed short_eye_mv = 122.6 and short_eye_ui = 0.432, under the 150 mV and 0.6 UI of the specification, with one training failure and 131 errors in 280,576 bits. In the sign-off run of a clean clone at bff1408 the patched copy gave short_eye_mv = 99.1, 127.3 and 147.7 and short_eye_ui = 0.363, 0.434 and 0.444 at tt, ss and ff, and signoff counted the fault caught. The fault is now aimed at the project's row short_eye_mv_tt, the same figure and limit at tt alone, so that signoff runs one bench model run on the patched copy instead of three. `signoff run signoff/dunstrobe.toml --only faults` at c0e55d3 with that row printed short_eye_mv = 99.1 and short_eye_ui = 0.363 at tt on the patched copy, in 463 CPU s. That check was stopped before signoff's own clean run of the rows had ended, so its verdict was not read.
+The fault tests/faults/tx_pod_half_pulldown_leg.patch halves pull-down bit 4. Calibration on the long profile still lands on bit 5, but the short profile's pull-down (code 16 at tt) is bit 4 alone. bench model at tt on a patched copy of the tree at 5ba4d1d (`python3 bench/model.py --corner tt --folder F` run in the copy) printed short_eye_mv = 122.6 and short_eye_ui = 0.432, under the 150 mV and 0.6 UI of the specification, with one training failure and 131 errors in 280,576 bits. In the sign-off run of a clean clone at bff1408 the patched copy gave short_eye_mv = 99.1, 127.3 and 147.7 and short_eye_ui = 0.363, 0.434 and 0.444 at tt, ss and ff, and signoff counted the fault caught. The fault is now aimed at the project's row short_eye_mv_tt, the same figure and limit at tt alone, so that signoff runs one bench model run on the patched copy instead of three. `signoff run signoff/dunstrobe.toml --only faults` at c0e55d3 with that row printed short_eye_mv = 99.1 and short_eye_ui = 0.363 at tt on the patched copy, in 463 CPU s. In the sign-off run of a clean clone at 175e029 signoff ran the patched copy once, at tt, in 470 CPU s, and counted the fault caught.
 
 Of the doubled wire loads only tt was run on this model, and ss and ff with wires doubled were not.
 
