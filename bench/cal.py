@@ -20,9 +20,9 @@ FIN_PERIMETER = 8e-8
 RESET_END = 3.2e-9
 START_BEGIN = 4.2e-9
 RUN_CYCLES = 130
-# The loop runs at a 5 ps maximum step, not the usual 1 ps, because its 685 BSIM-CMG
-# devices, before the replicas lost their pre-drivers, cost about 40 CPU minutes a corner at 1 ps. At 10 ps both the residual deck
-# and the tt loop stalled on a time step too small.
+# The loop runs at a 5 ps maximum step, not the usual 1 ps, because its deck, then of 685
+# BSIM-CMG devices, cost about 40 CPU minutes a corner at 1 ps. At 10 ps both the residual
+# deck and the tt loop stalled on a time step too small.
 MAX_STEP = 5e-12
 RESIDUAL_STEP = 5e-12
 RAMP_CYCLES = 24

@@ -104,8 +104,8 @@ def test_no_element_outside_a_subcircuit(path):
             pytest.fail(f"{path.stem}: {line.split()[0]} stands outside every subcircuit")
 
 
-OUTPUTS = {"tx_mux4": ["out"], "tx_pod": ["pad"], "tx_replica": ["pad"], "dcdl": ["out"], "rx_preamp": ["outp", "outn"],
-           "rx_gain": ["outp", "outn"], "rx_squarer": ["out"], "rx_slicer": ["q", "qb"],
+OUTPUTS = {"tx_mux4": ["out"], "tx_pod": ["pad"], "tx_replica": ["pad"], "dcdl": ["out"],
+           "rx_preamp": ["outp", "outn"], "rx_gain": ["outp", "outn"], "rx_squarer": ["out"], "rx_slicer": ["q", "qb"],
            "rx_div": ["rph0", "rph1", "rph2", "rph3", "rclk"], "cal_comp": ["q"], "cal_dac": ["out", "ref"],
            "vref_dac": ["vref"],
            "rx_bias": [f"ibias_{kind}{k}" for kind in ("preamp", "gain") for k in range(8)]
