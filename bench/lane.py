@@ -190,10 +190,11 @@ def read_plan(bits, channel_delay):
                 reset=reset, reads=[first, second], pull_down="odt_code")
 
 
-def write_eye_of(wave, sent):
-    """Bits stored by the DRAM sampler and the write eye at the DRAM pad."""
+def write_eye_of(wave, sent, vref):
+    """Bits stored by the DRAM sampler deciding against the mode register's VREF, and the write eye
+    at the DRAM pad at that VREF around the strobe's crossings."""
     samples = dram.sample(wave["time"], wave["v(dram_dq)"], wave["v(dram_dqs_t)"], wave["v(dram_dqs_c)"],
-                          start=FIRST_EDGE + (LEAD_UI - 2) * UI, count=WRITE_BITS)
+                          vref=vref, start=FIRST_EDGE + (LEAD_UI - 2) * UI, count=WRITE_BITS)
     stored = [int(b) for b in samples.bits]
     return stored, eye.measure(wave["time"], wave["v(dram_dq)"], samples.vref, samples.times, bits=np.asarray(sent))
 
@@ -260,11 +261,16 @@ def lane_codes(trained):
     """The codes of one profile as the lane's decks take them, for DQ 0."""
     return {"pu_code": trained.pu_code, "pd_code": trained.pd_code, "odt_code": trained.odt_code,
             "tx_delay": trained.tx_delay, "rx_delay": trained.rx_delay, "vref_read": trained.vref_read[0],
-            "write_offset": trained.write_offset}
+            "dram_vref": trained.dram_vref, "write_offset": trained.write_offset}
 
 
 def cpu():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def write_centre_ps(write_eye):
+    """The DRAM's strobe crossing less the centre of the write eye at its VREF, in ps, signed."""
+    return -write_eye.centre_ui * write_eye.ui * 1e12
 
 
 def agreement(model_value, transistor_value):
@@ -275,7 +281,7 @@ def write_run(corner, codes, timing, folder, direction, channel_delay):
     sent = prbs.prbs7(WRITE_BITS)
     plan = write_plan(sent, codes["write_offset"], channel_delay, direction)
     wave = simulate(corner, codes, plan, timing, Path(folder) / direction)
-    stored, write_eye = write_eye_of(wave, sent)
+    stored, write_eye = write_eye_of(wave, sent, dram.mode_register_vref(codes["dram_vref"], corner.vdd))
     window = (FIRST_EDGE + LEAD_UI * UI + 100e-12, FIRST_EDGE + (LEAD_UI + 127) * UI + 100e-12)
     dq = energy.per_bit(wave["time"], -wave["i(vsupply_dq)"], corner.vdd, *window, 127)
     strobe = energy.per_bit(wave["time"], -wave["i(vsupply_dqs)"], corner.vdd, *window, 127)
@@ -290,14 +296,16 @@ def main():
     parser.add_argument("--plots", help="draw the write eye into this folder")
     parser.add_argument("--redraw", action="store_true",
                         help="only draw the write eye from the write waveforms already in --folder")
+    parser.add_argument("--dram-vref", type=int, help="the DRAM's VREF code of the run that --redraw draws")
     args = parser.parse_args()
     watch = spice.Stopwatch()
     corner = Corner(args.corner, wires=args.wires, folder=args.folder)
     folder = corner.folder
     if args.redraw:
-        if not args.plots:
-            parser.error("--redraw needs --plots")
-        _, write_eye = write_eye_of(load(folder / "write", "write"), prbs.prbs7(WRITE_BITS))
+        if not args.plots or args.dram_vref is None:
+            parser.error("--redraw needs --plots and --dram-vref")
+        _, write_eye = write_eye_of(load(folder / "write", "write"), prbs.prbs7(WRITE_BITS),
+                                    dram.mode_register_vref(args.dram_vref, corner.vdd))
         draw_write_eye(write_eye, corner, args.plots)
         return
 
@@ -352,6 +360,8 @@ def main():
     print(f"model_write_eye_ui = {model_width:.4f}")
     print(f"agree_height_pct = {agreement(model_height, write_eye.height_mv):.2f}")
     print(f"agree_width_pct = {agreement(model_width, write_eye.width_ui):.2f}")
+    print(f"write_centre_ps = {write_centre_ps(write_eye):.2f}")
+    print(f"model_write_centre_ps = {figures['long_write_centre_ps']:.2f}")
     for name, error in zip(("first", "second"), burst_vref):
         print(f"read_vref_error_{name}_mv = {error:.2f}")
     if short is not None:
@@ -364,15 +374,16 @@ def main():
         print(f"model_short_eye_ui = {short_width:.4f}")
         print(f"short_agree_height_pct = {agreement(short_height, short_eye.height_mv):.2f}")
         print(f"short_agree_width_pct = {agreement(short_width, short_eye.width_ui):.2f}")
+        print(f"short_write_centre_ps = {write_centre_ps(short_eye):.2f}")
+        print(f"model_short_write_centre_ps = {figures['short_write_centre_ps']:.2f}")
     print(f"cpu_seconds_per_bit = {deck_cpu / bits:.3f}")
     print(f"cpu_model_minutes = {model_cpu / 60:.2f}")
     if short is not None:
         print(f"cpu_short_seconds = {short:.1f}")
     for name, value in watch.figures().items():
         print(f"{name} = {value:.0f}")
-    for key in ("pu_code", "pd_code", "odt_code", "tx_delay", "rx_delay", "vref_read", "write_offset"):
+    for key in ("pu_code", "pd_code", "odt_code", "tx_delay", "rx_delay", "vref_read", "dram_vref", "write_offset"):
         print(f"code_{key} = {codes[key]}")
-    print(f"codes_from_logic = {figures['long_codes_from_logic']}")
 
 
 if __name__ == "__main__":

@@ -20,7 +20,7 @@ MODEL_SOURCES = [ROOT / "model" / f"{name}.sv" for name in
 LOGIC_FIGURES = (["ctrl_training_us", "ctrl_done", "ctrl_fail", "ctrl_codes", "ctrl_tx_delay", "ctrl_rx_delay",
                   "ctrl_gate_delay", "ctrl_dram_vref", "ctrl_read_errors", "ctrl_read_bits", "ctrl_write_errors",
                   "ctrl_write_bits"]
-                 + [f"ctrl_{name}_{dq}" for name in ("vref_read", "bit_slip", "write_offset")
+                 + [f"ctrl_{name}_{dq}" for name in ("vref_read", "bit_slip", "write_offset", "trim")
                     for dq in range(model.DQS)])
 CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 SEED = 1
@@ -252,27 +252,10 @@ def measure(corner, folder):
     return tables, printed
 
 
-def harness(tables_folder, codes, chain_mv, profile, folder):
-    """PRBS7 bursts written and read on the SystemVerilog model with the codes
-    trained in Python, after the harness's own calibration and slicer nulls."""
-    folder = Path(folder).resolve()
-    program = folder / "model_harness.vvp"
-    sources = [str(path) for path in MODEL_SOURCES + [ROOT / "model" / "harness.sv"]]
-    arguments = [f"+tables={Path(tables_folder).resolve()}", f"+tx_delay={codes.tx_delay}",
-                 f"+rx_delay={codes.rx_delay}", f"+dram_vref={codes.dram_vref}",
-                 f"+write_offset={codes.write_offset}", f"+pu_code={codes.pu_code}", f"+pd_code={codes.pd_code}"]
-    arguments += [f"+vref_read_{dq}={code}" for dq, code in enumerate(codes.vref_read)]
-    arguments += [f"+offset_mv_{dq}={value:.3f}" for dq, value in enumerate(chain_mv)]
-    if profile == "short":
-        arguments.append("+channel=short")
-    names = ("harness_errors", "harness_bits", "harness_pu_code", "harness_pd_code", "harness_time_ns")
-    return icarus(program, sources, arguments, folder / f"model_harness_{profile}.log", names,
-                  f"model harness on the {profile} profile")
-
-
-def logic(tables_folder, profile, folder):
+def logic(tables_folder, profile, folder, chain_mv=None, slicer_mv=None):
     """dunstrobe_ctrl trained on the SystemVerilog model, then reads of the DRAM's
-    PRBS7 against the logic's own checker."""
+    PRBS7 against the logic's own checker. chain_mv and slicer_mv are the drawn
+    offsets that the model's receive chain and slicers carry."""
     folder = Path(folder).resolve()
     program = folder / "ctrl_harness.vvp"
     package = ROOT / "rtl" / "dunstrobe_map.sv"
@@ -281,8 +264,19 @@ def logic(tables_folder, profile, folder):
     arguments = [f"+tables={Path(tables_folder).resolve()}", f"+profile={1 if profile == 'short' else 0}"]
     if profile == "short":
         arguments.append("+channel=short")
+    arguments += offset_arguments(chain_mv, slicer_mv)
     return icarus(program, sources, arguments, folder / f"ctrl_harness_{profile}.log", LOGIC_FIGURES,
                   f"logic on the {profile} profile")
+
+
+def offset_arguments(chain_mv, slicer_mv):
+    arguments = []
+    if chain_mv is not None:
+        arguments += [f"+offset_mv_{dq}={value:.4f}" for dq, value in enumerate(chain_mv)]
+    if slicer_mv is not None:
+        arguments += [f"+slicer_offset_mv_{dq}_{k}={value:.4f}" for dq, row in enumerate(slicer_mv)
+                      for k, value in enumerate(row)]
+    return arguments
 
 
 def icarus(program, sources, arguments, log, names, what):
@@ -301,80 +295,68 @@ def icarus(program, sources, arguments, log, names, what):
     return found
 
 
-def logic_codes(sequence, ran):
-    """The codes that the logic trained, from its register read-back, with DQ 0's
-    write offset. The slicer trims stay the sequence's, which null the model's
-    drawn offsets."""
+def logic_codes(ran):
+    """The codes that the logic trained, from its register read-back, with DQ 0's write offset."""
     packed = int(ran["ctrl_codes"])
-    codes = model.Codes(pu_code=packed & 0x3F, pd_code=packed >> 8 & 0x3F, odt_code=packed >> 16 & 0x3F,
-                        tx_delay=int(ran["ctrl_tx_delay"]) & 0x1FF, rx_delay=int(ran["ctrl_rx_delay"]) & 0x1FF,
-                        vref_read=[int(ran[f"ctrl_vref_read_{dq}"]) for dq in range(model.DQS)],
-                        dram_vref=int(ran["ctrl_dram_vref"]) & 0x3F,
-                        bit_slip=[int(ran[f"ctrl_bit_slip_{dq}"]) for dq in range(model.DQS)],
-                        slicer_trim=sequence.slicer_trim, write_offset=int(ran["ctrl_write_offset_0"]))
-    return codes
+    trims = [[int(ran[f"ctrl_trim_{dq}"]) >> 5 * k & 0x1F for k in range(4)] for dq in range(model.DQS)]
+    return model.Codes(pu_code=packed & 0x3F, pd_code=packed >> 8 & 0x3F, odt_code=packed >> 16 & 0x3F,
+                       tx_delay=int(ran["ctrl_tx_delay"]) & 0x1FF, rx_delay=int(ran["ctrl_rx_delay"]) & 0x1FF,
+                       vref_read=[int(ran[f"ctrl_vref_read_{dq}"]) for dq in range(model.DQS)],
+                       dram_vref=int(ran["ctrl_dram_vref"]) & 0x3F,
+                       bit_slip=[int(ran[f"ctrl_bit_slip_{dq}"]) for dq in range(model.DQS)],
+                       slicer_trim=trims, write_offset=int(ran["ctrl_write_offset_0"]))
 
 
 def train(corner, folder):
-    """Block tables at the corner, then training of both profiles on the model.
+    """Block tables at the corner, training of both profiles by the logic on the
+    SystemVerilog model, and the model's eyes and error counts at its codes.
 
-    Returns the printed figures and the codes of each profile."""
+    Returns the printed figures and the codes of each profile. A profile whose
+    training fails stops the bench, since no other codes stand in."""
     folder = Path(folder)
     prepare(corner, folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    tables_folder, printed = measure(corner, folder)
-    printed["block_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    tables_folder, figures = measure(corner, folder)
+    figures["block_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     tables = model.load(tables_folder)
-    result = model.train_tables(tables, SEED)
-    figures = dict(printed)
-    trained = result["figures"]
-    figures.update({"short_eye_mv": trained["short_eye_mv"], "short_eye_ui": trained["short_eye_ui"],
-                    "long_eye_mv": trained["long_eye_mv"], "long_eye_ui": trained["long_eye_ui"],
-                    "errors": trained["errors"], "bits": trained["bits"],
-                    "training_us": trained["training_us"], "bathtub_ui": trained["bathtub_ui"],
-                    "training_failures": trained["training_failures"],
-                    "short_eye_mv_66_ohm": trained["short_eye_mv_66_ohm"],
-                    "short_eye_ui_66_ohm": trained["short_eye_ui_66_ohm"],
-                    "short_pu_code_66_ohm": trained["short_pu_code_66_ohm"]})
+    chain = model.chain_offsets(tables, SEED)
+    slicer = model.slicer_offsets(tables, SEED)
+
+    # training by the logic
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     codes = {}
+    errors = 0
+    bits = 0
     for profile in model.PROFILES:
-        profile_codes = result[profile]
-        codes[profile] = profile_codes
-        for name in ("pu_code", "pd_code", "tx_delay", "rx_delay", "dram_vref", "write_offset"):
-            figures[f"sequence_{profile}_{name}"] = getattr(profile_codes, name)
-    for profile in model.PROFILES:
-        checked = harness(tables_folder, codes[profile], result["chain_offset_mv"], profile, folder)
-        figures[f"sv_{profile}_errors"] = int(checked["harness_errors"])
-        figures[f"sv_{profile}_bits"] = int(checked["harness_bits"])
-        figures["errors"] += int(checked["harness_errors"])
-        figures["bits"] += int(checked["harness_bits"])
-    figures["sv_pu_code"] = int(checked["harness_pu_code"])
-    figures["sv_pd_code"] = int(checked["harness_pd_code"])
-    figures["sequence_training_us"] = figures["training_us"]
-    for profile in model.PROFILES:
-        ran = logic(tables_folder, profile, folder)
+        ran = logic(tables_folder, profile, folder, chain, slicer)
         for name, value in ran.items():
             figures[name.replace("ctrl_", f"logic_{profile}_")] = value if name == "ctrl_training_us" else int(value)
-        passed = ran["ctrl_fail"] == 0 and int(ran["ctrl_done"]) & DONE
-        # reads after a failed training check nothing, so each of their bits counts as an error
-        checked_bits = int(ran["ctrl_read_bits"]) + int(ran["ctrl_write_bits"])
-        figures["errors"] += int(ran["ctrl_read_errors"]) + int(ran["ctrl_write_errors"]) if passed else checked_bits
-        figures["bits"] += checked_bits
-        figures[f"{profile}_codes_from_logic"] = int(bool(passed))
-        if passed:
-            codes[profile] = logic_codes(codes[profile], ran)
+        if ran["ctrl_fail"] != 0 or not int(ran["ctrl_done"]) & DONE:
+            raise model.ModelError(f"the logic's training failed on the {profile} profile "
+                                   f"(fail flags {int(ran['ctrl_fail']):#04x})")
+        codes[profile] = logic_codes(ran)
+        errors += int(ran["ctrl_read_errors"]) + int(ran["ctrl_write_errors"])
+        bits += int(ran["ctrl_read_bits"]) + int(ran["ctrl_write_bits"])
+    figures["logic_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    figures["training_us"] = figures["logic_long_training_us"]
+
+    # eyes and errors at the logic's codes
+    found = model.evaluate(tables, codes, chain, slicer, SEED)
+    figures.update({name: found[name] for name in
+                    ("short_eye_mv", "short_eye_ui", "long_eye_mv", "long_eye_ui", "bathtub_ui",
+                     "long_write_centre_ps", "short_write_centre_ps",
+                     "short_eye_mv_66_ohm", "short_eye_ui_66_ohm", "short_pu_code_66_ohm")})
+    figures["slicer_residual_mv"] = max(found["long_slicer_residual_mv"], found["short_slicer_residual_mv"])
+    figures["errors"] = found["errors"] + errors
+    figures["bits"] = found["bits"] + bits
     for profile in model.PROFILES:
         for name in ("pu_code", "pd_code", "odt_code", "tx_delay", "rx_delay", "dram_vref", "write_offset"):
             figures[f"{profile}_{name}"] = getattr(codes[profile], name)
         for dq in range(model.DQS):
             figures[f"{profile}_vref_read_{dq}"] = codes[profile].vref_read[dq]
             figures[f"{profile}_bit_slip_{dq}"] = codes[profile].bit_slip[dq]
-    figures["training_us"] = (figures["logic_long_training_us"] if figures["long_codes_from_logic"]
-                              else figures["sequence_training_us"])
-    for dq, trims in enumerate(result["slicer_trim"]):
-        for k, trim in enumerate(trims):
-            figures[f"slicer_trim_{dq}_{k}"] = trim
-    figures["slicer_residual_mv"] = float(np.max(np.abs(result["slicer_residual_mv"])))
+            for k in range(4):
+                figures[f"{profile}_slicer_trim_{dq}_{k}"] = codes[profile].slicer_trim[dq][k]
     return figures, codes, tables_folder
 
 

@@ -151,6 +151,13 @@ def midpoint_vref(values):
     return float(0.5 * (high.min() + low.max()))
 
 
+def mode_register_vref(code, vdd):
+    """The VREF level of a mode-register code, 10 % of VDDQ at code 0 and 1 % a code."""
+    if not 0 <= int(code) < 64 or int(code) != code:
+        raise SamplerError(f"VREF code {code} is not one of 0 to 63")
+    return vdd * (0.10 + 0.01 * code)
+
+
 def sample(time, dq, dqs_t, dqs_c, vref=None, start=None, stop=None, count=None,
            hysteresis=HYSTERESIS):
     """The DRAM's write sampler: DQ at every strobe crossing in the window, decided against vref.

@@ -23,11 +23,6 @@ PAD = 200e-15
 AGGRESSOR_SEEDS = (0x35, 0x4B)
 DQS = 8
 BURST = 16
-# A read may sample up to first_bit_phase UI late, which is 2 when rph0 comes from the preamble's first edge and 1
-# when the divider can only start on its second.
-READ_SLIP_LOW = 0
-# the logic's write offset sends a DQ's bits up to three UI later
-WRITE_OFFSETS = (0, 3)
 BLOCK_FIGURES = ("vdd", "edge_ps", "launch_ps", "strobe_launch_ps", "receive_delay_ps", "receive_gain",
                  "receive_pole_ghz", "strobe_receive_ps", "phase0_ps", "phase1_ps", "phase2_ps",
                  "phase3_ps", "slicer_trim_mv", "slicer_offset_sigma_mv", "chain_offset_sigma_mv",
@@ -383,6 +378,21 @@ class Lane:
             level = float(vref)
         return eyes.measure(times, wave, level, clock, bits=stream[keep], points=int(UI / STEP))
 
+    def write_centre(self, bit_stream, aggressor_seeds=AGGRESSOR_SEEDS, settle=8):
+        """The DRAM's strobe crossing less the centre of the write eye at the
+        trained DRAM VREF, in seconds, signed; each crossing is taken with the
+        bit that the write offset frames it on."""
+        stream = np.asarray(bit_stream)
+        if stream.ndim != 1 or stream.size < settle + 8:
+            raise ModelError(f"write centre needs a flat stream of {settle + 8} or more bits")
+        crossings = self.strobe_crossings(stream.size) - self.codes.write_offset * UI
+        keep = slice(settle, stream.size - 2)
+        clock = crossings[keep]
+        times = np.arange(clock[0] - 2 * UI, clock[-1] + 2 * UI, STEP)
+        wave = self.far_voltage(stream, times, aggressor_seeds)
+        found = eyes.measure(times, wave, self.dram_vref(), clock, bits=stream[keep], points=int(UI / STEP))
+        return -found.centre_ui * UI
+
     # read
 
     def read_samples(self, bit_stream, dq=0, offset_mv=0.0, noise=None, jitter=None):
@@ -393,7 +403,7 @@ class Lane:
         edges = flight + np.arange(len(bit_stream)) * UI
         phases = np.array([figures[f"phase{k}_ps"] for k in range(4)]) * 1e-12
         sample = (edges + figures["strobe_receive_ps"] * 1e-12 + self.tables.dcdl[self.codes.rx_delay]
-                  + phases[(np.arange(len(bit_stream)) + first_bit_phase(self.tables)) % 4])
+                  + phases[phase_of(self.tables, np.arange(len(bit_stream)))])
         if jitter is not None:
             sample = sample + jitter[:sample.size]
         edge_times, deltas = transitions(bit_stream, 0.0, 0.0)
@@ -419,23 +429,23 @@ class Lane:
 
 # the lane's comparison
 
-def write_eye(tables, bits, codes, aggressor_seeds=AGGRESSOR_SEEDS, profile="long"):
+def write_eye(tables, bits, codes, aggressor_seeds=AGGRESSOR_SEEDS, profile="long", vref=None):
     """The model's write eye at the DRAM pad on the given bits, as (height in mV,
-    width in UI), at the midpoint VREF of its own inner eye as the lane's
-    sampler takes it. tables is a folder of tables or loaded Tables; codes
-    holds pu_code and pd_code at least."""
+    width in UI), at the DRAM VREF of the codes as the lane's sampler takes it,
+    or at vref as write_eye of Lane takes it. tables is a folder of tables or
+    loaded Tables; codes holds pu_code and pd_code at least."""
     if not isinstance(tables, Tables):
         tables = load(tables)
     if isinstance(codes, dict):
-        codes = Codes(int(codes["pu_code"]), int(codes["pd_code"]), int(codes.get("odt_code", codes["pd_code"])))
-    eye = Lane(tables, profile, codes).write_eye(bits, aggressor_seeds if profile == "long" else (),
-                                                 vref="midpoint")
+        codes = Codes(int(codes["pu_code"]), int(codes["pd_code"]), int(codes.get("odt_code", codes["pd_code"])),
+                      dram_vref=int(codes.get("dram_vref", 30)))
+    eye = Lane(tables, profile, codes).write_eye(bits, aggressor_seeds if profile == "long" else (), vref=vref)
     return eye.height_mv, eye.width_ui
 
 
-def short_write_eye(tables, bits, codes):
+def short_write_eye(tables, bits, codes, vref=None):
     """The model's short-profile write eye, for the comparison with the transistor short deck."""
-    return write_eye(tables, bits, codes, (), "short")
+    return write_eye(tables, bits, codes, (), "short", vref)
 
 
 def short_eye_at(tables, pullup_ohm, pulldown_ohm=None):
@@ -494,16 +504,6 @@ def read_wave(lane, seed=0x7F, aggressor_seeds=AGGRESSOR_SEEDS):
     return Periodic(start, wave), prbs7(127, seed)
 
 
-def centre(passing, wrong, effort, what):
-    """Centre of the widest passing window, or, when nothing passes, the code
-    with fewest wrong bits, with the failure recorded as the logic's fail flag would."""
-    window = widest(passing)
-    if window is None:
-        effort.failures.append(what)
-        return int(np.argmin(wrong))
-    return (window[0] + window[1]) // 2
-
-
 def widest(passing):
     """First and last index of the longest run of True; None when nothing passes."""
     best, run_start, result = 0, None, None
@@ -517,15 +517,7 @@ def widest(passing):
     return result
 
 
-@dataclass
-class Effort:
-    """Bursts that training spends, which set its time."""
-    writes: int = 0
-    reads: int = 0
-    failures: list = field(default_factory=list)
-
-
-# write training
+# write decisions
 
 def write_decisions(lane, wave, sent, codes_delay, vref, jitter=None, noise=None):
     """Bits the DRAM stores at each transmit delay code, with the framing that
@@ -546,30 +538,7 @@ def write_decisions(lane, wave, sent, codes_delay, vref, jitter=None, noise=None
     return volts > vref, expected, offset[:, 0]
 
 
-def train_write(lane, wave, sent, effort):
-    """Transmit delay, write offset and DRAM VREF, twice, because the first
-    sweep runs at the VREF estimated from the driver's levels."""
-    codes = lane.codes
-    all_codes = np.arange(DELAY_CODES)
-    for _ in range(2):
-        stored, expected, offset = write_decisions(lane, wave, sent, all_codes, lane.dram_vref())
-        wrong = np.count_nonzero(stored != expected, axis=1)
-        wrong = np.where((offset >= WRITE_OFFSETS[0]) & (offset <= WRITE_OFFSETS[1]), wrong, sent.size)
-        effort.writes += DELAY_CODES // 4 + 16
-        codes.tx_delay = centre(wrong == 0, wrong, effort, f"{lane.profile} transmit delay")
-        codes.write_offset = int(offset[codes.tx_delay])
-        wrong = []
-        for code in range(CODES):
-            stored, expected, _ = write_decisions(lane, wave, sent, [codes.tx_delay],
-                                                  lane.vdd * (0.10 + 0.01 * code))
-            wrong.append(int(np.count_nonzero(stored != expected)))
-        effort.writes += CODES
-        wrong = np.array(wrong)
-        codes.dram_vref = centre(wrong == 0, wrong, effort, f"{lane.profile} DRAM VREF")
-    return codes
-
-
-# read training
+# read decisions
 
 def first_bit_phase(tables):
     """The phase that the strobe crossing of a read burst's first bit makes, 1 or 2."""
@@ -577,6 +546,11 @@ def first_bit_phase(tables):
     if phase not in (1, 2):
         raise ModelError(f"first_bit_phase is {phase}, not 1 or 2")
     return int(phase)
+
+
+def phase_of(tables, bit):
+    """The divider phase, and so the slicer, that samples a read burst's bit."""
+    return (np.asarray(bit) + first_bit_phase(tables)) % 4
 
 
 def read_decisions(lane, wave, sent, delay_codes, vref, offset_mv=0.0, jitter=None, noise=None):
@@ -587,7 +561,7 @@ def read_decisions(lane, wave, sent, delay_codes, vref, offset_mv=0.0, jitter=No
     edges = flight + (k + 127 * 2) * UI
     sample = (edges[None, :] + figures["strobe_receive_ps"] * 1e-12
               + lane.tables.dcdl[np.asarray(delay_codes)][:, None]
-              + phases[(k + first_bit_phase(lane.tables)) % 4][None, :])
+              + phases[phase_of(lane.tables, k)][None, :])
     arrival = flight + figures["receive_delay_ps"] * 1e-12 + (k + 127 * 2) * UI
     slip = np.floor((sample[:, :1] - arrival[0]) / UI).astype(int)
     if jitter is not None:
@@ -599,35 +573,7 @@ def read_decisions(lane, wave, sent, delay_codes, vref, offset_mv=0.0, jitter=No
     return volts > 0, expected, slip[:, 0]
 
 
-def train_read(lane, wave, sent, offsets_mv, effort):
-    """Receive delay on all eight DQs, then each DQ's read VREF, twice, because
-    the first sweep runs at the VREF estimated from the read levels."""
-    codes = lane.codes
-    all_codes = np.arange(DELAY_CODES)
-    for attempt in range(2):
-        wrong = np.zeros(DELAY_CODES, dtype=int)
-        for dq, offset in enumerate(offsets_mv):
-            vref = lane.vdd * (0.10 + 0.01 * codes.vref_read[dq])
-            decided, expected, slip = read_decisions(lane, wave, sent, all_codes, vref, offset)
-            wrong += np.where((slip >= READ_SLIP_LOW) & (slip <= first_bit_phase(lane.tables)),
-                              np.count_nonzero(decided != expected, axis=1), sent.size)
-        effort.reads += DELAY_CODES // 4 + 16
-        quiet = Effort() if attempt == 0 else effort
-        codes.rx_delay = centre(wrong == 0, wrong, quiet, f"{lane.profile} receive delay")
-        for dq, offset in enumerate(offsets_mv):
-            wrong = []
-            for code in range(CODES):
-                decided, expected, slip = read_decisions(lane, wave, sent, [codes.rx_delay],
-                                                         lane.vdd * (0.10 + 0.01 * code), offset)
-                wrong.append(int(np.count_nonzero(decided != expected)))
-            wrong = np.array(wrong)
-            codes.vref_read[dq] = centre(wrong == 0, wrong, quiet, f"{lane.profile} read VREF of DQ {dq}")
-            codes.bit_slip[dq] = int(slip[0]) % 8
-        effort.reads += CODES
-    return codes
-
-
-# slicer nulls
+# drawn offsets
 
 def slicer_offsets(tables, seed):
     """Raw slicer offsets (mV) of eight DQs, four slicers each, drawn with the table's sigma, DQ 0's at zero."""
@@ -646,34 +592,6 @@ def chain_offsets(tables, seed):
     offsets = generator.normal(0.0, tables.figures["chain_offset_sigma_mv"], DQS)
     offsets[0] = 0.0
     return offsets
-
-
-def null_slicers(tables, offsets_mv):
-    """Trim codes that cancel each slicer's offset, and the residuals (mV).
-
-    A trim code above mid raises the slicer's threshold by its steps."""
-    step = tables.figures["slicer_trim_mv"]
-    trims = np.clip(TRIM_MID + np.round(offsets_mv / step), 0, 31).astype(int)
-    return trims, offsets_mv - (trims - TRIM_MID) * step
-
-
-# training time
-
-WORD_NS = 1.0
-VOTES = 15
-SAR_STEPS = 7
-WRITE_BURST_NS = 24.0
-READ_BURST_NS = 12.0
-
-
-def training_us(effort):
-    """Calibration, slicer nulls and the bursts of read and write training.
-
-    A read burst takes a command, the read latency and two words; a write
-    burst used in training is a write into the DRAM's FIFO and its read back."""
-    calibration = 3 * SAR_STEPS * VOTES * WORD_NS
-    nulls = 4 * (SAR_STEPS - 1) * VOTES * WORD_NS
-    return (calibration + nulls + effort.reads * READ_BURST_NS + effort.writes * WRITE_BURST_NS) / 1e3
 
 
 # error-rate estimate
@@ -717,7 +635,7 @@ def count_errors(lane, wave, sent, kind, bits, seed, offset_mv=0.0, residual_mv=
             decided, expected, _ = write_decisions(lane, wave, sent, [lane.codes.tx_delay], lane.dram_vref(),
                                                    jitter, noise)
         else:
-            extra = 0.0 if residual_mv is None else residual_mv[np.arange(sent.size) % 4][None, :] * 1e-3
+            extra = 0.0 if residual_mv is None else residual_mv[phase_of(lane.tables, np.arange(sent.size))][None, :] * 1e-3
             vref = lane.vdd * (0.10 + 0.01 * lane.codes.vref_read[0])
             decided, expected, _ = read_decisions(lane, wave, sent, [lane.codes.rx_delay], vref, offset_mv,
                                                   jitter, noise + extra / figures["receive_gain"])
@@ -726,62 +644,58 @@ def count_errors(lane, wave, sent, kind, bits, seed, offset_mv=0.0, residual_mv=
     return total
 
 
-# whole training
+
+
+# the model at the logic's codes
 
 PROFILES = ("long", "short")
 
 
-def train_tables(tables, seed=1, bits=8192):
-    """Calibration, slicer nulls, read and write training of both profiles on
-    the model, then PRBS7 written and read on eight DQs with noise and jitter."""
-    calibration = calibrate(tables)
-    raw = slicer_offsets(tables, seed)
-    trims, residual = null_slicers(tables, raw)
-    chain = chain_offsets(tables, seed)
-    effort = Effort()
-    results = {"calibration": calibration, "slicer_trim": trims.tolist(),
-               "slicer_residual_mv": residual.tolist(), "chain_offset_mv": chain.tolist()}
-    figures = {"pullup_ohm": calibration["pullup_ohm"], "pulldown_ohm": calibration["pulldown_ohm"]}
+def slicer_residuals(tables, offsets_mv, trims):
+    """What is left of each slicer's offset (mV) after the logic's trim. A trim
+    code above mid raises the slicer's threshold by its steps."""
+    trims = np.asarray(trims, dtype=float)
+    if trims.shape != (DQS, 4) or np.any(trims < 0) or np.any(trims > 31):
+        raise ModelError("slicer trims need four codes of 0 to 31 for each DQ")
+    return np.asarray(offsets_mv, dtype=float) - (trims - TRIM_MID) * tables.figures["slicer_trim_mv"]
+
+
+def evaluate(tables, codes, chain_mv, slicer_mv, seed=1, bits=8192):
+    """Eyes, bathtub and PRBS7 errors of both profiles at the codes that the
+    logic trained on the SystemVerilog model, with the drawn offsets that it
+    trained against and the tables' noise and jitter.
+
+    codes maps each profile to its Codes; chain_mv holds each DQ's chain offset
+    and slicer_mv each slicer's offset, as given to the SystemVerilog model."""
+    figures = {}
     errors = 0
     checked = 0
     for profile in PROFILES:
-        pu = calibration["pu_code"] if profile == "long" else calibration["short_pu_code"]
-        pd = calibration["pd_code"] if profile == "long" else calibration["short_pd_code"]
-        codes = Codes(pu, pd, calibration["odt_code"], slicer_trim=trims.tolist())
-        lane = Lane(tables, profile, codes)
-        high, _ = levels(tables, pu, pd, TERMINATION_OHM + LINE_OHM if profile == "long" else 1e9)
-        far_high = high * (TERMINATION_OHM / (TERMINATION_OHM + LINE_OHM) if profile == "long" else 1.0)
-        codes.dram_vref = int(np.clip(round((far_high / 2 / tables.vdd - 0.10) / 0.01), 0, CODES - 1))
-        read_high = tables.vdd * TERMINATION_OHM / (TERMINATION_OHM + 40.0)
-        codes.vref_read = [int(round((read_high / 2 / tables.vdd - 0.10) / 0.01))] * DQS
+        trained = codes[profile]
+        residual = slicer_residuals(tables, slicer_mv, trained.slicer_trim)
+        lane = Lane(tables, profile, trained)
         wave, sent = write_wave(lane)
         received, sent_read = read_wave(lane)
-        offsets = chain + residual.mean(axis=1) / tables.figures["receive_gain"]
-        train_read(lane, received, sent_read, offsets, effort)
-        train_write(lane, wave, sent, effort)
         eye = lane.write_eye(periodic_stream(0x7F, 3), settle=127)
         figures[f"{profile}_eye_mv"] = eye.height_mv
         figures[f"{profile}_eye_ui"] = eye.width_ui
+        seeds = AGGRESSOR_SEEDS if profile == "long" else ()
+        figures[f"{profile}_write_centre_ps"] = lane.write_centre(periodic_stream(0x7F, 3), seeds, 127) * 1e12
         if profile == "long":
             figures["bathtub_ui"] = bathtub(lane, wave, sent)
         for dq in range(DQS):
             seeds = (AGGRESSOR_SEEDS[0] + dq, AGGRESSOR_SEEDS[1] + dq)
             dq_wave = wave if profile == "short" else write_wave(lane, aggressor_seeds=seeds)[0]
             errors += count_errors(lane, dq_wave, sent, "write", bits, seed + 100 * dq)
-            single = replace(codes, vref_read=[codes.vref_read[dq]])
-            read_lane = Lane(tables, profile, single)
-            errors += count_errors(read_lane, received, sent_read, "read", bits, seed + 100 * dq + 50,
-                                   chain[dq], residual[dq])
+            single = replace(trained, vref_read=[trained.vref_read[dq]])
+            errors += count_errors(Lane(tables, profile, single), received, sent_read, "read", bits,
+                                   seed + 100 * dq + 50, chain_mv[dq], residual[dq])
             checked += 2 * bits
-        results[profile] = codes
+        figures[f"{profile}_slicer_residual_mv"] = float(np.max(np.abs(residual)))
     height, width, weak = short_eye_at(tables, 66.0)
     figures["short_eye_mv_66_ohm"] = height
     figures["short_eye_ui_66_ohm"] = width
     figures["short_pu_code_66_ohm"] = weak.pu_code
     figures["errors"] = errors
     figures["bits"] = checked
-    figures["training_us"] = training_us(effort)
-    figures["training_failures"] = len(effort.failures)
-    results["failures"] = effort.failures
-    results["figures"] = figures
-    return results
+    return figures

@@ -55,6 +55,10 @@ module ctrl_harness;
       $display("ctrl_vref_read_%0d = %0d", d, reg_rdata[5:0]);
       $display("ctrl_bit_slip_%0d = %0d", d, reg_rdata[10:8]);
       $display("ctrl_write_offset_%0d = %0d", d, reg_rdata[13:12]);
+      reg_addr = TRIM + 8'(d);
+      @(negedge clk_word);
+      @(negedge clk_word);
+      $display("ctrl_trim_%0d = %0d", d, reg_rdata[19:0]);
     end
 
     // read bursts of the DRAM's own PRBS7 against the logic's checker

@@ -39,8 +39,11 @@ module model_receive #(parameter int DQS = 8) (
       chain_offset_mv[dq] = 0.0;
       if ($value$plusargs($sformatf("offset_mv_%0d=%%f", dq), value))
         chain_offset_mv[dq] = value;
-      for (int k = 0; k < 4; k++)
+      for (int k = 0; k < 4; k++) begin
         slicer_offset_mv[dq * 4 + k] = SLICER_SIGMA_MV * $dist_normal(seed, 0, 1000) / 1000.0;
+        if ($value$plusargs($sformatf("slicer_offset_mv_%0d_%0d=%%f", dq, k), value))
+          slicer_offset_mv[dq * 4 + k] = value;
+      end
     end
   end
 

@@ -28,3 +28,21 @@ def model_bench():
 @pytest.fixture(scope="session")
 def lane_bench():
     return load_bench("lane")
+
+
+@pytest.fixture(scope="session")
+def logic_trained(model_bench, tmp_path_factory):
+    """Both profiles trained by dunstrobe_ctrl on the SystemVerilog model with the committed
+    tables, as bench model trains them: the codes, and the offsets drawn for the model."""
+    from dunstrobe import model
+    tables_folder = ROOT / "model" / "tables"
+    tables = model.load(tables_folder)
+    chain = model.chain_offsets(tables, model_bench.SEED)
+    slicer = model.slicer_offsets(tables, model_bench.SEED)
+    folder = tmp_path_factory.mktemp("logic")
+    codes = {}
+    for profile in model.PROFILES:
+        ran = model_bench.logic(tables_folder, profile, folder, chain, slicer)
+        assert ran["ctrl_fail"] == 0, f"training failed on the {profile} profile"
+        codes[profile] = model_bench.logic_codes(ran)
+    return {"codes": codes, "chain_offset_mv": chain, "slicer_offset_mv": slicer}

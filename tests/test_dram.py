@@ -114,3 +114,12 @@ def test_read_burst_into_termination(tmp_path):
     assert np.interp(start + 18.5 * UI, time, dqs_c) == pytest.approx(0.42, abs=0.003)
     assert np.all(np.abs(dqs_c[time > start + 20.5 * UI]) < 0.01)
     assert np.all(np.abs(dq[(time > 0.5e-9) & (time < 1e-9)]) < 1e-3)
+
+
+def test_mode_register_vref_is_ten_percent_and_one_percent_a_code():
+    assert dram.mode_register_vref(0, 0.7) == pytest.approx(0.070)
+    assert dram.mode_register_vref(40, 0.7) == pytest.approx(0.350)
+    assert dram.mode_register_vref(63, 0.665) == pytest.approx(0.665 * 0.73)
+    for code in (-1, 64, 2.5):
+        with pytest.raises(dram.SamplerError):
+            dram.mode_register_vref(code, 0.7)

@@ -166,28 +166,45 @@ def test_figures_reader_fails_on_a_missing_or_repeated_name(tmp_path):
         model.read_figures(tmp_path / "blocks.txt")
 
 
-def test_committed_tables_train_both_profiles():
+def test_the_logic_codes_carry_both_profiles_without_error(logic_trained):
     tables = model.load(TABLES)
-    result = model.train_tables(tables, seed=1, bits=1024)
-    figures = result["figures"]
-    assert figures["training_failures"] == 0
-    # two profiles, eight DQs, a write and a read of 1024 bits each
-    assert figures["bits"] == 2 * 8 * 2 * 1024
-    assert result["long"].pu_code == result["calibration"]["pu_code"]
-    assert result["short"].pu_code == (result["long"].pu_code + 1) // 2
+    found = model.evaluate(tables, logic_trained["codes"], logic_trained["chain_offset_mv"],
+                           logic_trained["slicer_offset_mv"], bits=512)
+    # two profiles, eight DQs, a write and a read of 512 bits each
+    assert found["bits"] == 2 * 8 * 2 * 512
+    assert found["errors"] == 0
+    assert found["long_eye_ui"] > 0 and found["short_eye_ui"] > 0
+
+
+def test_a_dram_vref_off_the_eye_gives_write_errors(logic_trained):
+    tables = model.load(TABLES)
+    codes = dict(logic_trained["codes"])
+    codes["long"] = dataclasses.replace(codes["long"], dram_vref=60)
+    found = model.evaluate(tables, codes, logic_trained["chain_offset_mv"], logic_trained["slicer_offset_mv"],
+                           bits=256)
+    assert found["errors"] > 1000
+    assert found["long_eye_ui"] == 0
 
 
 def test_write_eye_of_the_lane_closes_for_a_mistimed_or_weak_driver():
     tables = model.load(TABLES)
     bits = model.prbs7(128, 0x7F)
-    height, width = model.write_eye(tables, bits, {"pu_code": 32, "pd_code": 32})
+    height, width = model.write_eye(tables, bits, {"pu_code": 32, "pd_code": 32}, vref="midpoint")
     assert height > 0 and width > 0
-    weak_height, _ = model.write_eye(tables, bits, {"pu_code": 4, "pd_code": 4})
+    weak_height, _ = model.write_eye(tables, bits, {"pu_code": 4, "pd_code": 4}, vref="midpoint")
     assert weak_height < height / 2
-    short_height, short_width = model.short_write_eye(tables, bits, {"pu_code": 16, "pd_code": 16})
+    short_height, short_width = model.short_write_eye(tables, bits, {"pu_code": 16, "pd_code": 16}, "midpoint")
     assert short_height > height
     with pytest.raises(model.ModelError):
         model.write_eye(tables, [1, 0, 1], {"pu_code": 32, "pd_code": 32})
+
+
+def test_write_eye_of_the_lane_is_taken_at_the_dram_vref():
+    tables = model.load(TABLES)
+    bits = model.prbs7(128, 0x7F)
+    _, centred = model.write_eye(tables, bits, {"pu_code": 32, "pd_code": 32}, vref="midpoint")
+    _, high = model.write_eye(tables, bits, {"pu_code": 32, "pd_code": 32, "dram_vref": 24})
+    assert high < centred - 0.3
 
 
 def test_long_write_eye_of_a_one_pole_line():
@@ -207,6 +224,24 @@ def test_long_write_eye_of_a_one_pole_line():
     assert eye.width_ui == pytest.approx(1.0, abs=0.01)
 
 
+def test_write_centre_of_a_one_pole_line():
+    """The data of the one-pole line above crosses VREF 25 ln 2 = 17.33 ps after each edge, so its
+    eye is centred 17.33 + 62.5 = 79.83 ps after the edge. A strobe step first whole at 100 ps
+    crosses half-way at 99.5 ps, which puts the DRAM's crossing 19.67 ps after the eye's centre, and
+    one first whole at 40 ps puts it 40.33 ps before."""
+    grid = np.arange(4096) * model.STEP
+    settled = model.TERMINATION_OHM / (60.0 + model.LINE_OHM + model.TERMINATION_OHM)
+    steps = {"write": settled * (1 - np.exp(-grid / 25e-12)), "aggressor": np.zeros(grid.size),
+             "strobe": (np.arange(grid.size) >= 100).astype(float)}
+    tables = linear_tables(up_ohm=38.0, down_ohm=38.0, long_steps=steps)
+    lane = model.Lane(tables, "long", model.Codes(63, 63, 63, dram_vref=20))
+    centre = lane.write_centre(model.periodic_stream(0x7F, 3), (), settle=127)
+    assert centre * 1e12 == pytest.approx(19.67, abs=0.3)
+    early = dataclasses.replace(tables, long=dict(steps, strobe=(np.arange(grid.size) >= 40).astype(float)))
+    lane = model.Lane(early, "long", model.Codes(63, 63, 63, dram_vref=20))
+    assert lane.write_centre(model.periodic_stream(0x7F, 3), (), settle=127) * 1e12 == pytest.approx(-40.33, abs=0.3)
+
+
 def test_short_write_eye_of_an_open_line():
     """The open line of the pad tests leaves 100 ohm legs charging 200 fF, a 20 ps pole, between
     0 and 700 mV, and VREF code 40 is 0.7 * 0.50 = 350 mV, the midpoint. The eye is 1 UI wide, and
@@ -224,13 +259,20 @@ def test_short_write_eye_of_an_open_line():
     assert eye.width_ui == pytest.approx(1.0, abs=0.01)
 
 
-def test_slicer_null_trims_toward_the_offset():
+def test_slicer_residual_is_the_offset_less_the_logic_trim():
     tables = linear_tables()
-    offsets = np.array([[9.0, -9.0, 0.5, 60.0]])
-    trims, residual = model.null_slicers(tables, offsets)
-    assert trims.tolist() == [[19, 13, 16, 31]]
-    assert np.allclose(residual[0, :3], [0.0, 0.0, 0.5])
-    assert residual[0, 3] == pytest.approx(60.0 - 15 * 3.0)
+    offsets = np.zeros((model.DQS, 4))
+    offsets[0] = [9.0, -9.0, 0.5, 60.0]
+    trims = np.full((model.DQS, 4), model.TRIM_MID)
+    trims[0] = [19, 13, 16, 31]
+    residual = model.slicer_residuals(tables, offsets, trims)
+    assert np.allclose(residual[0], [0.0, 0.0, 0.5, 60.0 - 15 * 3.0])
+    assert np.allclose(residual[1:], 0.0)
+    with pytest.raises(model.ModelError):
+        model.slicer_residuals(tables, offsets, trims[:4])
+    trims[3, 2] = 32
+    with pytest.raises(model.ModelError):
+        model.slicer_residuals(tables, offsets, trims)
 
 
 def test_short_eye_closes_as_the_calibrated_impedance_rises():

@@ -26,8 +26,9 @@ def program(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def trained():
-    return model.train_tables(model.load(TABLES), seed=1, bits=256)
+def trained(logic_trained):
+    return {**logic_trained["codes"], "chain_offset_mv": logic_trained["chain_offset_mv"],
+            "calibration": model.calibrate(model.load(TABLES))}
 
 
 def run(program, *arguments):
