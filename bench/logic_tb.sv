@@ -7,7 +7,7 @@ module logic_tb;
   localparam int TRAIN_LIMIT = 200000;
   localparam int READ_WAIT = 30;
 
-  logic rclk;
+  logic rclk, gated_strobe;
   logic [DQS-1:0][3:0] slicer_q;
   logic cal_q;
 
@@ -276,6 +276,137 @@ module logic_tb;
     clipped_read("high_edge_near_floor", 2, -210.0, 2);
   endtask
 
+  // read gate: instants of its closing, the divider's reset and the last FIFO write of each burst
+  real gate_closed_at, divider_reset_at, last_write_at;
+  int rclk_rises = 0;
+  int bursts_seen = 0;
+  logic closed_by_count;
+
+  always @(negedge gate)
+    if (!loopback) begin
+      gate_closed_at = $realtime;
+      closed_by_count = ctrl.reader.ended;
+    end
+
+  always @(negedge div_rstb)
+    divider_reset_at = $realtime;
+
+  always @(posedge rclk) begin
+    rclk_rises++;
+    if (ctrl.fifo.write)
+      last_write_at = $realtime;
+  end
+
+  // one read of the DRAM's FIFO after a host write, at a gate position in UI after the command
+  task automatic gate_read(input int position, output int count, output bit exact, output bit counted);
+    logic [31:0] trained_gate;
+    get(GATE_DELAY | bank, trained_gate);
+    put(GATE_DELAY | bank, 32'(((position / 8) << 8) | (position % 8)));
+    host_write();
+    count = 0;
+    exact = 1'b1;
+    rclk_rises = 0;
+    put(COMMAND, 32'd2);
+    repeat (READ_WAIT) begin
+      @(negedge clk_word);
+      if (read_valid) begin
+        for (int d = 0; d < DQS; d++)
+          if (count > 1 || read_word[d] !== host_sent[count][d])
+            exact = 1'b0;
+        count++;
+      end
+    end
+    exact = exact && count == 2;
+    counted = ctrl.gate_counted;
+    put(GATE_DELAY | bank, trained_gate);
+  endtask
+
+  // A burst's gate closes on its count inside the postamble, before the pads are released, and the
+  // toggles after the release add no word. The divider is reset only after the last FIFO write.
+  task automatic counted_read(input string what, input int position);
+    int count;
+    bit exact, counted;
+    real release_at;
+    int toggles_before;
+    toggles_before = model.receive.blocked;
+    gate_read(position, count, exact, counted);
+    release_at = model.receive.gate_arrival(model.dram.release_ps);
+    check({what, ": two exact words"}, exact);
+    check({what, ": count ended first"}, counted && closed_by_count);
+    check({what, ": gate closed before the release"}, gate_closed_at < release_at);
+    check({what, ": toggles after the release blocked"}, model.receive.blocked > toggles_before);
+    check({what, ": five rph1 edges"}, rclk_rises == 5);
+    check({what, ": divider reset after the last write"}, divider_reset_at > last_write_at);
+    $display("%s_close_before_release_ps = %0.1f", what, release_at - gate_closed_at);
+    $display("%s_write_after_close_ps = %0.1f", what, last_write_at - gate_closed_at);
+  endtask
+
+  // An opening whose count does not end closes on its deadline, and the divider is reset then.
+  task automatic deadline_read(input string what, input int position, output bit exact);
+    int count;
+    bit counted;
+    gate_read(position, count, exact, counted);
+    $display("%s_words = %0d", what, count);
+    $display("%s_counted = %0d", what, counted);
+    check({what, ": closed on the deadline"}, !counted && !closed_by_count);
+    check({what, ": divider reset within six cycles of the deadline"},
+          divider_reset_at > gate_closed_at && divider_reset_at - gate_closed_at < 6000.0);
+  endtask
+
+  task automatic read_gate_cases();
+    logic [31:0] value, trained_rx, trained_gate;
+    int position, low, high, count;
+    bit exact, counted;
+    get(RX_DELAY | bank, trained_rx);
+    get(GATE_DELAY | bank, trained_gate);
+    position = 8 * int'(trained_gate[11:8]) + int'(trained_gate[3:0]);
+
+    // both ends of the passing receive window
+    low = 0;
+    high = 511;
+    for (int d = 0; d < DQS; d++) begin
+      get((DELAY_EDGES + 8'(d)) | bank, value);
+      if (int'(value[8:0]) > low) low = int'(value[8:0]);
+      if (int'(value[24:16]) < high) high = int'(value[24:16]);
+    end
+    $display("receive_window = %0d %0d", low, high);
+    put(RX_DELAY | bank, 32'(low));
+    counted_read("window_low", position);
+    put(RX_DELAY | bank, 32'(high));
+    counted_read("window_high", position);
+    put(RX_DELAY | bank, trained_rx);
+    counted_read("trained", position);
+
+    // openings early, late and after the burst, each followed by a read at the trained gate
+    deadline_read("gate_early", position - 4, exact);
+    check("gate_early: burst not delivered", !exact);
+    counted_read("after_early", position);
+    gate_read(position + 4, count, exact, counted);
+    $display("gate_late_words = %0d", count);
+    $display("gate_late_counted = %0d", counted);
+    check("gate_late: burst not delivered", !exact);
+    counted_read("after_late", position);
+    deadline_read("gate_after_burst", position + 40, exact);
+    check("gate_after_burst: no word", rclk_rises == 0);
+    counted_read("after_burst", position);
+
+    // A burst short of its last strobe edge never ends its count. The deadline closes the gate on
+    // the high strobe, which gives the divider its last edge, so the words may still arrive, and
+    // only the count fails the gate point.
+    model.dram.missing_edges = 1;
+    deadline_read("short_burst", position, exact);
+    check("short_burst: deadline before the release",
+          gate_closed_at < model.receive.gate_arrival(model.dram.release_ps));
+    run_training();
+    get(FAIL, value);
+    $display("short_burst_fail = %0d", value[7:0]);
+    check("short_burst: gate step fails", value[7:0] === 8'h10);
+    get(GATE_DELAY | bank, value);
+    check("short_burst: gate kept", value === trained_gate);
+    model.dram.missing_edges = 0;
+    counted_read("after_short_burst", position);
+  endtask
+
   initial begin
     logic [31:0] value;
     real vref_step_mv, offset_mv;
@@ -298,6 +429,7 @@ module logic_tb;
       nominal_vref[d] = value[5:0];
     end
     traffic("nominal", 12, 1'b1);
+    read_gate_cases();
 
     // calibrations that can't succeed
     failed_calibration("zq_open", 1.0e9, -1, 8'b0000_0110);

@@ -7,7 +7,7 @@ module ctrl_harness;
   localparam int READS = 64;
   localparam int WRITES = 16;
 
-  logic rclk;
+  logic rclk, gated_strobe;
   logic [DQS-1:0][3:0] slicer_q;
   logic cal_q;
   int cycles = 0;

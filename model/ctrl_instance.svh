@@ -1,4 +1,4 @@
-  // The including module declares DQS and the slice's outputs rclk, slicer_q and cal_q first.
+  // The including module declares DQS and the slice's outputs rclk, gated_strobe, slicer_q and cal_q first.
   logic clk_word = 1'b0;
   logic clk_q = 1'b0;
   logic rst_n;

@@ -20,11 +20,17 @@ module model_dram #(parameter int DQS = 8) (
   integer stored = 0;
   bit armed = 0;
   bit spurious = 0;
+  bit release_toggles = 1;
+  integer missing_edges = 0;
+  integer toggle_seed = 23;
+  real release_ps = -1.0e9;
   real last_crossing = -1.0e9;
   logic level [DQS];
 
   initial begin
     spurious = $test$plusargs("spurious_strobe");
+    release_toggles = !$test$plusargs("quiet_release");
+    void'($value$plusargs("missing_strobe_edges=%d", missing_edges));
     for (int dq = 0; dq < DQS; dq++) begin
       pattern[dq] = 7'h7f;
       level[dq] = 1'b0;
@@ -76,7 +82,8 @@ module model_dram #(parameter int DQS = 8) (
   // read driver
   // Data edges start READ_LATENCY after the falling edge that takes the
   // command, edge-aligned with the strobe, after a static preamble of two
-  // strobe periods and one toggle.
+  // strobe periods and one toggle. The strobe is held low for a postamble of
+  // one and a half periods after the last bit and then released.
   task automatic read_burst(input bit own_pattern);
     real start;
     logic [BURST-1:0] burst [DQS];
@@ -100,8 +107,25 @@ module model_dram #(parameter int DQS = 8) (
     end
     if (spurious)
       dunstrobe_model.receive.strobe_later(start - 8 * UI, 0);
-    for (int k = -2; k < BURST; k++)
+    for (int k = -2; k < BURST - missing_edges; k++)
       dunstrobe_model.receive.strobe_later(start + k * UI, k % 2 == 0);
+    release_ps = start + (BURST + 3) * UI;
+    if (release_toggles)
+      toggle_after_release();
+  endtask
+
+  // Released pads rest at the termination level, where the receiver's offset and noise toggle
+  // the strobe. Each release gives an even run of two to six edges, the first within 100 ps and
+  // each of the others 20 to 150 ps after the one before, so the strobe rests low again.
+  task automatic toggle_after_release;
+    real at;
+    integer edges;
+    edges = 2 * $dist_uniform(toggle_seed, 1, 3);
+    at = release_ps + $dist_uniform(toggle_seed, 5, 100);
+    for (int k = 0; k < edges; k++) begin
+      dunstrobe_model.receive.strobe_later(at, k % 2 == 0);
+      at = at + $dist_uniform(toggle_seed, 20, 150);
+    end
   endtask
 
 endmodule

@@ -16,6 +16,7 @@ module dunstrobe_model #(parameter int DQS = 8) (
   input  logic                     div_rstb,
   input  logic                     loopback,
   output logic                     rclk,
+  output logic                     gated_strobe,
   output logic [DQS-1:0][3:0]      slicer_q,
   input  logic                     cal_null,
   input  logic                     cal_up,
@@ -53,7 +54,7 @@ module dunstrobe_model #(parameter int DQS = 8) (
   model_channel #(.LINES(DQS)) read_line ();
   model_dram #(.DQS(DQS)) dram (.clk_word, .dram_command, .dram_vref_write, .dram_vref);
   model_receive #(.DQS(DQS)) receive (.gate, .div_rstb, .loopback, .rx_short, .rx_delay, .tx_delay,
-                                      .vref_read, .slicer_trim, .rclk, .slicer_q);
+                                      .vref_read, .slicer_trim, .rclk, .gated_strobe, .slicer_q);
   model_cal_slice cal (.clk_word, .cal_null, .cal_up, .cal_down, .cal_dac_code, .cal_trial, .pu_code, .cal_q);
 
   // Each pull-up code's step amplitude: the settled high level, solved on the

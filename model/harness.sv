@@ -21,7 +21,7 @@ module model_harness;
   logic gate = 1'b0;
   logic div_rstb = 1'b0;
   logic loopback = 1'b0;
-  logic rclk;
+  logic rclk, gated_strobe;
   logic [DQS * 4 - 1:0] slicer_q;
   logic cal_null = 1'b0, cal_up = 1'b0, cal_down = 1'b0;
   logic [5:0] cal_dac_code = 6'd32;

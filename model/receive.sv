@@ -10,6 +10,7 @@ module model_receive #(parameter int DQS = 8) (
   input  logic [DQS-1:0][5:0]      vref_read,
   input  logic [DQS-1:0][3:0][4:0] slicer_trim,
   output logic                     rclk,
+  output logic                     gated_strobe,
   output logic [DQS-1:0][3:0]      slicer_q
 );
 
@@ -50,17 +51,38 @@ module model_receive #(parameter int DQS = 8) (
   end
 
   // strobe from the DRAM pad, gated ahead of the receive delay line
+  function automatic real gate_arrival(input real dram_ps);
+    return dram_ps + tables.half_time(dunstrobe_model.short_profile, dunstrobe_model.short_profile ? 2 : 3)
+           + tables.receive_delay_ps;
+  endfunction
+
   task automatic strobe_later(input real dram_ps, input integer rising);
-    real pad_ps;
-    pad_ps = dram_ps + tables.half_time(dunstrobe_model.short_profile, dunstrobe_model.short_profile ? 2 : 3);
-    dunstrobe_model.events.post(pad_ps + tables.receive_delay_ps, 2, rising);
+    dunstrobe_model.events.post(gate_arrival(dram_ps), 2, rising);
   endtask
 
+  // The gate is an AND ahead of the delay line, so the count's clock is the strobe that passes it,
+  // and the gate closing or opening on a high strobe makes an edge of its own.
+  logic strobe_level = 1'b0;
+  integer blocked = 0;
+
+  assign gated_strobe = strobe_level && gate && !loopback;
+
+  function automatic real line_ps(input real gate_ps);
+    return gate_ps - tables.receive_delay_ps + tables.strobe_receive_ps + tables.dcdl_ps[rx_delay];
+  endfunction
+
   task automatic at_gate(input real gate_ps, input integer rising);
-    if (gate && !loopback)
-      dunstrobe_model.events.post(gate_ps - tables.receive_delay_ps + tables.strobe_receive_ps
-                                  + tables.dcdl_ps[rx_delay], 3, rising);
+    if (loopback) return;
+    strobe_level = rising != 0;
+    if (gate)
+      dunstrobe_model.events.post(line_ps(gate_ps), 3, rising);
+    else
+      blocked = blocked + 1;
   endtask
+
+  always @(gate)
+    if (strobe_level && !loopback)
+      dunstrobe_model.events.post(line_ps($realtime), 3, gate);
 
   // transmit strobe taken at the receive delay line's input in loopback
   task automatic loop_edge(input real mux_ps);

@@ -37,6 +37,7 @@ module dunstrobe_ctrl
   output logic                       div_rstb,
   output logic                       loopback,
   input  logic                       rclk,
+  input  logic                       gated_strobe,
   input  logic [DQS-1:0][3:0]        slicer_q,
 
   output logic                       cal_null,
@@ -140,6 +141,7 @@ module dunstrobe_ctrl
   logic [8:0] train_tx_delay, train_rx_delay;
   logic [3:0] train_gate_delay, train_read_latency, read_latency;
   logic [DQS-1:0][5:0] train_vref;
+  logic gate_counted, receive_running;
 
   cal_engine #(.DQS(DQS)) engine (
     .clk(clk_word),
@@ -207,7 +209,8 @@ module dunstrobe_ctrl
     .pattern_advance,
     .write_valid(train_word_valid),
     .read_valid,
-    .read_word
+    .read_word,
+    .gate_counted
   );
 
   // codes to the slice
@@ -300,71 +303,20 @@ module dunstrobe_ctrl
   end
 
   // read gate
-  // The opening is placed to a quarter word (2 UI) by the clk_q edge that launches it: the
-  // gate serialiser's bits 0, 2, 4 and 6 leave on the edges 250, 500, 750 and 1000 ps after
-  // the word, and the gate is the OR of its two outputs that carry them.
-  logic [6:0] gate_position;
-  logic [4:0] gate_wait;
-  logic [2:0] gate_left;
-  logic [1:0] gate_quarter;
-  logic gate_pending, gate_open;
-  logic [3:0] gate_edges;
-  logic [3:0] gate_nibble;
-
-  assign gate_position = {read_latency, 3'd0} + {3'd0, gate_delay_now};
-
-  always_ff @(posedge clk_word or negedge rst_n) begin
-    if (!rst_n) begin
-      gate_wait <= 5'd0;
-      gate_left <= 3'd0;
-      gate_quarter <= 2'd0;
-      gate_pending <= 1'b0;
-      gate_open <= 1'b0;
-    end else if (!gate_pending && !gate_open) begin
-      if (command_valid && command[1]) begin
-        gate_pending <= 1'b1;
-        gate_wait <= gate_position[6:3];
-        gate_quarter <= gate_position[2:1];
-      end
-    end else if (gate_pending) begin
-      if (gate_wait == 5'd0) begin
-        gate_pending <= 1'b0;
-        gate_open <= 1'b1;
-        gate_left <= 3'(GATE_WORDS);
-      end else begin
-        gate_wait <= gate_wait - 5'd1;
-      end
-    end else begin
-      gate_left <= gate_left - 3'd1;
-      if (gate_left == 3'd0)
-        gate_open <= 1'b0;
-    end
-  end
-
-  always_comb begin
-    gate_edges = 4'b0000;
-    for (int k = 0; k < 4; k++) begin
-      if (select_slicers)
-        gate_edges[k] = 1'b1;
-      else if (gate_pending && gate_wait == 5'd0)
-        gate_edges[k] = (k >= int'(gate_quarter));
-      else if (gate_open && gate_left == 3'd0)
-        gate_edges[k] = (k < int'(gate_quarter));
-      else if (gate_open)
-        gate_edges[k] = 1'b1;
-    end
-  end
-
-  ser8to4 gate_serialiser (
+  read_gate reader (
     .clk_word,
     .clk_q,
     .rst_n,
-    .word({1'b0, gate_edges[3], 1'b0, gate_edges[2], 1'b0, gate_edges[1], 1'b0, gate_edges[0]}),
-    .nibble(gate_nibble)
+    .read(command_valid && command[1]),
+    .position({read_latency, 3'd0} + {3'd0, gate_delay_now}),
+    .hold(select_slicers),
+    .gated_strobe,
+    .rclk,
+    .gate,
+    .div_rstb,
+    .running(receive_running),
+    .counted(gate_counted)
   );
-
-  assign gate = gate_nibble[0] | gate_nibble[2];
-  assign div_rstb = gate;
 
   // receive words
   logic [DQS-1:0][7:0] received;
@@ -387,7 +339,7 @@ module dunstrobe_ctrl
     .write_clk(rclk),
     .read_clk(clk_word),
     .rst_n,
-    .write(received_valid[0]),
+    .write(received_valid[0] && receive_running),
     .write_data(received),
     .read(1'b1),
     .read_data(fifo_data),

@@ -55,7 +55,8 @@ module train_seq
   output logic                 pattern_advance,
   output logic                 write_valid,
   input  logic                 read_valid,
-  input  logic [DQS-1:0][7:0]  read_word
+  input  logic [DQS-1:0][7:0]  read_word,
+  input  logic                 gate_counted
 );
 
   typedef enum logic [4:0] {
@@ -273,8 +274,8 @@ module train_seq
   logic [5:0] vref_low [DQS];
   logic [5:0] vref_high [DQS];
   logic [5:0] vref_start [DQS];
-  logic [6:0] gate_position, gate_last;
-  logic gate_found;
+  logic [6:0] gate_position, gate_last, gate_first;
+  logic gate_found, gate_pass;
   logic [5:0] store_index;
   logic in_flight;
   logic [2:0] bursts_left;
@@ -287,6 +288,7 @@ module train_seq
   logic [DQS-1:0] same_slip, lane_pass, sweep_pass;
 
   assign midpoint = 9'(({1'b0, best_start} + {1'b0, best_end}) >> 1);
+  assign gate_pass = words_seen >= 2'd2 && gate_counted;
   logic all_pass;
 
   // A read must sample the pattern's first bit on rph0 at shift 0: at any later shift the burst's
@@ -377,6 +379,7 @@ module train_seq
       center <= 9'd0;
       gate_position <= 7'd0;
       gate_last <= 7'd0;
+      gate_first <= 7'd0;
       gate_found <= 1'b0;
       store_index <= 6'd0;
       bursts_left <= 3'd0;
@@ -474,9 +477,13 @@ module train_seq
             end
           end
 
-          // read gate over read latency and UI: the last opening that still sees the whole burst,
-          // less one clk_q edge. A later opening sees fewer strobe edges, so the passing openings form
-          // one run and the sweep ends at the first failure after it.
+          // read gate over read latency and UI: the first opening whose deadline comes after the
+          // burst's last strobe edge, plus one clk_q edge. A point passes when its count of strobe
+          // edges ended before the deadline and two words arrived. An earlier opening meets its
+          // deadline before the last edge, and a later one misses the first edges, so the passing
+          // openings form one run and the sweep ends at the first failure after it. The run is
+          // taken from its early end, which only the deadline sets: a late opening whose count
+          // falls short can still be ended by the toggles after the DRAM's release.
           GATE_SWEEP: begin
             if (!in_flight) begin
               read_latency <= gate_position[6:3];
@@ -486,16 +493,18 @@ module train_seq
               in_flight <= 1'b1;
             end else if (transfer == X_DONE) begin
               in_flight <= 1'b0;
-              if (words_seen >= 2'd2) begin
+              if (gate_pass) begin
+                if (!gate_found)
+                  gate_first <= gate_position;
                 gate_found <= 1'b1;
                 gate_last <= gate_position;
               end
-              if (gate_position == 7'd126 || (gate_found && words_seen < 2'd2)) begin
-                if (words_seen >= 2'd2 || !gate_found || gate_last == 7'd0) begin
+              if (gate_position == 7'd126 || (gate_found && !gate_pass)) begin
+                if (gate_pass || !gate_found || gate_first == 7'd0 || gate_last == gate_first) begin
                   stop(FAIL_GATE);
                 end else begin
-                  read_latency <= 4'((gate_last - 7'd2) >> 3);
-                  gate_delay <= {1'b0, 3'(gate_last - 7'd2)};
+                  read_latency <= 4'((gate_first + 7'd2) >> 3);
+                  gate_delay <= {1'b0, 3'(gate_first + 7'd2)};
                   enter(GATE_STORE);
                 end
               end else begin

@@ -5,6 +5,7 @@ module dunstrobe_ctrl_reset_tb;
   localparam int DQS = 8;
 
   logic rclk = 1'b0;
+  logic gated_strobe = 1'bx;
   logic [DQS-1:0][3:0] slicer_q = 'x;
   logic cal_q = 1'bx;
 

@@ -20,6 +20,7 @@ module slice_standin #(
   input  logic                      div_rstb,
   input  logic                      loopback,
   output logic                      rclk,
+  output logic                      gated_strobe,
   output logic [DQS-1:0][3:0]       slicer_q,
   input  logic                      cal_null,
   input  logic                      cal_up,
@@ -188,13 +189,13 @@ module slice_standin #(
         begin
           if (spurious_edge) begin
             #(first - $realtime - 6.0 * UI);
-            pad_crossing($realtime);
+            pad_crossing($realtime, 1'b0);
           end
         end
         begin
           #(first - $realtime);
           for (int c = 0; c < 18; c++) begin
-            pad_crossing($realtime);
+            pad_crossing($realtime, c % 2 == 0);
             #UI;
           end
         end
@@ -243,9 +244,16 @@ module slice_standin #(
     rclk = 1'b0;
   end
 
-  task automatic pad_crossing(input real when);
-    if (!loopback)
+  // the strobe after the gate, which clocks the gate's count
+  logic strobe_level = 1'b0;
+
+  assign gated_strobe = strobe_level && gate && !loopback;
+
+  task automatic pad_crossing(input real when, input logic rising);
+    if (!loopback) begin
+      strobe_level = rising;
       receive_crossing(when);
+    end
   endtask
 
   real fire_time [$];

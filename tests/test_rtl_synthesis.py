@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 from logic import ROOT, rtl_sources
 
-MODULES = ["prbs7", "ser8to4", "des4to8", "rx_fifo", "regs", "cal_engine", "train_seq", "dunstrobe_ctrl"]
+MODULES = ["prbs7", "ser8to4", "des4to8", "rx_fifo", "read_gate", "regs", "cal_engine", "train_seq", "dunstrobe_ctrl"]
 LATCHES = "t:$_DLATCH_* t:$dlatch t:$_SR_* t:$sr t:$_DLATCHSR_* t:$dlatchsr"
 
 

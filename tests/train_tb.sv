@@ -5,7 +5,7 @@ module train_tb;
 
   localparam int DQS = 8;
 
-  logic rclk;
+  logic rclk, gated_strobe;
   logic [DQS-1:0][3:0] slicer_q;
   logic cal_q;
   string mode;

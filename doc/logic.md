@@ -12,10 +12,11 @@ dunstrobe_ctrl is the controller of the byte: eight DQ lanes and the strobe. It 
 | ser8to4 | 1 GHz word to the 2 GHz nibble of a tx_mux4 |
 | des4to8 | four slicer decisions a 2 GHz cycle to 8-bit words, bit-slip 0 to 7 |
 | rx_fifo | four-entry asynchronous FIFO from rclk to clk_word, Gray pointers, two-stage synchronisers |
+| read_gate | the read gate's opening, its count of the burst's strobe edges, its deadline and rx_div's reset |
 
 ## Ports
 
-The ports are those of the contract with the model top, `timescale 1ps/1fs`. Packed arrays index the DQ first. No port has been added.
+The ports are those of the contract with the model top, `timescale 1ps/1fs`. Packed arrays index the DQ first. gated_strobe was added for the read gate's count.
 
 | port | direction | width | meaning |
 |---|---|---|---|
@@ -36,8 +37,9 @@ The ports are those of the contract with the model top, `timescale 1ps/1fs`. Pac
 | vref_read | out | DQS x 6 | read VREF code of each DQ |
 | slicer_trim | out | DQS x 4 x 5 | trim of each slicer, 16 is mid |
 | rx_short, loopback | out | 1 each | high during the slicer nulls |
-| gate, div_rstb | out | 1 each | read gate and rx_div reset, the same signal |
+| gate, div_rstb | out | 1 each | read gate ahead of the receive delay line, and rx_div's reset (low holds it) |
 | rclk, slicer_q | in | 1, DQS x 4 | rx_div's rph1 and the slicer decisions |
+| gated_strobe | in | 1 | the received strobe after the gate, which clocks the gate's count |
 | cal_null, cal_up, cal_down | out | 1 each | cal_slice phase selects |
 | cal_dac_code, cal_trial | out | 6 each | cal_dac code and the replicas' trial code |
 | cal_q | in | 1 | comparator decision, synchronised by two flops |
@@ -85,11 +87,43 @@ Addresses 0x10 to 0x5F belong to the long profile and the same offsets plus 0x80
 
 ser8to4 takes a word on each rising edge of clk_word. d1 and d0 launch on the falling edges of clk_q 250 and 750 ps after it (the low and high halves), and d3 and d2 on the rising edges 500 and 1000 ps after it, staged through a falling-edge flop because the edge at 1000 ps meets the next word. The strobe's serialiser is a ninth ser8to4 fed with 0x55 while a word is written, so its edges match the DQ's. A DQ's write offset delays its bits by 0 to 3 UI behind the strobe's framing, so its last bits leave in the word after the last one. drive_en rises with the first word and falls one word after the last, or two words after it when any DQ has a write offset (note "Driver released before a late DQ's last bits").
 
-rx_div's first edge after its reset gives rph0. des4to8 takes q1 and q0 on rph3 and q3 and q2 on the next rph1, and ignores the first rph1, which comes before any rph3. Each second nibble completes a word, which leaves des4to8 before the rph1 edge that completes it so that rx_fifo takes it on that edge: the strobe stops with the burst and gives no later edge. A bit-slip of s makes each word start s bits ahead of the nibble pair. des4to8 is held in reset with rx_div, so rx_fifo is written only while the gate is open. rx_fifo is read on every clk_word cycle it is not empty.
+rx_div's first edge after its reset gives rph0. des4to8 takes q1 and q0 on rph3 and q3 and q2 on the next rph1, and ignores the first rph1, which comes before any rph3. Each second nibble completes a word, which leaves des4to8 before the rph1 edge that completes it so that rx_fifo takes it on that edge: the strobe stops with the burst and gives no later edge. A bit-slip of s makes each word start s bits ahead of the nibble pair. des4to8 is held in reset with rx_div, and rx_fifo takes its words only while the divider runs, from its reset's release to the rph1 that completes the burst's last nibble. Neither depends on the gate, so the last word arrives wherever rx_delay puts it. rx_fifo is read on every clk_word cycle it is not empty.
 
-The gate opens after a read command at the read latency in words plus gate_delay in UI, to the nearest clk_q edge (2 UI), and stays open four words. A third ser8to4 places its opening edge, and gate is the OR of that serialiser's two outputs that carry the falling and rising clk_q edges. div_rstb is the same signal. odt_on is high from a read command until the gate has closed, and never while driving. During the slicer nulls the gate stays open, loopback and rx_short are high and the strobe toggles continuously.
+The read gate and rx_div's reset are described in the next section. odt_on is high from a read command for the read latency and eight words, past the gate's closing and rx_div's reset, and never while driving. During the slicer nulls the gate stays open, rx_div runs, loopback and rx_short are high and the strobe toggles continuously.
 
 The DRAM's own pattern (command 3) is followed in the logic as the DRAM model keeps it: PRBS7 running on from burst to burst, each bit the XOR of the sixth and seventh bits before it, from the seed 0x7F taken as the seven bits before the first burst. Every command 3, from the host or from training, moves the followed pattern on by 16 bits, and a write to PATTERN restarts it at the seed.
+
+## Read gate
+
+read_gate blocks the received strobe ahead of the receive delay line outside a read burst, and holds rx_div and des4to8 in reset between bursts. It opens in the static low part of the read preamble and closes inside the postamble, before the DRAM releases the strobe pads. Two things close it, whichever comes first: a count of the burst's strobe edges, clocked by the strobe that passes the gate, and a deadline in clk_word. The gate only blocks the line. The edges already inside the delay line still run the divider, and rx_div is reset only after the burst's last word has entered rx_fifo.
+
+| state | gate | div_rstb | count | leaves when |
+|---|---|---|---|---|
+| CLOSED | low | low | held in reset | a read command |
+| WAITING | low | low, released in the last word | released | the read latency in words has passed |
+| OPEN | high from the opening until the count ends or the deadline | high | counting | the deadline's word has been sent |
+| SETTLING | low | high | frozen | three cycles for the serialiser and the synchroniser |
+| DRAINING | low | high | ended | rx_div's run has ended, or six cycles |
+
+The opening lies gate_position = 8 x read latency + gate_delay UI after the read command, placed to a quarter word (2 UI) by the clk_q edge that launches it. A third ser8to4 carries the gate's window, and the window is the OR of that serialiser's two outputs that carry the falling and rising clk_q edges. The window's last quarter is held one quarter longer by the output that carries it, which the deadline's count allows for.
+
+The count counts the rising edges of gated_strobe and ends on the falling edge after the ninth, the burst's eighteenth edge (two preamble edges and sixteen data edges). Its end closes the gate at once, with the strobe low in the postamble. Its reset is released a word before the opening, while the gate still blocks the strobe. A count ends only while the window is open, so a falling edge made by the deadline itself doesn't end it.
+
+The deadline is 11 quarters of a clk_word cycle (22 UI, 2.75 cycles) after the opening. It spans the opening's lead over the first strobe edge, the 17 UI from the burst's first edge to its last, and part of the postamble, which the DRAM holds low 4 UI after the last edge (the last bit and one and a half strobe periods) before it releases the pads. At the trained opening, 1 to 3 UI ahead of the first edge, the deadline falls 2 to 4 UI after the last edge and 0 to 2 UI before the release. An opening more than 5 UI ahead of the first edge meets its deadline before the last edge.
+
+A count that has not ended by the deadline never will, since the closed gate passes no more edges. read_gate then resets rx_div and des4to8 three cycles after the deadline, and the read's count is marked as failed. When the count has ended, rx_div runs until its fifth rph1 edge, the one that completes the burst's last nibble (the first completes none), and des4to8's words enter rx_fifo only until then. That end is synchronised to clk_word and resets rx_div. It is bounded by six cycles after the settling.
+
+A gate-training point passes only if its count ended before its deadline and two words arrived. The passing openings run from the first whose deadline comes after the burst's last edge to the last that still sees the first edge. The late end of the run is not reliable. An opening after the first edge has a deadline after the release, and the toggles there can complete its count with misaligned words. Training therefore takes the first passing opening plus 2 UI, which must itself have passed.
+
+| figure | value |
+|---|---|
+| strobe edges counted | 18, ending on a falling edge |
+| deadline | 11 quarters, 22 UI, 2.75 clk_word cycles after the opening |
+| opening at the trained point | 1 to 3 UI ahead of the first strobe edge |
+| rx_div's reset after a failed count | 3 cycles after the deadline |
+| rx_div's reset after a count that ended | when its fifth rph1 has been synchronised, at most 6 cycles after the settling |
+
+The count is safe at both ends of the burst. The first edge it sees is the preamble's rising edge, since its reset is released while the gate is closed and the gate opens in the static low preamble. It ends on the burst's last edge, which falls, and the gate then closes with the strobe low, so the closing cuts no pulse and gives neither the count nor the delay line an edge of its own. The gate in the strobe slice is a plain AND. A gate that opens or closes on a high strobe makes an edge, which the SystemVerilog model carries.
 
 ## Calibration and training
 
@@ -97,7 +131,7 @@ A train pulse runs the steps below on the selected profile. A step that fails se
 
 1. The DRAM VREF is written from DRAM_VREF.
 2. cal_engine nulls the comparator, searches the pull-up against ZQ and the pull-down against the new pull-up, as described in the calibration datasheet, then nulls every slicer. Each slicer's trim runs its own five-bit search in step with the others, with rx_short and loopback high, two decisions a slicer from each received word (word bit j is slicer j mod 4), votes words a step after eight words for the trim to settle, and ends on the nearer of k and k + 1 by the vote counts. A slicer that ends on code 0 or 31 or sees no flip, or 64 cycles without a word, fails the nulls and no trim is changed. On success the long profile takes the codes as found, the short profile the pull-up and pull-down codes halved with halves rounded up, and both profiles take the long pull-down code as odt_code.
-3. The read gate is swept over read latency and UI from 0 to 126 UI in steps of 2 UI, with one read of the DRAM's pattern at each. A later opening sees fewer strobe edges, so the openings that deliver two words form one run, and the sweep ends at the first opening that fails after it. The last passing opening is taken less 2 UI, which places the gate in the static preamble with at least 125 ps to the first strobe edge. No passing opening, or a last one at 0 or at the end of the sweep, fails.
+3. The read gate is swept over read latency and UI from 0 to 126 UI in steps of 2 UI, with one read of the DRAM's pattern at each. A point passes when its count of strobe edges ended before its deadline and two words arrived. The passing openings form one run, and the sweep ends at the first opening that fails after it. The first passing opening plus 2 UI is taken, which places the gate in the static preamble 1 to 3 UI ahead of the first strobe edge (section Read gate). No passing opening, a run of one opening, a first one at 0 or a last one at the end of the sweep fails.
 4. The receive delay is swept in steps of 4 codes with one pattern read at each, at the read VREF codes that the profile holds. A DQ passes when its 16 bits equal the pattern with bit 0 on rph0. At any later alignment the burst's last bits fall after the strobe's last edge. The widest run of codes over which every DQ passes is kept and its middle becomes rx_delay. Each DQ's edges are then walked out from the middle. A run that touches code 0 or the end of the sweep, or an edge walk that reaches either end, fails.
 5. The transmit delay is swept in steps of 4 codes, each code with a write of the written pattern into the DRAM's FIFO and a read of it back. A DQ passes when the read back equals the pattern at the read's alignment or up to 3 bits later, which is a DRAM capture late by as many UI. The widest run at one such lateness for every DQ is kept, its middle becomes tx_delay, each DQ's lateness becomes its write offset, and the edges are walked as in read training.
 6. The VREF burst, the PRBS7 burst from seed 0x2D (1011010110111101 in wire order), is written into the DRAM's FIFO and read back, and every DQ must return all 16 bits. Each DQ's read VREF is then walked up and down from its present code in steps of one code, two reads of the VREF burst a step, and set to the middle of its own passing range, which absorbs that DQ's chain offset. A DQ still passing at code 63 fails the step. A DQ still passing at code 0 takes code 0 as its low edge, as the next section explains, and fails the step only when its high edge lies below code 10. A failure sets the read flag.
@@ -121,13 +155,14 @@ Training takes code 0 as the low edge and sets VREF to half the high edge. The t
 | prbs7 | the generator against a reference of the polynomial from two seeds, its period of 127 words, no error on a clean stream, exactly 3 errors for one wrong bit, 24 for three stuck-low words | `python3 -m pytest tests/test_rtl_prbs7.py` |
 | ser8to4 and des4to8 | every mux window holds its bit, bit 0 first, swapped pairs rejected, words start exactly s bits earlier at slip s | `python3 -m pytest tests/test_rtl_ser_des.py` |
 | rx_fifo | order and no loss with the writer at, below and above 500 ps, one-bit Gray steps, overflow on the fifth word with the reader stopped | `python3 -m pytest tests/test_rtl_rx_fifo.py` |
+| read_gate | read_gate, des4to8 and rx_fifo around a strobe with six toggles after the release: exactly the burst's two words at 100, 300 and 700 ps of delay line, the gate closed on the 18th edge 4 UI before the release; a burst short of its last edge closed on the deadline 22 UI after the opening and the point failed; an opening 6.5 UI early cut to one word; a missing argument or a garbled figure fails | `python3 -m pytest tests/test_rtl_read_gate.py` |
 | regs | reset values, both profiles, trims, trained bit, command pulse, addresses past the DQs | `python3 -m pytest tests/test_rtl_regs.py` |
 | cal_engine | the cases of tests/cases/cal_engine.txt, the slicer nulls against eight known offsets, a stuck slicer and no words | `python3 -m pytest tests/test_cal_engine.py tests/test_rtl_cal_slicers.py` |
 | train_seq | dunstrobe_ctrl trained on a timing stand-in with known skews and offsets, which trains a write offset of 3 UI, with and without a spurious strobe edge, with a zero lifted 10 mV for each one among the four bits before it, where each DQ's VREF edges must be those of the VREF burst, with a silent DRAM, with a calibration that never ends, which must time out, and with one DQ's chain offset at -60, -230 and +300 mV, of which only the first may train (low edge at code 0) | `python3 -m pytest tests/test_rtl_train.py` |
 | reset | the reset test counts exactly one unknown output when one is planted (`+plant_unknown`); the count without it is bench logic's figure | `python3 -m pytest tests/test_rtl_dunstrobe_ctrl.py` |
 | synthesis | every module through yosys (read_slang, synth) with no latch, warning or error | `python3 -m pytest tests/test_rtl_synthesis.py` |
 
-Bench logic (`python3 bench/logic.py --corner tt --folder F`) closes the loops around the SystemVerilog model (model/dunstrobe_model.sv) on the committed typical tables and runs the reset test. It trains the long profile and checks the slicers' residual offsets against the model's own offsets (8 mV each), then writes, reads, idles and reads the DRAM's pattern, moves the transmit delay 8 codes either way, and moves it over one strobe period while reading the pattern. It then fails five calibrations after the good one (ZQ open, 0 ohm and 30 ohm, comparator stuck high and low), each of which must end with its flags, the earlier codes of both profiles and the selects released. It retrains with a spurious strobe edge before every preamble and a chain offset of 6d - 20 mV on DQ d, where each DQ's read VREF must move from its nominal code by its offset within 1.5 codes, and repeats the data checks. Last it selects the short profile and checks the codes at the slice while writing and reading. A second simulation of the same bench runs the model on the short channel (+channel=short). It trains the short profile, checks that at least one DQ takes its low VREF edge at code 0 with a high edge at code 10 or above and that every DQ's VREF lies halfway between its edges, and writes and reads the DRAM. It then retrains with DQ 2 started at VREF code 2 and a chain offset of -210 mV, which puts its high edge near code 5, and the read step must fail with the short profile's receive delay and that DQ's VREF left as they were. The DRAM gives no strobe in any calibration, so the slicer nulls run from the loopback alone. The bench sets the model's ZQ resistor, comparator state, spurious edge and chain offsets through the model variables that its plusargs set, so that one simulation holds every case. It prints the checks and failures of both simulations, reset_unknowns, the first training's time on each channel and the CPU seconds of its simulations, and exits non-zero when a simulation stops before its totals. The fault tests/faults/cal_engine_inverted_pulldown_sense.patch inverts the comparator sense of the pull-down search.
+Bench logic (`python3 bench/logic.py --corner tt --folder F`) closes the loops around the SystemVerilog model (model/dunstrobe_model.sv) on the committed typical tables and runs the reset test. It trains the long profile and checks the slicers' residual offsets against the model's own offsets (8 mV each), then writes, reads, idles and reads the DRAM's pattern, moves the transmit delay 8 codes either way, and moves it over one strobe period while reading the pattern. It then checks the read gate. At both ends of the passing receive window (the highest left and lowest right delay edge of the eight DQs) and at the trained code, each read must return its two words exactly, its count must end first, the gate must close before the release reaches it, the toggles after the release must be blocked, rx_div must give five rph1 edges and be reset after the last FIFO write. Openings 4 UI early and 40 UI late (after the burst) must close on the deadline with rx_div reset within six cycles, an opening 4 UI late must not deliver the burst, and a read at the trained gate after each must be whole. A burst short of its last strobe edge (the model's missing_edges) must close on the deadline before the release, and gate training on it must fail (FAIL 0x10) with the gate register kept. It then fails five calibrations after the good one (ZQ open, 0 ohm and 30 ohm, comparator stuck high and low), each of which must end with its flags, the earlier codes of both profiles and the selects released. It retrains with a spurious strobe edge before every preamble and a chain offset of 6d - 20 mV on DQ d, where each DQ's read VREF must move from its nominal code by its offset within 1.5 codes, and repeats the data checks. Last it selects the short profile and checks the codes at the slice while writing and reading. A second simulation of the same bench runs the model on the short channel (+channel=short). It trains the short profile, checks that at least one DQ takes its low VREF edge at code 0 with a high edge at code 10 or above and that every DQ's VREF lies halfway between its edges, and writes and reads the DRAM. It then retrains with DQ 2 started at VREF code 2 and a chain offset of -210 mV, which puts its high edge near code 5, and the read step must fail with the short profile's receive delay and that DQ's VREF left as they were. The DRAM gives no strobe in any calibration, so the slicer nulls run from the loopback alone. The bench sets the model's ZQ resistor, comparator state, spurious edge and chain offsets through the model variables that its plusargs set, so that one simulation holds every case. It prints the checks and failures of both simulations, reset_unknowns, the first training's time on each channel and the CPU seconds of its simulations, and exits non-zero when a simulation stops before its totals. The fault tests/faults/cal_engine_inverted_pulldown_sense.patch inverts the comparator sense of the pull-down search.
 
 ## Results
 
@@ -135,18 +170,21 @@ Simulation of the RTL in Icarus Verilog 13 around the model. Bench logic runs on
 
 | figure | long profile | short profile | run |
 |---|---|---|---|
-| checks | 1154 | 277 | bench logic |
+| checks | 1209 | 277 | bench logic |
 | failed checks | 0 | 0 | bench logic |
-| training time, eight DQs, fifteen votes a step | 9.33 us | 9.87 us | bench logic |
+| training time, eight DQs, fifteen votes a step | 9.54 us | 10.06 us | bench logic |
 | fail flags after training | 0 | 0 | bench logic |
 | pull-up and pull-down codes | 31, 31 | 16, 16 | bench logic |
-| rx_delay, tx_delay | 170, 116 | 178, 134 | bench logic |
+| rx_delay, tx_delay | 170, 116 | 180, 134 | bench logic |
 | gate | 4 words and 6 UI | 4 words and 4 UI | bench logic |
 | read VREF low and high edges, every DQ | 11 and 24 | 0 and 35 (low edge at the floor) | bench logic |
 | read VREF, every DQ | 17 | 17 | bench logic |
 | worst slicer residual after the nulls | 2.87 mV | 2.87 mV | bench logic |
 | read VREF, DQ 0 to 7 at 6d - 20 mV with a spurious strobe edge | 14, 15, 16, 16, 17, 18, 19, 20 | | bench logic |
 | fail flags, DQ 2 at -210 mV from VREF code 2 | | 0x20 | bench logic |
+| gate closed by its count ahead of the release, at the gate | 499 ps | | bench logic |
+| last FIFO write after the gate closed, receive codes 138, 170 and 202 | 304, 333 and 363 ps | | bench logic |
+| fail flags, burst short of its last strobe edge | 0x10 | | bench logic |
 
 With chain offsets each DQ's VREF lies at most 0.7 codes from its code without offsets plus its offset (7.0 mV a code), against 1.5 codes allowed.
 
@@ -177,5 +215,7 @@ Every DQ took the same write offset in each run. The read VREF was 17 on every D
 Read training keeps a bit-slip of 0 on every DQ. A read burst's 18 strobe edges fill exactly four nibbles from its first preamble edge, so a DQ at any other word alignment loses bits at one end of the burst and fails the read step. A DQ s UI late needs a third nibble pair, eight strobe edges after the burst, with the gate open for them and its words taken one word later than the other DQs'. A DQ s UI early needs s more toggling preamble edges with the gate opened ahead of them. The DRAM model gives neither, so no bench case has an alignment other than 0 (note "Read word alignment other than 0 loses bits of a burst").
 
 The VREF burst was chosen as the worst of the running pattern's 127 bursts on the model's long channel at tt, and gives the running pattern's VREF edges at every corner run. A channel whose worst zero follows the pattern's longest run of ones rather than a dense run with a one after it would have another worst burst, and the trained VREF would then centre an eye a little wider at its low edge than that of the running pattern.
+
+The read gate counts exactly the 18 edges of a burst with a static postamble. A DRAM with a toggling postamble, or a bit-slip that needs edges after the burst, needs the count raised with it. A gate-training point after the first strobe edge has its deadline after the release, where the toggles can complete its count with misaligned words (bench logic's opening 4 UI late returned two counted words, not the burst's), so training takes the run from its early end.
 
 The bench trains with fifteen votes a step on a noiseless model, so the votes' effect on noisy decisions is not exercised. Write VREF is not trained. The gate has a resolution of 2 UI, the delay sweeps of 4 codes. Bench logic runs the typical tables only, and the corners' tables were run through the ctrl harness alone.
