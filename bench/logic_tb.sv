@@ -18,7 +18,16 @@ module logic_tb;
   int failures = 0;
   int cycles;
   int training_round = 0;
+  int first_tx_delay = -1;
+  logic [DQS-1:0][1:0] first_offset;
   logic [7:0] bank = 8'd0;
+
+  // the write centre and offsets at which the write VREF walk runs, before tx_delay is centred again
+  always @(negedge clk_word)
+    if (ctrl.training && ctrl.sequencer.vref_phase && !ctrl.sequencer.recentre) begin
+      first_tx_delay = ctrl.sequencer.tx_delay;
+      first_offset = ctrl.sequencer.write_offset;
+    end
 
   task automatic check(input string what, input logic passed);
     checks++;
@@ -39,6 +48,7 @@ module logic_tb;
 
   // training, bounded by its own time-outs and a bench limit far above them
   task automatic run_training();
+    first_tx_delay = -1;
     @(negedge clk_word) train = 1'b1;
     @(negedge clk_word) train = 1'b0;
     cycles = 0;
@@ -163,6 +173,9 @@ module logic_tb;
     $display("rx_delay = %0d", value);
     get(TX_DELAY | bank, value);
     $display("tx_delay = %0d", value);
+    $display("first_tx_delay = %0d", first_tx_delay);
+    get(DRAM_VREF | bank, value);
+    $display("dram_vref = %0d", value);
     for (int d = 0; d < DQS; d++) begin
       get((LANE + 8'(d)) | bank, value);
       $display("vref_read_%0d = %0d", d, value[5:0]);
@@ -170,7 +183,187 @@ module logic_tb;
       get((VREF_EDGES + 8'(d)) | bank, value);
       $display("vref_low_%0d = %0d", d, value[5:0]);
       $display("vref_high_%0d = %0d", d, value[13:8]);
+      get((WRITE_EDGES + 8'(d)) | bank, value);
+      $display("write_left_%0d = %0d", d, value[8:0]);
+      $display("write_right_%0d = %0d", d, value[24:16]);
+      get((DRAM_EDGES + 8'(d)) | bank, value);
+      $display("dram_low_%0d = %0d", d, value[5:0]);
+      $display("dram_high_%0d = %0d", d, value[13:8]);
     end
+  endtask
+
+  // the selected profile's mode registers in the DRAM
+  task automatic check_mode(input string what);
+    logic [31:0] value;
+    get(DRAM_VREF | bank, value);
+    check({what, ": DRAM VREF mode register from the profile"}, model.dram.vref_code === value[5:0]);
+    get(MODE | bank, value);
+    check({what, ": DRAM termination mode register from the profile"}, model.dram.termination === value[1]);
+  endtask
+
+  // A profile change writes the DRAM's mode registers and holds busy while its VREF settles.
+  task automatic select_profile(input bit short);
+    int waited;
+    bank = short ? SHORT : 8'd0;
+    model.select_channel(short);
+    put(CONTROL, short ? 32'h000000f1 : 32'h000000f0);
+    waited = 0;
+    @(negedge clk_word);
+    while (busy && waited < 1000) begin
+      @(negedge clk_word);
+      waited++;
+    end
+    $display("profile_settle_cycles = %0d", waited);
+    check("profile change waits for the DRAM's VREF", waited >= 250 && !busy);
+    check_mode(short ? "short profile selected" : "long profile selected");
+  endtask
+
+  // a mode-register write of the profile's registers from the host, waited out
+  task automatic load_mode();
+    put(COMMAND, 32'h100);
+    @(negedge clk_word);
+    while (busy)
+      @(negedge clk_word);
+  endtask
+
+  // The VREF burst written by the host with the DRAM's VREF at code, and whether each DQ reads it back.
+  task automatic host_vref_burst(input logic [5:0] code, input bit set_mode, output logic [DQS-1:0] passed);
+    logic [15:0] burst;
+    logic [DQS-1:0][7:0] got [2];
+    int count;
+    if (set_mode) begin
+      put(DRAM_VREF | bank, 32'(code));
+      load_mode();
+    end
+    burst = prbs_burst(7'h2d);
+    put(COMMAND, 32'd1);
+    for (int w = 0; w < 2; w++) begin
+      for (int d = 0; d < DQS; d++)
+        write_word[d] = burst[8 * w +: 8];
+      write_valid = 1'b1;
+      @(negedge clk_word);
+    end
+    write_valid = 1'b0;
+    write_word = '0;
+    repeat (8) @(negedge clk_word);
+    put(COMMAND, 32'd2);
+    count = 0;
+    repeat (READ_WAIT) begin
+      @(negedge clk_word);
+      if (read_valid) begin
+        if (count < 2)
+          got[count] = read_word;
+        count++;
+      end
+    end
+    for (int d = 0; d < DQS; d++)
+      passed[d] = count == 2 && {got[1][d], got[0][d]} === burst;
+  endtask
+
+  // Each DQ's write VREF edges as the host finds them at the trained transmit delay, on either side
+  // of every edge that training stored, and the transmit delay's centre at the trained VREF.
+  task automatic check_write_vref(input string what);
+    logic [31:0] value, trained;
+    logic [5:0] low [DQS];
+    logic [5:0] high [DQS];
+    logic [5:0] bottom, top;
+    logic [DQS-1:0] passed;
+    logic [DQS-1:0] passed_at [64];
+    logic [31:0] lane [DQS];
+    bit tried [64];
+    int code, run_start, best_start, best_end, tx;
+    bit in_run;
+    for (int c = 0; c < 64; c++)
+      tried[c] = 0;
+    get(DRAM_VREF | bank, trained);
+    bottom = 6'd0;
+    top = 6'd63;
+    for (int d = 0; d < DQS; d++) begin
+      get((DRAM_EDGES + 8'(d)) | bank, value);
+      low[d] = value[5:0];
+      high[d] = value[13:8];
+      if (low[d] > bottom) bottom = low[d];
+      if (high[d] < top) top = high[d];
+      check($sformatf("%s: DQ %0d write VREF edges around the trained VREF", what, d),
+            low[d] <= trained[5:0] && trained[5:0] <= high[d] && low[d] > 6'd0 && high[d] < 6'd63);
+    end
+    check({what, ": DRAM VREF in the middle of the range that every DQ passes"},
+          trained[5:0] == 6'((7'(bottom) + 7'(top)) >> 1));
+
+    // the walk's own transmit delay and write offsets for the edges
+    get(TX_DELAY | bank, value);
+    tx = value;
+    put(TX_DELAY | bank, 32'(first_tx_delay));
+    for (int d = 0; d < DQS; d++) begin
+      get((LANE + 8'(d)) | bank, value);
+      lane[d] = value;
+      put((LANE + 8'(d)) | bank, {lane[d][31:14], first_offset[d], lane[d][11:0]});
+    end
+    for (int d = 0; d < DQS; d++)
+      for (int side = 0; side < 4; side++) begin
+        code = (side == 0) ? low[d] - 1 : (side == 1) ? low[d] : (side == 2) ? high[d] : high[d] + 1;
+        code = code & 63;
+        if (!tried[code]) begin
+          host_vref_burst(6'(code), 1'b1, passed);
+          passed_at[code] = passed;
+        end
+        tried[code] = 1;
+        check($sformatf("%s: DQ %0d at write VREF code %0d", what, d, code),
+              passed_at[code][d] === (side == 1 || side == 2));
+      end
+    put(DRAM_VREF | bank, trained);
+    load_mode();
+    check_mode({what, ": trained VREF back"});
+    for (int d = 0; d < DQS; d++)
+      put((LANE + 8'(d)) | bank, lane[d]);
+
+    // transmit delay over the whole line at the trained VREF
+    in_run = 0;
+    best_start = -1;
+    best_end = -1;
+    for (code = 0; code < 512; code += 4) begin
+      put(TX_DELAY | bank, 32'(code));
+      host_vref_burst(trained[5:0], 1'b0, passed);
+      if (&passed) begin
+        if (!in_run) run_start = code;
+        in_run = 1;
+        if (code - run_start > best_end - best_start) begin
+          best_start = run_start;
+          best_end = code;
+        end
+      end else begin
+        in_run = 0;
+      end
+    end
+    put(TX_DELAY | bank, 32'(tx));
+    put(DRAM_VREF | bank, trained);
+    load_mode();
+    $display("%s_write_window = %0d %0d", what, best_start, best_end);
+    check({what, ": transmit delay centred at the trained VREF"},
+          best_start >= 0 && (2 * tx - best_start - best_end) ** 2 <= 64);
+  endtask
+
+  // A write that fails after a good one keeps every code and puts the DRAM back on the profile's VREF.
+  task automatic failed_write(input string what);
+    logic [31:0] value;
+    logic [31:0] prior [4];
+    get(TX_DELAY | bank, prior[0]);
+    get(RX_DELAY | bank, prior[1]);
+    get(DRAM_VREF | bank, prior[2]);
+    get(LANE | bank, prior[3]);
+    run_training();
+    get(FAIL, value);
+    $display("%s_fail = %0d", what, value[7:0]);
+    check({what, ": write step fails"}, value[7:0] === 8'h40);
+    get(TX_DELAY | bank, value);
+    check({what, ": transmit delay kept"}, value === prior[0]);
+    get(RX_DELAY | bank, value);
+    check({what, ": receive delay kept"}, value === prior[1]);
+    get(DRAM_VREF | bank, value);
+    check({what, ": DRAM VREF kept"}, value === prior[2]);
+    get(LANE | bank, value);
+    check({what, ": read VREF kept"}, value === prior[3]);
+    check_mode(what);
   endtask
 
   // a calibration that fails after a good one keeps the good codes
@@ -258,6 +451,8 @@ module logic_tb;
     bank = SHORT;
     put(CONTROL, 32'h000000f1);
     train_and_check("short channel");
+    check_write_vref("short");
+    check_mode("short channel");
     floored = 0;
     for (int d = 0; d < DQS; d++) begin
       get((VREF_EDGES + 8'(d)) | SHORT, edges);
@@ -279,6 +474,7 @@ module logic_tb;
   initial begin
     logic [31:0] value;
     real vref_step_mv, offset_mv;
+    int rounds;
 
     #100 rst_n = 1'b0;
     #2000 rst_n = 1'b1;
@@ -297,7 +493,19 @@ module logic_tb;
       get(LANE + 8'(d), value);
       nominal_vref[d] = value[5:0];
     end
+    check_write_vref("nominal");
+    check_mode("nominal");
     traffic("nominal", 12, 1'b1);
+
+    // a write channel left open, and a DRAM VREF that reads so high that the eye runs past code 0
+    model.dram.write_open = 1'b1;
+    failed_write("write_open");
+    model.dram.write_open = 1'b0;
+    get(DRAM_EDGES, value);
+    model.dram.vref_offset_mv = 7.0 * (real'(value[5:0]) + 3.0);
+    failed_write("write_vref_clipped");
+    model.dram.vref_offset_mv = 0.0;
+    traffic("after failed writes", 2, 1'b0);
 
     // calibrations that can't succeed
     failed_calibration("zq_open", 1.0e9, -1, 8'b0000_0110);
@@ -324,6 +532,15 @@ module logic_tb;
     traffic("spurious edge and offsets", 6, 1'b0);
     model.dram.spurious = 1'b0;
 
+    // both profiles trained, each on its own channel, then switched both ways with no retraining
+    select_profile(1'b1);
+    train_and_check("short after long");
+    check_write_vref("short_after_long");
+    traffic("short after long", 2, 1'b0);
+    rounds = training_round;
+    select_profile(1'b0);
+    traffic("switched to long", 4, 1'b0);
+
     // the short profile drives at its halved codes and terminates reads at odt_code
     get(CODES, value);
     long_pd = value[13:8];
@@ -332,16 +549,13 @@ module logic_tb;
     short_pu = value[5:0];
     short_pd = value[13:8];
     check("short odt_code is the long pull-down", value[21:16] === long_pd);
-    put(CONTROL, 32'h000000f1);
+    select_profile(1'b1);
     watch = 1'b1;
-    for (int n = 0; n < 4; n++) begin
-      host_write();
-      put(COMMAND, 32'd2);
-      repeat (READ_WAIT) @(negedge clk_word);
-    end
+    traffic("switched to short", 4, 1'b0);
     watch = 1'b0;
     check("short profile drove", driven > 0);
     check("short profile terminated", terminated > 0);
+    check("profiles switched with no retraining", training_round == rounds);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -16,6 +16,9 @@ module model_channel #(parameter int LINES = 8, parameter int DEPTH = 64) ();
   bit ordered [LINES];
 
   initial
+    clear();
+
+  task automatic clear();
     for (int line = 0; line < LINES; line++) begin
       newest[line] = -1;
       settled[line] = 0.0;
@@ -26,6 +29,7 @@ module model_channel #(parameter int LINES = 8, parameter int DEPTH = 64) ();
       prefix_column[line] = -1;
       ordered[line] = 1;
     end
+  endtask
 
   // A transition older than the step table holds the table's last value, so
   // the oldest one is folded into the settled level when the memory is full.

@@ -55,6 +55,16 @@ module ctrl_harness;
       $display("ctrl_vref_read_%0d = %0d", d, reg_rdata[5:0]);
       $display("ctrl_bit_slip_%0d = %0d", d, reg_rdata[10:8]);
       $display("ctrl_write_offset_%0d = %0d", d, reg_rdata[13:12]);
+      reg_addr = WRITE_EDGES + 8'(d) + (profile ? SHORT : 0);
+      @(negedge clk_word);
+      @(negedge clk_word);
+      $display("ctrl_write_left_%0d = %0d", d, reg_rdata[8:0]);
+      $display("ctrl_write_right_%0d = %0d", d, reg_rdata[24:16]);
+      reg_addr = DRAM_EDGES + 8'(d) + (profile ? SHORT : 0);
+      @(negedge clk_word);
+      @(negedge clk_word);
+      $display("ctrl_dram_low_%0d = %0d", d, reg_rdata[5:0]);
+      $display("ctrl_dram_high_%0d = %0d", d, reg_rdata[13:8]);
     end
 
     // read bursts of the DRAM's own PRBS7 against the logic's checker

@@ -25,6 +25,7 @@
   logic [1:0] dram_command;
   logic dram_vref_write;
   logic [5:0] dram_vref;
+  logic dram_odt;
 
   dunstrobe_ctrl #(.DQS(DQS)) ctrl (.*);
 

@@ -4,7 +4,8 @@ module model_dram #(parameter int DQS = 8) (
   input  logic       clk_word,
   input  logic [1:0] dram_command,
   input  logic       dram_vref_write,
-  input  logic [5:0] dram_vref
+  input  logic [5:0] dram_vref,
+  input  logic       dram_odt
 );
 
   localparam real UI = 125.0;
@@ -13,6 +14,9 @@ module model_dram #(parameter int DQS = 8) (
   localparam int DEPTH = 4;
 
   logic [5:0] vref_code = 6'd30;
+  logic termination = 1'bx;
+  bit write_open = 0;
+  real vref_offset_mv = 0.0;
   logic [BURST-1:0] captured [DQS];
   logic [BURST-1:0] fifo [DEPTH * DQS];
   logic [6:0] pattern [DQS];
@@ -32,14 +36,16 @@ module model_dram #(parameter int DQS = 8) (
   end
 
   function automatic real vref;
-    return tables.vdd * (0.10 + 0.01 * vref_code);
+    return tables.vdd * (0.10 + 0.01 * vref_code) + 1.0e-3 * vref_offset_mv;
   endfunction
 
   // mode register and commands
   // The logic launches both on the rising edge of clk_word, so they are taken on its falling edge.
   always @(negedge clk_word) begin
-    if (dram_vref_write)
+    if (dram_vref_write) begin
       vref_code <= dram_vref;
+      termination <= dram_odt;
+    end
     if (dram_command == 2'd1)
       armed <= 1'b1;
     else if (dram_command == 2'd2 || dram_command == 2'd3)
@@ -50,13 +56,19 @@ module model_dram #(parameter int DQS = 8) (
   // A crossing more than three UI after the one before starts a burst, and the
   // first burst of sixteen crossings to complete after a write command enters
   // the FIFO. A read of the FIFO returns its latest burst.
+  // The step tables hold the long channel terminated and the short one open, so the
+  // termination mode register can't be chosen apart from the channel. A write burst
+  // against any other termination, or before the register is written, stops the run.
   task automatic crossing(input real at_ps);
+    if (armed && termination !== !dunstrobe_model.short_profile)
+      $fatal(1, "DRAM write termination mode register %b on the %0s channel", termination,
+             dunstrobe_model.short_profile ? "short" : "long");
     if (at_ps - last_crossing > 3 * UI)
       count = 0;
     last_crossing = at_ps;
     for (int dq = 0; dq < DQS; dq++)
       if (count < BURST)
-        captured[dq][count] = dunstrobe_model.write_voltage(dq, at_ps) > vref();
+        captured[dq][count] = !write_open && dunstrobe_model.write_voltage(dq, at_ps) > vref();
     count = count + 1;
     if (count == BURST && armed) begin
       for (int dq = 0; dq < DQS; dq++)

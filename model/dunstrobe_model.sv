@@ -26,6 +26,7 @@ module dunstrobe_model #(parameter int DQS = 8) (
   input  logic [1:0]               dram_command,
   input  logic                     dram_vref_write,
   input  logic [5:0]               dram_vref,
+  input  logic                     dram_odt,
   input  logic                     clk_word,
   input  logic                     clk_q
 );
@@ -51,26 +52,35 @@ module dunstrobe_model #(parameter int DQS = 8) (
   model_events events ();
   model_channel #(.LINES(DQS)) write_line ();
   model_channel #(.LINES(DQS)) read_line ();
-  model_dram #(.DQS(DQS)) dram (.clk_word, .dram_command, .dram_vref_write, .dram_vref);
+  model_dram #(.DQS(DQS)) dram (.clk_word, .dram_command, .dram_vref_write, .dram_vref, .dram_odt);
   model_receive #(.DQS(DQS)) receive (.gate, .div_rstb, .loopback, .rx_short, .rx_delay, .tx_delay,
                                       .vref_read, .slicer_trim, .rclk, .slicer_q);
   model_cal_slice cal (.clk_word, .cal_null, .cal_up, .cal_down, .cal_dac_code, .cal_trial, .pu_code, .cal_q);
 
-  // Each pull-up code's step amplitude: the settled high level, solved on the
-  // I-V table into the profile's load, over the step table's last value.
   initial begin
     string channel;
-    real load_ohm, far_high;
     if ($value$plusargs("channel=%s", channel))
       short_profile = channel == "short";
     wait (tables.loaded == 1);
+    select_channel(short_profile);
+  end
+
+  // Each pull-up code's step amplitude: the settled high level, solved on the
+  // I-V table into the profile's load, over the step table's last value. A bench
+  // may move the slice to the other channel while the bus is idle, which starts
+  // both lines afresh.
+  task automatic select_channel(input bit short);
+    real load_ohm, far_high;
+    short_profile = short;
+    write_line.clear();
+    read_line.clear();
     load_ohm = short_profile ? 0.0 : TERMINATION_OHM + LINE_OHM;
     for (int code = 0; code < 64; code++) begin
       far_high = cal.meeting(6'(code), 6'd0, load_ohm);
       if (!short_profile) far_high *= TERMINATION_OHM / (TERMINATION_OHM + LINE_OHM);
       amplitude[code] = far_high / tables.step(short_profile, 0, tables.STEPS);
     end
-  end
+  endtask
 
   function automatic real write_voltage(input integer dq, input real at_ps);
     return write_line.voltage(dq, at_ps, short_profile, 0);

@@ -30,6 +30,7 @@ module model_harness;
   logic [1:0] dram_command = 2'd0;
   logic dram_vref_write = 1'b0;
   logic [5:0] dram_vref = 6'd30;
+  logic dram_odt = 1'b1;
 
   dunstrobe_model #(.DQS(DQS)) model (.*);
 
@@ -210,6 +211,7 @@ module model_harness;
     if ($value$plusargs("tx_delay=%d", value)) tx_delay = value;
     if ($value$plusargs("rx_delay=%d", value)) rx_delay = value;
     if ($value$plusargs("dram_vref=%d", value)) dram_vref = value;
+    if ($test$plusargs("channel=short")) dram_odt = 1'b0;
     if ($value$plusargs("write_offset=%d", value)) write_offset = value;
     for (int dq = 0; dq < DQS; dq++)
       if ($value$plusargs($sformatf("vref_read_%0d=%%d", dq), value)) vref_read[dq * 6 +: 6] = value;

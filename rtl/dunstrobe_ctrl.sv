@@ -48,7 +48,8 @@ module dunstrobe_ctrl
 
   output logic [1:0]                 dram_command,
   output logic                       dram_vref_write,
-  output logic [5:0]                 dram_vref
+  output logic [5:0]                 dram_vref,
+  output logic                       dram_odt
 );
 
   localparam int GATE_WORDS = 4;
@@ -68,6 +69,8 @@ module dunstrobe_ctrl
   logic [5:0] pd_code, odt_code;
   logic odt_read, odt_write;
   logic [8:0] tx_delay_reg, rx_delay_reg;
+  logic [5:0] dram_vref_reg;
+  logic training;
   logic [DQS-1:0][5:0] vref_reg;
   logic [DQS-1:0][2:0] bit_slip_reg;
   logic [DQS-1:0][1:0] write_offset_reg, train_write_offset;
@@ -120,7 +123,7 @@ module dunstrobe_ctrl
     .rx_delay(rx_delay_reg),
     .gate_delay(gate_delay_reg),
     .read_latency(read_latency_reg),
-    .dram_vref,
+    .dram_vref(dram_vref_reg),
     .vref_read(vref_reg),
     .bit_slip(bit_slip_reg),
     .write_offset(write_offset_reg)
@@ -134,7 +137,7 @@ module dunstrobe_ctrl
   end
 
   // calibration and training
-  logic train_command_valid, train_vref_write, pattern_load, pattern_advance, train_word_valid;
+  logic train_command_valid, pattern_load, pattern_advance, train_word_valid;
   logic [1:0] train_command;
   logic [6:0] pattern_seed;
   logic [8:0] train_tx_delay, train_rx_delay;
@@ -181,7 +184,11 @@ module dunstrobe_ctrl
     .gate_now(gate_delay_reg),
     .latency_now(read_latency_reg),
     .vref_now(vref_reg),
+    .dram_vref_now(dram_vref_reg),
+    .dram_odt_now(odt_write),
+    .mode_load(host_vref_load),
     .busy,
+    .training,
     .done,
     .fail,
     .mark_trained,
@@ -201,7 +208,9 @@ module dunstrobe_ctrl
     .write_offset(train_write_offset),
     .command_valid(train_command_valid),
     .command(train_command),
-    .dram_vref_write(train_vref_write),
+    .dram_vref_write,
+    .dram_vref,
+    .dram_odt,
     .pattern_load,
     .pattern_seed,
     .pattern_advance,
@@ -211,13 +220,14 @@ module dunstrobe_ctrl
   );
 
   // codes to the slice
+  // busy also covers the DRAM's VREF settling after a profile change, which keeps the profile's codes.
   logic [3:0] gate_delay_now;
 
-  assign tx_delay = busy ? train_tx_delay : tx_delay_reg;
-  assign rx_delay = busy ? train_rx_delay : rx_delay_reg;
-  assign vref_read = busy ? train_vref : vref_reg;
-  assign gate_delay_now = busy ? train_gate_delay : gate_delay_reg;
-  assign read_latency = busy ? train_read_latency : read_latency_reg;
+  assign tx_delay = training ? train_tx_delay : tx_delay_reg;
+  assign rx_delay = training ? train_rx_delay : rx_delay_reg;
+  assign vref_read = training ? train_vref : vref_reg;
+  assign gate_delay_now = training ? train_gate_delay : gate_delay_reg;
+  assign read_latency = training ? train_read_latency : read_latency_reg;
   assign slicer_trim = select_slicers ? trim_trial : trim_reg;
   assign rx_short = select_slicers;
   assign loopback = select_slicers;
@@ -233,7 +243,6 @@ module dunstrobe_ctrl
   assign command_valid = busy ? train_command_valid : host_command_valid;
   assign command = busy ? train_command : host_command;
   assign dram_command = command_valid ? command : 2'd0;
-  assign dram_vref_write = train_vref_write || host_vref_load;
 
   // transmit words
   // The strobe carries 1, 0, 1, 0 in the order of its UIs, so its first crossing opens bit 0.
@@ -243,7 +252,7 @@ module dunstrobe_ctrl
   logic [DQS-1:0][1:0] write_offset_now;
 
   assign transmit = busy ? train_word_valid : write_valid;
-  assign write_offset_now = busy ? train_write_offset : write_offset_reg;
+  assign write_offset_now = training ? train_write_offset : write_offset_reg;
 
   for (genvar d = 0; d < DQS; d++) begin : transmit_lanes
     assign transmit_word[d] = !transmit ? 8'd0 : busy ? pattern[d] : write_word[d];
@@ -377,7 +386,7 @@ module dunstrobe_ctrl
       .rclk,
       .enable_n(div_rstb),
       .q(slicer_q[d]),
-      .bit_slip(busy ? 3'd0 : bit_slip_reg[d]),
+      .bit_slip(training ? 3'd0 : bit_slip_reg[d]),
       .word(received[d]),
       .word_valid(received_valid[d])
     );

@@ -24,6 +24,7 @@ package dunstrobe_map;
   localparam logic [7:0] DELAY_EDGES = 8'h30;
   localparam logic [7:0] VREF_EDGES = 8'h40;
   localparam logic [7:0] WRITE_EDGES = 8'h50;
+  localparam logic [7:0] DRAM_EDGES = 8'h60;
   localparam logic [7:0] SHORT = 8'h80;
 
   // fail flags

@@ -65,8 +65,11 @@ module regs
   logic [8:0] right_store [2][DQS];
   logic [5:0] low_store [2][DQS];
   logic [5:0] high_store [2][DQS];
+  logic floor_store [2][DQS];
   logic [8:0] write_left_store [2][DQS];
   logic [8:0] write_right_store [2][DQS];
+  logic [5:0] dram_low_store [2][DQS];
+  logic [5:0] dram_high_store [2][DQS];
   logic [19:0] trim_store [DQS];
 
   logic side, trim_address;
@@ -134,8 +137,11 @@ module regs
           right_store[p][d] <= 9'd0;
           low_store[p][d] <= 6'd0;
           high_store[p][d] <= 6'd0;
+          floor_store[p][d] <= 1'b0;
           write_left_store[p][d] <= 9'd0;
           write_right_store[p][d] <= 9'd0;
+          dram_low_store[p][d] <= 6'd0;
+          dram_high_store[p][d] <= 6'd0;
         end
       end
       odt_read_store <= 2'b11;
@@ -205,10 +211,15 @@ module regs
             VREF_EDGES: begin
               low_store[side][lane] <= write_data[5:0];
               high_store[side][lane] <= write_data[13:8];
+              floor_store[side][lane] <= write_data[15];
             end
             WRITE_EDGES: begin
               write_left_store[side][lane] <= write_data[8:0];
               write_right_store[side][lane] <= write_data[24:16];
+            end
+            DRAM_EDGES: begin
+              dram_low_store[side][lane] <= write_data[5:0];
+              dram_high_store[side][lane] <= write_data[13:8];
             end
             default: ;
           endcase
@@ -245,8 +256,10 @@ module regs
         LANE: read_data = {18'd0, offset_store[side][lane], 1'b0, slip_store[side][lane], 2'd0,
                            vref_store[side][lane]};
         DELAY_EDGES: read_data = {7'd0, right_store[side][lane], 7'd0, left_store[side][lane]};
-        VREF_EDGES: read_data = {18'd0, high_store[side][lane], 2'd0, low_store[side][lane]};
+        VREF_EDGES: read_data = {16'd0, floor_store[side][lane], 1'b0, high_store[side][lane], 2'd0,
+                                 low_store[side][lane]};
         WRITE_EDGES: read_data = {7'd0, write_right_store[side][lane], 7'd0, write_left_store[side][lane]};
+        DRAM_EDGES: read_data = {18'd0, dram_high_store[side][lane], 2'd0, dram_low_store[side][lane]};
         default: ;
       endcase
   end

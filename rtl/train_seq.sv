@@ -10,7 +10,8 @@ module train_seq
   parameter int CAL_TIMEOUT = 16384,
   parameter int VREF_READS = 2,
   parameter int READ_FLOOR = 10,
-  parameter int LINGER = 2
+  parameter int LINGER = 2,
+  parameter int SETTLE_CYCLES = 256
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
@@ -25,7 +26,11 @@ module train_seq
   input  logic [3:0]           gate_now,
   input  logic [3:0]           latency_now,
   input  logic [DQS-1:0][5:0]  vref_now,
+  input  logic [5:0]           dram_vref_now,
+  input  logic                 dram_odt_now,
+  input  logic                 mode_load,
   output logic                 busy,
+  output logic                 training,
   output logic                 done,
   output logic [7:0]           fail,
   output logic                 mark_trained,
@@ -50,6 +55,8 @@ module train_seq
   output logic                 command_valid,
   output logic [1:0]           command,
   output logic                 dram_vref_write,
+  output logic [5:0]           dram_vref,
+  output logic                 dram_odt,
   output logic                 pattern_load,
   output logic [6:0]           pattern_seed,
   output logic                 pattern_advance,
@@ -64,6 +71,7 @@ module train_seq
     READ_SWEEP, READ_LEFT, READ_RIGHT,
     WRITE_SWEEP, WRITE_LEFT, WRITE_RIGHT,
     VREF_WORD, VREF_UP, VREF_DOWN, STORE,
+    DRAM_CHECK, DRAM_UP, DRAM_DOWN, MODE_WRITE, MODE_WAIT,
     FINISH
   } state_t;
 
@@ -74,7 +82,11 @@ module train_seq
   localparam int SWEEP_LIMIT = (512 / DELAY_STEP + 2) * TRANSFER_CYCLES;
   localparam int WALK_LIMIT = (512 / DELAY_STEP + 2) * TRANSFER_CYCLES;
   localparam int VREF_LIMIT = 66 * VREF_READS * TRANSFER_CYCLES;
-  localparam int STORE_CYCLES = 2 + 4 * DQS;
+  localparam int STORE_CYCLES = 3 + 5 * DQS;
+
+  // A DRAM walk step writes the mode register with its launch and takes up to 64 steps a way, each
+  // of VREF_READS transfers of at most TRANSFER_CYCLES and two cycles of hand-over.
+  localparam int DRAM_LIMIT = 65 * VREF_READS * (TRANSFER_CYCLES + 2);
 
   // The PRBS7 burst from this seed, 1011010110111101 in wire order, is the one of the DRAM's 127
   // whose zero lies highest on the model's long channel at tt, a zero after ten ones of fourteen
@@ -97,6 +109,7 @@ module train_seq
       READ_SWEEP, WRITE_SWEEP: step_limit = 20'(SWEEP_LIMIT);
       READ_LEFT, READ_RIGHT, WRITE_LEFT, WRITE_RIGHT: step_limit = 20'(WALK_LIMIT);
       VREF_WORD, VREF_UP, VREF_DOWN: step_limit = 20'(VREF_LIMIT);
+      DRAM_CHECK, DRAM_UP, DRAM_DOWN: step_limit = 20'(DRAM_LIMIT);
       default: step_limit = 20'(STORE_LIMIT);
     endcase
   end
@@ -229,7 +242,8 @@ module train_seq
   logic vref_phase;
   logic [DQS-1:0] word_pass;
 
-  assign vref_phase = (state == VREF_WORD || state == VREF_UP || state == VREF_DOWN);
+  assign vref_phase = (state == VREF_WORD || state == VREF_UP || state == VREF_DOWN
+                       || state == DRAM_CHECK || state == DRAM_UP || state == DRAM_DOWN);
   assign read_fifo = (state == VREF_UP || state == VREF_DOWN);
   assign pattern_seed = vref_phase ? VREF_SEED : seed;
   assign expected = vref_phase ? prbs_burst(VREF_SEED) : launch_write ? prbs_burst(seed) : read_expected;
@@ -273,6 +287,12 @@ module train_seq
   logic [5:0] vref_low [DQS];
   logic [5:0] vref_high [DQS];
   logic [5:0] vref_start [DQS];
+  logic [DQS-1:0] vref_floor;
+  logic [5:0] dram_start, dram_bottom, dram_top, dram_middle;
+  logic [5:0] dram_low [DQS];
+  logic [5:0] dram_high [DQS];
+  logic dram_clipped, recentre, profile_seen, start_pending;
+  state_t mode_next;
   logic [6:0] gate_position, gate_last;
   logic gate_found;
   logic [5:0] store_index;
@@ -310,16 +330,35 @@ module train_seq
     end
   end
 
-  task automatic stop(input int flag);
-    fail[flag] <= 1'b1;
-    state <= FINISH;
-    in_flight <= 1'b0;
-  endtask
+  // the range over which every DQ passes, which holds the start code
+  always_comb begin
+    dram_bottom = 6'd0;
+    dram_top = 6'd63;
+    for (int d = 0; d < DQS; d++) begin
+      if (dram_low[d] > dram_bottom)
+        dram_bottom = dram_low[d];
+      if (dram_high[d] < dram_top)
+        dram_top = dram_high[d];
+    end
+    dram_middle = 6'(({1'b0, dram_bottom} + {1'b0, dram_top}) >> 1);
+    dram_clipped = (|alive) && dram_vref == ((state == DRAM_UP) ? 6'd63 : 6'd0);
+  end
 
   task automatic enter(input state_t next);
     state <= next;
     step_cycles <= 20'd0;
     in_flight <= 1'b0;
+  endtask
+
+  // Every end of a training rewrites the DRAM's mode registers from the profile's registers.
+  task automatic conclude();
+    mode_next <= FINISH;
+    enter(MODE_WRITE);
+  endtask
+
+  task automatic stop(input int flag);
+    fail[flag] <= 1'b1;
+    conclude();
   endtask
 
   // sweep of a delay code, keeping the widest run over which every DQ passes at one slip
@@ -363,6 +402,15 @@ module train_seq
       reg_address <= 8'd0;
       reg_data <= 32'd0;
       dram_vref_write <= 1'b0;
+      dram_vref <= 6'd0;
+      dram_odt <= 1'b0;
+      dram_start <= 6'd0;
+      recentre <= 1'b0;
+      profile_seen <= 1'b0;
+      start_pending <= 1'b0;
+      mode_next <= IDLE;
+      training <= 1'b0;
+      vref_floor <= '0;
       launch <= 1'b0;
       launch_write <= 1'b0;
       in_flight <= 1'b0;
@@ -398,6 +446,8 @@ module train_seq
         vref_low[d] <= 6'd0;
         vref_high[d] <= 6'd0;
         vref_start[d] <= 6'd0;
+        dram_low[d] <= 6'd0;
+        dram_high[d] <= 6'd0;
       end
     end else begin
       cal_start <= 1'b0;
@@ -406,8 +456,12 @@ module train_seq
       mark_trained <= 1'b0;
       launch <= 1'b0;
       step_cycles <= step_cycles + 20'd1;
+      if (start && !training && state != IDLE)
+        start_pending <= 1'b1;
 
-      if (state != IDLE && state != FINISH && step_cycles >= step_limit) begin
+      // the mode-register writes and their wait are counted and have no time-out
+      if (state != IDLE && state != FINISH && state != MODE_WRITE && state != MODE_WAIT
+          && step_cycles >= step_limit) begin
         fail[FAIL_TIMEOUT] <= 1'b1;
         case (state)
           CAL_START, CAL_WAIT: fail[FAIL_NULL] <= 1'b1;
@@ -415,12 +469,14 @@ module train_seq
           READ_SWEEP, READ_LEFT, READ_RIGHT, VREF_WORD, VREF_UP, VREF_DOWN: fail[FAIL_READ] <= 1'b1;
           default: fail[FAIL_WRITE] <= 1'b1;
         endcase
-        state <= FINISH;
+        conclude();
       end else begin
         case (state)
           IDLE: begin
-            if (start) begin
+            if (start || start_pending) begin
+              start_pending <= 1'b0;
               busy <= 1'b1;
+              training <= 1'b1;
               done <= 1'b0;
               fail <= 8'd0;
               tx_delay <= tx_now;
@@ -432,8 +488,41 @@ module train_seq
                 vref_start[d] <= vref_now[d];
                 write_offset[d] <= 2'd0;
               end
+              dram_vref <= dram_vref_now;
+              dram_odt <= dram_odt_now;
+              dram_start <= dram_vref_now;
               dram_vref_write <= 1'b1;
+              profile_seen <= profile;
+              recentre <= 1'b0;
               enter(CAL_START);
+            end else if (mode_load || profile != profile_seen) begin
+              busy <= 1'b1;
+              profile_seen <= profile;
+              mode_next <= IDLE;
+              enter(MODE_WRITE);
+            end
+          end
+
+          // mode registers from the profile's registers, one cycle after a store that changed them
+          MODE_WRITE: begin
+            if (step_cycles == 20'd1) begin
+              dram_vref <= dram_vref_now;
+              dram_odt <= dram_odt_now;
+              dram_vref_write <= 1'b1;
+              enter(MODE_WAIT);
+            end
+          end
+
+          // A DRAM's VREF settles within 250 ns of a mode-register write of any step (tVREF_LONG
+          // of LPDDR4), so no write follows for SETTLE_CYCLES of clk_word.
+          MODE_WAIT: begin
+            if (step_cycles == 20'(SETTLE_CYCLES - 1)) begin
+              if (mode_next == IDLE) begin
+                busy <= 1'b0;
+                state <= IDLE;
+              end else begin
+                enter(mode_next);
+              end
             end
           end
 
@@ -448,7 +537,7 @@ module train_seq
             if (cal_done) begin
               fail[3:0] <= cal_fail;
               if (cal_fail != 4'd0) begin
-                state <= FINISH;
+                conclude();
               end else begin
                 store_index <= 6'd0;
                 enter(CAL_STORE);
@@ -601,7 +690,10 @@ module train_seq
                   tx_delay <= center;
                   for (int d = 0; d < DQS; d++)
                     write_offset[d] <= 2'(read_slip[d] - best_slip[d]);
-                  enter(VREF_WORD);
+                  if (recentre)
+                    enter(VREF_WORD);
+                  else
+                    enter(DRAM_CHECK);
                 end
               end else if (code > 9'(LAST_CODE - DELAY_STEP)) begin
                 stop(state == READ_RIGHT ? FAIL_READ : FAIL_WRITE);
@@ -648,6 +740,7 @@ module train_seq
           VREF_UP, VREF_DOWN: begin
             if (!in_flight) begin
               if (step_cycles == 20'd0) begin
+                vref_floor <= '0;
                 for (int d = 0; d < DQS; d++) begin
                   vref[d] <= vref_start[d];
                   if (state == VREF_UP)
@@ -673,6 +766,7 @@ module train_seq
                 // below READ_FLOOR, too near the floor for the centre to keep a known margin.
                 if (state == VREF_DOWN && (|vref_clipped)) begin
                   alive <= alive & ~vref_clipped;
+                  vref_floor <= vref_floor | vref_clipped;
                 end else if (|vref_clipped) begin
                   stop(FAIL_READ);
                 end else begin
@@ -721,6 +815,83 @@ module train_seq
             end
           end
 
+          // the VREF burst written at the write centre and the DRAM's starting VREF, read back whole
+          DRAM_CHECK: begin
+            if (!in_flight) begin
+              launch <= 1'b1;
+              launch_write <= 1'b1;
+              in_flight <= 1'b1;
+            end else if (transfer == X_DONE) begin
+              in_flight <= 1'b0;
+              alive <= '1;
+              if (&word_pass)
+                enter(DRAM_UP);
+              else
+                stop(FAIL_WRITE);
+            end
+          end
+
+          // Each DQ's write VREF edges at the write centre, stepping the DRAM's mode register from
+          // its start with a write and a read back of the VREF burst at each code. The middle of the
+          // range that every DQ passes goes into the mode register, and the write eye is swept again
+          // once the DRAM's VREF has settled there.
+          DRAM_UP, DRAM_DOWN: begin
+            if (!in_flight) begin
+              if (step_cycles == 20'd0) begin
+                dram_vref <= dram_start;
+                dram_vref_write <= 1'b1;
+                for (int d = 0; d < DQS; d++)
+                  if (state == DRAM_UP)
+                    dram_high[d] <= dram_start;
+                  else
+                    dram_low[d] <= dram_start;
+              end else if (!(|alive)) begin
+                alive <= '1;
+                if (state == DRAM_UP) begin
+                  enter(DRAM_DOWN);
+                end else begin
+                  dram_vref <= dram_middle;
+                  dram_vref_write <= 1'b1;
+                  recentre <= 1'b1;
+                  code <= 9'd0;
+                  run_open <= 1'b0;
+                  run_found <= 1'b0;
+                  for (int d = 0; d < DQS; d++)
+                    write_offset[d] <= 2'd0;
+                  mode_next <= WRITE_SWEEP;
+                  enter(MODE_WAIT);
+                end
+              end else if (dram_clipped) begin
+                stop(FAIL_WRITE);
+              end else begin
+                dram_vref <= (state == DRAM_UP) ? dram_vref + 6'd1 : dram_vref - 6'd1;
+                dram_vref_write <= 1'b1;
+                step_ok <= alive;
+                bursts_left <= 3'(VREF_READS - 1);
+                launch <= 1'b1;
+                launch_write <= 1'b1;
+                in_flight <= 1'b1;
+              end
+            end else if (transfer == X_DONE && bursts_left != 3'd0) begin
+              step_ok <= step_ok & word_pass;
+              bursts_left <= bursts_left - 3'd1;
+              launch <= 1'b1;
+            end else if (transfer == X_DONE) begin
+              in_flight <= 1'b0;
+              for (int d = 0; d < DQS; d++)
+                if (alive[d]) begin
+                  if (step_ok[d] && word_pass[d]) begin
+                    if (state == DRAM_UP)
+                      dram_high[d] <= dram_vref;
+                    else
+                      dram_low[d] <= dram_vref;
+                  end else begin
+                    alive[d] <= 1'b0;
+                  end
+                end
+            end
+          end
+
           // every trained code at once, so that a step that fails leaves them all as they were
           STORE: begin
             reg_write <= 1'b1;
@@ -740,19 +911,27 @@ module train_seq
               reg_data <= {7'd0, read_right[store_index - 6'(2 + DQS)], 7'd0, read_left[store_index - 6'(2 + DQS)]};
             end else if (int'(store_index) < 2 + 3 * DQS) begin
               reg_address <= (VREF_EDGES + 8'(store_index - 6'(2 + 2 * DQS))) | (profile ? SHORT : 8'd0);
-              reg_data <= {18'd0, vref_high[store_index - 6'(2 + 2 * DQS)], 2'd0, vref_low[store_index - 6'(2 + 2 * DQS)]};
-            end else begin
+              reg_data <= {16'd0, vref_floor[store_index - 6'(2 + 2 * DQS)], 1'b0,
+                           vref_high[store_index - 6'(2 + 2 * DQS)], 2'd0, vref_low[store_index - 6'(2 + 2 * DQS)]};
+            end else if (int'(store_index) < 2 + 4 * DQS) begin
               reg_address <= (WRITE_EDGES + 8'(store_index - 6'(2 + 3 * DQS))) | (profile ? SHORT : 8'd0);
               reg_data <= {7'd0, right_edge[store_index - 6'(2 + 3 * DQS)], 7'd0, left_edge[store_index - 6'(2 + 3 * DQS)]};
+            end else if (int'(store_index) == 2 + 4 * DQS) begin
+              reg_address <= DRAM_VREF | (profile ? SHORT : 8'd0);
+              reg_data <= {26'd0, dram_vref};
+            end else begin
+              reg_address <= (DRAM_EDGES + 8'(store_index - 6'(3 + 4 * DQS))) | (profile ? SHORT : 8'd0);
+              reg_data <= {18'd0, dram_high[store_index - 6'(3 + 4 * DQS)], 2'd0, dram_low[store_index - 6'(3 + 4 * DQS)]};
               if (int'(store_index) == STORE_CYCLES - 1) begin
                 mark_trained <= 1'b1;
-                state <= FINISH;
+                conclude();
               end
             end
           end
 
           FINISH: begin
             busy <= 1'b0;
+            training <= 1'b0;
             done <= 1'b1;
             state <= IDLE;
           end

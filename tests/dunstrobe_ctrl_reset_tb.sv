@@ -19,7 +19,7 @@ module dunstrobe_ctrl_reset_tb;
     if ($isunknown({reg_rdata, busy, done, read_word, read_valid, dq_nibble, dqs_nibble, drive_en, odt_on,
                     pu_code, pd_active, tx_delay, rx_delay, vref_read, slicer_trim, rx_short, gate,
                     div_rstb, loopback, cal_null, cal_up, cal_down, cal_dac_code, cal_trial,
-                    dram_command, dram_vref_write, dram_vref})) begin
+                    dram_command, dram_vref_write, dram_vref, dram_odt})) begin
       unknowns++;
       $display("unknown output %s at %0t", when, $time);
     end

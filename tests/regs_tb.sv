@@ -132,6 +132,14 @@ module regs_tb;
       end
     join
 
+    // edge registers of each profile, with the read VREF's floor flag
+    put(VREF_EDGES + 8'd3 | SHORT, {16'd0, 1'b1, 1'b0, 6'd35, 2'd0, 6'd0});
+    put(DRAM_EDGES + 8'd6, {18'd0, 6'd48, 2'd0, 6'd27});
+    expect_read("short VREF edges with the floor flag", VREF_EDGES + 8'd3 | SHORT, 32'h8000 | (35 << 8));
+    expect_read("long VREF edges kept", VREF_EDGES + 8'd3, 0);
+    expect_read("long DRAM VREF edges", DRAM_EDGES + 8'd6, (48 << 8) | 27);
+    expect_read("short DRAM VREF edges kept", DRAM_EDGES + 8'd6 | SHORT, 0);
+
     // an address past the DQs reads zero and writes nothing
     put(LANE + 8'd9, 32'h7ff);
     expect_read("lane past the DQs", LANE + 8'd9, 0);

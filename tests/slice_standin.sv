@@ -29,7 +29,8 @@ module slice_standin #(
   output logic                      cal_q,
   input  logic [1:0]                dram_command,
   input  logic                      dram_vref_write,
-  input  logic [5:0]                dram_vref
+  input  logic [5:0]                dram_vref,
+  input  logic                      dram_odt
 );
 
   localparam real UI = 125.0;
@@ -41,10 +42,15 @@ module slice_standin #(
   localparam real WRITE_LEAD = 15.0;
   localparam real WRITE_KEEP_OUT = 20.0;
   localparam real TRIM_STEP_MV = 3.0;
+  localparam real WRITE_TILT = 24.0;
 
   real read_skew [DQS];
   real write_skew [DQS];
   real chain_offset_mv [DQS];
+  real write_low_mv [DQS];
+  real write_high_mv [DQS];
+  logic [5:0] dram_code = 6'd30;
+  logic dram_termination = 1'bx;
   real slicer_offset_mv [DQS][4];
   logic [6:0] dram_history = 7'h7f;
   logic spurious_edge = 1'b0;
@@ -64,6 +70,8 @@ module slice_standin #(
       read_skew[d] = 0.0;
       write_skew[d] = 0.0;
       chain_offset_mv[d] = 0.0;
+      write_low_mv[d] = 150.0;
+      write_high_mv[d] = 500.0;
       for (int k = 0; k < 4; k++)
         slicer_offset_mv[d][k] = 0.0;
     end
@@ -120,12 +128,27 @@ module slice_standin #(
     return 1'b0;
   endfunction
 
-  function automatic real sent_distance(real when);
+  function automatic real sent_phase(real when);
     real phase;
     phase = when - sent_start[(sent_count - 1) % DEPTH];
     while (phase < 0.0) phase += UI;
     while (phase >= UI) phase -= UI;
-    return (phase < UI - phase) ? phase : UI - phase;
+    return phase;
+  endfunction
+
+  // The DRAM's VREF is 10 % of 700 mV plus 1 % a code. A DQ's write eye is open between its low and
+  // high levels, WRITE_KEEP_OUT from each UI boundary at its middle level, and tilts by WRITE_TILT
+  // over its height, so its centre in time moves with the VREF that it is sampled against.
+  function automatic logic write_decision(int d, real when, logic sent_value);
+    real level, vref_mv, phase, keep_left, keep_right;
+    vref_mv = 70.0 + 7.0 * real'(dram_code);
+    if (vref_mv <= write_low_mv[d]) return 1'b1;
+    if (vref_mv >= write_high_mv[d]) return 1'b0;
+    level = (vref_mv - write_low_mv[d]) / (write_high_mv[d] - write_low_mv[d]) - 0.5;
+    keep_left = WRITE_KEEP_OUT + WRITE_TILT * level;
+    keep_right = WRITE_KEEP_OUT - WRITE_TILT * level;
+    phase = sent_phase(when);
+    return (phase < keep_left || UI - phase < keep_right) ? ~sent_value : sent_value;
   endfunction
 
   // DRAM: sixteen crossings after a write command fill its FIFO, each sampling the bit that
@@ -137,9 +160,14 @@ module slice_standin #(
   event capture_queued;
 
   // commands are read at the falling edge of clk_word, half a word after they are launched
-  always @(negedge clk_word)
+  always @(negedge clk_word) begin
     if (dram_command == 2'd1)
       captured = 0;
+    if (dram_vref_write) begin
+      dram_code <= dram_vref;
+      dram_termination <= dram_odt;
+    end
+  end
 
   task automatic transmit_crossing(input real when);
     if (loopback)
@@ -162,13 +190,8 @@ module slice_standin #(
     index = capture_index.pop_front();
     if (sample + 400.0 > $realtime)
       #(sample + 400.0 - $realtime);
-    for (int d = 0; d < DQS; d++) begin
-      logic value;
-      value = sent_bit(d, sample - write_skew[d]);
-      if (sent_distance(sample - write_skew[d]) < WRITE_KEEP_OUT)
-        value = ~value;
-      fifo_bits[d][index] = value;
-    end
+    for (int d = 0; d < DQS; d++)
+      fifo_bits[d][index] = write_decision(d, sample - write_skew[d], sent_bit(d, sample - write_skew[d]));
   end
 
   // DRAM reads: preamble held low, sixteen bits edge-aligned with the strobe, one more strobe period

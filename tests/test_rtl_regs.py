@@ -10,4 +10,4 @@ def test_register_map(tmp_path):
     text = simulate(compile_bench(tmp_path, "regs_tb", ["regs.sv"]))
     passed, failed = summary(text)
     assert failed == 0, text
-    assert passed == 36
+    assert passed == 40

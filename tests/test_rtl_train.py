@@ -52,14 +52,70 @@ def bench(tmp_path_factory):
                            rtl_sources() + [TESTS / "slice_standin.sv"])
 
 
-def run(bench, mode):
-    text = simulate(bench, [f"+mode={mode}"])
-    values = {name: int(value) for name, value in re.findall(r"^(\w+) = (\d+)$", text, re.MULTILINE)}
+VALUES = ("cycles", "first_tx_delay", "dram_vref", "fail", "codes", "short_codes", "gate_delay", "rx_delay",
+          "tx_delay", "trained")
+LANES = ("vref", "slip", "write_offset", "read_edges", "vref_edges", "vref_floor", "dram_edges", "write_edges")
+
+
+def parse(text):
+    """train_tb's figures, every one of them present and whole"""
+    values = {name: int(value) for name, value in re.findall(r"^(\w+) = (-?\d+)$", text, re.MULTILINE)}
     lanes = {}
     for name, lane, first, second in re.findall(r"^(\w+) (\d+) = (\d+)(?: (\d+))?$", text, re.MULTILINE):
         lanes[(name, int(lane))] = (int(first), int(second)) if second else int(first)
     trims = {(int(d), int(k)): int(v) for d, k, v in re.findall(r"^trim (\d) (\d) = (\d+)$", text, re.MULTILINE)}
-    return values, lanes, trims, text
+    mode = re.findall(r"^dram_mode = (\d+) ([01])$", text, re.MULTILINE)
+    missing = [name for name in VALUES if name not in values]
+    missing += [f"{name} {d}" for name in LANES for d in range(DQS) if (name, d) not in lanes]
+    missing += [f"trim {d} {k}" for d in range(DQS) for k in range(4) if (d, k) not in trims]
+    if len(mode) != 1:
+        missing.append("dram_mode")
+    if missing:
+        raise ValueError("train_tb printed no " + ", ".join(missing))
+    values["dram_mode"] = tuple(int(value) for value in mode[0])
+    return values, lanes, trims
+
+
+def run(bench, mode):
+    text = simulate(bench, [f"+mode={mode}"])
+    return (*parse(text), text)
+
+
+# The stand-in's write eye of DQ d lies between these levels, with the DRAM's VREF at 70 mV plus 7 mV a
+# code. Its keep-outs from the UI boundaries are 20 ps at the middle level and tilt by 24 ps over the
+# eye's height, so its centre in time moves by 24 ps times the VREF's place in the eye less a half.
+def write_levels(d):
+    return 139.7 + 3.0 * d, 489.7 + 3.0 * d
+
+
+def dram_window(d, low_mv=None, high_mv=None):
+    low, high = write_levels(d)
+    low = low if low_mv is None else low_mv
+    high = high if high_mv is None else high_mv
+    return math.floor((low - 70.0) / 7.0) + 1, math.ceil((high - 70.0) / 7.0) - 1
+
+
+def dram_middle():
+    windows = [dram_window(d) for d in range(DQS)]
+    return (max(low for low, _ in windows) + min(high for _, high in windows)) // 2
+
+
+def write_shift(d, code):
+    low, high = write_levels(d)
+    return 24.0 * ((70.0 + 7.0 * code - low) / (high - low) - 0.5)
+
+
+DRAM_START = 15
+
+
+def test_known_dram_windows():
+    assert dram_window(0) == (10, 59)
+    assert dram_window(7) == (13, 62)
+    assert dram_middle() == 36
+    assert dram_window(5, low_mv=40.0)[0] < 0
+    assert dram_window(5, high_mv=600.0)[1] > 63
+    assert round(write_shift(0, DRAM_START), 1) == -9.6
+    assert round(write_shift(7, 36), 1) == -0.9
 
 
 @pytest.mark.parametrize("mode", ["normal", "spurious"])
@@ -71,9 +127,17 @@ def test_training_lands_on_the_stand_in_eyes(bench, mode):
     assert values["short_codes"] == (40 << 16) | (20 << 8) | 15
     assert values["gate_delay"] == (4 << 8) | 6
     assert abs(values["rx_delay"] - 122.5) <= 6
+    # the DRAM's VREF at the middle of the range that every DQ passes, in its register and its mode register
+    assert values["dram_vref"] == dram_middle()
+    assert values["dram_mode"] == (dram_middle(), 1)
     # every whole UI of write offset gives the same eye one UI later, and the widest is taken
     offset = lanes[("write_offset", 0)]
     assert abs(values["tx_delay"] - 125 * offset - 77.0) <= 4
+    # the write centre at the starting VREF lies where the tilted eyes put it, and moves back once the
+    # VREF is trained
+    early = sum(write_shift(d, DRAM_START) for d in range(DQS)) / DQS
+    assert abs(values["first_tx_delay"] - 125 * offset - (77.0 + early)) <= 4
+    assert values["tx_delay"] - values["first_tx_delay"] >= 6
     for d in range(DQS):
         assert lanes[("write_offset", d)] == offset
         left, right = lanes[("read_edges", d)]
@@ -82,7 +146,9 @@ def test_training_lands_on_the_stand_in_eyes(bench, mode):
         nominal = write_skew(d) + 125 * offset
         assert abs(left - (nominal + 35)) <= EDGE and abs(right - (nominal + 120)) <= EDGE
         assert lanes[("vref_edges", d)] == vref_window(d)
+        assert lanes[("vref_floor", d)] == 0
         assert lanes[("vref", d)] == sum(vref_window(d)) // 2
+        assert lanes[("dram_edges", d)] == dram_window(d)
         assert lanes[("slip", d)] == 0
         for k in range(4):
             assert trims[(d, k)] == trim(d, k)
@@ -157,8 +223,10 @@ def test_low_edge_below_the_dac_takes_code_zero(bench):
     low, high = vref_window(3, -60.0)
     assert low < 0
     assert lanes[("vref_edges", 3)] == (0, high)
+    assert lanes[("vref_floor", 3)] == 1
     assert lanes[("vref", 3)] == high // 2
     assert lanes[("vref_edges", 2)] == vref_window(2)
+    assert lanes[("vref_floor", 2)] == 0
 
 
 @pytest.mark.parametrize("mode", ["floor_narrow", "ceiling"])
@@ -168,3 +236,33 @@ def test_clipped_vref_edge_fails_the_read_step(bench, mode):
     assert values["trained"] & 4 == 0
     assert values["rx_delay"] == 0 and values["tx_delay"] == 0
     assert lanes[("vref", 3)] == (3 if mode == "floor_narrow" else 57)
+
+
+# A write VREF eye clipped at either end of the mode register, or a write channel with no eye, fails the
+# write step and leaves every code as it was, and the DRAM's mode registers are written back from the
+# profile's registers.
+@pytest.mark.parametrize("mode", ["write_floor", "write_ceiling", "write_open"])
+def test_write_step_failure_keeps_the_codes(bench, mode):
+    values, lanes, _, text = run(bench, mode)
+    assert values["fail"] == 0x40, text
+    assert values["trained"] & 4 == 0
+    assert values["rx_delay"] == 0 and values["tx_delay"] == 0
+    assert values["dram_vref"] == DRAM_START
+    assert values["dram_mode"] == (DRAM_START, 1)
+    assert values["cycles"] < 40000
+    for d in range(DQS):
+        assert lanes[("vref", d)] == 20
+        assert lanes[("dram_edges", d)] == (0, 0)
+
+
+def test_missing_or_garbled_figures_fail(bench):
+    text = simulate(bench, ["+mode=normal"])
+    parse(text)
+    with pytest.raises(ValueError):
+        parse(text.replace("dram_edges 3 = ", "dram_edges 3 := "))
+    with pytest.raises(ValueError):
+        parse("\n".join(line for line in text.splitlines() if not line.startswith("dram_vref")))
+    with pytest.raises(ValueError):
+        parse(text.replace("dram_mode = 36 1", "dram_mode = 36"))
+    with pytest.raises(ValueError):
+        parse(simulate(bench, []))

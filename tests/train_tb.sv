@@ -10,6 +10,7 @@ module train_tb;
   logic cal_q;
   string mode;
   int cycles = 0;
+  int first_tx_delay = -1;
 
   `include "model/ctrl_instance.svh"
   slice_standin #(.DQS(DQS)) slice (.*);
@@ -21,6 +22,10 @@ module train_tb;
     $display("%s = %0d", name, reg_rdata);
   endtask
 
+  // the write centre at the DRAM's starting VREF, as the write VREF walk ends
+  always @(posedge ctrl.sequencer.recentre)
+    first_tx_delay = ctrl.sequencer.tx_delay;
+
   initial begin
     if (!$value$plusargs("mode=%s", mode)) begin
       $display("case arguments missing");
@@ -30,6 +35,8 @@ module train_tb;
       slice.read_skew[d] = 4.0 * real'(d) - 14.0;
       slice.write_skew[d] = 10.0 - 3.0 * real'(d);
       slice.chain_offset_mv[d] = 6.0 * real'(d) - 21.4;
+      slice.write_low_mv[d] = 139.7 + 3.0 * real'(d);
+      slice.write_high_mv[d] = 489.7 + 3.0 * real'(d);
       for (int k = 0; k < 4; k++)
         slice.slicer_offset_mv[d][k] = 2.5 * real'(k) - 4.0 + real'(d);
     end
@@ -41,6 +48,15 @@ module train_tb;
       slice.chain_offset_mv[3] = 300.0;
     if (mode == "isi")
       slice.isi_mv = 10.0;
+    if (mode == "write_floor")
+      slice.write_low_mv[5] = 40.0;
+    if (mode == "write_ceiling")
+      slice.write_high_mv[5] = 600.0;
+    if (mode == "write_open")
+      for (int d = 0; d < DQS; d++) begin
+        slice.write_low_mv[d] = 0.0;
+        slice.write_high_mv[d] = 0.0;
+      end
     slice.spurious_edge = (mode == "spurious");
     slice.silent = (mode == "silent");
     if (mode == "hung_calibration")
@@ -60,6 +76,9 @@ module train_tb;
       cycles++;
     end
     $display("cycles = %0d", cycles);
+    $display("first_tx_delay = %0d", first_tx_delay);
+    $display("dram_mode = %0d %0d", slice.dram_code, slice.dram_termination);
+    show("dram_vref", DRAM_VREF);
     show("fail", FAIL);
     show("codes", CODES);
     show("short_codes", CODES | SHORT);
@@ -82,6 +101,11 @@ module train_tb;
       @(negedge clk_word);
       @(negedge clk_word);
       $display("vref_edges %0d = %0d %0d", d, reg_rdata[5:0], reg_rdata[13:8]);
+      $display("vref_floor %0d = %0d", d, reg_rdata[15]);
+      reg_addr = DRAM_EDGES + 8'(d);
+      @(negedge clk_word);
+      @(negedge clk_word);
+      $display("dram_edges %0d = %0d %0d", d, reg_rdata[5:0], reg_rdata[13:8]);
       reg_addr = WRITE_EDGES + 8'(d);
       @(negedge clk_word);
       @(negedge clk_word);

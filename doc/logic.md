@@ -7,7 +7,7 @@ dunstrobe_ctrl is the controller of the byte: eight DQ lanes and the strobe. It 
 | dunstrobe_ctrl | top: registers, cal_engine, train_seq, eight transmit and receive lanes, read gate |
 | regs | register port, both profiles, trims and results |
 | cal_engine | comparator null, pull-up and pull-down searches, slicer nulls |
-| train_seq | calibration, read gate, read eye, read VREF and write eye, with time-outs |
+| train_seq | calibration, read gate, read eye, write eye, DRAM VREF, read VREF and the DRAM's mode-register writes, with time-outs |
 | prbs7 | x^7 + x^6 + 1 generator and self-synchronising checker, 8 bits a word |
 | ser8to4 | 1 GHz word to the 2 GHz nibble of a tx_mux4 |
 | des4to8 | four slicer decisions a 2 GHz cycle to 8-bit words, bit-slip 0 to 7 |
@@ -15,7 +15,7 @@ dunstrobe_ctrl is the controller of the byte: eight DQ lanes and the strobe. It 
 
 ## Ports
 
-The ports are those of the contract with the model top, `timescale 1ps/1fs`. Packed arrays index the DQ first. No port has been added.
+The ports are those of the contract with the model top, `timescale 1ps/1fs`. Packed arrays index the DQ first. dram_odt was added for the DRAM's termination mode register.
 
 | port | direction | width | meaning |
 |---|---|---|---|
@@ -25,7 +25,7 @@ The ports are those of the contract with the model top, `timescale 1ps/1fs`. Pac
 | reg_addr, reg_write, reg_wdata | in | 8, 1, 32 | register port on clk_word |
 | reg_rdata | out | 32 | register at reg_addr, one cycle later |
 | train | in | 1 | one-cycle pulse that starts the sequence on the selected profile |
-| busy, done | out | 1 each | sequence running, sequence ended |
+| busy, done | out | 1 each | a training or a mode-register write and its settling wait running, training ended |
 | write_word, write_valid | in | DQS x 8, 1 | host words, bit 0 first on the wire |
 | read_word, read_valid | out | DQS x 8, 1 | received words |
 | dq_nibble | out | DQS x 4 | d3..d0 of each DQ's tx_mux4, d0 in ph0's UI |
@@ -42,21 +42,21 @@ The ports are those of the contract with the model top, `timescale 1ps/1fs`. Pac
 | cal_dac_code, cal_trial | out | 6 each | cal_dac code and the replicas' trial code |
 | cal_q | in | 1 | comparator decision, synchronised by two flops |
 | dram_command | out | 2 | 1 write burst into the DRAM's FIFO, 2 read of its FIFO, 3 read of its own PRBS7 |
-| dram_vref_write, dram_vref | out | 1, 6 | DRAM VREF mode-register write |
+| dram_vref_write, dram_vref, dram_odt | out | 1, 6, 1 | mode-register write, which sets the DRAM's VREF code and its write termination (1 on) together |
 
 While the pull-down is searched, pu_code carries cal_engine's new pull-up code, which the upper replica takes. At every other time it is the selected profile's code.
 
 ## Registers
 
-Addresses 0x10 to 0x5F belong to the long profile and the same offsets plus 0x80 to the short one. Changing the profile in CONTROL applies that profile's stored codes at once. The per-DQ registers sit at the base address plus the DQ number.
+Addresses 0x10 to 0x6F belong to the long profile and the same offsets plus 0x80 to the short one. Changing the profile in CONTROL applies that profile's stored codes at once and writes the DRAM's mode registers (see Mode-register writes). Register writes from the host are ignored while busy is high. The per-DQ registers sit at the base address plus the DQ number.
 
 | address | name | bits | reset | meaning |
 |---|---|---|---|---|
 | 0x00 | CONTROL | [0] profile, [7:4] votes | 0, 15 | selected profile (1 short) and the comparator and slicer decisions a step (0 counts as 1) |
-| 0x01 | STATUS | [0] busy, [1] done, [2] trained, [3] overflow | | read only, trained of the selected profile |
+| 0x01 | STATUS | [0] busy, [1] done, [2] trained, [3] overflow | | read only, trained of the selected profile; busy covers the settling wait of a mode-register write |
 | 0x02 | FAIL | [7:0] | 0 | read only, flags below, cleared by train |
 | 0x03 | CALIBRATION | [5:0] | 31 | read only, the comparator's null code |
-| 0x04 | COMMAND | [1:0] command, [8] VREF write | | write only, one DRAM command and a DRAM VREF write |
+| 0x04 | COMMAND | [1:0] command, [8] mode write | | write only, one DRAM command, or a write of the DRAM's mode registers from the selected profile's DRAM_VREF and odt_write with its settling wait |
 | 0x05 | LATENCY | [7:4] | 0 | write latency, clk_word cycles from a write command to its first word |
 | 0x06 | PATTERN | [6:0] | 0x7F | seed of the written pattern and of the DRAM's pattern as followed by the logic |
 | 0x07 | ERRORS | [15:0] | 0 | read only, PRBS7 checker errors of the host's reads, summed over the DQs, cleared by a write |
@@ -66,11 +66,12 @@ Addresses 0x10 to 0x5F belong to the long profile and the same offsets plus 0x80
 | 0x12 | RX_DELAY | [8:0] | 0 | receive delay line |
 | 0x13 | GATE_DELAY | [3:0] gate, [11:8] read latency | 0, 0 | gate opening after a read command, in UI and in words |
 | 0x14 | MODE | [0] odt_read, [1] odt_write, [2] trained | 1, 1, 0 (short 1, 0, 0) | controller termination on reads, DRAM termination on writes |
-| 0x15 | DRAM_VREF | [5:0] | 15 (short 30) | DRAM VREF mode-register value |
+| 0x15 | DRAM_VREF | [5:0] | 15 (short 30) | DRAM VREF mode-register value, the start of the write VREF walk and its trained result |
 | 0x20 | LANE | [5:0] vref_read, [10:8] bit_slip, [13:12] write offset | 20, 0, 0 | per DQ |
 | 0x30 | DELAY_EDGES | [8:0] left, [24:16] right | 0 | read eye edges of a DQ in receive delay codes |
-| 0x40 | VREF_EDGES | [5:0] low, [13:8] high | 0 | read VREF edges of a DQ |
-| 0x50 | WRITE_EDGES | [8:0] left, [24:16] right | 0 | write eye edges of a DQ in transmit delay codes |
+| 0x40 | VREF_EDGES | [5:0] low, [13:8] high, [15] floor | 0 | read VREF edges of a DQ; floor is set when the DQ still passed at code 0 and its low edge was taken there |
+| 0x50 | WRITE_EDGES | [8:0] left, [24:16] right | 0 | write eye edges of a DQ in transmit delay codes, at the trained DRAM VREF |
+| 0x60 | DRAM_EDGES | [5:0] low, [13:8] high | 0 | lowest and highest DRAM VREF codes at which the DQ passes, at the write centre found at the starting VREF |
 
 | FAIL bit | step |
 |---|---|
@@ -78,7 +79,7 @@ Addresses 0x10 to 0x5F belong to the long profile and the same offsets plus 0x80
 | 3 | slicer nulls |
 | 4 | read gate |
 | 5 | read eye and read VREF |
-| 6 | write eye |
+| 6 | write eye and DRAM VREF |
 | 7 | a step's time-out, set with that step's own flag |
 
 ## Transmit and receive
@@ -93,26 +94,40 @@ The DRAM's own pattern (command 3) is followed in the logic as the DRAM model ke
 
 ## Calibration and training
 
-A train pulse runs the steps below on the selected profile. A step that fails sets its flag, leaves every register that it would have written as it was, and ends the sequence with done. Calibration and the read gate store their codes as they end, and the last three steps store theirs together once the read VREF has passed. A completed sequence sets the profile's trained bit.
+A train pulse runs the steps below on the selected profile. A step that fails sets its flag, leaves every register that it would have written as it was, and ends the sequence. Calibration and the read gate store their codes as they end, and the later steps store theirs together once the read VREF has passed. A completed sequence sets the profile's trained bit. Every end of the sequence, passed, failed or timed out, writes the DRAM's mode registers from the profile's registers and waits for them to settle before done rises. A train pulse that arrives during the settling wait of a profile change is held and starts the sequence when the wait ends.
 
-1. The DRAM VREF is written from DRAM_VREF.
+1. The DRAM's mode registers are written from DRAM_VREF and odt_write.
 2. cal_engine nulls the comparator, searches the pull-up against ZQ and the pull-down against the new pull-up, as described in the calibration datasheet, then nulls every slicer. Each slicer's trim runs its own five-bit search in step with the others, with rx_short and loopback high, two decisions a slicer from each received word (word bit j is slicer j mod 4), votes words a step after eight words for the trim to settle, and ends on the nearer of k and k + 1 by the vote counts. A slicer that ends on code 0 or 31 or sees no flip, or 64 cycles without a word, fails the nulls and no trim is changed. On success the long profile takes the codes as found, the short profile the pull-up and pull-down codes halved with halves rounded up, and both profiles take the long pull-down code as odt_code.
 3. The read gate is swept over read latency and UI from 0 to 126 UI in steps of 2 UI, with one read of the DRAM's pattern at each. A later opening sees fewer strobe edges, so the openings that deliver two words form one run, and the sweep ends at the first opening that fails after it. The last passing opening is taken less 2 UI, which places the gate in the static preamble with at least 125 ps to the first strobe edge. No passing opening, or a last one at 0 or at the end of the sweep, fails.
 4. The receive delay is swept in steps of 4 codes with one pattern read at each, at the read VREF codes that the profile holds. A DQ passes when its 16 bits equal the pattern with bit 0 on rph0. At any later alignment the burst's last bits fall after the strobe's last edge. The widest run of codes over which every DQ passes is kept and its middle becomes rx_delay. Each DQ's edges are then walked out from the middle. A run that touches code 0 or the end of the sweep, or an edge walk that reaches either end, fails.
 5. The transmit delay is swept in steps of 4 codes, each code with a write of the written pattern into the DRAM's FIFO and a read of it back. A DQ passes when the read back equals the pattern at the read's alignment or up to 3 bits later, which is a DRAM capture late by as many UI. The widest run at one such lateness for every DQ is kept, its middle becomes tx_delay, each DQ's lateness becomes its write offset, and the edges are walked as in read training.
-6. The VREF burst, the PRBS7 burst from seed 0x2D (1011010110111101 in wire order), is written into the DRAM's FIFO and read back, and every DQ must return all 16 bits. Each DQ's read VREF is then walked up and down from its present code in steps of one code, two reads of the VREF burst a step, and set to the middle of its own passing range, which absorbs that DQ's chain offset. A DQ still passing at code 63 fails the step. A DQ still passing at code 0 takes code 0 as its low edge, as the next section explains, and fails the step only when its high edge lies below code 10. A failure sets the read flag.
+6. At that write centre the VREF burst is written into the DRAM's FIFO and read back, and every DQ must return all 16 bits (state DRAM_CHECK). The DRAM's VREF mode register is then walked up and down from DRAM_VREF in steps of one code (states DRAM_UP and DRAM_DOWN). Each step writes the mode register and two VREF bursts, each read back, and a DQ passes the step when both return whole. Each DQ's lowest and highest passing codes are its write VREF edges. The middle of the range that every DQ passes is written into the mode register, and after the settling wait the transmit delay is swept and its edges walked once more at that VREF, as in step 5, with the write offsets found again. A DQ still passing at code 0 or 63, or any DQ failing at the starting code, fails the step.
+7. The VREF burst, the PRBS7 burst from seed 0x2D (1011010110111101 in wire order), is written into the DRAM's FIFO and read back, and every DQ must return all 16 bits. Each DQ's read VREF is then walked up and down from its present code in steps of one code, two reads of the VREF burst a step, and set to the middle of its own passing range, which absorbs that DQ's chain offset. A DQ still passing at code 63 fails the step. A DQ still passing at code 0 takes code 0 as its low edge, as the next section explains, and fails the step only when its high edge lies below code 10. A failure sets the read flag.
 
 Every VREF step reads the same bits, so a DQ's edges are those of the VREF burst and move with its chain offset as a whole. A walk on the DRAM's running pattern judged each step on other bursts, and a step that missed the worst one moved the edge out (note "Read VREF walked on bursts that missed the worst zero"). Of the 127 bursts that the running pattern gives, the VREF burst has the highest zero on the model's long channel at tt, a zero after ten ones in fourteen bits with a one after it, and its first one, after the idle bus and before a zero, is as low as any. Its eye is therefore the eye of the running pattern on that channel. A trial that logged the slicer input of every bit over 254 reads of the running pattern at the trained receive delay, on the long profile with the tables of each corner in the results, gave the same low and high VREF edges as training at every corner.
 
 A training read ends two cycles after its second word, and waits out a window of 24 cycles plus the read latency only when a word is missing. A third word from a burst would then arrive in the next read and fail it.
 
-Each step has a time-out in clk_word cycles sized from its worst case: 16384 for calibration, 66 bursts for the gate, 130 bursts for a sweep or an edge walk, 132 reads for a VREF walk, at 70 cycles a burst. Write VREF training is not implemented, so the DRAM's VREF is the value programmed in DRAM_VREF.
+Each step has a time-out in clk_word cycles sized from its worst case: 16384 for calibration, 66 bursts for the gate, 130 bursts for a sweep or an edge walk, 132 reads for a read VREF walk, at 70 cycles a burst, and 130 writes with their read backs for each direction of the DRAM VREF walk, at 72 cycles each (9360 cycles). The mode-register writes and their settling waits are counted and have no time-out.
+
+| state | what it does | ends |
+|---|---|---|
+| DRAM_CHECK | writes the VREF burst at the first write centre and the starting DRAM VREF and reads it back | DRAM_UP when every DQ returns it whole, otherwise a write failure |
+| DRAM_UP, DRAM_DOWN | steps the mode register one code a step from DRAM_VREF, two writes and read backs a step, and records each DQ's last passing code | DRAM_DOWN, then the middle written and WRITE_SWEEP after the settling wait; a DQ passing at code 63 or 0 is a write failure |
+| MODE_WRITE | writes the mode registers from the selected profile's DRAM_VREF and odt_write, one cycle after the last register store | MODE_WAIT |
+| MODE_WAIT | holds busy for 256 cycles while the DRAM's VREF settles | FINISH at the end of a training, IDLE after a profile change or a host mode write, WRITE_SWEEP after the DRAM VREF walk |
+
+## Mode-register writes
+
+The DRAM's VREF and write termination mode registers are written together by one pulse of dram_vref_write, with dram_vref and dram_odt as their values. train_seq makes every such write. It writes them from the selected profile's DRAM_VREF and odt_write at the start of a training, at every end of a training (passed, failed or timed out), on a change of the profile in CONTROL, and on a host mode write (COMMAND bit 8). Each of the last three is followed by a wait of 256 clk_word cycles with busy high, because a DRAM's VREF settles within 250 ns of a mode-register write of any step (tVREF_LONG in LPDDR4). The DRAM therefore never decides a write against another profile's level, and a failed walk leaves the DRAM on the profile's stored code. A profile that has been trained needs no retraining after a change. During the wait the slice keeps the selected profile's codes, host register writes and DRAM commands are ignored, and the host polls STATUS busy before its next write.
+
+The DRAM model takes its write termination only from this write. Its step tables hold the long channel terminated and the short one open, so termination can't be chosen apart from the channel, which the model takes from the plusarg +channel. The model stops with $fatal on any write whose termination mode register does not match the channel, and on any write before the register is first written.
 
 ## Read VREF below the DAC's range
 
 A read is terminated by the controller's pull-down, so the read low rests at the ground and lies 10 codes below vref_dac's lowest code (10 % of VDDQ, 1 % a code). On the short channel little intersymbol interference lifts it, and every DQ still reads right at code 0. The low edge then lies between code -10 and code 0, and the walk can't reach it.
 
-Training takes code 0 as the low edge and sets VREF to half the high edge. The true centre then lies at most 5 codes below the chosen code, and the margin to the low edge is at least as large as the margin to the high edge. The choice needs a high edge at code 10 or above, so that the chosen code sits at least 5 codes (35 mV at the pad) below the high edge. Below that, the eye is treated as clipped and the read step fails, because the DAC can't place VREF in an eye that low with a known margin. The high end has no such floor, since a read high depends on the drive, the termination and the channel, so a DQ still passing at code 63 fails the step as before. The low edge register reads 0 for a DQ whose low edge was taken at the floor.
+Training takes code 0 as the low edge, sets the floor bit of that DQ's VREF_EDGES, and sets VREF to half the high edge. The true centre then lies at most 5 codes below the chosen code, and the margin to the low edge is at least as large as the margin to the high edge. The choice needs a high edge at code 10 or above, so that the chosen code sits at least 5 codes (35 mV at the pad) below the high edge. Below that, the eye is treated as clipped and the read step fails, because the DAC can't place VREF in an eye that low with a known margin. The high end has no such floor, since a read high depends on the drive, the termination and the channel, so a DQ still passing at code 63 fails the step as before. The low edge register reads 0 and the floor bit 1 for a DQ whose low edge was taken at the floor. A sweep of either delay with no passing code, a delay eye clipped at either end of its line, and a read VREF eye clipped at code 63 set their fail flags.
 
 ## Verification
 
@@ -121,56 +136,54 @@ Training takes code 0 as the low edge and sets VREF to half the high edge. The t
 | prbs7 | the generator against a reference of the polynomial from two seeds, its period of 127 words, no error on a clean stream, exactly 3 errors for one wrong bit, 24 for three stuck-low words | `python3 -m pytest tests/test_rtl_prbs7.py` |
 | ser8to4 and des4to8 | every mux window holds its bit, bit 0 first, swapped pairs rejected, words start exactly s bits earlier at slip s | `python3 -m pytest tests/test_rtl_ser_des.py` |
 | rx_fifo | order and no loss with the writer at, below and above 500 ps, one-bit Gray steps, overflow on the fifth word with the reader stopped | `python3 -m pytest tests/test_rtl_rx_fifo.py` |
-| regs | reset values, both profiles, trims, trained bit, command pulse, addresses past the DQs | `python3 -m pytest tests/test_rtl_regs.py` |
+| regs | reset values, both profiles, trims, trained bit, command pulse, the VREF floor bit and DRAM VREF edges of each profile, addresses past the DQs | `python3 -m pytest tests/test_rtl_regs.py` |
 | cal_engine | the cases of tests/cases/cal_engine.txt, the slicer nulls against eight known offsets, a stuck slicer and no words | `python3 -m pytest tests/test_cal_engine.py tests/test_rtl_cal_slicers.py` |
-| train_seq | dunstrobe_ctrl trained on a timing stand-in with known skews and offsets, which trains a write offset of 3 UI, with and without a spurious strobe edge, with a zero lifted 10 mV for each one among the four bits before it, where each DQ's VREF edges must be those of the VREF burst, with a silent DRAM, with a calibration that never ends, which must time out, and with one DQ's chain offset at -60, -230 and +300 mV, of which only the first may train (low edge at code 0) | `python3 -m pytest tests/test_rtl_train.py` |
+| train_seq | dunstrobe_ctrl trained on a timing stand-in with known skews and offsets, which trains a write offset of 3 UI, with and without a spurious strobe edge, with a zero lifted 10 mV for each one among the four bits before it, where each DQ's VREF edges must be those of the VREF burst, with a silent DRAM, with a calibration that never ends, which must time out, and with one DQ's chain offset at -60, -230 and +300 mV, of which only the first may train (low edge at code 0, floor bit set). The stand-in's DRAM decides writes against its VREF mode register on a hand-built write eye of known levels whose centre in time tilts with VREF, so each DQ's DRAM VREF edges, the trained code, the first write centre and its move at the trained VREF are known exactly; a DQ's write eye run below code 0 or above code 63, and a write channel with no eye, must fail the write step with every code kept and the mode register back at DRAM_VREF; a figure missing or garbled in the bench's print-out fails the test | `python3 -m pytest tests/test_rtl_train.py` |
 | reset | the reset test counts exactly one unknown output when one is planted (`+plant_unknown`); the count without it is bench logic's figure | `python3 -m pytest tests/test_rtl_dunstrobe_ctrl.py` |
 | synthesis | every module through yosys (read_slang, synth) with no latch, warning or error | `python3 -m pytest tests/test_rtl_synthesis.py` |
 
-Bench logic (`python3 bench/logic.py --corner tt --folder F`) closes the loops around the SystemVerilog model (model/dunstrobe_model.sv) on the committed typical tables and runs the reset test. It trains the long profile and checks the slicers' residual offsets against the model's own offsets (8 mV each), then writes, reads, idles and reads the DRAM's pattern, moves the transmit delay 8 codes either way, and moves it over one strobe period while reading the pattern. It then fails five calibrations after the good one (ZQ open, 0 ohm and 30 ohm, comparator stuck high and low), each of which must end with its flags, the earlier codes of both profiles and the selects released. It retrains with a spurious strobe edge before every preamble and a chain offset of 6d - 20 mV on DQ d, where each DQ's read VREF must move from its nominal code by its offset within 1.5 codes, and repeats the data checks. Last it selects the short profile and checks the codes at the slice while writing and reading. A second simulation of the same bench runs the model on the short channel (+channel=short). It trains the short profile, checks that at least one DQ takes its low VREF edge at code 0 with a high edge at code 10 or above and that every DQ's VREF lies halfway between its edges, and writes and reads the DRAM. It then retrains with DQ 2 started at VREF code 2 and a chain offset of -210 mV, which puts its high edge near code 5, and the read step must fail with the short profile's receive delay and that DQ's VREF left as they were. The DRAM gives no strobe in any calibration, so the slicer nulls run from the loopback alone. The bench sets the model's ZQ resistor, comparator state, spurious edge and chain offsets through the model variables that its plusargs set, so that one simulation holds every case. It prints the checks and failures of both simulations, reset_unknowns, the first training's time on each channel and the CPU seconds of its simulations, and exits non-zero when a simulation stops before its totals. The fault tests/faults/cal_engine_inverted_pulldown_sense.patch inverts the comparator sense of the pull-down search.
+Bench logic (`python3 bench/logic.py --corner tt --folder F`) closes the loops around the SystemVerilog model (model/dunstrobe_model.sv) on the committed typical tables and runs the reset test. It trains the long profile and checks the slicers' residual offsets against the model's own offsets (8 mV each), then writes, reads, idles and reads the DRAM's pattern, moves the transmit delay 8 codes either way, and moves it over one strobe period while reading the pattern. It then fails five calibrations after the good one (ZQ open, 0 ohm and 30 ohm, comparator stuck high and low), each of which must end with its flags, the earlier codes of both profiles and the selects released. It retrains with a spurious strobe edge before every preamble and a chain offset of 6d - 20 mV on DQ d, where each DQ's read VREF must move from its nominal code by its offset within 1.5 codes, and repeats the data checks. After the first training it checks the DRAM VREF. The trained code must be the middle of the range that every DQ passes. At the walk's own transmit delay and write offsets, the host writes the VREF burst at each DQ's edges and one code outside them, and each DQ must pass exactly at its stored edges. The host then sweeps the transmit delay over the whole line at the trained VREF, and the trained tx_delay must lie within 4 codes of the middle of the widest passing run. It then retrains with the DRAM's write input left open (the model's write_open) and with the DRAM's VREF reading high by 3 codes more than the lowest write VREF edge (vref_offset_mv), so that its eye runs past code 0. Each must fail the write step (0x40) with the transmit and receive delays, DRAM_VREF and the read VREF kept and the DRAM's mode registers equal to the profile's. Last it moves the model to the short channel, selects the short profile, trains it and checks its DRAM VREF as above, switches to the long profile and back to the short one with no retraining, and writes and reads after each switch with every word right. Each switch must hold busy for at least 250 cycles and leave the DRAM's VREF and termination mode registers equal to the profile's, and the short traffic checks the codes at the slice. A second simulation of the same bench runs the model on the short channel (+channel=short). It trains the short profile, checks its DRAM VREF as the first simulation does, checks that at least one DQ takes its low VREF edge at code 0 with a high edge at code 10 or above and that every DQ's VREF lies halfway between its edges, and writes and reads the DRAM. It then retrains with DQ 2 started at VREF code 2 and a chain offset of -210 mV, which puts its high edge near code 5, and the read step must fail with the short profile's receive delay and that DQ's VREF left as they were. The DRAM gives no strobe in any calibration, so the slicer nulls run from the loopback alone. The bench sets the model's ZQ resistor, comparator state, spurious edge, chain offsets, open write input, DRAM VREF offset and channel (select_channel) through the model variables that its plusargs set, so that one simulation holds every case. It prints the checks and failures of both simulations, reset_unknowns, the first training's time on each channel and the CPU seconds of its simulations, and exits non-zero when a simulation stops before its totals. The fault tests/faults/cal_engine_inverted_pulldown_sense.patch inverts the comparator sense of the pull-down search.
 
 ## Results
 
-Simulation of the RTL in Icarus Verilog 13 around the model. Bench logic runs on the committed typical tables (model figures from schematic block simulations at tt, first_bit_phase 2) and has no process corner of its own, with `python3 bench/logic.py --folder F`. The rows marked ctrl harness come from model/ctrl_harness.sv, which trains the selected profile, checks 64 reads of the DRAM's pattern and then writes and reads back 16 host bursts. It was run outside bench model with `vvp -n` and +tables, +profile and +channel, on the tables of the bench model runs given in the model datasheet's results (schematic). Over these runs training of eight DQs takes 8.95 to 9.77 us on the long profile and 9.47 to 10.21 us on the short one, within the architecture's budget of 12 us. Of the doubled wire loads only tt has tables there, so ss and ff with wires doubled were not run.
+Simulation of the RTL in Icarus Verilog 13 around the model. Bench logic runs on the committed typical tables and has no process corner of its own, with `python3 bench/logic.py --folder F`. The rows marked ctrl harness come from model/ctrl_harness.sv, which trains the selected profile, checks 64 reads of the DRAM's pattern and then writes and reads back 16 host bursts. It was run through bench/model.py's function `logic` on the tables of `python3 bench/model.py --corner X` at tt, ss and ff (schematic, wires 1). The SystemVerilog model's short channel is still a linear step in these runs. Training of eight DQs now takes 15.3 to 16.6 us on the long profile and 18.1 to 18.6 us on the short one, above the architecture's budget of 12 us and within its stretch of 30 us. The walk and the second write sweep add about 6 us and 8 us.
 
 | figure | long profile | short profile | run |
 |---|---|---|---|
-| checks | 1154 | 277 | bench logic |
+| checks | 2367 | 323 | bench logic |
 | failed checks | 0 | 0 | bench logic |
-| training time, eight DQs, fifteen votes a step | 9.33 us | 9.87 us | bench logic |
+| training time, eight DQs, fifteen votes a step | 15.97 us | 18.10 us | bench logic |
 | fail flags after training | 0 | 0 | bench logic |
 | pull-up and pull-down codes | 31, 31 | 16, 16 | bench logic |
-| rx_delay, tx_delay | 170, 116 | 178, 134 | bench logic |
+| rx_delay, tx_delay | 172, 118 | 180, 392 | bench logic |
+| tx_delay at the starting DRAM VREF | 116 | 134 | bench logic |
+| DRAM VREF, starting and trained | 15, 13 | 30, 39 | bench logic |
+| DRAM VREF low and high edges, every DQ | 5 and 22 | 17 and 62 | bench logic |
+| write edges, every DQ | 66 and 174 | 344 and 440 | bench logic |
+| widest host write run at the trained VREF | 64 to 168 | 344 to 436 | bench logic |
 | gate | 4 words and 6 UI | 4 words and 4 UI | bench logic |
-| read VREF low and high edges, every DQ | 11 and 24 | 0 and 35 (low edge at the floor) | bench logic |
+| read VREF low and high edges, every DQ | 10 and 24 | 0 and 35 (floor bit set on all eight DQs) | bench logic |
 | read VREF, every DQ | 17 | 17 | bench logic |
 | worst slicer residual after the nulls | 2.87 mV | 2.87 mV | bench logic |
-| read VREF, DQ 0 to 7 at 6d - 20 mV with a spurious strobe edge | 14, 15, 16, 16, 17, 18, 19, 20 | | bench logic |
+| read VREF, DQ 0 to 7 at 6d - 20 mV with a spurious strobe edge | 14, 15, 16, 17, 17, 18, 19, 20 | | bench logic |
+| fail flags, write input open and DRAM VREF eye past code 0 | 0x40, 0x40 | | bench logic |
+| busy after a profile change | 258 cycles | | bench logic |
 | fail flags, DQ 2 at -210 mV from VREF code 2 | | 0x20 | bench logic |
-
-With chain offsets each DQ's VREF lies at most 0.7 codes from its code without offsets plus its offset (7.0 mV a code), against 1.5 codes allowed.
 
 | figure | result | run |
 |---|---|---|
 | unknown outputs after reset | 0 | bench logic |
 | fail flags: ZQ open, 0 ohm, 30 ohm | 0x06 each | bench logic |
 | fail flags: comparator stuck high, low | 0x07 each | bench logic |
-| CPU time of both simulations and the reset test | 36.1 s alone, against 224 s on the same machine before the model's event loop and line sums were reworked (note "Logic bench over its CPU budget") | bench logic |
-| failed checks with the pull-down sense inverted | 1200 of 1431, pull-down flag (0x04) set on both channels | bench logic on a patched copy |
-| null, pull-up and pull-down codes through bench/cal_cosim.sv, slicer nulls off | 40, 31, 31, no fail flag (schematic) | `python3 bench/cal.py --corner tt` |
+| CPU time of both simulations and the reset test | 168 s | bench logic |
 
-| tables | long: training, rx_delay, tx_delay, write offset | short: training, rx_delay, tx_delay, write offset | fail flags | read errors of 8192, each profile | write errors of 2048, each profile | run |
+| tables | long: training, rx_delay, tx_delay, write offset, DRAM VREF | short: training, rx_delay, tx_delay, write offset, DRAM VREF | fail flags | read errors of 8192, each profile | write errors of 2048, each profile | run |
 |---|---|---|---|---|---|---|
-| tt | 9.33 us, 170, 116, 1 | 9.87 us, 178, 134, 1 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
-| ss | 9.00 us, 80, 66, 1 | 9.47 us, 84, 82, 1 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
-| ff | 9.77 us, 254, 166, 1 | 10.21 us, 274, 192, 1 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
-| tt, wires 2 | 9.27 us, 134, 100, 1 | 9.76 us, 148, 118, 1 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
-| ss_cold | 9.22 us, 94, 294, 3 | 9.68 us, 102, 92, 1 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
-| ff_hot_low | 9.42 us, 184, 126, 1 | 9.98 us, 196, 146, 1 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
-| ss_passives_low | 8.95 us, 80, 66, 1 | 9.49 us, 86, 82, 1 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
-| ff_passives_high | 9.74 us, 252, 340, 2 | 10.20 us, 268, 192, 1 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
+| tt | 15.97 us, 172, 118, 1, 13 | 18.10 us, 180, 392, 3, 39 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
+| ss | 15.33 us, 88, 68, 1, 13 | 10.66 us, write step failed | 0, 0x40 | 0, 840 | 0, 896 | ctrl harness |
+| ff | 16.57 us, 260, 170, 1, 13 | 18.64 us, 274, 168, 1, 39 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
 
-Every DQ took the same write offset in each run. The read VREF was 17 on every DQ in each run but three. On ff tables the short profile took 18, on ss_passives_low the long profile 16, and on ff_passives_high the short profile 17 or 18 by DQ, as each DQ's slicer residuals move its edges.
+On ss tables every DQ on the short profile still passes at DRAM VREF code 63 (511 mV), so its write VREF eye is clipped and the write step fails as it must. The short channel's ones reach past the top of the mode register's range on the SystemVerilog model's linear step, and the training at ss waits on the short pad integration. The errors on that row are those of reads and writes at the untrained codes.
 
 ## Limitations
 
@@ -178,4 +191,4 @@ Read training keeps a bit-slip of 0 on every DQ. A read burst's 18 strobe edges 
 
 The VREF burst was chosen as the worst of the running pattern's 127 bursts on the model's long channel at tt, and gives the running pattern's VREF edges at every corner run. A channel whose worst zero follows the pattern's longest run of ones rather than a dense run with a one after it would have another worst burst, and the trained VREF would then centre an eye a little wider at its low edge than that of the running pattern.
 
-The bench trains with fifteen votes a step on a noiseless model, so the votes' effect on noisy decisions is not exercised. Write VREF is not trained. The gate has a resolution of 2 UI, the delay sweeps of 4 codes. Bench logic runs the typical tables only, and the corners' tables were run through the ctrl harness alone.
+The bench trains with fifteen votes a step on a noiseless model, so the votes' effect on noisy decisions is not exercised. The DRAM VREF walk steps the mode register one code a step with no wait between steps. The DRAM model settles at once, and a DRAM whose VREF needs time after a one-code step would need a wait there. The write VREF edges are found at the write centre of the starting VREF, and the trained tx_delay may take another write offset (3 on the short profile at tt), at which the edges are not measured again. The gate has a resolution of 2 UI, the delay sweeps of 4 codes. Bench logic runs the typical tables only, and the corners' tables were run through the ctrl harness alone.
