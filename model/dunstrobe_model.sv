@@ -113,7 +113,7 @@ module dunstrobe_model #(parameter int DQS = 8) (
     if (strobe != last_strobe) begin
       now = $realtime;
       crossing = now + tables.strobe_launch_ps + tables.dcdl_ps[tx_delay]
-                 + tables.half_time(short_profile, short_profile ? 1 : 2);
+                 + tables.clock_time(short_profile);
       events.post(crossing, 1, 0);
     end
     if (dqs_nibble[phase] != last_strobe)

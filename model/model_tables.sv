@@ -24,6 +24,7 @@ module model_tables;
   real long_step [6 * STEPS];
   real short_step [4 * STEPS];
   real half_times [2 * 6];
+  real clock_times [2];
 
   integer loaded = 0;
 
@@ -190,6 +191,8 @@ module model_tables;
     receive_column();
     for (int column = 0; column < 6; column++) half_times[column] = half_scan(0, column);
     for (int column = 0; column < 4; column++) half_times[6 + column] = half_scan(1, column);
+    clock_times[0] = clock_scan(0, 2);
+    clock_times[1] = clock_scan(1, 1);
     loaded = 1;
   end
 
@@ -267,6 +270,36 @@ module model_tables;
         return k - 1 + (final_value / 2 - step(short_profile, column, k - 1))
                / (step(short_profile, column, k) - step(short_profile, column, k - 1));
     return STEPS;
+  endfunction
+
+  // The write strobe's crossing at the DRAM pad, a settled 1010 pattern's delay from each edge to
+  // its mid level, which a lossy line carries 20 ps ahead of a lone step's half-way point. The
+  // pattern runs on past the edge that is timed, so every edge that reaches the pad by then is in.
+  function automatic real clock_time(input bit short_profile);
+    if (loaded == 1) return clock_times[short_profile];
+    return clock_scan(short_profile, short_profile ? 1 : 2);
+  endfunction
+
+  function automatic real clock_scan(input bit short_profile, input integer column);
+    localparam int EDGES = 64;
+    localparam int TIMED = EDGES - 8;
+    real middle, guess, at, previous, now;
+    middle = step(short_profile, column, STEPS) / 2;
+    guess = half_scan(short_profile, column);
+    previous = 0.0;
+    for (int k = 0; k <= 1250; k++) begin
+      at = TIMED * 125.0 + guess - 62.5 + 0.1 * k;
+      now = -middle;
+      for (int mark = 0; mark < EDGES; mark++)
+        if (at > mark * 125.0)
+          now += (mark % 2 == 0 ? 1.0 : -1.0) * step(short_profile, column, at - mark * 125.0);
+      if (k > 0 && previous <= 0.0 && now > 0.0)
+        return at - 0.1 * now / (now - previous) - TIMED * 125.0;
+      previous = now;
+    end
+    $display("model_tables: a 1010 pattern never crosses its mid level on column %0d", column);
+    $fatal(1);
+    return 0.0;
   endfunction
 
 endmodule

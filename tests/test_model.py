@@ -242,6 +242,18 @@ def test_write_centre_of_a_one_pole_line():
     assert lane.write_centre(model.periodic_stream(0x7F, 3), (), settle=127) * 1e12 == pytest.approx(-40.33, abs=0.3)
 
 
+def test_clock_delay_of_a_delayed_one_pole_line():
+    """A 1010 pattern through a 100 ps pole settles between exp(-1.25) / (1 + exp(-1.25)) = 0.2227 and
+    0.7773 of the step, so each edge crosses the middle 100 ln(2 / (1 + exp(-1.25))) = 44.12 ps after
+    it leaves the 200 ps delay, where a lone step takes 100 ln 2 = 69.31 ps."""
+    grid = np.arange(4096) * model.STEP
+    step = np.where(grid >= 200e-12, 1 - np.exp(-(grid - 200e-12) / 100e-12), 0.0)
+    assert model.clock_delay(step) * 1e12 == pytest.approx(244.12, abs=0.3)
+    assert model.crossing_delay(step) * 1e12 == pytest.approx(269.31, abs=0.6)
+    with pytest.raises(model.ModelError):
+        model.clock_delay(np.zeros(4096))
+
+
 def test_short_write_eye_of_an_open_line():
     """The open line of the pad tests leaves 100 ohm legs charging 200 fF, a 20 ps pole, between
     0 and 700 mV, and VREF code 40 is 0.7 * 0.50 = 350 mV, the midpoint. The eye is 1 UI wide, and

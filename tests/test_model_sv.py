@@ -83,3 +83,17 @@ def test_missing_tables_stop_the_model(program, tmp_path):
     result, figures = run(program, f"+tables={tmp_path}")
     assert "harness_errors" not in figures
     assert "cannot open" in result.stdout + result.stderr
+
+
+def test_the_write_strobe_is_timed_as_the_python_model_times_it(tmp_path):
+    program = tmp_path / "clock_probe.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model" / "model_tables.sv"),
+                    str(ROOT / "tests" / "clock_probe_tb.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(program), f"+tables={TABLES}"], capture_output=True, text=True,
+                            timeout=120)
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    tables = model.load(TABLES)
+    assert float(printed["long_clock_ps"]) == pytest.approx(model.clock_delay(tables.long["strobe"]) * 1e12, abs=0.2)
+    assert float(printed["short_clock_ps"]) == pytest.approx(model.clock_delay(tables.short["strobe"]) * 1e12,
+                                                              abs=0.2)
+    assert float(printed["long_half_ps"]) - float(printed["long_clock_ps"]) > 10
