@@ -17,11 +17,12 @@ from dunstrobe.spice import ROOT  # noqa: E402
 BENCH = ROOT / "bench"
 MODEL_SOURCES = [ROOT / "model" / f"{name}.sv" for name in
                  ("model_tables", "channel", "events", "dram", "receive", "cal_slice", "dunstrobe_model")]
+LOGIC_NAMES = ("vref_read", "bit_slip", "write_offset", "trim", "read_left", "read_right", "vref_low", "vref_high",
+               "vref_floor", "write_left", "write_right", "dram_low", "dram_high")
 LOGIC_FIGURES = (["ctrl_training_us", "ctrl_done", "ctrl_fail", "ctrl_codes", "ctrl_tx_delay", "ctrl_rx_delay",
                   "ctrl_gate_delay", "ctrl_dram_vref", "ctrl_read_errors", "ctrl_read_bits", "ctrl_write_errors",
                   "ctrl_write_bits"]
-                 + [f"ctrl_{name}_{dq}" for name in ("vref_read", "bit_slip", "write_offset", "trim")
-                    for dq in range(model.DQS)])
+                 + [f"ctrl_{name}_{dq}" for name in LOGIC_NAMES for dq in range(model.DQS)])
 CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 SEED = 1
 DONE = 0b10

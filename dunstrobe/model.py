@@ -657,7 +657,8 @@ def count_errors(lane, wave, sent, kind, bits, seed, offset_mv=0.0, residual_mv=
             decided, expected, _ = write_decisions(lane, wave, sent, [lane.codes.tx_delay], lane.dram_vref(),
                                                    jitter, noise)
         else:
-            extra = 0.0 if residual_mv is None else residual_mv[phase_of(lane.tables, np.arange(sent.size))][None, :] * 1e-3
+            slicers = phase_of(lane.tables, np.arange(sent.size))
+            extra = 0.0 if residual_mv is None else residual_mv[slicers][None, :] * 1e-3
             vref = lane.vdd * (0.10 + 0.01 * lane.codes.vref_read[0])
             decided, expected, _ = read_decisions(lane, wave, sent, [lane.codes.rx_delay], vref, offset_mv,
                                                   jitter, noise + extra / figures["receive_gain"])

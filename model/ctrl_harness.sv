@@ -69,6 +69,17 @@ module ctrl_harness;
       @(negedge clk_word);
       $display("ctrl_dram_low_%0d = %0d", d, reg_rdata[5:0]);
       $display("ctrl_dram_high_%0d = %0d", d, reg_rdata[13:8]);
+      reg_addr = DELAY_EDGES + 8'(d) + (profile ? SHORT : 0);
+      @(negedge clk_word);
+      @(negedge clk_word);
+      $display("ctrl_read_left_%0d = %0d", d, reg_rdata[8:0]);
+      $display("ctrl_read_right_%0d = %0d", d, reg_rdata[24:16]);
+      reg_addr = VREF_EDGES + 8'(d) + (profile ? SHORT : 0);
+      @(negedge clk_word);
+      @(negedge clk_word);
+      $display("ctrl_vref_low_%0d = %0d", d, reg_rdata[5:0]);
+      $display("ctrl_vref_high_%0d = %0d", d, reg_rdata[13:8]);
+      $display("ctrl_vref_floor_%0d = %0d", d, reg_rdata[15]);
     end
 
     // read bursts of the DRAM's own PRBS7 against the logic's checker
