@@ -16,7 +16,8 @@ from dunstrobe.spice import ROOT  # noqa: E402
 
 BENCH = ROOT / "bench"
 MODEL_SOURCES = [ROOT / "model" / f"{name}.sv" for name in
-                 ("model_tables", "channel", "events", "dram", "receive", "cal_slice", "dunstrobe_model")]
+                 ("model_tables", "channel", "short_pad", "noise", "events", "dram", "receive", "cal_slice",
+                  "dunstrobe_model")]
 LOGIC_FIGURES = (["ctrl_training_us", "ctrl_done", "ctrl_fail", "ctrl_codes", "ctrl_tx_delay", "ctrl_rx_delay",
                   "ctrl_gate_delay", "ctrl_dram_vref", "ctrl_read_errors", "ctrl_read_bits", "ctrl_write_errors",
                   "ctrl_write_bits"]

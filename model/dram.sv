@@ -51,12 +51,14 @@ module model_dram #(parameter int DQS = 8) (
   // first burst of sixteen crossings to complete after a write command enters
   // the FIFO. A read of the FIFO returns its latest burst.
   task automatic crossing(input real at_ps);
+    real sampled_ps;
     if (at_ps - last_crossing > 3 * UI)
       count = 0;
     last_crossing = at_ps;
+    sampled_ps = at_ps + dunstrobe_model.noise.jitter();
     for (int dq = 0; dq < DQS; dq++)
       if (count < BURST)
-        captured[dq][count] = dunstrobe_model.write_voltage(dq, at_ps) > vref();
+        captured[dq][count] = dunstrobe_model.write_voltage(dq, sampled_ps) + dunstrobe_model.noise.volts() > vref();
     count = count + 1;
     if (count == BURST && armed) begin
       for (int dq = 0; dq < DQS; dq++)

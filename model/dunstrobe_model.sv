@@ -51,6 +51,8 @@ module dunstrobe_model #(parameter int DQS = 8) (
   model_events events ();
   model_channel #(.LINES(DQS)) write_line ();
   model_channel #(.LINES(DQS)) read_line ();
+  model_short_pad #(.LINES(DQS)) pad ();
+  model_noise noise ();
   model_dram #(.DQS(DQS)) dram (.clk_word, .dram_command, .dram_vref_write, .dram_vref);
   model_receive #(.DQS(DQS)) receive (.gate, .div_rstb, .loopback, .rx_short, .rx_delay, .tx_delay,
                                       .vref_read, .slicer_trim, .rclk, .slicer_q);
@@ -73,6 +75,7 @@ module dunstrobe_model #(parameter int DQS = 8) (
   end
 
   function automatic real write_voltage(input integer dq, input real at_ps);
+    if (short_profile) return pad.voltage(dq, at_ps, pu_code, pd_active);
     return write_line.voltage(dq, at_ps, short_profile, 0);
   endfunction
 
@@ -90,7 +93,8 @@ module dunstrobe_model #(parameter int DQS = 8) (
     logic [DQS-1:0] data;
     logic strobe;
     data = {DQS{drive_en}} & phase_bits[phase];
-    if (data !== last_bits) begin
+    if (short_profile) pad.record($realtime, data);
+    if (data !== last_bits && !short_profile) begin
       now = $realtime;
       for (int dq = 0; dq < DQS; dq++)
         if (data[dq] != last_bits[dq])

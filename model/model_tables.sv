@@ -10,6 +10,7 @@ module model_tables;
   // block figures
   real vdd, edge_ps, launch_ps, strobe_launch_ps, receive_delay_ps, receive_gain, receive_pole_ghz;
   real strobe_receive_ps, slicer_trim_mv, comparator_residual_mv, first_bit_phase;
+  real noise_mv, jitter_ps;
   real phase_ps [4];
 
   real dcdl_ps [512];
@@ -23,6 +24,11 @@ module model_tables;
   // The receive column is the read step through the receive chain's pole and delay, made here.
   real long_step [6 * STEPS];
   real short_step [4 * STEPS];
+  // short profile's line: input current and far pad for a unit step of the near pad
+  real line_current [STEPS];
+  real line_far [STEPS];
+  // driver capacitance at the pad with every leg off and every leg selected
+  real pad_off_ff, pad_selected_ff;
   real half_times [2 * 6];
 
   integer loaded = 0;
@@ -75,13 +81,15 @@ module model_tables;
           "slicer_trim_mv": slicer_trim_mv = value;
           "comparator_residual_mv": comparator_residual_mv = value;
           "first_bit_phase": first_bit_phase = value;
+          "noise_mv": noise_mv = value;
+          "jitter_ps": jitter_ps = value;
           default: count = count - 1;
         endcase
       end
     end
     $fclose(fd);
-    if (count != 15) begin
-      $display("model_tables: blocks.txt holds %0d of the 15 figures the model reads", count);
+    if (count != 17) begin
+      $display("model_tables: blocks.txt holds %0d of the 17 figures the model reads", count);
       $fatal(1);
     end
   endtask
@@ -143,6 +151,32 @@ module model_tables;
     end
   endtask
 
+  task automatic load_pad;
+    integer fd, row, code;
+    string line;
+    real value;
+    fd = open("driver_pad.txt");
+    row = 0;
+    while (!$feof(fd)) begin
+      line = "";
+      void'($fgets(line, fd));
+      if (line.len() > 1 && line[0] != "#") begin
+        if ($sscanf(line, "%d %f", code, value) != 2 || code != (row == 0 ? 0 : 63) || row > 1 || value <= 0.0) begin
+          $display("model_tables: cannot read '%s' in driver_pad.txt", line);
+          $fatal(1);
+        end
+        if (row == 0) pad_off_ff = value;
+        else pad_selected_ff = value;
+        row = row + 1;
+      end
+    end
+    $fclose(fd);
+    if (row != 2) begin
+      $display("model_tables: driver_pad.txt holds %0d rows, not 2", row);
+      $fatal(1);
+    end
+  endtask
+
   task automatic load_steps(input string name, input integer columns);
     integer fd, row, count;
     string line;
@@ -163,6 +197,7 @@ module model_tables;
           long_step[3 * STEPS + row] = c3; long_step[4 * STEPS + row] = c4;
         end else begin
           short_step[0 * STEPS + row] = c0; short_step[1 * STEPS + row] = c1; short_step[2 * STEPS + row] = c2;
+          line_current[row] = c3; line_far[row] = c4;
         end
         row = row + 1;
       end
@@ -185,6 +220,7 @@ module model_tables;
     load_pairs("cal_dac.txt", 64);
     for (int k = 0; k < 64; k++) cal_volts[k] = pairs[k];
     load_driver();
+    load_pad();
     load_steps("steps_long.txt", 5);
     load_steps("steps_short.txt", 3);
     receive_column();

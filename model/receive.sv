@@ -83,13 +83,15 @@ module model_receive #(parameter int DQS = 8) (
 
   // slicer input in mV: chain gain on the pad against VREF, then the slicer's own offset less its trim
   task automatic decide(input integer phase, input real at_ps);
-    real input_mv;
+    real input_mv, sampled_ps;
     logic [DQS-1:0] decision;
+    sampled_ps = at_ps + dunstrobe_model.noise.jitter();
     for (int dq = 0; dq < DQS; dq++) begin
       input_mv = slicer_offset_mv[dq * 4 + phase]
-                 - (real'(trim_flat[(dq * 4 + phase) * 5 +: 5]) - 16.0) * tables.slicer_trim_mv;
+                 - (real'(trim_flat[(dq * 4 + phase) * 5 +: 5]) - 16.0) * tables.slicer_trim_mv
+                 + tables.receive_gain * 1e3 * dunstrobe_model.noise.volts();
       if (!rx_short)
-        input_mv += tables.receive_gain * (1e3 * (dunstrobe_model.read_voltage(dq, at_ps)
+        input_mv += tables.receive_gain * (1e3 * (dunstrobe_model.read_voltage(dq, sampled_ps)
                     - tables.vref_volts[vref_flat[dq * 6 +: 6]]) + chain_offset_mv[dq]);
       decision[dq] = input_mv > 0.0;
     end

@@ -130,10 +130,58 @@ Each profile writes and reads 8192 bits of PRBS7 on each of eight DQs after trai
 | +offset_mv_D=X | chain offset of DQ D at the preamplifier input |
 | +spurious_strobe | one extra strobe edge 8 UI before each read burst's first data edge, ahead of the preamble |
 | +no_dram_strobe | accepted; the DRAM model drives no strobe outside read bursts in any case |
+| +noise_seed=N | seed of the noise and jitter draws, 1 when absent |
+| +noiseless | no noise and no jitter, for known-answer runs |
 
 The channel is the board's, not a register, so it is a plusarg. cal_q is high when the selected input is above the DAC's output, which is cal_dac_code's value centred on VDDQ/2: in the null phase the input is VDDQ/2, in the pull-up phase the ZQ node with the pull-up at cal_trial, and in the pull-down phase the node between the pull-up at pu_code and the pull-down at cal_trial, each solved on the I-V table. The comparator's own offset is 5 mV. A slicer decides high when its input plus its offset exceeds its threshold, and each trim step above 16 raises the threshold by slicer_trim_mv. Slicer offsets are drawn with 8 mV sigma from a fixed seed.
 
 The DRAM model stores, on a write command, the first 16 strobe crossings that complete after it, a crossing more than 3 UI after the one before starting a burst. A read command drives 16 bits 8 ns after it, from its four-burst FIFO (command 2) or its own PRBS7 (command 3), edge-aligned with the strobe after a preamble of two strobe periods low and one toggle, with one and a half periods of postamble. Its VREF is 10 % of VDDQ plus 1 % a code. The divider counts strobe edges passed by the gate while div_rstb is high, rph(k) fires on counted edge k mod 4, and rclk is high from rph1 to rph3. With first_bit_phase 1 a rising crossing at the pads is not counted as the first edge. In loopback the receive line takes the transmit strobe's edges after the transmit delay line.
+
+### Short pad
+
+On the short profile the DRAM pad's write voltage comes from model_short_pad (model/short_pad.sv), which carries the same physics as Lane.integrated in dunstrobe/model.py. At the first write with a pull-up and pull-down code pair it integrates the near pad on the 1 ps grid, as Lane.integrated does, with the pad and driver capacitance, the two banks' currents from the I-V table at the codes blended over the measured edge, and the line's current and far-pad responses from steps_short.txt. It does this for a lone rise and fall and for a de Bruijn stream that holds every pattern of 7 bits once, and stores the far pad of each pattern on the 1 ps grid over one UI. Each later sample looks its pattern up and adds the terms below.
+
+| term | content | source |
+|---|---|---|
+| pattern | far pad of the last 7 bits, with the bits before them held at the oldest bit's level | de Bruijn stream |
+| older bits | residual of each transition before the pattern's own, as after a lone rise or fall | lone rise and fall |
+| line current past 450 ps | the slow tail of line_current, which Lane.integrated keeps to 4,094 ps, through the pad node's small-signal gain at the pattern's state and a 115 ps pole | unit rise's changes in 5 ps blocks |
+| far response past 450 ps | line_far less one, of the same changes | unit rise's changes in 5 ps blocks |
+
+A slot of the lookup opens at the grid point at or before the start of a bit's edge, launch_ps less half of edge_ps, and a far-pad sample takes the slot it falls in. The driver is low whenever drive_en is low, so the idle bus before and between bursts is the all-zero pattern with the line at rest, as Lane.integrated takes zero bits.
+
+Against Lane.integrated at the same codes, on 20 idle bits, 254 bits of PRBS7 (seed 0x7F), 45 idle bits, 60 bits of seed 0x35 and 12 idle bits, sampled at 25 instants of every UI (9,750 instants), the lookup differs by the figures below at the base tables of each corner (`python3 bench/model.py --corner X --folder F`). The integration takes about 18 s of CPU at each code pair in Icarus Verilog 13, nearly all in the 450 ps sums of each grid point.
+
+| corner | short codes (pull-up, pull-down) | worst difference (mV) | rms difference (mV) |
+|---|---|---|---|
+| tt | 16, 16 | 0.76 | 0.22 |
+| ss | 21, 20 | 0.90 | 0.24 |
+| ff | 13, 13 | 0.79 | 0.23 |
+
+With 8 bits a pattern instead of 7 the lookup moves by 0.31, 0.48 and 0.28 mV at most at tt, ss and ff on the same instants, and the 8-bit lookup is 0.69 and 0.71 mV from Lane.integrated at tt and ss. The 7-bit table is kept because 8 bits double the integration. tests/test_short_pad.py checks the lookup against a one-pole RC charged through a linear I-V table computed by hand, and against Lane.integrated on the committed tt tables within 1 mV.
+
+The logic's runs on the model, `logic(tables, profile, folder)` of bench/model.py at the base tables, gave the codes below before the short pad and noise entered the model and after, with the default noise seed. Every run ended with ctrl_fail 0, done, and no error in its 8,192 read and 2,048 written bits. tx_delay moved by one UI with the write offset at tt, where the delay line's codes 116 and 252 lie 124.4 ps apart and 134 and 274 lie 128.3 ps apart. CPU seconds are user and system time of Icarus Verilog, three runs at a time on the shared machine.
+
+| corner, profile | tx_delay | write_offset | rx_delay | dram_vref | vref_read | gate_delay | training_us | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt long, before | 116 | 1 | 172 | 15 | 17 on all DQs | 1030 | 9.386 | 13.3 |
+| tt long, after | 252 | 2 | 172 | 15 | 17 on all DQs | 1030 | 9.329 | 18.5 |
+| tt short, before | 134 | 1 | 180 | 30 | 17 on all DQs | 1028 | 9.886 | 11.8 |
+| tt short, after | 274 | 2 | 180 | 30 | 17 on all DQs | 1028 | 9.796 | 60.8 |
+| ss long, before | 66 | 1 | 88 | 15 | 16, 16, 17, 16, 16, 16, 16, 17 | 1030 | 8.962 | 19.1 |
+| ss long, after | 66 | 1 | 88 | 15 | 16, 17, 17, 17, 16, 16, 17, 17 | 1030 | 9.001 | 16.9 |
+| ss short, before | 82 | 1 | 92 | 30 | 16 on all DQs | 1028 | 9.491 | 17.9 |
+| ss short, after | 82 | 1 | 92 | 30 | 16 on all DQs | 1028 | 9.431 | 88.6 |
+| ff long, before | 166 | 1 | 260 | 15 | 17 on all DQs | 1030 | 9.769 | 12.0 |
+| ff long, after | 168 | 1 | 262 | 15 | 17 on all DQs | 1030 | 9.799 | 18.1 |
+| ff short, before | 192 | 1 | 274 | 30 | 18 on all DQs | 1028 | 10.25 | 19.0 |
+| ff short, after | 196 | 1 | 272 | 30 | 18 on all DQs | 1028 | 10.19 | 87.5 |
+
+The six runs took 93 CPU s before and 290 CPU s after, the short profile's integration and lookups making most of the difference.
+
+### Noise
+
+model_noise (model/noise.sv) draws Gaussian noise with $dist_normal from one seed. Every DRAM write sample adds noise of noise_mv rms at the pad, and every slicer decision adds the same noise referred through receive_gain. Each strobe crossing at the DRAM and each slicer sampling edge moves by jitter of jitter_ps rms, one draw an instant shared by its eight DQs. Both sigmas come from blocks.txt and nothing else. +noiseless sets every draw to zero.
 
 Icarus Verilog shares an automatic task's variables between the threads that fork...join_none leaves behind, so future instants are held in model_events, which sleeps to the whole picosecond at or after the earliest of them and runs its handler there. Each handler gets the exact instant, so only the output events are on the 1 ps grid.
 
@@ -229,6 +277,6 @@ Four figures stay stated, and none of them follows corner or wire load.
 | comparator_residual_mv | -1.38 mV | cal_comp is not simulated by bench model |
 | jitter_ps | 1 ps rms | no jitter source is simulated |
 
-The receive timing is measured at receive code 0 and read VREF code 20 on the long channel, and the short profile uses the same figures. The strobe launch is measured on the 1010 framing at transmit code 0 into 50 ohm, and the model gives both strobe edges its mean, so the strobe's duty error at the DRAM is not in the model. The trim step is a fit over codes 0, 15, 17 and 31 at the chain's own common mode with VREF code 20. The SystemVerilog model has no aggressors, uses one step table for every pull-up code, and has no noise. The logic's bench prints no slicer trim, so codes taken from the logic carry the sequence's trims.
+The receive timing is measured at receive code 0 and read VREF code 20 on the long channel, and the short profile uses the same figures. The strobe launch is measured on the 1010 framing at transmit code 0 into 50 ohm, and the model gives both strobe edges its mean, so the strobe's duty error at the DRAM is not in the model. The trim step is a fit over codes 0, 15, 17 and 31 at the chain's own common mode with VREF code 20. The SystemVerilog model has no aggressors, and on the long profile it uses one step table for every pull-up code. The logic's bench prints no slicer trim, so codes taken from the logic carry the sequence's trims.
 
 Bench model was not run by signoff in this landing, the mismatch seeds were not run on the model, and the agreement rows have no figure from this work.
