@@ -16,7 +16,8 @@ from dunstrobe.spice import ROOT  # noqa: E402
 
 BENCH = ROOT / "bench"
 MODEL_SOURCES = [ROOT / "model" / f"{name}.sv" for name in
-                 ("model_tables", "channel", "events", "dram", "receive", "cal_slice", "dunstrobe_model")]
+                 ("model_tables", "channel", "short_pad", "noise", "events", "dram", "receive", "cal_slice",
+                  "dunstrobe_model")]
 LOGIC_NAMES = ("vref_read", "bit_slip", "write_offset", "trim", "read_left", "read_right", "vref_low", "vref_high",
                "vref_floor", "write_left", "write_right", "dram_low", "dram_high")
 LOGIC_FIGURES = (["ctrl_training_us", "ctrl_done", "ctrl_fail", "ctrl_codes", "ctrl_tx_delay", "ctrl_rx_delay",

@@ -66,15 +66,18 @@ module model_dram #(parameter int DQS = 8) (
   // termination mode register can't be chosen apart from the channel. A write burst
   // against any other termination, or before the register is written, stops the run.
   task automatic crossing(input real at_ps);
+    real sampled_ps;
     if (armed && termination !== !dunstrobe_model.short_profile)
       $fatal(1, "DRAM write termination mode register %b on the %0s channel", termination,
              dunstrobe_model.short_profile ? "short" : "long");
     if (at_ps - last_crossing > 3 * UI)
       count = 0;
     last_crossing = at_ps;
+    sampled_ps = at_ps + dunstrobe_model.noise.jitter();
     for (int dq = 0; dq < DQS; dq++)
       if (count < BURST)
-        captured[dq][count] = !write_open && dunstrobe_model.write_voltage(dq, at_ps) > vref();
+        captured[dq][count] = !write_open
+                              && dunstrobe_model.write_voltage(dq, sampled_ps) + dunstrobe_model.noise.volts() > vref();
     count = count + 1;
     if (count == BURST && armed) begin
       for (int dq = 0; dq < DQS; dq++)

@@ -53,6 +53,8 @@ module dunstrobe_model #(parameter int DQS = 8) (
   model_events events ();
   model_channel #(.LINES(DQS)) write_line ();
   model_channel #(.LINES(DQS)) read_line ();
+  model_short_pad #(.LINES(DQS)) pad ();
+  model_noise noise ();
   model_dram #(.DQS(DQS)) dram (.clk_word, .dram_command, .dram_vref_write, .dram_vref, .dram_odt);
   model_receive #(.DQS(DQS)) receive (.gate, .div_rstb, .loopback, .rx_short, .rx_delay, .tx_delay,
                                       .vref_read, .slicer_trim, .rclk, .gated_strobe, .slicer_q);
@@ -84,6 +86,7 @@ module dunstrobe_model #(parameter int DQS = 8) (
   endtask
 
   function automatic real write_voltage(input integer dq, input real at_ps);
+    if (short_profile) return pad.voltage(dq, at_ps, pu_code, pd_active);
     return write_line.voltage(dq, at_ps, short_profile, 0);
   endfunction
 
@@ -101,7 +104,8 @@ module dunstrobe_model #(parameter int DQS = 8) (
     logic [DQS-1:0] data;
     logic strobe;
     data = {DQS{drive_en}} & phase_bits[phase];
-    if (data !== last_bits) begin
+    if (short_profile) pad.record($realtime, data);
+    if (data !== last_bits && !short_profile) begin
       now = $realtime;
       for (int dq = 0; dq < DQS; dq++)
         if (data[dq] != last_bits[dq])
