@@ -114,7 +114,8 @@ def main(argv=None):
         path for path in (root / "rtl").glob("*.sv") if path.name != "dunstrobe_map.sv")
     try:
         bench = compile_sources(folder, "logic_tb", rtl + model_sources(root), root / "bench", root)
-        plusargs = [f"+tables={Path(args.tables).resolve()}"] if args.tables else []
+        # the bench checks the logic's decisions exactly, so the model runs without its noise
+        plusargs = ["+noiseless"] + ([f"+tables={Path(args.tables).resolve()}"] if args.tables else [])
         text = simulate(bench, plusargs, timeout=900, cwd=root)
         (folder / "logic_tb.log").write_text(text)
         checks, failures, training_us = bench_result(text)

@@ -37,8 +37,7 @@ def logic_trained(model_bench, tmp_path_factory):
     from dunstrobe import model
     tables_folder = ROOT / "model" / "tables"
     tables = model.load(tables_folder)
-    chain = model.chain_offsets(tables, model_bench.SEED)
-    slicer = model.slicer_offsets(tables, model_bench.SEED)
+    chain, slicer = model_bench.offsets(tables)
     folder = tmp_path_factory.mktemp("logic")
     codes = {}
     for profile in model.PROFILES:
