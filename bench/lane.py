@@ -384,6 +384,7 @@ def main():
         print(f"{name} = {value:.0f}")
     for key in ("pu_code", "pd_code", "odt_code", "tx_delay", "rx_delay", "vref_read", "dram_vref", "write_offset"):
         print(f"code_{key} = {codes[key]}")
+    print(f"codes_trained = {figures['long_trained']}")
 
 
 if __name__ == "__main__":

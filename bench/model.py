@@ -323,7 +323,8 @@ def train(corner, folder):
     SystemVerilog model, and the model's eyes and error counts at its codes.
 
     Returns the printed figures and the codes of each profile. A profile whose
-    training fails stops the bench, since no other codes stand in."""
+    training fails keeps the codes that the logic left in its registers, and no
+    other codes stand in."""
     folder = Path(folder)
     prepare(corner, folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -341,12 +342,13 @@ def train(corner, folder):
         ran = logic(tables_folder, profile, folder, chain, slicer)
         for name, value in ran.items():
             figures[name.replace("ctrl_", f"logic_{profile}_")] = value if name == "ctrl_training_us" else int(value)
-        if ran["ctrl_fail"] != 0 or not int(ran["ctrl_done"]) & DONE:
-            raise model.ModelError(f"the logic's training failed on the {profile} profile "
-                                   f"(fail flags {int(ran['ctrl_fail']):#04x})")
+        passed = ran["ctrl_fail"] == 0 and int(ran["ctrl_done"]) & DONE
+        figures[f"{profile}_trained"] = int(bool(passed))
         codes[profile] = logic_codes(ran)
-        errors += int(ran["ctrl_read_errors"]) + int(ran["ctrl_write_errors"])
-        bits += int(ran["ctrl_read_bits"]) + int(ran["ctrl_write_bits"])
+        checked = int(ran["ctrl_read_bits"]) + int(ran["ctrl_write_bits"])
+        # reads after a failed training check nothing, so each of their bits counts as an error
+        errors += int(ran["ctrl_read_errors"]) + int(ran["ctrl_write_errors"]) if passed else checked
+        bits += checked
     figures["logic_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     figures["training_us"] = figures["logic_long_training_us"]
 

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation. Findings R1 to R9 came
 from the first review and C1 to C4 from a second one. L1 to L11 come from the review of the
-first landing, and A1 to A4 from the review of its fixes. Each row gives the failing case, its
+first landing, and A1 to A4 from the review of its fixes. S1 to S10 come from the review of the
+second landing, and P1 to P5 from the review of its fixes. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it. A run named here is a bench of
 signoff/dunstrobe.toml or a pytest test under tests/. "Not built" means that the part that the
 test needs does not exist yet, and the case stands in signoff/pending.
@@ -223,3 +224,101 @@ test needs does not exist yet, and the case stands in signoff/pending.
      - The margin is signed inside the bit's own eye, negative where the slicer input has the
        wrong sign for the bit sent.
      - tests/test_lane.py (a sample past its edge, on either side, and a flipped bit).
+   * - S1
+     - The DRAM's VREF was never trained, so the short write eye at the logic's own codes was
+       0.37 UI at every corner.
+     - Serious
+     - train_seq walks the DRAM's VREF mode register at the write centre through FIFO read-back,
+       takes the middle of the range that every DQ passes, and centres tx_delay again there. The
+       DRAM model and the lane's DRAM sampler decide against the mode register.
+     - Bench logic checks each DQ's DRAM VREF edges one code either side and the re-centred
+       tx_delay; tests/test_rtl_train.py on a hand-built write eye. Bench model judges
+       short_eye_mv and short_eye_ui at the logic's codes at tt, ss and ff. Passes.
+   * - S2
+     - The model's rows came from a second training in Python, and the SystemVerilog model's
+       short profile was a linear step.
+     - Serious
+     - The Python training is removed. The SystemVerilog model integrates the short pad against
+       the driver's I-V table and adds seeded noise and jitter, and the Python side computes eyes,
+       the bathtub and error counts at the logic's codes.
+     - Bench model and tests/test_short_pad.py. Open in part: the SystemVerilog model has no
+       aggressors, and the chain offsets are kept out of the training (signoff/pending rows
+       model_sums_in_python and logic_chain_offsets).
+   * - S3
+     - The DRAM's strobe crossing sat about 20 ps before the write eye's centre on transistors.
+     - Serious
+     - Both models time the write strobe by a settled 1010 pattern's crossing instead of a lone
+       step's half-way point (note "The model timed the write strobe by a lone step, 20 ps
+       late"), and the lane decides at the trained VREF.
+     - Project rows write_centre, write_centre_x2 and short_write_centre (lane.write_centre_ps
+       within 6 ps). Where they miss they stand in signoff/pending with their figures.
+   * - S4
+     - The lane cannot see word alignment.
+     - Serious
+     - Not built in this landing.
+     - Not built.
+   * - S5
+     - The read gate stayed open 19 UI after the DRAM released the strobe.
+     - Serious
+     - read_gate closes on a count of the burst's 18 strobe edges or on a deadline 22 UI after the
+       opening; the DRAM model releases the strobe with toggles.
+     - Bench logic's release case (no extra word) and tests/test_rtl_read_gate.py. Passes on the
+       model. The transistor DRAM has no release toggles (signoff/pending row
+       dram_release_transistors).
+   * - S6
+     - No phase distribution across the byte.
+     - Serious
+     - Not built in this landing.
+     - Not built.
+   * - S7
+     - The write strobe's duty error at the DRAM pad was over 3 ps at ss.
+     - Moderate
+     - Bench dcdl loads the line as the slice does.
+     - Bench dcdl's duty error and the lane's write_strobe_duty_ps. The residual stands in
+       signoff/pending row review_residuals.
+   * - S8
+     - The first read burst ran on an unsettled VREF.
+     - Moderate
+     - vref_dac's start-up precharge.
+     - The lane prints read_vref_error_first_mv and read_vref_error_second_mv at every corner.
+   * - S9
+     - Sign-off did not fit the machine.
+     - Serious
+     - A CPU table by bench, every bench within a third of its time-out.
+     - .ci/run prints each bench's CPU against the table. The table is missed (signoff/pending
+       row signoff_cpu).
+   * - S10
+     - Documents and tests claimed too much.
+     - Moderate
+     - Each figure from one named run; copies of sign-off rows removed; a missing tool fails.
+     - Repeated at each landing. Not audited in full in this landing.
+   * - P1
+     - A gate closed by its count dropped the burst's last word.
+     - Serious
+     - des4to8 and rx_fifo are qualified by the divider's run state, not by the gate.
+     - Bench logic: two words a burst at both ends of the passing receive window (codes 138 and
+       202). Passes.
+   * - P2
+     - The edge count had no deadline.
+     - Serious
+     - A deadline in clk_word closes the gate and resets rx_div and des4to8, and a gate point
+       passes only if its count ended first.
+     - Bench logic: openings 4 UI early, 4 UI late and after the burst, and a burst short of its
+       last edge (FAIL 0x10). Passes.
+   * - P3
+     - The phase tree's insertion delay has no budget.
+     - Serious
+     - Not built in this landing.
+     - Not built.
+   * - P4
+     - The DRAM's VREF did not follow a profile change.
+     - Serious
+     - A profile change and every exit from write training write the DRAM's VREF and termination
+       mode registers from the profile and wait 256 cycles for VREF to settle.
+     - Bench logic switches long to short and back with no retraining, with no error. Passes.
+   * - P5
+     - The CPU budget was below the run's cost.
+     - Serious
+     - The table set from the clean-clone run with named cuts.
+     - .ci/run prints each bench's CPU against the table. Missed (signoff/pending row
+       signoff_cpu).

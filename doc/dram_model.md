@@ -60,6 +60,6 @@ The static preamble is two strobe periods and the postamble one and a half. The 
 
 `dram.sample(time, dq, dqs_t, dqs_c, vref=None, start=None, stop=None, count=None, hysteresis=0.02)` returns `Samples(times, values, bits, vref)`. It finds every crossing of dqs_t - dqs_c in both directions, samples DQ there by linear interpolation and decides each bit against vref. A crossing counts only once the difference has passed from beyond one hysteresis level to beyond the other, so an idle strobe near 0 V differential gives none. With count given, exactly the first count crossings at or after start are taken, and fewer raise `SamplerError`.
 
-vref is the mode-register value in volts. When it is None the sampler takes the midpoint of the inner eye at the crossings (`dram.midpoint_vref`), found by splitting the samples into two levels. A burst of one level has no midpoint and raises. `dram.strobe_crossings(time, dqs_t, dqs_c, hysteresis)` gives the crossings alone.
+vref is the mode-register value in volts, which `dram.mode_register_vref(code, vdd)` gives for a code (10 % of VDDQ at code 0 and 1 % a code). The lane passes the level of the DRAM VREF code that the logic trained. When vref is None the sampler takes the midpoint of the inner eye at the crossings (`dram.midpoint_vref`), found by splitting the samples into two levels. A burst of one level has no midpoint and raises. `dram.strobe_crossings(time, dqs_t, dqs_c, hysteresis)` gives the crossings alone.
 
 The architecture's write-training FIFO is not in this model. A bench that needs it reads back the bits that `sample` decided.

@@ -29,13 +29,15 @@ In a read, one 20 uA bench reference feeds rx_bias, whose other outputs end in t
 | figure | definition |
 |---|---|
 | errors, bits | write and read errors over every bit, and the bits compared |
-| write_eye_mv, write_eye_ui | inner eye height at the DRAM's sampling instants and width at its VREF, DQ at the DRAM pad, folded on the strobe crossings |
+| write_eye_mv, write_eye_ui | inner eye height at the DRAM's sampling instants and width at its VREF, DQ at the DRAM pad, folded on the strobe crossings; the VREF is the mode-register level of the DRAM VREF code that the logic trained, against which the DRAM's sampler decides every bit |
+| write_centre_ps | the DRAM's strobe crossing less the centre of that eye's opening at the trained VREF, signed, so a negative figure samples early |
 | write_energy_pj | energy from the DQ transmit supply (tx_mux4, tx_pod, termination current) plus one eighth of the strobe transmit supply, over 127 bits |
 | write_strobe_duty_ps | high time less half the period of the differential strobe at the DRAM pad, after the first 16 UI of the burst |
 | read_margin_ps | smallest signed distance from a slicer's sampling edge to a zero crossing of its differential input within one UI, negative where the input has the wrong sign |
 | read_phase_spacing_min_ps, read_phase_spacing_max_ps | shortest and longest interval between successive sampling edges inside the read bursts |
-| agree_height_pct, agree_width_pct | difference of the model's write eye from the transistors', in percent of the transistors' |
-| short_eye_mv, short_eye_ui, short_energy_pj, short_strobe_duty_ps | the same figures for the short write |
+| agree_height_pct, agree_width_pct | difference of the model's write eye from the transistors', in percent of the transistors', both at the trained DRAM VREF |
+| model_write_centre_ps, model_short_write_centre_ps | the model's own write centre at the same codes, as bench model prints it |
+| short_eye_mv, short_eye_ui, short_energy_pj, short_strobe_duty_ps, short_write_centre_ps | the same figures for the short write, at the short profile's trained DRAM VREF |
 | short_agree_height_pct, short_agree_width_pct | the model's short write eye against the transistors' |
 | read_vref_error_first_mv, read_vref_error_second_mv | VREF less the tap voltage of vref_read as each burst's first bit reaches the controller's pad |
 | cpu_seconds_per_bit | CPU time of the write and read decks over the bits compared |

@@ -1,8 +1,8 @@
 # Real-number model
 
-The model gives the voltage at any pad of the slice at any instant from figures that block simulations measure at the corner. It exists in two forms that read the same tables. dunstrobe/model.py holds the channel sums, the pad integration of the short profile, the training sequence, the eyes and the error-rate estimate, and is fast enough to check 260,000 bits in seconds. model/ holds the SystemVerilog model, whose top dunstrobe_model has the analog side of dunstrobe_ctrl's ports, so the logic can close its loops around it in Icarus Verilog.
+The model gives the voltage at any pad of the slice at any instant from figures that block simulations measure at the corner. It exists in two forms that read the same tables. model/ holds the SystemVerilog model, whose top dunstrobe_model has the analog side of dunstrobe_ctrl's ports, so the logic closes its loops and trains around it in Icarus Verilog. That is the only training. dunstrobe/model.py holds the same channel sums and the short profile's pad integration, and computes the eyes, the bathtub and the error-rate estimate at the codes that the logic returned, fast enough to check 260,000 bits in seconds. It trains nothing.
 
-Bench model (`python3 bench/model.py --corner X [--wires 2] --folder F`) measures the blocks in seven short transistor decks, writes the tables, runs the link budget for the step responses at the measured driver impedance and edge, trains both profiles on the model and prints the model's rows. Every figure below is from the model on block figures measured on the schematic.
+Bench model (`python3 bench/model.py --corner X [--wires 2] --folder F`) measures the blocks in seven short transistor decks, writes the tables, runs the link budget for the step responses at the measured driver impedance and edge, trains both profiles with the logic on the SystemVerilog model and prints the model's rows at the logic's codes. Every figure below is from the model on block figures measured on the schematic.
 
 ## Tables
 
@@ -82,11 +82,13 @@ The read path at the controller pad is the DRAM's 40 ohm, 30 ps driver through t
 
 | instant | sum |
 |---|---|
-| DQ bit n at the DRAM pad, mid-swing | phase edge of UI n + launch_ps + the write step's half-value time |
-| strobe crossing n at the DRAM | phase edge of UI n + strobe_launch_ps + dcdl(tx_delay) + the strobe step's half-value time |
+| DQ bit n at the DRAM pad | the superposed or integrated channel of the bits launched launch_ps after the phase edge of each UI |
+| strobe crossing n at the DRAM | phase edge of UI n + strobe_launch_ps + dcdl(tx_delay) + the strobe channel's settled 1010 crossing delay |
 | read strobe edge n at the controller pad | DRAM edge n + the read step's half-value time |
 | sampling edge n | read strobe edge n + strobe_receive_ps + dcdl(rx_delay) + phase((n + first_bit_phase) mod 4) |
 | read data at the slicer | pad voltage delayed by receive_delay_ps through the chain's pole |
+
+The settled 1010 crossing delay is the time from each edge of a long 1010 pattern to its crossing of the pattern's mid level at the far end, summed on the strobe column of the step table (clock_delay in dunstrobe/model.py, clock_time in model/model_tables.sv). A lossy line carries a toggling pattern's crossings ahead of a lone step's half-value point, by 21.4 ps on the long strobe channel and 28.6 ps on the short one at tt (note "The model timed the write strobe by a lone step, 20 ps late"). The read strobe still takes the read step's half-value time, which the same note finds 19.7 ps late against its own data at the controller's pad.
 
 rx_div starts on the first rising edge of its clock after its reset is released, so which strobe crossing makes rph0 depends on the sense of the receive path. bench model measures first_bit_phase, the phase that the crossing aligned with a read burst's bit 0 makes, and stops if it is neither 1 nor 2. With 2 the preamble's first (rising) crossing makes rph0 and the model's divider counts from the first gated edge. With 1 the SystemVerilog divider ignores a rising crossing as its first edge and a read can sample at most 1 UI late (see the note "The strobe's first preamble edge makes no phase").
 
@@ -94,23 +96,21 @@ rx_div starts on the first rising edge of its clock after its reset is released,
 
 The lane's decks (bench/lane_write.sp and bench/lane_read.sp) use the terms of bench/lane_new.py. The conventions below are the model's, with the figures that bench model prints at the corner.
 
-A write sends data bit 0 in mux UI LEAD_UI and moves the strobe's 1010 framing write_offset UI earlier, so the framing's first 1 sits in mux UI LEAD_UI - write_offset. The DRAM pad crossing that this first rising framing edge makes samples data bit 0, and the k-th crossing after it samples bit k. In the model that crossing reaches the DRAM pad strobe_launch_ps + dcdl(tx_delay) + the strobe step's half-value time after the phase edge of its UI, and bit 0 is centred launch_ps + the write step's half-value time + UI/2 after the phase edge of UI LEAD_UI.
+A write sends data bit 0 in mux UI LEAD_UI and moves the strobe's 1010 framing write_offset UI earlier, so the framing's first 1 sits in mux UI LEAD_UI - write_offset. The DRAM pad crossing that this first rising framing edge makes samples data bit 0, and the k-th crossing after it samples bit k. In the model that crossing reaches the DRAM pad strobe_launch_ps + dcdl(tx_delay) + the strobe channel's settled 1010 crossing delay after the phase edge of its UI. The lane prints write_centre_ps, that crossing less the centre of the write eye at the DRAM's trained VREF, and bench model prints the model's own as long_write_centre_ps and short_write_centre_ps.
 
 A read's bit 0 is centred at the slicer inputs read_data_delay_ps + UI/2 after the DRAM's first data edge, which is dram.Read.start (the centre of the DRAM source's first data edge), with the long channel between, and bit k is centred k UI later. read_data_delay_ps is the mean over the burst's data edges of the slicer inputs' zero crossing less the DRAM source edge, from the transistors of bench/model_read.sp, and is the data_delay that the lane's read_back takes.
 
 ## Training
 
-Bench model trains twice. The logic itself, dunstrobe_ctrl with the rest of rtl/, runs on the SystemVerilog model in model/ctrl_harness.sv: a reset, the read latency register at 4, a train pulse with 15 votes on the selected profile, then 64 reads of the DRAM's own PRBS7 against the logic's checker and 16 host bursts written and read back. Their bits count in model.errors and model.bits. Its figures are printed as logic_long_* and logic_short_*. bench model also trains with its own sequence in dunstrobe/model.py, which follows the architecture's train_seq, and prints its codes as sequence_long_* and sequence_short_*.
+dunstrobe_ctrl with the rest of rtl/ trains each profile on the SystemVerilog model in model/ctrl_harness.sv: a reset, the read latency register at 4, a train pulse with 15 votes on the selected profile, then 64 reads of the DRAM's own PRBS7 against the logic's checker and 16 host bursts written and read back. The run on the short profile has the model on the short channel (+channel=short). Its figures are printed as logic_long_* and logic_short_*, among them each DQ's read and write delay edges, read VREF edges and floor bit, DRAM VREF edges, trims and bit-slip. train() reads the codes back from the logic's CODES, TX_DELAY, RX_DELAY, DRAM_VREF, LANE and TRIM registers. The write_offset is the logic's for DQ 0. A profile whose run ends without done or with a fail flag keeps the codes that the logic left in its registers, prints long_trained or short_trained as 0, and counts every bit of the logic's own reads and writes as an error, since they check nothing. No other codes stand in, so the model's rows at that corner are judged at those codes. training_us is the logic's long-profile time.
 
-For each profile whose logic run ends with done set and no fail flag, train() returns the logic's codes and prints long_codes_from_logic or short_codes_from_logic as 1. They are read back from the logic's CODES, TX_DELAY, RX_DELAY, DRAM_VREF and LANE registers. The returned write_offset is the logic's for DQ 0, and the slicer trims are the sequence's. Where the logic's run fails, train() returns the sequence's codes and the figure is 0. The printed long_* and short_* codes are always the returned ones. training_us is the logic's long-profile time when the logic passed and the sequence's otherwise, and the reads after a failed logic training count every bit as an error, since they check nothing.
+The model's slicers carry offsets drawn in bench model with 8 mV sigma from seed 1 (DQ 0's at zero, as the lane's nominal transistors have none), given to the model with +slicer_offset_mv_D_K, and the logic's slicer nulls trim them. The chain offsets stay at zero in this training. train_seq trains each DQ's read VREF after write training, whose read-backs run at the starting read VREF, and with the drawn chain offsets (DQ 3 at -24.4 mV) the long profile failed its write step at ss (note "Chain offsets fail write training at ss").
 
-In the sequence, calibration picks the pull-up code nearest 60 ohm at VDDQ/2 and the pull-down code nearest the trimmed pull-up, each the nearer of k and k+1 as the rounding SAR ends. The short profile takes both codes halved and rounded, and odt_code is the long pull-down code. The slicer nulls set each trim to cancel the slicer's offset. Read training sweeps all 512 receive codes on PRBS7 from the DRAM, takes the middle of the widest window that passes on all eight DQs, then sweeps each DQ's read VREF at that code and takes the middle of its passing range. Write training sweeps the 512 transmit codes with the framing offset that each code needs, takes the middle of the widest passing window, then sweeps the DRAM VREF, and repeats both once at the new VREF. A sweep with no passing code takes the code with fewest wrong bits and counts a training failure. sequence_training_us counts the sequence's bursts with a write burst (write and read back) at 24 ns and a read burst at 12 ns, a sweep at a quarter of the codes plus 16, calibration at 3 phases of 7 decisions of 15 votes at 1 ns, and slicer nulls at 4 slicer phases of 6 decisions of 15 votes.
-
-The SystemVerilog harness (model/harness.sv) then runs calibration and slicer nulls on the SystemVerilog model by its own successive approximation, with one vote a step, and writes and reads eight bursts of 16 PRBS7 bits on eight DQs with the sequence's codes. errors and bits add the sequence's estimate, the harness's bursts and the logic's reads.
+The Python side then computes, at the logic's codes of each profile, the write eye at the DRAM pad at the trained DRAM VREF, the model's own write centre, the bathtub and the error counts below. Each slicer's residual offset is its drawn offset less the logic's trim.
 
 ## Error-rate estimate
 
-Each profile writes and reads 8192 bits of PRBS7 on each of eight DQs after training, 262,144 bits in all, with the aggressor seeds moved by one for each DQ. Each decision adds Gaussian noise of noise_mv rms, referred to the pad, and Gaussian jitter of jitter_ps rms on the sampling instant. noise_mv is the receive chain's output noise from the .noise run of model_receive.sp, integrated from 0.1 to 20 GHz, over its low-frequency gain, and the DRAM's sampler is given the same noise. The jitter is a stated 1 ps rms. The bathtub width is the span of sampling phases over which the mean error rate of the PRBS7 period, from the settled intersymbol interference with the same noise and with the jitter taken through each bit's slope, stays below 1e-12. All figures are estimates from the model.
+Each profile writes and reads 8192 bits of PRBS7 on each of eight DQs at the logic's codes, 262,144 bits in all, with the aggressor seeds moved by one for each DQ. Each decision adds Gaussian noise of noise_mv rms, referred to the pad, and Gaussian jitter of jitter_ps rms on the sampling instant. A read decision adds the residual offset of the slicer that samples its bit. noise_mv is the receive chain's output noise from the .noise run of model_receive.sp, integrated from 0.1 to 20 GHz, over its low-frequency gain, and the DRAM's sampler is given the same noise. The jitter is a stated 1 ps rms. The bathtub width is the span of sampling phases over which the mean error rate of the PRBS7 period, from the settled intersymbol interference with the same noise and with the jitter taken through each bit's slope, stays below 1e-12. model.errors and model.bits add the logic's own reads and host writes on the SystemVerilog model, 10,240 bits a profile, which carry the same noise from +noise_seed (1 unless given). All figures are estimates from the model.
 
 ## SystemVerilog model
 
@@ -132,10 +132,13 @@ Each profile writes and reads 8192 bits of PRBS7 on each of eight DQs after trai
 | +no_dram_strobe | accepted; the DRAM model drives no strobe outside read bursts in any case |
 | +noise_seed=N | seed of the noise and jitter draws, 1 when absent |
 | +noiseless | no noise and no jitter, for known-answer runs |
+| +slicer_offset_mv_D_K=X | offset of DQ D's slicer K, which replaces the drawn one |
+| +quiet_release | no toggles on the strobe after the DRAM releases it |
+| +missing_strobe_edges=N | the read burst's last N strobe edges left out |
 
 The channel is the board's, not a register, so it is a plusarg. cal_q is high when the selected input is above the DAC's output, which is cal_dac_code's value centred on VDDQ/2: in the null phase the input is VDDQ/2, in the pull-up phase the ZQ node with the pull-up at cal_trial, and in the pull-down phase the node between the pull-up at pu_code and the pull-down at cal_trial, each solved on the I-V table. The comparator's own offset is 5 mV. A slicer decides high when its input plus its offset exceeds its threshold, and each trim step above 16 raises the threshold by slicer_trim_mv. Slicer offsets are drawn with 8 mV sigma from a fixed seed.
 
-The DRAM model stores, on a write command, the first 16 strobe crossings that complete after it, a crossing more than 3 UI after the one before starting a burst. A read command drives 16 bits 8 ns after it, from its four-burst FIFO (command 2) or its own PRBS7 (command 3), edge-aligned with the strobe after a preamble of two strobe periods low and one toggle, with one and a half periods of postamble. Its VREF is 10 % of VDDQ plus 1 % a code. The divider counts strobe edges passed by the gate while div_rstb is high, rph(k) fires on counted edge k mod 4, and rclk is high from rph1 to rph3. With first_bit_phase 1 a rising crossing at the pads is not counted as the first edge. In loopback the receive line takes the transmit strobe's edges after the transmit delay line.
+The DRAM model stores, on a write command, the first 16 strobe crossings that complete after it, a crossing more than 3 UI after the one before starting a burst. A read command drives 16 bits 8 ns after it, from its four-burst FIFO (command 2) or its own PRBS7 (command 3), edge-aligned with the strobe after a preamble of two strobe periods low and one toggle, with one and a half periods of postamble held low. It then releases the strobe, and the receiver's offset and noise on the released pads give an even run of two to six edges at irregular spacing from a fixed seed, which the read gate must block. Its VREF is 10 % of VDDQ plus 1 % a code, from its VREF mode register. Its termination mode register is written with the VREF register, and a write burst against a termination that the channel does not hold (the long channel terminated, the short one open) stops the run, because the step tables fold termination into the channel. The divider counts strobe edges passed by the gate while div_rstb is high, rph(k) fires on counted edge k mod 4, and rclk is high from rph1 to rph3. With first_bit_phase 1 a rising crossing at the pads is not counted as the first edge. In loopback the receive line takes the transmit strobe's edges after the transmit delay line.
 
 ### Short pad
 
@@ -190,8 +193,9 @@ Icarus Verilog shares an automatic task's variables between the threads that for
 | function | returns |
 |---|---|
 | `train(corner, folder)` in bench/model.py | (figures, codes, tables folder): the printed figures, a `dunstrobe.model.Codes` for each of "long" and "short", and the folder of the corner's tables |
-| `dunstrobe.model.write_eye(tables, bits, codes, aggressor_seeds=(0x35, 0x4B), profile="long")` | (height in mV, width in UI) of the write eye at the DRAM pad for those bits, VREF at the midpoint of its inner eye as the lane's sampler takes it; tables is a folder or loaded tables, codes a Codes or a dict with pu_code and pd_code |
-| `dunstrobe.model.short_write_eye(tables, bits, codes)` | the same on the short profile, with no aggressors |
+| `dunstrobe.model.write_eye(tables, bits, codes, aggressor_seeds=(0x35, 0x4B), profile="long", vref=None)` | (height in mV, width in UI) of the write eye at the DRAM pad for those bits, at the DRAM VREF of the codes as the lane's sampler takes it, or at vref ("midpoint" takes the middle of the eye's own inner levels); tables is a folder or loaded tables, codes a Codes or a dict with pu_code and pd_code and optionally dram_vref |
+| `dunstrobe.model.short_write_eye(tables, bits, codes, vref=None)` | the same on the short profile, with no aggressors |
+| `dunstrobe.model.evaluate(tables, codes, chain_mv, slicer_mv, seed=1, bits=8192)` | the eyes, write centres, bathtub, slicer residuals and error counts of both profiles at the given codes |
 | `dunstrobe.model.load(folder)` | the tables, which fails on a missing, garbled or unnamed file |
 
 ## Results
@@ -277,6 +281,8 @@ Four figures stay stated, and none of them follows corner or wire load.
 | comparator_residual_mv | -1.38 mV | cal_comp is not simulated by bench model |
 | jitter_ps | 1 ps rms | no jitter source is simulated |
 
-The receive timing is measured at receive code 0 and read VREF code 20 on the long channel, and the short profile uses the same figures. The strobe launch is measured on the 1010 framing at transmit code 0 into 50 ohm, and the model gives both strobe edges its mean, so the strobe's duty error at the DRAM is not in the model. The trim step is a fit over codes 0, 15, 17 and 31 at the chain's own common mode with VREF code 20. The SystemVerilog model has no aggressors, and on the long profile it uses one step table for every pull-up code. The logic's bench prints no slicer trim, so codes taken from the logic carry the sequence's trims.
+The receive timing is measured at receive code 0 and read VREF code 20 on the long channel, and the short profile uses the same figures. The strobe launch is measured on the 1010 framing at transmit code 0 into 50 ohm, and the model gives both strobe edges its mean, so the strobe's duty error at the DRAM is not in the model. The trim step is a fit over codes 0, 15, 17 and 31 at the chain's own common mode with VREF code 20.
 
-Bench model was not run by signoff in this landing, the mismatch seeds were not run on the model, and the agreement rows have no figure from this work.
+The SystemVerilog model carries no aggressors, where the Python sums carry both on the long profile, so the logic trains the long profile without them. On the long profile it uses one step table for every pull-up code. Its noise and jitter are the tables' figures from a fixed seed, and its chain offsets are zero in bench model's training. The read strobe is timed by the read step's half-value time. bit_slip is 0 on every DQ, as the logic trains it.
+
+The mismatch seeds were not run on the model.
