@@ -516,8 +516,8 @@ module train_seq
             end
           end
 
-          // A DRAM's VREF settles within 250 ns of a mode-register write of any step (tVREF_LONG
-          // of LPDDR4), so no write follows for SETTLE_CYCLES of clk_word.
+          // The wait is sized for a DRAM whose VREF settles within 250 ns of a mode-register write
+          // of any step, so no write follows for SETTLE_CYCLES of clk_word. The DRAM model settles at once.
           MODE_WAIT: begin
             if (step_cycles == 20'(SETTLE_CYCLES - 1)) begin
               if (mode_next == IDLE) begin

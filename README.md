@@ -21,47 +21,51 @@ Every figure below comes from a simulation in ngspice of the schematic, or from 
 | figure | limit | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, write and read, long profile | 0 | 0 of 256 | 0 of 256 | 0 of 256 | schematic | bench lane |
-| write eye height at the DRAM pad, long channel | 60 mV or more | 108.5 mV | 104.1 mV | 113.8 mV | schematic | bench lane |
-| write eye width at the DRAM pad, long channel | 0.45 UI or more | 0.745 UI | 0.738 UI | 0.752 UI | schematic | bench lane |
-| PRBS7 bit errors and write eye, wires doubled | 0, 60 mV, 0.45 UI | 0 of 256, 108.1 mV, 0.741 UI | 0 of 256, 103.0 mV, 0.736 UI | 0 of 256, 113.1 mV, 0.741 UI | schematic | bench lane --wires 2 |
-| write energy, DQ path plus one eighth of the strobe | 1.2 pJ/bit or less | 0.366 pJ/bit | 0.330 pJ/bit | 0.406 pJ/bit | schematic | bench lane |
-| model against transistors, write eye height and width | 20 % or less | 16.1 %, 6.4 % | 15.2 %, 7.3 % | 16.0 %, 5.2 % | model and schematic | bench lane |
-| read sampling margin, signed (reported) | none | 26.7 ps | 22.9 ps | 29.7 ps | schematic | bench lane |
-| read sampling margin, wires doubled (reported) | none | 29.6 ps | 22.9 ps | 27.4 ps | schematic | bench lane --wires 2 |
-| read VREF less its tap at each burst's first bit (reported) | none | 0.28, -0.27 mV | -0.15, -0.34 mV | 0.47, -0.24 mV | schematic | bench lane |
-| write strobe duty error at the DRAM pad (reported) | none | 1.7 ps | 3.5 ps | 0.0 ps | schematic | bench lane |
-| short-profile write eye, transistors (reported) | none | 215.0 mV, 0.624 UI | 187.8 mV, 0.572 UI | not run | schematic | bench lane |
-| model against transistors, short-profile write eye height and width | 20 % or less at ss | 5.7 %, 3.9 % | 12.9 %, 9.9 % | not run | model and schematic | bench lane |
-| short-profile energy (stretch) | 0.4 pJ/bit or less | 0.129 pJ/bit | | | schematic | bench lane |
-| lane CPU time per compared bit (plan's budget) | 3 s or less | 3.87 s | 3.39 s | 4.07 s | | bench lane |
-| short-channel write eye | 150 mV and 0.6 UI or more | 224.5 mV, 0.642 UI | 217.5 mV, 0.637 UI | 234.4 mV, 0.634 UI | model | bench model |
-| model bit errors and bits, both profiles, eight DQs | 0, 100,000 or more | 0 of 284,672 | 0 of 284,672 | 0 of 284,672 | model | bench model |
-| eight-DQ training time (stretch) | 30 us or less | 9.4 us | 9.0 us | 9.8 us | model | bench model |
+| write eye height at the DRAM pad, long channel, at the trained DRAM VREF | 60 mV or more | 107.0 mV | 104.1 mV | 113.4 mV | schematic | bench lane |
+| write eye width at the DRAM pad, long channel | 0.45 UI or more | 0.733 UI | 0.732 UI | 0.739 UI | schematic | bench lane |
+| PRBS7 bit errors and write eye, wires doubled | 0, 60 mV, 0.45 UI | 0 of 256, 108.3 mV, 0.740 UI | 0 of 256, 103.5 mV, 0.731 UI | 0 of 256, 112.2 mV, 0.750 UI | schematic | bench lane --wires 2 |
+| write energy, DQ path plus one eighth of the strobe | 1.2 pJ/bit or less | 0.367 pJ/bit | 0.330 pJ/bit | 0.407 pJ/bit | schematic | bench lane |
+| model against transistors, write eye height and width | 20 % or less | 16.3 %, 8.1 % | 13.8 %, 7.7 % | 15.0 %, 7.0 % | model and schematic | bench lane |
+| DRAM strobe crossing less the write eye's centre, wires 1 and 2 (project row) | -6 to 6 ps | 5.76, 7.28 ps | 6.36, 5.75 ps | 7.66, 8.30 ps | schematic | bench lane |
+| read sampling margin, signed (reported) | none | 26.7 ps | 22.5 ps | 31.9 ps | schematic | bench lane |
+| read sampling margin, wires doubled (reported) | none | 31.1 ps | 20.4 ps | 29.5 ps | schematic | bench lane --wires 2 |
+| read VREF less its tap at each burst's first bit (reported) | none | 0.28, -0.27 mV | -0.17, -0.33 mV | 0.47, -0.24 mV | schematic | bench lane |
+| write strobe duty error at the DRAM pad (reported) | none | 0.7 ps | 3.4 ps | 0.1 ps | schematic | bench lane |
+| short-profile write eye, transistors (reported) | none | 215.1 mV, 0.614 UI | 191.0 mV, 0.545 UI | not run | schematic | bench lane |
+| model against transistors, short-profile write eye height and width | 20 % or less at ss | 5.7 %, 5.1 % | 11.0 %, 13.2 % | not run | model and schematic | bench lane |
+| short-profile DRAM strobe crossing less the write eye's centre (project row) | -6 to 6 ps | 10.52 ps | -1.59 ps | not run | schematic | bench lane |
+| short-profile energy (stretch) | 0.4 pJ/bit or less | 0.130 pJ/bit | | | schematic | bench lane |
+| lane CPU time per compared bit (plan's budget) | 3 s or less | 3.70 s | 3.32 s | 3.86 s | | bench lane |
+| short-channel write eye at the logic's codes | 150 mV and 0.6 UI or more | 224.5 mV, 0.642 UI | 209.2 mV, 0.614 UI | 234.4 mV, 0.634 UI | model | bench model |
+| model bit errors and bits, both profiles, eight DQs | 0, 100,000 or more | 0 of 282,624 | 0 of 282,624 | 0 of 282,624 | model | bench model |
+| eight-DQ training time, long profile (stretch) | 30 us or less | 16.2 us | 15.5 us | 16.8 us | model | bench model |
 | pull-up and pull-down impedance after calibration | 54 to 66 ohm | 61.03, 61.34 ohm | 60.76, 60.41 ohm | 61.08, 60.24 ohm | schematic | bench cal |
 | read termination, both profiles | 54 to 66 ohm | 61.34 ohm | 60.41 ohm | 60.24 ohm | schematic | bench cal |
 | delay line range, largest fine step, reversals, wires 1 | 187.5 ps, 3 ps, 0 | 468.1 ps, 0.97 ps, 0 | 632.7 ps, 1.27 ps, 0 | 368.7 ps, 0.80 ps, 0 | schematic | bench dcdl |
 | delay line range, largest fine step, reversals, wires 2 | 187.5 ps, 3 ps, 0 | 511.4 ps, 1.09 ps, 0 | 703.3 ps, 1.46 ps, 0 | 395.5 ps, 0.87 ps, 0 | schematic | bench dcdl |
 | receive phase error, wires 1 and 2 (reported) | none | 0.66, 0.63 ps | 0.10, 0.27 ps | 0.72, 0.77 ps | schematic | bench divider |
-| logic checks and failures on the model | 1000 or more, 0 | 1431, 0 | | | model | bench logic |
+| logic checks and failures on the model | 1000 or more, 0 | 2745, 0 | | | model | bench logic |
 
-Every figure in the table comes from the sign-off run of a clean clone at bff1408 (`.ci/run` with an empty HOME, in which signoff ended SIGNOFF OPEN and the script then stopped on its own log file, which a later commit mends), in which each bench runs as `python3 bench/NAME.py --corner X [--wires 2] --folder F`. The sign-off run of a clean clone at 175e029 gave the same figures to the digits shown, but for the lane's CPU a compared bit (4.37, 4.06 and 4.73 s on a slower machine). The lane's codes are those that dunstrobe_ctrl found on the model at the same corner. The model holds the transistors' short-profile write eye within 13 % in height and 10 % in width at ss and within 6 % at tt. The short write runs only at tt and ss, where its rows are judged. The lane proves no error rate: it compares 256 bits, and ngspice's devices are noiseless in a transient. The model's error count is an estimate with 0.34 to 0.62 mV rms of noise from .noise runs and a stated 1 ps rms of jitter. The mismatch run and the logic's OpenROAD flow are not built.
+Every figure in the table comes from the sign-off run of a clean clone at 5f56aa9 (`.ci/run` with an empty HOME), in which each bench runs as `python3 bench/NAME.py --corner X [--wires 2] --folder F`. Lane runs at 04ca931 gave the same lane and model figures to the digits shown, but for the lane's CPU a compared bit on a busier machine. The lane's codes are those that dunstrobe_ctrl found on the model at the same corner, the only training, and the DRAM's sampler decides every write against the DRAM VREF that the logic trained. The write centre misses its 6 ps at four of the six lane runs and on the short profile at tt; signoff/pending lists them with their figures. The short write runs only at tt and ss, where its rows are judged. The lane proves no error rate: it compares 256 bits, and ngspice's devices are noiseless in a transient. The model's error count is an estimate with 0.38 to 0.55 mV rms of noise from .noise runs and a stated 1 ps rms of jitter, at the logic's codes, with every DQ's chain offset at zero (note "Chain offsets fail write training at ss"). The mismatch run and the logic's OpenROAD flow are not built.
 
 ## Run time
 
-The sign-off run of a clean clone at 175e029 (`.ci/run` with an empty HOME, 8 cores) took 68.4 minutes and 316 CPU minutes with its tests, and ended SIGNOFF OPEN with the same figures as the run at bff1408. Its machine was about 1.2 times slower than that of the run at 6b4e779, by the lane and bench dcdl, which did not change between the two. The plan allows today's benches 100 CPU minutes, so the run does not fit a machine with 2 cores, and signoff/pending keeps the row signoff_cpu. `.ci/run` prints each bench run's CPU and wall time against the table and its time-out at its end. Every run ended within a third of its time-out but the lane at tt, which took 30.6 minutes against the 90 of that run, so the lane's time-out is now 100 minutes.
+The sign-off run of a clean clone at 5f56aa9 (`.ci/run` with an empty HOME, 8 cores) took 68.3 minutes and 295 CPU minutes with its tests, and ended SIGNOFF OPEN. The plan allows today's benches 100 CPU minutes, so the run does not fit a machine with 2 cores, and signoff/pending keeps the row signoff_cpu. `.ci/run` prints each bench run's CPU and wall time against the table and its time-out at its end, and every run ended within a third of its time-out. Bench logic and the tests cost more than before, from write VREF training and the short pad's integration in the SystemVerilog model, which every logic run and the tests' own trainings on the model pay.
 
-| bench | runs | CPU minutes at 175e029 | CPU minutes at 6b4e779 | plan's budget |
+| bench | runs | CPU minutes at 5f56aa9 | CPU minutes at 175e029 | plan's budget |
 |---|---|---|---|---|
-| lane | 6 | 163.3 | 136.1 | 48 |
-| dcdl | 6 | 84.7 | 71.7 | 12 |
-| cal | 3 | 24.1 | 22.3 | 6 |
-| model | 3 | 23.8 | 20.4 | 9 |
-| faults: model, dcdl, logic | 1, 1, 1 | 7.8, 2.4, 0.1 | 17.1 (3 runs), 1.8, 0.1 | 3, 2, 3 |
-| dcdl_fine | 1 | 2.4 | 2.0 | 2 |
-| divider | 6 | 1.2 | 0.9 | 3 |
-| logic | 1 | 1.1 | 0.6 | 3 |
-| tests | 1 | 5.3 | 4.2 | 3 |
-| total | | 316 | 277 | 100 |
+| lane | 6 | 150.2 | 163.3 | 48 |
+| dcdl | 6 | 73.2 | 84.7 | 12 |
+| cal | 3 | 19.3 | 24.1 | 6 |
+| model | 3 | 23.1 | 23.8 | 9 |
+| faults: model, dcdl, logic | 1, 1, 1 | 7.9, 1.9, 1.4 | 7.8, 2.4, 0.1 | 3, 2, 3 |
+| dcdl_fine | 1 | 2.1 | 2.4 | 2 |
+| divider | 6 | 1.1 | 1.2 | 3 |
+| logic | 1 | 4.1 | 1.1 | 3 |
+| tests | 1 | 10.8 | 5.3 | 3 |
+| total | | 295 | 316 | 100 |
+
+The lane and bench dcdl, which did not change, took a tenth less CPU than at 175e029, so this run's machine was that much faster.
 
 The cuts are described in the datasheet sections of the lane, the delay line, the divider, the calibration, the model and the logic. The note "Sign-off run over the plan's CPU table" lists the attempts at the table and what stands in its way, and the notes on each bench's run time give the causes measured.
 

@@ -153,7 +153,7 @@ Each step has a time-out in clk_word cycles sized from its worst case: 16384 for
 
 ## Mode-register writes
 
-The DRAM's VREF and write termination mode registers are written together by one pulse of dram_vref_write, with dram_vref and dram_odt as their values. train_seq makes every such write. It writes them from the selected profile's DRAM_VREF and odt_write at the start of a training, at every end of a training (passed, failed or timed out), on a change of the profile in CONTROL, and on a host mode write (COMMAND bit 8). Each of the last three is followed by a wait of 256 clk_word cycles with busy high, because a DRAM's VREF settles within 250 ns of a mode-register write of any step (tVREF_LONG in LPDDR4). The DRAM therefore never decides a write against another profile's level, and a failed walk leaves the DRAM on the profile's stored code. A profile that has been trained needs no retraining after a change. During the wait the slice keeps the selected profile's codes, host register writes and DRAM commands are ignored, and the host polls STATUS busy before its next write.
+The DRAM's VREF and write termination mode registers are written together by one pulse of dram_vref_write, with dram_vref and dram_odt as their values. train_seq makes every such write. It writes them from the selected profile's DRAM_VREF and odt_write at the start of a training, at every end of a training (passed, failed or timed out), on a change of the profile in CONTROL, and on a host mode write (COMMAND bit 8). Each of the last three is followed by a wait of 256 clk_word cycles with busy high, sized for a DRAM whose VREF settles within 250 ns of a mode-register write of any step. That settling time is a design assumption, not taken from a DRAM's datasheet, and the DRAM model settles at once. The DRAM therefore never decides a write against another profile's level, and a failed walk leaves the DRAM on the profile's stored code. A profile that has been trained needs no retraining after a change. During the wait the slice keeps the selected profile's codes, host register writes and DRAM commands are ignored, and the host polls STATUS busy before its next write.
 
 The DRAM model takes its write termination only from this write. Its step tables hold the long channel terminated and the short one open, so termination can't be chosen apart from the channel, which the model takes from the plusarg +channel. The model stops with $fatal on any write whose termination mode register does not match the channel, and on any write before the register is first written.
 
@@ -181,21 +181,21 @@ Bench logic (`python3 bench/logic.py --corner tt --folder F`) closes the loops a
 
 ## Results
 
-Simulation of the RTL in Icarus Verilog 13 around the model. Bench logic runs on the committed typical tables and has no process corner of its own, with `python3 bench/logic.py --folder F`. The rows marked ctrl harness come from model/ctrl_harness.sv, which trains the selected profile, checks 64 reads of the DRAM's pattern and then writes and reads back 16 host bursts. It was run through bench/model.py's function `logic` on the tables of `python3 bench/model.py --corner X` at tt, ss and ff (schematic, wires 1). The SystemVerilog model's short channel is still a linear step in these runs. Training of eight DQs now takes 15.3 to 16.6 us on the long profile and 18.1 to 18.6 us on the short one, above the architecture's budget of 12 us and within its stretch of 30 us. The walk and the second write sweep add about 6 us and 8 us.
+Simulation of the RTL in Icarus Verilog 13 around the model. Bench logic runs on the committed typical tables and has no process corner of its own, with `python3 bench/logic.py --folder F` at commit 04ca931, on the noiseless model. The rows marked ctrl harness come from model/ctrl_harness.sv, which trains the selected profile, checks 64 reads of the DRAM's pattern and then writes and reads back 16 host bursts, with the model's noise. They were run by bench model's train() inside the lane runs at commit 04ca931 (`python3 bench/lane.py --corner X --folder F`, schematic tables, wires 1). Training of eight DQs takes 15.5 to 16.8 us on the long profile and 17.0 to 18.2 us on the short one, above the architecture's budget of 12 us and within its stretch of 30 us. The DRAM VREF walk and the second write sweep make the difference from the 9 to 10 us of training without them.
 
 | figure | long profile | short profile | run |
 |---|---|---|---|
-| checks | 2367 | 323 | bench logic |
+| checks | 2422 | 323 | bench logic |
 | failed checks | 0 | 0 | bench logic |
-| training time, eight DQs, fifteen votes a step | 15.97 us | 18.10 us | bench logic |
+| training time, eight DQs, fifteen votes a step | 16.10 us | 17.68 us | bench logic |
 | fail flags after training | 0 | 0 | bench logic |
 | pull-up and pull-down codes | 31, 31 | 16, 16 | bench logic |
-| rx_delay, tx_delay | 172, 118 | 180, 392 | bench logic |
-| tx_delay at the starting DRAM VREF | 116 | 134 | bench logic |
-| DRAM VREF, starting and trained | 15, 13 | 30, 39 | bench logic |
-| DRAM VREF low and high edges, every DQ | 5 and 22 | 17 and 62 | bench logic |
-| write edges, every DQ | 66 and 174 | 344 and 440 | bench logic |
-| widest host write run at the trained VREF | 64 to 168 | 344 to 436 | bench logic |
+| rx_delay, tx_delay | 170, 142 | 180, 146 | bench logic |
+| tx_delay at the starting DRAM VREF | 140 | 168 | bench logic |
+| DRAM VREF, starting and trained | 15, 13 | 30, 40 | bench logic |
+| DRAM VREF low and high edges, every DQ | 5 and 22 | 21 and 59 | bench logic |
+| write edges, every DQ | 90 and 194 | 106 and 190 | bench logic |
+| widest host write run at the trained VREF | 88 to 192 | 104 to 188 | bench logic |
 | gate | 4 words and 6 UI | 4 words and 4 UI | bench logic |
 | read VREF low and high edges, every DQ | 10 and 24 | 0 and 35 (floor bit set on all eight DQs) | bench logic |
 | read VREF, every DQ | 17 | 17 | bench logic |
@@ -213,15 +213,15 @@ Simulation of the RTL in Icarus Verilog 13 around the model. Bench logic runs on
 | unknown outputs after reset | 0 | bench logic |
 | fail flags: ZQ open, 0 ohm, 30 ohm | 0x06 each | bench logic |
 | fail flags: comparator stuck high, low | 0x07 each | bench logic |
-| CPU time of both simulations and the reset test | 168 s | bench logic |
+| CPU time of both simulations and the reset test | 239 s | bench logic |
 
 | tables | long: training, rx_delay, tx_delay, write offset, DRAM VREF | short: training, rx_delay, tx_delay, write offset, DRAM VREF | fail flags | read errors of 8192, each profile | write errors of 2048, each profile | run |
 |---|---|---|---|---|---|---|
-| tt | 15.97 us, 172, 118, 1, 13 | 18.10 us, 180, 392, 3, 39 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
-| ss | 15.33 us, 88, 68, 1, 13 | 10.66 us, write step failed | 0, 0x40 | 0, 840 | 0, 896 | ctrl harness |
-| ff | 16.57 us, 260, 170, 1, 13 | 18.64 us, 274, 168, 1, 39 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
+| tt | 16.16 us, 172, 142, 1, 13 | 17.71 us, 180, 422, 3, 40 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
+| ss | 15.52 us, 84, 88, 1, 13 | 17.04 us, 92, 90, 1, 39 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
+| ff | 16.83 us, 264, 200, 1, 13 | 18.22 us, 274, 382, 2, 40 | 0, 0 | 0, 0 | 0, 0 | ctrl harness |
 
-On ss tables every DQ on the short profile still passes at DRAM VREF code 63 (511 mV), so its write VREF eye is clipped and the write step fails as it must. The short channel's ones reach past the top of the mode register's range on the SystemVerilog model's linear step, and the training at ss waits on the short pad integration. The errors on that row are those of reads and writes at the untrained codes.
+The short profile's tx_delay at tt and ff lies one or two UI along the delay line from its write centre at the starting VREF, because after the DRAM VREF walk the widest passing run is found at another write offset.
 
 ## Limitations
 

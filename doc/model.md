@@ -38,37 +38,14 @@ The read deck pairs the burst's data edges in order at the DRAM pad, at the cont
 
 ## Run time
 
-The decks stop where their measurements end, and the delay-line and launch decks use ngspice's KLU solver (see the note "Model bench over its CPU budget"). The table gives the CPU seconds of each step at tt, user and system time of its child processes, from two runs of `python3 bench/model.py --corner tt --folder F` made side by side on the same machine, one with the decks before the change and one after, while four to six other simulations shared its eight cores, on the sources before vref_dac took its precharge port. CPU seconds on a shared machine vary by a fifth or more between runs, so the decks' time points are given as well.
+The decks stop where their measurements end, and the delay-line and launch decks use ngspice's KLU solver (see the note "Model bench over its CPU budget"). In the sign-off run of a clean clone at 5f56aa9 (`.ci/run` with an empty HOME, 8 cores, bench model as `python3 bench/model.py --corner X --folder F`) each corner took the CPU seconds below, user and system time of its child processes. The logic's two runs grew with write VREF training and the short pad's integration, which takes 15 to 18 CPU s at a code pair in Icarus Verilog.
 
-| step | before (CPU s) | after (CPU s) | time points, before and after |
+| step | tt | ss | ff |
 |---|---|---|---|
-| driver I-V and pad capacitance, model_driver.sp | 14.6 | 14.3 | unchanged |
-| delay line, model_dcdl.sp | 162.8 | 129.4 | 6,390 and 5,015 |
-| kit flop timing | 11.0 | 10.3 | unchanged |
-| DQ and strobe launch, model_launch.sp | 91.4 | 70.4 | 1,799 and 1,362 |
-| DACs and receive chain, model_dac.sp and model_receive.sp | 7.2 | 8.7 | unchanged |
-| read timing, model_read.sp | 158.5 | 93.2 | 1,773 and 1,045 |
-| slicer trim step, model_trim.sp | 154.2 | 87.0 | 6,010 and 3,354 |
-| block_cpu_s as printed, with the link budget | 599.4 | 413.3 | |
-| SystemVerilog harness, both profiles | 5.5 | 5.3 | |
-| logic in Icarus Verilog, both profiles | 142.3 | 144.5 | |
-| cpu_s as printed | 747.0 | 563.0 | |
-
-The changes moved the block figures, measured on the schematic, and the model's short eye as below, at tt and at ss with single wires. The run after the change at ss was made before the delay-line and launch decks took KLU, which left their figures at tt the same to 0.00001 ps. The tables dcdl.txt, driver_iv.txt, driver_pad.txt, vref_dac.txt and cal_dac.txt came out the same line for line, and so did the step tables at tt. At ss the pad edge moved the step tables by 2.3e-5 of the unit step or less. Every trained code, the errors, the bits, training_us and bathtub_ui were the same at both corners.
-
-| figure | tt before | tt after | ss before | ss after |
-|---|---|---|---|---|
-| edge_ps | 10.3388 | 10.3387 | 13.1793 | 13.1822 |
-| launch_ps | 94.3246 | 94.3256 | 130.207 | 130.208 |
-| strobe_launch_ps | 104.614 | 104.607 | 144.733 | 144.720 |
-| receive_delay_ps | 8.678 | 8.658 | 10.074 | 9.903 |
-| pad_to_slicer_ps | 43.593 | 43.562 | 48.886 | 48.936 |
-| read_data_delay_ps | 324.800 | 324.806 | 329.934 | 330.088 |
-| strobe_receive_ps | 133.299 | 133.362 | 168.795 | 168.769 |
-| phase0_ps to phase3_ps | -0.05, -0.02, 0.14, -0.07 | -0.01, -0.10, 0.24, -0.12 | -0.73, 0.76, -0.77, 0.74 | -0.70, 0.74, -0.73, 0.70 |
-| slicer_trim_mv | 2.94006 | 2.93930 | 2.61861 | 2.61830 |
-| short_eye_mv | 224.484 | 224.485 | 217.455 | 217.461 |
-| short_eye_ui | 0.642175 | 0.642175 | 0.636979 | 0.636980 |
+| block measurements with the link budget (block_cpu_s) | 377 | 338 | 321 |
+| the logic's training and traffic on both profiles (logic_cpu_s) | 71 | 115 | 106 |
+| the whole bench (cpu_s) | 468 | 470 | 445 |
+| wall time | 471 | 472 | 446 |
 
 ## Channel
 
@@ -105,6 +82,8 @@ A read's bit 0 is centred at the slicer inputs read_data_delay_ps + UI/2 after t
 dunstrobe_ctrl with the rest of rtl/ trains each profile on the SystemVerilog model in model/ctrl_harness.sv: a reset, the read latency register at 4, a train pulse with 15 votes on the selected profile, then 64 reads of the DRAM's own PRBS7 against the logic's checker and 16 host bursts written and read back. The run on the short profile has the model on the short channel (+channel=short). Its figures are printed as logic_long_* and logic_short_*, among them each DQ's read and write delay edges, read VREF edges and floor bit, DRAM VREF edges, trims and bit-slip. train() reads the codes back from the logic's CODES, TX_DELAY, RX_DELAY, DRAM_VREF, LANE and TRIM registers. The write_offset is the logic's for DQ 0. A profile whose run ends without done or with a fail flag keeps the codes that the logic left in its registers, prints long_trained or short_trained as 0, and counts every bit of the logic's own reads and writes as an error, since they check nothing. No other codes stand in, so the model's rows at that corner are judged at those codes. training_us is the logic's long-profile time.
 
 The model's slicers carry offsets drawn in bench model with 8 mV sigma from seed 1 (DQ 0's at zero, as the lane's nominal transistors have none), given to the model with +slicer_offset_mv_D_K, and the logic's slicer nulls trim them. The chain offsets stay at zero in this training. train_seq trains each DQ's read VREF after write training, whose read-backs run at the starting read VREF, and with the drawn chain offsets (DQ 3 at -24.4 mV) the long profile failed its write step at ss (note "Chain offsets fail write training at ss").
+
+Before the logic runs, bench model picks the driver codes nearest 60 ohm from the I-V table (dunstrobe.model.calibrate) for its launch and read decks and as the link budget's reference impedance. They set only the conditions under which the tables are measured, and every row and the lane take the logic's codes.
 
 The Python side then computes, at the logic's codes of each profile, the write eye at the DRAM pad at the trained DRAM VREF, the model's own write centre, the bathtub and the error counts below. Each slicer's residual offset is its drawn offset less the logic's trim.
 
@@ -163,24 +142,7 @@ Against Lane.integrated at the same codes, on 20 idle bits, 254 bits of PRBS7 (s
 
 With 8 bits a pattern instead of 7 the lookup moves by 0.31, 0.48 and 0.28 mV at most at tt, ss and ff on the same instants, and the 8-bit lookup is 0.69 and 0.71 mV from Lane.integrated at tt and ss. The 7-bit table is kept because 8 bits double the integration. tests/test_short_pad.py checks the lookup against a one-pole RC charged through a linear I-V table computed by hand, and against Lane.integrated on the committed tt tables within 1 mV.
 
-The logic's runs on the model, `logic(tables, profile, folder)` of bench/model.py at the base tables, gave the codes below before the short pad and noise entered the model and after, with the default noise seed. Every run ended with ctrl_fail 0, done, and no error in its 8,192 read and 2,048 written bits. tx_delay moved by one UI with the write offset at tt, where the delay line's codes 116 and 252 lie 124.4 ps apart and 134 and 274 lie 128.3 ps apart. CPU seconds are user and system time of Icarus Verilog, three runs at a time on the shared machine.
-
-| corner, profile | tx_delay | write_offset | rx_delay | dram_vref | vref_read | gate_delay | training_us | CPU s |
-|---|---|---|---|---|---|---|---|---|
-| tt long, before | 116 | 1 | 172 | 15 | 17 on all DQs | 1030 | 9.386 | 13.3 |
-| tt long, after | 252 | 2 | 172 | 15 | 17 on all DQs | 1030 | 9.329 | 18.5 |
-| tt short, before | 134 | 1 | 180 | 30 | 17 on all DQs | 1028 | 9.886 | 11.8 |
-| tt short, after | 274 | 2 | 180 | 30 | 17 on all DQs | 1028 | 9.796 | 60.8 |
-| ss long, before | 66 | 1 | 88 | 15 | 16, 16, 17, 16, 16, 16, 16, 17 | 1030 | 8.962 | 19.1 |
-| ss long, after | 66 | 1 | 88 | 15 | 16, 17, 17, 17, 16, 16, 17, 17 | 1030 | 9.001 | 16.9 |
-| ss short, before | 82 | 1 | 92 | 30 | 16 on all DQs | 1028 | 9.491 | 17.9 |
-| ss short, after | 82 | 1 | 92 | 30 | 16 on all DQs | 1028 | 9.431 | 88.6 |
-| ff long, before | 166 | 1 | 260 | 15 | 17 on all DQs | 1030 | 9.769 | 12.0 |
-| ff long, after | 168 | 1 | 262 | 15 | 17 on all DQs | 1030 | 9.799 | 18.1 |
-| ff short, before | 192 | 1 | 274 | 30 | 18 on all DQs | 1028 | 10.25 | 19.0 |
-| ff short, after | 196 | 1 | 272 | 30 | 18 on all DQs | 1028 | 10.19 | 87.5 |
-
-The six runs took 93 CPU s before and 290 CPU s after, the short profile's integration and lookups making most of the difference.
+The integration at a code pair takes 15 to 18 CPU s in Icarus Verilog, so the logic's run on the short profile costs 60 to 90 CPU s against 12 to 19 CPU s with the linear step it replaced, from runs of bench/model.py's `logic(tables, profile, folder)` on each corner's tables before and after the change, three at a time on the shared machine, before write VREF training entered the logic.
 
 ### Noise
 
@@ -200,75 +162,38 @@ Icarus Verilog shares an automatic task's variables between the threads that for
 
 ## Results
 
-The first table is from the sign-off run of a clean clone at ee6b1f6 (`.ci/run`, bench model as `python3 bench/model.py --corner X --folder F`), on block figures measured on the schematic at the corner with single wires. The write eyes are at the DRAM pad on PRBS7, the short one after training and at the trained DRAM VREF. In that run the short pad integration holds the driver's own capacitance, tx_pod's falling-edge stacks are widened, and the write strobe split and the read gate are balanced. At every corner the logic trained both profiles on the model with no fail flag, so train() returned the logic's codes, and the logic's reads and host writes, the model's own sequence and the SystemVerilog harness read every bit right. The rows short_eye_mv, short_eye_ui, model_errors and model_bits are met at every corner, the short eye's width by 0.034 to 0.042 UI. With the codes of a 66 ohm calibration halved, the short eye at its own midpoint VREF falls under 0.6 UI at every corner (0.555 at ss). That run is reported and not judged.
+The table comes from the model stage of the lane runs at commit 04ca931 (`python3 bench/lane.py --corner X --folder F`, which runs bench model's train() at the corner, single wires), on block figures measured on the schematic, with the model's eyes and counts computed again from their tables and the logic's printed codes by `dunstrobe.model.evaluate`, as bench model computes them. The logic trained both profiles with no fail flag at every corner. The write eyes are at the DRAM pad on PRBS7 at the logic's codes and at its trained DRAM VREF. The rows short_eye_mv, short_eye_ui, model_errors and model_bits are met at every corner, the short eye's width by 0.014 UI at ss. With the codes of a 66 ohm calibration halved, the short eye at its own midpoint VREF falls under 0.6 UI at every corner. That case is reported and not judged.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| short_eye_mv (150 or more) | 224.5 | 217.5 | 234.4 |
-| short_eye_ui (0.6 or more) | 0.642 | 0.637 | 0.634 |
+| short_eye_mv (150 or more) | 224.5 | 209.2 | 234.4 |
+| short_eye_ui (0.6 or more) | 0.642 | 0.614 | 0.634 |
 | errors (0) | 0 | 0 | 0 |
-| bits (100,000 or more) | 284672 | 284672 | 284672 |
-| training_us (30 or less, stretch) | 9.4 | 9.0 | 9.8 |
-| bathtub_ui at 1e-12 (reported) | 0.688 | 0.688 | 0.688 |
-| long_eye_mv, trained DRAM VREF | 128.2 | 121.6 | 130.3 |
-| long_eye_ui | 0.794 | 0.795 | 0.795 |
-| short_eye_mv_66_ohm, midpoint VREF | 203.7 | 181.9 | 204.6 |
-| short_eye_ui_66_ohm | 0.587 | 0.555 | 0.577 |
-| logic fail flags, long and short | 0, 0 | 0, 0 | 0, 0 |
-| codes from the logic, long and short | 1, 1 | 1, 1 | 1, 1 |
-| CPU s of the bench's simulations | 283 | 331 | 375 |
-| CPU s of the block measurements | 223 | 262 | 308 |
-| launch_ps | 94.3 | 130.2 | 73.0 |
-| strobe_launch_ps | 104.6 | 144.7 | 80.8 |
-| strobe_receive_ps | 133.3 | 168.8 | 108.7 |
-| phase0_ps to phase3_ps | 0.0, 0.0, 0.1, -0.1 | -0.7, 0.8, -0.8, 0.7 | -0.3, 0.4, -0.3, 0.2 |
-| read_data_delay_ps | 324.8 | 329.9 | 321.1 |
-| tx_delay, rx_delay, long | 116, 172 | 66, 88 | 166, 260 |
-| tx_delay, rx_delay, short | 134, 180 | 82, 92 | 192, 274 |
-| write_offset, long and short | 1, 1 | 1, 1 | 1, 1 |
+| bits (100,000 or more), of which the logic's own | 282,624, 20,480 | 282,624, 20,480 | 282,624, 20,480 |
+| training_us, long and short (30 or less, stretch) | 16.16, 17.71 | 15.52, 17.04 | 16.83, 18.22 |
+| bathtub_ui at 1e-12 (reported) | 0.664 | 0.656 | 0.664 |
+| long_eye_mv, long_eye_ui | 127.6, 0.762 | 121.5, 0.759 | 133.5, 0.760 |
+| long_write_centre_ps, short_write_centre_ps | 0.68, 2.32 | 3.47, 1.10 | 0.67, 1.15 |
+| short_eye_mv_66_ohm, short_eye_ui_66_ohm, midpoint VREF | 203.7, 0.587 | 181.9, 0.555 | 204.6, 0.577 |
+| worst slicer residual after the logic's nulls | 3.26 mV | 4.73 mV | 3.97 mV |
+| pull-up, pull-down and odt codes, long | 31, 31, 31 | 40, 39, 39 | 25, 26, 26 |
+| pull-up and pull-down codes, short | 16, 16 | 20, 20 | 13, 13 |
+| tx_delay, write_offset, rx_delay, long | 142, 1, 172 | 88, 1, 84 | 200, 1, 264 |
+| tx_delay, write_offset, rx_delay, short | 422, 3, 180 | 90, 1, 92 | 382, 2, 274 |
+| DRAM VREF and its edges on every DQ, long | 13 (5 to 22) | 13 (4 to 22) | 13 (5 to 22) |
+| DRAM VREF and its edges on every DQ, short | 40 (21 to 59) | 39 (21 to 58) | 40 (22 to 59) |
+| write delay edges, DQ 0, long and short | 86 to 198, 378 to 466 | 48 to 124, 62 to 118 | 128 to 268, 326 to 438 |
+| read VREF on every DQ, long and short | 17, 17 | 16 or 17, 16 | 17, 18 |
+| launch_ps, strobe_launch_ps | 94.3, 104.6 | 130.2, 144.7 | 73.0, 80.8 |
+| strobe_receive_ps, receive_delay_ps | 133.4, 9.2 | 168.8, 10.4 | 108.8, 8.5 |
+| phase0_ps to phase3_ps | 0.0, -0.1, 0.2, -0.1 | -0.7, 0.7, -0.7, 0.7 | -0.4, 0.4, -0.4, 0.4 |
+| noise_mv, slicer_trim_mv | 0.41, 2.94 | 0.55, 2.52 | 0.38, 3.75 |
 
-The second table is from earlier runs (`python3 bench/model.py --corner X [--wires 2] --folder build/work/model2/X`, tt_w2 with --wires 2), before the driver's capacitance entered the short integration and before the tx_pod, split and read gate changes above. They overstated the short eye against the transistors, and the crossed corners were not run again.
+The short profile's trained tx_delay takes another write offset at tt and ff, where the widest passing run at the trained VREF lies one or two UI further along the delay line. The figures of runs before the logic trained the DRAM's VREF, with the model's own Python training, are in the history of this file and are not repeated here.
 
-| figure | tt | ss | ff | tt_w2 | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
-|---|---|---|---|---|---|---|---|---|
-| short_eye_mv (150 or more) | 255.0 | 243.1 | 265.9 | 251.4 | 240.1 | 237.8 | 246.9 | 268.5 |
-| short_eye_ui (0.6 or more) | 0.697 | 0.692 | 0.689 | 0.697 | 0.684 | 0.692 | 0.671 | 0.708 |
-| errors (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| bits (100,000 or more) | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 | 280576 |
-| training_us (30 or less, stretch) | 9.9 | 9.5 | 10.5 | 9.8 | 9.7 | 10.0 | 9.4 | 10.5 |
-| bathtub_ui at 1e-12 (reported) | 0.688 | 0.688 | 0.688 | 0.688 | 0.696 | 0.688 | 0.688 | 0.696 |
-| long_eye_mv, trained DRAM VREF | 128.2 | 121.6 | 130.4 | 128.2 | 121.1 | 121.4 | 121.6 | 133.6 |
-| long_eye_ui | 0.794 | 0.795 | 0.795 | 0.794 | 0.795 | 0.794 | 0.793 | 0.795 |
-| short_eye_mv_66_ohm, midpoint VREF | 230.6 | 208.6 | 236.7 | 231.3 | 201.1 | 213.9 | 200.8 | 236.5 |
-| short_eye_ui_66_ohm | 0.645 | 0.616 | 0.636 | 0.645 | 0.600 | 0.634 | 0.584 | 0.640 |
-| errors of the model's own sequence and the harness | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| logic fail flags, long and short | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| codes from the logic, long and short | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| CPU s of the bench's simulations | 232 | 219 | 246 | 236 | 254 | 224 | 228 | 236 |
-| CPU s of the block measurements | 183 | 172 | 188 | 186 | 196 | 172 | 180 | 182 |
+The fault tests/faults/tx_pod_half_pulldown_leg.patch halves pull-down bit 4. Calibration on the long profile still lands on bit 5, but the short profile's pull-down (code 16 at tt) is bit 4 alone. bench model at tt on a patched copy of commit 04ca931 with bench/model.py as of 0c68d63 (`python3 bench/model.py --corner tt --folder F` run in the copy) printed short_trained = 0: the logic's write step failed on the short profile, and at the codes that it left the short eye is 118.4 mV high with no opening at the DRAM's VREF (short_eye_ui = 0), with 26,235 errors in 282,624 bits. The fault is aimed at the project's row short_eye_mv_tt, the same figure and limit at tt alone. In the sign-off run of a clean clone at 5f56aa9 signoff ran the patched copy once, at tt, in 471 CPU s, and counted the fault caught.
 
-Block figures and codes of the same runs:
-
-| figure | tt | ss | ff | tt_w2 | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
-|---|---|---|---|---|---|---|---|---|
-| launch_ps | 94.4 | 130.0 | 73.2 | 100.7 | 120.2 | 90.5 | 129.6 | 73.4 |
-| strobe_launch_ps | 104.7 | 144.5 | 80.9 | 112.7 | 134.3 | 100.3 | 144.2 | 81.1 |
-| pad_to_slicer_ps | 43.6 | 48.7 | 39.5 | 45.5 | 47.9 | 42.2 | 47.7 | 41.2 |
-| receive_delay_ps | 8.7 | 9.8 | 7.5 | 10.0 | 12.9 | 6.6 | 9.1 | 8.2 |
-| read_data_delay_ps | 324.9 | 329.7 | 321.1 | 326.8 | 329.0 | 323.7 | 329.0 | 322.4 |
-| strobe_receive_ps | 136.2 | 173.5 | 110.7 | 151.0 | 170.4 | 127.8 | 172.0 | 113.9 |
-| phase0_ps to phase3_ps | 2.7, -2.7, 2.7, -2.7 | 3.2, -3.1, 3.0, -3.1 | 1.5, -1.5, 1.5, -1.5 | 3.1, -3.0, 2.9, -3.0 | 4.2, -4.1, 4.0, -4.1 | 0.7, -0.6, 0.5, -0.6 | 3.4, -3.2, 3.1, -3.3 | 1.2, -1.0, 1.0, -1.1 |
-| first_bit_phase | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
-| slicer_trim_mv | 2.94 | 2.62 | 3.56 | 2.65 | 1.96 | 3.63 | 2.62 | 3.65 |
-| tx_delay, rx_delay, long | 116, 170 | 66, 80 | 166, 254 | 100, 134 | 294, 94 | 126, 184 | 66, 80 | 340, 252 |
-| tx_delay, rx_delay, short | 134, 178 | 82, 84 | 192, 274 | 118, 148 | 92, 102 | 146, 196 | 82, 86 | 192, 268 |
-| write_offset, long and short | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 3, 1 | 1, 1 | 1, 1 | 2, 1 |
-
-The driver's measured I-V is close to linear because each leg has its series resistor. At ss the short pull-up (code 21) gives 5.05 mA into a grounded pad against 5.75 mA from a linear 115.7 ohm.
-
-The fault tests/faults/tx_pod_half_pulldown_leg.patch halves pull-down bit 4. Calibration on the long profile still lands on bit 5, but the short profile's pull-down (code 16 at tt) is bit 4 alone. bench model at tt on a patched copy of the tree at 5ba4d1d (`python3 bench/model.py --corner tt --folder F` run in the copy) printed short_eye_mv = 122.6 and short_eye_ui = 0.432, under the 150 mV and 0.6 UI of the specification, with one training failure and 131 errors in 280,576 bits. In the sign-off run of a clean clone at bff1408 the patched copy gave short_eye_mv = 99.1, 127.3 and 147.7 and short_eye_ui = 0.363, 0.434 and 0.444 at tt, ss and ff, and signoff counted the fault caught. The fault is now aimed at the project's row short_eye_mv_tt, the same figure and limit at tt alone, so that signoff runs one bench model run on the patched copy instead of three. `signoff run signoff/dunstrobe.toml --only faults` at c0e55d3 with that row printed short_eye_mv = 99.1 and short_eye_ui = 0.363 at tt on the patched copy, in 463 CPU s. In the sign-off run of a clean clone at 175e029 signoff ran the patched copy once, at tt, in 470 CPU s, and counted the fault caught.
-
-Of the doubled wire loads only tt was run on this model, and ss and ff with wires doubled were not.
+Of the doubled wire loads the model ran in the lane runs at wires 2, whose figures this table does not give.
 
 ## Limitations
 
