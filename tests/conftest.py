@@ -1,4 +1,5 @@
 import importlib.util
+import shutil
 import sys
 from pathlib import Path
 
@@ -45,3 +46,10 @@ def logic_trained(model_bench, tmp_path_factory):
         assert ran["ctrl_fail"] == 0, f"training failed on the {profile} profile"
         codes[profile] = model_bench.logic_codes(ran)
     return {"codes": codes, "chain_offset_mv": chain, "slicer_offset_mv": slicer}
+
+
+@pytest.fixture(scope="module")
+def icarus():
+    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
+    if missing:
+        pytest.fail(f"Icarus Verilog is needed and {' and '.join(missing)} is not on PATH")

@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -9,12 +8,7 @@ from dunstrobe import model
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "model" / "tables"
 
-
-@pytest.fixture(scope="module", autouse=True)
-def icarus():
-    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
-    if missing:
-        pytest.fail(f"Icarus Verilog is needed and {' and '.join(missing)} is not on PATH")
+pytestmark = pytest.mark.usefixtures("icarus")
 
 
 @pytest.fixture(scope="module")
