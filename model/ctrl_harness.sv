@@ -18,11 +18,17 @@ module ctrl_harness;
   `include "model/ctrl_instance.svh"
   dunstrobe_model #(.DQS(DQS)) model (.*);
 
-  task automatic show(input string name, input logic [7:0] where);
+  task automatic fetch(input logic [7:0] where, output logic [31:0] value);
     reg_addr = where;
     @(negedge clk_word);
     @(negedge clk_word);
-    $display("%s = %0d", name, reg_rdata);
+    value = reg_rdata;
+  endtask
+
+  task automatic show(input string name, input logic [7:0] where);
+    logic [31:0] value;
+    fetch(where, value);
+    $display("%s = %0d", name, value);
   endtask
 
   initial begin
@@ -49,37 +55,26 @@ module ctrl_harness;
     show("ctrl_gate_delay", GATE_DELAY | (profile ? SHORT : 0));
     show("ctrl_dram_vref", DRAM_VREF | (profile ? SHORT : 0));
     for (int d = 0; d < DQS; d++) begin
-      reg_addr = LANE + 8'(d) + (profile ? SHORT : 0);
-      @(negedge clk_word);
-      @(negedge clk_word);
-      $display("ctrl_vref_read_%0d = %0d", d, reg_rdata[5:0]);
-      $display("ctrl_bit_slip_%0d = %0d", d, reg_rdata[10:8]);
-      $display("ctrl_write_offset_%0d = %0d", d, reg_rdata[13:12]);
-      reg_addr = TRIM + 8'(d);
-      @(negedge clk_word);
-      @(negedge clk_word);
-      $display("ctrl_trim_%0d = %0d", d, reg_rdata[19:0]);
-      reg_addr = WRITE_EDGES + 8'(d) + (profile ? SHORT : 0);
-      @(negedge clk_word);
-      @(negedge clk_word);
-      $display("ctrl_write_left_%0d = %0d", d, reg_rdata[8:0]);
-      $display("ctrl_write_right_%0d = %0d", d, reg_rdata[24:16]);
-      reg_addr = DRAM_EDGES + 8'(d) + (profile ? SHORT : 0);
-      @(negedge clk_word);
-      @(negedge clk_word);
-      $display("ctrl_dram_low_%0d = %0d", d, reg_rdata[5:0]);
-      $display("ctrl_dram_high_%0d = %0d", d, reg_rdata[13:8]);
-      reg_addr = DELAY_EDGES + 8'(d) + (profile ? SHORT : 0);
-      @(negedge clk_word);
-      @(negedge clk_word);
-      $display("ctrl_read_left_%0d = %0d", d, reg_rdata[8:0]);
-      $display("ctrl_read_right_%0d = %0d", d, reg_rdata[24:16]);
-      reg_addr = VREF_EDGES + 8'(d) + (profile ? SHORT : 0);
-      @(negedge clk_word);
-      @(negedge clk_word);
-      $display("ctrl_vref_low_%0d = %0d", d, reg_rdata[5:0]);
-      $display("ctrl_vref_high_%0d = %0d", d, reg_rdata[13:8]);
-      $display("ctrl_vref_floor_%0d = %0d", d, reg_rdata[15]);
+      logic [31:0] value;
+      fetch(LANE + 8'(d) + (profile ? SHORT : 0), value);
+      $display("ctrl_vref_read_%0d = %0d", d, value[5:0]);
+      $display("ctrl_bit_slip_%0d = %0d", d, value[10:8]);
+      $display("ctrl_write_offset_%0d = %0d", d, value[13:12]);
+      fetch(TRIM + 8'(d), value);
+      $display("ctrl_trim_%0d = %0d", d, value[19:0]);
+      fetch(WRITE_EDGES + 8'(d) + (profile ? SHORT : 0), value);
+      $display("ctrl_write_left_%0d = %0d", d, value[8:0]);
+      $display("ctrl_write_right_%0d = %0d", d, value[24:16]);
+      fetch(DRAM_EDGES + 8'(d) + (profile ? SHORT : 0), value);
+      $display("ctrl_dram_low_%0d = %0d", d, value[5:0]);
+      $display("ctrl_dram_high_%0d = %0d", d, value[13:8]);
+      fetch(DELAY_EDGES + 8'(d) + (profile ? SHORT : 0), value);
+      $display("ctrl_read_left_%0d = %0d", d, value[8:0]);
+      $display("ctrl_read_right_%0d = %0d", d, value[24:16]);
+      fetch(VREF_EDGES + 8'(d) + (profile ? SHORT : 0), value);
+      $display("ctrl_vref_low_%0d = %0d", d, value[5:0]);
+      $display("ctrl_vref_high_%0d = %0d", d, value[13:8]);
+      $display("ctrl_vref_floor_%0d = %0d", d, value[15]);
     end
 
     // read bursts of the DRAM's own PRBS7 against the logic's checker
