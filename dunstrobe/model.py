@@ -1,6 +1,7 @@
 import math
 import re
 from dataclasses import dataclass, field, replace
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
@@ -351,15 +352,20 @@ class Lane:
         far = np.cumsum(np.convolve(change, impulse)[:grid.size])
         return np.interp(times, grid, far)
 
+    @cached_property
+    def strobe_flight(self):
+        """The strobe channel's settled 1010 crossing delay, found once a lane, since every write decision needs it."""
+        return clock_delay(self.steps["strobe"])
+
     def strobe_crossings(self, count, start=0.0):
         """DRAM-pad crossings of the differential strobe, one a UI, for the transmit delay code."""
         delay = self.tables.dcdl[self.codes.tx_delay]
-        flight = clock_delay(self.steps["strobe"])
+        flight = self.strobe_flight
         return start + self.strobe_launch + delay + flight + np.arange(count) * UI
 
     def framing_offset(self):
         """UI by which the strobe's framing leads the data so that a crossing falls in each bit."""
-        strobe = self.strobe_launch + self.tables.dcdl[self.codes.tx_delay] + clock_delay(self.steps["strobe"])
+        strobe = self.strobe_launch + self.tables.dcdl[self.codes.tx_delay] + self.strobe_flight
         return int(np.floor((strobe - self.data_flight()) / UI))
 
     def data_flight(self):
@@ -545,7 +551,7 @@ def write_decisions(lane, wave, sent, codes_delay, vref, jitter=None, noise=None
     """Bits the DRAM stores at each transmit delay code, with the framing that
     the write offset gives, and that offset for each code."""
     tables = lane.tables
-    flight_strobe = clock_delay(lane.steps["strobe"])
+    flight_strobe = lane.strobe_flight
     data = lane.data_flight()
     k = np.arange(sent.size)
     crossing = (lane.strobe_launch + tables.dcdl[np.asarray(codes_delay)][:, None] + flight_strobe
