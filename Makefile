@@ -13,6 +13,16 @@ setup:
 		version=$$(ngspice -v 2>&1 | sed -n 's/.*ngspice-\([0-9][0-9]*\).*/\1/p' | head -n 1); \
 		[ "$${version:-0}" -ge 45 ] || { echo "setup: ngspice is version $${version:-unknown}, not 45 or later"; missing=1; }; \
 	fi; \
+	if command -v iverilog >/dev/null; then \
+		version=$$(iverilog -V 2>&1 | sed -n 's/^Icarus Verilog version \([0-9][0-9]*\).*/\1/p' | head -n 1); \
+		[ "$${version:-0}" -ge 12 ] || { echo "setup: iverilog is version $${version:-unknown}, not 12 or later"; missing=1; }; \
+	fi; \
+	if command -v ngspice >/dev/null; then \
+		library=$$(dirname $$(dirname $$(command -v ngspice)))/lib/ngspice; \
+		for file in ivlng.so libvvp.so; do \
+			[ -f "$$library/$$file" ] || { echo "setup: $$library has no $$file, which d_cosim's Icarus interface needs: build Icarus Verilog 12 or later with --enable-libvvp and put its libvvp.so beside ngspice's ivlng.so"; missing=1; }; \
+		done; \
+	fi; \
 	if command -v yosys >/dev/null && ! yosys -Q -T -p 'help read_slang' 2>&1 | grep -q 'read_slang \['; then \
 		echo "setup: yosys has no read_slang command"; missing=1; \
 	fi; \

@@ -84,12 +84,12 @@ Each first runs `make setup`, which checks that every tool below is on PATH and 
 
 ### Requirements
 
-The project's machines have all of these installed, with PDK_ROOT set to /opt/pdk. On another machine they come from the sources below.
+The project's machines have all of these installed. PDK_ROOT names the folder that holds the ASAP7 kit (its asap7 subfolder), every deck reads the kit's models and cells through it, and setup fails when it is unset or the kit's files are missing there. On another machine the tools come from the sources below.
 
 | requirement | source |
 |---|---|
 | ngspice 45 with OSDI and XSPICE, whose code models include d_cosim | the ngspice project's release 45, built from source with `--enable-osdi --enable-xspice`. Debian 13's ngspice package is release 44.2, which setup refuses. |
-| Icarus Verilog (iverilog and vvp) | Debian's iverilog package (version 12) gives both. The tests and benches have run only on Icarus Verilog 13, built from source with `--enable-libvvp`, which the Icarus interface of d_cosim needs for bench cal. |
+| Icarus Verilog (iverilog and vvp) 12 or later, with libvvp | Icarus Verilog built from source with `--enable-libvvp`, its libvvp.so placed beside ngspice's ivlng.so (lib/ngspice under ngspice's prefix), because the Icarus interface of d_cosim loads it there for bench cal. Whether Debian's iverilog package carries libvvp was not checked. The tests and benches have run only on Icarus Verilog 13. setup checks the version and both libraries. |
 | Yosys with the read_slang command | a Yosys with the yosys-slang front end built in, so that read_slang runs without loading a plug-in (Yosys 0.69 on the project's machines). Debian 13's yosys package has no read_slang. |
 | the ASAP7 kit in $PDK_ROOT/asap7 | the ASAP7 predictive kit of Arizona State University and Arm, published as the OpenROAD Project's asap7 repository. The decks read the model cards models/ngspice/7nm_TT.pm, 7nm_SS.pm and 7nm_FF.pm, the cell netlist netlist/asap7sc7p5t_28_R.sp and the model models/osdi/bsimcmg.osdi under $PDK_ROOT/asap7, as the kit is laid out on the project's machines. OpenVAF compiles bsimcmg.osdi from the BSIM-CMG Verilog-A source. |
 | signoff | the sign-off tool, installed on the machine and not part of this repository |
