@@ -24,7 +24,6 @@ ENABLE_RISE = 0.25e-9
 ODT_RISE = 0.3e-9
 AGGRESSOR_SEEDS = (0x35, 0x4B)
 AGGRESSOR_AHEAD = {"write": 16, "read": 72}
-SLICER_TRIM_MID = 16
 PHASES = ["v(rph0)", "v(rph1)", "v(rph2)", "v(rph3)"]
 DECISIONS = ["v(q0)", "v(q1)", "v(q2)", "v(q3)"]
 WRITE_SAVED = ["v(dram_dq)", "v(dram_dqs_t)", "v(dram_dqs_c)", "v(strobe_serial)", "v(xdqs_write.delayed)",
@@ -107,7 +106,7 @@ def stimulus(corner, codes, plan, timing):
         coarse, fine = divmod(codes["rx_delay"], 16)
         lines += [control("odt", plan.odt, vdd), precharge(vdd),
                   ties("rc", coarse, 5), ties("rf", fine, 4), ties("v", codes["vref_read"], 6)]
-        lines += [ties(f"t{slicer}", SLICER_TRIM_MID, 5) for slicer in "abcd"]
+        lines += [ties(f"t{slicer}", trim, 5) for slicer, trim in zip("abcd", codes["slicer_trim"])]
         lines += [control("gate", plan.gate, vdd), control("rstb", plan.reset, vdd)]
     if plan.direction != "short":
         lines.append(aggressors(vdd, int(plan.stop / UI) + 8, aggressor_skip(plan)))
@@ -261,7 +260,8 @@ def lane_codes(trained):
     """The codes of one profile as the lane's decks take them, for DQ 0."""
     return {"pu_code": trained.pu_code, "pd_code": trained.pd_code, "odt_code": trained.odt_code,
             "tx_delay": trained.tx_delay, "rx_delay": trained.rx_delay, "vref_read": trained.vref_read[0],
-            "dram_vref": trained.dram_vref, "write_offset": trained.write_offset}
+            "dram_vref": trained.dram_vref, "write_offset": trained.write_offset,
+            "slicer_trim": list(trained.slicer_trim[0])}
 
 
 def cpu():
@@ -384,6 +384,8 @@ def main():
         print(f"{name} = {value:.0f}")
     for key in ("pu_code", "pd_code", "odt_code", "tx_delay", "rx_delay", "vref_read", "dram_vref", "write_offset"):
         print(f"code_{key} = {codes[key]}")
+    for k, trim in enumerate(codes["slicer_trim"]):
+        print(f"code_slicer_trim_{k} = {trim}")
     print(f"codes_trained = {figures['long_trained']}")
 
 
