@@ -35,12 +35,13 @@ def model_sources(root=ROOT):
     return sorted(path for path in (Path(root) / "model").glob("*.sv") if path.name != "harness.sv")
 
 
-def compile_sources(folder, name, sources, top_folder=TESTS, root=ROOT):
+def compile_sources(folder, name, sources, top_folder=TESTS, root=ROOT, defines=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / (name + ".vvp")
     paths = [str(path) for path in sources] + [str(Path(top_folder) / (name + ".sv"))]
-    result = subprocess.run(["iverilog", "-g2012", "-I", str(root), "-s", name, "-o", str(target), *paths],
+    macros = [f"-D{define}" for define in defines]
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(root), *macros, "-s", name, "-o", str(target), *paths],
                             capture_output=True, text=True, cwd=root)
     if result.returncode != 0:
         raise LogicError("iverilog: " + (result.stderr or result.stdout).strip())
@@ -83,6 +84,22 @@ def bench_result(text):
     return int(values["checks"]), failures, float(training[0])
 
 
+STEPS = ("calibration", "gate", "read_eye", "write_eye", "dram_vref", "read_vref", "other")
+
+
+def lag_result(text):
+    """the DRAM VREF trained with the DRAM's lag off and on, the training time with the lag off, and the
+    first reported training's time by step"""
+    found = {}
+    for name in ("unlagged_dram_vref", "lagged_dram_vref", "unlagged_training_us",
+                 *(f"step_{step}_us" for step in STEPS)):
+        hits = re.findall(rf"^{name} = ([0-9.]+)$", text, re.MULTILINE)
+        if not hits:
+            raise LogicError(f"the logic bench printed no {name}")
+        found[name] = float(hits[0])
+    return found
+
+
 def reset_result(text):
     found = re.findall(r"^reset_unknowns = (\d+)$", text, re.MULTILINE)
     if not found:
@@ -119,9 +136,11 @@ def main(argv=None):
         text = simulate(bench, plusargs, timeout=900, cwd=root)
         (folder / "logic_tb.log").write_text(text)
         checks, failures, training_us = bench_result(text)
+        lag = lag_result(text)
         short_text = simulate(bench, plusargs + ["+channel=short"], timeout=900, cwd=root)
         (folder / "logic_tb_short.log").write_text(short_text)
         short_checks, short_failures, short_training_us = bench_result(short_text)
+        short_lag = lag_result(short_text)
 
         reset = compile_sources(folder, "dunstrobe_ctrl_reset_tb", rtl, root / "tests", root)
         reset_text = simulate(reset, cwd=root)
@@ -136,6 +155,12 @@ def main(argv=None):
     print(f"reset_unknowns = {unknowns}")
     print(f"training_us = {training_us:.3f}")
     print(f"training_short_us = {short_training_us:.3f}")
+    for profile, found in (("", lag), ("short_", short_lag)):
+        print(f"dram_vref_{profile}unlagged = {found['unlagged_dram_vref']:.0f}")
+        print(f"dram_vref_{profile}lagged = {found['lagged_dram_vref']:.0f}")
+        print(f"training_{profile}unlagged_us = {found['unlagged_training_us']:.3f}")
+        for step in STEPS:
+            print(f"training_{profile}{step}_us = {found[f'step_{step}_us']:.3f}")
     for name, value in watch.figures().items():
         print(f"{name} = {value:.1f}")
     return 0

@@ -46,9 +46,29 @@ module logic_tb;
     value = reg_rdata;
   endtask
 
+  // training time by step: calibration, gate, read eye, write eye, DRAM VREF walk, read VREF, the rest
+  localparam int STEPS = 7;
+  int step_cycles [STEPS];
+
+  function automatic int step_of(input string state, input string next);
+    if (state.substr(0, 3) == "CAL_") return 0;
+    if (state.substr(0, 4) == "GATE_") return 1;
+    if (state.substr(0, 4) == "READ_") return 2;
+    if (state.substr(0, 5) == "WRITE_") return 3;
+    if (state.substr(0, 4) == "DRAM_" || (state == "MODE_WAIT" && next == "WRITE_SWEEP")) return 4;
+    if (state.substr(0, 4) == "VREF_") return 5;
+    return 6;
+  endfunction
+
+  always @(negedge clk_word)
+    if (ctrl.training)
+      step_cycles[step_of(ctrl.sequencer.state.name(), ctrl.sequencer.mode_next.name())]++;
+
   // training, bounded by its own time-outs and a bench limit far above them
   task automatic run_training();
     first_tx_delay = -1;
+    for (int k = 0; k < STEPS; k++)
+      step_cycles[k] = 0;
     @(negedge clk_word) train = 1'b1;
     @(negedge clk_word) train = 1'b0;
     cycles = 0;
@@ -162,6 +182,13 @@ module logic_tb;
   task automatic report_training();
     logic [31:0] value;
     $display("training_us = %0.3f", real'(cycles) / 1000.0);
+    $display("step_calibration_us = %0.3f", real'(step_cycles[0]) / 1000.0);
+    $display("step_gate_us = %0.3f", real'(step_cycles[1]) / 1000.0);
+    $display("step_read_eye_us = %0.3f", real'(step_cycles[2]) / 1000.0);
+    $display("step_write_eye_us = %0.3f", real'(step_cycles[3]) / 1000.0);
+    $display("step_dram_vref_us = %0.3f", real'(step_cycles[4]) / 1000.0);
+    $display("step_read_vref_us = %0.3f", real'(step_cycles[5]) / 1000.0);
+    $display("step_other_us = %0.3f", real'(step_cycles[6]) / 1000.0);
     get(FAIL, value);
     $display("fail = %0d", value[7:0]);
     get(CODES | bank, value);
@@ -261,7 +288,11 @@ module logic_tb;
   endtask
 
   // Each DQ's write VREF edges as the host finds them at the trained transmit delay, on either side
-  // of every edge that training stored, and the transmit delay's centre at the trained VREF.
+  // of every edge that training stored, and the transmit delay's centre at the trained VREF. The walk
+  // judged each code once the DRAM's VREF had come within a tenth of a code of it, from below on the
+  // way up and from above on the way down, so a DQ that fails at its stored edge with the VREF settled
+  // must pass there with the VREF a tenth of a code toward the side the walk came from. One code
+  // outside the edges it must fail with the VREF settled.
   task automatic check_write_vref(input string what);
     logic [31:0] value, trained;
     logic [5:0] low [DQS];
@@ -269,12 +300,19 @@ module logic_tb;
     logic [5:0] bottom, top;
     logic [DQS-1:0] passed;
     logic [DQS-1:0] passed_at [64];
+    logic [DQS-1:0] passed_near [2][64];
     logic [31:0] lane [DQS];
     bit tried [64];
-    int code, run_start, best_start, best_end, tx;
+    bit tried_near [2][64];
+    logic edge_passed;
+    int code, run_start, best_start, best_end, tx, settling_edges;
     bit in_run;
-    for (int c = 0; c < 64; c++)
+    for (int c = 0; c < 64; c++) begin
       tried[c] = 0;
+      tried_near[0][c] = 0;
+      tried_near[1][c] = 0;
+    end
+    settling_edges = 0;
     get(DRAM_VREF | bank, trained);
     bottom = 6'd0;
     top = 6'd63;
@@ -308,9 +346,25 @@ module logic_tb;
           passed_at[code] = passed;
         end
         tried[code] = 1;
-        check($sformatf("%s: DQ %0d at write VREF code %0d", what, d, code),
-              passed_at[code][d] === (side == 1 || side == 2));
+        if (side == 0 || side == 3) begin
+          check($sformatf("%s: DQ %0d fails at write VREF code %0d", what, d, code), passed_at[code][d] === 1'b0);
+        end else begin
+          edge_passed = passed_at[code][d];
+          if (edge_passed !== 1'b1) begin
+            if (!tried_near[side - 1][code]) begin
+              model.dram.vref_offset_mv = (side == 1 ? 1.0 : -1.0) * 1.0e3 * 0.001 * model.tables.vdd;
+              host_vref_burst(6'(code), 1'b1, passed);
+              model.dram.vref_offset_mv = 0.0;
+              passed_near[side - 1][code] = passed;
+            end
+            tried_near[side - 1][code] = 1;
+            edge_passed = passed_near[side - 1][code][d];
+            settling_edges += (edge_passed === 1'b1);
+          end
+          check($sformatf("%s: DQ %0d passes at write VREF code %0d", what, d, code), edge_passed === 1'b1);
+        end
       end
+    $display("%s_edges_within_settling = %0d", what, settling_edges);
     put(DRAM_VREF | bank, trained);
     load_mode();
     check_mode({what, ": trained VREF back"});
@@ -401,6 +455,54 @@ module logic_tb;
     check_slicers();
   endtask
 
+  // The DRAM's VREF lags its mode register in every case but one. A first training with the lag off,
+  // from the registers as they were, gives the DRAM VREF that the training with the lag must match.
+  logic [5:0] unlagged_vref;
+  logic [31:0] saved [4 + DQS];
+
+  task automatic train_without_lag();
+    logic [31:0] value;
+    get(DRAM_VREF | bank, value);
+    saved[0] = value;
+    get(TX_DELAY | bank, value);
+    saved[1] = value;
+    get(RX_DELAY | bank, value);
+    saved[2] = value;
+    get(GATE_DELAY | bank, value);
+    saved[3] = value;
+    for (int d = 0; d < DQS; d++) begin
+      get((LANE + 8'(d)) | bank, value);
+      saved[4 + d] = value;
+    end
+    model.dram.vref_lag = 1'b0;
+    run_training();
+    model.dram.vref_lag = 1'b1;
+    $display("unlagged_training_us = %0.3f", real'(cycles) / 1000.0);
+    get(FAIL, value);
+    check("trained with the DRAM's VREF settling at once", value[7:0] == 8'd0);
+    get(DRAM_VREF | bank, value);
+    unlagged_vref = value[5:0];
+    $display("unlagged_dram_vref = %0d", unlagged_vref);
+    put(DRAM_VREF | bank, saved[0]);
+    put(TX_DELAY | bank, saved[1]);
+    put(RX_DELAY | bank, saved[2]);
+    put(GATE_DELAY | bank, saved[3]);
+    for (int d = 0; d < DQS; d++)
+      put((LANE + 8'(d)) | bank, saved[4 + d]);
+  endtask
+
+  task automatic compare_lag();
+    logic [31:0] value;
+    get(DRAM_VREF | bank, value);
+    $display("lagged_dram_vref = %0d", value[5:0]);
+    check("the same DRAM VREF with and without the DRAM's lag", value[5:0] === unlagged_vref);
+    if ($test$plusargs("lag_comparison")) begin
+      $display("checks = %0d", checks);
+      $display("failures = %0d", failures);
+      $finish;
+    end
+  endtask
+
   // data, with write, read, idle and pattern read, then the transmit delay moved
   task automatic traffic(input string what, input int bursts, input bit sweep);
     logic [31:0] trained_tx;
@@ -450,7 +552,9 @@ module logic_tb;
     int floored;
     bank = SHORT;
     put(CONTROL, 32'h000000f1);
+    train_without_lag();
     train_and_check("short channel");
+    compare_lag();
     check_write_vref("short");
     check_mode("short channel");
     floored = 0;
@@ -619,7 +723,9 @@ module logic_tb;
     end
 
     // nominal training and data
+    train_without_lag();
     train_and_check("nominal");
+    compare_lag();
     for (int d = 0; d < DQS; d++) begin
       get(LANE + 8'(d), value);
       nominal_vref[d] = value[5:0];

@@ -15,6 +15,12 @@ module model_dram #(parameter int DQS = 8) (
 
   logic [5:0] vref_code = 6'd30;
   logic termination = 1'bx;
+  // cleared only by bench logic, to train once with a VREF that settles at once
+  bit vref_lag = 1;
+  real vref_target = 30.0;
+  real vref_start = 30.0;
+  real vref_written_ps = 0.0;
+  real vref_time_constant_ps = 1.0;
   bit write_open = 0;
   real vref_offset_mv = 0.0;
   logic [BURST-1:0] captured [DQS];
@@ -41,14 +47,38 @@ module model_dram #(parameter int DQS = 8) (
     end
   end
 
-  function automatic real vref;
-    return tables.vdd * (0.10 + 0.01 * vref_code) + 1.0e-3 * vref_offset_mv;
+  // VREF in codes at an instant, lagging its mode register
+  function automatic real vref_level(input real at_ps);
+    real elapsed;
+    if (!vref_lag)
+      return vref_target;
+    elapsed = at_ps > vref_written_ps ? at_ps - vref_written_ps : 0.0;
+    return vref_target + (vref_start - vref_target) * $exp(-elapsed / vref_time_constant_ps);
   endfunction
+
+  function automatic real vref(input real at_ps);
+    return tables.vdd * (0.10 + 0.01 * vref_level(at_ps)) + 1.0e-3 * vref_offset_mv;
+  endfunction
+
+  // A write of n codes starts a first-order lag from the present level with a time constant of
+  // t / ln(10 n), t being 100 ns for one code and 250 ns for more, so that every step comes within
+  // a tenth of a code exactly at the short or long VREF time of an LPDDR4-class part.
+  task automatic vref_write(input logic [5:0] code);
+    integer steps;
+    steps = code > vref_code ? code - vref_code : vref_code - code;
+    if (steps == 0)
+      return;
+    vref_start = vref_level($realtime);
+    vref_target = code;
+    vref_written_ps = $realtime;
+    vref_time_constant_ps = (steps == 1 ? 100.0e3 : 250.0e3) / $ln(10.0 * steps);
+  endtask
 
   // mode register and commands
   // The logic launches both on the rising edge of clk_word, so they are taken on its falling edge.
   always @(negedge clk_word) begin
     if (dram_vref_write) begin
+      vref_write(dram_vref);
       vref_code <= dram_vref;
       termination <= dram_odt;
     end
@@ -77,7 +107,7 @@ module model_dram #(parameter int DQS = 8) (
     for (int dq = 0; dq < DQS; dq++)
       if (count < BURST)
         captured[dq][count] = !write_open
-                              && dunstrobe_model.write_voltage(dq, sampled_ps) + dunstrobe_model.noise.volts() > vref();
+                              && dunstrobe_model.write_voltage(dq, sampled_ps) + dunstrobe_model.noise.volts() > vref(sampled_ps);
     count = count + 1;
     if (count == BURST && armed) begin
       for (int dq = 0; dq < DQS; dq++)

@@ -225,6 +225,8 @@ module model_harness;
     dram_vref_write <= 1'b1;
     @(posedge clk_word);
     dram_vref_write <= 1'b0;
+    // the DRAM's VREF settles within 250 ns of a mode-register write of any step
+    #250000;
     for (int burst = 0; burst < BURSTS; burst++) begin
       write_burst();
       read_burst();

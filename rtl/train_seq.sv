@@ -11,7 +11,9 @@ module train_seq
   parameter int VREF_READS = 2,
   parameter int READ_FLOOR = 10,
   parameter int LINGER = 2,
-  parameter int SETTLE_CYCLES = 256
+  parameter int SETTLE_CYCLES = 256,
+  parameter int STEP_SETTLE_CYCLES = 100,
+  parameter int DRAM_STEPS = 63
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
@@ -85,9 +87,17 @@ module train_seq
   localparam int VREF_LIMIT = 66 * VREF_READS * TRANSFER_CYCLES;
   localparam int STORE_CYCLES = 3 + 5 * DQS;
 
-  // A DRAM walk step writes the mode register with its launch and takes up to 64 steps a way, each
-  // of VREF_READS transfers of at most TRANSFER_CYCLES and two cycles of hand-over.
-  localparam int DRAM_LIMIT = 65 * VREF_READS * (TRANSFER_CYCLES + 2);
+  // A DRAM walk step writes the mode register, waits STEP_SETTLE_CYCLES and runs VREF_READS
+  // transfers with a cycle of hand-over each. At write and read latencies of 15 a transfer whose
+  // words return takes RETURN_TRANSFER_CYCLES, the second word arriving at most WORD_RETURN cycles
+  // after the read latency. Only the walk's last step can lose its words and wait out the window.
+  // The longest walk is DRAM_STEPS steps up from code 0 to a failure at 63. A walk down starts with
+  // a jump of at most SETTLE_CYCLES and has two steps fewer, so it is the shorter of the two.
+  localparam int WORD_RETURN = 9;
+  localparam int RETURN_TRANSFER_CYCLES = 1 + (15 + 2) + (WRITE_GAP + 1) + 1 + (15 + WORD_RETURN + LINGER) + 1;
+  localparam int DRAM_STEP_CYCLES = 2 + STEP_SETTLE_CYCLES + VREF_READS * (RETURN_TRANSFER_CYCLES + 1);
+  localparam int DRAM_LIMIT = 1 + DRAM_STEPS * DRAM_STEP_CYCLES
+                              + VREF_READS * (TRANSFER_CYCLES - RETURN_TRANSFER_CYCLES);
 
   // The PRBS7 burst from this seed, 1011010110111101 in wire order, is the one of the DRAM's 127
   // whose zero lies highest on the model's long channel at tt, a zero after ten ones of fourteen
@@ -300,6 +310,8 @@ module train_seq
   logic in_flight;
   logic [2:0] bursts_left;
   logic [DQS-1:0] step_ok;
+  logic [8:0] settle_left;
+  logic step_pending;
 
   logic [8:0] midpoint;
   logic [DQS-1:0] vref_clipped, floor_short;
@@ -345,6 +357,15 @@ module train_seq
     dram_middle = 6'(({1'b0, dram_bottom} + {1'b0, dram_top}) >> 1);
     dram_clipped = (|alive) && dram_vref == ((state == DRAM_UP) ? 6'd63 : 6'd0);
   end
+
+  // the DRAM's VREF settling time after a mode-register write from one code to another
+  function automatic logic [8:0] settle_cycles(input logic [5:0] to, input logic [5:0] from);
+    if (to == from)
+      return 9'd0;
+    if ({1'b0, to} == {1'b0, from} + 7'd1 || {1'b0, from} == {1'b0, to} + 7'd1)
+      return 9'(STEP_SETTLE_CYCLES);
+    return 9'(SETTLE_CYCLES);
+  endfunction
 
   task automatic enter(input state_t next);
     state <= next;
@@ -432,6 +453,8 @@ module train_seq
       store_index <= 6'd0;
       bursts_left <= 3'd0;
       step_ok <= '0;
+      settle_left <= 9'd0;
+      step_pending <= 1'b0;
       tx_delay <= 9'd0;
       rx_delay <= 9'd0;
       gate_delay <= 4'd0;
@@ -491,6 +514,8 @@ module train_seq
                 vref_start[d] <= vref_now[d];
                 write_offset[d] <= 2'd0;
               end
+              // Calibration and read training come before any write burst, so this mode-register
+              // write needs no wait of its own.
               dram_vref <= dram_vref_now;
               dram_odt <= dram_odt_now;
               dram_start <= dram_vref_now;
@@ -517,7 +542,7 @@ module train_seq
           end
 
           // The wait is sized for a DRAM whose VREF settles within 250 ns of a mode-register write
-          // of any step, so no write follows for SETTLE_CYCLES of clk_word. The DRAM model settles at once.
+          // of any step, so no write follows for SETTLE_CYCLES of clk_word.
           MODE_WAIT: begin
             if (step_cycles == 20'(SETTLE_CYCLES - 1)) begin
               if (mode_next == IDLE) begin
@@ -841,19 +866,29 @@ module train_seq
           end
 
           // Each DQ's write VREF edges at the write centre, stepping the DRAM's mode register from
-          // its start with a write and a read back of the VREF burst at each code. The middle of the
-          // range that every DQ passes goes into the mode register, and the write eye is swept again
-          // once the DRAM's VREF has settled there.
+          // its start with a write and a read back of the VREF burst at each code. Every write waits
+          // for the DRAM's VREF to settle before the step's first burst. The middle of the range that
+          // every DQ passes goes into the mode register, and the write eye is swept again once the
+          // DRAM's VREF has settled there.
           DRAM_UP, DRAM_DOWN: begin
             if (!in_flight) begin
               if (step_cycles == 20'd0) begin
                 dram_vref <= dram_start;
                 dram_vref_write <= 1'b1;
+                settle_left <= settle_cycles(dram_start, dram_vref);
+                step_pending <= 1'b0;
                 for (int d = 0; d < DQS; d++)
                   if (state == DRAM_UP)
                     dram_high[d] <= dram_start;
                   else
                     dram_low[d] <= dram_start;
+              end else if (settle_left != 9'd0) begin
+                settle_left <= settle_left - 9'd1;
+              end else if (step_pending) begin
+                step_pending <= 1'b0;
+                launch <= 1'b1;
+                launch_write <= 1'b1;
+                in_flight <= 1'b1;
               end else if (!(|alive)) begin
                 alive <= '1;
                 if (state == DRAM_UP) begin
@@ -875,11 +910,10 @@ module train_seq
               end else begin
                 dram_vref <= (state == DRAM_UP) ? dram_vref + 6'd1 : dram_vref - 6'd1;
                 dram_vref_write <= 1'b1;
+                settle_left <= 9'(STEP_SETTLE_CYCLES);
+                step_pending <= 1'b1;
                 step_ok <= alive;
                 bursts_left <= 3'(VREF_READS - 1);
-                launch <= 1'b1;
-                launch_write <= 1'b1;
-                in_flight <= 1'b1;
               end
             end else if (transfer == X_DONE && bursts_left != 3'd0) begin
               step_ok <= step_ok & word_pass;

@@ -38,7 +38,6 @@ module slice_standin #(
   localparam real LOW_MV = 120.0;
   localparam real HIGH_MV = 340.0;
   localparam real RAMP = 40.0;
-  localparam real FIRST_EDGE = 7060.0;
   localparam real DQ_LAG = 60.0;
   localparam real WRITE_LEAD = 15.0;
   localparam real WRITE_KEEP_OUT = 20.0;
@@ -57,6 +56,7 @@ module slice_standin #(
   logic spurious_edge = 1'b0;
   logic silent = 1'b0;
   real isi_mv = 0.0;
+  real first_edge = 7060.0;
   logic [DQS*4-1:0] q_bits = '0;
   logic [DQS*4-1:0] nibble_bits;
   logic [DQS*20-1:0] trim_bits;
@@ -202,7 +202,7 @@ module slice_standin #(
   always @(negedge clk_word) begin
     if (dram_command[1] && !silent) begin
       real first;
-      first = $realtime + FIRST_EDGE;
+      first = $realtime + first_edge;
       for (int d = 0; d < DQS; d++)
         burst_bits[d] = (dram_command == 2'd3) ? dunstrobe_map::prbs_after(dram_history) : fifo_bits[d];
       if (dram_command == 2'd3)

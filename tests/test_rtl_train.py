@@ -53,7 +53,7 @@ def bench(tmp_path_factory):
 
 
 VALUES = ("cycles", "first_tx_delay", "dram_vref", "fail", "codes", "short_codes", "gate_delay", "rx_delay",
-          "tx_delay", "trained")
+          "tx_delay", "trained", "settled_bursts", "unsettled_bursts", "walk_up_cycles", "walk_top", "dram_limit")
 LANES = ("vref", "slip", "write_offset", "read_edges", "vref_edges", "vref_floor", "dram_edges", "write_edges")
 
 
@@ -76,8 +76,8 @@ def parse(text):
     return values, lanes, trims
 
 
-def run(bench, mode):
-    text = simulate(bench, [f"+mode={mode}"])
+def run(bench, mode, *plusargs):
+    text = simulate(bench, [f"+mode={mode}", *plusargs])
     return (*parse(text), text)
 
 
@@ -122,6 +122,8 @@ def test_known_dram_windows():
 def test_training_lands_on_the_stand_in_eyes(bench, mode):
     values, lanes, trims, text = run(bench, mode)
     assert values["fail"] == 0, text
+    # every write burst after a move of the DRAM's VREF waited for it to settle
+    assert values["settled_bursts"] > 20 and values["unsettled_bursts"] == 0
     assert values["trained"] & 4
     assert values["codes"] == (40 << 16) | (40 << 8) | 30
     assert values["short_codes"] == (40 << 16) | (20 << 8) | 15
@@ -266,3 +268,33 @@ def test_missing_or_garbled_figures_fail(bench):
         parse(text.replace("dram_mode = 36 1", "dram_mode = 36"))
     with pytest.raises(ValueError):
         parse(simulate(bench, []))
+
+
+# The longest DRAM VREF walk: every DQ passes from code 0 to 62, the walk starts at code 0 with write latency 15,
+# and the stand-in's read edge puts the trained read latency at 15. The walk up ends within its limit and the
+# walk down fails at code 0 as a clipped eye. With a limit one step short the walk up times out.
+LONGEST_WALK_EDGE = "+first_edge=17560"
+
+
+@pytest.fixture(scope="module")
+def short_limit_bench(tmp_path_factory):
+    return compile_sources(tmp_path_factory.mktemp("train_short_limit"), "train_tb",
+                           rtl_sources() + [TESTS / "slice_standin.sv"], defines=["DRAM_STEPS=62"])
+
+
+def test_longest_dram_walk_ends_within_its_limit(bench):
+    values, _, _, text = run(bench, "long_walk", LONGEST_WALK_EDGE)
+    assert values["gate_delay"] >> 8 == 15, text
+    assert values["fail"] == 0x40, text
+    assert values["walk_top"] == 63
+    assert values["walk_up_cycles"] < values["dram_limit"]
+    assert values["unsettled_bursts"] == 0
+    assert values["dram_mode"] == (0, 1)
+
+
+def test_dram_walk_limit_one_step_short_times_out(short_limit_bench):
+    values, _, _, text = run(short_limit_bench, "long_walk", LONGEST_WALK_EDGE)
+    assert values["gate_delay"] >> 8 == 15, text
+    assert values["fail"] == 0xC0, text
+    assert values["walk_up_cycles"] >= values["dram_limit"]
+    assert values["dram_mode"] == (0, 1)

@@ -15,6 +15,10 @@ module train_tb;
   `include "model/ctrl_instance.svh"
   slice_standin #(.DQS(DQS)) slice (.*);
 
+`ifdef DRAM_STEPS
+  defparam ctrl.sequencer.DRAM_STEPS = `DRAM_STEPS;
+`endif
+
   task automatic show(input string name, input logic [7:0] where);
     reg_addr = where;
     @(negedge clk_word);
@@ -25,6 +29,38 @@ module train_tb;
   // the write centre at the DRAM's starting VREF, as the write VREF walk ends
   always @(posedge ctrl.sequencer.recentre)
     first_tx_delay = ctrl.sequencer.tx_delay;
+
+  // The first write burst after a mode-register write that moves the DRAM's VREF must wait 100 ns
+  // after a step of one code and 250 ns after a larger one.
+  real vref_written_at = 0.0;
+  int vref_step = 0;
+  int settled_bursts = 0;
+  int unsettled_bursts = 0;
+
+  always @(negedge clk_word) begin
+    if (dram_vref_write && dram_vref != slice.dram_code) begin
+      vref_written_at = $realtime;
+      vref_step = (dram_vref > slice.dram_code) ? dram_vref - slice.dram_code : slice.dram_code - dram_vref;
+    end
+    if (dram_command == 2'd1 && vref_step != 0) begin
+      if ($realtime - vref_written_at < ((vref_step == 1) ? 100000.0 : 250000.0))
+        unsettled_bursts++;
+      else
+        settled_bursts++;
+      vref_step = 0;
+    end
+  end
+
+  // cycles of the DRAM VREF walk up, and the highest code that it wrote
+  int walk_up_cycles = 0;
+  int walk_top = 0;
+
+  always @(negedge clk_word)
+    if (ctrl.sequencer.state.name() == "DRAM_UP") begin
+      walk_up_cycles++;
+      if (dram_vref_write && dram_vref > walk_top)
+        walk_top = dram_vref;
+    end
 
   initial begin
     if (!$value$plusargs("mode=%s", mode)) begin
@@ -61,10 +97,20 @@ module train_tb;
     slice.silent = (mode == "silent");
     if (mode == "hung_calibration")
       force ctrl.cal_done = 1'b0;
+    if (mode == "long_walk")
+      for (int d = 0; d < DQS; d++) begin
+        slice.write_low_mv[d] = 60.0;
+        slice.write_high_mv[d] = 508.0;
+      end
+    void'($value$plusargs("first_edge=%f", slice.first_edge));
 
     #100 rst_n = 1'b0;
     #2000 rst_n = 1'b1;
     put(CONTROL, 32'h10);
+    if (mode == "long_walk") begin
+      put(LATENCY, 32'hf0);
+      put(DRAM_VREF, 32'd0);
+    end
     if (mode == "floor_narrow")
       put(LANE + 8'd3, 32'd3);
     if (mode == "ceiling")
@@ -76,6 +122,11 @@ module train_tb;
       cycles++;
     end
     $display("cycles = %0d", cycles);
+    $display("settled_bursts = %0d", settled_bursts);
+    $display("unsettled_bursts = %0d", unsettled_bursts);
+    $display("walk_up_cycles = %0d", walk_up_cycles);
+    $display("walk_top = %0d", walk_top);
+    $display("dram_limit = %0d", ctrl.sequencer.DRAM_LIMIT);
     $display("first_tx_delay = %0d", first_tx_delay);
     $display("dram_mode = %0d %0d", slice.dram_code, slice.dram_termination);
     show("dram_vref", DRAM_VREF);
