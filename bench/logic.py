@@ -19,6 +19,7 @@ FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+)$", re.MULTILINE)
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 FAILED_CHECK = re.compile(r"^check failed: ", re.MULTILINE)
 UNKNOWN_OUTPUT = re.compile(r"^unknown output ", re.MULTILINE)
+FAILED_PRECHARGE = re.compile(r"^precharge check failed: ", re.MULTILINE)
 
 
 class LogicError(Exception):
@@ -101,14 +102,22 @@ def lag_result(text):
 
 
 def reset_result(text):
-    found = re.findall(r"^reset_unknowns = (\d+)$", text, re.MULTILINE)
-    if not found:
-        raise LogicError("the reset test printed no reset_unknowns")
-    unknowns = int(found[-1])
+    """unknown outputs, precharge checks, precharge failures and the clk_word edge that released the
+    precharge, of a reset test that reached its end"""
+    values = {}
+    for name in ("reset_unknowns", "reset_precharge_checks", "reset_precharge_failures", "precharge_release_cycles"):
+        found = re.findall(rf"^{name} = (-?\d+)$", text, re.MULTILINE)
+        if not found:
+            raise LogicError(f"the reset test printed no {name}")
+        values[name] = int(found[-1])
+    unknowns = values["reset_unknowns"]
+    precharge_failures = values["reset_precharge_failures"]
     passed, failed = summary(text)
-    if unknowns != failed or unknowns != len(UNKNOWN_OUTPUT.findall(text)):
+    if unknowns + precharge_failures != failed or unknowns != len(UNKNOWN_OUTPUT.findall(text)):
         raise LogicError("the reset test's unknown count disagrees with its summary or its reports")
-    return unknowns
+    if precharge_failures != len(FAILED_PRECHARGE.findall(text)):
+        raise LogicError("the reset test's precharge failures disagree with its failed checks")
+    return unknowns, values["reset_precharge_checks"], precharge_failures, values["precharge_release_cycles"]
 
 
 def main(argv=None):
@@ -145,14 +154,15 @@ def main(argv=None):
         reset = compile_sources(folder, "dunstrobe_ctrl_reset_tb", rtl, root / "tests", root)
         reset_text = simulate(reset, cwd=root)
         (folder / "reset.log").write_text(reset_text)
-        unknowns = reset_result(reset_text)
+        unknowns, precharge_checks, precharge_failures, precharge_release = reset_result(reset_text)
     except (LogicError, subprocess.TimeoutExpired) as error:
         print(f"bench logic failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"checks = {checks + short_checks}")
-    print(f"failures = {failures + short_failures}")
+    print(f"checks = {checks + short_checks + precharge_checks}")
+    print(f"failures = {failures + short_failures + precharge_failures}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"precharge_release_cycles = {precharge_release}")
     print(f"training_us = {training_us:.3f}")
     print(f"training_short_us = {short_training_us:.3f}")
     for profile, found in (("", lag), ("short_", short_lag)):

@@ -18,6 +18,20 @@ module ctrl_harness;
   `include "model/ctrl_instance.svh"
   dunstrobe_model #(.DQS(DQS)) model (.*);
 
+  // rising edges of clk_word from reset's release to the fall of vref_dac's precharge, that edge included
+  int precharge_edges = 0;
+  bit precharge_released = 0;
+
+  always @(posedge clk_word)
+    if (rst_n === 1'b1 && !precharge_released)
+      precharge_edges++;
+
+  always @(negedge vref_precharge)
+    if (rst_n === 1'b1 && !precharge_released) begin
+      precharge_released = 1;
+      $display("ctrl_precharge_release_cycles = %0d", precharge_edges);
+    end
+
   task automatic fetch(input logic [7:0] where, output logic [31:0] value);
     reg_addr = where;
     @(negedge clk_word);

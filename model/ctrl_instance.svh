@@ -18,6 +18,7 @@
   logic [5:0] pu_code, pd_active;
   logic [8:0] tx_delay, rx_delay;
   logic [DQS-1:0][5:0] vref_read;
+  logic vref_precharge;
   logic [DQS-1:0][3:0][4:0] slicer_trim;
   logic rx_short, gate, div_rstb, loopback;
   logic cal_null, cal_up, cal_down;

@@ -31,6 +31,7 @@ module dunstrobe_ctrl
   output logic [8:0]                 tx_delay,
   output logic [8:0]                 rx_delay,
   output logic [DQS-1:0][5:0]        vref_read,
+  output logic                       vref_precharge,
   output logic [DQS-1:0][3:0][4:0]   slicer_trim,
   output logic                       rx_short,
   output logic                       gate,
@@ -235,6 +236,19 @@ module dunstrobe_ctrl
   assign rx_short = select_slicers;
   assign loopback = select_slicers;
   assign pd_active = odt_on ? odt_code : pd_code;
+
+  // The VREF registers hold their reset codes from the start of reset, so vref_dac's precharge is held
+  // through reset and released on the second rising edge of clk_word after reset ends.
+  logic [1:0] precharge_hold;
+
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n)
+      precharge_hold <= 2'b11;
+    else
+      precharge_hold <= {precharge_hold[0], 1'b0};
+  end
+
+  assign vref_precharge = precharge_hold[1];
 
   // the pull-down is set against the replica of the pull-up just found
   assign pu_code = cal_down ? cal_pu : profile_pu_code;

@@ -27,8 +27,8 @@ def test_a_bench_stopped_before_its_totals_fails():
         bench_result(text)
 
 
-def test_reset_unknowns_read():
-    assert reset_result(RESET_CASE.read_text()) == 3
+def test_reset_unknowns_and_precharge_read():
+    assert reset_result(RESET_CASE.read_text()) == (3, 3, 1, 3)
 
 
 def test_reset_count_must_match_its_reports_and_summary():
@@ -36,14 +36,16 @@ def test_reset_count_must_match_its_reports_and_summary():
     with pytest.raises(LogicError):
         reset_result(text.replace("reset_unknowns = 3", "reset_unknowns = 2"))
     with pytest.raises(LogicError):
-        reset_result(text.replace("38 passed, 3 failed", "39 passed, 2 failed"))
+        reset_result(text.replace("40 passed, 4 failed", "41 passed, 3 failed"))
     with pytest.raises(LogicError):
         reset_result(text.replace("unknown output after reset at 3000000\n", ""))
+    with pytest.raises(LogicError):
+        reset_result(text.replace("precharge check failed: released", "precharge check: released"))
 
 
-def test_reset_without_its_figure_fails():
+def test_reset_without_its_figures_fails():
     text = RESET_CASE.read_text()
-    with pytest.raises(LogicError):
-        reset_result(text.replace("reset_unknowns = 3\n", ""))
-    with pytest.raises(LogicError):
-        reset_result(text.replace("38 passed, 3 failed\n", ""))
+    for line in ("reset_unknowns = 3\n", "40 passed, 4 failed\n", "reset_precharge_checks = 3\n",
+                 "reset_precharge_failures = 1\n", "precharge_release_cycles = 3\n"):
+        with pytest.raises(LogicError):
+            reset_result(text.replace(line, ""))
