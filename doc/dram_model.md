@@ -63,3 +63,18 @@ The static preamble is two strobe periods and the postamble one and a half. The 
 vref is the mode-register value in volts, which `dram.mode_register_vref(code, vdd)` gives for a code (10 % of VDDQ at code 0 and 1 % a code). The lane passes the level of the DRAM VREF code that the logic trained. When vref is None the sampler takes the midpoint of the inner eye at the crossings (`dram.midpoint_vref`), found by splitting the samples into two levels. A burst of one level has no midpoint and raises. `dram.strobe_crossings(time, dqs_t, dqs_c, hysteresis)` gives the crossings alone.
 
 The architecture's write-training FIFO is not in this model. A bench that needs it reads back the bits that `sample` decided.
+
+## VREF settling
+
+A DRAM's VREF follows a write of its mode register through a lag. The logic assumes the short and long VREF times of an LPDDR4-class part, within 100 ns of a step of one code and within 250 ns of a larger step, settled meaning within a tenth of a code (0.1 % of VDDQ) of the new code. The lane writes no mode register during its run, so this model's sampler decides against the trained code's level as settled.
+
+The SystemVerilog DRAM model of the model top (model/dram.sv), on which the logic trains, carries the lag, and its sampler decides every write against the lagging level. A write of n codes starts a first-order lag from the level at that instant toward the new code, with a time constant of t / ln(10 n), where t is 100 ns for one code and 250 ns for more. A step from a settled level therefore comes within a tenth of a code at exactly its settling time, as slowly as the assumed part may settle. A write that leaves the code as it was changes nothing.
+
+| step | time constant | within a tenth of a code after |
+|---|---|---|
+| 1 code | 43.4 ns | 100 ns |
+| 2 codes | 83.5 ns | 250 ns |
+| 10 codes | 54.3 ns | 250 ns |
+| 63 codes | 38.8 ns | 250 ns |
+
+The model variable vref_lag turns the lag off. Only bench logic clears it, for one training of each profile whose trained DRAM VREF the training with the lag must match (logic datasheet, section Verification). With the lag on, bench logic at commit 50adb92 trained DRAM VREF 13 on the long profile and 40 on the short one, the same codes as with it off.

@@ -117,7 +117,7 @@ Each profile writes and reads 8192 bits of PRBS7 on each of eight DQs at the log
 
 The channel is the board's, not a register, so it is a plusarg. cal_q is high when the selected input is above the DAC's output, which is cal_dac_code's value centred on VDDQ/2: in the null phase the input is VDDQ/2, in the pull-up phase the ZQ node with the pull-up at cal_trial, and in the pull-down phase the node between the pull-up at pu_code and the pull-down at cal_trial, each solved on the I-V table. The comparator's own offset is 5 mV. A slicer decides high when its input plus its offset exceeds its threshold, and each trim step above 16 raises the threshold by slicer_trim_mv. Slicer offsets are drawn with 8 mV sigma from a fixed seed.
 
-The DRAM model stores, on a write command, the first 16 strobe crossings that complete after it, a crossing more than 3 UI after the one before starting a burst. A read command drives 16 bits 8 ns after it, from its four-burst FIFO (command 2) or its own PRBS7 (command 3), edge-aligned with the strobe after a preamble of two strobe periods low and one toggle, with one and a half periods of postamble held low. It then releases the strobe, and the receiver's offset and noise on the released pads give an even run of two to six edges at irregular spacing from a fixed seed, which the read gate must block. Its VREF is 10 % of VDDQ plus 1 % a code, from its VREF mode register. Its termination mode register is written with the VREF register, and a write burst against a termination that the channel does not hold (the long channel terminated, the short one open) stops the run, because the step tables fold termination into the channel. The divider counts strobe edges passed by the gate while div_rstb is high, rph(k) fires on counted edge k mod 4, and rclk is high from rph1 to rph3. With first_bit_phase 1 a rising crossing at the pads is not counted as the first edge. In loopback the receive line takes the transmit strobe's edges after the transmit delay line.
+The DRAM model stores, on a write command, the first 16 strobe crossings that complete after it, a crossing more than 3 UI after the one before starting a burst. A read command drives 16 bits 8 ns after it, from its four-burst FIFO (command 2) or its own PRBS7 (command 3), edge-aligned with the strobe after a preamble of two strobe periods low and one toggle, with one and a half periods of postamble held low. It then releases the strobe, and the receiver's offset and noise on the released pads give an even run of two to six edges at irregular spacing from a fixed seed, which the read gate must block. Its VREF is 10 % of VDDQ plus 1 % a code, and follows its VREF mode register through the lag given in the DRAM bench model's datasheet (section VREF settling). Its termination mode register is written with the VREF register, and a write burst against a termination that the channel does not hold (the long channel terminated, the short one open) stops the run, because the step tables fold termination into the channel. The divider counts strobe edges passed by the gate while div_rstb is high, rph(k) fires on counted edge k mod 4, and rclk is high from rph1 to rph3. With first_bit_phase 1 a rising crossing at the pads is not counted as the first edge. In loopback the receive line takes the transmit strobe's edges after the transmit delay line.
 
 ### Short pad
 
