@@ -19,6 +19,7 @@ FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+)$", re.MULTILINE)
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 FAILED_CHECK = re.compile(r"^check failed: ", re.MULTILINE)
 UNKNOWN_OUTPUT = re.compile(r"^unknown output ", re.MULTILINE)
+FAILED_PRECHARGE = re.compile(r"^precharge check failed: ", re.MULTILINE)
 
 
 class LogicError(Exception):
@@ -35,12 +36,13 @@ def model_sources(root=ROOT):
     return sorted(path for path in (Path(root) / "model").glob("*.sv") if path.name != "harness.sv")
 
 
-def compile_sources(folder, name, sources, top_folder=TESTS, root=ROOT):
+def compile_sources(folder, name, sources, top_folder=TESTS, root=ROOT, defines=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / (name + ".vvp")
     paths = [str(path) for path in sources] + [str(Path(top_folder) / (name + ".sv"))]
-    result = subprocess.run(["iverilog", "-g2012", "-I", str(root), "-s", name, "-o", str(target), *paths],
+    macros = [f"-D{define}" for define in defines]
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(root), *macros, "-s", name, "-o", str(target), *paths],
                             capture_output=True, text=True, cwd=root)
     if result.returncode != 0:
         raise LogicError("iverilog: " + (result.stderr or result.stdout).strip())
@@ -83,15 +85,39 @@ def bench_result(text):
     return int(values["checks"]), failures, float(training[0])
 
 
+STEPS = ("calibration", "gate", "read_eye", "write_eye", "dram_vref", "read_vref", "other")
+
+
+def lag_result(text):
+    """the DRAM VREF trained with the DRAM's lag off and on, the training time with the lag off, and the
+    first reported training's time by step"""
+    found = {}
+    for name in ("unlagged_dram_vref", "lagged_dram_vref", "unlagged_training_us",
+                 *(f"step_{step}_us" for step in STEPS)):
+        hits = re.findall(rf"^{name} = ([0-9.]+)$", text, re.MULTILINE)
+        if not hits:
+            raise LogicError(f"the logic bench printed no {name}")
+        found[name] = float(hits[0])
+    return found
+
+
 def reset_result(text):
-    found = re.findall(r"^reset_unknowns = (\d+)$", text, re.MULTILINE)
-    if not found:
-        raise LogicError("the reset test printed no reset_unknowns")
-    unknowns = int(found[-1])
+    """unknown outputs, precharge checks, precharge failures and the clk_word edge that released the
+    precharge, of a reset test that reached its end"""
+    values = {}
+    for name in ("reset_unknowns", "reset_precharge_checks", "reset_precharge_failures", "precharge_release_cycles"):
+        found = re.findall(rf"^{name} = (-?\d+)$", text, re.MULTILINE)
+        if not found:
+            raise LogicError(f"the reset test printed no {name}")
+        values[name] = int(found[-1])
+    unknowns = values["reset_unknowns"]
+    precharge_failures = values["reset_precharge_failures"]
     passed, failed = summary(text)
-    if unknowns != failed or unknowns != len(UNKNOWN_OUTPUT.findall(text)):
+    if unknowns + precharge_failures != failed or unknowns != len(UNKNOWN_OUTPUT.findall(text)):
         raise LogicError("the reset test's unknown count disagrees with its summary or its reports")
-    return unknowns
+    if precharge_failures != len(FAILED_PRECHARGE.findall(text)):
+        raise LogicError("the reset test's precharge failures disagree with its failed checks")
+    return unknowns, values["reset_precharge_checks"], precharge_failures, values["precharge_release_cycles"]
 
 
 def main(argv=None):
@@ -119,23 +145,32 @@ def main(argv=None):
         text = simulate(bench, plusargs, timeout=900, cwd=root)
         (folder / "logic_tb.log").write_text(text)
         checks, failures, training_us = bench_result(text)
+        lag = lag_result(text)
         short_text = simulate(bench, plusargs + ["+channel=short"], timeout=900, cwd=root)
         (folder / "logic_tb_short.log").write_text(short_text)
         short_checks, short_failures, short_training_us = bench_result(short_text)
+        short_lag = lag_result(short_text)
 
         reset = compile_sources(folder, "dunstrobe_ctrl_reset_tb", rtl, root / "tests", root)
         reset_text = simulate(reset, cwd=root)
         (folder / "reset.log").write_text(reset_text)
-        unknowns = reset_result(reset_text)
+        unknowns, precharge_checks, precharge_failures, precharge_release = reset_result(reset_text)
     except (LogicError, subprocess.TimeoutExpired) as error:
         print(f"bench logic failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"checks = {checks + short_checks}")
-    print(f"failures = {failures + short_failures}")
+    print(f"checks = {checks + short_checks + precharge_checks}")
+    print(f"failures = {failures + short_failures + precharge_failures}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"precharge_release_cycles = {precharge_release}")
     print(f"training_us = {training_us:.3f}")
     print(f"training_short_us = {short_training_us:.3f}")
+    for profile, found in (("", lag), ("short_", short_lag)):
+        print(f"dram_vref_{profile}unlagged = {found['unlagged_dram_vref']:.0f}")
+        print(f"dram_vref_{profile}lagged = {found['lagged_dram_vref']:.0f}")
+        print(f"training_{profile}unlagged_us = {found['unlagged_training_us']:.3f}")
+        for step in STEPS:
+            print(f"training_{profile}{step}_us = {found[f'step_{step}_us']:.3f}")
     for name, value in watch.figures().items():
         print(f"{name} = {value:.1f}")
     return 0
