@@ -6,10 +6,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 # CPU minutes a run, from the plan's CPU table by bench
-BUDGET_MINUTES = {"lane": 8, "model": 3, "cal": 2, "dcdl": 2, "divider": 0.5, "logic": 3, "tests": 3}
+BUDGET_MINUTES = {"lane": 8, "model": 3, "cal": 2, "dcdl": 2, "divider": 0.5, "logic": 3, "mismatch": 8,
+                  "tests": 3}
 # benches that are another command of a bench in the table, with that bench's line
 LINE_OF = {"dcdl_fine": "dcdl"}
-TODAY_MINUTES = 100
+TODAY_MINUTES = 124
 WHOLE_MINUTES = 146
 DEFAULT_TIMEOUT_MINUTES = 30
 CPU_FIGURE = re.compile(r"^cpu_s\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
@@ -98,7 +99,7 @@ def table(found, tests_cpu_s=None, unread=(), limits=None):
         total, budget = total + tests_cpu_s / 60, budget + BUDGET_MINUTES["tests"]
         lines.append(f"| tests | 1 | {tests_cpu_s / 60:.1f} | {BUDGET_MINUTES['tests']:.1f} |")
     lines.append(f"| today's benches | | {total:.1f} | {TODAY_MINUTES} |")
-    lines.append(f"| whole run with mismatch and flow (not built) | | | {WHOLE_MINUTES} |")
+    lines.append(f"| whole run with the flow (not built) | | | {WHOLE_MINUTES} |")
     return "\n".join(lines)
 
 

@@ -28,7 +28,7 @@ def test_runs_and_faults_are_summed_by_bench(tmp_path):
     # 30 + 90 s is 2.0 minutes against two runs of 2; the fault's 60 s is 1.0 against 2; tests 2.0 against 3
     assert "| dcdl | 2 | 2.0 | 4.0 |" in text
     assert "| dcdl (fault) | 1 | 1.0 | 2.0 |" in text
-    assert "| today's benches | | 5.0 | 100 |" in text
+    assert "| today's benches | | 5.0 | 124 |" in text
     # 500 s of wall time is within a third of 1200 s, 100 s too
     assert "| dcdl | tt | swapped | 60 | 500 | 120 | 1200 | no |" in text
     assert "| dcdl | ss_wires_2 | - | 90 | 100 | 120 | 1200 | yes |" in text
