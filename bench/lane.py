@@ -35,8 +35,9 @@ GATE_LEAD = 4 * UI
 RESET_LEAD = 250e-12
 RESET_TAIL = 1e-9
 MAX_STEP = 5e-12
-PRE_RELEASE = 1.5e-9
-READ_START = 2.5e-9
+RESET_RELEASE = 0.2e-9
+WORD = 1e-9
+PRECHARGE_LEAD = 1e-9
 SHORT_CORNERS = ("tt", "ss")
 KIT_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 
@@ -54,6 +55,7 @@ class Plan:
     reads: list = field(default_factory=list)
     termination: list = field(default_factory=list)
     pull_down: str = "pd_code"
+    precharge_release: float = 0.0
 
 
 def ties(prefix, value, width):
@@ -78,9 +80,17 @@ def aggressors(vdd, count, skip):
     return "\n".join(lines) + "\n"
 
 
-def precharge(vdd):
-    """vref_dac's pre through a kit inverter, high while the supplies ramp and released at PRE_RELEASE."""
-    wave = Waveform(0.0).ramp(PRE_RELEASE - lane.EDGE / 2, lane.EDGE, vdd)
+def precharge_release(cycles):
+    """The instant at which the logic releases vref_dac's pre: its count of clk_word cycles after
+    reset's release, taken as whole periods from the end of the supplies' ramp, the latest it can fall."""
+    if cycles < 1:
+        raise ValueError(f"the logic releases pre {cycles} cycles after reset")
+    return RESET_RELEASE + cycles * WORD
+
+
+def precharge(vdd, release):
+    """vref_dac's pre through a kit inverter, high while the supplies ramp and released at release."""
+    wave = Waveform(0.0).ramp(release - lane.EDGE / 2, lane.EDGE, vdd)
     return (wave.smooth_source("Vpre_source", "pre_source") + "\n"
             "Xpre_driver 0 vdd_clock pre_source pre INVx2_ASAP7_75t_R\n" + launch.wire("pre"))
 
@@ -104,7 +114,7 @@ def stimulus(corner, codes, plan, timing):
                                     supply="vdd_dqs", prefix="strobe")]
     else:
         coarse, fine = divmod(codes["rx_delay"], 16)
-        lines += [control("odt", plan.odt, vdd), precharge(vdd),
+        lines += [control("odt", plan.odt, vdd), precharge(vdd, plan.precharge_release),
                   ties("rc", coarse, 5), ties("rf", fine, 4), ties("v", codes["vref_read"], 6)]
         lines += [ties(f"t{slicer}", trim, 5) for slicer, trim in zip("abcd", codes["slicer_trim"])]
         lines += [control("gate", plan.gate, vdd), control("rstb", plan.reset, vdd)]
@@ -172,13 +182,13 @@ def write_plan(bits, offset, channel_delay, direction="write"):
                 termination=[(0.0, None)] if direction == "write" else [])
 
 
-def read_plan(bits, channel_delay):
+def read_plan(bits, channel_delay, release):
     """Two bursts with the gate closed and reopened between them.
 
-    With pre released at 1.5 ns, vref_dac's precharge puts VREF within half an
-    LSB of its tap by 1.7 ns at every corner, before the first burst's preamble
-    starts at 1.75 ns."""
-    first = dram.Read(READ_START, bits[:READ_BURSTS[0]])
+    vref_dac's precharge puts VREF within half an LSB of its tap 0.2 ns after pre
+    falls at every corner, so the first burst starts PRECHARGE_LEAD after the
+    release and its preamble 0.25 ns after VREF has settled."""
+    first = dram.Read(release + PRECHARGE_LEAD, bits[:READ_BURSTS[0]])
     second = dram.Read(first.start + (READ_BURSTS[0] + 18) * UI, bits[READ_BURSTS[0]:sum(READ_BURSTS)])
     gate, reset = [], []
     for read in (first, second):
@@ -186,7 +196,7 @@ def read_plan(bits, channel_delay):
         gate += [(g0, 1), (g1, 0)]
         reset += [(r0, 1), (r1, 0)]
     return Plan(stop=gate[-1][0] + 0.5e-9, direction="read", odt=[(ODT_RISE, 1)], gate=gate,
-                reset=reset, reads=[first, second], pull_down="odt_code")
+                reset=reset, reads=[first, second], pull_down="odt_code", precharge_release=release)
 
 
 def write_eye_of(wave, sent, vref):
@@ -328,7 +338,7 @@ def main():
     model_height, model_width = model.write_eye(tables, sent, trained["long"], AGGRESSOR_SEEDS)
 
     # read back what the DRAM stored
-    plan = read_plan(stored, flight)
+    plan = read_plan(stored, flight, precharge_release(figures["logic_long_precharge_release_cycles"]))
     wave = simulate(corner, codes, plan, timing, folder / "read")
     read_errors, read_bits, margin, spacing = read_back(wave, plan, flight, data_delay, corner.vdd)
     burst_vref = vref_errors(wave, plan, flight, codes["vref_read"], corner.vdd)
@@ -386,6 +396,7 @@ def main():
         print(f"code_{key} = {codes[key]}")
     for k, trim in enumerate(codes["slicer_trim"]):
         print(f"code_slicer_trim_{k} = {trim}")
+    print(f"code_precharge_release_ns = {plan.precharge_release * 1e9:.2f}")
     print(f"codes_trained = {figures['long_trained']}")
 
 

@@ -22,7 +22,7 @@ LOGIC_NAMES = ("vref_read", "bit_slip", "write_offset", "trim", "read_left", "re
                "vref_floor", "write_left", "write_right", "dram_low", "dram_high")
 LOGIC_FIGURES = (["ctrl_training_us", "ctrl_done", "ctrl_fail", "ctrl_codes", "ctrl_tx_delay", "ctrl_rx_delay",
                   "ctrl_gate_delay", "ctrl_dram_vref", "ctrl_read_errors", "ctrl_read_bits", "ctrl_write_errors",
-                  "ctrl_write_bits"]
+                  "ctrl_write_bits", "ctrl_precharge_release_cycles"]
                  + [f"ctrl_{name}_{dq}" for name in LOGIC_NAMES for dq in range(model.DQS)])
 CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 SEED = 1

@@ -141,7 +141,7 @@ def test_short_write_runs_only_where_its_rows_are_judged(lane_bench):
 
 def test_aggressors_meet_the_data_at_the_same_bits(lane_bench):
     write = lane_bench.write_plan([0, 1] * 64, 1, 300e-12)
-    read = lane_bench.read_plan([0, 1] * 64, 300e-12)
+    read = lane_bench.read_plan([0, 1] * 64, 300e-12, lane_bench.precharge_release(2))
     first = {"write": lane_bench.FIRST_EDGE + lane_bench.LEAD_UI * UI, "read": read.reads[0].start}
     for plan in (write, read):
         skip = lane_bench.aggressor_skip(plan)
@@ -153,7 +153,7 @@ def test_aggressors_meet_the_data_at_the_same_bits(lane_bench):
 
 
 def test_vref_error_at_each_burst_start(lane_bench):
-    plan = lane_bench.read_plan([0, 1] * 64, 300e-12)
+    plan = lane_bench.read_plan([0, 1] * 64, 300e-12, lane_bench.precharge_release(2))
     time = np.arange(0, plan.stop, 1e-12)
     tap = vref.tap_voltage(17, 0.7)
     first, second = (read.start + 300e-12 for read in plan.reads)
@@ -161,3 +161,13 @@ def test_vref_error_at_each_burst_start(lane_bench):
     errors = lane_bench.vref_errors({"time": time, "v(xdq_read.vref)": wave}, plan, 300e-12, 17, 0.7)
     assert errors == pytest.approx([2.0, -1.0], abs=1e-6)
     assert lane_bench.vref_errors({"time": time, "v(xdq_read.vref)": wave[::-1]}, plan, 300e-12, 17, 0.7)[0] < 0
+
+
+def test_pre_falls_whole_word_cycles_after_reset(lane_bench):
+    assert lane_bench.precharge_release(2) == pytest.approx(2.2e-9)
+    plan = lane_bench.read_plan([0, 1] * 64, 300e-12, 2.2e-9)
+    assert plan.precharge_release == pytest.approx(2.2e-9)
+    assert plan.reads[0].start == pytest.approx(3.2e-9)
+    assert "pwl" not in lane_bench.precharge(0.7, 2.2e-9)
+    with pytest.raises(ValueError):
+        lane_bench.precharge_release(0)
