@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/dunstrobe.toml
 CORNER ?= tt
 
-.PHONY: setup test lane model cal dcdl divider logic receiver slicer vref strobe driver signoff pending plots channels clean
+.PHONY: setup test lane model cal dcdl divider mismatch logic receiver slicer vref strobe driver signoff pending plots channels clean
 
 setup:
 	@missing=0; \
@@ -48,7 +48,7 @@ test: setup
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-model cal dcdl divider: setup
+model cal dcdl divider mismatch: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: setup

@@ -31,7 +31,7 @@ Every figure below comes from a simulation in ngspice of the schematic, or from 
 | read sampling margin, wires doubled (reported) | none | 31.1 ps | 20.4 ps | 29.5 ps | schematic | bench lane --wires 2 |
 | read VREF less its tap at each burst's first bit (reported) | none | 0.28, -0.27 mV | -0.17, -0.33 mV | 0.47, -0.24 mV | schematic | bench lane |
 | write strobe duty error at the DRAM pad (reported) | none | 0.7 ps | 3.4 ps | 0.1 ps | schematic | bench lane |
-| short-profile write eye, transistors (reported) | none | 215.1 mV, 0.614 UI | 191.0 mV, 0.545 UI | not run | schematic | bench lane |
+| short-profile write eye, transistors (reported, under the model row's 0.6 UI at ss and pending as short_eye_transistors) | none | 215.1 mV, 0.614 UI | 191.0 mV, 0.545 UI | not run | schematic | bench lane |
 | model against transistors, short-profile write eye height and width | 20 % or less at ss | 5.7 %, 5.1 % | 11.0 %, 13.2 % | not run | model and schematic | bench lane |
 | short-profile DRAM strobe crossing less the write eye's centre (project row) | -6 to 6 ps | 10.52 ps | -1.59 ps | not run | schematic | bench lane |
 | short-profile energy (stretch) | 0.4 pJ/bit or less | 0.130 pJ/bit | | | schematic | bench lane |
@@ -41,16 +41,20 @@ Every figure below comes from a simulation in ngspice of the schematic, or from 
 | eight-DQ training time, long profile (stretch) | 30 us or less | 16.2 us | 15.5 us | 16.8 us | model | bench model |
 | pull-up and pull-down impedance after calibration | 54 to 66 ohm | 61.03, 61.34 ohm | 60.76, 60.41 ohm | 61.08, 60.24 ohm | schematic | bench cal |
 | read termination, both profiles | 54 to 66 ohm | 61.34 ohm | 60.41 ohm | 60.24 ohm | schematic | bench cal |
+| pull-up and pull-down impedance after calibration, 32 mismatch seeds, seed furthest from 60 ohm | 54 to 66 ohm | 61.11, 61.40 ohm | 60.90, 60.52 ohm | 61.14, 60.27 ohm | schematic | bench mismatch |
+| comparator offset after cancellation, worst of 32 seeds | 6 mV or less | 2.39 mV | 2.40 mV | 3.10 mV | schematic | bench mismatch |
+| slicer offset after trim, worst of four slicers and 32 seeds | 8 mV or less | 7.08 mV | 6.84 mV | 6.85 mV | schematic | bench mismatch |
+| slicer offset before trim, worst of four slicers and 32 seeds (reported) | none | 22.84 mV | 23.15 mV | 23.65 mV | schematic | bench mismatch |
 | delay line range, largest fine step, reversals, wires 1 | 187.5 ps, 3 ps, 0 | 468.1 ps, 0.97 ps, 0 | 632.7 ps, 1.27 ps, 0 | 368.7 ps, 0.80 ps, 0 | schematic | bench dcdl |
 | delay line range, largest fine step, reversals, wires 2 | 187.5 ps, 3 ps, 0 | 511.4 ps, 1.09 ps, 0 | 703.3 ps, 1.46 ps, 0 | 395.5 ps, 0.87 ps, 0 | schematic | bench dcdl |
 | receive phase error, wires 1 and 2 (reported) | none | 0.66, 0.63 ps | 0.10, 0.27 ps | 0.72, 0.77 ps | schematic | bench divider |
 | logic checks and failures on the model | 1000 or more, 0 | 2745, 0 | | | model | bench logic |
 
-Every figure in the table comes from the sign-off run of a clean clone at 5f56aa9 (`.ci/run` with an empty HOME), in which each bench runs as `python3 bench/NAME.py --corner X [--wires 2] --folder F`. Lane runs at 04ca931 gave the same lane and model figures to the digits shown, but for the lane's CPU a compared bit on a busier machine. The lane's codes are those that dunstrobe_ctrl found on the model at the same corner, the only training, and the DRAM's sampler decides every write against the DRAM VREF that the logic trained. The write centre misses its 6 ps at four of the six lane runs and on the short profile at tt; signoff/pending lists them with their figures. The short write runs only at tt and ss, where its rows are judged. The lane proves no error rate: it compares 256 bits, and ngspice's devices are noiseless in a transient. The model's error count is an estimate with 0.38 to 0.55 mV rms of noise from .noise runs and a stated 1 ps rms of jitter, at the logic's codes, with every DQ's chain offset at zero (note "Chain offsets fail write training at ss"). The mismatch run and the logic's OpenROAD flow are not built.
+Every figure in the table comes from the sign-off run of a clean clone at 5f56aa9 (`.ci/run` with an empty HOME), in which each bench runs as `python3 bench/NAME.py --corner X [--wires 2] --folder F`. Lane runs at 04ca931 gave the same lane and model figures to the digits shown, but for the lane's CPU a compared bit on a busier machine. The lane's codes are those that dunstrobe_ctrl found on the model at the same corner, the only training, and the DRAM's sampler decides every write against the DRAM VREF that the logic trained. The write centre misses its 6 ps at four of the six lane runs and on the short profile at tt; signoff/pending lists them with their figures. The short write runs only at tt and ss, where its rows are judged. The lane proves no error rate: it compares 256 bits, and ngspice's devices are noiseless in a transient. The model's error count is an estimate with 0.38 to 0.55 mV rms of noise from .noise runs and a stated 1 ps rms of jitter, at the logic's codes, with every DQ's chain offset at zero (note "Chain offsets fail write training at ss"). The mismatch rows come from bench mismatch at 07081f8 (`python3 bench/mismatch.py --corner X`), whose datasheet section gives each worst seed. The lane run at tt at 05c17cd, which takes DQ 0's slicer trims and pre's release from the logic, gave the same write, energy and agreement figures as the sign-off run and a read margin of 29.71 ps. The logic's OpenROAD flow is not built.
 
 ## Run time
 
-The sign-off run of a clean clone at 5f56aa9 (`.ci/run` with an empty HOME, 8 cores) took 68.3 minutes and 295 CPU minutes with its tests, and ended SIGNOFF OPEN. The plan allows today's benches 100 CPU minutes, so the run does not fit a machine with 2 cores, and signoff/pending keeps the row signoff_cpu. `.ci/run` prints each bench run's CPU and wall time against the table and its time-out at its end, and every run ended within a third of its time-out. Bench logic and the tests cost more than before, from write VREF training and the short pad's integration in the SystemVerilog model, which every logic run and the tests' own trainings on the model pay.
+The sign-off run of a clean clone at 5f56aa9 (`.ci/run` with an empty HOME, 8 cores) took 68.3 minutes and 295 CPU minutes with its tests, and ended SIGNOFF OPEN. The plan allows today's benches 100 CPU minutes, so the run does not fit a machine with 2 cores, and signoff/pending keeps the row signoff_cpu. `.ci/run` prints each bench run's CPU and wall time against the table and its time-out at its end, and every run ended within a third of its time-out. Bench logic and the tests cost more than before, from write VREF training and the short pad's integration in the SystemVerilog model, which every logic run and the tests' own trainings on the model pay. Bench mismatch, added since, took 52.8 CPU minutes a corner at 07081f8 (its three corners side by side on 8 cores) against 8 in the plan's table, so the whole run with it comes to about 450 CPU minutes (doc/mismatch.md, section Run time).
 
 | bench | runs | CPU minutes at 5f56aa9 | CPU minutes at 175e029 | plan's budget |
 |---|---|---|---|---|
@@ -80,7 +84,7 @@ make test
 
 Each first runs `make setup`, which checks that every tool below is on PATH and that PDK_ROOT holds the ASAP7 kit, prints one line for each thing that is missing and fails if anything is, and then installs the Python packages in requirements.txt with pip.
 
-`make signoff` runs the project's sign-off, `signoff run signoff/dunstrobe.toml`, which CI runs whole on every landing. signoff is a tool that the project needs, installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending. `make model`, `make cal`, `make dcdl`, `make divider` and `make logic` run one sign-off bench at one corner (CORNER=ss or ff selects another), and `make receiver`, `make slicer`, `make vref`, `make strobe` and `make driver` run the block benches that sign-off does not.
+`make signoff` runs the project's sign-off, `signoff run signoff/dunstrobe.toml`, which CI runs whole on every landing. signoff is a tool that the project needs, installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending. `make model`, `make cal`, `make dcdl`, `make divider`, `make mismatch` and `make logic` run one sign-off bench at one corner (CORNER=ss or ff selects another), and `make receiver`, `make slicer`, `make vref`, `make strobe` and `make driver` run the block benches that sign-off does not.
 
 ### Requirements
 
@@ -121,4 +125,4 @@ Activating it matters because the sign-off benches run as `python3 bench/NAME.py
 
 ## Datasheet
 
-The block sections are doc/driver.md, doc/strobe.md, doc/dcdl.md, doc/receiver.md, doc/slicer.md, doc/vref_dac.md, doc/divider.md, doc/calibration.md, doc/channels.md and doc/dram_model.md. doc/logic.md describes the logic, doc/model.md the model, doc/lane.md the lane bench and doc/corners.md the runs at crossed corners. doc/design_review.rst keeps the review findings and the tests that cover them, and doc/notes/ holds one note for each design failure met, with its cause and fix.
+The block sections are doc/driver.md, doc/strobe.md, doc/dcdl.md, doc/receiver.md, doc/slicer.md, doc/vref_dac.md, doc/divider.md, doc/calibration.md, doc/channels.md and doc/dram_model.md. doc/logic.md describes the logic, doc/model.md the model, doc/lane.md the lane bench, doc/mismatch.md the mismatch run and doc/corners.md the runs at crossed corners. doc/design_review.rst keeps the review findings and the tests that cover them, and doc/notes/ holds one note for each design failure met, with its cause and fix.

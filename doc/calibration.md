@@ -116,4 +116,4 @@ The crossed corners, each run once outside sign-off, are ss_cold (ss devices at 
 | calibration time (ns) | 100 | 100 | 92 | 96 |
 | bench CPU time (s) | 167 | 176 | 163 | 170 |
 
-The limit on the driver and termination rows is the specification's, 54 to 66 ohm at every corner. The short profile is reported against 108 to 132 ohm. The impedances are DC figures of one tx_pod at the found codes, so the doubled wire load changes them only through the codes, which it left unchanged. Over the ten runs the driver and termination figures span 59.40 ohm (pull-up at ff_hot_low) to 61.34 ohm (pull-down at tt), at most 2.2 % from 60 ohm, so the nearest limit is still 4.7 ohm away. The short profile spans 115.51 ohm (pull-down at ff_passives_high) to 122.08 ohm (pull-up at ss_passives_low). The null code moves by 3 codes over the runs (39 to 42), which is the comparator's offset with the DAC's own kickback, and the residual after the null stays within 1.82 mV. Bench cal was not run with mismatch, and no run of the loop at the 1 ps step reached its end.
+The limit on the driver and termination rows is the specification's, 54 to 66 ohm at every corner. The short profile is reported against 108 to 132 ohm. The impedances are DC figures of one tx_pod at the found codes, so the doubled wire load changes them only through the codes, which it left unchanged. Over the ten runs the driver and termination figures span 59.40 ohm (pull-up at ff_hot_low) to 61.34 ohm (pull-down at tt), at most 2.2 % from 60 ohm, so the nearest limit is still 4.7 ohm away. The short profile spans 115.51 ohm (pull-down at ff_passives_high) to 122.08 ohm (pull-up at ss_passives_low). The null code moves by 3 codes over the runs (39 to 42), which is the comparator's offset with the DAC's own kickback, and the residual after the null stays within 1.82 mV. Bench cal runs on nominal devices. Bench mismatch takes the calibration over 32 seeds of device mismatch at tt, ss and ff, with cal_engine on figures measured on transistors and a transistor run at the found codes, and its figures are in the mismatch run's datasheet section. No run of the loop at the 1 ps step reached its end.

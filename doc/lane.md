@@ -14,7 +14,7 @@ bench/lane.py runs the whole slice on transistors at one corner, with the codes 
 
 The short write runs only where its rows are judged, tt for the energy and ss for the agreement, each with wires 1. Elsewhere the lane prints no short-profile figure.
 
-The lane runs no calibration loop and no pilot. Its codes are those of DQ 0, whose chain and slicers carry no offset in the model, as the lane's nominal transistors carry none. The slicer trims stay at mid code, because the model's trims cancel offsets drawn for its other DQs. Each slicer decision is assigned to the bit whose eye centre lies within half a UI of its sampling edge, with bit 0's centre at the model's read data delay plus half a UI after the DRAM's first data edge at its pad. A bit with no decision or with two counts as an error, so nothing is realigned after the fact. The model's write eye is computed on the same 128 bits with the same aggressor seeds and compared with the transistors' eye.
+The lane runs no calibration loop and no pilot. Its codes are those of DQ 0, whose chain and slicers carry no offset in the model, as the lane's nominal transistors carry none. Its slicer trims are DQ 0's from the logic's slicer nulls on the model, where DQ 0's slicers carry no drawn offset, so they lie within a code of 16 (16, 15, 16 and 15 at tt in the lane run at 05c17cd). Each slicer decision is assigned to the bit whose eye centre lies within half a UI of its sampling edge, with bit 0's centre at the model's read data delay plus half a UI after the DRAM's first data edge at its pad. A bit with no decision or with two counts as an error, so nothing is realigned after the fact. The model's write eye is computed on the same 128 bits with the same aggressor seeds and compared with the transistors' eye.
 
 ## Decks
 
@@ -22,7 +22,7 @@ The three decks are plain ngspice decks. Each includes corner.spice (the corner'
 
 A write holds dq_write and strobe_write with strobe_drive, with odt tied low. A read holds dq_read and strobe_read, with the DQ's tx_pod and strobe_drive terminating. en is tied low and every driver's input is held low, so a read carries no tx_mux4, mux inputs or transmit phases, which would only toggle there. In a write, the four 2 GHz phases are tanh-of-sine sources, each through a kit INVx2 and INVx4, so every phase carries the same load. The mux inputs are tanh-edge sources through a kit INVx1 each, timed from the kit-flop deck as ser8to4 launches them (d3 and d2 on the rising and d1 and d0 on the falling edge of ph0). The write's en, the read's odt, the read gate, the divider reset and vref_dac's pre come through kit inverters. Every bench source is a B source of tanh edges, so none sets a breakpoint. The neighbour DQs of the long channel carry PRBS7 of seeds 0x35 and 0x4B through 60 ohm at both ends, driven from the controller's end in a write and from the DRAM's end in a read. Each sequence starts where the data's first bit meets its bit 16 in a write and its bit 72 in a read, so the crosstalk pattern does not depend on the lead before the data. Each pad has 200 fF at both ends.
 
-In a read, one 20 uA bench reference feeds rx_bias, whose other outputs end in their amplifiers' diode loads, each receive phase carries the clock pins of seven more slicers (bench/slicer_clock_load.sp) besides its own, and rclk carries two kit flip-flop clock pins. Every run starts from zero with the supplies ramping in 200 ps, because the decks find no reliable operating point. vref_dac's pre is held high through the ramp and released at 1.5 ns, and its precharge puts VREF within half an LSB of its tap by 1.7 ns at every corner (bench vref). The first read burst's data starts at 2.5 ns, its static preamble at 1.75 ns, and the lane prints VREF's error as each burst's first bit reaches the pad. The phases of a write start at 1 ns and its data 16 UI later. The maximum time step is 5 ps.
+In a read, one 20 uA bench reference feeds rx_bias, whose other outputs end in their amplifiers' diode loads, each receive phase carries the clock pins of seven more slicers (bench/slicer_clock_load.sp) besides its own, and rclk carries two kit flip-flop clock pins. Every run starts from zero with the supplies ramping in 200 ps, because the decks find no reliable operating point. vref_dac's pre is held high through the ramp and released as dunstrobe_ctrl releases it, on the second rising edge of clk_word after reset. The lane takes reset's release at the end of the supplies' ramp (0.2 ns) and the logic's count of word cycles (ctrl_precharge_release_cycles, 2) as whole nanoseconds, the latest the fall can come, so pre falls at 2.2 ns. Its precharge puts VREF within half an LSB of its tap 0.2 ns after pre falls at every corner (bench vref). The first read burst's data starts 1 ns after pre falls, its static preamble 0.25 ns after VREF has settled, and the lane prints VREF's error as each burst's first bit reaches the pad. The phases of a write start at 1 ns and its data 16 UI later. The maximum time step is 5 ps.
 
 ## Figures
 

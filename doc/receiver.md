@@ -173,4 +173,4 @@ rx_squarer and rx_bias are leaf cells and must be listed with the other receiver
 
 ## Not run
 
-No mismatch run, noise analysis, supply-rejection or common-mode-rejection run was made, so the chain's offset and the residual of a null with mismatch are not known. The ss and ff corners were not run with wires doubled. The strobe was run only from the pad stand-in and not through the strobe channel, and the data only through the lumped stand-in and not through the long or short channel. The slicers were clocked at trim code 16 only, and VREF came from a bench source instead of vref_dac.
+This bench carries no mismatch. Bench mismatch gives the chain's input offset and the slicers' offsets before and after a null over 32 seeds (mismatch run's datasheet section). No noise analysis, supply-rejection or common-mode-rejection run was made. The ss and ff corners were not run with wires doubled. The strobe was run only from the pad stand-in and not through the strobe channel, and the data only through the lumped stand-in and not through the long or short channel. The slicers were clocked at trim code 16 only, and VREF came from a bench source instead of vref_dac.

@@ -145,7 +145,7 @@ The same command with `--corner ss_cold`, `ff_hot_low`, `ss_passives_low` and `f
 
 ## Offset and mismatch
 
-The mismatch run has not been made on these blocks. With 20 mV of threshold sigma on one fin, the 12-fin input pair alone gives 8.2 mV of input-referred sigma and dominates. The 4-fin cross-coupled NMOS pair (14 mV sigma across the pair) comes next, divided by the gain of the input pair up to the moment it turns on, and the 3-fin PMOS pair (16 mV) follows, divided further. The precharge devices, buffers, plate drivers and varactors act after the decision or only through small changes of capacitance. The trim range of 43 mV up and 46 mV down at tt covers about five sigma of the input pair's share.
+Bench mismatch runs the four slicers of one DQ inside the powered chain over 32 seeds at tt, ss and ff, and its figures are in the mismatch run's datasheet section. With 20 mV of threshold sigma on one fin, the 12-fin input pair alone gives 8.2 mV of input-referred sigma and dominates. The 4-fin cross-coupled NMOS pair (14 mV sigma across the pair) comes next, divided by the gain of the input pair up to the moment it turns on, and the 3-fin PMOS pair (16 mV) follows, divided further. The precharge devices, buffers, plate drivers and varactors act after the decision or only through small changes of capacitance. The trim range of 43 mV up and 46 mV down at tt covers about five sigma of the input pair's share.
 
 ## Simulation notes
 
@@ -153,4 +153,4 @@ ngspice can fail to find the operating point of a deck that holds rx_slicer or c
 
 ## Not run
 
-The mismatch run, doubled wire loads, noise and the closed null loop with cal_engine were not run on these blocks. Decision times were not measured below 5 mV of input, the trim was not measured at every code at ss or ff, and the slicers were not run inside dq_slice or cal_slice.
+Doubled wire loads, noise and the closed null loop with cal_engine on transistors were not run on these blocks, and this bench carries no mismatch (bench mismatch does). Decision times were not measured below 5 mV of input, the trim was not measured at every code at ss or ff, and the slicers were not run inside dq_slice or cal_slice.
