@@ -27,18 +27,18 @@ Every figure below comes from a simulation in ngspice of the schematic, or from 
 | write energy, DQ path plus one eighth of the strobe | 1.2 pJ/bit or less | 0.367 pJ/bit | 0.330 pJ/bit | 0.407 pJ/bit | schematic | bench lane |
 | model against transistors, write eye height and width | 20 % or less | 16.3 %, 8.1 % | 13.8 %, 7.7 % | 15.0 %, 7.0 % | model and schematic | bench lane |
 | DRAM strobe crossing less the write eye's centre, wires 1 and 2 (project row) | -6 to 6 ps | 5.76, 7.28 ps | 6.36, 5.75 ps | 7.66, 8.30 ps | schematic | bench lane |
-| read sampling margin, signed (reported) | none | 26.7 ps | 22.5 ps | 31.9 ps | schematic | bench lane |
-| read sampling margin, wires doubled (reported) | none | 31.1 ps | 20.4 ps | 29.5 ps | schematic | bench lane --wires 2 |
-| read VREF less its tap at each burst's first bit (reported) | none | 0.28, -0.27 mV | -0.17, -0.33 mV | 0.47, -0.24 mV | schematic | bench lane |
+| read sampling margin, signed (reported) | none | 29.7 ps | 25.1 ps | 35.4 ps | schematic | bench lane |
+| read sampling margin, wires doubled (reported) | none | 34.5 ps | 23.4 ps | 32.5 ps | schematic | bench lane --wires 2 |
+| read VREF less its tap at each burst's first bit (reported) | none | -0.31, -0.28 mV | -0.86, -0.37 mV | -0.17, -0.24 mV | schematic | bench lane |
 | write strobe duty error at the DRAM pad (reported) | none | 0.7 ps | 3.4 ps | 0.1 ps | schematic | bench lane |
 | short-profile write eye, transistors (reported, under the model row's 0.6 UI at ss and pending as short_eye_transistors) | none | 215.1 mV, 0.614 UI | 191.0 mV, 0.545 UI | not run | schematic | bench lane |
 | model against transistors, short-profile write eye height and width | 20 % or less at ss | 5.7 %, 5.1 % | 11.0 %, 13.2 % | not run | model and schematic | bench lane |
 | short-profile DRAM strobe crossing less the write eye's centre (project row) | -6 to 6 ps | 10.52 ps | -1.59 ps | not run | schematic | bench lane |
 | short-profile energy (stretch) | 0.4 pJ/bit or less | 0.130 pJ/bit | | | schematic | bench lane |
-| lane CPU time per compared bit (plan's budget) | 3 s or less | 3.70 s | 3.32 s | 3.86 s | | bench lane |
+| lane CPU time per compared bit (plan's budget) | 3 s or less | 2.40 s | 2.18 s | 2.55 s | | bench lane |
 | short-channel write eye at the logic's codes | 150 mV and 0.6 UI or more | 224.5 mV, 0.642 UI | 209.2 mV, 0.614 UI | 234.4 mV, 0.634 UI | model | bench model |
 | model bit errors and bits, both profiles, eight DQs | 0, 100,000 or more | 0 of 282,624 | 0 of 282,624 | 0 of 282,624 | model | bench model |
-| eight-DQ training time, long profile (stretch) | 30 us or less | 16.2 us | 15.5 us | 16.8 us | model | bench model |
+| eight-DQ training time, long profile (stretch) | 30 us or less | 18.3 us | 17.8 us | 19.0 us | model | bench model |
 | pull-up and pull-down impedance after calibration | 54 to 66 ohm | 61.03, 61.34 ohm | 60.76, 60.41 ohm | 61.08, 60.24 ohm | schematic | bench cal |
 | read termination, both profiles | 54 to 66 ohm | 61.34 ohm | 60.41 ohm | 60.24 ohm | schematic | bench cal |
 | pull-up and pull-down impedance after calibration, 32 mismatch seeds, seed furthest from 60 ohm | 54 to 66 ohm | 61.11, 61.40 ohm | 60.90, 60.52 ohm | 61.14, 60.27 ohm | schematic | bench mismatch |
@@ -48,28 +48,27 @@ Every figure below comes from a simulation in ngspice of the schematic, or from 
 | delay line range, largest fine step, reversals, wires 1 | 187.5 ps, 3 ps, 0 | 468.1 ps, 0.97 ps, 0 | 632.7 ps, 1.27 ps, 0 | 368.7 ps, 0.80 ps, 0 | schematic | bench dcdl |
 | delay line range, largest fine step, reversals, wires 2 | 187.5 ps, 3 ps, 0 | 511.4 ps, 1.09 ps, 0 | 703.3 ps, 1.46 ps, 0 | 395.5 ps, 0.87 ps, 0 | schematic | bench dcdl |
 | receive phase error, wires 1 and 2 (reported) | none | 0.66, 0.63 ps | 0.10, 0.27 ps | 0.72, 0.77 ps | schematic | bench divider |
-| logic checks and failures on the model | 1000 or more, 0 | 2745, 0 | | | model | bench logic |
+| logic checks and failures on the model | 1000 or more, 0 | 2754, 0 | | | model | bench logic |
 
-Every figure in the table comes from the sign-off run of a clean clone at 5f56aa9 (`.ci/run` with an empty HOME), in which each bench runs as `python3 bench/NAME.py --corner X [--wires 2] --folder F`. Lane runs at 04ca931 gave the same lane and model figures to the digits shown, but for the lane's CPU a compared bit on a busier machine. The lane's codes are those that dunstrobe_ctrl found on the model at the same corner, the only training, and the DRAM's sampler decides every write against the DRAM VREF that the logic trained. The write centre misses its 6 ps at four of the six lane runs and on the short profile at tt; signoff/pending lists them with their figures. The short write runs only at tt and ss, where its rows are judged. The lane proves no error rate: it compares 256 bits, and ngspice's devices are noiseless in a transient. The model's error count is an estimate with 0.38 to 0.55 mV rms of noise from .noise runs and a stated 1 ps rms of jitter, at the logic's codes, with every DQ's chain offset at zero (note "Chain offsets fail write training at ss"). The mismatch rows come from bench mismatch at 07081f8 (`python3 bench/mismatch.py --corner X`), whose datasheet section gives each worst seed. The lane run at tt at 05c17cd, which takes DQ 0's slicer trims and pre's release from the logic, gave the same write, energy and agreement figures as the sign-off run and a read margin of 29.71 ps. The logic's OpenROAD flow is not built.
+Every figure in the table comes from the sign-off run of a clean clone at b1a8a1d (`.ci/run` with an empty HOME), in which each bench runs as `python3 bench/NAME.py --corner X [--wires 2] --folder F`. Against the sign-off run at 5f56aa9, only the read figures moved (the lane now takes DQ 0's slicer trims and pre's release from the logic), the training time grew with the DRAM VREF walk's settling waits, the lane's CPU a bit fell on a faster machine, and the mismatch rows are new; bench mismatch's datasheet section gives each worst seed. The lane's codes are those that dunstrobe_ctrl found on the model at the same corner, the only training, and the DRAM's sampler decides every write against the DRAM VREF that the logic trained. The write centre misses its 6 ps at four of the six lane runs and on the short profile at tt; signoff/pending lists them with their figures. The short write runs only at tt and ss, where its rows are judged. The lane proves no error rate: it compares 256 bits, and ngspice's devices are noiseless in a transient. The model's error count is an estimate with 0.38 to 0.55 mV rms of noise from .noise runs and a stated 1 ps rms of jitter, at the logic's codes, with every DQ's chain offset at zero (note "Chain offsets fail write training at ss"). The logic's OpenROAD flow is not built.
 
 ## Run time
 
-The sign-off run of a clean clone at 5f56aa9 (`.ci/run` with an empty HOME, 8 cores) took 68.3 minutes and 295 CPU minutes with its tests, and ended SIGNOFF OPEN. The plan allows today's benches 100 CPU minutes, so the run does not fit a machine with 2 cores, and signoff/pending keeps the row signoff_cpu. `.ci/run` prints each bench run's CPU and wall time against the table and its time-out at its end, and every run ended within a third of its time-out. Bench logic and the tests cost more than before, from write VREF training and the short pad's integration in the SystemVerilog model, which every logic run and the tests' own trainings on the model pay. Bench mismatch, added since, took 52.8 CPU minutes a corner at 07081f8 (its three corners side by side on 8 cores) against 8 in the plan's table, so the whole run with it comes to about 450 CPU minutes (doc/mismatch.md, section Run time).
+The sign-off run of a clean clone at b1a8a1d (`.ci/run` with an empty HOME, 8 cores) took 57.1 minutes and 331 CPU minutes with its tests, and ended SIGNOFF OPEN. The plan allows today's benches 124 CPU minutes (146 with the flow), so the run does not fit a machine with 2 cores, and signoff/pending keeps the row signoff_cpu. `.ci/run` prints each bench run's CPU and wall time against the table and its time-out at its end. Every run ended within a third of its time-out but bench model at tt, 916 s against 2400, which ran beside the three mismatch corners' 24 workers, so bench model's time-out is now 50 minutes. Bench mismatch, new in this run, took half the CPU (doc/mismatch.md, section Run time). The lane and bench dcdl, which did not change, took 40 % less CPU than at 5f56aa9, so this run's machine was that much faster.
 
-| bench | runs | CPU minutes at 5f56aa9 | CPU minutes at 175e029 | plan's budget |
+| bench | runs | CPU minutes at b1a8a1d | CPU minutes at 5f56aa9 | plan's budget |
 |---|---|---|---|---|
-| lane | 6 | 150.2 | 163.3 | 48 |
-| dcdl | 6 | 73.2 | 84.7 | 12 |
-| cal | 3 | 19.3 | 24.1 | 6 |
-| model | 3 | 23.1 | 23.8 | 9 |
-| faults: model, dcdl, logic | 1, 1, 1 | 7.9, 1.9, 1.4 | 7.8, 2.4, 0.1 | 3, 2, 3 |
-| dcdl_fine | 1 | 2.1 | 2.4 | 2 |
-| divider | 6 | 1.1 | 1.2 | 3 |
-| logic | 1 | 4.1 | 1.1 | 3 |
-| tests | 1 | 10.8 | 5.3 | 3 |
-| total | | 295 | 316 | 100 |
-
-The lane and bench dcdl, which did not change, took a tenth less CPU than at 175e029, so this run's machine was that much faster.
+| mismatch | 3 | 154.7 | | 24 |
+| lane | 6 | 89.2 | 150.2 | 48 |
+| dcdl | 6 | 45.4 | 73.2 | 12 |
+| cal | 3 | 11.3 | 19.3 | 6 |
+| model | 3 | 13.7 | 23.1 | 9 |
+| faults: model, dcdl, logic | 1, 1, 1 | 3.7, 1.0, 0.7 | 7.9, 1.9, 1.4 | 3, 2, 3 |
+| dcdl_fine | 1 | 1.1 | 2.1 | 2 |
+| divider | 6 | 0.8 | 1.1 | 3 |
+| logic | 1 | 2.5 | 4.1 | 3 |
+| tests | 1 | 6.2 | 10.8 | 3 |
+| total | | 330 | 295 | 124 |
 
 The cuts are described in the datasheet sections of the lane, the delay line, the divider, the calibration, the model and the logic. The note "Sign-off run over the plan's CPU table" lists the attempts at the table and what stands in its way, and the notes on each bench's run time give the causes measured.
 

@@ -38,7 +38,7 @@ The slicer's offset before trim is its threshold at the found code less the trim
 
 ## Results
 
-The figures come from the schematic, by `python3 bench/mismatch.py --corner C` at commit 07081f8 with the three corners run side by side on one machine of 8 cores, wires 1. The limits are the specification's. Each figure is the worst of the 32 seeds, with the seed that gave it. An impedance is the seed's value furthest from 60 ohm. An offset is the largest magnitude, printed as a magnitude with its sign beside it.
+The figures come from the schematic, by `python3 bench/mismatch.py --corner C` at commit 07081f8 with the three corners run side by side on one machine of 8 cores, wires 1. The sign-off run of a clean clone at b1a8a1d gave the same figures to every digit printed, in 3169, 3076 and 3037 CPU s at tt, ss and ff. The limits are the specification's. Each figure is the worst of the 32 seeds, with the seed that gave it. An impedance is the seed's value furthest from 60 ohm. An offset is the largest magnitude, printed as a magnitude with its sign beside it.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
