@@ -31,11 +31,13 @@ SEARCH_SPAN = 32e-3
 SEARCH_PERIODS = 8
 RESIDUAL_SPAN = 4e-3
 RESIDUAL_PERIODS = 5
+SEARCH_START = COMPARATOR_PERIOD / 2 + COMPARATOR_SETTLE * COMPARATOR_PERIOD + 0.15e-9
 
 UI = launch.UI
 NIBBLE = launch.NIBBLE
 FIRST_EDGE = 0.3e-9
 SLICER_SETTLE = 2
+SETTLE_END = FIRST_EDGE + SLICER_SETTLE * NIBBLE
 TRIM_CODES = 32
 TRIM_MID = 16
 RAMP_NIBBLES = 24
@@ -83,9 +85,6 @@ def dc_figures(run):
     return spice.measures(log, names)
 
 
-SEARCH_START = COMPARATOR_PERIOD / 2 + COMPARATOR_SETTLE * COMPARATOR_PERIOD + 0.15e-9
-
-
 def chain_offset(run):
     """The receive chain's input offset at the pad against VREF, where rx_gain's outputs balance."""
     folder, _ = run.deck("mismatch_chain")
@@ -97,10 +96,9 @@ def chain_offset(run):
 
 
 def comparator_stimulus(vdd, code, trial, span, periods):
-    search_start = SEARCH_START
-    stop = search_start + periods * COMPARATOR_PERIOD
+    stop = SEARCH_START + periods * COMPARATOR_PERIOD
     return (f".param period={COMPARATOR_PERIOD:g} span={span:g} start_level={vdd / 2:.6g} "
-            f"search_start={search_start:g}\n"
+            f"search_start={SEARCH_START:g}\n"
             + ties("k", code, 6, vdd) + ties("trial", trial, 6, vdd) + ties("pu", trial, 6, vdd)
             + f".tran 1p {stop:.6g} 0 5p\n")
 
@@ -133,7 +131,6 @@ def slicers_stimulus(vdd, trims, ramp=None, nibbles=RAMP_NIBBLES):
 
     trims is a code for each slicer, or None for a sweep through every code, one an evaluation.
     ramp is (start, stop) current of a ramp over nibbles after the settling nibbles."""
-    settle_end = FIRST_EDGE + SLICER_SETTLE * NIBBLE
     if trims is None:
         changes = [[(0.0, 0)] + [(FIRST_EDGE + k * UI + (SLICER_SETTLE + code) * NIBBLE - NIBBLE / 2, code)
                                  for code in range(1, TRIM_CODES)] for k in range(4)]
@@ -144,7 +141,7 @@ def slicers_stimulus(vdd, trims, ramp=None, nibbles=RAMP_NIBBLES):
         trim_text = "".join(ties(f"t{letter}", code, 5, vdd) for letter, code in zip("abcd", trims))
     start_current, stop_current = ramp if ramp else (0.0, 0.0)
     return (f".param vref={vdd / 4:.6g} inject_start={start_current:g} inject_stop={stop_current:g} "
-            f"ramp_start={settle_end:g} ramp_stop={settle_end + nibbles * NIBBLE:g}\n"
+            f"ramp_start={SETTLE_END:g} ramp_stop={SETTLE_END + nibbles * NIBBLE:g}\n"
             + launch.phase_clocks(vdd, FIRST_EDGE, supply="vdd_clock") + trim_text
             + f".tran 1p {stop:.6g} 0 5p uic\n")
 
@@ -163,9 +160,8 @@ def slicer_sweep(run):
     time_axis, differential, decided = slicer_waves(folder, vdd)
     tables = []
     for k, (rises, high) in enumerate(decided):
-        first = FIRST_EDGE + k * UI + SLICER_SETTLE * NIBBLE
-        tables.append(mismatch.sweep_table(rises, high, first, NIBBLE, TRIM_CODES))
-    shorted = float(np.mean(differential[time_axis > FIRST_EDGE + SLICER_SETTLE * NIBBLE]))
+        tables.append(mismatch.sweep_table(rises, high, SETTLE_END + k * UI, NIBBLE, TRIM_CODES))
+    shorted = float(np.mean(differential[time_axis > SETTLE_END]))
     return tables, shorted
 
 
@@ -175,13 +171,12 @@ def slicer_ramp(run, trims, currents, nibbles=RAMP_NIBBLES):
     vdd = run.corner.vdd
     folder, _ = run.deck("mismatch_slicers", slicers_stimulus(vdd, trims, currents, nibbles))
     time_axis, differential, decided = slicer_waves(folder, vdd)
-    ramp_start = FIRST_EDGE + SLICER_SETTLE * NIBBLE
     thresholds = []
     for rises, high in decided:
-        keep = rises > ramp_start
+        keep = rises > SETTLE_END
         levels = np.interp(rises[keep], time_axis, differential)
         thresholds.append(mismatch.ramp_threshold(rises[keep], high[keep], levels))
-    current = np.interp(time_axis, [ramp_start, ramp_start + nibbles * NIBBLE], currents)
+    current = np.interp(time_axis, [SETTLE_END, SETTLE_END + nibbles * NIBBLE], currents)
     return thresholds, time_axis, differential, current
 
 
@@ -190,14 +185,15 @@ def slicer_thresholds(run, trims, transimpedance):
     which the test current moves by transimpedance volts an ampere.
 
     A threshold outside the narrow ramp is found again on a ramp over the whole trim range."""
-    for reach in (RESIDUAL_REACH, WIDE_REACH):
-        currents = tuple(-level / transimpedance for level in (reach, -reach))
-        try:
-            return slicer_ramp(run, trims, currents)[0]
-        except MeasurementError as error:
-            if reach == WIDE_REACH or "outside the ramp" not in str(error):
-                raise
-    raise AssertionError("unreachable")
+    def currents(reach):
+        return -reach / transimpedance, reach / transimpedance
+
+    try:
+        return slicer_ramp(run, trims, currents(RESIDUAL_REACH))[0]
+    except MeasurementError as error:
+        if "outside the ramp" not in str(error):
+            raise
+    return slicer_ramp(run, trims, currents(WIDE_REACH))[0]
 
 
 def driver_stimulus(vdd, pu_code, pd_code):
@@ -215,8 +211,8 @@ def driver_ohms(run, pu_code, pd_code):
 def engine_codes(engine, folder, figures):
     path = Path(folder) / "figures.txt"
     path.write_text("".join(f"{name} = {value:.9g}\n" for name, value in figures.items()))
-    result = subprocess.run(["vvp", "-n", str(engine), f"+figures={path}"], capture_output=True, text=True,
-                            timeout=600)
+    # the harness ends the run itself after CYCLE_LIMIT engine cycles
+    result = subprocess.run(["vvp", "-n", str(engine), f"+figures={path}"], capture_output=True, text=True)
     (Path(folder) / "engine.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise spice.SimulationError(f"cal_engine run failed: {(result.stderr or result.stdout).strip()}")
