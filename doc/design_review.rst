@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading and hand calculation. Findin
 from the first review and C1 to C4 from a second one. L1 to L11 come from the review of the
 first landing, and A1 to A4 from the review of its fixes. S1 to S10 come from the review of the
 second landing, and P1 to P5 from the review of its fixes. T1 to T14 come from the review of the
-third landing, and U1 to U5 from the review of its fixes. Each row gives the failing case, its
+third landing, and U1 to U5 from the review of its fixes. V1 comes from a reading of the
+datasheet against the slice. Each row gives the failing case, its
 severity, the fix as built, and the test or run that covers it with its status. A run named here
 is a bench of signoff/dunstrobe.toml or a pytest test under tests/.
 
@@ -529,3 +530,10 @@ figures of its runs at 07081f8.
      - Moderate
      - Not built.
      - A bench logic case of reads 2 words apart. Not built (signoff/pending row read_refused).
+   * - V1
+     - tx_mux4's data timing gave no hold time, and the delay line's largest step was given at
+       bench dcdl's load only.
+     - Minor
+     - Both datasheet sections state their conditions.
+     - Bench strobe, outside sign-off, at 7dbac78. Not built (signoff/pending row
+       dcdl_slice_load).

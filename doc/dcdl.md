@@ -78,7 +78,9 @@ The crossed corners were run once each with single wires. The passive spreads mo
 | ss_passives_low | 632.7 | 1.27 | 1.87 | 0 | 19.69 to 19.97 | 16.31 to 16.55 | 71.5 | 1.91 | 2.9 and 5.8 | 0.5 | 383 |
 | ff_passives_high | 368.8 | 0.80 | 0.81 | 0 | 11.41 to 11.69 | 15.78 to 16.12 | 41.0 | 1.45 | 1.1 and 4.2 | 0.8 | 420 |
 
-Every corner meets the specification's range, fine step and reversal rows, the stretch row on the largest step, and the plan's ratio window and duty budget. The per-code delays of each run are in codes.csv in its sweep folder.
+The tables are at bench dcdl's load, 1 fF and a kit INVx2 on the line's output. At that load every corner meets the specification's range, fine step and reversal rows, the stretch row on the largest step, and the plan's ratio window and duty budget. The per-code delays of each run are in codes.csv in its sweep folder.
+
+In strobe_write the line drives the split, and with that load the step across a coarse boundary is over 3 ps at ss, so the stretch row on the largest step fails there. Bench strobe at ss, run once at commit 7dbac78 with tx_delay codes 127, 128, 255 and 256 (`python3 bench/strobe.py --corner ss --codes 127,128,255,256`), gives a step in the rise delay from the mux output to the line's output of 3.47 ps from code 127 to 128 and from 255 to 256 alike, against 1.87 ps at most in the table above. These are the means over the last 16 rising edges of each run, read from the waves that the bench writes, and the bench does not print them. No bench sweeps every code at the slice's load (signoff/pending row dcdl_slice_load).
 
 The CPU figures were taken while other simulations shared the machine's eight cores, on two machines. The rows at tt with single wires and at ss with wires doubled come from a slower machine than the rest, where the bench before its cut took 815 and 729 CPU s at those two corners.
 

@@ -11,9 +11,18 @@ The NAND4 pull-down is built as four stacks in parallel, each with the inputs in
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 0.7 V and ground |
-| d0, d1, d2, d3 | input | full-swing CMOS data, with d3 and d2 changing after the rising edge of ph0 and d1 and d0 after its falling edge |
+| d0, d1, d2, d3 | input | full-swing CMOS data, with d3 and d2 changing after the rising edge of ph0 and d1 and d0 after its falling edge, each no sooner than the launch delay of the table below |
 | ph0, ph1, ph2, ph3 | input | 2 GHz phases with 50 % duty, ph_i rising at i times 125 ps |
 | out | output | serial data at 8 Gb/s into the tx_pod input (10 fins) |
+
+The edge of ph0 that starts a data change also closes a window, d3's on its rise (ph2's fall) and d1's on its fall, so the mux has a hold time there. The documented write eyes hold with each input changing one launch delay of the kit DFFHQNx1 after its phase edge, as the benches launch them (the write strobe path's section Launch stimulus). A change sooner after the edge, while the closing phase is still switching, moves the end of d3's or d1's bit and narrows the write eye. No bench launches the data sooner, so no eye is given for an earlier change.
+
+| earliest change after the phase edge (ps) | tt | ss | ff |
+|---|---|---|---|
+| rising input | 47.1 | 64.7 | 35.6 |
+| falling input | 47.5 | 66.8 | 35.6 |
+
+The launch delays are the kit-flop deck's, from ph0's midpoint crossing to the flop output's with the output on a tx_mux4 data pin, printed as launch_rise_ps and launch_fall_ps by bench strobe at each corner at commit 7dbac78 (`python3 bench/strobe.py --corner C --codes 0` at tt and ff, `--codes 127,128,255,256` at ss). The benches take the same delay from ph2's rise, which is ph0's fall, for d1 and d0, since their flops take ph2 as clock.
 
 | group | devices | fins each | reason |
 |---|---|---|---|

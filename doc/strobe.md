@@ -38,8 +38,8 @@ The writer then gives each mux input a smooth source through one kit INVx1 with 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | source to ph0, through INVx2 and INVx4 (ps) | 17.8 | 22.1 | 14.5 |
-| launch delay, ph0 to a rising flop output (ps) | 47.1 | 64.7 | 35.6 |
-| launch delay, ph0 to a falling flop output (ps) | 47.5 | 66.8 | 35.6 |
+
+Bench strobe prints this delay as phase_delay_ps, and the launch delays as launch_rise_ps and launch_fall_ps. The figure above and the launch delays in tx_mux4's section of the write driver datasheet, which are the earliest data change at which the documented write eyes hold, come from its runs at commit 7dbac78.
 
 ## Bench strobe
 
