@@ -22,7 +22,7 @@ The edge of ph0 that starts a data change also closes a window, d3's on its rise
 | rising input | 47.1 | 64.7 | 35.6 |
 | falling input | 47.5 | 66.8 | 35.6 |
 
-The launch delays are the kit-flop deck's, from ph0's midpoint crossing to the flop output's with the output on a tx_mux4 data pin, printed as launch_rise_ps and launch_fall_ps by bench strobe at each corner at commit 7dbac78 (`python3 bench/strobe.py --corner C --codes 0` at tt and ff, `--codes 127,128,255,256` at ss). The benches take the same delay from ph2's rise, which is ph0's fall, for d1 and d0, since their flops take ph2 as clock.
+The launch delays are pre-layout figures of the kit-flop deck, the kit's DFFHQNx1 netlist on the tx_mux4 schematic, from ph0's midpoint crossing to the flop output's with the output on a tx_mux4 data pin, printed as launch_rise_ps and launch_fall_ps by bench strobe at each corner at commit 7dbac78 (`python3 bench/strobe.py --corner C --codes 0` at tt and ff, `--codes 127,128,255,256` at ss). The benches take the same delay from ph2's rise, which is ph0's fall, for d1 and d0, since their flops take ph2 as clock.
 
 | group | devices | fins each | reason |
 |---|---|---|---|
